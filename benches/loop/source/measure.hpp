@@ -1,0 +1,90 @@
+// ==============================================================================================
+// measure.hpp                                   Loop measurements from sampled waveforms
+// ==============================================================================================
+#pragma once
+
+#include <optional>
+#include <utility>
+#include <vector>
+
+namespace tubil {
+
+// Rising crossings of level, linearly interpolated. A crossing counts only after the signal has
+// been below level - hysteresis, so ringing near the level gives one edge.
+std::vector<double> rising_crossings(const std::vector<double>& time, const std::vector<double>& value, double level,
+                                     double hysteresis);
+
+// Mean frequency over the edges inside [start, stop]: whole cycles between the first and last.
+double mean_frequency(const std::vector<double>& edges, double start, double stop);
+
+// Signed error of frequency against ratio x reference, in ppm.
+double frequency_error_ppm(double frequency, double reference, double ratio);
+
+// Signed time of each edge from the nearest reference edge.
+double offset_from_nearest(double edge, const std::vector<double>& reference_edges);
+
+// Value at a time, linearly interpolated; the end values hold outside the samples.
+double sample_at(const std::vector<double>& time, const std::vector<double>& value, double at);
+
+// Number of edges in [from, to).
+int edges_between(const std::vector<double>& edges, double from, double to);
+
+// Time average over [start, stop] by the trapezoid rule, interpolating at both ends.
+double time_average(const std::vector<double>& time, const std::vector<double>& value, double start, double stop);
+
+// First time the signal rises through level, if it ever does.
+std::optional<double> first_rise(const std::vector<double>& time, const std::vector<double>& value, double level);
+
+// Peak-to-peak half amplitude over [start, stop].
+double half_swing(const std::vector<double>& time, const std::vector<double>& value, double start, double stop);
+
+// The code whose value lies nearest target. Equal distances keep the lower code.
+int nearest_code(const std::vector<std::pair<int, double>>& measured, double target);
+
+// Search over codes whose value rises with the code. It probes both ends, closes a bracket about
+// target by linear interpolation between the bracket's ends (bisection after two moves of the
+// same end), then keeps the nearer of the two neighbouring codes.
+class CodeSearch {
+public:
+    CodeSearch(int lowest, int highest, double target);
+
+    std::optional<int> next() const;  // code to probe next, none when done
+    void record(int code, double value);
+    int chosen() const;
+    int probes() const { return static_cast<int>(measured_.size()); }
+    const std::vector<std::pair<int, double>>& measured() const { return measured_; }
+
+private:
+    std::optional<double> value_at(int code) const;
+
+    int lowest_;
+    int highest_;
+    double target_;
+    int below_;  // highest code known or assumed below target
+    int above_;  // lowest code known or assumed above target
+    int same_side_ = 0;  // moves of one bracket end in a row
+    bool last_moved_below_ = false;
+    std::vector<std::pair<int, double>> measured_;
+};
+
+// ---------------------------------------------------------------------------------------------
+// Cubic law
+// ---------------------------------------------------------------------------------------------
+
+// y = c0 + c1 (x - centre) + c2 (x - centre)^2 + c3 (x - centre)^3
+struct CubicLaw {
+    double centre = 0.0;
+    double coefficients[4] = {0.0, 0.0, 0.0, 0.0};
+    double lowest = 0.0;   // range of the fitted points
+    double highest = 0.0;
+    double residual = 0.0; // largest misfit of a point
+
+    double operator()(double x) const;
+    double slope(double x) const;
+};
+
+// Least-squares cubic through at least four points with distinct x, about centre. Throws on too
+// few points, a singular fit, or a law whose slope is not positive over the points' range.
+CubicLaw fit_rising_cubic(const std::vector<std::pair<double, double>>& points, double centre);
+
+}  // namespace tubil

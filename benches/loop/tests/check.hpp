@@ -1,0 +1,59 @@
+// ==============================================================================================
+// check.hpp                                     Minimal test harness for the loop bench
+// ==============================================================================================
+#pragma once
+
+#include <cmath>
+#include <functional>
+#include <iostream>
+#include <string>
+#include <vector>
+
+namespace check {
+
+struct Case {
+    std::string name;
+    std::function<void()> body;
+};
+
+std::vector<Case>& cases();
+
+struct Register {
+    Register(const char* name, std::function<void()> body) { cases().push_back({name, std::move(body)}); }
+};
+
+struct Failure {
+    std::string what;
+};
+
+inline void that(bool condition, const std::string& what) {
+    if (!condition) throw Failure{what};
+}
+
+inline void near(double value, double expected, double tolerance, const std::string& what) {
+    if (!(std::fabs(value - expected) <= tolerance)) {
+        throw Failure{what + ": " + std::to_string(value) + " is not within " + std::to_string(tolerance) + " of " +
+                      std::to_string(expected)};
+    }
+}
+
+template <typename Body>
+void throws(Body body, const std::string& what) {
+    try {
+        body();
+    } catch (const Failure&) {
+        throw;
+    } catch (...) {
+        return;
+    }
+    throw Failure{what + ": no exception"};
+}
+
+}  // namespace check
+
+#define CHECK_JOIN_INNER(a, b) a##b
+#define CHECK_JOIN(a, b) CHECK_JOIN_INNER(a, b)
+#define TEST_CASE(name)                                                                       \
+    static void CHECK_JOIN(check_case_, __LINE__)();                                          \
+    static check::Register CHECK_JOIN(check_register_, __LINE__)(name, CHECK_JOIN(check_case_, __LINE__)); \
+    static void CHECK_JOIN(check_case_, __LINE__)()

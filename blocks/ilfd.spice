@@ -1,0 +1,110 @@
+* ==============================================================================================
+* ilfd.spice                             Tail-injected LC divide-by-2, 4-bit trim
+* ==============================================================================================
+
+.subckt ilfd vdd vss inj op on ct vbn t3 t2 t1 t0
+
+* ---------------------------------------------------------------------------------------------
+* Negative resistance
+* ---------------------------------------------------------------------------------------------
+xm_pair_p     op        on        tail      vss  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9          $ starts at ss, all switches on
+xm_pair_n     on        op        tail      vss  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9          $ starts at ss, all switches on
+
+* Injection lifts the mean tail current by about a third, so the tail has 14 units and
+* draws 1.9 mA when locked at tt.
+xm_tail       tail      gate_tail vss       vss  sky130_fd_pr__nfet_01v8 w=70 l=0.5 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64           $ 14 units of vbn
+
+* ---------------------------------------------------------------------------------------------
+* Injection
+* ---------------------------------------------------------------------------------------------
+xc_inj        inj       gate_tail sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                                                 $ 0.5 pF, 0.6 of tp on the tail gate
+xr_bias       vbn       gate_tail vss       sky130_fd_pr__res_high_po_0p35 l=10                                                        $ 11 kohm, far above 55 ohm at 3.2 GHz
+
+* ---------------------------------------------------------------------------------------------
+* Fixed tank capacitance
+* ---------------------------------------------------------------------------------------------
+* Use inversion MOS capacitors, not MIM, for the fixed part: the MIM corner spread (+-13 %)
+* would move the whole trim range, while gate capacitance moves about 1 %.
+xm_cap_p      vss       op        vss       vss  sky130_fd_pr__nfet_01v8 w=977 l=0.5 nf=98 ad=141.665 as=144.556 pd=1005.42 ps=1025.94 $ 4.0 pF, top code at 3.38 GHz
+xm_cap_n      vss       on        vss       vss  sky130_fd_pr__nfet_01v8 w=977 l=0.5 nf=98 ad=141.665 as=144.556 pd=1005.42 ps=1025.94 $ 4.0 pF, top code at 3.38 GHz
+
+* ---------------------------------------------------------------------------------------------
+* Trim bank
+* ---------------------------------------------------------------------------------------------
+* The switch is on for a 0 bit, so a higher code gives a higher frequency. Its floating
+* ends are biased through resistors from the buffered bit: 0 V when on, vdd when off.
+*
+* Effective bit weights are 1 : 2.04 : 4.15 : 8.41 at tt, set by plate size. One large plate
+* spreads less over corners than repeated small ones (edge term), which widens the range
+* at ff, and the excess over binary keeps the top step at ss under 1 %.
+
+* bit 3
+xm_buf_n3     gate_3    t3        vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ minimum, static input
+xm_buf_p3     gate_3    t3        vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26        $ twice n for balance
+xm_inv_n3     bias_3    gate_3    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ minimum, drives two resistors
+xm_inv_p3     bias_3    gate_3    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26        $ twice n for balance
+xc_trim_p3    op        trim_p3   sky130_fd_pr__cap_mim_m3_1 w=17.977 l=17.977                                                         $ 0.66 pF, weight 8.41
+xc_trim_n3    on        trim_n3   sky130_fd_pr__cap_mim_m3_1 w=17.977 l=17.977                                                         $ 0.66 pF, weight 8.41
+xm_switch3    trim_p3   gate_3    trim_n3   vss  sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22   $ branch Q about 40 at tt
+xr_trim_p3    bias_3    trim_p3   vss       sky130_fd_pr__res_high_po_0p35 l=21                                                        $ 22 kohm, light load on the off node
+xr_trim_n3    bias_3    trim_n3   vss       sky130_fd_pr__res_high_po_0p35 l=21                                                        $ 22 kohm, light load on the off node
+
+* bit 2
+xm_buf_n2     gate_2    t2        vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ minimum, static input
+xm_buf_p2     gate_2    t2        vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26        $ twice n for balance
+xm_inv_n2     bias_2    gate_2    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ minimum, drives two resistors
+xm_inv_p2     bias_2    gate_2    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26        $ twice n for balance
+xc_trim_p2    op        trim_p2   sky130_fd_pr__cap_mim_m3_1 w=12.617 l=12.617                                                         $ 0.33 pF, weight 4.15
+xc_trim_n2    on        trim_n2   sky130_fd_pr__cap_mim_m3_1 w=12.617 l=12.617                                                         $ 0.33 pF, weight 4.15
+xm_switch2    trim_p2   gate_2    trim_n2   vss  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9          $ branch Q about 40 at tt
+xr_trim_p2    bias_2    trim_p2   vss       sky130_fd_pr__res_high_po_0p35 l=21                                                        $ 22 kohm, light load on the off node
+xr_trim_n2    bias_2    trim_n2   vss       sky130_fd_pr__res_high_po_0p35 l=21                                                        $ 22 kohm, light load on the off node
+
+* bit 1
+xm_buf_n1     gate_1    t1        vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ minimum, static input
+xm_buf_p1     gate_1    t1        vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26        $ twice n for balance
+xm_inv_n1     bias_1    gate_1    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ minimum, drives two resistors
+xm_inv_p1     bias_1    gate_1    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26        $ twice n for balance
+xc_trim_p1    op        trim_p1   sky130_fd_pr__cap_mim_m3_1 w=8.85 l=8.85                                                             $ 0.16 pF, weight 2.04
+xc_trim_n1    on        trim_n1   sky130_fd_pr__cap_mim_m3_1 w=8.85 l=8.85                                                             $ 0.16 pF, weight 2.04
+xm_switch1    trim_p1   gate_1    trim_n1   vss  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74        $ branch Q about 40 at tt
+xr_trim_p1    bias_1    trim_p1   vss       sky130_fd_pr__res_high_po_0p35 l=21                                                        $ 22 kohm, light load on the off node
+xr_trim_n1    bias_1    trim_n1   vss       sky130_fd_pr__res_high_po_0p35 l=21                                                        $ 22 kohm, light load on the off node
+
+* bit 0
+xm_buf_n0     gate_0    t0        vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ minimum, static input
+xm_buf_p0     gate_0    t0        vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26        $ twice n for balance
+xm_inv_n0     bias_0    gate_0    vss       vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ minimum, drives two resistors
+xm_inv_p0     bias_0    gate_0    vdd       vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26        $ twice n for balance
+xc_trim_p0    op        trim_p0   sky130_fd_pr__cap_mim_m3_1 w=6.222 l=6.222                                                           $ 81 fF, top step 0.99 % at ss
+xc_trim_n0    on        trim_n0   sky130_fd_pr__cap_mim_m3_1 w=6.222 l=6.222                                                           $ 81 fF, top step 0.99 % at ss
+xm_switch0    trim_p0   gate_0    trim_n0   vss  sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16        $ branch Q about 40 at tt
+xr_trim_p0    bias_0    trim_p0   vss       sky130_fd_pr__res_high_po_0p35 l=21                                                        $ 22 kohm, light load on the off node
+xr_trim_n0    bias_0    trim_n0   vss       sky130_fd_pr__res_high_po_0p35 l=21                                                        $ 22 kohm, light load on the off node
+
+* ---------------------------------------------------------------------------------------------
+* Centre tap
+* ---------------------------------------------------------------------------------------------
+xm_decap_ct   vss       ct        vss       vss  sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48            $ 1.6 pF, local return of the tail's 3.2 GHz current
+
+cw_op         op        vss 20f                                                                                                        $ wire load estimate
+cw_on         on        vss 20f                                                                                                        $ wire load estimate
+cw_tail       tail      vss 2f                                                                                                         $ wire load estimate
+cw_gate_tail  gate_tail vss 2f                                                                                                         $ wire load estimate
+cw_gate_3     gate_3    vss 2f                                                                                                         $ wire load estimate
+cw_bias_3     bias_3    vss 2f                                                                                                         $ wire load estimate
+cw_gate_2     gate_2    vss 2f                                                                                                         $ wire load estimate
+cw_bias_2     bias_2    vss 2f                                                                                                         $ wire load estimate
+cw_gate_1     gate_1    vss 2f                                                                                                         $ wire load estimate
+cw_bias_1     bias_1    vss 2f                                                                                                         $ wire load estimate
+cw_gate_0     gate_0    vss 2f                                                                                                         $ wire load estimate
+cw_bias_0     bias_0    vss 2f                                                                                                         $ wire load estimate
+cw_trim_p3    trim_p3   vss 2f                                                                                                         $ wire load estimate
+cw_trim_n3    trim_n3   vss 2f                                                                                                         $ wire load estimate
+cw_trim_p2    trim_p2   vss 2f                                                                                                         $ wire load estimate
+cw_trim_n2    trim_n2   vss 2f                                                                                                         $ wire load estimate
+cw_trim_p1    trim_p1   vss 2f                                                                                                         $ wire load estimate
+cw_trim_n1    trim_n1   vss 2f                                                                                                         $ wire load estimate
+cw_trim_p0    trim_p0   vss 2f                                                                                                         $ wire load estimate
+cw_trim_n0    trim_n0   vss 2f                                                                                                         $ wire load estimate
+.ends ilfd

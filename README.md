@@ -24,7 +24,32 @@ The loop and its checker are connected as follows.
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/tubil.toml` on this machine (benches dco
+and loop), on the schematic netlists of every block. The loop bench uses the specification's
+two-run form, because the whole transistor deck runs at about 85 time steps per CPU-second and
+would take about 90 CPU-minutes a corner. Run A settles the loop with the Verilated logic, the
+transistor detector and DAC, and a behavioural DCO and divider fitted at that corner. Run B runs
+every analog block as transistors, with the logic, for ten reference cycles started in lock.
+
+| Figure | Row and limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| DCO lowest frequency (GHz) | dco_low, at most 3.12 | DCO_LOW |  schematic, bench dco |
+| DCO highest frequency (GHz) | dco_high, at least 3.28 | DCO_HIGH | schematic, bench dco |
+| Least band overlap (steps) | dco_overlap, at least 0.25 | DCO_OVERLAP | schematic, bench dco |
+| Least band overlap, 5 mismatch samples (steps) | dco_overlap_mismatch, at least 0.25 | DCO_MISMATCH | | | schematic, bench dco |
+| DCO swing (V, differential peak) | plan: at least 0.8 | DCO_SWING | schematic, bench dco |
+| slip_div2 enable shift (MHz) | design review R7 | DCO_SHIFT | schematic, bench dco |
+| Frequency error over the last 1 µs (ppm) | lock_typical and lock, at most 10 | LOOP_ERR | schematic, bench loop, run A |
+| Initial phase error (ps) | at least 100 | LOOP_PHASE | schematic, bench loop, run A |
+| Lock output rises (µs) | | LOOP_LOCK | schematic, bench loop, run A |
+| DCO cycles per divided cycle | 32 | LOOP_COUNT | schematic, bench loop, run B |
+| First correction's sign | +1 is right | LOOP_SIGN | schematic, bench loop, run B |
+| Analog supply power (mW) | power row needs the logic too | LOOP_POWER | schematic, bench loop, run B |
+| Preset band, fine and ILFD codes | | LOOP_PRESET | schematic, bench loop, preset search |
+
+Every other row of the specification is open, with its reason, in signoff/pending. Random
+jitter and phase noise are not estimated yet: the runs above are noiseless, and their jitter is
+never random jitter.
 
 ## 3. Use
 

@@ -2,9 +2,8 @@ DCO testbench: band edges, overlap, swing, fine step and slip divider shift
 * ==============================================================================================
 * dco.sp                                  DCO band edges, swing and enable shift
 * ==============================================================================================
-* One ngspice process. Codes are changed with alter on the bench sources, not alterparam and
-* reset, because each reset re-expands the kit's models (about 2 s) and 137 of them would take
-* the bench past its 3-minute budget.
+* Change codes with alter on the bench sources, not alterparam and reset: each reset re-expands
+* the kit's models (about 2 s), which 134 runs cannot afford in 3 CPU-minutes.
 
 .include blocks/coil_dco.spice
 .include blocks/dco_core.spice
@@ -81,7 +80,7 @@ xdco vdd 0 tp tn vbp en b5 b4 b3 b2 b1 b0 d6 d5 d4 d3 d2 d1 d0 dco_assembly
 * ---------------------------------------------------------------------------------------------
 * Next stages on the tank
 * ---------------------------------------------------------------------------------------------
-* ILFD injection from tp, with the ILFD running in its own coil at a fixed trim code
+* ILFD injection from tp, the ILFD running in its own coil at trim 8
 xilfd      vdd 0 tp ilfd_p ilfd_n vdd vbn t3 t2 t1 t0 ilfd
 xilfd_coil vdd 0 ilfd_p ilfd_n vdd coil_ilfd
 * div2_cml and slip_xor inputs on the ILFD outputs, estimate
@@ -152,8 +151,9 @@ let job_slip[133] = 0
 * ---------------------------------------------------------------------------------------------
 * Short runs time 3 periods from the first rising crossing of tp - tn after the kick. They read
 * within 5 MHz of a settled run, mostly because the ILFD has not started yet, and alike for
-* neighbouring codes, so steps and overlaps keep their accuracy. Swing runs wait 10 periods and take the swing over the next 12. Fine-step runs
-* wait 8 periods and time 22, which resolves a few kHz.
+* neighbouring codes, so steps and overlaps keep their accuracy. Swing runs wait 8 periods and
+* take the swing over the next 8. Fine-step runs wait 6 periods and time 16, which resolves a
+* few kHz.
 let high      = @vsupply[dc]
 let frequency = vector(134)
 let swing     = vector(134)

@@ -5,6 +5,7 @@
 
 #include "../source/settle.hpp"
 #include "check.hpp"
+#include "synthetic.hpp"
 
 using namespace tubil;
 
@@ -14,21 +15,9 @@ namespace {
 // Synthetic settling run
 // ---------------------------------------------------------------------------------------------
 
-constexpr double vdd = 1.8;
+using synthetic::square;
+using synthetic::vdd;
 constexpr double loop_first = 23e-9;
-
-// Trapezoid square whose rising edges cross vdd/2 at the given times; pulses before 5 ns (the
-// start train) are 0.4 ns wide.
-double square(double time, const std::vector<double>& rises, double ramp) {
-    for (double rise : rises) {
-        const double width = rise < 5e-9 ? 0.4e-9 : 5e-9;
-        if (time < rise - 0.5 * ramp || time > rise + width + 0.5 * ramp) continue;
-        if (time < rise + 0.5 * ramp) return vdd * (time - rise + 0.5 * ramp) / ramp;
-        if (time < rise + width - 0.5 * ramp) return vdd;
-        return vdd * (1.0 - (time - rise - width + 0.5 * ramp) / ramp);
-    }
-    return 0.0;
-}
 
 // Start train at 1 to 4 ns, the 100 MHz reference from loop_first, the divided clock skew after
 // it, DCO phase at 32 x 100 MHz x (1 + offset), lock rising at lock_time (none when negative).

@@ -5,6 +5,7 @@
 
 #include "../source/transistor.hpp"
 #include "check.hpp"
+#include "synthetic.hpp"
 
 using namespace tubil;
 
@@ -14,22 +15,10 @@ namespace {
 // Synthetic transistor run
 // ---------------------------------------------------------------------------------------------
 
-constexpr double vdd = 1.8;
+using synthetic::square;
+using synthetic::vdd;
 constexpr double loop_first = 15e-9;
 constexpr double dco_frequency = 3.2e9;
-
-// Trapezoid square whose rising edges cross vdd/2 at the given times; pulses before 5 ns (the
-// start train) are 0.4 ns wide.
-double square(double time, const std::vector<double>& rises, double ramp) {
-    for (double rise : rises) {
-        const double width = rise < 5e-9 ? 0.4e-9 : 5e-9;
-        if (time < rise - 0.5 * ramp || time > rise + width + 0.5 * ramp) continue;
-        if (time < rise + 0.5 * ramp) return vdd * (time - rise + 0.5 * ramp) / ramp;
-        if (time < rise + width - 0.5 * ramp) return vdd;
-        return vdd * (1.0 - (time - rise - width + 0.5 * ramp) / ramp);
-    }
-    return 0.0;
-}
 
 struct Run {
     double skew = -25e-12;          // first divided edge less first reference edge

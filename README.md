@@ -24,28 +24,50 @@ The loop and its checker are connected as follows.
 
 ## 2. Results
 
-The figures below come from one `signoff run signoff/tubil.toml` on this machine (benches dco
-and loop), on the schematic netlists of every block. The loop bench uses the specification's
-two-run form, because the whole transistor deck runs at about 85 time steps per CPU-second and
-would take about 90 CPU-minutes a corner. Run A settles the loop with the Verilated logic, the
-transistor detector and DAC, and a behavioural DCO and divider fitted at that corner. Run B runs
-every analog block as transistors, with the logic, for ten reference cycles started in lock.
+The figures below come from one `.ci/run` of this release in a clean clone on this machine
+(`signoff run signoff/tubil.toml`, benches dco and loop), on the schematic netlists of every
+block. The DCO bench took 197 to 213 CPU-seconds a corner and the loop bench 457 to 500.
+
+The loop bench uses the specification's two-run form, because the whole transistor deck runs at
+about 85 time steps per CPU-second and would take about 90 CPU-minutes a corner. Run A settles
+the loop from preset codes and a phase error of about 150 ps, with the Verilated logic, the
+transistor detector and DAC, and a behavioural DCO and divide-by-32 fitted to the DCO at that
+corner. Run B runs every analog block as transistors, with the logic and slip watch, for ten
+reference cycles started in lock.
 
 | Figure | Row and limit | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| DCO lowest frequency (GHz) | dco_low, at most 3.12 | DCO_LOW |  schematic, bench dco |
-| DCO highest frequency (GHz) | dco_high, at least 3.28 | DCO_HIGH | schematic, bench dco |
-| Least band overlap (steps) | dco_overlap, at least 0.25 | DCO_OVERLAP | schematic, bench dco |
-| Least band overlap, 5 mismatch samples (steps) | dco_overlap_mismatch, at least 0.25 | DCO_MISMATCH | | | schematic, bench dco |
-| DCO swing (V, differential peak) | plan: at least 0.8 | DCO_SWING | schematic, bench dco |
-| slip_div2 enable shift (MHz) | design review R7 | DCO_SHIFT | schematic, bench dco |
-| Frequency error over the last 1 µs (ppm) | lock_typical and lock, at most 10 | LOOP_ERR | schematic, bench loop, run A |
-| Initial phase error (ps) | at least 100 | LOOP_PHASE | schematic, bench loop, run A |
-| Lock output rises (µs) | | LOOP_LOCK | schematic, bench loop, run A |
-| DCO cycles per divided cycle | 32 | LOOP_COUNT | schematic, bench loop, run B |
-| First correction's sign | +1 is right | LOOP_SIGN | schematic, bench loop, run B |
-| Analog supply power (mW) | power row needs the logic too | LOOP_POWER | schematic, bench loop, run B |
-| Preset band, fine and ILFD codes | | LOOP_PRESET | schematic, bench loop, preset search |
+|---|---|---:|---:|---:|---|
+| DCO lowest frequency (GHz) | dco_low, at most 3.12 | 2.988 | 2.914 | 3.054 | schematic, bench dco |
+| DCO highest frequency (GHz) | dco_high, at least 3.28 | 3.359 | 3.373 | 3.349 | schematic, bench dco |
+| Least band overlap (steps) | dco_overlap, at least 0.25 | 1.74 | 1.06 | 2.42 | schematic, bench dco |
+| Least band overlap, 5 mismatch samples (steps) | dco_overlap_mismatch, at least 0.25 | 1.63 (worst of 5) | | | schematic, bench dco |
+| DCO swing (V, differential peak) | plan: at least 0.8 | 1.20 | 1.10 | 1.23 | schematic, bench dco |
+| slip_div2 enable shift (MHz) | design review R7 | −1.72 | −1.82 | −1.61 | schematic, bench dco |
+| Frequency error over the last 1 µs (ppm) | lock_typical and lock, at most 10 | 0.36 | 1.23 | 0.89 | schematic, bench loop, run A |
+| Initial phase error (ps) | at least 100 | 148 | 143 | 148 | schematic, bench loop, run A |
+| Lock output rises (µs) | | 0.90 | 0.93 | 0.96 | schematic, bench loop, run A |
+| DCO cycles per divided cycle | 32 | 32 | 32 | 32 | schematic, bench loop, run B |
+| First correction's sign | +1 is right | +1 | +1 | +1 | schematic, bench loop, run B |
+| Analog supply power (mW) | power row needs the logic too | 23.0 | 21.4 | 24.5 | schematic, bench loop, run B |
+| Preset band, fine and ILFD codes | | 39, 79, 8 | 44, 50, 9 | 33, 73, 8 | schematic, bench loop, preset search |
+
+The block benches below were run once each during design with `signoff sim` on the schematic,
+outside CI. They are not yet part of the sign-off configuration.
+
+| Block | Figure | tt | ss | ff | Bench |
+|---|---|---:|---:|---:|---|
+| bias | unit current, NMOS / PMOS (µA) | 99.8 / 99.8 | 104.1 / 105.3 | 97.5 / 96.5 | bias |
+| bias | start-up (µs) | 0.22 | 0.36 | 0.26 | bias |
+| bbpd | decision at 1 ps (ns) | 0.83 | 1.30 | 0.53 | bbpd |
+| bbpd | static offset (ps) | −54.5 | −93.4 | −34.1 | bbpd |
+| div8_tspc | power at 800 MHz (mW) | 0.179 | 0.166 | 0.193 | div8 |
+| div8_tspc | highest input frequency (MHz) | 3374 | 1830 | 4499 | div8 |
+| outbuf | swing into 100 fF (V pp differential) | 0.90 | 1.03 | 0.76 | outbuf |
+| slip_div2 | current (mA) | 1.34 | 1.29 | 1.32 | slip_div2 |
+| slip_comp | hysteresis (mV) | 12.2 | 11.7 | 12.7 | checker |
+| slip_filter | corner (MHz) | 56.2 | 41.6 | 76.7 | checker |
+| checker | transitions in 32 cycles, locked at 0°, 90°, 180° (worst) | 0 | 0 | 0 | checker |
+| checker | transitions in 32 cycles, 1 % beat | 10 | 10 | 10 | checker |
 
 Every other row of the specification is open, with its reason, in signoff/pending. Random
 jitter and phase noise are not estimated yet: the runs above are noiseless, and their jitter is

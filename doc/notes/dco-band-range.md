@@ -1,8 +1,9 @@
-# DCO: band range short of the 3.00 to 3.40 GHz plan at ff
+# DCO: band range short of the planned 3.00 to 3.40 GHz
 
-The plan asks for a band range from 3.00 GHz or lower to 3.40 GHz or higher at every corner.
-At ff the MIM units are 19 % smaller and the fixed NMOS capacitance is larger, so the band span
-shrinks from 407 MHz (tt) to 327 MHz, and the range is 3.04 to 3.37 GHz. A larger bank would
-widen it, but the band step at ss then outgrows half the fine range, and a larger varactor would
-push the fine step at the top band past 190 kHz. The range is centred for equal margin on the
-specification's 3.12 and 3.28 GHz at ff (80 and 88 MHz); the plan's 4 % margin is not met.
+TUBIL architecture, section 2, asks for a band range from 3.00 GHz or lower to 3.40 GHz or
+higher at every corner. At ff the MIM units are 19 % smaller and the fixed NMOS capacitance is
+larger, so the band span shrinks from 369 MHz (tt) to 295 MHz, and the range is 3.05 to 3.35 GHz.
+A larger bank would widen it, but the band step at ss then outgrows half the fine range, and
+larger varactors push the fine step in the top band at ff past 190 kHz. The range is centred for
+equal margin on the specification's 3.12 and 3.28 GHz at ff (68 and 66 MHz). The 4 % margin of
+section 2 is not met, and no corner reaches 3.40 GHz (tt 3.355, ss 3.369, ff 3.346).

@@ -4,5 +4,5 @@ The fixed tank capacitance was first all NMOS with the gate at vdd and the chann
 Those devices leave inversion at the top of the swing, so a 20 % change of tail current moved
 the frequency 1.2 %, and the fast corner lost 8 % of its band span. A second set of NMOS devices
 with the gate on the tank gains capacitance where the first loses it. With 109 um of the first
-and 40 um of the second a side, a 10 % change of tail current moves the frequency under 0.05 %.
+and 40 um of the second a side, a 10 % change of tail current moves the frequency 0.08 % at most.
 MIM for the fixed part was rejected because its corner spread (+14 %, -12 %) moves the whole band.

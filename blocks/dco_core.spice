@@ -7,7 +7,7 @@
 * enable buffer
 xm_enable_bar_n    enable_bar   en           vss          vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, logic load
 xm_enable_bar_p    enable_bar   en           vdd          vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ balanced with the nfet
-xm_enable_n        enable       enable_bar   vss          vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives three small gates
+xm_enable_n        enable       enable_bar   vss          vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives two small gates
 xm_enable_p        enable       enable_bar   vdd          vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ balanced with the nfet
 
 * tail gate switch and filter

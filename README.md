@@ -26,7 +26,8 @@ The loop and its checker are connected as follows.
 
 The figures below come from one `.ci/run` of this release in a clean clone on this machine
 (`signoff run signoff/tubil.toml`, benches dco and loop), on the schematic netlists of every
-block. The DCO bench took 197 to 213 CPU-seconds a corner and the loop bench 457 to 500.
+block. In two such runs the DCO bench took 194 to 213 CPU-seconds a corner and the loop bench
+457 to 523.
 
 The loop bench uses the specification's two-run form, because the whole transistor deck runs at
 about 85 time steps per CPU-second and would take about 90 CPU-minutes a corner. Run A settles

@@ -53,29 +53,29 @@ The main device values and their budgets are listed below.
 
 ## 4. Results
 
-The dco testbench gives these figures on the schematic, with the ILFD, slip_div2,
-outbuf and bias netlists in place. The mismatch column is 5 samples at tt.
+The dco testbench gives these figures on the schematic, with the ILFD, slip_div2, outbuf and
+bias netlists in place. The mismatch column is 5 samples at tt.
 
 | Figure | tt | ss | ff | tt, mismatch | Limit |
 |---|---|---|---|---|---|
-| f_low_ghz | 2.986 | 2.911 | 3.052 | 2.986 to 2.987 | at most 3.12 |
-| f_high_ghz | 3.355 | 3.369 | 3.346 | 3.354 to 3.361 | at least 3.28 |
-| overlap_steps | 1.74 | 1.06 | 2.42 | 1.64 to 1.73 | at least 0.25 |
-| swing_v (differential peak, band 0 and 63) | 1.19 | 1.10 | 1.22 | 1.15 to 1.29 | at least 0.8 |
-| band_step_mhz_max | 6.69 | 8.88 | 5.08 | 6.65 to 6.83 | |
-| fine_lsb_khz_max (band 32, codes 62 to 65) | 135 | 126 | 140 | 131 to 151 | 190 |
-| enable_shift_mhz (band 32, fine 64) | -1.71 | -1.82 | -1.61 | -1.76 to -1.68 | |
-| CPU time of the bench, s | 151 | 112 | 122 | about 134 a sample | 180 |
+| f_low_ghz | 2.989 | 2.914 | 3.054 | 2.988 to 2.989 | at most 3.12 |
+| f_high_ghz | 3.359 | 3.373 | 3.349 | 3.358 to 3.364 | at least 3.28 |
+| overlap_steps | 1.74 | 1.06 | 2.42 | 1.63 to 1.73 | at least 0.25 |
+| swing_v (differential peak, band 0 and 63) | 1.20 | 1.10 | 1.23 | 1.15 to 1.29 | at least 0.8 |
+| band_step_mhz_max | 6.70 | 8.93 | 5.09 | 6.67 to 6.85 | |
+| fine_lsb_khz_max (band 32, codes 62 to 64) | 135 | 126 | 140 | 132 to 152 | 190 |
+| enable_shift_mhz (band 32, fine 64) | -1.72 | -1.82 | -1.61 | -1.77 to -1.68 | |
+| CPU time of the bench, s | 130 | 123 | 162 | about 146 a sample | 180 |
 
 Hand runs on the same schematic add the following. The top-band fine steps were sampled at
 codes 0, 31, 63, 95 and 126, each timed over 16 periods after 6.
 
 | Figure | tt | ss | ff | Target |
 |---|---|---|---|---|
-| fine range at band 63, MHz | 19.0 | 18.6 | 18.2 | |
-| fine range over the largest band step | 2.84 | 2.10 | 3.59 | at least 2 |
-| largest sampled fine step at band 63, kHz | 170 | 151 | 186 | at most 190 |
-| code nearest 3.200 GHz | band 40, fine 48 (3200.01 MHz) | | | |
+| fine range at band 63, MHz | 19.1 | 18.7 | 18.3 | |
+| fine range over the largest band step | 2.84 | 2.09 | 3.59 | at least 2 |
+| largest sampled fine step at band 63, kHz | 171 | 151 | 187 | at most 190 |
+| code nearest 3.200 GHz | band 39, fine 69 (3200.04 MHz) | | | |
 
 ## 5. Testbench
 
@@ -90,7 +90,9 @@ does not raise the frequency, or a missing run makes the bench print an error an
 
 ## 6. Open items
 
-- The band range misses the planned 3.00 to 3.40 GHz at every corner's top and at ff's bottom.
-- The bench's fine step is the mid band's; the top band at ff reaches 186 kHz in a hand run.
+- The band range misses the planned 3.00 to 3.40 GHz at the top at every corner and at the
+  bottom at ff.
+- The bench measures the fine step in the mid band only. The top band at ff reaches 187 kHz in a
+  hand run, 2 % under the 190 kHz target.
 - The DAC's ladder current (up to 0.39 mA) is outside the DCO's 7.2 mW line of the power table.
 - All figures are schematic; no layout exists.

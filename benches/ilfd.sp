@@ -21,9 +21,9 @@ xbias vdd_bias 0 vdd_bias vbn vbp bias
 * ---------------------------------------------------------------------------------------------
 * DCO stand-in
 * ---------------------------------------------------------------------------------------------
-* 0.4 V peak at tp on a 0.7 V common mode, behind 50 ohm: about twice the characteristic
-* impedance of the DCO tank seen from one side (sqrt(1.25 nH / 2 pF))
-vinj tp_source 0 dc 0.7 sin(0.7 0.4 3.2e9)
+* tp on a 0.7 V common mode, behind 50 ohm: about twice the characteristic impedance of the DCO
+* tank seen from one side (sqrt(1.25 nH / 2 pF)). The amplitude is set in the control section.
+vinj tp_source 0 dc 0.7 sin(0.7 0.595 3.2e9)
 rinj tp_source tp 50
 
 * ---------------------------------------------------------------------------------------------
@@ -70,7 +70,7 @@ save v(op) v(on) v(vdd) i(vct) i(vdd_ilfd)
 * Keep every lasting vector in the const plot: a vector made after a tran lives in that
 * tran's plot and is lost at the next one.
 setplot const
-let inj_peak        = 0.4
+let inj_peak        = 0
 let tol             = 1e-4
 let first_pct       = 2.5
 let coarse_pct      = 1.5
@@ -116,6 +116,17 @@ let locked          = 0
 * logic high is the supply
 op
 let v_logic = v(vdd)
+
+* Drive tp at half the DCO's differential swing from the dco testbench (schematic, DCO
+* datasheet section 4): 1.19, 1.10 and 1.22 V at tt, ss and ff. The corner is told by its
+* supply, since a deck sees no corner name.
+let inj_peak = 0.595
+if v_logic < 1.75
+  let inj_peak = 0.55
+end
+if v_logic > 1.85
+  let inj_peak = 0.61
+end
 
 * ---------------------------------------------------------------------------------------------
 * Free-running frequency of every code

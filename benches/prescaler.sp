@@ -26,9 +26,9 @@ xbias vdd_bias 0 vdd_bias vbn vbp bias
 * ---------------------------------------------------------------------------------------------
 * DCO stand-in
 * ---------------------------------------------------------------------------------------------
-* 0.4 V peak at tp on a 0.7 V common mode, behind 50 ohm: about twice the characteristic
-* impedance of the DCO tank seen from one side (sqrt(1.25 nH / 2 pF))
-vinj tp_source 0 dc 0.7 sin(0.7 0.4 3.2e9)
+* tp on a 0.7 V common mode, behind 50 ohm: about twice the characteristic impedance of the DCO
+* tank seen from one side (sqrt(1.25 nH / 2 pF)). The amplitude is set in the control section.
+vinj tp_source 0 dc 0.7 sin(0.7 0.595 3.2e9)
 rinj tp_source tp 50
 
 * ---------------------------------------------------------------------------------------------
@@ -85,7 +85,7 @@ save v(ilfd_p) v(ilfd_n) v(div_p) v(div_n) v(clock) v(vdd_ilfd)
 * Keep every lasting vector in the const plot: a vector made after a tran lives in that
 * tran's plot and is lost at the next one.
 setplot const
-let inj_peak    = 0.4
+let inj_peak    = 0
 let tol         = 1e-4
 let free_stop   = 30e-9
 let free_from   = 15e-9
@@ -115,6 +115,17 @@ let duty_worst   = 0
 op
 let v_logic = v(vdd_ilfd)
 let v_half  = v_logic/2
+
+* Drive tp at half the DCO's differential swing from the dco testbench (schematic, DCO
+* datasheet section 4): 1.19, 1.10 and 1.22 V at tt, ss and ff. The corner is told by its
+* supply, since a deck sees no corner name.
+let inj_peak = 0.595
+if v_logic < 1.75
+  let inj_peak = 0.55
+end
+if v_logic > 1.85
+  let inj_peak = 0.61
+end
 
 * ---------------------------------------------------------------------------------------------
 * Free-running frequency of every code, with the divider as load

@@ -10,15 +10,15 @@
 xm_pair_p     op        on        tail      vss  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9          $ starts at ss, all switches on
 xm_pair_n     on        op        tail      vss  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9          $ starts at ss, all switches on
 
-* Injection lifts the mean tail current by about a third, so the tail has 14 units and
-* draws 1.9 mA when locked at tt.
+* Injection at the DCO's swing lifts the mean tail current by about 40 %, so the tail has
+* 14 units and draws 2.0 mA when locked at tt.
 xm_tail       tail      gate_tail vss       vss  sky130_fd_pr__nfet_01v8 w=70 l=0.5 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64           $ 14 units of vbn
 
 * ---------------------------------------------------------------------------------------------
 * Injection
 * ---------------------------------------------------------------------------------------------
-xc_inj        inj       gate_tail sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                                                 $ 0.5 pF, 0.6 of tp on the tail gate
-xr_bias       vbn       gate_tail vss       sky130_fd_pr__res_high_po_0p35 l=10                                                        $ 11 kohm, far above 55 ohm at 3.2 GHz
+xc_inj        inj       gate_tail sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6                                                             $ 0.23 pF, half of tp on the tail gate
+xr_bias       vbn       gate_tail vss       sky130_fd_pr__res_high_po_0p35 l=10                                                        $ 11 kohm, far above 0.1 kohm at 3.2 GHz
 
 * ---------------------------------------------------------------------------------------------
 * Fixed tank capacitance

@@ -26,8 +26,8 @@ The loop and its checker are connected as follows.
 
 The figures below come from one `.ci/run` of this release in a clean clone on this machine
 (`signoff run signoff/tubil.toml`, benches dco and loop), on the schematic netlists of every
-block. In two such runs the DCO bench took 194 to 213 CPU-seconds a corner and the loop bench
-457 to 523.
+block. In that run the DCO bench took 148 to 175 CPU-seconds a corner and the loop bench 442 to
+467; on a busier machine earlier runs took up to 213 and 523.
 
 The loop bench uses the specification's two-run form, because the whole transistor deck runs at
 about 85 time steps per CPU-second and would take about 90 CPU-minutes a corner. Run A settles
@@ -38,19 +38,19 @@ reference cycles started in lock.
 
 | Figure | Row and limit | tt | ss | ff | Run |
 |---|---|---:|---:|---:|---|
-| DCO lowest frequency (GHz) | dco_low, at most 3.12 | 2.988 | 2.914 | 3.054 | schematic, bench dco |
-| DCO highest frequency (GHz) | dco_high, at least 3.28 | 3.359 | 3.373 | 3.349 | schematic, bench dco |
-| Least band overlap (steps) | dco_overlap, at least 0.25 | 1.74 | 1.06 | 2.42 | schematic, bench dco |
+| DCO lowest frequency (GHz) | dco_low, at most 3.12 | 3.001 | 2.926 | 3.067 | schematic, bench dco |
+| DCO highest frequency (GHz) | dco_high, at least 3.28 | 3.377 | 3.392 | 3.367 | schematic, bench dco |
+| Least band overlap (steps) | dco_overlap, at least 0.25 | 1.74 | 1.05 | 2.41 | schematic, bench dco |
 | Least band overlap, 5 mismatch samples (steps) | dco_overlap_mismatch, at least 0.25 | 1.63 (worst of 5) | | | schematic, bench dco |
-| DCO swing (V, differential peak) | plan: at least 0.8 | 1.20 | 1.10 | 1.23 | schematic, bench dco |
-| slip_div2 enable shift (MHz) | design review R7 | −1.72 | −1.82 | −1.61 | schematic, bench dco |
-| Frequency error over the last 1 µs (ppm) | lock_typical and lock, at most 10 | 0.36 | 1.23 | 0.89 | schematic, bench loop, run A |
-| Initial phase error (ps) | at least 100 | 148 | 143 | 148 | schematic, bench loop, run A |
-| Lock output rises (µs) | | 0.90 | 0.93 | 0.96 | schematic, bench loop, run A |
+| DCO swing (V, differential peak) | plan: at least 0.8 | 1.21 | 1.11 | 1.24 | schematic, bench dco |
+| slip_div2 enable shift (MHz) | design review R7 | −1.74 | −1.85 | −1.61 | schematic, bench dco |
+| Frequency error over the last 1 µs (ppm) | lock_typical and lock, at most 10 | 1.78 | 0.29 | 0.12 | schematic, bench loop, run A |
+| Initial phase error (ps) | at least 100 | 147 | 147 | 149 | schematic, bench loop, run A |
+| Lock output rises (µs) | | 0.77 | 0.64 | 0.86 | schematic, bench loop, run A |
 | DCO cycles per divided cycle | 32 | 32 | 32 | 32 | schematic, bench loop, run B |
 | First correction's sign | +1 is right | +1 | +1 | +1 | schematic, bench loop, run B |
-| Analog supply power (mW) | power row needs the logic too | 23.0 | 21.4 | 24.5 | schematic, bench loop, run B |
-| Preset band, fine and ILFD codes | | 39, 79, 8 | 44, 50, 9 | 33, 73, 8 | schematic, bench loop, preset search |
+| Analog supply power (mW) | power row needs the logic too | 22.1 | 21.0 | 23.4 | schematic, bench loop, run B |
+| Preset band, fine and ILFD codes | | 36, 83, 8 | 41, 86, 9 | 29, 90, 8 | schematic, bench loop, preset search |
 
 The block benches below were run once each during design with `signoff sim` on the schematic,
 outside CI. They are not yet part of the sign-off configuration.

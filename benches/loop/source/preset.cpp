@@ -182,9 +182,6 @@ static void search_dco(const Settings& settings, Preset& preset) {
     write_text(deck_path, deck.str());
 
     SpiceSession session(deck_path, settings.folder + "/preset_dco.log");
-    session.command("set wr_singlescale");
-    session.command("set wr_vecnames");
-    session.command("option numdgt=12");
 
     // tank common mode from the operating point, then the start kick about it
     const double common = printed_value(session.command("op\nprint v(tp)"), "v(tp)");
@@ -277,9 +274,6 @@ static void search_ilfd(const Settings& settings, Preset& preset) {
     write_text(deck_path, deck.str());
 
     SpiceSession session(deck_path, settings.folder + "/preset_ilfd.log");
-    session.command("set wr_singlescale");
-    session.command("set wr_vecnames");
-    session.command("option numdgt=12");
     session.command("save v(op) v(on)");
 
     ProbeRun run(session, settings.folder + "/preset_ilfd_probe.txt", "v(op)-v(on) v(op)+v(on)");

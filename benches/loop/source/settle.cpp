@@ -103,9 +103,6 @@ SettleRun run_settle(const Settings& settings, const Preset& preset, const Settl
     write_text(deck_path, deck.str());
 
     SpiceSession session(deck_path, settings.folder + "/settle.log");
-    session.command("set wr_singlescale");
-    session.command("set wr_vecnames");
-    session.command("option numdgt=12");
     session.command("save v(cycles) v(ref) v(div) v(lock) v(vtune) v(early)");
 
     const std::string wave_path = settings.folder + "/settle_wave.txt";

@@ -143,6 +143,11 @@ SpiceSession::SpiceSession(const std::string& deck, const std::string& log_path)
     // load messages
     const std::string loaded = command("echo loaded");
     check_log(loaded, log_path);
+
+    // wrdata format that read_waveform expects
+    command("set wr_singlescale");
+    command("set wr_vecnames");
+    command("option numdgt=12");
 }
 
 std::string SpiceSession::command(const std::string& text) {

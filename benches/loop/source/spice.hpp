@@ -30,7 +30,7 @@ struct BatchResult {
 BatchResult run_batch(const std::string& deck, const std::string& log_path);
 
 // ngspice in pipe mode: one process, one command at a time, the output logged. A command that
-// prints an error line throws.
+// prints an error line throws. wrdata writes one scale with vector names, as read_waveform reads.
 class SpiceSession {
 public:
     SpiceSession(const std::string& deck, const std::string& log_path);

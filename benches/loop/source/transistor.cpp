@@ -112,9 +112,6 @@ TransistorRun run_transistor(const Settings& settings, const Preset& preset, con
     write_text(deck_path, deck.str());
 
     SpiceSession session(deck_path, settings.folder + "/transistor.log");
-    session.command("set wr_singlescale");
-    session.command("set wr_vecnames");
-    session.command("option numdgt=12");
     std::string bits;
     for (int bit = 6; bit >= 0; --bit) bits += " v(xtop.d" + std::to_string(bit) + ")";
     session.command("save v(xtop.tp) v(xtop.tn) i(vanalog) v(ref) v(xtop.div) v(lock)" + bits);

@@ -57,8 +57,6 @@ TEST_CASE("pipe session runs, alters and reads back") {
     const std::string folder = scratch_folder();
     write_text(folder + "/rc.sp", resistor_deck);
     SpiceSession session(folder + "/rc.sp", folder + "/rc.log");
-    session.command("set wr_singlescale");
-    session.command("set wr_vecnames");
     session.command("tran 0.01n 20n");
     session.command("wrdata " + folder + "/rc_1k.txt v(b)");
     session.command("alterparam rval=2k");

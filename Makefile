@@ -17,7 +17,7 @@ logic:
 	$(MAKE) -C rtl
 
 benches:
-	$(MAKE) -C benches/loop
+	$(MAKE) -C model
 
 # ---------------------------------------------------------------------------------------------
 # Main job: the whole transistor loop at the typical corner
@@ -34,7 +34,7 @@ test: unit signoff
 
 unit: all
 	$(MAKE) -C rtl test
-	$(MAKE) -C benches/loop test
+	$(MAKE) -C model test
 
 signoff: all
 	@status=0; for config in $(SIGNOFF_RUNS); do \

@@ -4,7 +4,8 @@
 
 ROOT    := ..
 BUILD   := $(ROOT)/build/logic
-SOURCES := tubil_gains.sv tubil_delta_sigma.sv tubil_pi_filter.sv tubil_ctrl.sv tubil_ctrl_cosim.sv
+include sources.mk
+SOURCES := $(RTL_SOURCES) $(RTL_COSIM)
 COSIM   := $(BUILD)/tubil_ctrl_cosim.so
 UNIT    := $(BUILD)/tubil_ctrl_unit
 
@@ -49,7 +50,7 @@ test: $(UNIT)
 
 $(UNIT): $(SOURCES) tests/tubil_ctrl_unit.sv
 	@mkdir -p $(BUILD)
-	iverilog -g2012 -Wall -Wno-timescale -o $@ $(filter-out tubil_ctrl_cosim.sv,$(SOURCES)) \
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $(RTL_SOURCES) \
 	    tests/tubil_ctrl_unit.sv
 
 clean:

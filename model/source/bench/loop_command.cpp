@@ -1,5 +1,5 @@
 // ==============================================================================================
-// main.cpp                                      Loop bench: presets, settling and transistor runs
+// loop_command.cpp                              Loop bench: presets, settling and transistor runs
 // ==============================================================================================
 #include <cmath>
 #include <cstdio>
@@ -7,6 +7,7 @@
 #include <stdexcept>
 #include <string>
 
+#include "command.hpp"
 #include "netlist.hpp"
 #include "preset.hpp"
 #include "settings.hpp"
@@ -44,9 +45,10 @@ int whole_number(const std::string& name, const std::string& text) {
     return static_cast<int>(value);
 }
 
-Arguments parse(int count, char** words) {
+Arguments parse(const std::vector<std::string>& words) {
+    const int count = static_cast<int>(words.size());
     Arguments arguments;
-    for (int index = 1; index < count; ++index) {
+    for (int index = 0; index < count; ++index) {
         const std::string word = words[index];
         auto value = [&]() -> std::string {
             if (index + 1 >= count) throw std::runtime_error(word + " needs a value");
@@ -163,17 +165,11 @@ int run(const Arguments& arguments) {
     }
 
     figure("cpu_s", cpu_seconds);
-    if (!right) std::cerr << "loop_bench: the transistor cycles miss the count of 32 or the correction's sign\n";
+    if (!right) std::cerr << "loop: the transistor cycles miss the count of 32 or the correction's sign\n";
     return right ? 0 : status_wrong_loop;
 }
 
-}  // namespace
+const CommandRegistration loop_command("loop", "loop bench: preset search, settling run and transistor runs at the corner",
+                                       [](const std::vector<std::string>& words) { return run(parse(words)); });
 
-int main(int count, char** words) {
-    try {
-        return run(parse(count, words));
-    } catch (const std::exception& error) {
-        std::cerr << "loop_bench: " << error.what() << "\n";
-        return 1;
-    }
-}
+}  // namespace

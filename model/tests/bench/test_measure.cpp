@@ -3,7 +3,7 @@
 // ==============================================================================================
 #include <cmath>
 
-#include "../source/measure.hpp"
+#include "bench/measure.hpp"
 #include "check.hpp"
 
 using namespace tubil;

@@ -1,7 +1,7 @@
 // ==============================================================================================
 // test_waveform.cpp                             Tests of the wrdata reader
 // ==============================================================================================
-#include "../source/waveform.hpp"
+#include "bench/waveform.hpp"
 #include "check.hpp"
 
 using namespace tubil;

@@ -3,10 +3,10 @@
 // ==============================================================================================
 #include <unistd.h>
 
-#include "../source/netlist.hpp"
-#include "../source/preset.hpp"
-#include "../source/spice.hpp"
-#include "../source/waveform.hpp"
+#include "bench/netlist.hpp"
+#include "bench/preset.hpp"
+#include "bench/spice.hpp"
+#include "bench/waveform.hpp"
 #include "check.hpp"
 
 using namespace tubil;
@@ -14,7 +14,7 @@ using namespace tubil;
 namespace {
 
 std::string scratch_folder() {
-    const std::string folder = "build/loop/test_runs";
+    const std::string folder = "build/model/test_runs";
     if (std::system(("mkdir -p " + folder).c_str()) != 0) throw std::runtime_error("cannot make " + folder);
     return folder;
 }

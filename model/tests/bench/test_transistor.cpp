@@ -3,7 +3,7 @@
 // ==============================================================================================
 #include <cmath>
 
-#include "../source/transistor.hpp"
+#include "bench/transistor.hpp"
 #include "check.hpp"
 #include "synthetic.hpp"
 

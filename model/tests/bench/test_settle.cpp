@@ -3,7 +3,7 @@
 // ==============================================================================================
 #include <cmath>
 
-#include "../source/settle.hpp"
+#include "bench/settle.hpp"
 #include "check.hpp"
 #include "synthetic.hpp"
 

@@ -1,0 +1,60 @@
+// ==============================================================================================
+// tables.hpp                                    Block measurements that feed the loop model
+// ==============================================================================================
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace tubil {
+
+// DCO frequency at one band and fine code. The benches measure a sparse set: the model
+// interpolates along the fine code within a band, and between bands measured at the same fine
+// code where a band is missing.
+struct DcoPoint {
+    int band = 0;
+    int fine = 0;
+    double frequency = 0.0;  // Hz
+};
+
+// ILFD at one trim code, in terms of its input (the DCO) frequency.
+struct IlfdPoint {
+    int code = 0;
+    double free_running = 0.0;  // Hz, twice the free-running output frequency
+    double lock_low = 0.0;      // Hz, lowest DCO frequency that it follows
+    double lock_high = 0.0;     // Hz, highest DCO frequency that it follows
+};
+
+struct Tables {
+    std::string corner;        // tt, ss, ff or a made-up name for a test case
+    std::string origin;        // run that measured them, or "written by hand for a test"
+
+    std::vector<DcoPoint> dco;
+    double dco_swing = 0.0;              // V, differential peak, at the middle band
+    double dco_tank_q = 0.0;             // loaded tank Q
+    double dco_tail_current = 0.0;       // A
+    double dco_phase_noise_1mhz = 0.0;   // dBc/Hz at 1 MHz offset, first estimate
+    double dco_flicker_corner = 0.0;     // Hz
+    double slip_enable_shift = 0.0;      // Hz, DCO move when slip_div2 switches on
+
+    double detector_latency = 0.0;       // s, reference edge to a settled decision
+    double detector_offset = 0.0;        // s, divided less reference at the decision threshold
+    double detector_window = 0.0;        // s, |time error| under which the decision is random
+    double detector_noise = 0.0;         // s rms, input-referred
+
+    std::vector<IlfdPoint> ilfd;
+    double ilfd_swing = 0.0;             // V, differential peak of the drive used for the ranges
+
+    double checker_filter_corner = 0.0;  // Hz, slip_filter
+    double checker_hysteresis = 0.0;     // V, slip_comp
+    double checker_beat_swing = 0.0;     // V, peak filtered XOR level in a beat
+
+    double divider_delay = 0.0;          // s, DCO edge to divided edge at the detector
+};
+
+// Text form: "name = value" lines and "dco BAND FINE HZ" and "ilfd CODE FREE LOW HIGH" rows, '#'
+// comments. Reading throws on a missing, repeated, garbled or unknown line, naming it.
+std::string tables_text(const Tables& tables);
+Tables parse_tables(const std::string& text, const std::string& origin);
+
+}  // namespace tubil

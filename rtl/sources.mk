@@ -1,0 +1,7 @@
+# ==============================================================================================
+# sources.mk                                    Logic sources in compile order
+# ==============================================================================================
+# Packages come first. Included by rtl/Makefile and model/Makefile; names are relative to rtl/.
+
+RTL_SOURCES := tubil_gains.sv tubil_delta_sigma.sv tubil_pi_filter.sv tubil_ctrl.sv
+RTL_COSIM   := tubil_ctrl_cosim.sv

@@ -1,0 +1,53 @@
+// =============================================================================================
+// tubil_registers.sv                       Register addresses and fields
+// =============================================================================================
+
+package tubil_registers;
+
+    // addresses
+    localparam logic [5:0] ADDRESS_CONTROL        = 6'h00;
+    localparam logic [5:0] ADDRESS_STATUS         = 6'h01;
+    localparam logic [5:0] ADDRESS_PRESET_BAND    = 6'h02;
+    localparam logic [5:0] ADDRESS_PRESET_FINE    = 6'h03;
+    localparam logic [5:0] ADDRESS_PRESET_ILFD    = 6'h04;
+    localparam logic [5:0] ADDRESS_BAND           = 6'h05;
+    localparam logic [5:0] ADDRESS_FINE           = 6'h06;
+    localparam logic [5:0] ADDRESS_ILFD           = 6'h07;
+    localparam logic [5:0] ADDRESS_SLIP_THRESHOLD = 6'h08;
+    localparam logic [5:0] ADDRESS_MONITOR_COUNT  = 6'h09;
+    localparam logic [5:0] ADDRESS_SLIP_COUNT     = 6'h0A;
+    localparam logic [5:0] ADDRESS_CENTRE         = 6'h0B;
+
+    // CONTROL fields
+    localparam int CONTROL_START        = 0;  // write 1: calibrate again from BIAS
+    localparam int CONTROL_PRESET_START = 1;  // write 1: load the presets and enter ACQUIRE
+    localparam int CONTROL_SLIP_ENABLE  = 2;  // slip_div2 outside calibration, reset 1
+    localparam int CONTROL_MODE_LOW     = 3;  // monitor mode [4:3], 0 slip watch
+    localparam int CONTROL_GEAR_LOW     = 5;  // gear override [6:5]: 0 auto, 1 acquisition, 2 tracking
+
+    // STATUS fields
+    localparam int STATUS_STATE_LOW = 0;  // [2:0]
+    localparam int STATUS_LOCK      = 3;
+    localparam int STATUS_FAIL      = 4;
+    localparam int STATUS_SLIP_FLAG = 5;
+    localparam int STATUS_TRIES_LOW = 6;  // [7:6]
+    localparam int STATUS_GEAR      = 8;  // 1 tracking
+    localparam int STATUS_SECOND    = 9;  // 1 in the ACQUIRE after CENTRE, and in TRACK
+
+    // sequencer states
+    localparam logic [2:0] STATE_BIAS    = 3'd0;
+    localparam logic [2:0] STATE_BAND    = 3'd1;
+    localparam logic [2:0] STATE_ACQUIRE = 3'd2;
+    localparam logic [2:0] STATE_CENTRE  = 3'd3;
+    localparam logic [2:0] STATE_TRACK   = 3'd4;
+    localparam logic [2:0] STATE_FAIL    = 3'd5;
+    localparam logic [2:0] STATE_MEASURE = 3'd6;  // one-shot monitor count, with the monitor modes
+
+    // reset values
+    localparam logic [15:0] RESET_CONTROL        = 16'h0004;
+    localparam logic [15:0] RESET_PRESET_BAND    = 16'd32;
+    localparam logic [15:0] RESET_PRESET_FINE    = 16'd64;
+    localparam logic [15:0] RESET_PRESET_ILFD    = 16'd8;
+    localparam logic [15:0] RESET_SLIP_THRESHOLD = 16'd16;
+
+endpackage

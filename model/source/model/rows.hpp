@@ -1,0 +1,47 @@
+// ==============================================================================================
+// rows.hpp                                      Loop model runs that give the model's figures
+// ==============================================================================================
+#pragma once
+
+#include <cstdint>
+#include <string>
+#include <vector>
+
+#include "model/tables.hpp"
+
+namespace tubil {
+
+struct RowOptions {
+    std::uint64_t seed = 1;                                       // every noisy run derives from it
+    std::vector<double> references = {97.5e6, 100.0e6, 102.5e6};  // Hz, worst taken
+};
+
+// Figures of the model rows at one corner, each the worst over the reference frequencies.
+struct RowFigures {
+    double cold_start_us = 0.0;       // reset to error < 10 ppm averaged over 2 us
+    double relock_us = 0.0;           // quarter-cycle steps of both signs, kept codes
+    double bandwidth_mhz = 0.0;       // -3 dB of the jitter transfer, noise on
+    double deterministic_pp_ps = 0.0; // noiseless tracking gear, peak to peak
+    double monitor_error_pct = 0.0;   // |reading - table frequency| / table frequency
+    double random_jitter_ps = 0.0;    // first estimate, 10 kHz to 50 MHz, says so where printed
+    std::vector<std::string> log;     // one line per case, for stderr
+};
+
+RowFigures model_rows(const Tables& tables, const RowOptions& options);
+
+// Response to a reference phase step from a locked start, the gear held in acquisition.
+struct StepStart {
+    int band = 0;
+    int fine = 0;
+    int ilfd = 0;
+    double reference = 100.0e6;   // Hz
+    double phase_error = 0.0;     // s, divided less reference at the first decision
+    double step = 20.0e-12;       // s, reference moved later by this at the step
+    int cycles_before = 10;       // reference cycles from the start to the step
+    int cycles_after = 23;        // reference cycles after the step
+};
+
+// Time error (divided less reference edge, s) at every reference edge of the run.
+std::vector<double> step_response(const Tables& tables, const StepStart& start);
+
+}  // namespace tubil

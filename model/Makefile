@@ -3,8 +3,8 @@
 # ==============================================================================================
 
 ROOT      := ..
-BUILD     := $(ROOT)/build/model
-BINARY    := $(ROOT)/build/bin/tubil_model
+BUILD     ?= $(ROOT)/build/model
+BINARY    ?= $(ROOT)/build/bin/tubil_model
 TESTS     := $(BUILD)/model_tests
 VERILATED := $(BUILD)/verilated
 
@@ -62,9 +62,10 @@ $(BUILD)/tests/%.o: tests/%.cpp $(HEADERS) $(VERILATED)/Vtubil_ctrl.h
 $(TESTS): $(TEST_OBJECTS) $(LIBRARY_OBJECTS) $(VERILATED_LIBRARY)
 	$(CXX) $(CXXFLAGS) -o $@ $(TEST_OBJECTS) $(LIBRARY_OBJECTS) $(VERILATED_LIBRARY) -pthread
 
-# Tests run from the project root, where their inputs are.
+# Tests run from the project root, where their inputs are, with the program under test in
+# TUBIL_MODEL.
 test: $(TESTS) $(BINARY)
-	cd $(ROOT) && build/model/model_tests
+	cd $(ROOT) && TUBIL_MODEL=$(abspath $(BINARY)) $(abspath $(TESTS))
 
 clean:
 	rm -rf $(BUILD) $(BINARY)

@@ -4,6 +4,7 @@
 #pragma once
 
 #include <cmath>
+#include <cstdlib>
 #include <functional>
 #include <iostream>
 #include <string>
@@ -25,6 +26,15 @@ struct Register {
 struct Failure {
     std::string what;
 };
+
+// The program under test, as the Makefile names it, so that each build tests its own.
+inline std::string program() {
+    const char* path = std::getenv("TUBIL_MODEL");
+    return path ? path : "build/bin/tubil_model";
+}
+
+// Runs a shell command with the program's path put in front of it.
+inline int run(const std::string& arguments) { return std::system((program() + " " + arguments).c_str()); }
 
 inline void that(bool condition, const std::string& what) {
     if (!condition) throw Failure{what};

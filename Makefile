@@ -4,27 +4,61 @@
 
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_RUNS    := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+CORNERS         := tt ss ff
 
-.PHONY: all logic benches test unit signoff loop clean
+# run folder of `signoff sim signoff/tubil.toml BENCH --corner CORNER`
+sim_folder = build/signoff/tubil.sim.$(1)/spec/$(1)/$(2)
+
+.PHONY: all logic programs test unit signoff loop model tables clean
 
 # ---------------------------------------------------------------------------------------------
 # Build
 # ---------------------------------------------------------------------------------------------
 
-all: logic benches
+all: logic programs
 
 logic:
 	$(MAKE) -C rtl
 
-benches:
+programs:
 	$(MAKE) -C model
 
 # ---------------------------------------------------------------------------------------------
-# Main job: the whole transistor loop at the typical corner
+# Main job: the loop bench at the typical corner
 # ---------------------------------------------------------------------------------------------
+# signoff sim exits 1 while a row of the bench is not measured yet (the power row needs the
+# logic's own power), so the job's status is the bench's own, which the program leaves in its
+# run folder. signoff's verdict on each row is printed as it is.
+LOOP_RUN := $(call sim_folder,loop,tt)
 
 loop: all
-	signoff sim signoff/tubil.toml loop --corner tt
+	@echo "loop: bench loop at tt (characterisation, model, preset search, settling and transistor runs)"
+	@rm -rf $(LOOP_RUN)
+	@signoff sim signoff/tubil.toml loop --corner tt > build/loop-sim.log 2>&1 & simulation=$$!; \
+	    tail --pid=$$simulation -n +1 -F $(LOOP_RUN)/command.log 2>/dev/null | grep --line-buffered -v ' = '; \
+	    wait $$simulation; \
+	    echo; cat build/loop-sim.log; echo; \
+	    echo "rows of this bench still on the pending list:"; \
+	    grep -E '^tubil:spec:(lock_typical|lock|model_agreement|power) ' signoff/pending | sed 's/^/  /'; \
+	    status=$$(cat $(LOOP_RUN)/exit_status 2>/dev/null || echo missing); \
+	    if [ "$$status" != 0 ]; then echo "loop: the bench did not finish its runs (status $$status)"; exit 1; fi
+
+# ---------------------------------------------------------------------------------------------
+# The loop model alone, on the committed block tables, in seconds
+# ---------------------------------------------------------------------------------------------
+
+model: programs
+	build/bin/tubil_model run tests/cases/model-tables-tt.txt
+
+# Rewrites the committed block tables from bench model at each corner (about 6 CPU-minutes each).
+tables: all
+	@for corner in $(CORNERS); do \
+	    folder=build/signoff/tubil.sim.model/spec/model/$$corner; \
+	    signoff sim signoff/tubil.toml model --corner $$corner; \
+	    test "$$(cat $$folder/exit_status 2>/dev/null)" = 0 || { echo "tables: bench model failed at $$corner"; exit 1; }; \
+	    { echo "# Written by 'make tables' from bench model at corner $$corner; do not edit."; \
+	      cat $$folder/tables.txt; } > tests/cases/model-tables-$$corner.txt || exit 1; \
+	done
 
 # ---------------------------------------------------------------------------------------------
 # Tests: unit tests, then every sign-off configuration whole

@@ -2,7 +2,9 @@
 // main.cpp                                      TUBIL model program: subcommand dispatch
 // ==============================================================================================
 #include <algorithm>
+#include <cstdlib>
 #include <exception>
+#include <fstream>
 #include <iostream>
 
 #include "command.hpp"
@@ -14,6 +16,13 @@ void usage(std::ostream& out) {
     std::sort(list.begin(), list.end(), [](const auto& a, const auto& b) { return a.name < b.name; });
     out << "usage: tubil_model COMMAND [ARGUMENTS]\n";
     for (const auto& command : list) out << "  " << command.name << std::string(10 - std::min<size_t>(command.name.size(), 9), ' ') << command.summary << "\n";
+}
+
+// Leaves the exit status in the run folder, where `make loop` reads whether the runs succeeded;
+// signoff's own exit status also counts rows that no run measures yet.
+int finish(int status) {
+    if (const char* folder = std::getenv("SIGNOFF_DIR")) std::ofstream(std::string(folder) + "/exit_status") << status << "\n";
+    return status;
 }
 
 }  // namespace
@@ -31,10 +40,10 @@ int main(int count, char** words) {
     for (const auto& command : tubil::commands()) {
         if (command.name != name) continue;
         try {
-            return command.body(std::vector<std::string>(words + 2, words + count));
+            return finish(command.body(std::vector<std::string>(words + 2, words + count)));
         } catch (const std::exception& error) {
             std::cerr << "tubil_model " << name << ": " << error.what() << "\n";
-            return 1;
+            return finish(1);
         }
     }
     std::cerr << "tubil_model: unknown command " << name << "\n";

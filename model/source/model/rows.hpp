@@ -24,7 +24,27 @@ struct RowFigures {
     double deterministic_pp_ps = 0.0; // noiseless tracking gear, peak to peak
     double monitor_error_pct = 0.0;   // |reading - table frequency| / table frequency
     double random_jitter_ps = 0.0;    // first estimate, 10 kHz to 50 MHz, says so where printed
+
+    // worst case of each row
+    double cold_start_reference = 0.0;     // Hz
+    double relock_reference = 0.0;        // Hz
+    double relock_step = 0.0;             // s, signed, positive moves the reference later
+    int relock_fine = 0;                  // kept fine code before the step
+    double bandwidth_reference = 0.0;     // Hz
+    double deterministic_reference = 0.0; // Hz
+    double monitor_reference = 0.0;       // Hz
+    double random_jitter_reference = 0.0; // Hz
+
     std::vector<std::string> log;     // one line per case, for stderr
+    std::vector<std::string> misses;  // cases that could not be measured; any one fails the run
+};
+
+// Keeps the largest value offered and the case that gave it.
+struct Worst {
+    double value = 0.0;
+    double reference = 0.0;
+    bool found = false;
+    void offer(double candidate, double candidate_reference);
 };
 
 RowFigures model_rows(const Tables& tables, const RowOptions& options);

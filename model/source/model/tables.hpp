@@ -47,9 +47,10 @@ struct Tables {
 
     double checker_filter_corner = 0.0;  // Hz, slip_filter
     double checker_hysteresis = 0.0;     // V, slip_comp
-    double checker_beat_swing = 0.0;     // V, peak filtered XOR level in a beat
+    double checker_beat_swing = 0.0;     // V, peak filtered XOR level of a slow beat
 
     double divider_delay = 0.0;          // s, DCO edge to divided edge at the detector
+    double dac_delay = 0.0;              // s, logic code update to the DCO's new frequency
 };
 
 // Text form: "name = value" lines and "dco BAND FINE HZ" and "ilfd CODE FREE LOW HIGH" rows, '#'

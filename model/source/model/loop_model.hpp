@@ -1,0 +1,91 @@
+// ==============================================================================================
+// loop_model.hpp                                Event-driven loop around the Verilated logic
+// ==============================================================================================
+#pragma once
+
+#include <cstdint>
+#include <functional>
+#include <memory>
+
+#include "model/tables.hpp"
+
+namespace tubil {
+
+// One reference cycle as seen at its rising edge.
+struct CycleRecord {
+    long cycle = 0;               // rising edges since the model was built
+    double time = 0.0;            // s, reference rising edge at the detector
+    double time_error = 0.0;      // s, nearest divided rising edge less the reference edge; NaN if none within half a cycle
+    double dco_phase = 0.0;       // DCO cycles since the model was built, at the reference edge
+    double dco_frequency = 0.0;   // Hz, table frequency of the applied codes, slip_div2 shift included
+    int band = 0;                 // codes applied to the DCO and ILFD
+    int fine = 0;
+    int ilfd = 0;
+    int state = 0;                // sequencer state, registers::state_*
+    bool gear = false;            // 1 tracking
+    bool lock = false;
+    bool slip_flag = false;
+    bool early = false;           // detector output sampled by the logic in this cycle
+    bool slip = false;            // checker comparator output
+    bool ilfd_locked = false;     // DCO inside the ILFD's locking range
+};
+
+// Random sources; a noiseless run turns every one off, the metastability coin included.
+struct NoiseSources {
+    bool dco = true;              // white FM from the tables' first estimate at 1 MHz
+    bool detector = true;         // input-referred rms time error
+    bool metastability = true;    // seeded coin inside the detector's window
+};
+
+class Plant;
+class Logic;
+
+class LoopModel {
+public:
+    LoopModel(const Tables& tables, std::uint64_t seed);
+    ~LoopModel();
+    LoopModel(const LoopModel&) = delete;
+    LoopModel& operator=(const LoopModel&) = delete;
+
+    // reset and release
+    void reset(int cycles = 4);   // rst_n low over this many reference cycles, then held low
+    void release();               // rst_n high from the next rising edge
+
+    // Runs a count of reference cycles; each, if given, sees every cycle's record.
+    const CycleRecord& run(long cycles, const std::function<void(const CycleRecord&)>& each = nullptr);
+
+    // Runs until done returns true or the count ends; returns the cycles run, or -1 at the count.
+    long run_until(long limit, const std::function<bool(const CycleRecord&)>& done);
+
+    // reference
+    void set_reference(double frequency);                   // Hz, from the next edge
+    void step_reference(double delay);                      // s, every later edge moves later by this
+    void set_reference_tone(double amplitude, double frequency);  // s peak, Hz; amplitude 0 ends it
+
+    // Places the next reference edge so that the coming divided edge is phase_error after it.
+    void place_reference(double phase_error);
+
+    // Registers: a write takes one reference cycle (applied on its rising edge); a read does not
+    // advance time.
+    void write_register(unsigned address, unsigned value);
+    unsigned read_register(unsigned address);
+
+    // test and row hooks
+    void force_ilfd(int code, const IlfdPoint& point);      // replaces that trim code's table entry
+    void set_dco_offset(double frequency);                  // Hz added to every table frequency
+    void set_noise(const NoiseSources& sources);
+
+    const CycleRecord& last() const;
+    double time() const;
+    double reference_frequency() const;
+    const Tables& tables() const;
+
+private:
+    struct State;
+    std::unique_ptr<State> state_;
+};
+
+// Table frequency of a DCO code (Hz), interpolated as tables.hpp describes.
+double dco_frequency(const Tables& tables, int band, int fine);
+
+}  // namespace tubil

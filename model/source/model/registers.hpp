@@ -1,0 +1,60 @@
+// ==============================================================================================
+// registers.hpp                                 Register map of the loop logic
+// ==============================================================================================
+#pragma once
+
+// Mirrors rtl/tubil_registers.sv; a change there must be made here too.
+namespace tubil::registers {
+
+// addresses
+constexpr unsigned control = 0x00;
+constexpr unsigned status = 0x01;
+constexpr unsigned preset_band = 0x02;
+constexpr unsigned preset_fine = 0x03;
+constexpr unsigned preset_ilfd = 0x04;
+constexpr unsigned band = 0x05;
+constexpr unsigned fine = 0x06;
+constexpr unsigned ilfd = 0x07;
+constexpr unsigned slip_threshold = 0x08;
+constexpr unsigned monitor_count = 0x09;
+constexpr unsigned slip_count = 0x0A;
+constexpr unsigned centre = 0x0B;
+
+// CONTROL fields
+constexpr unsigned control_start = 1u << 0;
+constexpr unsigned control_preset_start = 1u << 1;
+constexpr unsigned control_slip_enable = 1u << 2;
+constexpr int control_mode_low = 3;  // [4:3], 0 slip watch
+constexpr int control_gear_low = 5;  // [6:5]
+constexpr unsigned gear_auto = 0;
+constexpr unsigned gear_acquisition = 1;
+constexpr unsigned gear_tracking = 2;
+
+// STATUS fields
+constexpr int status_state_low = 0;  // [2:0]
+constexpr unsigned status_lock = 1u << 3;
+constexpr unsigned status_fail = 1u << 4;
+constexpr unsigned status_slip_flag = 1u << 5;
+constexpr int status_tries_low = 6;  // [7:6]
+constexpr unsigned status_gear = 1u << 8;
+constexpr unsigned status_second = 1u << 9;
+
+// sequencer states
+constexpr int state_bias = 0;
+constexpr int state_band = 1;
+constexpr int state_acquire = 2;
+constexpr int state_centre = 3;
+constexpr int state_track = 4;
+constexpr int state_fail = 5;
+constexpr int state_measure = 6;
+
+// reset values
+constexpr unsigned reset_control = 0x0004;
+constexpr unsigned reset_preset_band = 32;
+constexpr unsigned reset_preset_fine = 64;
+constexpr unsigned reset_preset_ilfd = 8;
+constexpr unsigned reset_slip_threshold = 16;
+
+const char* state_name(int state);
+
+}  // namespace tubil::registers

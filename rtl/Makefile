@@ -1,5 +1,5 @@
 # ==============================================================================================
-# Makefile                                  Verilated loop control and its unit bench
+# Makefile                                  Verilated loop control, unit and reset benches, timing
 # ==============================================================================================
 
 ROOT    := ..
@@ -8,13 +8,19 @@ include sources.mk
 SOURCES := $(RTL_SOURCES) $(RTL_COSIM)
 COSIM   := $(BUILD)/tubil_ctrl_cosim.so
 UNIT    := $(BUILD)/tubil_ctrl_unit
+RESET   := $(BUILD)/tubil_ctrl_reset
 
 # Lock window of the ngspice loop benches, short so that lock comes within about 1 us.
 LOOP_LOCK_WINDOW := 32
 
 VERILATOR_FLAGS := --top-module tubil_ctrl_cosim -GLOCK_WINDOW=$(LOOP_LOCK_WINDOW)
 
-.PHONY: all lint test clean
+# Icarus prints a "sorry" line for every constant part-select of a struct in an always_comb;
+# it only widens the sensitivity list, so those lines are dropped.
+ICARUS := iverilog -g2012 -Wall -Wno-timescale
+ICARUS_FILTER := grep -v 'sorry: constant selects in always_\* processes' || true
+
+.PHONY: all lint test reset timing clean
 
 all: $(COSIM)
 
@@ -25,6 +31,7 @@ lint: $(BUILD)/lint.done
 
 $(BUILD)/lint.done: $(SOURCES)
 	@mkdir -p $(BUILD)
+	verilator --lint-only -Wall --top-module tubil_ctrl $(RTL_SOURCES)
 	verilator --lint-only -Wall --top-module tubil_ctrl_cosim $(SOURCES)
 	verilator --lint-only -Wall $(VERILATOR_FLAGS) $(SOURCES)
 	touch $@
@@ -43,15 +50,36 @@ $(COSIM): $(SOURCES) $(BUILD)/lint.done
 	mv $(BUILD)/vlnggen/.so $@
 
 # ---------------------------------------------------------------------------------------------
-# Unit bench
+# Unit bench and reset test
 # ---------------------------------------------------------------------------------------------
 test: $(UNIT)
 	vvp -n $(UNIT)
 
-$(UNIT): $(SOURCES) tests/tubil_ctrl_unit.sv
+$(UNIT): $(RTL_SOURCES) tests/tubil_ctrl_unit.sv
 	@mkdir -p $(BUILD)
-	iverilog -g2012 -Wall -Wno-timescale -o $@ $(RTL_SOURCES) \
-	    tests/tubil_ctrl_unit.sv
+	$(ICARUS) -o $@ $(RTL_SOURCES) tests/tubil_ctrl_unit.sv 2>&1 | $(ICARUS_FILTER)
+	@test -f $@
+
+# Prints unknown_outputs = N; fails when the simulation cannot run.
+reset: $(RESET)
+	vvp -n $(RESET)
+
+$(RESET): $(RTL_SOURCES) tests/tubil_ctrl_reset.sv
+	@mkdir -p $(BUILD)
+	rm -f $@
+	$(ICARUS) -o $@ $(RTL_SOURCES) tests/tubil_ctrl_reset.sv 2>&1 | $(ICARUS_FILTER)
+	@test -f $@
+
+# ---------------------------------------------------------------------------------------------
+# Decision path timing: Yosys and ABC for sky130hd, OpenSTA at ss_100C_1v60
+# ---------------------------------------------------------------------------------------------
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+
+timing:
+	@test -f $(LIBERTY) || { echo "timing: no Liberty at $(LIBERTY)"; exit 1; }
+	@mkdir -p $(BUILD)/timing
+	cd timing && TMPDIR=/tmp LIBERTY=$(LIBERTY) SOURCES="$(addprefix $(abspath .)/,$(RTL_SOURCES))" \
+	    BUILD=$(abspath $(BUILD))/timing ./timing.sh
 
 clean:
 	rm -rf $(BUILD)

@@ -1,232 +1,834 @@
 // =============================================================================================
-// tubil_ctrl.sv                            Loop control of the TUBIL PLL
+// tubil_ctrl.sv                            Loop control and sequencer of the TUBIL PLL
 // =============================================================================================
 
 module tubil_ctrl
     import tubil_gains::FRACTION_BITS;
+    import tubil_loop::*;
+    import tubil_registers::*;
 #(
-    parameter int LOCK_WINDOW   = 256,
-    parameter int RUN_LOCK      = 8,
-    parameter int RUN_TRACK     = 32,
-    parameter int DIVIDER_DELAY = 4
+    parameter int LOCK_WINDOW    = 256,
+    parameter int RUN_LOCK       = 8,
+    parameter int RUN_TRACK      = 32,
+    parameter int BIAS_CYCLES    = 200,
+    parameter int PROBE_SETTLE   = 8,
+    parameter int PROBE_CYCLES   = 512,
+    parameter int ACQUIRE_LIMIT  = 2048,
+    parameter int CENTRE_SETTLE  = 32,
+    parameter int SLIP_WINDOW    = 128,
+    parameter int MONITOR_CYCLES = 4096,
+    parameter int TRIES          = 3
 ) (
-    input  logic       ref_clk,
-    input  logic       rst_n,
-    input  logic       early,
-    input  logic       slip,
-    input  logic       div_clk,
-    input  logic [2:0] div_state,
-    input  logic [5:0] preset_band,
-    input  logic [6:0] preset_fine,
-    input  logic [3:0] preset_ilfd,
-    output logic [5:0] band,
-    output logic [6:0] fine,
-    output logic [3:0] ilfd,
-    output logic       div_rst_n,
-    output logic       en_bias,
-    output logic       en_dco,
-    output logic       en_slip,
-    output logic       lock,
-    output logic       gear
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic        early,
+    input  logic        slip,
+    input  logic        div_clk,
+    input  logic [2:0]  div_state,
+    input  logic        reg_sel,
+    input  logic        reg_write,
+    input  logic [5:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    output logic [15:0] reg_rdata,
+    output logic [5:0]  band,
+    output logic [6:0]  fine,
+    output logic [3:0]  ilfd,
+    output logic        div_rst_n,
+    output logic        en_bias,
+    output logic        en_dco,
+    output logic        en_slip_div2,
+    output logic        en_checker,
+    output logic        lock,
+    output logic        slip_flag,
+    output logic        gear,
+    output logic [2:0]  state
 );
 
     // -----------------------------------------------------------------------------------------
     // Sizes
     // -----------------------------------------------------------------------------------------
-    localparam int CODE_BITS   = 7;
-    localparam int VALUE_BITS  = CODE_BITS + FRACTION_BITS;
-    localparam int WINDOW_BITS = $clog2(LOCK_WINDOW);
-    localparam int RUN_BITS    = $clog2(RUN_TRACK) + 1;
-    localparam int START_BITS  = $clog2(DIVIDER_DELAY) + 1;
+    localparam int RELOCK_WINDOW = LOCK_WINDOW / 2;
+    localparam int TIMER_BITS    = 12;
+    localparam int SLIP_BITS     = $clog2(SLIP_WINDOW + 1);
 
-    localparam logic [RUN_BITS-1:0]    RUN_MAX      = {RUN_BITS{1'b1}};
-    localparam logic [WINDOW_BITS-1:0] WINDOW_LAST  = WINDOW_BITS'(LOCK_WINDOW - 1);
-    localparam logic [START_BITS-1:0]  RELEASE_LAST = START_BITS'(DIVIDER_DELAY - 1);
+    localparam logic [TIMER_BITS-1:0] BIAS_LAST          = TIMER_BITS'(BIAS_CYCLES - 1);
+    localparam logic [TIMER_BITS-1:0] PROBE_SETTLE_LAST  = TIMER_BITS'(PROBE_SETTLE - 1);
+    localparam logic [TIMER_BITS-1:0] PROBE_LAST         = TIMER_BITS'(PROBE_CYCLES - 1);
+    localparam logic [TIMER_BITS-1:0] ACQUIRE_LAST       = TIMER_BITS'(ACQUIRE_LIMIT - 1);
+    localparam logic [TIMER_BITS-1:0] CENTRE_SETTLE_LAST = TIMER_BITS'(CENTRE_SETTLE - 1);
+    localparam logic [TIMER_BITS-1:0] SLIP_LAST          = TIMER_BITS'(SLIP_WINDOW - 1);
+    localparam logic [TIMER_BITS-1:0] MONITOR_LAST       = TIMER_BITS'(MONITOR_CYCLES - 1);
+    localparam logic [15:0]           PROBE_TARGET       = 16'(8 * PROBE_CYCLES);
+    localparam logic [1:0]            TRIES_LAST         = 2'(TRIES - 1);
+    localparam logic [5:0]            BAND_START         = 6'd32;
 
-    // The window mean is loaded into the integrator by a shift.
-    if (LOCK_WINDOW != (1 << WINDOW_BITS) || WINDOW_BITS > FRACTION_BITS || WINDOW_BITS < 1)
-    begin : gen_window_check
-        $error("LOCK_WINDOW must be a power of two from 2 to 2^FRACTION_BITS");
+    if (BIAS_CYCLES < 1 || PROBE_SETTLE < 4 || PROBE_CYCLES > 4095 || ACQUIRE_LIMIT > 4096
+        || CENTRE_SETTLE < 1 || SLIP_WINDOW > 4096 || MONITOR_CYCLES > 4096
+        || 8 * MONITOR_CYCLES * 5 / 4 > 65535 || TRIES < 1 || TRIES > 3)
+    begin : gen_count_check
+        $error("a count parameter is outside its counter");
     end
-    if (RUN_TRACK <= RUN_LOCK) begin : gen_run_check
-        $error("RUN_TRACK must exceed RUN_LOCK");
-    end
 
-    // Not used by this loop; the monitor and slip watch read them.
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic unused_inputs;
-    assign unused_inputs = slip ^ div_clk ^ (^div_state);
-    /* verilator lint_on UNUSEDSIGNAL */
+    function automatic loop_state_t loop_reset();
+        loop_state_t reset_state;
+        reset_state           = '0;
+        reset_state.integral  = VALUE_BITS'(FINE_MID) << FRACTION_BITS;
+        reset_state.fine      = FINE_MID;
+        reset_state.band_kept = BAND_START;
+        reset_state.band      = BAND_START;
+        reset_state.ilfd      = ilfd_of_band(BAND_START);
+        return reset_state;
+    endfunction
 
     // -----------------------------------------------------------------------------------------
-    // Enables
+    // Register block (rising edge)
     // -----------------------------------------------------------------------------------------
-    assign en_bias = 1'b1;
-    assign en_dco  = 1'b1;
-    assign en_slip = 1'b1;
+    logic                           write;
+    logic                           control_write;
+    logic                           preset_write;
+    logic                           control_slip_enable;
+    logic [1:0]                     control_mode;
+    logic [1:0]                     control_gear;
+    logic [PRESET_BAND_BITS-1:0]    preset_band;
+    logic [PRESET_FINE_BITS-1:0]    preset_fine;
+    logic [PRESET_ILFD_BITS-1:0]    preset_ilfd;
+    logic [SLIP_THRESHOLD_BITS-1:0] slip_threshold;
+    logic                           start_request;
+    logic                           preset_request;
+
+    assign write         = reg_sel && reg_write;
+    assign control_write = write && reg_addr == ADDRESS_CONTROL;
+    assign preset_write  = control_write && reg_wdata[CONTROL_PRESET_START];
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            control_slip_enable <= RESET_CONTROL[CONTROL_SLIP_ENABLE];
+            control_mode        <= RESET_CONTROL[CONTROL_MODE_LOW +: 2];
+            control_gear        <= RESET_CONTROL[CONTROL_GEAR_LOW +: 2];
+            preset_band         <= RESET_PRESET_BAND[PRESET_BAND_BITS-1:0];
+            preset_fine         <= RESET_PRESET_FINE[PRESET_FINE_BITS-1:0];
+            preset_ilfd         <= RESET_PRESET_ILFD[PRESET_ILFD_BITS-1:0];
+            slip_threshold      <= RESET_SLIP_THRESHOLD[SLIP_THRESHOLD_BITS-1:0];
+            start_request       <= 1'b0;
+            preset_request      <= 1'b0;
+        end else begin
+            // preset start wins over start in one write
+            start_request  <= control_write && reg_wdata[CONTROL_START] && !preset_write;
+            preset_request <= preset_write;
+            if (write) begin
+                case (reg_addr)
+                    ADDRESS_CONTROL: begin
+                        control_slip_enable <= reg_wdata[CONTROL_SLIP_ENABLE];
+                        control_mode        <= reg_wdata[CONTROL_MODE_LOW +: 2];
+                        control_gear        <= reg_wdata[CONTROL_GEAR_LOW +: 2];
+                    end
+                    ADDRESS_PRESET_BAND:    preset_band    <= reg_wdata[PRESET_BAND_BITS-1:0];
+                    ADDRESS_PRESET_FINE:    preset_fine    <= reg_wdata[PRESET_FINE_BITS-1:0];
+                    ADDRESS_PRESET_ILFD:    preset_ilfd    <= reg_wdata[PRESET_ILFD_BITS-1:0];
+                    ADDRESS_SLIP_THRESHOLD: slip_threshold <= reg_wdata[SLIP_THRESHOLD_BITS-1:0];
+                    default: ;
+                endcase
+            end
+        end
+    end
 
     // -----------------------------------------------------------------------------------------
     // Divider release (rising edge)
     // -----------------------------------------------------------------------------------------
     // Release the divider on a rising edge: a divider whose first rising edge comes one whole
     // period after release then meets the next rising edge of the reference within its path
-    // delay. The loop starts one rising edge later, on the first valid decision.
-    logic [START_BITS-1:0] start_count;
-    logic                  running;
+    // delay. A preset start releases it at the write's own edge, so that the loop takes its
+    // first decision one rising edge later.
+    logic divider_run;
 
     always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n) begin
-            start_count <= '0;
-            div_rst_n   <= 1'b0;
-            running     <= 1'b0;
-        end else if (!div_rst_n) begin
-            if (start_count == RELEASE_LAST)
-                div_rst_n <= 1'b1;
-            else
-                start_count <= start_count + 1'b1;
-        end else begin
-            running <= 1'b1;
-        end
-    end
-
-    // -----------------------------------------------------------------------------------------
-    // Loop state (falling edge)
-    // -----------------------------------------------------------------------------------------
-    // The detector decides on the rising edge and settles within 2 ns, so early is taken here
-    // on the falling edge. This puts half a reference cycle of delay in the loop instead of one.
-    logic [5:0]                       band_code;
-    logic [6:0]                       fine_code;
-    logic [3:0]                       ilfd_code;
-    logic                             loaded;
-    logic [VALUE_BITS-1:0]            integral;
-    logic [FRACTION_BITS-1:0]         residue;
-    logic                             early_last;
-    logic [RUN_BITS-1:0]              run_length;
-    logic [WINDOW_BITS-1:0]           window_count;
-    logic [CODE_BITS+WINDOW_BITS-1:0] window_sum;
-    logic                             tracking;
-
-    // run of equal decisions
-    logic [RUN_BITS-1:0] run_next;
-
-    always_comb begin
-        if (run_length == '0 || early != early_last)
-            run_next = RUN_BITS'(1);
-        else if (run_length == RUN_MAX)
-            run_next = RUN_MAX;
+        if (!rst_n)
+            div_rst_n <= 1'b0;
         else
-            run_next = run_length + 1'b1;
+            div_rst_n <= divider_run || preset_write;
     end
 
-    // gear change
-    // Lock: no run longer than RUN_LOCK for LOCK_WINDOW decisions. The integrator then takes
-    // the mean code of that window, which holds the phase, because the acquisition gear leaves
-    // it up to a few tenths of an LSB off and the tracking gear would take microseconds to
-    // walk it back.
-    //
-    // Loss of lock: a run of RUN_TRACK in the tracking gear. RUN_TRACK x beta_track must exceed
-    // 6 x the 0.1 ps rms time error of detector and DCO so that noise never flips the gear:
-    // beta_track = 1/8 x 190 kHz / 3.2 GHz x 10 ns = 0.074 ps, and 32 x 0.074 ps = 2.4 ps
-    // against 0.6 ps. Locked, the behavioural loop's runs stay at 7 or below.
-    logic                             long_run;
-    logic                             window_full;
-    logic                             lock_now;
-    logic                             unlock_now;
-    logic                             tracking_next;
-    logic [CODE_BITS+WINDOW_BITS-1:0] window_total;
-    logic [VALUE_BITS-1:0]            window_mean;
+    // -----------------------------------------------------------------------------------------
+    // Divider count and slip transitions (falling edge)
+    // -----------------------------------------------------------------------------------------
+    logic [15:0] eighths;
 
-    assign long_run      = run_next > RUN_BITS'(RUN_LOCK);
-    assign window_full   = window_count == WINDOW_LAST;
-    assign lock_now      = !tracking && !long_run && window_full;
-    assign unlock_now    = tracking && run_next >= RUN_BITS'(RUN_TRACK);
-    assign tracking_next = lock_now || (tracking && !unlock_now);
-    assign window_total  = window_sum + {{WINDOW_BITS{1'b0}}, fine_code};
-    assign window_mean   = VALUE_BITS'(window_total) << (FRACTION_BITS - WINDOW_BITS);
-
-    // PI filter and delta-sigma
-    // A run longer than RUN_LOCK in the acquisition gear adds KP_BOOST to the proportional
-    // path and holds the integrator, so the phase slews fast without winding the integrator
-    // up; the first reversal drops the boost.
-    logic [VALUE_BITS-1:0]    integral_next;
-    logic [VALUE_BITS-1:0]    value;
-    logic [CODE_BITS-1:0]     code;
-    logic [FRACTION_BITS-1:0] residue_next;
-
-    tubil_pi_filter #(
-        .CODE_BITS(CODE_BITS)
-    ) filter (
-        .integral             (integral),
-        .early                (early),
-        .integral_tracking    (tracking),
-        .integral_hold        (long_run),
-        .load                 (lock_now),
-        .load_value           (window_mean),
-        .proportional_tracking(tracking_next),
-        .boost                (long_run),
-        .integral_next        (integral_next),
-        .value                (value)
+    tubil_divider_count divider_count (
+        .ref_clk  (ref_clk),
+        .rst_n    (rst_n),
+        .div_clk  (div_clk),
+        .div_state(div_state),
+        .eighths  (eighths)
     );
 
-    tubil_delta_sigma #(
-        .CODE_BITS    (CODE_BITS),
-        .FRACTION_BITS(FRACTION_BITS)
-    ) modulator (
-        .value       (value),
-        .residue     (residue),
-        .code        (code),
-        .residue_next(residue_next)
-    );
+    // slip_comp decides on the rising edge; two stages all the same for a slow comparator
+    logic slip_meta;
+    logic slip_sync;
+    logic slip_last;
+    logic transition;
 
-    // registers
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            loaded       <= 1'b0;
-            integral     <= '0;
-            residue      <= '0;
-            fine_code    <= '0;
-            band_code    <= '0;
-            ilfd_code    <= '0;
-            early_last   <= 1'b0;
-            run_length   <= '0;
-            window_count <= '0;
-            window_sum   <= '0;
-            tracking     <= 1'b0;
-        end else if (!running) begin
-            loaded       <= 1'b1;
-            integral     <= VALUE_BITS'(preset_fine) << FRACTION_BITS;
-            residue      <= '0;
-            fine_code    <= preset_fine;
-            band_code    <= preset_band;
-            ilfd_code    <= preset_ilfd;
-            early_last   <= 1'b0;
-            run_length   <= '0;
-            window_count <= '0;
-            window_sum   <= '0;
-            tracking     <= 1'b0;
+            slip_meta <= 1'b0;
+            slip_sync <= 1'b0;
+            slip_last <= 1'b0;
         end else begin
-            integral   <= integral_next;
-            residue    <= residue_next;
-            fine_code  <= code;
-            early_last <= early;
-            run_length <= run_next;
-            tracking   <= tracking_next;
-
-            if (tracking || long_run || window_full) begin
-                window_count <= '0;
-                window_sum   <= '0;
-            end else begin
-                window_count <= window_count + 1'b1;
-                window_sum   <= window_total;
-            end
+            slip_meta <= slip;
+            slip_sync <= slip_meta;
+            slip_last <= slip_sync;
         end
     end
 
-    // The presets reach the outputs until the registers hold them, reset included.
-    assign band = loaded ? band_code : preset_band;
-    assign fine = loaded ? fine_code : preset_fine;
-    assign ilfd = loaded ? ilfd_code : preset_ilfd;
-    assign gear = tracking;
-    assign lock = tracking;
+    assign transition = en_checker && slip_sync != slip_last;
+
+    // -----------------------------------------------------------------------------------------
+    // Monitor: divider count over MONITOR_CYCLES, checker transitions over SLIP_WINDOW
+    // -----------------------------------------------------------------------------------------
+    logic [TIMER_BITS-1:0] monitor_timer;
+    logic [15:0]           monitor_start;
+    logic [15:0]           monitor_count;
+    logic [TIMER_BITS-1:0] slip_timer;
+    logic [SLIP_BITS-1:0]  slip_transitions;
+    logic [SLIP_BITS-1:0]  slip_count;
+    logic                  slip_done;
+    logic                  slip_restart;
+    logic                  slip_over;
+
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            monitor_timer <= '0;
+            monitor_start <= '0;
+            monitor_count <= '0;
+        end else if (monitor_timer == MONITOR_LAST) begin
+            monitor_timer <= '0;
+            monitor_start <= eighths;
+            monitor_count <= eighths - monitor_start;
+        end else begin
+            monitor_timer <= monitor_timer + 1'b1;
+        end
+    end
+
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            slip_timer       <= '0;
+            slip_transitions <= '0;
+            slip_count       <= '0;
+            slip_done        <= 1'b0;
+        end else if (slip_restart) begin
+            slip_timer       <= '0;
+            slip_transitions <= '0;
+            slip_done        <= 1'b0;
+        end else if (slip_timer == SLIP_LAST) begin
+            slip_timer       <= '0;
+            slip_transitions <= '0;
+            slip_count       <= slip_transitions + SLIP_BITS'(transition);
+            slip_done        <= 1'b1;
+        end else begin
+            slip_timer       <= slip_timer + 1'b1;
+            slip_transitions <= slip_transitions + SLIP_BITS'(transition);
+            slip_done        <= 1'b0;
+        end
+    end
+
+    assign slip_over = 16'(slip_count) > 16'(slip_threshold);
+
+    // -----------------------------------------------------------------------------------------
+    // Loop (falling edge)
+    // -----------------------------------------------------------------------------------------
+    // The detector decides on the rising edge and settles within 2 ns, so early is taken on
+    // the falling edge, half a reference cycle of loop delay. Both next states are computed
+    // from registered state, so early only selects between them (design review R17).
+    loop_state_t   loop;
+    loop_state_t   next_early;
+    loop_state_t   next_late;
+    loop_mode_t    mode;
+    loop_command_t command;
+    loop_command_t command_applied;
+    logic [1:0]    gear_override;
+    logic [2:0]    sequence_state;
+
+    // A preset start loads at the falling edge after its write, with the divider's release.
+    always_comb begin
+        command_applied = command;
+        if (preset_request) begin
+            command_applied      = COMMAND_NONE;
+            command_applied.load = 1'b1;
+            command_applied.band = preset_band;
+            command_applied.fine = preset_fine;
+            command_applied.ilfd = preset_ilfd;
+        end
+    end
+
+    assign mode.update        = sequence_state == STATE_ACQUIRE || sequence_state == STATE_CENTRE
+                                || sequence_state == STATE_TRACK;
+    assign mode.acquire       = sequence_state == STATE_ACQUIRE;
+    assign mode.centre        = sequence_state == STATE_CENTRE;
+    assign mode.track         = sequence_state == STATE_TRACK;
+    assign mode.gear_override = gear_override;
+
+    tubil_loop_step #(
+        .LOCK_WINDOW  (LOCK_WINDOW),
+        .RELOCK_WINDOW(RELOCK_WINDOW),
+        .RUN_LOCK     (RUN_LOCK),
+        .RUN_TRACK    (RUN_TRACK)
+    ) step_early (
+        .state  (loop),
+        .mode   (mode),
+        .command(command_applied),
+        .early  (1'b1),
+        .next   (next_early)
+    );
+
+    tubil_loop_step #(
+        .LOCK_WINDOW  (LOCK_WINDOW),
+        .RELOCK_WINDOW(RELOCK_WINDOW),
+        .RUN_LOCK     (RUN_LOCK),
+        .RUN_TRACK    (RUN_TRACK)
+    ) step_late (
+        .state  (loop),
+        .mode   (mode),
+        .command(command_applied),
+        .early  (1'b0),
+        .next   (next_late)
+    );
+
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            loop <= loop_reset();
+        else
+            loop <= early ? next_early : next_late;
+    end
+
+    // -----------------------------------------------------------------------------------------
+    // Sequencer (falling edge)
+    // -----------------------------------------------------------------------------------------
+    logic                  second;
+    logic [TIMER_BITS-1:0] timer;
+    logic [1:0]            tries;
+    logic                  enable_applied;
+    logic [1:0]            mode_applied;
+    logic                  slip_armed;
+    logic                  slip_flag_held;
+
+    // band search
+    logic [2:0]            probe;
+    logic                  probe_counting;
+    logic [5:0]            search_band;
+    logic [5:0]            probe_band;
+    logic [15:0]           probe_start;
+    logic [5:0]            last_band;
+    logic [15:0]           last_distance;
+
+    // centring
+    localparam logic [1:0] PHASE_SETTLE = 2'd0;
+    localparam logic [1:0] PHASE_ARM    = 2'd1;
+    localparam logic [1:0] PHASE_COUNT  = 2'd2;
+
+    logic [1:0]            centre_phase;
+    logic                  centre_down;
+    logic [3:0]            centre_map;
+    logic [3:0]            centre_code;
+    logic [3:0]            centre_low;
+    logic [3:0]            centre_high;
+    logic [3:0]            centre_kept;
+    logic [VALUE_BITS-1:0] saved_integral;
+
+    // next values
+    logic [2:0]            sequence_state_next;
+    logic                  second_next;
+    logic [TIMER_BITS-1:0] timer_next;
+    logic [1:0]            tries_next;
+    logic                  divider_run_next;
+    logic                  enable_applied_next;
+    logic [1:0]            mode_applied_next;
+    logic                  slip_armed_next;
+    logic                  slip_flag_next;
+    logic                  slip_restart_next;
+    loop_command_t         command_next;
+    logic [2:0]            probe_next;
+    logic                  probe_counting_next;
+    logic [5:0]            search_band_next;
+    logic [5:0]            probe_band_next;
+    logic [15:0]           probe_start_next;
+    logic [5:0]            last_band_next;
+    logic [15:0]           last_distance_next;
+    logic [1:0]            centre_phase_next;
+    logic                  centre_down_next;
+    logic [3:0]            centre_map_next;
+    logic [3:0]            centre_code_next;
+    logic [3:0]            centre_low_next;
+    logic [3:0]            centre_high_next;
+    logic [3:0]            centre_kept_next;
+    logic [VALUE_BITS-1:0] saved_integral_next;
+
+    // probe arithmetic
+    logic [15:0] probe_count;
+    logic [15:0] probe_distance;
+    logic        probe_slow;
+    logic [5:0]  probe_bit;
+    logic [5:0]  search_result;
+    logic [5:0]  seventh_band;
+    logic [5:0]  chosen_band;
+
+    assign probe_count    = eighths - probe_start;
+    assign probe_slow     = probe_count < PROBE_TARGET;
+    assign probe_distance = probe_slow ? PROBE_TARGET - probe_count : probe_count - PROBE_TARGET;
+    assign probe_bit      = 6'd1 << (3'd5 - probe);
+    assign search_result  = probe_slow ? probe_band : search_band;
+    // after the sixth probe the nearer of search_result and search_result + 1 is still open
+    assign seventh_band   = (probe_slow && probe_band != BAND_MAX) ? probe_band + 1'b1 : search_result;
+    assign chosen_band    = probe_distance < last_distance  ? probe_band
+                          : probe_distance == last_distance ? (probe_band < last_band ? probe_band : last_band)
+                          :                                   last_band;
+
+    // centring arithmetic
+    logic [4:0] run_sum;
+    logic [3:0] run_floor;
+    logic [3:0] run_middle;
+    logic       trial_pass;
+
+    // An even run has two middle codes: keep the one nearer the map's code.
+    assign run_sum    = {1'b0, centre_low} + {1'b0, centre_high};
+    assign run_floor  = run_sum[4:1];
+    assign run_middle = (!run_sum[0] || centre_map <= run_floor) ? run_floor : run_floor + 1'b1;
+    assign trial_pass = !slip_over;
+
+    // transitions
+    logic       enter_bias;
+    logic       enter_band;
+    logic       enter_centre;
+    logic       enter_second;
+    logic       enter_track;
+    logic       failed_try;
+    logic       centre_trial;
+    logic [3:0] centre_trial_code;
+    logic       centre_finish;
+    logic       centre_restore;
+
+    always_comb begin
+        sequence_state_next = sequence_state;
+        second_next         = second;
+        timer_next          = timer + 1'b1;
+        tries_next          = tries;
+        divider_run_next    = divider_run;
+        enable_applied_next = enable_applied;
+        mode_applied_next   = second ? control_mode : mode_applied;
+        slip_armed_next     = slip_armed;
+        slip_flag_next      = slip_flag_held;
+        slip_restart_next   = 1'b0;
+        command_next        = COMMAND_NONE;
+        probe_next          = probe;
+        probe_counting_next = probe_counting;
+        search_band_next    = search_band;
+        probe_band_next     = probe_band;
+        probe_start_next    = probe_start;
+        last_band_next      = last_band;
+        last_distance_next  = last_distance;
+        centre_phase_next   = centre_phase;
+        centre_down_next    = centre_down;
+        centre_map_next     = centre_map;
+        centre_code_next    = centre_code;
+        centre_low_next     = centre_low;
+        centre_high_next    = centre_high;
+        centre_kept_next    = centre_kept;
+        saved_integral_next = saved_integral;
+
+        enter_bias        = 1'b0;
+        enter_band        = 1'b0;
+        enter_centre      = 1'b0;
+        enter_second      = 1'b0;
+        enter_track       = 1'b0;
+        failed_try        = 1'b0;
+        centre_trial      = 1'b0;
+        centre_trial_code = centre_code;
+        centre_finish     = 1'b0;
+        centre_restore    = 1'b0;
+
+        case (sequence_state)
+            // ---------------------------------------------------------------------------------
+            STATE_BIAS: begin
+                if (timer == BIAS_LAST)
+                    enter_band = 1'b1;
+            end
+
+            // ---------------------------------------------------------------------------------
+            STATE_BAND: begin
+                if (!probe_counting) begin
+                    if (timer == PROBE_SETTLE_LAST) begin
+                        probe_counting_next = 1'b1;
+                        probe_start_next    = eighths;
+                        timer_next          = '0;
+                    end
+                end else if (timer == PROBE_LAST) begin
+                    probe_counting_next = 1'b0;
+                    timer_next          = '0;
+                    probe_next          = probe + 1'b1;
+                    search_band_next    = search_result;
+                    if (probe < 3'd5) begin
+                        probe_band_next = search_result | (probe_bit >> 1);
+                    end else if (probe == 3'd5) begin
+                        probe_band_next    = seventh_band;
+                        last_band_next     = probe_band;
+                        last_distance_next = probe_distance;
+                    end
+                    if (probe != 3'd6) begin
+                        command_next.load = 1'b1;
+                        command_next.band = probe_band_next;
+                        command_next.fine = FINE_MID;
+                        command_next.ilfd = ilfd_of_band(probe_band_next);
+                    end else begin
+                        // first ACQUIRE
+                        sequence_state_next = STATE_ACQUIRE;
+                        command_next.load   = 1'b1;
+                        command_next.band   = chosen_band;
+                        command_next.fine   = FINE_MID;
+                        command_next.ilfd   = ilfd_of_band(chosen_band);
+                    end
+                end
+            end
+
+            // ---------------------------------------------------------------------------------
+            STATE_ACQUIRE: begin
+                if (second && control_slip_enable != enable_applied) begin
+                    // enable write routed through ACQUIRE (design review R11)
+                    enter_second = 1'b1;
+                end else if (loop.locked) begin
+                    tries_next = '0;
+                    if (second)
+                        enter_track = 1'b1;
+                    else
+                        enter_centre = 1'b1;
+                end else if (loop.band_rail || timer == ACQUIRE_LAST) begin
+                    failed_try = 1'b1;
+                end
+            end
+
+            // ---------------------------------------------------------------------------------
+            STATE_CENTRE: begin
+                case (centre_phase)
+                    PHASE_SETTLE: begin
+                        if (timer == CENTRE_SETTLE_LAST) begin
+                            centre_phase_next = PHASE_ARM;
+                            slip_restart_next = 1'b1;
+                        end
+                    end
+                    PHASE_ARM: begin
+                        centre_phase_next = PHASE_COUNT;
+                    end
+                    default: begin
+                        if (slip_done) begin
+                            if (centre_code == centre_map && !centre_down) begin
+                                // the map's code itself
+                                if (!trial_pass) begin
+                                    centre_restore = 1'b1;
+                                    failed_try     = 1'b1;
+                                end else if (centre_code == 4'd15) begin
+                                    centre_down_next = 1'b1;
+                                    if (centre_map == 4'd0) begin
+                                        centre_finish = 1'b1;
+                                    end else begin
+                                        centre_trial      = 1'b1;
+                                        centre_trial_code = centre_map - 1'b1;
+                                    end
+                                end else begin
+                                    centre_trial      = 1'b1;
+                                    centre_trial_code = centre_code + 1'b1;
+                                end
+                            end else if (!centre_down) begin
+                                // upward
+                                if (trial_pass)
+                                    centre_high_next = centre_code;
+                                else
+                                    centre_restore = 1'b1;
+                                if (trial_pass && centre_code != 4'd15) begin
+                                    centre_trial      = 1'b1;
+                                    centre_trial_code = centre_code + 1'b1;
+                                end else begin
+                                    centre_down_next = 1'b1;
+                                    if (centre_map == 4'd0) begin
+                                        centre_finish = 1'b1;
+                                    end else begin
+                                        centre_trial      = 1'b1;
+                                        centre_trial_code = centre_map - 1'b1;
+                                    end
+                                end
+                            end else begin
+                                // downward
+                                if (trial_pass)
+                                    centre_low_next = centre_code;
+                                else
+                                    centre_restore = 1'b1;
+                                if (trial_pass && centre_code != 4'd0) begin
+                                    centre_trial      = 1'b1;
+                                    centre_trial_code = centre_code - 1'b1;
+                                end else begin
+                                    centre_finish = 1'b1;
+                                end
+                            end
+                        end
+                    end
+                endcase
+            end
+
+            // ---------------------------------------------------------------------------------
+            STATE_TRACK: begin
+                if (loop.locked)
+                    timer_next = '0;
+                slip_armed_next = 1'b1;
+                if (control_slip_enable != enable_applied) begin
+                    enter_second = 1'b1;
+                end else if (slip_armed && slip_done && en_checker && slip_over) begin
+                    slip_flag_next = 1'b1;
+                    enter_band     = 1'b1;
+                end else if (loop.band_rail || (!loop.locked && timer == ACQUIRE_LAST)) begin
+                    enter_band = 1'b1;
+                end
+            end
+
+            // ---------------------------------------------------------------------------------
+            STATE_FAIL: begin
+                timer_next = timer;
+            end
+
+            default: begin
+                enter_bias = 1'b1;
+            end
+        endcase
+
+        // -------------------------------------------------------------------------------------
+        // Entries
+        // -------------------------------------------------------------------------------------
+        if (failed_try) begin
+            tries_next = tries + 1'b1;
+            if (tries == TRIES_LAST) begin
+                sequence_state_next = STATE_FAIL;
+                tries_next          = tries;
+            end else begin
+                enter_band = 1'b1;
+            end
+        end
+
+        if (centre_restore) begin
+            command_next.restore       = 1'b1;
+            command_next.restore_value = saved_integral;
+        end
+
+        if (centre_trial) begin
+            centre_phase_next     = PHASE_SETTLE;
+            centre_code_next      = centre_trial_code;
+            timer_next            = '0;
+            saved_integral_next   = centre_restore ? saved_integral : loop.integral;
+            command_next.set_ilfd = 1'b1;
+            command_next.ilfd     = centre_trial_code;
+        end
+
+        if (centre_finish) begin
+            centre_kept_next      = run_middle;
+            command_next.set_ilfd = 1'b1;
+            command_next.ilfd     = run_middle;
+            enter_second          = 1'b1;
+        end
+
+        if (enter_centre) begin
+            sequence_state_next   = STATE_CENTRE;
+            centre_phase_next     = PHASE_SETTLE;
+            centre_down_next      = 1'b0;
+            centre_map_next       = ilfd_of_band(loop.band_kept);
+            centre_code_next      = ilfd_of_band(loop.band_kept);
+            centre_low_next       = ilfd_of_band(loop.band_kept);
+            centre_high_next      = ilfd_of_band(loop.band_kept);
+            centre_kept_next      = ilfd_of_band(loop.band_kept);
+            saved_integral_next   = loop.integral;
+            timer_next            = '0;
+            command_next.set_ilfd = 1'b1;
+            command_next.ilfd     = ilfd_of_band(loop.band_kept);
+        end
+
+        // The slip_div2 enable and the monitor mode apply from here on (design review R18).
+        if (enter_second) begin
+            sequence_state_next  = STATE_ACQUIRE;
+            second_next          = 1'b1;
+            timer_next           = '0;
+            enable_applied_next  = control_slip_enable;
+            mode_applied_next    = control_mode;
+            command_next.restart = 1'b1;
+        end
+
+        if (enter_track) begin
+            sequence_state_next = STATE_TRACK;
+            timer_next          = '0;
+            slip_flag_next      = 1'b0;
+            slip_armed_next     = 1'b0;
+            slip_restart_next   = 1'b1;
+        end
+
+        if (enter_band) begin
+            sequence_state_next = STATE_BAND;
+            second_next         = 1'b0;
+            divider_run_next    = 1'b1;
+            timer_next          = '0;
+            probe_next          = '0;
+            probe_counting_next = 1'b0;
+            search_band_next    = '0;
+            probe_band_next     = BAND_START;
+            command_next        = COMMAND_NONE;
+            command_next.load   = 1'b1;
+            command_next.band   = BAND_START;
+            command_next.fine   = FINE_MID;
+            command_next.ilfd   = ilfd_of_band(BAND_START);
+        end
+
+        // register starts
+        if (start_request || enter_bias) begin
+            sequence_state_next = STATE_BIAS;
+            second_next         = 1'b0;
+            divider_run_next    = 1'b0;
+            timer_next          = '0;
+            tries_next          = '0;
+            command_next        = COMMAND_NONE;
+            command_next.load   = 1'b1;
+            command_next.band   = BAND_START;
+            command_next.fine   = FINE_MID;
+            command_next.ilfd   = ilfd_of_band(BAND_START);
+        end
+
+        // the loop loads the presets itself at this edge
+        if (preset_request) begin
+            sequence_state_next = STATE_ACQUIRE;
+            second_next         = 1'b1;
+            divider_run_next    = 1'b1;
+            timer_next          = '0;
+            tries_next          = '0;
+            enable_applied_next = control_slip_enable;
+            mode_applied_next   = control_mode;
+            command_next        = COMMAND_NONE;
+        end
+    end
+
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sequence_state <= STATE_BIAS;
+            second         <= 1'b0;
+            timer          <= '0;
+            tries          <= '0;
+            divider_run    <= 1'b0;
+            enable_applied <= RESET_CONTROL[CONTROL_SLIP_ENABLE];
+            mode_applied   <= RESET_CONTROL[CONTROL_MODE_LOW +: 2];
+            gear_override  <= RESET_CONTROL[CONTROL_GEAR_LOW +: 2];
+            slip_armed     <= 1'b0;
+            slip_flag_held <= 1'b0;
+            slip_restart   <= 1'b0;
+            command        <= COMMAND_NONE;
+            probe          <= '0;
+            probe_counting <= 1'b0;
+            search_band    <= '0;
+            probe_band     <= BAND_START;
+            probe_start    <= '0;
+            last_band      <= '0;
+            last_distance  <= '0;
+            centre_phase   <= PHASE_SETTLE;
+            centre_down    <= 1'b0;
+            centre_map     <= '0;
+            centre_code    <= '0;
+            centre_low     <= '0;
+            centre_high    <= '0;
+            centre_kept    <= '0;
+            saved_integral <= '0;
+        end else begin
+            sequence_state <= sequence_state_next;
+            second         <= second_next;
+            timer          <= timer_next;
+            tries          <= tries_next;
+            divider_run    <= divider_run_next;
+            enable_applied <= enable_applied_next;
+            mode_applied   <= mode_applied_next;
+            gear_override  <= control_gear;
+            slip_armed     <= slip_armed_next;
+            slip_flag_held <= slip_flag_next;
+            slip_restart   <= slip_restart_next;
+            command        <= command_next;
+            probe          <= probe_next;
+            probe_counting <= probe_counting_next;
+            search_band    <= search_band_next;
+            probe_band     <= probe_band_next;
+            probe_start    <= probe_start_next;
+            last_band      <= last_band_next;
+            last_distance  <= last_distance_next;
+            centre_phase   <= centre_phase_next;
+            centre_down    <= centre_down_next;
+            centre_map     <= centre_map_next;
+            centre_code    <= centre_code_next;
+            centre_low     <= centre_low_next;
+            centre_high    <= centre_high_next;
+            centre_kept    <= centre_kept_next;
+            saved_integral <= saved_integral_next;
+        end
+    end
+
+    // -----------------------------------------------------------------------------------------
+    // Outputs
+    // -----------------------------------------------------------------------------------------
+    // The bias and the DCO run from reset on; nothing in the sequence turns them off.
+    assign en_bias      = 1'b1;
+    assign en_dco       = 1'b1;
+    assign en_slip_div2 = !second || enable_applied;
+    assign en_checker   = !second || mode_applied == 2'd0;
+    assign band         = loop.band;
+    assign fine         = loop.fine;
+    assign ilfd         = loop.ilfd;
+    assign gear         = loop.tracking;
+    assign lock         = loop.locked && sequence_state == STATE_TRACK;
+    assign slip_flag    = slip_flag_held;
+    assign state        = sequence_state;
+
+    // -----------------------------------------------------------------------------------------
+    // Register read
+    // -----------------------------------------------------------------------------------------
+    logic [15:0] status;
+    logic [15:0] centre;
+    logic [15:0] control;
+
+    always_comb begin
+        status                          = '0;
+        status[STATUS_STATE_LOW +: 3]   = sequence_state;
+        status[STATUS_LOCK]             = lock;
+        status[STATUS_FAIL]             = sequence_state == STATE_FAIL;
+        status[STATUS_SLIP_FLAG]        = slip_flag_held;
+        status[STATUS_TRIES_LOW +: 2]   = tries;
+        status[STATUS_GEAR]             = loop.tracking;
+        status[STATUS_SECOND]           = second;
+
+        centre                          = '0;
+        centre[CENTRE_KEPT_LOW +: 4]    = centre_kept;
+        centre[CENTRE_LOW_LOW +: 4]     = centre_low;
+        centre[CENTRE_HIGH_LOW +: 4]    = centre_high;
+        centre[CENTRE_MAP_LOW +: 4]     = centre_map;
+
+        control                         = '0;
+        control[CONTROL_SLIP_ENABLE]    = control_slip_enable;
+        control[CONTROL_MODE_LOW +: 2]  = control_mode;
+        control[CONTROL_GEAR_LOW +: 2]  = control_gear;
+    end
+
+    always_comb begin
+        reg_rdata = '0;
+        if (reg_sel) begin
+            case (reg_addr)
+                ADDRESS_CONTROL:        reg_rdata = control;
+                ADDRESS_STATUS:         reg_rdata = status;
+                ADDRESS_PRESET_BAND:    reg_rdata = 16'(preset_band);
+                ADDRESS_PRESET_FINE:    reg_rdata = 16'(preset_fine);
+                ADDRESS_PRESET_ILFD:    reg_rdata = 16'(preset_ilfd);
+                ADDRESS_BAND:           reg_rdata = 16'(loop.band);
+                ADDRESS_FINE:           reg_rdata = 16'(loop.fine);
+                ADDRESS_ILFD:           reg_rdata = 16'(loop.ilfd);
+                ADDRESS_SLIP_THRESHOLD: reg_rdata = 16'(slip_threshold);
+                ADDRESS_MONITOR_COUNT:  reg_rdata = monitor_count;
+                ADDRESS_SLIP_COUNT:     reg_rdata = 16'(slip_count);
+                ADDRESS_CENTRE:         reg_rdata = centre;
+                default:                reg_rdata = '0;
+            endcase
+        end
+    end
 
 endmodule

@@ -7,63 +7,145 @@
 // list the nets on the d_cosim line MSB first, in the order below.
 //
 // d_cosim holds every output at 0 until the logic's first evaluation, the operating point
-// included. The outputs are therefore coded so that 0 is the reset state: each code as its
+// included. The outputs are therefore coded so that 0 is the start state: each code as its
 // difference (XOR) from its preset, and each enable inverted. tubil_logic.spice decodes them
 // with XSPICE gates, so the codes and enables are valid at the operating point.
 //
-//   d_cosim input   bit   signal            d_cosim output   bit   signal
-//   0               24    ref_clk           0-5              22-17 band[5:0] ^ preset_band
-//   1               23    rst_n             6-12             16-10 fine[6:0] ^ preset_fine
-//   2               22    early             13-16            9-6   ilfd[3:0] ^ preset_ilfd
-//   3               21    slip              17               5     div_rst_n
-//   4               20    div_clk           18               4     ~en_bias
-//   5-7             19-17 div_state[2:0]    19               3     ~en_dco
-//   8-13            16-11 preset_band[5:0]  20               2     ~en_slip
-//   14-20           10-4  preset_fine[6:0]  21               1     lock
-//   21-24           3-0   preset_ilfd[3:0]  22               0     gear
+//   d_cosim input   bit   signal             d_cosim output   bit   signal
+//   0               27    ref_clk            0-5              27-22 band[5:0] ^ preset_band
+//   1               26    rst_n              6-12             21-15 fine[6:0] ^ preset_fine
+//   2               25    early              13-16            14-11 ilfd[3:0] ^ preset_ilfd
+//   3               24    slip               17               10    div_rst_n
+//   4               23    div_clk            18               9     ~en_bias
+//   5-7             22-20 div_state[2:0]     19               8     ~en_dco
+//   8-13            19-14 preset_band[5:0]   20               7     ~en_slip_div2
+//   14-20           13-7  preset_fine[6:0]   21               6     ~en_checker
+//   21-24           6-3   preset_ilfd[3:0]   22               5     lock
+//   25              2     preset_start       23               4     gear
+//   26-27           1-0   gear_override[1:0] 24               3     slip_flag
+//                                            25-27            2-0   state[2:0]
+//
+// After reset the wrapper writes PRESET_BAND, PRESET_FINE, PRESET_ILFD and CONTROL on the
+// first four rising edges. The CONTROL write carries the slip_div2 enable, the gear override
+// and, with preset_start high, the preset start, which releases the divider on that fourth
+// edge and loads the presets at the falling edge after it. Until that falling edge the codes
+// sent are the presets.
 
-module tubil_ctrl_cosim #(
+module tubil_ctrl_cosim
+    import tubil_registers::*;
+#(
     parameter int LOCK_WINDOW = 256
 ) (
-    input  logic [24:0] cosim_in,
-    output logic [22:0] cosim_out
+    input  logic [27:0] cosim_in,
+    output logic [27:0] cosim_out
 );
 
+    logic       ref_clk;
+    logic       rst_n;
+    logic [5:0] preset_band;
+    logic [6:0] preset_fine;
+    logic [3:0] preset_ilfd;
+    logic       preset_start;
+    logic [1:0] gear_override;
+
+    assign ref_clk       = cosim_in[27];
+    assign rst_n         = cosim_in[26];
+    assign preset_band   = cosim_in[19:14];
+    assign preset_fine   = cosim_in[13:7];
+    assign preset_ilfd   = cosim_in[6:3];
+    assign preset_start  = cosim_in[2];
+    assign gear_override = cosim_in[1:0];
+
+    // -----------------------------------------------------------------------------------------
+    // Start writes
+    // -----------------------------------------------------------------------------------------
+    logic [2:0]  write_step;
+    logic        loaded;
+    logic        reg_sel;
+    logic [5:0]  reg_addr;
+    logic [15:0] reg_wdata;
+    logic [15:0] control_word;
+
+    always_comb begin
+        control_word                          = '0;
+        control_word[CONTROL_PRESET_START]    = preset_start;
+        control_word[CONTROL_SLIP_ENABLE]     = 1'b1;
+        control_word[CONTROL_GEAR_LOW +: 2]   = gear_override;
+    end
+
+    always_comb begin
+        reg_sel = write_step < 3'd4;
+        case (write_step)
+            3'd0:    begin reg_addr = ADDRESS_PRESET_BAND; reg_wdata = 16'(preset_band); end
+            3'd1:    begin reg_addr = ADDRESS_PRESET_FINE; reg_wdata = 16'(preset_fine); end
+            3'd2:    begin reg_addr = ADDRESS_PRESET_ILFD; reg_wdata = 16'(preset_ilfd); end
+            default: begin reg_addr = ADDRESS_CONTROL;     reg_wdata = control_word;     end
+        endcase
+    end
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            write_step <= '0;
+        else if (write_step < 3'd4)
+            write_step <= write_step + 1'b1;
+    end
+
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            loaded <= 1'b0;
+        else if (write_step == 3'd4)
+            loaded <= 1'b1;
+    end
+
+    // -----------------------------------------------------------------------------------------
+    // Core
+    // -----------------------------------------------------------------------------------------
     logic [5:0] band;
     logic [6:0] fine;
     logic [3:0] ilfd;
     logic       en_bias;
     logic       en_dco;
-    logic       en_slip;
+    logic       en_slip_div2;
+    logic       en_checker;
+
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [15:0] reg_rdata;
+    /* verilator lint_on UNUSEDSIGNAL */
 
     tubil_ctrl #(
         .LOCK_WINDOW(LOCK_WINDOW)
     ) core (
-        .ref_clk    (cosim_in[24]),
-        .rst_n      (cosim_in[23]),
-        .early      (cosim_in[22]),
-        .slip       (cosim_in[21]),
-        .div_clk    (cosim_in[20]),
-        .div_state  (cosim_in[19:17]),
-        .preset_band(cosim_in[16:11]),
-        .preset_fine(cosim_in[10:4]),
-        .preset_ilfd(cosim_in[3:0]),
-        .band       (band),
-        .fine       (fine),
-        .ilfd       (ilfd),
-        .div_rst_n  (cosim_out[5]),
-        .en_bias    (en_bias),
-        .en_dco     (en_dco),
-        .en_slip    (en_slip),
-        .lock       (cosim_out[1]),
-        .gear       (cosim_out[0])
+        .ref_clk     (ref_clk),
+        .rst_n       (rst_n),
+        .early       (cosim_in[25]),
+        .slip        (cosim_in[24]),
+        .div_clk     (cosim_in[23]),
+        .div_state   (cosim_in[22:20]),
+        .reg_sel     (reg_sel),
+        .reg_write   (reg_sel),
+        .reg_addr    (reg_addr),
+        .reg_wdata   (reg_wdata),
+        .reg_rdata   (reg_rdata),
+        .band        (band),
+        .fine        (fine),
+        .ilfd        (ilfd),
+        .div_rst_n   (cosim_out[10]),
+        .en_bias     (en_bias),
+        .en_dco      (en_dco),
+        .en_slip_div2(en_slip_div2),
+        .en_checker  (en_checker),
+        .lock        (cosim_out[5]),
+        .slip_flag   (cosim_out[3]),
+        .gear        (cosim_out[4]),
+        .state       (cosim_out[2:0])
     );
 
-    assign cosim_out[22:17] = band ^ cosim_in[16:11];
-    assign cosim_out[16:10] = fine ^ cosim_in[10:4];
-    assign cosim_out[9:6]   = ilfd ^ cosim_in[3:0];
-    assign cosim_out[4]     = !en_bias;
-    assign cosim_out[3]     = !en_dco;
-    assign cosim_out[2]     = !en_slip;
+    assign cosim_out[27:22] = loaded ? band ^ preset_band : '0;
+    assign cosim_out[21:15] = loaded ? fine ^ preset_fine : '0;
+    assign cosim_out[14:11] = loaded ? ilfd ^ preset_ilfd : '0;
+    assign cosim_out[9]     = !en_bias;
+    assign cosim_out[8]     = !en_dco;
+    assign cosim_out[7]     = !en_slip_div2;
+    assign cosim_out[6]     = !en_checker;
 
 endmodule

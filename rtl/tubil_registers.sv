@@ -34,6 +34,18 @@ package tubil_registers;
     localparam int STATUS_GEAR      = 8;  // 1 tracking
     localparam int STATUS_SECOND    = 9;  // 1 in the ACQUIRE after CENTRE, and in TRACK
 
+    // CENTRE fields
+    localparam int CENTRE_KEPT_LOW = 0;   // [3:0] kept ILFD code
+    localparam int CENTRE_LOW_LOW  = 4;   // [7:4] lowest passing code of the run
+    localparam int CENTRE_HIGH_LOW = 8;   // [11:8] highest passing code of the run
+    localparam int CENTRE_MAP_LOW  = 12;  // [15:12] map's code, where the sweep began
+
+    // field widths
+    localparam int PRESET_BAND_BITS    = 6;
+    localparam int PRESET_FINE_BITS    = 7;
+    localparam int PRESET_ILFD_BITS    = 4;
+    localparam int SLIP_THRESHOLD_BITS = 8;
+
     // sequencer states
     localparam logic [2:0] STATE_BIAS    = 3'd0;
     localparam logic [2:0] STATE_BAND    = 3'd1;
@@ -41,7 +53,9 @@ package tubil_registers;
     localparam logic [2:0] STATE_CENTRE  = 3'd3;
     localparam logic [2:0] STATE_TRACK   = 3'd4;
     localparam logic [2:0] STATE_FAIL    = 3'd5;
+    /* verilator lint_off UNUSEDPARAM */
     localparam logic [2:0] STATE_MEASURE = 3'd6;  // one-shot monitor count, with the monitor modes
+    /* verilator lint_on UNUSEDPARAM */
 
     // reset values
     localparam logic [15:0] RESET_CONTROL        = 16'h0004;

@@ -3,7 +3,7 @@
 * ==============================================================================================
 
 .subckt tubil_top vdd vss ref rst_n clk_outp clk_outn lock
-+ preset_band=32 preset_fine=64 preset_ilfd=8
++ preset_band=32 preset_fine=64 preset_ilfd=8 preset_start=1 gear_override=0
 
 * ---------------------------------------------------------------------------------------------
 * Bias
@@ -47,5 +47,6 @@ xlogic vdd vss ref rst_n early slip div state2 state1 state0
 + b5 b4 b3 b2 b1 b0 d6 d5 d4 d3 d2 d1 d0 t3 t2 t1 t0
 + div_rst_n en_bias en_dco en_slip lock gear tubil_logic
 + preset_band={preset_band} preset_fine={preset_fine} preset_ilfd={preset_ilfd}
++ preset_start={preset_start} gear_override={gear_override}
 
 .ends tubil_top

@@ -1,0 +1,76 @@
+// =============================================================================================
+// tubil_loop.sv                            Loop state, modes and band-to-ILFD map
+// =============================================================================================
+
+package tubil_loop;
+
+    import tubil_gains::FRACTION_BITS;
+
+    localparam int CODE_BITS   = 7;
+    localparam int VALUE_BITS  = CODE_BITS + FRACTION_BITS;
+    localparam int WINDOW_BITS = 9;  // lock windows up to 256
+    localparam int RUN_BITS    = 6;  // runs counted up to 63
+    localparam int AGE_BITS    = 5;  // decisions since a loss of lock, up to 31
+
+    localparam logic [6:0] FINE_MID  = 7'd64;
+    localparam logic [6:0] FINE_LOW  = 7'd16;   // within 1/8 of the lower rail below this
+    localparam logic [6:0] FINE_HIGH = 7'd111;  // within 1/8 of the upper rail above this
+    localparam logic [5:0] BAND_MAX  = 6'd63;
+
+    // Falling-edge loop registers
+    typedef struct packed {
+        logic [VALUE_BITS-1:0]            integral;
+        logic [FRACTION_BITS-1:0]         residue;
+        logic [CODE_BITS-1:0]             fine;
+        logic [5:0]                       band_kept;
+        logic [5:0]                       band;       // kept band with boost
+        logic [3:0]                       ilfd;
+        logic                             early_last;
+        logic [RUN_BITS-1:0]              run_length;
+        logic [WINDOW_BITS-1:0]           window_count;
+        logic [CODE_BITS+WINDOW_BITS-1:0] window_sum;
+        logic                             tracking;   // gear, 1 tracking
+        logic                             locked;
+        logic                             relock;     // lock window shortened after a loss
+        logic [AGE_BITS-1:0]              age;        // decisions since the loss of lock
+        logic                             band_rail;  // a hop was needed past a band rail
+    } loop_state_t;
+
+    // Sequencer's rules for the loop
+    typedef struct packed {
+        logic       update;         // closed loop: take the decision
+        logic       acquire;        // ACQUIRE: lock test, band boost, fine-rail hop
+        logic       centre;         // CENTRE: gear held, no hop, no boost
+        logic       track;          // TRACK: loss and relock, hop in the acquisition gear
+        logic [1:0] gear_override;  // 0 auto, 1 acquisition, 2 tracking
+    } loop_mode_t;
+
+    // Sequencer's code changes, applied at the next falling edge
+    typedef struct packed {
+        logic                  load;           // band, fine, ILFD and integrator; lock cleared
+        logic [5:0]            band;
+        logic [CODE_BITS-1:0]  fine;
+        logic                  set_ilfd;
+        logic [3:0]            ilfd;
+        logic                  restore;        // integrator and fine code from saved value
+        logic [VALUE_BITS-1:0] restore_value;
+        logic                  restart;        // lock cleared, acquisition gear, codes kept
+    } loop_command_t;
+
+    localparam loop_command_t COMMAND_NONE = '0;
+
+    // Band-to-ILFD map
+    // Trim code whose free-running frequency sits nearest half the band's mid-fine frequency
+    // at tt; section 3 of the sequencer note gives the derivation.
+    function automatic logic [3:0] ilfd_of_band(input logic [5:0] band);
+        if      (band < 6'd8)  return 4'd15;
+        else if (band < 6'd16) return 4'd13;
+        else if (band < 6'd24) return 4'd11;
+        else if (band < 6'd32) return 4'd10;
+        else if (band < 6'd40) return 4'd8;
+        else if (band < 6'd48) return 4'd6;
+        else if (band < 6'd56) return 4'd4;
+        else                   return 4'd2;
+    endfunction
+
+endpackage

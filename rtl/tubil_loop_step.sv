@@ -1,0 +1,263 @@
+// =============================================================================================
+// tubil_loop_step.sv                       Next loop state for one decision
+// =============================================================================================
+
+module tubil_loop_step
+    import tubil_gains::FRACTION_BITS;
+    import tubil_loop::*;
+#(
+    parameter int LOCK_WINDOW   = 256,
+    parameter int RELOCK_WINDOW = 128,
+    parameter int RUN_LOCK      = 8,
+    parameter int RUN_TRACK     = 32
+) (
+    input  loop_state_t   state,
+    input  loop_mode_t    mode,
+    input  loop_command_t command,
+    input  logic          early,
+    output loop_state_t   next
+);
+
+    localparam int LOCK_BITS   = $clog2(LOCK_WINDOW);
+    localparam int RELOCK_BITS = $clog2(RELOCK_WINDOW);
+
+    localparam logic [WINDOW_BITS-1:0] LOCK_LAST   = WINDOW_BITS'(LOCK_WINDOW - 1);
+    localparam logic [WINDOW_BITS-1:0] RELOCK_LAST = WINDOW_BITS'(RELOCK_WINDOW - 1);
+    localparam logic [RUN_BITS-1:0]    RUN_MAX     = {RUN_BITS{1'b1}};
+    localparam logic [AGE_BITS-1:0]    AGE_MAX     = {AGE_BITS{1'b1}};
+    localparam logic [RUN_BITS-1:0]    BOOST_ONE   = RUN_BITS'(RUN_LOCK);
+    localparam logic [RUN_BITS-1:0]    BOOST_TWO   = RUN_BITS'(2 * RUN_LOCK);
+
+    // The window mean is loaded into the integrator by a shift.
+    if (LOCK_WINDOW != (1 << LOCK_BITS) || RELOCK_WINDOW != (1 << RELOCK_BITS)
+        || LOCK_BITS > FRACTION_BITS || RELOCK_BITS < 1 || LOCK_WINDOW >= (1 << WINDOW_BITS))
+    begin : gen_window_check
+        $error("lock windows must be powers of two from 2 to 256");
+    end
+    if (RUN_TRACK <= RUN_LOCK || RUN_TRACK > 63 || 2 * RUN_LOCK + 1 > 31) begin : gen_run_check
+        $error("RUN_TRACK must exceed RUN_LOCK and fit the run counter");
+    end
+
+    // -----------------------------------------------------------------------------------------
+    // Run of equal decisions
+    // -----------------------------------------------------------------------------------------
+    logic [RUN_BITS-1:0] run_next;
+    logic [AGE_BITS-1:0] age_next;
+    logic                long_run;
+
+    always_comb begin
+        if (state.run_length == '0 || early != state.early_last)
+            run_next = RUN_BITS'(1);
+        else if (state.run_length == RUN_MAX)
+            run_next = RUN_MAX;
+        else
+            run_next = state.run_length + 1'b1;
+    end
+
+    assign long_run = run_next > RUN_BITS'(RUN_LOCK);
+
+    // -----------------------------------------------------------------------------------------
+    // Lock and gear
+    // -----------------------------------------------------------------------------------------
+    // Lock: no run longer than RUN_LOCK over a whole window, looked for in ACQUIRE and in
+    // TRACK after a loss. The integrator then takes the mean code of that window, which holds
+    // the phase, because the acquisition gear leaves it up to a few tenths of an LSB off and
+    // the tracking gear would take microseconds to walk it back.
+    //
+    // Loss of lock, in TRACK only: a run of RUN_TRACK. RUN_TRACK x beta_track must exceed
+    // 6 x the 0.1 ps rms time error of detector and DCO so that noise never flips the gear
+    // (design review R10): beta_track = 1/8 x 190 kHz / 3.2 GHz x 10 ns = 0.074 ps, and
+    // 32 x 0.074 ps = 2.4 ps against 0.6 ps. Locked, the behavioural loop's runs stay at 7 or
+    // below. ACQUIRE has no run rule (design review R1).
+    logic                             window_active;
+    logic                             window_full;
+    logic                             lock_now;
+    logic                             unlock_now;
+    logic                             locked_next;
+    logic                             gear_auto;
+    logic                             tracking_next;
+    logic                             load_mean;
+    logic [CODE_BITS+WINDOW_BITS-1:0] window_total;
+    logic [VALUE_BITS-1:0]            window_mean;
+
+    assign window_active = !state.locked && (mode.acquire || mode.track);
+    assign window_full   = window_active
+                           && state.window_count == (state.relock ? RELOCK_LAST : LOCK_LAST);
+    assign lock_now      = window_full && !long_run;
+    assign unlock_now    = mode.track && state.locked && run_next >= RUN_BITS'(RUN_TRACK);
+    assign locked_next   = mode.centre ? state.locked : lock_now || (state.locked && !unlock_now);
+    assign gear_auto     = mode.centre || locked_next;
+    assign load_mean     = lock_now && !state.tracking && tracking_next;
+    assign window_total  = state.window_sum + {{WINDOW_BITS{1'b0}}, state.fine};
+    assign age_next      = unlock_now ? '0 : (state.age == AGE_MAX ? AGE_MAX : state.age + 1'b1);
+
+    always_comb begin
+        case (mode.gear_override)
+            2'd1:    tracking_next = 1'b0;
+            2'd2:    tracking_next = 1'b1;
+            default: tracking_next = gear_auto;
+        endcase
+    end
+
+    always_comb begin
+        if (state.relock)
+            window_mean = VALUE_BITS'(window_total) << (FRACTION_BITS - RELOCK_BITS);
+        else
+            window_mean = VALUE_BITS'(window_total) << (FRACTION_BITS - LOCK_BITS);
+    end
+
+    // -----------------------------------------------------------------------------------------
+    // PI filter and delta-sigma
+    // -----------------------------------------------------------------------------------------
+    // A run longer than RUN_LOCK in the acquisition gear adds KP_BOOST to the proportional
+    // path and holds the integrator, so the phase slews fast without winding the integrator
+    // up; the first reversal drops the boost.
+    logic [VALUE_BITS-1:0]    integral_next;
+    logic [VALUE_BITS-1:0]    value;
+    logic [CODE_BITS-1:0]     code;
+    logic [FRACTION_BITS-1:0] residue_next;
+
+    tubil_pi_filter #(
+        .CODE_BITS(CODE_BITS)
+    ) filter (
+        .integral             (state.integral),
+        .early                (early),
+        .integral_tracking    (state.tracking),
+        .integral_hold        (long_run),
+        .load                 (load_mean),
+        .load_value           (window_mean),
+        .proportional_tracking(tracking_next),
+        .boost                (long_run),
+        .integral_next        (integral_next),
+        .value                (value)
+    );
+
+    tubil_delta_sigma #(
+        .CODE_BITS    (CODE_BITS),
+        .FRACTION_BITS(FRACTION_BITS)
+    ) modulator (
+        .value       (value),
+        .residue     (state.residue),
+        .code        (code),
+        .residue_next(residue_next)
+    );
+
+    // -----------------------------------------------------------------------------------------
+    // Fine-rail hop
+    // -----------------------------------------------------------------------------------------
+    // The integrator's whole code is tested, not the dithered and boosted output code.
+    logic                 hop_allowed;
+    logic                 hop_up;
+    logic                 hop_down;
+    logic                 rail;
+    logic [CODE_BITS-1:0] integral_code;
+    logic [5:0]           band_kept_next;
+
+    assign integral_code  = integral_next[VALUE_BITS-1:FRACTION_BITS];
+    assign hop_allowed    = mode.acquire || (mode.track && !tracking_next);
+    assign hop_up         = hop_allowed && integral_code > FINE_HIGH;
+    assign hop_down       = hop_allowed && integral_code < FINE_LOW;
+    assign rail           = (hop_up && state.band_kept == BAND_MAX)
+                            || (hop_down && state.band_kept == '0);
+    assign band_kept_next = rail     ? state.band_kept
+                          : hop_up   ? state.band_kept + 1'b1
+                          : hop_down ? state.band_kept - 1'b1
+                          :            state.band_kept;
+
+    // -----------------------------------------------------------------------------------------
+    // Band boost (design review R2)
+    // -----------------------------------------------------------------------------------------
+    // One band code beyond a run of RUN_LOCK, two beyond 2 x RUN_LOCK, toward the run's sign;
+    // the first reversal restores the kept band. After a loss of lock in TRACK the run counts
+    // from the loss (design review R10).
+    logic [RUN_BITS-1:0] boost_run;
+    logic                boost_allowed;
+    logic [1:0]          boost_level;
+    logic signed [7:0]   boosted;
+
+    assign boost_allowed = !tracking_next && !locked_next && (mode.acquire || mode.track);
+    assign boost_run     = (mode.track && RUN_BITS'(age_next) < run_next) ? RUN_BITS'(age_next)
+                                                                          : run_next;
+    assign boost_level   = !boost_allowed        ? 2'd0
+                         : boost_run > BOOST_TWO ? 2'd2
+                         : boost_run > BOOST_ONE ? 2'd1
+                         :                         2'd0;
+    // early means the DCO is fast: boost downward
+    assign boosted = early ? $signed({2'b00, band_kept_next}) - $signed({6'd0, boost_level})
+                           : $signed({2'b00, band_kept_next}) + $signed({6'd0, boost_level});
+
+    // -----------------------------------------------------------------------------------------
+    // Next state
+    // -----------------------------------------------------------------------------------------
+    always_comb begin
+        next = state;
+        next.band_rail = 1'b0;
+
+        if (command.load) begin
+            next.integral     = VALUE_BITS'(command.fine) << FRACTION_BITS;
+            next.residue      = '0;
+            next.fine         = command.fine;
+            next.band_kept    = command.band;
+            next.band         = command.band;
+            next.ilfd         = command.ilfd;
+            next.early_last   = 1'b0;
+            next.run_length   = '0;
+            next.window_count = '0;
+            next.window_sum   = '0;
+            next.tracking     = mode.gear_override == 2'd2;
+            next.locked       = 1'b0;
+            next.relock       = 1'b0;
+            next.age          = '0;
+        end else if (command.restore || command.restart || command.set_ilfd) begin
+            if (command.restore) begin
+                next.integral = command.restore_value;
+                next.residue  = '0;
+                next.fine     = command.restore_value[VALUE_BITS-1:FRACTION_BITS];
+            end
+            if (command.set_ilfd)
+                next.ilfd = command.ilfd;
+            if (command.restart) begin
+                next.band         = state.band_kept;
+                next.early_last   = 1'b0;
+                next.run_length   = '0;
+                next.window_count = '0;
+                next.window_sum   = '0;
+                next.tracking     = mode.gear_override == 2'd2;
+                next.locked       = 1'b0;
+                next.relock       = 1'b0;
+                next.age          = '0;
+            end
+        end else if (mode.update) begin
+            next.early_last = early;
+            next.run_length = run_next;
+            next.tracking   = tracking_next;
+            next.locked     = locked_next;
+            next.relock     = state.relock || unlock_now;
+            next.age        = age_next;
+            next.band_rail  = rail;
+            next.band_kept  = band_kept_next;
+            next.band       = boosted < 0                     ? 6'd0
+                            : boosted > $signed({2'b00, BAND_MAX}) ? BAND_MAX
+                            :                                   boosted[5:0];
+
+            if ((hop_up || hop_down) && !rail) begin
+                next.integral = VALUE_BITS'(FINE_MID) << FRACTION_BITS;
+                next.residue  = '0;
+                next.fine     = FINE_MID;
+            end else begin
+                next.integral = integral_next;
+                next.residue  = residue_next;
+                next.fine     = code;
+            end
+
+            if (!window_active || long_run || window_full) begin
+                next.window_count = '0;
+                next.window_sum   = '0;
+            end else begin
+                next.window_count = state.window_count + 1'b1;
+                next.window_sum   = window_total;
+            end
+        end
+    end
+
+endmodule

@@ -602,7 +602,6 @@ module tubil_ctrl
             tries_next = tries + 1'b1;
             if (tries == TRIES_LAST) begin
                 sequence_state_next = STATE_FAIL;
-                tries_next          = tries;
             end else begin
                 enter_band = 1'b1;
             end

@@ -1,10 +1,13 @@
 // =============================================================================================
-// tubil_ctrl_unit.sv                       Unit bench of filter, delta-sigma and gears
+// tubil_ctrl_unit.sv                       Unit bench of loop, sequencer and registers
 // =============================================================================================
 
-`timescale 1ns / 1ps
+`timescale 1ns / 1fs
 
 module tubil_ctrl_unit;
+
+    import tubil_loop::ilfd_of_band;
+    import tubil_registers::*;
 
     localparam int    FRACTION_BITS = 10;
     localparam int    VALUE_BITS    = 7 + FRACTION_BITS;
@@ -137,43 +140,93 @@ module tubil_ctrl_unit;
     // =========================================================================================
     // Whole control
     // =========================================================================================
-    localparam int WINDOW = 16;
+    localparam int WINDOW         = 16;
+    localparam int PROBE_CYCLES   = 64;
+    localparam int SLIP_WINDOW    = 16;
+    localparam int MONITOR_CYCLES = 64;
+    localparam int ACQUIRE_LIMIT  = 256;
+    localparam int CENTRE_SETTLE  = 8;
 
-    logic       ref_clk = 1'b0;
-    logic       rst_n   = 1'b0;
-    logic       early   = 1'b0;
-    logic [5:0] band;
-    logic [6:0] fine;
-    logic [3:0] ilfd;
-    logic       div_rst_n;
-    logic       en_bias;
-    logic       en_dco;
-    logic       en_slip;
-    logic       lock;
-    logic       gear;
+    localparam logic [15:0] CONTROL_RUN    = 16'h0004;  // slip_div2 enable, auto gear
+    localparam logic [15:0] CONTROL_PRESET = 16'h0006;  // and preset start
 
-    tubil_ctrl #(.LOCK_WINDOW(WINDOW)) control (
-        .ref_clk    (ref_clk),
-        .rst_n      (rst_n),
-        .early      (early),
-        .slip       (1'b0),
-        .div_clk    (1'b0),
-        .div_state  (3'b000),
-        .preset_band(6'd34),
-        .preset_fine(7'd64),
-        .preset_ilfd(4'd9),
-        .band       (band),
-        .fine       (fine),
-        .ilfd       (ilfd),
-        .div_rst_n  (div_rst_n),
-        .en_bias    (en_bias),
-        .en_dco     (en_dco),
-        .en_slip    (en_slip),
-        .lock       (lock),
-        .gear       (gear)
+    logic        ref_clk   = 1'b0;
+    logic        rst_n     = 1'b0;
+    logic        early     = 1'b0;
+    logic        slip      = 1'b0;
+    logic        div_clk;
+    logic [2:0]  div_state;
+    logic        reg_sel   = 1'b0;
+    logic        reg_write = 1'b0;
+    logic [5:0]  reg_addr  = '0;
+    logic [15:0] reg_wdata = '0;
+    logic [15:0] reg_rdata;
+    logic [5:0]  band;
+    logic [6:0]  fine;
+    logic [3:0]  ilfd;
+    logic        div_rst_n;
+    logic        en_bias;
+    logic        en_dco;
+    logic        en_slip_div2;
+    logic        en_checker;
+    logic        lock;
+    logic        slip_flag;
+    logic        gear;
+    logic [2:0]  state;
+
+    tubil_ctrl #(
+        .LOCK_WINDOW   (WINDOW),
+        .BIAS_CYCLES   (8),
+        .PROBE_SETTLE  (8),
+        .PROBE_CYCLES  (PROBE_CYCLES),
+        .ACQUIRE_LIMIT (ACQUIRE_LIMIT),
+        .CENTRE_SETTLE (CENTRE_SETTLE),
+        .SLIP_WINDOW   (SLIP_WINDOW),
+        .MONITOR_CYCLES(MONITOR_CYCLES)
+    ) control (
+        .ref_clk     (ref_clk),
+        .rst_n       (rst_n),
+        .early       (early),
+        .slip        (slip),
+        .div_clk     (div_clk),
+        .div_state   (div_state),
+        .reg_sel     (reg_sel),
+        .reg_write   (reg_write),
+        .reg_addr    (reg_addr),
+        .reg_wdata   (reg_wdata),
+        .reg_rdata   (reg_rdata),
+        .band        (band),
+        .fine        (fine),
+        .ilfd        (ilfd),
+        .div_rst_n   (div_rst_n),
+        .en_bias     (en_bias),
+        .en_dco      (en_dco),
+        .en_slip_div2(en_slip_div2),
+        .en_checker  (en_checker),
+        .lock        (lock),
+        .slip_flag   (slip_flag),
+        .gear        (gear),
+        .state       (state)
     );
 
     always #5 ref_clk = ~ref_clk;
+
+    // -----------------------------------------------------------------------------------------
+    // Detector: by hand, alternating, or always late
+    // -----------------------------------------------------------------------------------------
+    localparam int BY_HAND     = 0;
+    localparam int ALTERNATING = 1;
+    localparam int ALWAYS_LATE = 2;
+
+    int decision_mode = BY_HAND;
+
+    always @(posedge ref_clk) begin
+        #1;
+        if (decision_mode == ALTERNATING)
+            early = !early;
+        else if (decision_mode == ALWAYS_LATE)
+            early = 1'b0;
+    end
 
     // The detector's decision for the rising edge, held until the falling edge reads it.
     task automatic decide(input bit decision);
@@ -183,12 +236,176 @@ module tubil_ctrl_unit;
         #1;
     endtask
 
-    int start_fine;
-    int cycles_to_release;
-    int code_total;
-    int window_total;
-    int first_total;
-    int last_total;
+    task automatic cycles(input int count);
+        repeat (count) @(negedge ref_clk);
+        #1;
+    endtask
+
+    // -----------------------------------------------------------------------------------------
+    // Checker: toggles slip every cycle while the ILFD code is a failing one
+    // -----------------------------------------------------------------------------------------
+    bit failing [16];
+    bit slip_always = 1'b0;
+
+    always @(posedge ref_clk) begin
+        #1;
+        if (slip_always || failing[ilfd])
+            slip = !slip;
+    end
+
+    // -----------------------------------------------------------------------------------------
+    // DCO and TSPC divider: Gray position of the quarter clock, div_clk is its MSB
+    // -----------------------------------------------------------------------------------------
+    real  band_base_ghz = 1.2;
+    real  band_step_ghz = 0.064;
+    real  fine_step_ghz = 0.0002;
+    real  next_quarter;
+    logic [2:0] position = 3'd5;
+
+    function automatic real dco_ghz(input int band_code, input int fine_code);
+        return band_base_ghz + band_step_ghz * band_code + fine_step_ghz * (fine_code - 64);
+    endfunction
+
+    initial begin
+        forever begin
+            if (div_rst_n !== 1'b1) begin
+                position = 3'd5;
+                @(posedge div_rst_n);
+                next_quarter = $realtime;
+            end
+            next_quarter += 4.0 / dco_ghz(int'(band), int'(fine));
+            #(next_quarter - $realtime);
+            if (div_rst_n === 1'b1)
+                position = position + 1'b1;
+        end
+    end
+
+    assign div_state = {position[2], position[2] ^ position[1], position[1] ^ position[0]};
+    assign div_clk   = div_state[2];
+
+    // -----------------------------------------------------------------------------------------
+    // Register port
+    // -----------------------------------------------------------------------------------------
+    task automatic write_register(input logic [5:0] address, input logic [15:0] data);
+        @(negedge ref_clk);
+        reg_sel   = 1'b1;
+        reg_write = 1'b1;
+        reg_addr  = address;
+        reg_wdata = data;
+        @(posedge ref_clk);
+        #1;
+        reg_sel   = 1'b0;
+        reg_write = 1'b0;
+    endtask
+
+    task automatic read_register(input logic [5:0] address, output logic [15:0] data);
+        reg_sel  = 1'b1;
+        reg_addr = address;
+        #0.1;
+        data     = reg_rdata;
+        reg_sel  = 1'b0;
+        #0.1;
+    endtask
+
+    task automatic restart();
+        decision_mode = BY_HAND;
+        slip_always   = 1'b0;
+        foreach (failing[code]) failing[code] = 1'b0;
+        rst_n = 1'b0;
+        #20;
+        early = 1'b0;
+        @(posedge ref_clk);
+        #2 rst_n = 1'b1;
+    endtask
+
+    task automatic preset_start(input int band_code, input int fine_code, input int ilfd_code,
+                                input logic [15:0] control_word);
+        write_register(ADDRESS_PRESET_BAND, 16'(band_code));
+        write_register(ADDRESS_PRESET_FINE, 16'(fine_code));
+        write_register(ADDRESS_PRESET_ILFD, 16'(ilfd_code));
+        write_register(ADDRESS_CONTROL, control_word);
+        @(negedge ref_clk);
+        #1;
+    endtask
+
+    task automatic wait_state(input logic [2:0] target, input int limit, output bit reached);
+        reached = 1'b0;
+        for (int cycle = 0; cycle < limit && !reached; cycle++) begin
+            @(negedge ref_clk);
+            #1;
+            reached = state == target;
+        end
+    endtask
+
+    // DCO table that puts 32 x 100 MHz at band position x
+    task automatic place_target(input real x);
+        band_base_ghz = 3.2 - band_step_ghz * x;
+    endtask
+
+    function automatic int nearest_band();
+        int  best;
+        real best_error;
+        real error;
+        best       = 0;
+        best_error = 1.0e9;
+        for (int code = 0; code < 64; code++) begin
+            error = dco_ghz(code, 64) - 3.2;
+            if (error < 0.0) error = -error;
+            if (error < best_error) begin
+                best       = code;
+                best_error = error;
+            end
+        end
+        return best;
+    endfunction
+
+    int          start_fine;
+    int          start_band;
+    int          code_total;
+    int          window_total;
+    int          first_total;
+    int          last_total;
+    int          map_code;
+    int          kept_band;
+    int          expected;
+    int          decisions;
+    bit          reached;
+    logic [15:0] value;
+    logic [15:0] first_count;
+    logic [15:0] second_count;
+    logic [5:0]  held_band;
+    logic [6:0]  held_fine;
+    logic [3:0]  held_ilfd;
+    real         positions [4];
+
+    // One calibration from reset with the pass table around the map's code; returns the CENTRE
+    // register once the second ACQUIRE has begun.
+    task automatic calibrate(input int low_offset, input int high_offset, input bit isolated,
+                             output logic [15:0] centre, output bit done);
+        restart();
+        place_target(31.25);
+        map_code = int'(ilfd_of_band(6'd31));
+        for (int code = 0; code < 16; code++)
+            failing[code] = !((code >= map_code + low_offset && code <= map_code + high_offset)
+                              || (isolated && code == map_code + high_offset + 2));
+        write_register(ADDRESS_SLIP_THRESHOLD, 16'd4);
+        decision_mode = ALTERNATING;
+        wait_state(STATE_CENTRE, 2000, reached);
+        done = 1'b0;
+        centre = '0;
+        if (!reached) return;
+        for (int cycle = 0; cycle < 2000 && !done; cycle++) begin
+            @(negedge ref_clk);
+            #1;
+            read_register(ADDRESS_STATUS, value);
+            done = state == STATE_ACQUIRE && value[STATUS_SECOND];
+        end
+        cycles(1);
+        read_register(ADDRESS_CENTRE, centre);
+    endtask
+
+    logic [15:0] centre;
+    bit          centre_done;
 
     initial begin
         // delta-sigma
@@ -223,39 +440,102 @@ module tubil_ctrl_unit;
         check("lock loads the window mean", near(lsb(filter_integral_next), 80.5, TOLERANCE));
         check("lock applies the tracking Kp", near(lsb(filter_value), 80.5 + KP_TRACK, TOLERANCE));
 
-        // reset and release
-        #20;
-        check("presets on the outputs in reset",
-              fine == 7'd64 && band == 6'd34 && ilfd == 4'd9 && !div_rst_n && !lock && !gear);
-        check("enables high", en_bias && en_dco && en_slip);
+        // =====================================================================================
+        // Reset and register block
+        // =====================================================================================
+        restart();
+        check("BIAS codes in reset",
+              band == 6'd32 && fine == 7'd64 && ilfd == ilfd_of_band(6'd32) && !div_rst_n
+              && !lock && !gear && state == STATE_BIAS);
+        check("enables high from reset", en_bias && en_dco && en_slip_div2 && en_checker);
+        read_register(ADDRESS_CONTROL, value);
+        check("CONTROL reset value", value == RESET_CONTROL);
+        read_register(ADDRESS_PRESET_BAND, value);
+        check("PRESET_BAND reset value", value == RESET_PRESET_BAND);
+        read_register(ADDRESS_PRESET_FINE, value);
+        check("PRESET_FINE reset value", value == RESET_PRESET_FINE);
+        read_register(ADDRESS_PRESET_ILFD, value);
+        check("PRESET_ILFD reset value", value == RESET_PRESET_ILFD);
+        read_register(ADDRESS_SLIP_THRESHOLD, value);
+        check("SLIP_THRESHOLD reset value", value == RESET_SLIP_THRESHOLD);
+        read_register(ADDRESS_STATUS, value);
+        check("STATUS in BIAS", value == 16'(STATE_BIAS));
+
+        write_register(ADDRESS_PRESET_BAND, 16'd45);
+        write_register(ADDRESS_PRESET_FINE, 16'd99);
+        write_register(ADDRESS_PRESET_ILFD, 16'd3);
+        write_register(ADDRESS_SLIP_THRESHOLD, 16'd7);
+        write_register(ADDRESS_CONTROL, 16'h0038);
+        read_register(ADDRESS_PRESET_BAND, value);
+        check("PRESET_BAND written", value == 16'd45);
+        read_register(ADDRESS_PRESET_FINE, value);
+        check("PRESET_FINE written", value == 16'd99);
+        read_register(ADDRESS_PRESET_ILFD, value);
+        check("PRESET_ILFD written", value == 16'd3);
+        read_register(ADDRESS_SLIP_THRESHOLD, value);
+        check("SLIP_THRESHOLD written", value == 16'd7);
+        read_register(ADDRESS_CONTROL, value);
+        check("CONTROL written, enable clear, mode 3, gear 1", value == 16'h0038);
+        write_register(ADDRESS_CONTROL, 16'h0044);
+        read_register(ADDRESS_CONTROL, value);
+        check("CONTROL written, enable set, mode 0, gear 2", value == 16'h0044);
+        write_register(ADDRESS_BAND, 16'd5);
+        read_register(ADDRESS_BAND, value);
+        check("BAND reads the band output, writes ignored", value == 16'(band) && band == 6'd32);
+        write_register(ADDRESS_STATUS, 16'hFFFF);
+        read_register(ADDRESS_STATUS, value);
+        check("STATUS writes ignored", !value[STATUS_FAIL] && !value[STATUS_LOCK]
+              && !value[STATUS_SECOND] && value[STATUS_STATE_LOW +: 3] == 16'(state));
+        read_register(ADDRESS_FINE, value);
+        check("FINE reads the fine output", value == 16'(fine));
+        read_register(ADDRESS_ILFD, value);
+        check("ILFD reads the ILFD output", value == 16'(ilfd));
+        read_register(6'h3F, value);
+        check("unknown address reads 0", value == '0);
+        reg_addr = ADDRESS_PRESET_BAND;
+        #0.1;
+        check("rdata 0 without reg_sel", reg_rdata == '0);
+        @(negedge ref_clk);
+        reg_sel   = 1'b1;
+        reg_wdata = 16'd7;
         @(posedge ref_clk);
-        #2 rst_n = 1'b1;
+        #1 reg_sel = 1'b0;
+        read_register(ADDRESS_PRESET_BAND, value);
+        check("no write without reg_write", value == 16'd45);
+
+        // =====================================================================================
+        // Preset start and the loop
+        // =====================================================================================
+        restart();
+        write_register(ADDRESS_PRESET_BAND, 16'd34);
+        write_register(ADDRESS_PRESET_FINE, 16'd64);
+        write_register(ADDRESS_PRESET_ILFD, 16'd9);
+        check("divider held before the preset start", !div_rst_n);
+        write_register(ADDRESS_CONTROL, CONTROL_PRESET);
+        check("divider released at the preset start's edge", div_rst_n);
         @(negedge ref_clk);
         #1;
-        check("presets loaded", fine == 7'd64 && band == 6'd34 && ilfd == 4'd9);
-        cycles_to_release = 0;
-        while (!div_rst_n && cycles_to_release < 20) begin
-            @(posedge ref_clk);
-            #1 cycles_to_release++;
-        end
-        check("divider released after 4 rising edges", cycles_to_release == 4);
+        check("presets loaded at the next falling edge", fine == 7'd64 && band == 6'd34 && ilfd == 4'd9);
+        check("preset start enters ACQUIRE", state == STATE_ACQUIRE && !gear && !lock);
+        read_register(ADDRESS_CONTROL, value);
+        check("CONTROL start bits read 0", value == CONTROL_RUN);
 
         // first decisions: sign of the loop
-        @(negedge ref_clk);
-        #1;
         start_fine = int'(fine);
         for (int cycle = 0; cycle < 6; cycle++) decide(1'b1);
         check("early steps the fine code down", int'(fine) < start_fine - 2);
         for (int cycle = 0; cycle < 8; cycle++) decide(1'b0);
-        check("a run of 8 gives no boost", int'(fine) <= start_fine + 3);
+        check("a run of 8 gives no boost", int'(fine) <= start_fine + 3 && band == 6'd34);
         start_fine = int'(fine);
         decide(1'b0);
         check("the ninth equal decision boosts by 8",
               int'(fine) >= start_fine + 7 && int'(fine) <= start_fine + 9);
+        check("the ninth late decision boosts the band up by one", band == 6'd35);
         window_total = int'(fine);
         decide(1'b1);
         check("a reversal drops the boost",
               int'(fine) >= start_fine - 4 && int'(fine) <= start_fine - 1);
+        check("a reversal restores the kept band", band == 6'd34);
 
         // lock after a quiet window
         // The reversal above was the window's first decision; the window sums the code in
@@ -267,13 +547,15 @@ module tubil_ctrl_unit;
         check("no lock before the window is full", !lock && !gear);
         window_total += int'(fine);
         decide(1'b0);
-        check("lock after a window of short runs", lock && gear);
+        check("tracking gear after a window of short runs", gear && state == STATE_ACQUIRE);
 
         // tracking starts from the window's mean code
         code_total = 0;
         for (int cycle = 0; cycle < 64; cycle++) begin
             decide(cycle % 2 == 0);
             code_total += int'(fine);
+            if (cycle == 0)
+                check("TRACK and lock one cycle after the gear", lock && state == STATE_TRACK);
         end
         $display("tracking: mean code %.4f against window mean %.4f",
                  real'(code_total) / 64.0, real'(window_total) / real'(WINDOW));
@@ -305,12 +587,232 @@ module tubil_ctrl_unit;
         check("tracking proportional gain",
               near(real'(code_total) / 128.0, 2.0 * KP_TRACK + KI_TRACK, 0.06));
 
-        // loss of lock
+        // loss of lock, then band boost only after a further run (R10)
+        kept_band = int'(band);
         decide(1'b0);
         for (int cycle = 0; cycle < 31; cycle++) decide(1'b1);
         check("a run of 31 keeps the lock", lock && gear);
         decide(1'b1);
-        check("a run of 32 drops the lock", !lock && !gear);
+        check("a run of 32 drops the lock", !lock && !gear && state == STATE_TRACK);
+        for (int cycle = 0; cycle < 8; cycle++) decide(1'b1);
+        check("no band boost for 8 decisions after the loss", int'(band) == kept_band);
+        decide(1'b1);
+        check("band boost down on the ninth decision after the loss", int'(band) == kept_band - 1);
+        decide(1'b0);
+        check("band restored at the reversal", int'(band) == kept_band);
+
+        // relock over half the window
+        decisions = 0;
+        while (!gear && decisions < WINDOW + 4) begin
+            decide(decisions % 2 == 1);
+            decisions++;
+        end
+        $display("relock: %0d decisions", decisions);
+        // the reversal above was the half window's first decision
+        check("relock after half a window", gear && decisions + 1 == WINDOW / 2);
+
+        // =====================================================================================
+        // Fine-rail hop and band rail
+        // =====================================================================================
+        // Runs of 9 early and 1 late keep the loop out of lock and walk the integrator down.
+        restart();
+        preset_start(34, 20, 8, CONTROL_PRESET);
+        for (int cycle = 0; cycle < 60; cycle++) decide(cycle % 10 != 9);
+        decide(1'b0);
+        $display("hop: band %0d fine %0d", band, fine);
+        check("fine code near the lower rail hops the band down", band == 6'd33);
+        check("the hop re-centres the fine code", fine >= 7'd55 && fine <= 7'd70);
+        check("no failed try on a hop", state == STATE_ACQUIRE);
+
+        restart();
+        place_target(31.25);
+        preset_start(0, 20, 8, CONTROL_PRESET);
+        for (int cycle = 0; cycle < 40 && state == STATE_ACQUIRE; cycle++) decide(cycle % 10 != 9);
+        read_register(ADDRESS_STATUS, value);
+        check("a hop past band 0 is a failed try", state == STATE_BAND
+              && value[STATUS_TRIES_LOW +: 2] == 2'd1);
+
+        // =====================================================================================
+        // Gear override
+        // =====================================================================================
+        restart();
+        preset_start(34, 64, 8, CONTROL_PRESET | 16'h0020);
+        decision_mode = ALTERNATING;
+        wait_state(STATE_TRACK, 200, reached);
+        cycles(4);
+        check("override 1: lock in TRACK with the acquisition gear held", reached && lock && !gear);
+
+        restart();
+        preset_start(34, 64, 8, CONTROL_PRESET | 16'h0040);
+        cycles(1);
+        check("override 2: tracking gear from the first decision", gear && state == STATE_ACQUIRE);
+        decision_mode = ALTERNATING;
+        wait_state(STATE_TRACK, 200, reached);
+        cycles(4);
+        check("override 2: lock in TRACK with the tracking gear", reached && lock && gear);
+        write_register(ADDRESS_CONTROL, CONTROL_RUN);
+        cycles(2);
+        check("override 0 again: gear follows the lock", gear && lock);
+
+        // =====================================================================================
+        // Monitor count
+        // =====================================================================================
+        restart();
+        fine_step_ghz = 0.0;
+        place_target(32.0);
+        preset_start(32, 64, 8, CONTROL_PRESET);
+        decision_mode = ALTERNATING;
+        cycles(3 * MONITOR_CYCLES);
+        read_register(ADDRESS_MONITOR_COUNT, first_count);
+        restart();
+        preset_start(33, 64, 8, CONTROL_PRESET);
+        decision_mode = ALTERNATING;
+        cycles(3 * MONITOR_CYCLES);
+        read_register(ADDRESS_MONITOR_COUNT, second_count);
+        $display("monitor: %0d at 32 x the reference, %0d at 2 %% fast", first_count, second_count);
+        check("monitor count at 32 x the reference is 8 x the window",
+              first_count >= 16'(8 * MONITOR_CYCLES - 1) && first_count <= 16'(8 * MONITOR_CYCLES + 1));
+        check("monitor count 2 % fast",
+              second_count >= 16'(8 * MONITOR_CYCLES * 102 / 100 - 1)
+              && second_count <= 16'(8 * MONITOR_CYCLES * 102 / 100 + 1));
+        fine_step_ghz = 0.0002;
+
+        // =====================================================================================
+        // Band search
+        // =====================================================================================
+        // Targets a quarter and three quarters of a step above two bands, so that each branch
+        // of the seventh probe is taken.
+        positions = '{31.25, 31.7, 30.25, 30.75};
+        foreach (positions[index]) begin
+            restart();
+            place_target(positions[index]);
+            expected = nearest_band();
+            decision_mode = ALTERNATING;
+            wait_state(STATE_ACQUIRE, 1000, reached);
+            cycles(1);
+            $display("band search: target at band %.2f, kept band %0d, nearest %0d, fine %0d, ILFD %0d",
+                     positions[index], band, expected, fine, ilfd);
+            check($sformatf("band search keeps the nearest band, target at %.2f", positions[index]),
+                  reached && int'(band) == expected);
+            check($sformatf("band search sets fine mid and the map's ILFD code, target at %.2f",
+                            positions[index]),
+                  fine == 7'd64 && ilfd == ilfd_of_band(band));
+        end
+
+        // =====================================================================================
+        // Centring
+        // =====================================================================================
+        // R15: a pass two codes above the run's top, beyond a failing code, is not counted.
+        calibrate(-2, 2, 1'b1, centre, centre_done);
+        $display("centring, isolated pass: map %0d, run %0d to %0d, kept %0d", centre[15:12],
+                 centre[7:4], centre[11:8], centre[3:0]);
+        check("centring ends", centre_done);
+        check("centring: isolated pass beyond a failing code not counted (R15)",
+              int'(centre[11:8]) == map_code + 2 && int'(centre[7:4]) == map_code - 2);
+        check("centring keeps the middle of an odd run", int'(centre[3:0]) == map_code
+              && ilfd == centre[3:0]);
+        check("centring: map's code recorded", int'(centre[15:12]) == map_code);
+        check("map's code away from the trim ends for these cases", map_code >= 3 && map_code <= 12);
+
+        calibrate(-3, 0, 1'b0, centre, centre_done);
+        check("even run below the map's code keeps the middle code nearer it (R5)",
+              centre_done && int'(centre[3:0]) == map_code - 1);
+        calibrate(0, 3, 1'b0, centre, centre_done);
+        check("even run above the map's code keeps the middle code nearer it (R5)",
+              centre_done && int'(centre[3:0]) == map_code + 1);
+
+        // map's code itself failing: a failed try
+        restart();
+        place_target(31.25);
+        foreach (failing[code]) failing[code] = 1'b1;
+        write_register(ADDRESS_SLIP_THRESHOLD, 16'd4);
+        decision_mode = ALTERNATING;
+        wait_state(STATE_CENTRE, 2000, reached);
+        wait_state(STATE_BAND, 200, reached);
+        read_register(ADDRESS_STATUS, value);
+        check("a failing map's code is a failed try", reached && value[STATUS_TRIES_LOW +: 2] == 2'd1);
+
+        // =====================================================================================
+        // slip_div2 enable and monitor mode (R7, R11, R18)
+        // =====================================================================================
+        restart();
+        place_target(31.25);
+        map_code = int'(ilfd_of_band(6'd31));
+        for (int code = 0; code < 16; code++) failing[code] = code < map_code - 1 || code > map_code + 1;
+        write_register(ADDRESS_SLIP_THRESHOLD, 16'd4);
+        write_register(ADDRESS_CONTROL, 16'h0008);
+        decision_mode = ALTERNATING;
+        wait_state(STATE_CENTRE, 2000, reached);
+        check("checker on in CENTRE with the enable clear and mode 1", reached && en_slip_div2 && en_checker);
+        wait_state(STATE_ACQUIRE, 2000, reached);
+        cycles(1);
+        check("enable and mode applied on entry to the second ACQUIRE", reached && !en_slip_div2 && !en_checker);
+        wait_state(STATE_TRACK, 200, reached);
+        held_band = band;
+        held_ilfd = ilfd;
+        write_register(ADDRESS_CONTROL, CONTROL_RUN);
+        cycles(1);
+        check("an enable write in TRACK re-enters ACQUIRE", state == STATE_ACQUIRE && en_slip_div2 && en_checker);
+        check("codes kept through the enable's ACQUIRE", band == held_band && ilfd == held_ilfd);
+        wait_state(STATE_TRACK, 200, reached);
+        check("lock again after the enable's ACQUIRE", reached);
+
+        // =====================================================================================
+        // Slip watch
+        // =====================================================================================
+        restart();
+        place_target(32.0);
+        preset_start(32, 64, 8, CONTROL_PRESET);
+        write_register(ADDRESS_SLIP_THRESHOLD, 16'd4);
+        decision_mode = ALTERNATING;
+        wait_state(STATE_TRACK, 200, reached);
+        cycles(3 * SLIP_WINDOW);
+        check("no slip flag without transitions", reached && !slip_flag && state == STATE_TRACK);
+        slip_always = 1'b1;
+        wait_state(STATE_BAND, 3 * SLIP_WINDOW, reached);
+        check("slip flag in TRACK sends the loop to BAND", reached && slip_flag);
+        cycles(2 * SLIP_WINDOW);
+        read_register(ADDRESS_SLIP_COUNT, value);
+        check("slip count of a transition every cycle", value == 16'(SLIP_WINDOW));
+        read_register(ADDRESS_STATUS, value);
+        check("STATUS shows the slip flag", value[STATUS_SLIP_FLAG]);
+
+        // =====================================================================================
+        // Failed tries
+        // =====================================================================================
+        restart();
+        place_target(31.25);
+        decision_mode = ALWAYS_LATE;
+        wait_state(STATE_FAIL, 4000, reached);
+        read_register(ADDRESS_STATUS, value);
+        check("FAIL after three failed tries", reached && value[STATUS_FAIL]
+              && value[STATUS_TRIES_LOW +: 2] == 2'd3);
+        held_band = band;
+        held_fine = fine;
+        held_ilfd = ilfd;
+        decision_mode = ALTERNATING;
+        cycles(50);
+        check("FAIL holds the codes", band == held_band && fine == held_fine && ilfd == held_ilfd
+              && state == STATE_FAIL);
+        write_register(ADDRESS_CONTROL, CONTROL_RUN | 16'h0001);
+        cycles(1);
+        read_register(ADDRESS_STATUS, value);
+        check("a start write leaves FAIL for BIAS", state == STATE_BIAS
+              && value[STATUS_TRIES_LOW +: 2] == 2'd0);
+
+        restart();
+        place_target(31.25);
+        decision_mode = ALWAYS_LATE;
+        for (int cycle = 0; cycle < 4000; cycle++) begin
+            @(negedge ref_clk);
+            #1;
+            read_register(ADDRESS_STATUS, value);
+            if (value[STATUS_TRIES_LOW +: 2] == 2'd1) break;
+        end
+        decision_mode = ALTERNATING;
+        wait_state(STATE_CENTRE, 2000, reached);
+        read_register(ADDRESS_STATUS, value);
+        check("the try count clears at lock", reached && value[STATUS_TRIES_LOW +: 2] == 2'd0);
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0)

@@ -129,15 +129,20 @@ int run_described(const Arguments& arguments) {
     const int terms = arguments.has("terms") ? parse_count("--terms", arguments.text("terms"), 1, 8) : 2;
     const auto amplitudes = parse_list("--amplitude", arguments.text("amplitude"));
 
+    // every row before any output, so that a failure prints no partial table
     const double b = free_running_amplitude(nonlinearity, q, g);
+    std::vector<Estimate> results;
+    for (double amplitude : amplitudes) {
+        results.push_back(estimate(nonlinearity, described_injection(arguments.text("injection"), amplitude), q, g, ratio, terms));
+    }
     std::printf("# hb: %s pair, %s injection, N %d, Q %g, G %g, Q^2 G %g, %d terms\n", arguments.text("nonlinearity").c_str(),
                 arguments.text("injection").c_str(), ratio, q, g, q * q * g, terms);
     std::printf("# free-running amplitude B %.6g\n", b);
     std::printf("# range: two-sided output-referred locking range x Q / omega0 (Table 1); either side: +- percent of omega0\n");
     std::printf("%-10s %12s %12s %14s %14s\n", "amplitude", "one_term", "k_term", "one_side_pct", "k_side_pct");
-    for (double amplitude : amplitudes) {
-        const auto result = estimate(nonlinearity, described_injection(arguments.text("injection"), amplitude), q, g, ratio, terms);
-        std::printf("%-10.6g %12.6g %12.6g %14.6g %14.6g\n", amplitude, result.one_term.span(), result.k_term.span(),
+    for (std::size_t index = 0; index < amplitudes.size(); ++index) {
+        const auto& result = results[index];
+        std::printf("%-10.6g %12.6g %12.6g %14.6g %14.6g\n", amplitudes[index], result.one_term.span(), result.k_term.span(),
                     100.0 * result.one_term.highest / (2.0 * q), 100.0 * result.k_term.highest / (2.0 * q));
     }
     return 0;
@@ -170,6 +175,8 @@ int run_measured(const Arguments& arguments) {
     const auto amplitudes = parse_list("--amplitude", arguments.text("amplitude"));
 
     const auto scale = normalise(tank, pair, tail);
+    std::vector<Locking> results;
+    for (double amplitude : amplitudes) results.push_back(locking_range(tank, pair, tail, amplitude, ratio, terms));
     std::printf("# hb: pair %s, tail %s, N %d, %d terms\n", pair.origin.c_str(), tail.origin.c_str(), ratio, terms);
     std::printf("# tank %.6g GHz, Q %.4g, Rp %.6g ohm; pair gm %.6g mS, tail %.6g mA\n", tank.frequency * 1e-9, tank.q,
                 tank.resistance, pair.slope * 1e3, tail.quiescent * 1e3);
@@ -178,16 +185,17 @@ int run_measured(const Arguments& arguments) {
     std::printf("# locking edges in DCO GHz about %.6g GHz\n", ratio * tank.frequency * 1e-9);
     std::printf("%-12s %10s %12s %12s %12s %12s %12s\n", "amplitude_v", "swing_v", "one_low", "one_high", "k_low", "k_high",
                 "k_side_pct");
-    for (double amplitude : amplitudes) {
-        const auto locking = locking_range(tank, pair, tail, amplitude, ratio, terms);
+    for (std::size_t index = 0; index < amplitudes.size(); ++index) {
+        const auto& locking = results[index];
         const double side = 100.0 * 0.5 * (locking.k_high - locking.k_low) / locking.free_running;
-        std::printf("%-12.6g %10.6g %12.7g %12.7g %12.7g %12.7g %12.6g\n", amplitude, locking.swing, locking.one_low * 1e-9,
+        std::printf("%-12.6g %10.6g %12.7g %12.7g %12.7g %12.7g %12.6g\n", amplitudes[index], locking.swing, locking.one_low * 1e-9,
                     locking.one_high * 1e-9, locking.k_low * 1e-9, locking.k_high * 1e-9, side);
     }
     return 0;
 }
 
 int run(const std::vector<std::string>& words) {
+    if (words.empty()) throw std::invalid_argument(std::string("no arguments\n") + usage_text);
     const auto arguments = parse(words);
     if (arguments.has("pair-sweep") || arguments.has("tail-sweep")) return run_measured(arguments);
     return run_described(arguments);

@@ -1,0 +1,143 @@
+# Harmonic-balance estimate of the ILFD locking range
+
+## 1. Method
+
+model/source/hb follows K. Metaxas et al., "Nonlinear Analysis of Differential LC Oscillators and
+Injection Locked Frequency Dividers" (IEEE Open Journal of Circuits and Systems, 2025), sections II
+and III. The equations used, by the paper's numbers, are listed below.
+
+| Equation | Use | Function |
+|---|---|---|
+| (3), (4) | normalised model, Q = sqrt(L/C)/R and G = R Γ / V_r | `check_region`; transient test |
+| (12), (13) | Fourier coefficients an, cn of the injection g | `injection_series` |
+| (14), (15) | Fourier coefficients bn(B) of the pair's f | `nonlinearity_series` |
+| (19) | the set S: every n for even N, even n for odd N | `harmonic_set` |
+| (20), real part at A = 0 | free-running amplitude B = 2 Q² G b1(B) | `free_running_amplitude` |
+| (21) | output offset Δω = ω0 / (2Q) · P(θ) / D(θ) | `locking_range` |
+| (22) to (24) | P(θ), D(θ), sn, dn | `numerator`, `denominator` |
+| (26) to (29) | one-term closed form, even injection | `one_term_range` |
+| (25), Table 1 | k-term extremes of P/D over θ | `k_term_range` |
+
+The k-term extremes come from 2048 grid points over one period of θ (2π/N), then 80
+golden-section steps about the largest and the smallest grid value. D(θ) ≤ 0 at a grid point
+fails, since (21) then has no bounded solution (the injection is too strong for the estimate).
+The region check fails on G ≥ 1 or Q²G ≤ 1 and names the condition. The paper takes B as the
+free-running amplitude under weak injection; the code does the same.
+
+## 2. Coefficient convention
+
+Equations (12) to (15) write g = a0 + 2 Σ an cos nφ + 2 Σ cn sin nφ, so the paper's an, bn and cn
+for n ≥ 1 are half the ordinary harmonic amplitudes, while a0 and b0 are the means. Every function
+takes and returns the paper's coefficients. Coefficients that are stated in the ordinary way, such
+as the specification's a0 = I0(A), an = 2In(A), pass once through `from_ordinary`, which keeps the
+mean and halves each harmonic. A test checks that quadrature (13) of exp(A cos φ) gives In(A),
+not 2In(A).
+
+## 3. Normalisation
+
+The circuit maps onto the normalised model in `normalise` (model/source/hb/locking.cpp). The tank
+is a differential parallel RLC with Rp = Q ω0 L, which is section III's form of the series loss R
+(Rp = Q²R). With gm the pair's negative conductance at v = 0 and Γ = half the quiescent tail current:
+
+| Quantity | Expression | Meaning |
+|---|---|---|
+| V_r | Γ / gm | makes f'(0) = 1 |
+| G | Rp gm / Q² | R Γ / V_r of equation (4) |
+| Q²G | Rp gm | small-signal loop gain |
+| f(x) | i(x V_r) / Γ | i: odd part of the pair's current into the tank |
+| g(φ) | I_tail(A cos φ) / I_tail(0) | g = 1 without injection |
+| DCO edges | N (f0 + f0 / (2Q) · P/D extremes) | f0: free-running output frequency |
+
+Γ is a free choice: scaling Γ and V_r together leaves G, P/D and the range unchanged. The
+current into the tank is half the drain difference I(on) − I(op), because equal and opposite drain
+currents form a floating source of half their difference across the tank.
+
+## 4. Sweep files
+
+The characterisation writes two sweeps as plain two-column text ('#' comments allowed), read by
+`read_sweep`. The columns are given in the table below.
+
+| Sweep | First column | Second column | Checks |
+|---|---|---|---|
+| pair | V(op) − V(on), V, drains at their common mode | I(on) − I(op), A, at the quiescent tail | spans 0 V; current never falls and rises through 0 |
+| tail | injection voltage about its quiescent point, V | tail current, A | spans 0 V; current positive at 0, never falls or goes negative |
+
+Both fail on a missing file, fewer than 9 rows, a row that is not two finite numbers, or a first
+column that does not rise strictly. The fits are monotone cubics through the points (Fritsch and
+Carlson slopes); the pair keeps only its odd part, so an offset or even part drops out. The
+free-running swing and the injection amplitude must lie inside the swept span, or the estimate
+fails rather than extrapolating.
+
+The injection amplitude is the peak of the sweep's first column at the same node: for this ILFD,
+the tail gate, which the DCO drives through the injection capacitor. The DCO's swing on tp must
+therefore be scaled by the coupling ratio onto the tail gate before it is given here.
+
+## 5. Tests
+
+`make -C model test` ran on the committed tree with these files added: 75 passed, 0 failed, of
+which 32 are the hb tests. The specification's case (tanh pair, exp injection, N = 2, Q = 10,
+G = 0.08) gives B = 10.145 and the ranges below, from `tubil_model hb`.
+
+| A | One term, Δω̂ Q / ω0 | Two terms | One term, ± % of ω0 | Two terms, ± % |
+|---|---:|---:|---:|---:|
+| 0.05 | 0.03306 | 0.03307 | 0.165 | 0.165 |
+| 0.1 | 0.06610 | 0.06614 | 0.330 | 0.331 |
+| 0.2 | 0.1319 | 0.1323 | 0.660 | 0.661 |
+| 0.5 | 0.3252 | 0.3303 | 1.626 | 1.651 |
+| 1.0 | 0.6195 | 0.6540 | 3.097 | 3.270 |
+
+The one- and two-term forms must agree within A²/4 (relative). At small A they differ only through
+a2 = I2(A) ≈ A²/8 against a1 ≈ A/2, and at the one-term optimum sin(2Nθ) is O(A) and cos(2Nθ)
+near −1, so the second term moves the maximum by a relative O(A²). The factor is 1/20 for a square-wave f
+and 0.065 for this tanh pair, so A²/4 leaves margin for a softer f. The test also requires the difference to scale as A² (a ratio of 4 ± 0.4 per
+doubling of A), which a misplaced second term entering at first order would break.
+
+Other known answers in the tests: a square-wave f with linear injection, where (29) gives
+(2A/3)/sqrt(1 − A²/9) and the k-term search must match it; Table 1's two-term ratio written out
+and scanned on 400 000 points; a clipped line against its describing function; sampled tanh and
+exponential sweeps, whose range in DCO Hz must match the normalised case within 0.2 %; a
+square-law tail (a0 = 1.125, a1 = 0.5, a2 = 0.0625); a sine injection term, whose sign must
+mirror the edges; and N = 3, which must use a2 with b5 and b7.
+
+A transient of equation (3) itself (fourth-order Runge-Kutta, 100 steps a cycle, 1000 cycles to
+settle and 800 to measure) must lock at 0.85 of each two-term edge and slip at 1.2 of it, at A =
+0.2 and 0.5, about its own free-running frequency (0.9941 ω0: model (3) keeps the series loss).
+A one-off bisection with the same integrator (10 halvings an edge) found the edges below, as a
+ratio to the two-term estimate.
+
+| A | High edge | Low edge | Mean of both |
+|---|---:|---:|---:|
+| 0.2 | 1.005 | 1.044 | 1.024 |
+| 0.5 | 0.978 | 1.075 | 1.026 |
+| 1.0 | 0.934 | 1.142 | 1.038 |
+
+The span agrees within 4 %, and better with two terms than with one (1.042 and 1.096 at A = 0.5
+and 1.0). The edges grow apart unevenly with A, which the symmetric estimate cannot show.
+
+Not run: the estimate on sweeps of the ILFD's transistors, and against the ILFD transient bench;
+both belong to the characterisation.
+
+## 6. Limits
+
+The paper's model takes the pair's current as Γ g(t) f(v): a tail current that scales a fixed
+curve. A MOS pair's curve widens with its tail current, and the tail node's capacitance at 2ω0
+filters the injection; neither is in DC sweeps. Expect the estimate to differ from the transient
+bench by more than the transient test above shows.
+
+## 7. Conversion damage in the paper's text
+
+The text version of the paper carries these faults. Each was resolved as listed.
+
+| Place | Text | Resolved as | How |
+|---|---|---|---|
+| (5) | x1 = 3Q√(Gc x) | x1 = 3Q√(Gc) x | a change of variables must be linear in x to give (6); not used here |
+| Before (16) | "Multiplying (15) with (12)" | (14) with (12) | (15) is the coefficient integral |
+| (16) | first bracket never closes | [cos α + cos β] | matches the sine bracket and (19) |
+| Section II | "the normal form (8)" | (6) | (8) is the BJT's f |
+| Table 1 title | "even N ar d ever I0(t)" | even N and even I0(t) | the cn terms are absent |
+| After (29) | "summations (22), (22)" | (22), (23) | P and D |
+| BJT example | g = exp(A V_r cos ωt) | g = exp(A cos φ) | an = In(A) holds only so; A is already normalised to V_r |
+
+(21) from (20), (22) to (24) and (29) from (26) were derived again from (19) and agree with the
+text, signs included. The factor between (21)'s ω0/(2Q) and (25)'s ω0/Q is the two-sided span:
+with an even injection P is odd and D even in θ, so the lowest P/D is minus the highest.

@@ -23,7 +23,7 @@ const char* usage_text =
     "usage: tubil_model hb --nonlinearity tanh|cubic --injection exp|linear --q Q --g G [--n N] [--terms K]\n"
     "                      --amplitude A[,A...]\n"
     "       tubil_model hb --pair-sweep FILE --tail-sweep FILE --inductance H (--frequency HZ | --capacitance F)\n"
-    "                      (--q Q | --resistance OHM) [--n N] [--terms K] --amplitude VOLT[,VOLT...]\n";
+    "                      (--q Q | --resistance OHM | --swing VOLT) [--n N] [--terms K] --amplitude VOLT[,VOLT...]\n";
 
 // ---------------------------------------------------------------------------------------------
 // Arguments
@@ -75,7 +75,7 @@ struct Arguments {
 Arguments parse(const std::vector<std::string>& words) {
     static const std::vector<std::string> known = {"nonlinearity", "injection",  "q",         "g",           "n",
                                                    "terms",        "amplitude",  "pair-sweep", "tail-sweep", "inductance",
-                                                   "frequency",    "capacitance", "resistance"};
+                                                   "frequency",    "capacitance", "resistance", "swing"};
     Arguments arguments;
     for (std::size_t index = 0; index < words.size(); index += 2) {
         const std::string& word = words[index];
@@ -120,7 +120,7 @@ Injection described_injection(const std::string& name, double amplitude) {
 }
 
 int run_described(const Arguments& arguments) {
-    refuse(arguments, {"pair-sweep", "tail-sweep", "inductance", "frequency", "capacitance", "resistance"}, "a described case");
+    refuse(arguments, {"pair-sweep", "tail-sweep", "inductance", "frequency", "capacitance", "resistance", "swing"}, "a described case");
     const auto nonlinearity = described_nonlinearity(arguments.text("nonlinearity"));
     described_injection(arguments.text("injection"), 0.0);
     const double q = arguments.value("q");
@@ -152,24 +152,28 @@ int run_described(const Arguments& arguments) {
 // Measured sweeps
 // ---------------------------------------------------------------------------------------------
 
-Tank measured_tank(const Arguments& arguments) {
+// --swing: the free-running differential peak, from which the pair's fit gives Rp
+Tank measured_tank(const Arguments& arguments, const PairFit& pair) {
     const double inductance = arguments.value("inductance");
     if (arguments.has("frequency") == arguments.has("capacitance")) {
         throw std::invalid_argument("give one of --frequency and --capacitance");
     }
-    if (arguments.has("q") == arguments.has("resistance")) throw std::invalid_argument("give one of --q and --resistance");
+    if (arguments.has("q") + arguments.has("resistance") + arguments.has("swing") != 1) {
+        throw std::invalid_argument("give one of --q, --resistance and --swing");
+    }
     const double frequency = arguments.has("frequency")
                                  ? arguments.value("frequency")
                                  : tank_from_capacitance(inductance, arguments.value("capacitance"), 1.0).frequency;
     if (arguments.has("q")) return tank_from_frequency(frequency, inductance, arguments.value("q"));
-    return tank_with_resistance(frequency, inductance, arguments.value("resistance"));
+    if (arguments.has("resistance")) return tank_with_resistance(frequency, inductance, arguments.value("resistance"));
+    return tank_with_resistance(frequency, inductance, resistance_from_swing(pair, arguments.value("swing")));
 }
 
 int run_measured(const Arguments& arguments) {
     refuse(arguments, {"nonlinearity", "injection", "g"}, "measured sweeps");
     const auto pair = fit_pair(read_sweep(arguments.text("pair-sweep")));
     const auto tail = fit_tail(read_sweep(arguments.text("tail-sweep")));
-    const Tank tank = measured_tank(arguments);
+    const Tank tank = measured_tank(arguments, pair);
     const int ratio = arguments.has("n") ? parse_count("--n", arguments.text("n"), 2, 16) : 2;
     const int terms = arguments.has("terms") ? parse_count("--terms", arguments.text("terms"), 1, 8) : 2;
     const auto amplitudes = parse_list("--amplitude", arguments.text("amplitude"));

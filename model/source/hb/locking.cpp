@@ -42,6 +42,17 @@ Tank tank_with_resistance(double frequency, double inductance, double resistance
     return {frequency, resistance / (2.0 * pi * frequency * inductance), resistance};
 }
 
+double resistance_from_swing(const PairFit& pair, double swing) {
+    check_positive(swing, "free-running swing");
+    Nonlinearity current;
+    current.value = [pair](double voltage) { return pair.tank_current(voltage); };
+    current.reach = pair.reach;
+    // paper's b1 is half the first harmonic
+    const double first_harmonic = 2.0 * nonlinearity_series(current, swing, 1)[1];
+    if (!(first_harmonic > 0.0)) throw std::runtime_error("no first harmonic at a swing of " + std::to_string(swing) + " V");
+    return swing / first_harmonic;
+}
+
 // ---------------------------------------------------------------------------------------------
 // Normalisation
 // ---------------------------------------------------------------------------------------------

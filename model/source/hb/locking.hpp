@@ -20,6 +20,10 @@ Tank tank_from_frequency(double frequency, double inductance, double q);
 Tank tank_from_capacitance(double inductance, double capacitance, double q);
 Tank tank_with_resistance(double frequency, double inductance, double resistance);
 
+// Parallel resistance that sustains a measured free-running swing (V, differential peak):
+// Rp = swing / I1, with I1 the pair's first harmonic into the tank at that swing
+double resistance_from_swing(const PairFit& pair, double swing);
+
 // Circuit quantities in the paper's normalised model
 struct Normalisation {
     double current = 0.0;  // A, Gamma: half the quiescent tail current

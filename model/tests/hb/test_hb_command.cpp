@@ -92,6 +92,17 @@ TEST_CASE("hb command: committed example sweeps give the described case's range"
     }
 }
 
+TEST_CASE("hb command: a measured swing gives the tank's resistance") {
+    // the example's tank at Q 10 and 800 ohm swings 1.01449 V
+    const std::string sweeps = "hb --pair-sweep tests/cases/hb-pair-tanh.txt --tail-sweep tests/cases/hb-tail-exp.txt ";
+    const auto output = capture(sweeps + "--inductance 7.957747e-9 --frequency 1.6e9 --swing 1.01449 --amplitude 0.02");
+    check::that(output.status == 0, "exit status 0");
+    check::that(output.text.find("Rp 800") != std::string::npos, "Rp 800 ohm in the header");
+    const auto rows = table(output.text);
+    check::that(rows.size() == 1, "one row");
+    check::near(rows[0][6], described_side_pct(0.2), 2e-3 * rows[0][6], "either side in percent");
+}
+
 TEST_CASE("hb command: bad arguments and inputs fail") {
     const std::vector<std::string> bad = {
         "hb",
@@ -113,6 +124,8 @@ TEST_CASE("hb command: bad arguments and inputs fail") {
         example + "--amplitude 0.2",
         example + "--amplitude 0.01 --capacitance 1e-12",
         example + "--amplitude 0.01 --resistance 800",
+        example + "--amplitude 0.01 --swing 1.0",
+        example + "--amplitude 0.01 --q 10",
         example + "--amplitude 0.01 --g 0.08",
         "hb --pair-sweep tests/cases/hb-sweep-garbled.txt --tail-sweep tests/cases/hb-tail-exp.txt --inductance 8e-9 "
         "--frequency 1.6e9 --q 10 --amplitude 0.01",

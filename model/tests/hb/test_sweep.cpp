@@ -180,6 +180,17 @@ TEST_CASE("hb locking: tanh and exp sweeps give the described case's range in DC
     }
 }
 
+TEST_CASE("hb locking: parallel resistance from the free-running swing") {
+    const auto pair = fit_pair(read_sweep(pair_file));
+    const auto tail = fit_tail(read_sweep(tail_file));
+    const auto locking = locking_range(case_tank(), pair, tail, 0.01, 2, 1);
+    check::near(resistance_from_swing(pair, locking.swing), 800.0, 0.8, "Rp back from the swing within 0.1 %");
+    // large swing: the tank current tends to a square wave of 1 mA, first harmonic 4 / pi mA
+    check::near(resistance_from_swing(pair, 1.4), 1.4 / (4e-3 / pi), 0.05 * 1.4 / (4e-3 / pi), "near the square-wave value");
+    check::throws([&] { resistance_from_swing(pair, 1.6); }, "swing beyond the sweep");
+    check::throws([&] { resistance_from_swing(pair, 0.0); }, "no swing");
+}
+
 TEST_CASE("hb locking: a lossier tank widens the range, as omega0 / Q") {
     const auto pair = fit_pair(read_sweep(pair_file));
     const auto tail = fit_tail(read_sweep(tail_file));

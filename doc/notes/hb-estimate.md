@@ -68,14 +68,18 @@ Carlson slopes); the pair keeps only its odd part, so an offset or even part dro
 free-running swing and the injection amplitude must lie inside the swept span, or the estimate
 fails rather than extrapolating.
 
+Where the tank's loss is not known, `resistance_from_swing` (and `--swing` of `tubil_model hb`)
+takes Rp from a measured free-running swing V as V / I1(V), with I1 the first harmonic of the
+pair's tank current at that swing.
+
 The injection amplitude is the peak of the sweep's first column at the same node: for this ILFD,
 the tail gate, which the DCO drives through the injection capacitor. The DCO's swing on tp must
 therefore be scaled by the coupling ratio onto the tail gate before it is given here.
 
 ## 5. Tests
 
-`make -C model test` ran on the committed tree with these files added: 75 passed, 0 failed, of
-which 32 are the hb tests. The specification's case (tanh pair, exp injection, N = 2, Q = 10,
+`make -C model test` ran on the committed tree with these files added: 77 passed, 0 failed, of
+which 34 are the hb tests. The specification's case (tanh pair, exp injection, N = 2, Q = 10,
 G = 0.08) gives B = 10.145 and the ranges below, from `tubil_model hb`.
 
 | A | One term, Δω̂ Q / ω0 | Two terms | One term, ± % of ω0 | Two terms, ± % |

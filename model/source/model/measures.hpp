@@ -1,0 +1,41 @@
+// ==============================================================================================
+// measures.hpp                                  Figures taken from the loop model's records
+// ==============================================================================================
+#pragma once
+
+#include <complex>
+#include <vector>
+
+namespace tubil {
+
+// Frequency error (ppm) of the DCO over each window of cycles reference cycles ending at every
+// edge from the window on; earlier entries are NaN. Phases in DCO cycles at the edges.
+std::vector<double> window_errors_ppm(const std::vector<double>& times, const std::vector<double>& dco_phases,
+                                      double reference, long cycles);
+
+// Index of the last edge of the first window within limit whose every later window is within it
+// too, with at least after edges following it; -1 if there is none.
+long settled_index(const std::vector<double>& errors_ppm, double limit, long after);
+
+// First index from start whose value and the next hold values all lie within tolerance of
+// centre; -1 if there is none. NaN is outside.
+long held_index(const std::vector<double>& values, long start, double centre, double tolerance, long hold);
+
+// Complex amplitude of a tone at cycles_per_sample in a record with its mean removed.
+std::complex<double> tone_phasor(const std::vector<double>& samples, double cycles_per_sample);
+
+// Frequency where the gain first falls below 1/sqrt(2), interpolated on log scales between the
+// points around it; NaN where the sweep never falls below it or starts below it.
+double corner_frequency(const std::vector<double>& frequencies, const std::vector<double>& gains);
+
+// rms of samples between low and high (Hz), from a Hann-windowed spectrum after the mean and
+// slope are removed; the count must be a power of two.
+double band_rms(const std::vector<double>& samples, double sample_rate, double low, double high);
+
+// DCO frequency (Hz) of a monitor count: eighths of a divided cycle over 4096 reference cycles.
+double monitor_reading(unsigned count, double reference);
+
+// Largest less smallest; throws on an empty record or a NaN.
+double peak_to_peak(const std::vector<double>& values);
+
+}  // namespace tubil

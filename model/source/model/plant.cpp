@@ -1,0 +1,315 @@
+// ==============================================================================================
+// plant.cpp                                     DCO, ILFD, dividers, detector and checker
+// ==============================================================================================
+#include "model/plant.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+#include <map>
+#include <stdexcept>
+#include <string>
+
+namespace tubil {
+
+namespace {
+
+constexpr double two_pi = 2.0 * M_PI;
+constexpr double base_step = 0.25e-9;   // s, integration step at most
+constexpr int kept_transitions = 64;
+
+// piecewise linear along the fine code, the end segments extended
+double along_fine(const std::vector<std::pair<int, double>>& points, int fine) {
+    std::size_t upper = 1;
+    while (upper + 1 < points.size() && points[upper].first < fine) ++upper;
+    const auto& [fine_low, frequency_low] = points[upper - 1];
+    const auto& [fine_high, frequency_high] = points[upper];
+    return frequency_low + (frequency_high - frequency_low) * (fine - fine_low) / (fine_high - fine_low);
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------------------------
+// DCO table
+// ---------------------------------------------------------------------------------------------
+
+DcoTable::DcoTable(const std::vector<DcoPoint>& points) : grid_(64 * 128) {
+    std::map<int, std::vector<std::pair<int, double>>> bands;
+    for (const auto& point : points) {
+        if (point.band < 0 || point.band > 63 || point.fine < 0 || point.fine > 127) {
+            throw std::runtime_error("DCO table: code out of range");
+        }
+        bands[point.band].push_back({point.fine, point.frequency});
+    }
+    if (bands.size() < 2) throw std::runtime_error("DCO table: fewer than two bands");
+    for (auto& [band, list] : bands) {
+        std::sort(list.begin(), list.end());
+        if (list.size() < 2) throw std::runtime_error("DCO table: band " + std::to_string(band) + " has one fine code");
+        for (std::size_t i = 1; i < list.size(); ++i) {
+            if (list[i].first == list[i - 1].first) throw std::runtime_error("DCO table: repeated code");
+        }
+    }
+
+    std::vector<int> measured;
+    for (const auto& entry : bands) measured.push_back(entry.first);
+    for (int band = 0; band < 64; ++band) {
+        // the two measured bands that bracket this one, or the nearest two on one side
+        auto above = std::lower_bound(measured.begin(), measured.end(), band);
+        int low = 0;
+        int high = 0;
+        if (above != measured.end() && *above == band) {
+            low = high = band;
+        } else if (above == measured.begin()) {
+            low = measured[0];
+            high = measured[1];
+        } else if (above == measured.end()) {
+            low = measured[measured.size() - 2];
+            high = measured.back();
+        } else {
+            low = *(above - 1);
+            high = *above;
+        }
+        for (int fine = 0; fine < 128; ++fine) {
+            const double frequency_low = along_fine(bands[low], fine);
+            const double frequency_high = along_fine(bands[high], fine);
+            grid_[band * 128 + fine] =
+                low == high ? frequency_low : frequency_low + (frequency_high - frequency_low) * (band - low) / (high - low);
+        }
+    }
+}
+
+double DcoTable::operator()(int band, int fine) const {
+    band = std::clamp(band, 0, 63);
+    fine = std::clamp(fine, 0, 127);
+    return grid_[band * 128 + fine];
+}
+
+double dco_frequency(const Tables& tables, int band, int fine) { return DcoTable(tables.dco)(band, fine); }
+
+// ---------------------------------------------------------------------------------------------
+// ILFD beat
+// ---------------------------------------------------------------------------------------------
+
+double adler_beat(double dco_frequency, const IlfdPoint& point) {
+    const double detuning = dco_frequency - point.free_running;
+    const double half_width = detuning >= 0.0 ? point.lock_high - point.free_running : point.free_running - point.lock_low;
+    return std::fabs(detuning) <= half_width ? 0.0 : std::sqrt(detuning * detuning - half_width * half_width);
+}
+
+// ---------------------------------------------------------------------------------------------
+// Plant
+// ---------------------------------------------------------------------------------------------
+
+Plant::Plant(const Tables& tables, std::uint64_t seed)
+    : tables_(tables),
+      table_(tables.dco),
+      ilfd_(16),
+      dco_random_(seed * 0x9E3779B97F4A7C15ull + 1),
+      detector_random_(seed * 0x9E3779B97F4A7C15ull + 2) {
+    std::vector<bool> present(16, false);
+    for (const auto& point : tables.ilfd) {
+        if (point.code < 0 || point.code > 15) throw std::runtime_error("ILFD table: code out of range");
+        ilfd_[point.code] = point;
+        present[point.code] = true;
+    }
+    for (int code = 0; code < 16; ++code) {
+        if (!present[code]) throw std::runtime_error("ILFD table: no entry for trim code " + std::to_string(code));
+    }
+    if (!(tables.checker_filter_corner > 0.0)) throw std::runtime_error("tables: checker_filter_corner must be positive");
+
+    // white FM: phase variance in DCO cycles grows by L(1 MHz) x (1 MHz)^2 a second
+    diffusion_ = std::pow(10.0, tables.dco_phase_noise_1mhz / 10.0) * 1e12;
+}
+
+void Plant::set_codes(int band, int fine) {
+    band_ = band;
+    fine_ = fine;
+}
+
+void Plant::set_trim(int code) { trim_ = std::clamp(code, 0, 15); }
+
+void Plant::set_oscillators(bool on) { oscillators_ = on; }
+
+void Plant::set_slip_divider(bool on) { slip_divider_ = on; }
+
+void Plant::set_checker(bool on) { checker_ = on; }
+
+void Plant::set_divider_reset(bool held) {
+    if (held == divider_held_) return;
+    divider_held_ = held;
+    if (held) {
+        const bool before = (gray_count[divider_index_] & 4) != 0;
+        divider_index_ = gray_reset_index;
+        if (!before) divider_transition(time_ + tables_.divider_delay, true);
+    } else {
+        next_clock_ = std::floor(divider_phase()) + 4.0;
+    }
+}
+
+void Plant::set_noise(const NoiseSources& sources) { noise_ = sources; }
+
+void Plant::set_offset(double frequency) { offset_ = frequency; }
+
+void Plant::force_ilfd(int code, const IlfdPoint& point) {
+    if (code < 0 || code > 15) throw std::runtime_error("force_ilfd: code out of range");
+    ilfd_[code] = point;
+    ilfd_[code].code = code;
+}
+
+const IlfdPoint& Plant::ilfd_point() const { return ilfd_[trim_]; }
+
+double Plant::table_frequency() const {
+    // the tables hold the DCO with slip_div2 enabled
+    return table_(band_, fine_) - (slip_divider_ ? 0.0 : tables_.slip_enable_shift);
+}
+
+double Plant::dco_frequency() const { return oscillators_ ? table_frequency() + offset_ : 0.0; }
+
+double Plant::divider_phase() const { return dco_phase_ - ilfd_phase_ / two_pi; }
+
+bool Plant::ilfd_locked() const {
+    const double frequency = dco_frequency();
+    return frequency >= ilfd_point().lock_low && frequency <= ilfd_point().lock_high;
+}
+
+double Plant::next_divider_edge() const {
+    const double frequency = dco_frequency();
+    if (divider_held_ || frequency <= 0.0) return std::numeric_limits<double>::quiet_NaN();
+    int clocks = (4 - divider_index_ + 8) % 8;
+    if (clocks == 0) clocks = 8;
+    const double phase = next_clock_ + 4.0 * (clocks - 1);
+    return time_ + (phase - divider_phase()) / frequency + tables_.divider_delay;
+}
+
+// ---------------------------------------------------------------------------------------------
+// Integration
+// ---------------------------------------------------------------------------------------------
+
+void Plant::derivative(double phase, double level, double& phase_rate, double& level_rate) const {
+    const double corner = two_pi * tables_.checker_filter_corner;
+    if (!oscillators_) {
+        phase_rate = 0.0;
+        level_rate = -corner * level;
+        return;
+    }
+    // Adler's equation for the ILFD's phase at the injection frequency
+    const auto& point = ilfd_point();
+    const double detuning = dco_frequency() - point.free_running;
+    const double half_width = detuning >= 0.0 ? point.lock_high - point.free_running : point.free_running - point.lock_low;
+    phase_rate = two_pi * (detuning - half_width * std::sin(phase));
+
+    // XOR of slip_div2 and the ILFD output: mid-range lock sits at 180 degrees
+    const double xor_level = slip_divider_ ? -tables_.checker_beat_swing * std::cos(0.5 * phase) : 0.0;
+    level_rate = corner * (xor_level - level);
+}
+
+double Plant::maximum_step() const {
+    if (!oscillators_) return std::numeric_limits<double>::infinity();
+    const auto& point = ilfd_point();
+    const double rate = std::max({std::fabs(dco_frequency() - point.free_running), point.lock_high - point.free_running,
+                                  point.free_running - point.lock_low, tables_.checker_filter_corner});
+    return std::min(base_step, 0.1 / rate);
+}
+
+bool Plant::advance(double stop) {
+    while (time_ < stop) {
+        const double room = stop - time_;
+        const double limit = maximum_step();
+        const bool last = room <= limit;
+        const double step = last ? room : limit;
+
+        if (!oscillators_) {
+            filtered_ *= std::exp(-two_pi * tables_.checker_filter_corner * step);
+            time_ = last ? stop : time_ + step;
+            continue;
+        }
+
+        // ILFD phase and filtered XOR level, fourth-order Runge-Kutta
+        double p1, l1, p2, l2, p3, l3, p4, l4;
+        derivative(ilfd_phase_, filtered_, p1, l1);
+        derivative(ilfd_phase_ + 0.5 * step * p1, filtered_ + 0.5 * step * l1, p2, l2);
+        derivative(ilfd_phase_ + 0.5 * step * p2, filtered_ + 0.5 * step * l2, p3, l3);
+        derivative(ilfd_phase_ + step * p3, filtered_ + step * l3, p4, l4);
+        const double new_ilfd = ilfd_phase_ + step * (p1 + 2.0 * p2 + 2.0 * p3 + p4) / 6.0;
+        const double new_filtered = filtered_ + step * (l1 + 2.0 * l2 + 2.0 * l3 + l4) / 6.0;
+
+        double phase_step = dco_frequency() * step;
+        if (noise_.dco && diffusion_ > 0.0) phase_step += std::sqrt(diffusion_ * step) * normal_(dco_random_);
+        const double new_phase = dco_phase_ + phase_step;
+
+        if (!divider_held_) {
+            const double old_divider = divider_phase();
+            const double new_divider = new_phase - new_ilfd / two_pi;
+            if (new_divider >= next_clock_) {
+                // stop at the TSPC clock, state taken on a straight line through the step
+                const double fraction =
+                    new_divider > old_divider ? std::clamp((next_clock_ - old_divider) / (new_divider - old_divider), 0.0, 1.0) : 1.0;
+                time_ += step * fraction;
+                dco_phase_ += phase_step * fraction;
+                ilfd_phase_ += (new_ilfd - ilfd_phase_) * fraction;
+                filtered_ += (new_filtered - filtered_) * fraction;
+
+                const bool before = (gray_count[divider_index_] & 4) != 0;
+                divider_index_ = (divider_index_ + 1) % 8;
+                next_clock_ += 4.0;
+                const bool after = (gray_count[divider_index_] & 4) != 0;
+                if (after != before) divider_transition(time_ + tables_.divider_delay, after);
+                return true;
+            }
+        }
+
+        dco_phase_ = new_phase;
+        ilfd_phase_ = new_ilfd;
+        filtered_ = new_filtered;
+        time_ = last ? stop : time_ + step;
+    }
+    return false;
+}
+
+// ---------------------------------------------------------------------------------------------
+// Detector and checker
+// ---------------------------------------------------------------------------------------------
+
+void Plant::divider_transition(double at, bool level) {
+    transitions_.push_back({at, level});
+    while (transitions_.size() > kept_transitions) {
+        initial_level_ = transitions_.front().level;
+        transitions_.pop_front();
+    }
+}
+
+bool Plant::decide(double reference_edge) {
+    double sample = reference_edge + tables_.detector_offset;
+    if (noise_.detector) sample -= tables_.detector_noise * normal_(detector_random_);
+
+    bool level = initial_level_;
+    double nearest = std::numeric_limits<double>::infinity();
+    for (const auto& transition : transitions_) {
+        if (transition.time <= sample) level = transition.level;
+        nearest = std::min(nearest, std::fabs(transition.time - sample));
+    }
+    if (noise_.metastability && nearest < tables_.detector_window) {
+        level = std::uniform_int_distribution<int>(0, 1)(detector_random_) == 1;
+    }
+    return level;
+}
+
+double Plant::divided_rise_near(double t, double span) const {
+    double best = std::numeric_limits<double>::quiet_NaN();
+    for (const auto& transition : transitions_) {
+        if (!transition.level || std::fabs(transition.time - t) > span) continue;
+        if (std::isnan(best) || std::fabs(transition.time - t) < std::fabs(best - t)) best = transition.time;
+    }
+    return best;
+}
+
+bool Plant::compare() {
+    if (!checker_ || !slip_divider_) return comparator_;
+    // the trip point moves half the hysteresis away from the last decision
+    const double half = 0.5 * tables_.checker_hysteresis;
+    if (!comparator_ && filtered_ > half) comparator_ = true;
+    else if (comparator_ && filtered_ < -half) comparator_ = false;
+    return comparator_;
+}
+
+}  // namespace tubil

@@ -1,0 +1,123 @@
+// ==============================================================================================
+// plant.hpp                                     Analog blocks of the loop model
+// ==============================================================================================
+#pragma once
+
+#include <array>
+#include <cstdint>
+#include <deque>
+#include <random>
+#include <vector>
+
+#include "model/loop_model.hpp"
+#include "model/tables.hpp"
+
+namespace tubil {
+
+// DCO frequency of every band and fine code, filled from the sparse table.
+class DcoTable {
+public:
+    explicit DcoTable(const std::vector<DcoPoint>& points);
+    double operator()(int band, int fine) const;
+
+private:
+    std::vector<double> grid_;
+};
+
+// Divider state on the TSPC's Gray count, state2 first; div is state2.
+constexpr std::array<int, 8> gray_count = {0b000, 0b001, 0b011, 0b010, 0b110, 0b111, 0b101, 0b100};
+constexpr int gray_reset_index = 5;
+
+// Beat of an ILFD outside its locking range, in DCO Hz: sqrt(detuning^2 - half-width^2), zero
+// inside. The XOR against slip_div2 beats at half of it.
+double adler_beat(double dco_frequency, const IlfdPoint& point);
+
+// DCO, ILFD, dividers, detector and checker between the logic's events. Time is in seconds
+// and phases in DCO cycles.
+class Plant {
+public:
+    Plant(const Tables& tables, std::uint64_t seed);
+
+    // inputs from the logic
+    void set_codes(int band, int fine);
+    void set_trim(int code);
+    void set_oscillators(bool on);
+    void set_slip_divider(bool on);
+    void set_checker(bool on);
+    void set_divider_reset(bool held);
+
+    void set_noise(const NoiseSources& sources);
+    void set_offset(double frequency);
+    void force_ilfd(int code, const IlfdPoint& point);
+
+    // Integrates up to stop, or to the first TSPC clock before it; true at a TSPC clock.
+    bool advance(double stop);
+
+    double time() const { return time_; }
+    double dco_phase() const { return dco_phase_; }
+    double dco_frequency() const;       // Hz, 0 while off
+    double table_frequency() const;     // Hz, codes and slip_div2 shift, no offset
+    int band() const { return band_; }
+    int fine() const { return fine_; }
+    int trim() const { return trim_; }
+
+    // divider
+    int divider_state() const { return gray_count[divider_index_]; }
+    double divider_phase() const;        // DCO cycles seen by the divider chain
+    double next_divider_edge() const;    // s, coming divided rising edge at the detector, steady codes
+
+    // Detector decision for a reference edge: the divided clock's level at the detector at the
+    // edge plus the offset, less the noise; a coin inside the window. True is early.
+    bool decide(double reference_edge);
+
+    // nearest divided rising edge at the detector within span of t, or NaN
+    double divided_rise_near(double t, double span) const;
+
+    // ILFD and checker
+    double ilfd_phase() const { return ilfd_phase_; }  // rad, injection less twice the output
+    bool ilfd_locked() const;
+    double checker_level() const { return filtered_; }  // V, filter output
+    bool compare();                                     // clocked comparator, held while off
+    bool checker_output() const { return comparator_; }
+
+private:
+    const IlfdPoint& ilfd_point() const;
+    double maximum_step() const;
+    void derivative(double phase, double level, double& phase_rate, double& level_rate) const;
+    void divider_transition(double at, bool level);
+
+    Tables tables_;
+    DcoTable table_;
+    std::vector<IlfdPoint> ilfd_;
+    NoiseSources noise_;
+    std::mt19937_64 dco_random_;
+    std::mt19937_64 detector_random_;
+    std::normal_distribution<double> normal_{0.0, 1.0};
+
+    double time_ = 0.0;
+    double dco_phase_ = 0.0;
+    double offset_ = 0.0;
+    double diffusion_ = 0.0;   // s^2 of timing variance per second, white FM
+    int band_ = 0;
+    int fine_ = 0;
+    int trim_ = 0;
+    bool oscillators_ = false;
+    bool slip_divider_ = false;
+    bool checker_ = false;
+    bool divider_held_ = true;
+
+    double ilfd_phase_ = 0.0;
+    double filtered_ = 0.0;
+    bool comparator_ = false;
+
+    int divider_index_ = gray_reset_index;
+    double next_clock_ = 0.0;   // divider phase of the next TSPC clock
+    struct Transition {
+        double time;            // at the detector
+        bool level;
+    };
+    std::deque<Transition> transitions_;
+    bool initial_level_ = true;
+};
+
+}  // namespace tubil

@@ -1,0 +1,128 @@
+// ==============================================================================================
+// test_measures.cpp                             Tests of the figures taken from model records
+// ==============================================================================================
+#include <cmath>
+
+#include "check.hpp"
+#include "model/measures.hpp"
+#include "model/rows.hpp"
+
+using namespace tubil;
+
+// ---------------------------------------------------------------------------------------------
+// Frequency settling
+// ---------------------------------------------------------------------------------------------
+
+TEST_CASE("measures: window error of a DCO 7 ppm fast, then 3 ppm slow") {
+    std::vector<double> times;
+    std::vector<double> phases;
+    double phase = 0.0;
+    for (int k = 0; k < 600; ++k) {
+        times.push_back(k * 10e-9);
+        phases.push_back(phase);
+        phase += 32.0 * (k < 300 ? 1.0 + 7e-6 : 1.0 - 3e-6);
+    }
+    const auto errors = window_errors_ppm(times, phases, 100e6, 200);
+    check::that(std::isnan(errors[199]), "no full window yet");
+    check::near(errors[250], 7.0, 1e-6, "fast window");
+    check::near(errors[599], -3.0, 1e-6, "slow window keeps its sign");
+    check::near(errors[400], (100 * 7.0 - 100 * 3.0) / 200, 1e-6, "window across the change");
+}
+
+TEST_CASE("measures: settling ends at the first window that stays within the limit") {
+    const std::vector<double> errors = {NAN, NAN, 30, 12, 8, 11, 9, 5, -4, 2, 1, -3};
+    check::that(settled_index(errors, 10.0, 3) == 6, "index after the last excursion");
+    check::that(settled_index(errors, 10.0, 6) == -1, "too few windows after it");
+    const std::vector<double> ending_out = {5, 4, 3, 12};
+    check::that(settled_index(ending_out, 10.0, 0) == -1, "last window out");
+    check::that(settled_index({-11, -9, -9}, 10.0, 1) == 1, "a negative error is a magnitude");
+}
+
+TEST_CASE("measures: relock hold finds the first run within the band") {
+    const std::vector<double> errors = {50, 40, 8, -9, 12, 3, -2, 9, -10, 4, 30};
+    check::that(held_index(errors, 0, 0.0, 10.0, 3) == 5, "four values from 5");
+    check::that(held_index(errors, 0, 5.0, 10.0, 3) == 4, "centre moves the band");
+    check::that(held_index(errors, 0, 0.0, 10.0, 6) == -1, "never held long enough");
+    check::that(held_index({NAN, 1, 1, 1}, 0, 0.0, 10.0, 2) == 1, "a missing edge is outside");
+}
+
+// ---------------------------------------------------------------------------------------------
+// Transfer and corner
+// ---------------------------------------------------------------------------------------------
+
+TEST_CASE("measures: tone phasor gives amplitude and phase") {
+    std::vector<double> samples;
+    const double cycles = 37.0 / 4096.0;
+    for (int k = 0; k < 4096; ++k) samples.push_back(0.3 + 2.0 * std::cos(2.0 * M_PI * cycles * k - 0.5));
+    const auto phasor = tone_phasor(samples, cycles);
+    check::near(std::abs(phasor), 2.0, 1e-9, "amplitude");
+    check::near(std::arg(phasor), -0.5, 1e-9, "phase");
+}
+
+TEST_CASE("measures: corner of a first-order low pass") {
+    const std::vector<double> frequencies = {1e6, 2e6, 3e6, 4e6, 5e6, 6.5e6, 8e6, 10e6};
+    std::vector<double> gains;
+    for (double frequency : frequencies) gains.push_back(1.0 / std::sqrt(1.0 + std::pow(frequency / 6e6, 2)));
+    check::near(corner_frequency(frequencies, gains), 6e6, 0.1e6, "corner");
+    check::that(std::isnan(corner_frequency(frequencies, std::vector<double>(8, 1.2))), "never falls");
+    check::that(std::isnan(corner_frequency(frequencies, std::vector<double>(8, 0.5))), "starts below");
+    check::throws([&] { corner_frequency({2e6, 1e6}, {1.0, 0.5}); }, "falling frequencies");
+    check::throws([&] { corner_frequency(frequencies, {1.0}); }, "short gains");
+}
+
+TEST_CASE("measures: corner after peaking is the first fall below half power") {
+    const std::vector<double> frequencies = {1e6, 2e6, 4e6, 8e6};
+    check::near(corner_frequency(frequencies, {1.0, 1.4, 1.0, 0.5}), 4e6 * std::pow(2.0, std::log(1.0 / 0.7071) / std::log(2.0)),
+                1e3, "after the peak");
+}
+
+// ---------------------------------------------------------------------------------------------
+// Jitter
+// ---------------------------------------------------------------------------------------------
+
+TEST_CASE("measures: band rms of a tone inside and outside the band") {
+    std::vector<double> inside;
+    std::vector<double> outside;
+    const int count = 16384;
+    for (int k = 0; k < count; ++k) {
+        inside.push_back(1e-12 * std::sin(2.0 * M_PI * 1e6 * k / 100e6) + 1e-15 * k);
+        outside.push_back(1e-12 * std::sin(2.0 * M_PI * 49.9e6 * k / 100e6));
+    }
+    check::near(band_rms(inside, 100e6, 10e3, 50e6), 1e-12 / std::sqrt(2.0), 0.01e-12, "1 MHz tone, slope removed");
+    check::that(band_rms(outside, 100e6, 10e3, 20e6) < 0.01e-12, "49.9 MHz tone outside 20 MHz");
+    check::throws([&] { band_rms(std::vector<double>(1000, 0.0), 100e6, 10e3, 50e6); }, "not a power of two");
+    inside[10] = NAN;
+    check::throws([&] { band_rms(inside, 100e6, 10e3, 50e6); }, "missing sample");
+}
+
+TEST_CASE("measures: peak to peak and its failures") {
+    check::near(peak_to_peak({1.0, -2.5, 0.5, 3.0}), 5.5, 1e-12, "span");
+    check::throws([] { peak_to_peak({}); }, "empty");
+    check::throws([] { peak_to_peak({1.0, NAN}); }, "missing");
+}
+
+// ---------------------------------------------------------------------------------------------
+// Worst case
+// ---------------------------------------------------------------------------------------------
+
+TEST_CASE("rows: the worst case is the largest in either order") {
+    Worst rising;
+    rising.offer(2.0, 97.5e6);
+    rising.offer(5.0, 102.5e6);
+    Worst falling;
+    falling.offer(5.0, 102.5e6);
+    falling.offer(2.0, 97.5e6);
+    for (const auto& worst : {rising, falling}) {
+        check::that(worst.found, "found");
+        check::near(worst.value, 5.0, 0.0, "value");
+        check::near(worst.reference, 102.5e6, 0.0, "its reference");
+    }
+    Worst none;
+    check::that(!none.found, "nothing offered");
+}
+
+TEST_CASE("measures: monitor count of a locked loop reads 32 times the reference") {
+    // 4096 cycles x 8 eighths: 32768 at lock
+    check::near(monitor_reading(32768, 100e6), 3.2e9, 1.0, "locked at 100 MHz");
+    check::near(monitor_reading(32784, 97.5e6), 3.12e9 * 32784.0 / 32768.0, 1.0, "16 eighths fast at 97.5 MHz");
+}

@@ -1,0 +1,278 @@
+// ==============================================================================================
+// test_plant.cpp                                Tests of the model's analog blocks
+// ==============================================================================================
+#include <cmath>
+
+#include "check.hpp"
+#include "model/plant.hpp"
+
+using namespace tubil;
+
+namespace {
+
+// Written by hand for a test: 100 kHz a fine code, bands 0 and 63 at 3.0 and 3.4 GHz, every
+// ILFD code free at 3.2 GHz and locked from 3.1 to 3.3 GHz.
+Tables test_tables() {
+    Tables tables;
+    tables.corner = "test";
+    tables.origin = "written by hand for a test";
+    tables.dco = {{0, 0, 3.0e9}, {0, 127, 3.0127e9}, {63, 0, 3.4e9}, {63, 127, 3.4127e9}};
+    for (int code = 0; code < 16; ++code) tables.ilfd.push_back({code, 3.2e9, 3.1e9, 3.3e9});
+    tables.dco_phase_noise_1mhz = -119.0;
+    tables.slip_enable_shift = -1.7e6;
+    tables.detector_latency = 0.8e-9;
+    tables.detector_offset = 0.0;
+    tables.detector_window = 1e-15;
+    tables.detector_noise = 20e-15;
+    tables.checker_filter_corner = 56e6;
+    tables.checker_hysteresis = 12e-3;
+    tables.checker_beat_swing = 0.27;
+    tables.divider_delay = 0.3e-9;
+    tables.dac_delay = 1.3e-9;
+    return tables;
+}
+
+constexpr NoiseSources silent{false, false, false};
+
+void run_to(Plant& plant, double stop) {
+    while (plant.advance(stop)) {
+    }
+}
+
+Plant running(const Tables& tables, int band, int fine) {
+    Plant plant(tables, 7);
+    plant.set_noise(silent);
+    plant.set_codes(band, fine);
+    plant.set_oscillators(true);
+    plant.set_slip_divider(true);
+    plant.set_checker(true);
+    plant.set_divider_reset(false);
+    return plant;
+}
+
+// divided rising edges at the detector from start to stop
+std::vector<double> divided_edges(Plant& plant, double start, double stop) {
+    std::vector<double> edges;
+    while (plant.advance(stop)) {
+        if (plant.divider_state() == 0b110 && plant.time() >= start) edges.push_back(plant.time() + 0.3e-9);
+    }
+    return edges;
+}
+
+double edge_frequency(const std::vector<double>& edges) {
+    check::that(edges.size() > 10, "too few divided edges");
+    return (edges.size() - 1) / (edges.back() - edges.front());
+}
+
+// transitions of the clocked checker over a count of 100 MHz cycles
+int transitions(Plant& plant, int cycles) {
+    int count = 0;
+    bool last = plant.compare();
+    for (int k = 1; k <= cycles; ++k) {
+        run_to(plant, plant.time() + 10e-9);
+        const bool now = plant.compare();
+        count += now != last;
+        last = now;
+    }
+    return count;
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------------------------
+// DCO and dividers
+// ---------------------------------------------------------------------------------------------
+
+TEST_CASE("plant: DCO table interpolates along fine and between bands") {
+    const DcoTable table(test_tables().dco);
+    check::near(table(0, 127), 3.0127e9, 1.0, "measured point");
+    check::near(table(0, 50), 3.0e9 + 50 * 1e5, 1.0, "along fine");
+    check::near(table(40, 100), 3.0e9 + 0.4e9 * 40 / 63 + 100 * 1e5, 1.0, "between bands");
+    check::near(table(21, 0), 3.0e9 + 0.4e9 * 21 / 63, 1.0, "band only");
+}
+
+TEST_CASE("plant: DCO table without two fine codes a band fails") {
+    check::throws([] { DcoTable({{0, 0, 3.0e9}, {63, 0, 3.4e9}, {63, 127, 3.41e9}}); }, "one fine code");
+    check::throws([] { DcoTable({{5, 0, 3.0e9}, {5, 127, 3.01e9}}); }, "one band");
+}
+
+TEST_CASE("plant: open-loop DCO gives divided edges at the table frequency") {
+    const double expected = 3.0e9 + 0.4e9 * 40 / 63 + 100 * 1e5;
+    auto plant = running(test_tables(), 40, 100);
+    const auto edges = divided_edges(plant, 0.1e-6, 1.1e-6);
+    check::near(edge_frequency(edges) * 32.0, expected, 2e3, "divided frequency x 32");
+    check::near(plant.dco_phase(), expected * 1.1e-6, 1e-3, "DCO cycles in 1.1 us");
+
+    auto other = running(test_tables(), 20, 40);
+    const auto other_edges = divided_edges(other, 0.1e-6, 1.1e-6);
+    check::near(edge_frequency(other_edges) * 32.0, 3.0e9 + 0.4e9 * 20 / 63 + 40 * 1e5, 2e3, "second code");
+}
+
+TEST_CASE("plant: slip_div2 off moves the DCO by the enable shift") {
+    auto plant = running(test_tables(), 40, 100);
+    const double on = plant.dco_frequency();
+    plant.set_slip_divider(false);
+    check::near(plant.dco_frequency() - on, 1.7e6, 1.0, "off less on");
+}
+
+TEST_CASE("plant: white FM gives the phase spread of its first estimate") {
+    // -119 dBc/Hz at 1 MHz: 1.26 cycles^2 a second, 35 fs rms over 10 ns at 3.2 GHz
+    auto tables = test_tables();
+    double sum = 0.0;
+    const int runs = 400;
+    for (int seed = 1; seed <= runs; ++seed) {
+        Plant plant(tables, seed);
+        plant.set_codes(32, 64);
+        plant.set_oscillators(true);
+        run_to(plant, 10e-9);
+        const double spread = plant.dco_phase() - plant.dco_frequency() * 10e-9;
+        sum += spread * spread;
+    }
+    check::near(std::sqrt(sum / runs), std::sqrt(1.2589e-12 * 1e12 * 10e-9), 0.1 * 1.12e-4, "rms phase, cycles");
+}
+
+// ---------------------------------------------------------------------------------------------
+// Detector
+// ---------------------------------------------------------------------------------------------
+
+TEST_CASE("plant: detector decides on the offset's side") {
+    for (double offset : {50e-12, -50e-12}) {
+        auto tables = test_tables();
+        tables.detector_offset = offset;
+        auto plant = running(tables, 40, 64);
+        const auto edges = divided_edges(plant, 0.0, 200e-9);
+        const double edge = edges.at(edges.size() - 2);
+        // early when the divided edge less the reference is below the offset
+        check::that(plant.decide(edge - offset + 10e-12), "10 ps inside the early side");
+        check::that(!plant.decide(edge - offset - 10e-12), "10 ps inside the late side");
+        check::that(plant.decide(edge - 40e-12) == (40e-12 < offset), "40 ps late divided edge");
+        check::that(plant.decide(edge + 40e-12) == (-40e-12 < offset), "40 ps early divided edge");
+    }
+}
+
+TEST_CASE("plant: detector noise spreads decisions near the threshold only") {
+    auto tables = test_tables();
+    tables.detector_noise = 1e-12;
+    auto plant = running(tables, 40, 64);
+    plant.set_noise({false, true, true});
+    const auto edges = divided_edges(plant, 0.0, 200e-9);
+    const double edge = edges.at(edges.size() - 2);
+    int near_early = 0;
+    int far_early = 0;
+    for (int k = 0; k < 2000; ++k) {
+        near_early += plant.decide(edge - 0.5e-12);
+        far_early += plant.decide(edge - 5e-12);
+    }
+    // divided 0.5 ps late is early only when the noise is below -0.5 ps: 0.31 at 1 ps rms
+    check::near(near_early / 2000.0, 0.31, 0.04, "share early at 0.5 sigma");
+    check::that(far_early == 0, "5 sigma never early");
+}
+
+TEST_CASE("plant: nearest divided rise and a run without one") {
+    auto plant = running(test_tables(), 40, 64);
+    const auto edges = divided_edges(plant, 0.0, 100e-9);
+    const double edge = edges.back();
+    check::near(plant.divided_rise_near(edge + 1e-9, 5e-9), edge, 1e-15, "nearest rise");
+    check::that(std::isnan(plant.divided_rise_near(edge + 6e-9, 5e-9)), "none within the span");
+}
+
+// ---------------------------------------------------------------------------------------------
+// ILFD and checker
+// ---------------------------------------------------------------------------------------------
+
+TEST_CASE("plant: Adler beat is sqrt of detuning squared less half-width squared") {
+    const IlfdPoint point{0, 3.2e9, 3.1e9, 3.3e9};
+    check::near(adler_beat(3.35e9, point), std::sqrt(150e6 * 150e6 - 100e6 * 100e6), 1.0, "above");
+    check::near(adler_beat(3.05e9, point), std::sqrt(150e6 * 150e6 - 100e6 * 100e6), 1.0, "below");
+    check::near(adler_beat(3.28e9, point), 0.0, 0.0, "inside");
+    const IlfdPoint lopsided{0, 3.2e9, 3.15e9, 3.3e9};
+    check::near(adler_beat(3.1e9, lopsided), std::sqrt(100e6 * 100e6 - 50e6 * 50e6), 1.0, "lower edge nearer");
+}
+
+TEST_CASE("plant: ILFD outside its range pulls the divider to the Adler frequency") {
+    const double beat = std::sqrt(150e6 * 150e6 - 100e6 * 100e6);
+    for (double detuning : {150e6, -150e6}) {
+        auto tables = test_tables();
+        tables.dco = {{0, 0, 3.2e9 + detuning}, {0, 127, 3.2e9 + detuning + 1.0}, {63, 0, 3.5e9}, {63, 127, 3.6e9}};
+        auto plant = running(tables, 0, 0);
+        const auto edges = divided_edges(plant, 0.2e-6, 2.2e-6);
+        const double expected = 3.2e9 + detuning - (detuning > 0 ? beat : -beat);
+        check::near(edge_frequency(edges) * 32.0, expected, 0.5e6, "divided frequency x 32");
+        check::that(!plant.ilfd_locked(), "reported unlocked");
+    }
+}
+
+TEST_CASE("plant: ILFD inside its range follows the DCO") {
+    auto tables = test_tables();
+    tables.dco = {{0, 0, 3.28e9}, {0, 127, 3.29e9}, {63, 0, 3.5e9}, {63, 127, 3.6e9}};
+    auto plant = running(tables, 0, 0);
+    const auto edges = divided_edges(plant, 0.2e-6, 2.2e-6);
+    check::near(edge_frequency(edges) * 32.0, 3.28e9, 2e3, "divided frequency x 32");
+    check::that(plant.ilfd_locked(), "reported locked");
+}
+
+TEST_CASE("plant: checker counts the beat's transitions, none when locked or off") {
+    // 104 MHz detuning: 28.6 MHz beat, the XOR at 14.3 MHz, 0.286 transitions a cycle
+    auto tables = test_tables();
+    tables.dco = {{0, 0, 3.304e9}, {0, 127, 3.305e9}, {1, 0, 3.28e9}, {1, 127, 3.281e9}};
+    auto beating = running(tables, 0, 0);
+    run_to(beating, 0.2e-6);
+    check::near(transitions(beating, 1000), 1000 * std::sqrt(104.0 * 104.0 - 100.0 * 100.0) / 100.0, 10.0, "beat");
+
+    auto locked = running(tables, 1, 0);
+    run_to(locked, 0.2e-6);
+    check::that(transitions(locked, 1000) == 0, "locked at 80 MHz detuning");
+
+    auto off = running(tables, 0, 0);
+    off.set_checker(false);
+    run_to(off, 0.2e-6);
+    check::that(transitions(off, 1000) == 0, "checker off");
+
+    auto no_divider = running(tables, 0, 0);
+    no_divider.set_slip_divider(false);
+    run_to(no_divider, 0.2e-6);
+    check::that(transitions(no_divider, 1000) == 0, "slip_div2 off");
+}
+
+TEST_CASE("plant: a beat far above the filter corner stays inside the hysteresis") {
+    // 316 MHz detuning: 300 MHz beat, the XOR at 150 MHz; a 2 MHz corner leaves 3.6 mV peak
+    // against trip points 6 mV from the last decision, the measured 56 MHz corner 96 mV
+    auto tables = test_tables();
+    tables.dco = {{0, 0, 3.2e9 + 316e6}, {0, 127, 3.2e9 + 316e6 + 1.0}, {1, 0, 3.28e9}, {1, 127, 3.281e9}};
+    auto wide = running(tables, 0, 0);
+    run_to(wide, 0.5e-6);
+    check::that(transitions(wide, 200) > 50, "56 MHz corner");
+
+    tables.checker_filter_corner = 2e6;
+    auto narrow = running(tables, 0, 0);
+    run_to(narrow, 2e-6);
+    check::that(transitions(narrow, 200) == 0, "2 MHz corner");
+}
+
+// ---------------------------------------------------------------------------------------------
+// A bang-bang loop around the plant
+// ---------------------------------------------------------------------------------------------
+
+TEST_CASE("plant: a bang-bang loop locks from a small phase error of either sign") {
+    const auto tables = test_tables();
+    const double centre = DcoTable(tables.dco)(40, 64);
+    const double period = 32.0 / centre;
+    for (double initial : {30e-12, -30e-12}) {
+        auto plant = running(tables, 40, 64);
+        const auto edges = divided_edges(plant, 0.0, 100e-9);
+        double reference = edges.back() + period - initial;
+        double first = NAN;
+        double error = NAN;
+        for (int k = 0; k < 400; ++k) {
+            run_to(plant, reference + 1e-9);
+            const bool early = plant.decide(reference);
+            error = plant.divided_rise_near(reference, 0.5 * period) - reference;
+            if (k == 0) first = error;
+            plant.set_codes(40, early ? 63 : 65);
+            reference += period;
+        }
+        check::near(first, initial, 1e-12, "starting error");
+        // 100 kHz against 3.26 GHz moves the edge 0.3 ps a cycle
+        check::that(std::fabs(error) < 1e-12, "settled error " + std::to_string(error * 1e12) + " ps");
+    }
+}

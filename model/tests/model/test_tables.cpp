@@ -1,0 +1,82 @@
+// ==============================================================================================
+// test_tables.cpp                               Tests of the model tables' text form
+// ==============================================================================================
+#include <fstream>
+#include <sstream>
+
+#include "check.hpp"
+#include "model/tables.hpp"
+
+using namespace tubil;
+
+namespace {
+
+std::string file_text(const std::string& path) {
+    std::ifstream file(path);
+    check::that(static_cast<bool>(file), "cannot read " + path);
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+std::string typical() { return file_text("tests/cases/model-tables-tt.txt"); }
+
+// the text with the first line that starts with prefix replaced
+std::string replaced(const std::string& text, const std::string& prefix, const std::string& line) {
+    const auto found = text.find("\n" + prefix);
+    check::that(found != std::string::npos, "no line " + prefix);
+    const auto start = found + 1;
+    const auto end = text.find('\n', start);
+    return text.substr(0, start) + line + text.substr(end);
+}
+
+}  // namespace
+
+TEST_CASE("tables: the committed corners parse and keep their values") {
+    const auto tt = parse_tables(typical(), "tt");
+    check::that(tt.corner == "tt", "corner name");
+    check::that(tt.origin.find("by hand") != std::string::npos, "origin line");
+    check::near(tt.detector_offset, 54.5e-12, 1e-15, "detector offset");
+    check::near(tt.checker_filter_corner, 56.2e6, 1.0, "filter corner");
+    check::that(tt.dco.size() == 7 && tt.ilfd.size() == 16, "row counts");
+    check::near(tt.ilfd[8].free_running, 3.2e9, 1e3, "ILFD code 8");
+    for (const char* corner : {"ss", "ff"}) {
+        const auto tables = parse_tables(file_text(std::string("tests/cases/model-tables-") + corner + ".txt"), corner);
+        check::that(tables.corner == corner, std::string("corner ") + corner);
+    }
+}
+
+TEST_CASE("tables: text form reads back the same") {
+    const auto tables = parse_tables(typical(), "tt");
+    const auto again = parse_tables(tables_text(tables), "written");
+    check::that(tables_text(again) == tables_text(tables), "second writing differs");
+    check::near(again.dco[3].frequency, tables.dco[3].frequency, 1e-3, "DCO row");
+    check::near(again.ilfd[15].lock_high, tables.ilfd[15].lock_high, 1e-3, "ILFD row");
+}
+
+TEST_CASE("tables: a missing line fails") {
+    check::throws([] { parse_tables(replaced(typical(), "detector_noise", "# gone"), "t"); }, "scalar missing");
+    check::throws([] { parse_tables(replaced(typical(), "ilfd  7", "# gone"), "t"); }, "ILFD code missing");
+    check::throws([] { parse_tables(replaced(typical(), "origin", "# gone"), "t"); }, "origin missing");
+    check::throws([] { parse_tables("", "t"); }, "empty text");
+}
+
+TEST_CASE("tables: a repeated line fails") {
+    check::throws([] { parse_tables(typical() + "dac_delay = 1e-9\n", "t"); }, "scalar repeated");
+    check::throws([] { parse_tables(typical() + "dco 36 83 3.2e9\n", "t"); }, "DCO row repeated");
+    check::throws([] { parse_tables(typical() + "ilfd 3 3.2e9 3.1e9 3.3e9\n", "t"); }, "ILFD row repeated");
+}
+
+TEST_CASE("tables: a garbled line fails") {
+    check::throws([] { parse_tables(replaced(typical(), "dac_delay", "dac_delay = 1.3ns"), "t"); }, "unit suffix");
+    check::throws([] { parse_tables(replaced(typical(), "dac_delay", "dac_delay ="), "t"); }, "no value");
+    check::throws([] { parse_tables(replaced(typical(), "dco 36   83", "dco 36 83"), "t"); }, "short DCO row");
+    check::throws([] { parse_tables(replaced(typical(), "dco 36   83", "dco 36 83.5 3.2e9"), "t"); }, "fractional code");
+    check::throws([] { parse_tables(replaced(typical(), "dco 36   83", "dco 64 83 3.2e9"), "t"); }, "band out of range");
+    check::throws([] { parse_tables(replaced(typical(), "ilfd  7", "ilfd 7 3.2e9 3.3e9 3.1e9"), "t"); }, "range reversed");
+}
+
+TEST_CASE("tables: an unknown line fails") {
+    check::throws([] { parse_tables(typical() + "dco_gain = 3\n", "t"); }, "unknown name");
+    check::throws([] { parse_tables(typical() + "vco 1 2 3\n", "t"); }, "unknown row");
+}

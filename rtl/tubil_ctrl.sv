@@ -241,6 +241,7 @@ module tubil_ctrl
     loop_state_t   loop;
     loop_state_t   next_early;
     loop_state_t   next_late;
+    loop_state_t   next_loop;
     loop_mode_t    mode;
     loop_command_t command;
     loop_command_t command_applied;
@@ -292,11 +293,18 @@ module tubil_ctrl
         .next   (next_late)
     );
 
+    tubil_decision_select select (
+        .early     (early),
+        .next_early(next_early),
+        .next_late (next_late),
+        .next      (next_loop)
+    );
+
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n)
             loop <= loop_reset();
         else
-            loop <= early ? next_early : next_late;
+            loop <= next_loop;
     end
 
     // -----------------------------------------------------------------------------------------

@@ -60,17 +60,23 @@ package tubil_loop;
     localparam loop_command_t COMMAND_NONE = '0;
 
     // Band-to-ILFD map
-    // Trim code whose free-running frequency sits nearest half the band's mid-fine frequency
-    // at tt; section 3 of the sequencer note gives the derivation.
+    // Trim code whose free-running frequency (x 2) sits nearest the band's mid-fine frequency
+    // at tt; the sequencer note gives the derivation.
     function automatic logic [3:0] ilfd_of_band(input logic [5:0] band);
-        if      (band < 6'd8)  return 4'd15;
-        else if (band < 6'd16) return 4'd13;
-        else if (band < 6'd24) return 4'd11;
-        else if (band < 6'd32) return 4'd10;
-        else if (band < 6'd40) return 4'd8;
-        else if (band < 6'd48) return 4'd6;
-        else if (band < 6'd56) return 4'd4;
-        else                   return 4'd2;
+        if      (band < 6'd11) return 4'd0;
+        else if (band < 6'd15) return 4'd1;
+        else if (band < 6'd19) return 4'd2;
+        else if (band < 6'd24) return 4'd3;
+        else if (band < 6'd28) return 4'd4;
+        else if (band < 6'd32) return 4'd5;
+        else if (band < 6'd37) return 4'd6;
+        else if (band < 6'd41) return 4'd7;
+        else if (band < 6'd46) return 4'd8;
+        else if (band < 6'd50) return 4'd9;
+        else if (band < 6'd54) return 4'd10;
+        else if (band < 6'd59) return 4'd11;
+        else if (band < 6'd63) return 4'd12;
+        else                   return 4'd13;
     endfunction
 
 endpackage

@@ -1,0 +1,207 @@
+# Logic: sequencer, loop rules and registers of tubil_ctrl
+
+## 1. Design
+
+tubil_ctrl is clocked by the reference alone, with a second clock domain only for the divided
+clock's counters. Its edges are used as follows.
+
+| Edge | Registers |
+|---|---|
+| Rising | register block (writes take effect here), start requests, div_rst_n |
+| Falling | loop state (codes, integrator, delta-sigma residue, run, lock window, gear), sequencer, monitor and slip counters, synchronisers |
+| div_clk rising and falling | counts of divided cycles, Gray coded |
+
+The detector decides on the rising edge and settles within 2 ns, so the loop takes early on the
+falling edge: half a reference cycle of loop delay. Both next loop states are computed from
+registered state (tubil_loop_step, once with early = 1 and once with early = 0) and early only
+drives the 2:1 select tubil_decision_select (design review R17). The sequencer runs on the same
+falling edge and hands the loop a mode and a one-cycle command (load codes, set the ILFD code,
+restore the integrator, restart the lock test), which the loop applies at the next falling edge.
+The sequencer reads the loop's registered lock and band-rail flags, so a loop event moves the
+state one cycle later.
+
+## 2. States
+
+The sequencer walks the states below from reset without any register write.
+
+| State | Code | Action | Leaves |
+|---|---|---|---|
+| BIAS | 0 | codes band 32, fine 64, ILFD from the map; divider held in reset; every enable on | after BIAS_CYCLES: BAND, divider released |
+| BAND | 1 | seven probes (section 4); fine 64, ILFD from the map of the probed band; loop open | after the seventh probe: ACQUIRE with the kept band, fine 64, map's ILFD code |
+| ACQUIRE, first | 2 | acquisition gear, band boost, fine-rail hop, lock test over LOCK_WINDOW | lock: CENTRE; band rail or ACQUIRE_LIMIT cycles: failed try |
+| CENTRE | 3 | ILFD sweep with the loop closed (section 5) | run found: second ACQUIRE; map's code failing: failed try |
+| ACQUIRE, second | 2 | as the first; STATUS.second set; slip_div2 enable and monitor mode applied on entry | lock: TRACK; band rail or ACQUIRE_LIMIT cycles: failed try |
+| TRACK | 4 | tracking gear, slip watch, loss and relock (section 6) | slip flag, band rail, ACQUIRE_LIMIT cycles unlocked: BAND; enable write: second ACQUIRE |
+| FAIL | 5 | loop frozen, codes held, STATUS.fail | CONTROL start: BIAS; CONTROL preset start: ACQUIRE; reset |
+| MEASURE | 6 | reserved for the one-shot monitor mode (design review R12), not built | any unbuilt state goes to BIAS |
+
+A failed try adds one to the try count and goes to BAND, or to FAIL when it is the third. The try
+count clears at every lock, at a start and at a preset start. A CONTROL start write enters BIAS
+from any state. A CONTROL preset start write, from any state, loads the preset codes and enters
+ACQUIRE with STATUS.second set, skipping BIAS, BAND and CENTRE; it releases the divider on the
+write's own rising edge and loads the codes at the next falling edge, so the loop takes its first
+decision at the rising edge after the write.
+
+## 3. Counts and thresholds
+
+Each count is a parameter of tubil_ctrl; the defaults are the product's, and the unit bench and
+the ngspice loop benches shorten some of them as listed.
+
+| Parameter | Default | Use | Unit bench | ngspice loop benches |
+|---|---|---|---|---|
+| BIAS_CYCLES | 200 | BIAS length (2 us at 100 MHz) | 8 | 200 |
+| PROBE_SETTLE | 8 | cycles after a band change before a probe's window | 8 | 8 |
+| PROBE_CYCLES | 512 | probe window; target 8 x PROBE_CYCLES = 4096 eighths | 64 | 512 |
+| LOCK_WINDOW | 256 | lock test: no run longer than RUN_LOCK over the window | 16 | 32 |
+| relock window | LOCK_WINDOW / 2 = 128 | lock test in TRACK after a loss of lock | 8 | 16 |
+| RUN_LOCK | 8 | longest run allowed in a lock window; boost starts beyond it | 8 | 8 |
+| RUN_TRACK | 32 | run that drops the lock in TRACK (R10 threshold) | 32 | 32 |
+| ACQUIRE_LIMIT | 2048 | cycles without lock that end a try, or end TRACK's relock | 256 | 2048 |
+| CENTRE_SETTLE | 32 | cycles after an ILFD code change before its count | 8 | 32 |
+| SLIP_WINDOW | 128 | checker transitions counted per window | 16 | 128 |
+| MONITOR_CYCLES | 4096 | divider count window of MONITOR_COUNT | 64 | 4096 |
+| TRIES | 3 | failed tries before FAIL | 3 | 3 |
+
+The probe settling covers the bank switch and the DAC (nanoseconds), the ILFD's pull to the new
+frequency (tens of DCO cycles) and the two-stage synchroniser of the count (two cycles): after
+eight cycles the window's start and end samples both lie five or more cycles after the change.
+
+## 4. Band search
+
+Each probe counts eighths of a divided cycle (divided cycles x 8 plus the TSPC position) over
+PROBE_CYCLES reference cycles and compares the count with 4096; one count is 244 ppm. The
+divider count module keeps a count of div_clk rises and one of falls, each Gray coded, and
+samples them and the TSPC Gray state through two falling-edge stages. The TSPC state's position
+0 to 7 (Gray 000 001 011 010 110 111 101 100) has div_clk rising at 4 and falling at 0, and the
+divider's reset sets position 5. Each count is read only at positions at least two quarter cycles
+from its own edge: the fall count at positions 2 to 5, the rise count (plus one at positions 0 and
+1) at 6, 7, 0 and 1.
+
+| Probe | Band probed | Decision |
+|---|---|---|
+| 1 to 6 | kept bits, the probed bit (5 down to 0) set, lower bits clear | count below 4096 (DCO slow): keep the bit |
+| 7 | the untested neighbour: B + 1 when probe 6 kept its bit (B = probe 6's band), else B | keep whichever of probe 6's and probe 7's bands has its count nearer 4096; a tie keeps the lower band; at band 63 probe 7 repeats band 63 |
+
+## 5. Centring
+
+CENTRE sweeps the ILFD code with the loop closed. The tracking gear is held, there is no loss of
+lock, no band boost and no fine-rail hop. Each trial sets the code, waits CENTRE_SETTLE cycles,
+restarts the transition counter, and counts slip input changes over SLIP_WINDOW cycles; it passes
+when the count is at or below SLIP_THRESHOLD.
+
+| Step | Rule |
+|---|---|
+| Start | the map's code of the kept band (the band may have hopped in ACQUIRE) |
+| Order | the map's code, then upward one code at a time, then downward from the map's code minus one |
+| Integrator | saved before each trial code; restored after a code that fails |
+| Edge | each direction stops at its first failing code or at the trim range's end, so a pass beyond a failing code is never counted (R15) |
+| Map's code fails | failed try: BAND, or FAIL on the third |
+| Kept code | the middle of the passing run; with an even number of passing codes, the one of the two middle codes nearer the map's code (R5); the map's code is inside the run, so the choice is never a tie |
+| End | the kept code is set and the second ACQUIRE starts with every other code kept |
+
+The even-count rule keeps the centre nearer the code that the map puts at the band's mid
+frequency at tt, so the corner shift moves the choice by at most half a trim step from the
+measured middle.
+
+## 6. Loop rules
+
+The loop's rules in each state are listed below.
+
+| Rule | Choice |
+|---|---|
+| Gains | acquisition Kp 1 LSB, Ki 1/4 LSB; proportional boost 8 LSB with the integrator held during a run longer than RUN_LOCK; tracking Kp 1/8 LSB, Ki 1/128 LSB |
+| Lock | a window of LOCK_WINDOW decisions with no run longer than RUN_LOCK, looked for in ACQUIRE and in TRACK after a loss; a longer run restarts the window |
+| Gear at lock | tracking; the integrator takes the window's mean code (it keeps the phase that the acquisition gear reached) |
+| Lock output | high in TRACK while the lock flag is set; one cycle after the gear changes |
+| ACQUIRE | no run rule (R1) |
+| Loss of lock (TRACK) | a run of RUN_TRACK drops the lock flag and the gear to acquisition with every code kept; the next lock test uses the relock window |
+| Band boost (R2) | in the acquisition gear while not locked, in ACQUIRE and TRACK: one band code beyond a run of RUN_LOCK, two beyond 2 x RUN_LOCK, toward the run's sign (late raises the band); the first reversal restores the kept band |
+| Band boost after a loss (R10) | the run is counted from the loss of lock, so boost starts only after RUN_LOCK further equal decisions in the acquisition gear |
+| Fine-rail hop (R3) | in ACQUIRE, and in TRACK's acquisition gear: when the integrator's whole code falls below 16 or rises above 111, the kept band moves one code toward that rail and the integrator and fine code go to 64; the test reads the integrator, not the boosted and dithered output code |
+| Band rail | a hop needed beyond band 0 or 63: a failed try in ACQUIRE, BAND in TRACK |
+| Gear override | CONTROL gear field, copied at the falling edge: 1 holds the acquisition gear, 2 the tracking gear, in every state; lock detection and the sequence run as in auto; no window-mean load when the gear does not change |
+| Slip watch | TRACK only: a window above SLIP_THRESHOLD with the checker on sets slip_flag and goes to BAND; the first window ends at least one full window after TRACK's entry; slip_flag stays set until the next entry to TRACK |
+
+## 7. Checker and slip_div2 enables
+
+The enables follow the calibration, not the register, until the second ACQUIRE (R7, R11, R18).
+
+| Output | BIAS, BAND, first ACQUIRE, CENTRE | Second ACQUIRE and TRACK |
+|---|---|---|
+| en_slip_div2 | 1 | CONTROL slip_div2 enable as applied on entry |
+| en_checker (slip_xor, slip_comp, counter) | 1 | 1 in monitor mode 0 (slip watch), else 0 |
+| en_bias, en_dco | 1 | 1 |
+
+The enable and the mode are applied on entry to the second ACQUIRE (and at a preset start). A
+later write of the enable bit in the second ACQUIRE or in TRACK re-enters the second ACQUIRE with
+every code kept. A later mode write applies at once, because it switches only slip_xor, slip_comp
+and the counter. In FAIL the enables stay as they were.
+
+## 8. Band-to-ILFD map
+
+The map gives each band the trim code whose free-running frequency, doubled, sits nearest the
+band's mid-fine frequency at tt, the mid-fine frequency being the mean of the band's fine 0 and
+fine 127 frequencies. The figures came from the dco and ilfd benches run once each at tt in a
+scratch configuration on the working tree of this change, whose DCO carries the tn dummy load of
+design review R13: bands 0 to 63 span 2968 to 3311 MHz at mid fine, and the ILFD's doubled
+free-running frequency runs from 3005 MHz at code 0 to 3378 MHz at code 15 (steps 0.68 to
+0.92 %). The map's code 8 sits at 3190 MHz, 0.31 % below 3.2 GHz. A DCO change that moves the
+bands moves the map by the same number of bands; centring corrects up to a few trim steps.
+
+| Bands | ILFD code | | Bands | ILFD code |
+|---|---|---|---|---|
+| 0 to 10 | 0 | | 37 to 40 | 7 |
+| 11 to 14 | 1 | | 41 to 45 | 8 |
+| 15 to 18 | 2 | | 46 to 49 | 9 |
+| 19 to 23 | 3 | | 50 to 53 | 10 |
+| 24 to 27 | 4 | | 54 to 58 | 11 |
+| 28 to 31 | 5 | | 59 to 62 | 12 |
+| 32 to 36 | 6 | | 63 | 13 |
+
+## 9. Registers
+
+The register port writes on the rising edge with reg_sel and reg_write high, and reg_rdata is
+combinational from reg_addr while reg_sel is high (0 otherwise, and 0 at an unused address).
+Writes to read-only registers are ignored.
+
+| Address | Name | Access | Fields | Reset |
+|---|---|---|---|---|
+| 0x00 | CONTROL | read/write | [0] start (write 1: BIAS), [1] preset start (write 1: presets and ACQUIRE; wins over start in one write), [2] slip_div2 enable, [4:3] monitor mode (0 slip watch), [6:5] gear override (0 auto, 1 acquisition, 2 tracking); bits 0 and 1 read 0 | 0x0004 |
+| 0x01 | STATUS | read | [2:0] state, [3] lock, [4] fail, [5] slip flag, [7:6] tries, [8] gear (1 tracking), [9] second | |
+| 0x02 | PRESET_BAND | read/write | [5:0] | 32 |
+| 0x03 | PRESET_FINE | read/write | [6:0] | 64 |
+| 0x04 | PRESET_ILFD | read/write | [3:0] | 8 |
+| 0x05 | BAND | read | [5:0] band output, boost included | |
+| 0x06 | FINE | read | [6:0] fine output | |
+| 0x07 | ILFD | read | [3:0] ILFD output | |
+| 0x08 | SLIP_THRESHOLD | read/write | [7:0] transitions a window may have and pass | 16 |
+| 0x09 | MONITOR_COUNT | read | [15:0] eighths of a divided cycle over MONITOR_CYCLES (32768 at 32 x the reference) | 0 |
+| 0x0A | SLIP_COUNT | read | [7:0] transitions in the last completed window | 0 |
+| 0x0B | CENTRE | read | [3:0] kept code, [7:4] lowest passing code, [11:8] highest passing code, [15:12] map's code | 0 |
+
+## 10. ngspice wrapper
+
+tubil_ctrl_cosim gives d_cosim one input and one output vector (its header lists the bits) and
+builds with LOCK_WINDOW = 32. After reset it writes PRESET_BAND, PRESET_FINE, PRESET_ILFD and
+CONTROL on the first four rising edges; the CONTROL word carries the slip_div2 enable, the gear
+override and, with preset_start, the preset start. Until the falling edge after the fourth write
+it sends the preset codes, so the codes are valid at the operating point. tubil_logic.spice keeps
+its ports and adds the parameters below, which tubil_top passes through; en_checker, slip_flag and
+sequence2 to sequence0 are internal nets of the subcircuit.
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| preset_band, preset_fine, preset_ilfd | 32, 64, 8 | preset codes |
+| preset_start | 1 | 1: divider released on the fourth edge, loop in ACQUIRE from the presets; 0: the whole sequence from BIAS |
+| gear_override | 0 | written into CONTROL: 0 auto, 1 acquisition gear held, 2 tracking gear held |
+
+## 11. Runs
+
+The runs below were made on this change.
+
+| Run | Command | Result |
+|---|---|---|
+| Unit bench (Icarus) | `make -C rtl test` | 125 passed, 0 failed |
+| Reset test (Icarus) | `make -C rtl reset` | unknown_outputs = 0; a copy with div_rst_n's reset removed gave 1 |
+| Lint (Verilator -Wall) | `make -C rtl lint` | clean at both windows |
+| Timing | `make -C rtl timing` | note "Logic: decision path timing at the slow corner" |

@@ -1,9 +1,9 @@
-DCO testbench: band edges, overlap, swing, fine step and slip divider shift
+DCO testbench: band edges, overlap, swing, fine step, slip divider shift and tank balance
 * ==============================================================================================
-* dco.sp                                  DCO band edges, swing and enable shift
+* dco.sp                                  DCO band edges, swing, enable shift and balance
 * ==============================================================================================
 * Change codes with alter on the bench sources, not alterparam and reset: each reset re-expands
-* the kit's models (about 2 s), which 134 runs cannot afford in 3 CPU-minutes.
+* the kit's models (about 2 s), which 135 runs cannot afford in 3 CPU-minutes.
 
 .include blocks/coil_dco.spice
 .include blocks/dco_core.spice
@@ -81,7 +81,10 @@ xdco vdd 0 tp tn vbp en b5 b4 b3 b2 b1 b0 d6 d5 d4 d3 d2 d1 d0 dco_assembly
 * Next stages on the tank
 * ---------------------------------------------------------------------------------------------
 * ILFD injection from tp, the ILFD running in its own coil at trim 8
-xilfd      vdd 0 tp ilfd_p ilfd_n vdd vbn t3 t2 t1 t0 ilfd
+* rdummy joins the ILFD's injection dummy to tn (1 mOhm) or, for the one-sided load of the
+* cell without it, leaves it open (1 TOhm).
+xilfd      vdd 0 tp dummy ilfd_p ilfd_n vdd vbn t3 t2 t1 t0 ilfd
+rdummy     tn dummy 1m
 xilfd_coil vdd 0 ilfd_p ilfd_n vdd coil_ilfd
 * div2_cml and slip_xor inputs on the ILFD outputs, estimate
 cl_ilfd_p  ilfd_p 0 30f
@@ -117,13 +120,15 @@ set num_threads=1
 * Jobs 0 to 127 are band edges: band j/2 at fine 0 (even j) or fine 127 (odd j), short runs.
 * Jobs 128 and 129 settle the swing at the two ends of the range.
 * Jobs 130 to 132 step the fine code across its MSB in the mid band; job 133 repeats fine 64
-* with slip_div2 disabled.
-let jobs      = 134
+* with slip_div2 disabled and job 134 with the ILFD's injection dummy open. Jobs 132 and 134
+* give the tank balance with and without the dummy.
+let jobs      = 135
 let mid_band  = 32
-let job_band  = vector(134)
-let job_fine  = vector(134)
-let job_slip  = vector(134) * 0 + 1
-let job_kind  = vector(134) * 0
+let job_band  = vector(135)
+let job_fine  = vector(135)
+let job_slip  = vector(135) * 0 + 1
+let job_dummy = vector(135) * 0 + 1
+let job_kind  = vector(135) * 0
 let j = 0
 while j < 128
   let job_band[$&j] = floor(j/2)
@@ -137,14 +142,16 @@ let job_band[129] = 63
 let job_fine[129] = 127
 let job_kind[129] = 1
 let j = 130
-while j < 134
+while j < 135
   let job_band[$&j] = mid_band
   let job_fine[$&j] = 62 + j - 130
   let job_kind[$&j] = 2
   let j = j + 1
 end
-let job_fine[133] = 64
-let job_slip[133] = 0
+let job_fine[133]  = 64
+let job_slip[133]  = 0
+let job_fine[134]  = 64
+let job_dummy[134] = 0
 
 * ---------------------------------------------------------------------------------------------
 * Runs
@@ -153,11 +160,13 @@ let job_slip[133] = 0
 * within 5 MHz of a settled run, mostly because the ILFD has not started yet, and alike for
 * neighbouring codes, so steps and overlaps keep their accuracy. Swing runs wait 8 periods and
 * take the swing over the next 8. Fine-step runs wait 6 periods and time 16, which resolves a
-* few kHz.
-let high      = @vsupply[dc]
-let frequency = vector(134)
-let swing     = vector(134)
-let failures  = 0
+* few kHz. Balance jobs take the side swings and outbuf's duty cycle over the fine-step window.
+let high         = @vsupply[dc]
+let frequency    = vector(135)
+let swing        = vector(135)
+let side_ratio   = vector(135)
+let duty_pct     = vector(135)
+let failures     = 0
 let j = 0
 while j < jobs
   let band = job_band[$&j]
@@ -176,6 +185,11 @@ while j < jobs
   alter vd1 dc = high * (floor(fine/2) - 2*floor(fine/4))
   alter vd0 dc = high * (fine - 2*floor(fine/2))
   alter vslip dc = high * job_slip[$&j]
+  if job_dummy[$&j] = 1
+    alter rdummy = 1m
+  else
+    alter rdummy = 1e12
+  end
   let kind = job_kind[$&j]
   if kind = 0
     tran 6p 1.5n 0 6p
@@ -213,6 +227,18 @@ while j < jobs
     let frequency[$&j] = -1
     let swing[$&j]     = -1
     echo "Error: dco job $&j (band $&band, fine $&fine) has no frequency"
+  end
+  if j = 132 or j = 134
+    let balance_from = time_first
+    let balance_to   = time_last
+    source benches/dco_balance.ctl
+    if balance_ok = 1
+      let side_ratio[$&j] = balance_ratio
+      let duty_pct[$&j]   = balance_duty_pct
+    else
+      let failures = failures + 1
+      echo "Error: dco job $&j has no tank balance"
+    end
   end
   destroy all
   let j = j + 1
@@ -282,6 +308,10 @@ let fine_lsb_khz_max    = fine_step_largest / 1e3
 let enable_shift_mhz    = (frequency[132] - frequency[133]) / 1e6
 let overlap_steps       = overlap_least
 let swing_v             = swing_least
+let swing_ratio         = side_ratio[132]
+let duty_cycle_pct      = duty_pct[132]
+let swing_ratio_no_dummy    = side_ratio[134]
+let duty_cycle_pct_no_dummy = duty_pct[134]
 
 if failures > 0 or non_monotonic > 0 or fine_non_monotonic > 0
   echo "Error: dco bench: $&failures failed runs, $&non_monotonic band and $&fine_non_monotonic fine inversions; no figures"
@@ -293,6 +323,10 @@ else
   echo "band_step_mhz_max = $&band_step_mhz_max"
   echo "fine_lsb_khz_max = $&fine_lsb_khz_max"
   echo "enable_shift_mhz = $&enable_shift_mhz"
+  echo "swing_ratio = $&swing_ratio"
+  echo "duty_cycle_pct = $&duty_cycle_pct"
+  echo "swing_ratio_no_dummy = $&swing_ratio_no_dummy"
+  echo "duty_cycle_pct_no_dummy = $&duty_cycle_pct_no_dummy"
 end
 
 * ---------------------------------------------------------------------------------------------
@@ -306,7 +340,7 @@ while n < 64
   let n = n + 1
 end
 let k = 128
-while k < 134
+while k < 135
   let f_mhz = frequency[$&k] / 1e6
   let swing_job = swing[$&k]
   echo "long job $&k frequency_mhz $&f_mhz swing_v $&swing_job"

@@ -30,7 +30,9 @@ rinj tp_source tp 50
 * Device under test
 * ---------------------------------------------------------------------------------------------
 xcoil vdd 0 op on ct coil_ilfd
-xdut  vdd 0 tp op on ct vbn t3 t2 t1 t0 ilfd
+* The injection dummy sits on ground: this bench has no tn, and the dummy reaches the ILFD only
+* through vbn.
+xdut  vdd 0 tp 0 op on ct vbn t3 t2 t1 t0 ilfd
 
 * trim code from logic outputs through 1 kohm
 vt3 t3_source 0 0

@@ -35,7 +35,9 @@ rinj tp_source tp 50
 * Chain
 * ---------------------------------------------------------------------------------------------
 xcoil     vdd_ilfd     0 ilfd_p ilfd_n ct coil_ilfd
-xilfd     vdd_ilfd     0 tp ilfd_p ilfd_n ct vbn t3 t2 t1 t0 ilfd
+* The injection dummy sits on ground: this bench has no tn, and the dummy reaches the ILFD only
+* through vbn.
+xilfd     vdd_ilfd     0 tp 0 ilfd_p ilfd_n ct vbn t3 t2 t1 t0 ilfd
 xdiv2     vdd_div      0 ilfd_p ilfd_n div_p div_n vbn div2_cml
 xcml2cmos vdd_cml2cmos 0 div_p div_n clock cml2cmos
 

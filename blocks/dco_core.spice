@@ -34,10 +34,10 @@ xm_var_lvt_n       vtune        tn           vtune        vss  sky130_fd_pr__nfe
 * fixed tank capacitance
 * Gate-at-vdd devices lose capacitance at the top of the swing and gate-on-tank devices at the
 * bottom; the mix keeps the frequency nearly independent of amplitude and of corner.
-xm_fixed_p         tp           vdd          tp           vss  sky130_fd_pr__nfet_01v8_lvt w=109.2 l=1 nf=22 ad=15.834 as=17.2735 pd=115.58 ps=126.0873 $ centres the band on 3.2 GHz
-xm_fixed_n         tn           vdd          tn           vss  sky130_fd_pr__nfet_01v8_lvt w=109.2 l=1 nf=22 ad=15.834 as=17.2735 pd=115.58 ps=126.0873 $ centres the band on 3.2 GHz
-xm_fixed_gate_p    vss          tp           vss          vss  sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ cancels the amplitude dependence
-xm_fixed_gate_n    vss          tn           vss          vss  sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ cancels the amplitude dependence
+xm_fixed_p         tp           vdd          tp           vss  sky130_fd_pr__nfet_01v8_lvt w=106.3 l=1 nf=22 ad=15.4135 as=16.8147 pd=112.68 ps=122.9236 $ equal margins to both band rows at ff
+xm_fixed_n         tn           vdd          tn           vss  sky130_fd_pr__nfet_01v8_lvt w=106.3 l=1 nf=22 ad=15.4135 as=16.8147 pd=112.68 ps=122.9236 $ equal margins to both band rows at ff
+xm_fixed_gate_p    vss          tp           vss          vss  sky130_fd_pr__nfet_01v8_lvt w=38.9 l=1 nf=8 ad=5.6405 as=7.0506 pd=41.22 ps=51.525 $ cancels the amplitude dependence
+xm_fixed_gate_n    vss          tn           vss          vss  sky130_fd_pr__nfet_01v8_lvt w=38.9 l=1 nf=8 ad=5.6405 as=7.0506 pd=41.22 ps=51.525 $ cancels the amplitude dependence
 
 * wire load estimate
 cw_tp              tp           vss 20f  $ wire load estimate

@@ -2,7 +2,7 @@
 * ilfd.spice                             Tail-injected LC divide-by-2, 4-bit trim
 * ==============================================================================================
 
-.subckt ilfd vdd vss inj op on ct vbn t3 t2 t1 t0
+.subckt ilfd vdd vss inj dummy op on ct vbn t3 t2 t1 t0
 
 * ---------------------------------------------------------------------------------------------
 * Negative resistance
@@ -19,6 +19,13 @@ xm_tail       tail      gate_tail vss       vss  sky130_fd_pr__nfet_01v8 w=70 l=
 * ---------------------------------------------------------------------------------------------
 xc_inj        inj       gate_tail sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6                                                             $ 0.23 pF, half of tp on the tail gate
 xr_bias       vbn       gate_tail vss       sky130_fd_pr__res_high_po_0p35 l=10                                                        $ 11 kohm, far above 0.1 kohm at 3.2 GHz
+
+* Load tn as the injection loads tp (0.12 pF), or the tank sides differ by 5 %. The dummy's drain
+* sits at vss, so it draws no current and its whole channel loads the gate; 12 units of it match
+* the 14 saturated tail units within 0.6 % at tt, ss and ff over the DCO's swing.
+xc_dummy      dummy     gate_dummy sky130_fd_pr__cap_mim_m3_1 w=10.6 l=10.6                                                            $ as xc_inj
+xr_dummy      vbn       gate_dummy vss      sky130_fd_pr__res_high_po_0p35 l=10                                                        $ as xr_bias, same gate bias and loss
+xm_dummy      vss       gate_dummy vss      vss  sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06            $ 12 tail units, matched gate charge
 
 * ---------------------------------------------------------------------------------------------
 * Fixed tank capacitance
@@ -91,6 +98,7 @@ cw_op         op        vss 20f                                                 
 cw_on         on        vss 20f                                                                                                        $ wire load estimate
 cw_tail       tail      vss 2f                                                                                                         $ wire load estimate
 cw_gate_tail  gate_tail vss 2f                                                                                                         $ wire load estimate
+cw_gate_dummy gate_dummy vss 2f                                                                                                        $ wire load estimate
 cw_gate_3     gate_3    vss 2f                                                                                                         $ wire load estimate
 cw_bias_3     bias_3    vss 2f                                                                                                         $ wire load estimate
 cw_gate_2     gate_2    vss 2f                                                                                                         $ wire load estimate

@@ -20,7 +20,7 @@ xoutbuf vdd vss tp tn clk_outp clk_outn vbn outbuf
 * Feedback divider: ILFD, CML divide-by-2, level shift, TSPC divide-by-8
 * ---------------------------------------------------------------------------------------------
 * The ILFD coil's centre tap feeds its pair from vdd.
-xilfd vdd vss tp ilfd_p ilfd_n vdd vbn t3 t2 t1 t0 ilfd
+xilfd vdd vss tp tn ilfd_p ilfd_n vdd vbn t3 t2 t1 t0 ilfd
 xcoil_ilfd vdd vss ilfd_p ilfd_n vdd coil_ilfd
 xdiv2 vdd vss ilfd_p ilfd_n half_p half_n vbn div2_cml
 xcml2cmos vdd vss half_p half_n quarter cml2cmos

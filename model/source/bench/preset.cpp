@@ -156,7 +156,7 @@ static void search_dco(const Settings& settings, Preset& preset) {
     for (auto& [port, net] : code_nets("d", 7)) dco_nets[port] = net;
     dco_nets.insert({{"vdd", "vdd"}, {"vss", "0"}, {"tp", "tp"}, {"tn", "tn"}, {"vbp", "vbp"}, {"vbn", "vbn"}, {"en", "vdd"}});
     auto ilfd_nets = code_nets("t", 4);
-    ilfd_nets.insert({{"vdd", "vdd"}, {"vss", "0"}, {"inj", "tp"}, {"op", "ilfd_p"}, {"on", "ilfd_n"}, {"ct", "vdd"}, {"vbn", "vbn"}});
+    ilfd_nets.insert({{"vdd", "vdd"}, {"vss", "0"}, {"inj", "tp"}, {"dummy", "tn"}, {"op", "ilfd_p"}, {"on", "ilfd_n"}, {"ct", "vdd"}, {"vbn", "vbn"}});
 
     std::ostringstream deck;
     deck << deck_head(settings, "TUBIL preset search, DCO assembly with its loop loads");
@@ -244,7 +244,7 @@ static void search_ilfd(const Settings& settings, Preset& preset) {
     const auto xor_ports = subckt_ports_in_file(settings.netlist, "slip_xor");
 
     auto ilfd_nets = code_nets("t", 4);
-    ilfd_nets.insert({{"vdd", "vdd"}, {"vss", "0"}, {"inj", "inj"}, {"op", "op"}, {"on", "on"}, {"ct", "vdd"}, {"vbn", "vbn"}});
+    ilfd_nets.insert({{"vdd", "vdd"}, {"vss", "0"}, {"inj", "inj"}, {"dummy", "0"}, {"op", "op"}, {"on", "on"}, {"ct", "vdd"}, {"vbn", "vbn"}});
 
     std::ostringstream deck;
     deck << "* TUBIL preset search, ILFD at corner " << settings.corner << "\n"

@@ -1,0 +1,258 @@
+// ==============================================================================================
+// test_characterise_measure.cpp                 Tests of the block characterisation figures
+// ==============================================================================================
+#include <cmath>
+
+#include "bench/characterise_measure.hpp"
+#include "bench/waveform.hpp"
+#include "check.hpp"
+
+using namespace tubil;
+using namespace tubil::blocks;
+
+namespace {
+
+// First-order low pass on a log grid, 40 points a decade from 1 MHz to 10 GHz.
+void low_pass(double corner, std::vector<double>& frequency, std::vector<double>& gain) {
+    for (int index = 0; index <= 160; ++index) {
+        const double hertz = 1e6 * std::pow(10.0, index / 40.0);
+        frequency.push_back(hertz);
+        gain.push_back(0.5 / std::sqrt(1.0 + (hertz / corner) * (hertz / corner)));
+    }
+}
+
+// Latch decision time t = t0 + tau ln(1 ps / distance), with t0 at 1 ps.
+double decision(double at_1ps, double tau, double distance) { return at_1ps + tau * std::log(1e-12 / distance); }
+
+// Comparator with trip levels up and down, stepped through a staircase from clear.
+Staircase comparator_staircase(double up, double down, double start, double step) {
+    Staircase staircase;
+    bool state = false;
+    double level = start;
+    for (int count = 0; count < 200 && !state; ++count, level += step) {
+        state = level >= up - 1e-9;
+        staircase.rising.push_back(level);
+        staircase.rising_state.push_back(state);
+    }
+    level -= step;
+    for (int count = 0; count < 200 && state; ++count, level -= step) {
+        state = !(level <= down + 1e-9);
+        staircase.falling.push_back(level);
+        staircase.falling_state.push_back(state);
+    }
+    return staircase;
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------------------------
+// DCO tank
+// ---------------------------------------------------------------------------------------------
+
+TEST_CASE("switched pair resistance is pi V over 4 I") {
+    check::near(switched_pair_resistance(1.2, 4e-3), 235.619, 0.01, "1.2 V at 4 mA");
+    check::near(switched_pair_resistance(0.6, 4e-3), 117.810, 0.01, "half the swing halves it");
+    check::throws([] { switched_pair_resistance(1.2, -4e-3); }, "negative current");
+    check::throws([] { switched_pair_resistance(NAN, 4e-3); }, "swing not a number");
+}
+
+TEST_CASE("inductance from the reactance at 3.2 GHz") {
+    check::near(inductance_from_reactance(2.0 * M_PI * 3.2e9 * 0.6e-9, 3.2e9), 0.6e-9, 1e-15, "0.6 nH");
+    check::throws([] { inductance_from_reactance(-12.0, 3.2e9); }, "capacitive reactance");
+}
+
+TEST_CASE("Leeson's form at a hand-worked point") {
+    // 2 F k T / P (f0 / 2 Q df)^2 with F 2, T 300 K, P = 1 V^2 / 500 Ohm, f0 / 2 Q df = 160
+    LeesonInputs inputs;
+    inputs.frequency = 3.2e9;
+    inputs.tank_q = 10.0;
+    inputs.resistance = 250.0;
+    inputs.swing = 1.0;
+    inputs.temperature = 26.85;
+    check::near(leeson_phase_noise(inputs), -126.735, 0.01, "hand-worked value");
+    inputs.tank_q = 20.0;
+    check::near(leeson_phase_noise(inputs), -126.735 - 6.0206, 0.01, "twice the Q is 6 dB lower");
+    inputs.swing = 2.0;
+    check::near(leeson_phase_noise(inputs), -126.735 - 12.0412, 0.01, "twice the swing is 6 dB lower again");
+    inputs.offset = 0.0;
+    check::throws([&] { leeson_phase_noise(inputs); }, "zero offset");
+}
+
+TEST_CASE("flicker corner of a 1/f plus white density") {
+    std::vector<double> frequency;
+    std::vector<double> density;
+    for (int index = 0; index <= 50; ++index) {
+        const double hertz = 1e3 * std::pow(10.0, index / 10.0);
+        frequency.push_back(hertz);
+        density.push_back(1e-9 * std::sqrt(1.0 + 200e3 / hertz));  // V/sqrt(Hz)
+    }
+    // density twice the floor where 1 + fc / f = 4: f = 200 kHz / 3
+    check::near(flicker_corner(frequency, density) / (200e3 / 3.0), 1.0, 0.02, "corner");
+    auto white = density;
+    for (auto& value : white) value = 1e-9;
+    check::throws([&] { flicker_corner(frequency, white); }, "no corner in a white density");
+    density[7] = -1.0;
+    check::throws([&] { flicker_corner(frequency, density); }, "negative density");
+}
+
+// ---------------------------------------------------------------------------------------------
+// Detector
+// ---------------------------------------------------------------------------------------------
+
+TEST_CASE("flip lead between the decisions, in either order") {
+    const std::vector<Trial> trials = {{-300e-12, false}, {0.0, true}, {-150e-12, false}, {-75e-12, false}, {-37.5e-12, true}};
+    check::near(flip_lead(trials), -56.25e-12, 1e-16, "midpoint of -75 and -37.5 ps");
+    const std::vector<Trial> reversed(trials.rbegin(), trials.rend());
+    check::near(flip_lead(reversed), -56.25e-12, 1e-16, "same in reverse order");
+}
+
+TEST_CASE("flip lead fails on one decision or a crossed pair") {
+    check::throws([] { flip_lead({{-10e-12, false}, {10e-12, false}}); }, "only late");
+    check::throws([] { flip_lead({{-10e-12, true}, {10e-12, false}}); }, "early below late");
+    check::throws([] { flip_lead({{NAN, true}, {10e-12, false}}); }, "lead not a number");
+}
+
+TEST_CASE("detector timing takes the slower side, in either order") {
+    DecisionTimes times;
+    times.near_early = decision(0.9e-9, 40e-12, 1e-12);
+    times.far_early = decision(0.9e-9, 40e-12, 10e-12);
+    times.near_late = decision(1.0e-9, 50e-12, 1e-12);
+    times.far_late = decision(1.0e-9, 50e-12, 10e-12);
+    const auto timing = detector_timing(times, 1.2e-9);
+    check::near(timing.latency, 1.0e-9, 1e-15, "slower latency");
+    check::near(timing.tau, 50e-12, 1e-15, "slower tau");
+    // slower side: 1 ps x exp(-(1.2 - 1.0) ns / 50 ps)
+    check::near(timing.window / (1e-12 * std::exp(-4.0)), 1.0, 1e-6, "window");
+
+    std::swap(times.near_early, times.near_late);
+    std::swap(times.far_early, times.far_late);
+    const auto swapped = detector_timing(times, 1.2e-9);
+    check::near(swapped.latency, 1.0e-9, 1e-15, "swapped latency");
+    check::near(swapped.tau, 50e-12, 1e-15, "swapped tau");
+    check::near(swapped.window / timing.window, 1.0, 1e-9, "swapped window");
+}
+
+TEST_CASE("detector timing fails when far is not faster") {
+    DecisionTimes times;
+    times.near_early = 0.9e-9;
+    times.far_early = 0.95e-9;
+    times.near_late = 1.0e-9;
+    times.far_late = 0.9e-9;
+    check::throws([&] { detector_timing(times, 5e-9); }, "far slower than near");
+    times.far_early = 0.0;
+    check::throws([&] { detector_timing(times, 5e-9); }, "missing decision time");
+}
+
+// ---------------------------------------------------------------------------------------------
+// Filters, comparators, delays
+// ---------------------------------------------------------------------------------------------
+
+TEST_CASE("corner of a first-order low pass") {
+    std::vector<double> frequency;
+    std::vector<double> gain;
+    low_pass(56e6, frequency, gain);
+    check::near(corner_frequency(frequency, gain) / 56e6, 1.0, 0.01, "56 MHz");
+    frequency.clear();
+    gain.clear();
+    low_pass(28e6, frequency, gain);
+    check::near(corner_frequency(frequency, gain) / 28e6, 1.0, 0.01, "28 MHz");
+}
+
+TEST_CASE("corner fails on a flat, short, uneven or unsorted sweep") {
+    std::vector<double> frequency;
+    std::vector<double> gain;
+    low_pass(56e6, frequency, gain);
+    const std::vector<double> flat(frequency.size(), 1.0);
+    check::throws([&] { corner_frequency(frequency, flat); }, "flat");
+    check::throws([&] { corner_frequency({1e6}, {1.0}); }, "one point");
+    check::throws([&] { corner_frequency(frequency, std::vector<double>(gain.begin(), gain.end() - 1)); }, "uneven");
+    auto unsorted = frequency;
+    std::swap(unsorted[3], unsorted[4]);
+    check::throws([&] { corner_frequency(unsorted, gain); }, "unsorted");
+}
+
+TEST_CASE("corner fails on a garbled, flat or missing sweep file") {
+    check::throws([] { read_waveform("tests/cases/characterise-gain-garbled.txt"); }, "garbled file");
+    const auto flat = read_waveform("tests/cases/characterise-gain-flat.txt");
+    check::throws([&] { corner_frequency(flat.columns.at(0), flat.columns.at(1)); }, "flat file");
+    check::throws([] { read_waveform("tests/cases/characterise-gain-missing.txt"); }, "missing file");
+}
+
+TEST_CASE("comparator trips and hysteresis from a staircase") {
+    const auto trips = staircase_trips(comparator_staircase(6e-3, -5e-3, -4e-3, 0.25e-3));
+    check::near(trips.up, 6e-3, 1e-9, "trip up");
+    check::near(trips.down, -5e-3, 1e-9, "trip down");
+    check::near(trips.hysteresis(), 11e-3, 1e-9, "hysteresis");
+    check::near(trips.offset(), 0.5e-3, 1e-9, "offset keeps its sign");
+    const auto mirrored = staircase_trips(comparator_staircase(5e-3, -6e-3, -8e-3, 0.25e-3));
+    check::near(mirrored.offset(), -0.5e-3, 1e-9, "negative offset");
+}
+
+TEST_CASE("comparator staircase fails on a wrong start or no trip") {
+    auto staircase = comparator_staircase(6e-3, -5e-3, -4e-3, 0.25e-3);
+    auto wrong_start = staircase;
+    wrong_start.rising_state.front() = true;
+    check::throws([&] { staircase_trips(wrong_start); }, "set at the start");
+    auto never = staircase;
+    for (std::size_t index = 0; index < never.rising_state.size(); ++index) never.rising_state[index] = false;
+    never.falling_state.front() = true;
+    check::throws([&] { staircase_trips(never); }, "never set");
+    auto uneven = staircase;
+    uneven.falling.pop_back();
+    check::throws([&] { staircase_trips(uneven); }, "uneven");
+}
+
+TEST_CASE("mean delay of a divided output") {
+    std::vector<double> input;
+    std::vector<double> output;
+    for (int cycle = 0; cycle < 40; ++cycle) input.push_back(1e-9 + cycle * 312.5e-12);
+    for (int cycle = 0; cycle < 20; ++cycle) output.push_back(1e-9 + cycle * 625e-12 + 100e-12);
+    check::near(mean_delay(input, output), 100e-12, 1e-16, "100 ps after every other input edge");
+    std::vector<double> late;
+    for (double edge : output) late.push_back(edge + 100e-12);
+    check::near(mean_delay(input, late), 200e-12, 1e-16, "200 ps");
+    check::throws([&] { mean_delay(input, {0.5e-9}); }, "no output edge after an input edge");
+}
+
+// ---------------------------------------------------------------------------------------------
+// ILFD locking edges
+// ---------------------------------------------------------------------------------------------
+
+TEST_CASE("edge search brackets a known edge from below") {
+    for (double edge : {0.033, 0.052, 0.018}) {
+        EdgeSearch search(0.01, 0.015, 5, 3);
+        while (auto offset = search.next()) search.record(*offset <= edge);
+        check::that(search.edge() <= edge, "edge is a lower bound");
+        check::that(edge - search.edge() <= 0.015 / 8.0 + 1e-12, "within the last bracket");
+        check::that(search.probes() <= 8, "bounded probes");
+    }
+}
+
+TEST_CASE("edge search fails when the first probe does not lock") {
+    EdgeSearch search(0.01, 0.015, 5, 3);
+    while (auto offset = search.next()) search.record(false);
+    check::throws([&] { search.edge(); }, "no locked probe");
+}
+
+TEST_CASE("locking ranges scaled between measured codes, in either order") {
+    std::vector<double> free_running;
+    for (int code = 0; code < 16; ++code) free_running.push_back(3.04e9 + code * 0.02e9);
+    const std::vector<MeasuredRange> measured = {{0, 0.02, 0.03}, {15, 0.04, 0.05}};
+    const auto points = scaled_ranges(free_running, measured);
+    check::that(points.size() == 16, "every code");
+    check::near(points[5].lock_low, free_running[5] * (1.0 - (0.02 + 5.0 / 15.0 * 0.02)), 1.0, "interpolated low edge");
+    check::near(points[5].lock_high, free_running[5] * (1.0 + (0.03 + 5.0 / 15.0 * 0.02)), 1.0, "interpolated high edge");
+    check::that(points[5].lock_low < points[5].free_running && points[5].free_running < points[5].lock_high, "edges about the centre");
+    const std::vector<MeasuredRange> reversed = {measured[1], measured[0]};
+    check::near(scaled_ranges(free_running, reversed)[5].lock_low, points[5].lock_low, 1e-3, "order of the measured codes");
+    const auto one = scaled_ranges(free_running, {{8, 0.02, 0.03}});
+    check::near(one[0].lock_high, free_running[0] * 1.03, 1.0, "one code held at every code");
+}
+
+TEST_CASE("locking ranges fail on no measured code or a bad frequency") {
+    std::vector<double> free_running(16, 3.2e9);
+    check::throws([&] { scaled_ranges(free_running, {}); }, "nothing measured");
+    check::throws([&] { scaled_ranges(free_running, {{3, 0.02, 0.03}, {3, 0.02, 0.03}}); }, "code measured twice");
+    free_running[4] = 0.0;
+    check::throws([&] { scaled_ranges(free_running, {{3, 0.02, 0.03}}); }, "zero free-running frequency");
+}

@@ -95,13 +95,11 @@ double corner_frequency(const std::vector<double>& frequencies, const std::vecto
         }
     }
     const double half_power = 1.0 / std::sqrt(2.0);
-    if (!(gains[0] >= half_power)) return not_a_number;
-    for (std::size_t k = 1; k < gains.size(); ++k) {
-        if (!(gains[k] < half_power)) continue;
-        const double position = std::log(gains[k - 1] / half_power) / std::log(gains[k - 1] / gains[k]);
-        return frequencies[k - 1] * std::pow(frequencies[k] / frequencies[k - 1], position);
-    }
-    return not_a_number;
+    if (!(gains[0] >= half_power) || !(gains.back() < half_power)) return not_a_number;
+    std::size_t k = gains.size() - 1;
+    while (!(gains[k - 1] >= half_power)) --k;
+    const double position = std::log(gains[k - 1] / half_power) / std::log(gains[k - 1] / gains[k]);
+    return frequencies[k - 1] * std::pow(frequencies[k] / frequencies[k - 1], position);
 }
 
 double band_rms(const std::vector<double>& samples, double sample_rate, double low, double high) {

@@ -24,8 +24,8 @@ long held_index(const std::vector<double>& values, long start, double centre, do
 // Complex amplitude of a tone at cycles_per_sample in a record with its mean removed.
 std::complex<double> tone_phasor(const std::vector<double>& samples, double cycles_per_sample);
 
-// Frequency where the gain first falls below 1/sqrt(2), interpolated on log scales between the
-// points around it; NaN where the sweep never falls below it or starts below it.
+// Frequency above which the gain stays below 1/sqrt(2), interpolated on log scales between the
+// points around its last fall; NaN where the sweep starts below it or ends above it.
 double corner_frequency(const std::vector<double>& frequencies, const std::vector<double>& gains);
 
 // rms of samples between low and high (Hz), from a Hann-windowed spectrum after the mean and

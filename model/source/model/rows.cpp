@@ -35,7 +35,8 @@ constexpr double settle_window = 2e-6;      // s
 constexpr long cold_start_cycles = 20000;   // reference cycles from release at most
 constexpr long cold_start_kept = 2048;      // cycles of lock that end a cold start run
 
-constexpr long track_limit = 4000;          // cycles from a preset start to TRACK and lock
+constexpr long track_limit = 2100;          // cycles from a preset start to TRACK and lock
+constexpr int start_tries = 3;
 constexpr long relock_before = 256;         // cycles of TRACK that give the pre-step time error
 constexpr long relock_cycles = 4000;        // cycles after the step
 constexpr double relock_band = 10e-12;      // s
@@ -43,6 +44,7 @@ constexpr double relock_hold = 1e-6;        // s
 
 constexpr long tracking_settle = 2048;
 constexpr long jitter_cycles = 16384;       // a power of two, for the spectrum
+constexpr long tone_cycles = 32768;
 constexpr long deterministic_cycles = 4096;
 constexpr double tone_share = 0.25;         // tone amplitude against the rms time error
 constexpr long tone_settle = 512;
@@ -111,6 +113,16 @@ void preset_start(LoopModel& model, const Codes& codes, unsigned gear, double ph
 
 bool tracking_and_locked(const CycleRecord& record) { return record.state == registers::state_track && record.lock; }
 
+// Preset starts until TRACK and lock, at most start_tries of them, because lock detection can
+// miss in the tracking gear while the decisions are mostly noise; the tries used, or -1.
+int enter_track(LoopModel& model, const Codes& codes, unsigned gear, double phase_error) {
+    for (int tries = 1; tries <= start_tries; ++tries) {
+        preset_start(model, codes, gear, phase_error);
+        if (model.run_until(track_limit, tracking_and_locked) > 0) return tries;
+    }
+    return -1;
+}
+
 // ---------------------------------------------------------------------------------------------
 // Cold start
 // ---------------------------------------------------------------------------------------------
@@ -169,10 +181,8 @@ double relock_case(const Tables& tables, std::uint64_t seed, double reference, c
     LoopModel model(tables, seed);
     start_from_reset(model, reference);
     model.set_dco_offset(32.0 * reference - DcoTable(tables.dco)(kept.band, kept.fine));
-    preset_start(model, kept, registers::gear_tracking, tables.detector_offset);
-
     const std::string name = format("relock at %.2f MHz, fine %.0f, step %+.0f ps", reference * 1e-6, kept.fine, step * 1e12);
-    if (model.run_until(track_limit, tracking_and_locked) < 0) {
+    if (enter_track(model, kept, registers::gear_tracking, tables.detector_offset) < 0) {
         log = name + ": no TRACK and lock before the step; the row takes the step run's count, a lower bound";
         return std::numeric_limits<double>::quiet_NaN();
     }
@@ -248,8 +258,7 @@ void noisy_tracking_case(const Tables& tables, std::uint64_t seed, double refere
     LoopModel model(tables, seed);
     start_from_reset(model, reference);
     const Codes codes = nearest_codes(tables, 32.0 * reference);
-    preset_start(model, codes, registers::gear_tracking, tables.detector_offset);
-    if (model.run_until(track_limit, tracking_and_locked) < 0) {
+    if (enter_track(model, codes, registers::gear_tracking, tables.detector_offset) < 0) {
         misses.push_back(name + ": no TRACK and lock in the tracking gear");
         return;
     }
@@ -270,17 +279,17 @@ void noisy_tracking_case(const Tables& tables, std::uint64_t seed, double refere
     std::string sweep = name + format(": tone %.3f ps, gain", tone_share * sigma * 1e12);
     for (double wanted : tone_frequencies) {
         // a whole number of tone cycles in the record
-        const double bins = std::max(1.0, std::round(wanted * jitter_cycles / reference));
-        const double frequency = bins * reference / jitter_cycles;
+        const double bins = std::max(1.0, std::round(wanted * tone_cycles / reference));
+        const double frequency = bins * reference / tone_cycles;
         model.set_reference_tone(tone_share * sigma, frequency);
         model.run(tone_settle);
-        const auto record = record_tracking(model, jitter_cycles);
+        const auto record = record_tracking(model, tone_cycles);
         model.set_reference_tone(0.0, 0.0);
         if (!record.held) {
             misses.push_back(name + format(": left TRACK or the tracking gear with a tone at %.2f MHz", frequency * 1e-6));
             return;
         }
-        const double cycles_per_sample = bins / jitter_cycles;
+        const double cycles_per_sample = bins / tone_cycles;
         const double gain = std::abs(tone_phasor(record.divided, cycles_per_sample) / tone_phasor(record.input, cycles_per_sample));
         frequencies.push_back(frequency);
         gains.push_back(gain);
@@ -297,8 +306,7 @@ void quiet_tracking_case(const Tables& tables, std::uint64_t seed, double refere
     LoopModel model(tables, seed);
     model.set_noise({false, false, false});
     start_from_reset(model, reference);
-    preset_start(model, nearest_codes(tables, 32.0 * reference), registers::gear_tracking, tables.detector_offset);
-    if (model.run_until(track_limit, tracking_and_locked) < 0) {
+    if (enter_track(model, nearest_codes(tables, 32.0 * reference), registers::gear_tracking, tables.detector_offset) < 0) {
         misses.push_back(name + ": no TRACK and lock in the tracking gear");
         return;
     }
@@ -323,8 +331,7 @@ double monitor_case(const Tables& tables, std::uint64_t seed, double reference, 
     LoopModel model(tables, seed);
     start_from_reset(model, reference);
     const long first = model.last().cycle + 1;
-    preset_start(model, nearest_codes(tables, 32.0 * reference), registers::gear_tracking, tables.detector_offset);
-    if (model.run_until(track_limit, tracking_and_locked) < 0) {
+    if (enter_track(model, nearest_codes(tables, 32.0 * reference), registers::gear_tracking, tables.detector_offset) < 0) {
         log = name + ": no TRACK and lock";
         return std::numeric_limits<double>::quiet_NaN();
     }

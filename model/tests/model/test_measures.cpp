@@ -70,10 +70,13 @@ TEST_CASE("measures: corner of a first-order low pass") {
     check::throws([&] { corner_frequency(frequencies, {1.0}); }, "short gains");
 }
 
-TEST_CASE("measures: corner after peaking is the first fall below half power") {
+TEST_CASE("measures: corner is the last fall below half power") {
     const std::vector<double> frequencies = {1e6, 2e6, 4e6, 8e6};
-    check::near(corner_frequency(frequencies, {1.0, 1.4, 1.0, 0.5}), 4e6 * std::pow(2.0, std::log(1.0 / 0.7071) / std::log(2.0)),
-                1e3, "after the peak");
+    const double fall = 4e6 * std::pow(2.0, std::log(1.0 / 0.7071) / std::log(2.0));
+    check::near(corner_frequency(frequencies, {1.0, 1.4, 1.0, 0.5}), fall, 1e3, "after a peak");
+    check::near(corner_frequency(frequencies, {1.0, 0.6, 1.0, 0.5}), fall, 1e3, "after a dip and a rise");
+    check::near(corner_frequency({1e6, 2e6, 4e6}, {1.0, 0.5, 0.3}), 1e6 * std::pow(2.0, std::log(1.0 / 0.7071) / std::log(2.0)), 1e3,
+                "a single fall");
 }
 
 // ---------------------------------------------------------------------------------------------

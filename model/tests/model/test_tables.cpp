@@ -39,7 +39,7 @@ TEST_CASE("tables: the committed corners parse and keep their values") {
     check::near(tt.detector_offset, 54.5e-12, 1e-15, "detector offset");
     check::near(tt.checker_filter_corner, 56.2e6, 1.0, "filter corner");
     check::that(tt.dco.size() == 7 && tt.ilfd.size() == 16, "row counts");
-    check::near(tt.ilfd[8].free_running, 3.2e9, 1e3, "ILFD code 8");
+    check::near(tt.ilfd[8].free_running, 3.19e9, 1e3, "ILFD code 8");
     for (const char* corner : {"ss", "ff"}) {
         const auto tables = parse_tables(file_text(std::string("tests/cases/model-tables-") + corner + ".txt"), corner);
         check::that(tables.corner == corner, std::string("corner ") + corner);

@@ -1,0 +1,122 @@
+// ==============================================================================================
+// test_loop_model.cpp                           Tests of the loop model with the Verilated logic
+// ==============================================================================================
+#include <cmath>
+#include <fstream>
+#include <sstream>
+
+#include "check.hpp"
+#include "model/loop_model.hpp"
+#include "model/registers.hpp"
+#include "model/rows.hpp"
+
+using namespace tubil;
+
+namespace {
+
+Tables typical() {
+    std::ifstream file("tests/cases/model-tables-tt.txt");
+    check::that(static_cast<bool>(file), "cannot read the typical tables");
+    std::ostringstream text;
+    text << file.rdbuf();
+    return parse_tables(text.str(), "tt");
+}
+
+// band 36 fine 83 is 3.200 GHz in the typical tables
+void preset_start(LoopModel& model, unsigned gear, double phase_error) {
+    model.set_reference(100e6);
+    model.reset(4);
+    model.release();
+    model.write_register(registers::preset_band, 36);
+    model.write_register(registers::preset_fine, 83);
+    model.write_register(registers::preset_ilfd, 8);
+    model.write_register(registers::control,
+                         registers::control_preset_start | registers::control_slip_enable | (gear << registers::control_gear_low));
+    model.place_reference(phase_error);
+}
+
+}  // namespace
+
+TEST_CASE("loop model: registers write on a reference edge and read back") {
+    LoopModel model(typical(), 1);
+    model.reset(4);
+    model.release();
+    check::that((model.read_register(registers::status) & 7) == registers::state_bias, "BIAS after reset");
+    check::that(model.read_register(registers::preset_band) == registers::reset_preset_band, "preset band reset value");
+    model.write_register(registers::preset_band, 41);
+    model.write_register(registers::preset_fine, 17);
+    check::that(model.read_register(registers::preset_band) == 41, "preset band written");
+    check::that(model.read_register(registers::preset_fine) == 17, "preset fine written");
+}
+
+TEST_CASE("loop model: a placed reference gives the asked time error at its first edge") {
+    for (double phase_error : {30e-12, -120e-12}) {
+        LoopModel model(typical(), 1);
+        model.set_noise({false, false, false});
+        preset_start(model, registers::gear_tracking, phase_error);
+        const auto& first = model.run(1);
+        check::near(first.time_error, phase_error, 0.2e-12, "first time error");
+        check::near(first.dco_frequency, 3.2e9, 1e3, "preset code's frequency");
+    }
+}
+
+TEST_CASE("loop model: place_reference without a running divider fails") {
+    LoopModel model(typical(), 1);
+    check::throws([&] { model.place_reference(0.0); }, "divider held in reset");
+}
+
+TEST_CASE("loop model: the tracking gear pulls a small phase error of either sign to the threshold") {
+    const auto tables = typical();
+    for (double offset : {6e-12, -6e-12}) {
+        LoopModel model(tables, 3);
+        preset_start(model, registers::gear_tracking, tables.detector_offset + offset);
+        const auto& first = model.run(1);
+        // early means the divided edge came before the threshold
+        check::that(first.early == (offset < 0.0), "first decision's sign");
+        model.run(1500);
+        double mean = 0.0;
+        model.run(256, [&](const CycleRecord& record) { mean += record.time_error / 256.0; });
+        check::near(mean, tables.detector_offset, 1e-12, "settled time error");
+        check::that(model.last().state == registers::state_track && model.last().lock, "TRACK and lock");
+    }
+}
+
+TEST_CASE("loop model: a reference step moves the time error by the step") {
+    const auto tables = typical();
+    StepStart start;
+    start.band = 36;
+    start.fine = 83;
+    start.ilfd = 8;
+    start.phase_error = tables.detector_offset;
+    start.step = 20e-12;
+    start.cycles_before = 10;
+    start.cycles_after = 40;
+    const auto errors = step_response(tables, start);
+    check::that(errors.size() == 50, "one time error an edge");
+    check::near(errors[0], tables.detector_offset, 0.2e-12, "first edge");
+    check::near(errors[10] - errors[9], -20e-12, 2e-12, "later reference, earlier divided edge");
+    // back through the threshold within 15 cycles of the step
+    long returned = -1;
+    for (long k = 10; k < 25 && returned < 0; ++k) {
+        if (errors[k] >= tables.detector_offset) returned = k;
+    }
+    check::that(returned > 10, "error returns through the threshold");
+}
+
+TEST_CASE("loop model: an ILFD forced 0.5 % beyond its locking edge raises the slip flag") {
+    const auto tables = typical();
+    LoopModel model(tables, 5);
+    preset_start(model, registers::gear_tracking, tables.detector_offset);
+    check::that(model.run_until(4000, [](const CycleRecord& r) { return r.state == registers::state_track && r.lock; }) > 0,
+                "TRACK before the force");
+    model.run(200);
+    check::that(!model.last().slip_flag && model.last().ilfd_locked, "no flag while locked");
+
+    // upper locking edge 0.5 % below the DCO
+    const auto& kept = tables.ilfd[model.last().ilfd];
+    const double shift = 3.2e9 * (1.0 - 0.005) - kept.lock_high;
+    model.force_ilfd(kept.code, {kept.code, kept.free_running + shift, kept.lock_low + shift, kept.lock_high + shift});
+    const long cycles = model.run_until(300, [](const CycleRecord& r) { return r.slip_flag || r.state != registers::state_track; });
+    check::that(cycles > 0, "slip flag or TRACK left within 3 us");
+    check::that(!model.last().ilfd_locked, "reported unlocked");
+}

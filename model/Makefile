@@ -9,6 +9,7 @@ TESTS     := $(BUILD)/model_tests
 VERILATED := $(BUILD)/verilated
 
 MAKEFLAGS += --no-print-directory
+.DEFAULT_GOAL := all
 
 CXX      ?= g++
 CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -Werror -Isource -Itests

@@ -127,12 +127,6 @@ double PairFit::tank_current(double voltage) const {
 
 PairFit fit_pair(const Sweep& sweep) {
     if (!(sweep.x.front() < 0.0 && sweep.x.back() > 0.0)) throw std::runtime_error(sweep.origin + ": pair sweep does not span 0 V");
-    for (std::size_t i = 1; i < sweep.y.size(); ++i) {
-        if (sweep.y[i] < sweep.y[i - 1]) {
-            throw std::runtime_error(sweep.origin + ": pair current falls from " + number(sweep.y[i - 1]) + " to " + number(sweep.y[i]) +
-                                     " A at " + number(sweep.x[i]) + " V (swapped sign or column?)");
-        }
-    }
     PairFit fit;
     fit.origin = sweep.origin;
     fit.curve = MonotoneCurve(sweep.x, sweep.y);
@@ -141,7 +135,7 @@ PairFit fit_pair(const Sweep& sweep) {
     // slope at 0 from the curve's odd part over a thousandth of the reach
     const double small = 1e-3 * fit.reach;
     fit.slope = fit.tank_current(small) / small;
-    if (!(fit.slope > 0.0)) throw std::runtime_error(sweep.origin + ": pair current does not rise through 0 V");
+    if (!(fit.slope > 0.0)) throw std::runtime_error(sweep.origin + ": pair current does not rise through 0 V (swapped sign or column?)");
     return fit;
 }
 

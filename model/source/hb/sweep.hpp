@@ -22,8 +22,9 @@ constexpr int least_sweep_rows = 9;
 Sweep parse_sweep(const std::string& text, const std::string& origin);
 Sweep read_sweep(const std::string& path);
 
-// Monotone piecewise cubic through the points (Fritsch and Carlson): never overshoots between
-// points, so a rising sweep gives a rising curve. Throws outside the points' span.
+// Shape-preserving piecewise cubic through the points (Fritsch and Carlson): never overshoots
+// between points, so a rising stretch of a sweep gives a rising curve. Throws outside the
+// points' span.
 class MonotoneCurve {
 public:
     MonotoneCurve() = default;
@@ -44,7 +45,8 @@ private:
 // ---------------------------------------------------------------------------------------------
 // DC sweep of the pair at its quiescent tail current: x the differential voltage
 // v = V(op) - V(on) (V), y the differential drain current I(on) - I(op) (A), drains held at
-// their common-mode level. y must not fall as x rises and must rise through x = 0.
+// their common-mode level. y must rise through x = 0; it may droop at large |x|, where the
+// conducting device enters triode.
 //
 // The current that the pair drives into the differential tank is half the drain difference:
 // equal and opposite currents of I(on) - I(op) drawn from the two drains are a floating source of

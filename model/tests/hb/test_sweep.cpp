@@ -33,6 +33,7 @@ std::string rows(double from, double to, double step, double (*current)(double))
 double clipped(double v) { return 2e-3 * std::max(-1.0, std::min(1.0, v / 0.1)); }
 double tanh_pair(double v) { return 2e-3 * std::tanh(v / 0.1); }
 double falling_pair(double v) { return -tanh_pair(v); }
+double drooping_pair(double v) { return 2e-3 * std::tanh(v / 0.1) * (1.0 - 0.05 * v * v); }
 double square_tail(double v) { return v < -0.2 ? 0.0 : 1e-3 * (1.0 + v / 0.2) * (1.0 + v / 0.2); }
 
 }  // namespace
@@ -102,6 +103,12 @@ TEST_CASE("hb sweep: clipped pair matches the describing function") {
             2.0 * amplitude / pi * (std::asin(1.0 / amplitude) + std::sqrt(1.0 - 1.0 / (amplitude * amplitude)) / amplitude);
         check::near(nonlinearity_series(nonlinearity, amplitude, 1)[1], 0.5 * ordinary, 1e-3 * ordinary, "b1 at B " + std::to_string(amplitude));
     }
+}
+
+TEST_CASE("hb sweep: a pair current that droops at large voltage is kept") {
+    const auto pair = fit_pair(parse_sweep(rows(-1.5, 1.5, 0.01, drooping_pair), "droop"));
+    check::near(pair.tank_current(1.4), 0.5 * drooping_pair(1.4), 1e-8, "current past the peak");
+    check::that(pair.tank_current(1.4) < pair.tank_current(0.8), "droop kept");
 }
 
 TEST_CASE("hb sweep: falling or one-sided pair sweeps fail") {

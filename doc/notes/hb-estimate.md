@@ -59,12 +59,12 @@ The characterisation writes two sweeps as plain two-column text ('#' comments al
 
 | Sweep | First column | Second column | Checks |
 |---|---|---|---|
-| pair | V(op) − V(on), V, drains at their common mode | I(on) − I(op), A, at the quiescent tail | spans 0 V; current never falls and rises through 0 |
+| pair | V(op) − V(on), V, drains at their common mode | I(on) − I(op), A, at the quiescent tail | spans 0 V; current rises through 0 (it may droop at large \|v\|) |
 | tail | injection voltage about its quiescent point, V | tail current, A | spans 0 V; current positive at 0, never falls or goes negative |
 
 Both fail on a missing file, fewer than 9 rows, a row that is not two finite numbers, or a first
-column that does not rise strictly. The fits are monotone cubics through the points (Fritsch and
-Carlson slopes); the pair keeps only its odd part, so an offset or even part drops out. The
+column that does not rise strictly. The fits are shape-preserving cubics through the points
+(Fritsch and Carlson slopes, no overshoot between points); the pair keeps only its odd part, so an offset or even part drops out. The
 free-running swing and the injection amplitude must lie inside the swept span, or the estimate
 fails rather than extrapolating.
 

@@ -53,7 +53,7 @@ module tubil_ctrl
 
     localparam logic [TIMER_BITS-1:0] BIAS_LAST          = TIMER_BITS'(BIAS_CYCLES - 1);
     localparam logic [TIMER_BITS-1:0] PROBE_SETTLE_LAST  = TIMER_BITS'(PROBE_SETTLE - 1);
-    localparam logic [TIMER_BITS-1:0] PROBE_LAST         = TIMER_BITS'(PROBE_CYCLES - 1);
+    localparam logic [TIMER_BITS-1:0] PROBE_DECIDE       = TIMER_BITS'(PROBE_CYCLES + 1);
     localparam logic [TIMER_BITS-1:0] ACQUIRE_LAST       = TIMER_BITS'(ACQUIRE_LIMIT - 1);
     localparam logic [TIMER_BITS-1:0] CENTRE_SETTLE_LAST = TIMER_BITS'(CENTRE_SETTLE - 1);
     localparam logic [TIMER_BITS-1:0] SLIP_LAST          = TIMER_BITS'(SLIP_WINDOW - 1);
@@ -62,7 +62,7 @@ module tubil_ctrl
     localparam logic [1:0]            TRIES_LAST         = 2'(TRIES - 1);
     localparam logic [5:0]            BAND_START         = 6'd32;
 
-    if (BIAS_CYCLES < 1 || PROBE_SETTLE < 4 || PROBE_CYCLES > 4095 || ACQUIRE_LIMIT > 4096
+    if (BIAS_CYCLES < 1 || PROBE_SETTLE < 4 || PROBE_CYCLES > 4093 || ACQUIRE_LIMIT > 4096
         || CENTRE_SETTLE < 1 || SLIP_WINDOW > 4096 || MONITOR_CYCLES > 4096
         || 8 * MONITOR_CYCLES * 5 / 4 > 65535 || TRIES < 1 || TRIES > 3)
     begin : gen_count_check
@@ -370,6 +370,9 @@ module tubil_ctrl
     logic [VALUE_BITS-1:0] saved_integral_next;
 
     // probe arithmetic
+    // Two register stages: the count since the window's start, then its side of the target and
+    // its distance from it. The decision at PROBE_CYCLES + 1 reads the window of exactly
+    // PROBE_CYCLES cycles.
     logic [15:0] probe_count;
     logic [15:0] probe_distance;
     logic        probe_slow;
@@ -378,9 +381,19 @@ module tubil_ctrl
     logic [5:0]  seventh_band;
     logic [5:0]  chosen_band;
 
-    assign probe_count    = eighths - probe_start;
-    assign probe_slow     = probe_count < PROBE_TARGET;
-    assign probe_distance = probe_slow ? PROBE_TARGET - probe_count : probe_count - PROBE_TARGET;
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            probe_count    <= '0;
+            probe_slow     <= 1'b0;
+            probe_distance <= '0;
+        end else begin
+            probe_count    <= eighths - probe_start;
+            probe_slow     <= probe_count < PROBE_TARGET;
+            probe_distance <= probe_count < PROBE_TARGET ? PROBE_TARGET - probe_count
+                                                         : probe_count - PROBE_TARGET;
+        end
+    end
+
     assign probe_bit      = 6'd1 << (3'd5 - probe);
     assign search_result  = probe_slow ? probe_band : search_band;
     // after the sixth probe the nearer of search_result and search_result + 1 is still open
@@ -467,7 +480,7 @@ module tubil_ctrl
                         probe_start_next    = eighths;
                         timer_next          = '0;
                     end
-                end else if (timer == PROBE_LAST) begin
+                end else if (timer == PROBE_DECIDE) begin
                     probe_counting_next = 1'b0;
                     timer_next          = '0;
                     probe_next          = probe + 1'b1;

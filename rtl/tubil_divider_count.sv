@@ -106,6 +106,12 @@ module tubil_divider_count (
         endcase
     end
 
-    assign eighths = {cycles, position};
+    // registered, so that the window arithmetic starts from flip-flops
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            eighths <= 16'd5;
+        else
+            eighths <= {cycles, position};
+    end
 
 endmodule

@@ -25,8 +25,8 @@ module tubil_loop_step
     localparam logic [WINDOW_BITS-1:0] RELOCK_LAST = WINDOW_BITS'(RELOCK_WINDOW - 1);
     localparam logic [RUN_BITS-1:0]    RUN_MAX     = {RUN_BITS{1'b1}};
     localparam logic [AGE_BITS-1:0]    AGE_MAX     = {AGE_BITS{1'b1}};
-    localparam logic [RUN_BITS-1:0]    BOOST_ONE   = RUN_BITS'(RUN_LOCK);
-    localparam logic [RUN_BITS-1:0]    BOOST_TWO   = RUN_BITS'(2 * RUN_LOCK);
+    localparam logic [AGE_BITS-1:0]    AGE_ONE     = AGE_BITS'(RUN_LOCK);
+    localparam logic [AGE_BITS-1:0]    AGE_TWO     = AGE_BITS'(2 * RUN_LOCK);
 
     // The window mean is loaded into the integrator by a shift.
     if (LOCK_WINDOW != (1 << LOCK_BITS) || RELOCK_WINDOW != (1 << RELOCK_BITS)
@@ -41,9 +41,14 @@ module tubil_loop_step
     // -----------------------------------------------------------------------------------------
     // Run of equal decisions
     // -----------------------------------------------------------------------------------------
+    // The run's comparisons for an equal next decision are registered with the run, so the
+    // gear and gain selection start from flip-flops (design review R17).
     logic [RUN_BITS-1:0] run_next;
     logic [AGE_BITS-1:0] age_next;
+    logic                same;
     logic                long_run;
+    logic                double_run;
+    logic                track_run;
 
     always_comb begin
         if (state.run_length == '0 || early != state.early_last)
@@ -54,7 +59,10 @@ module tubil_loop_step
             run_next = state.run_length + 1'b1;
     end
 
-    assign long_run = run_next > RUN_BITS'(RUN_LOCK);
+    assign same       = state.run_length != '0 && early == state.early_last;
+    assign long_run   = same && state.run_past_lock;
+    assign double_run = same && state.run_past_double;
+    assign track_run  = same && state.run_past_track;
 
     // -----------------------------------------------------------------------------------------
     // Lock and gear
@@ -81,10 +89,9 @@ module tubil_loop_step
     logic [VALUE_BITS-1:0]            window_mean;
 
     assign window_active = !state.locked && (mode.acquire || mode.track);
-    assign window_full   = window_active
-                           && state.window_count == (state.relock ? RELOCK_LAST : LOCK_LAST);
+    assign window_full   = window_active && state.window_last;
     assign lock_now      = window_full && !long_run;
-    assign unlock_now    = mode.track && state.locked && run_next >= RUN_BITS'(RUN_TRACK);
+    assign unlock_now    = mode.track && state.locked && track_run;
     assign locked_next   = mode.centre ? state.locked : lock_now || (state.locked && !unlock_now);
     assign gear_auto     = mode.centre || locked_next;
     assign load_mean     = lock_now && !state.tracking && tracking_next;
@@ -169,19 +176,20 @@ module tubil_loop_step
     // -----------------------------------------------------------------------------------------
     // One band code beyond a run of RUN_LOCK, two beyond 2 x RUN_LOCK, toward the run's sign;
     // the first reversal restores the kept band. After a loss of lock in TRACK the run counts
-    // from the loss (design review R10).
-    logic [RUN_BITS-1:0] boost_run;
-    logic                boost_allowed;
-    logic [1:0]          boost_level;
-    logic signed [7:0]   boosted;
+    // from the loss (design review R10): the decisions since the loss must pass the same marks.
+    logic              boost_allowed;
+    logic              age_one;
+    logic              age_two;
+    logic [1:0]        boost_level;
+    logic signed [7:0] boosted;
 
     assign boost_allowed = !tracking_next && !locked_next && (mode.acquire || mode.track);
-    assign boost_run     = (mode.track && RUN_BITS'(age_next) < run_next) ? RUN_BITS'(age_next)
-                                                                          : run_next;
-    assign boost_level   = !boost_allowed        ? 2'd0
-                         : boost_run > BOOST_TWO ? 2'd2
-                         : boost_run > BOOST_ONE ? 2'd1
-                         :                         2'd0;
+    assign age_one       = !mode.track || (!unlock_now && state.age >= AGE_ONE);
+    assign age_two       = !mode.track || (!unlock_now && state.age >= AGE_TWO);
+    assign boost_level   = !boost_allowed           ? 2'd0
+                         : double_run && age_two    ? 2'd2
+                         : long_run && age_one      ? 2'd1
+                         :                            2'd0;
     // early means the DCO is fast: boost downward
     assign boosted = early ? $signed({2'b00, band_kept_next}) - $signed({6'd0, boost_level})
                            : $signed({2'b00, band_kept_next}) + $signed({6'd0, boost_level});
@@ -200,14 +208,6 @@ module tubil_loop_step
             next.band_kept    = command.band;
             next.band         = command.band;
             next.ilfd         = command.ilfd;
-            next.early_last   = 1'b0;
-            next.run_length   = '0;
-            next.window_count = '0;
-            next.window_sum   = '0;
-            next.tracking     = mode.gear_override == 2'd2;
-            next.locked       = 1'b0;
-            next.relock       = 1'b0;
-            next.age          = '0;
         end else if (command.restore || command.restart || command.set_ilfd) begin
             if (command.restore) begin
                 next.integral = command.restore_value;
@@ -216,29 +216,23 @@ module tubil_loop_step
             end
             if (command.set_ilfd)
                 next.ilfd = command.ilfd;
-            if (command.restart) begin
-                next.band         = state.band_kept;
-                next.early_last   = 1'b0;
-                next.run_length   = '0;
-                next.window_count = '0;
-                next.window_sum   = '0;
-                next.tracking     = mode.gear_override == 2'd2;
-                next.locked       = 1'b0;
-                next.relock       = 1'b0;
-                next.age          = '0;
-            end
+            if (command.restart)
+                next.band = state.band_kept;
         end else if (mode.update) begin
-            next.early_last = early;
-            next.run_length = run_next;
-            next.tracking   = tracking_next;
-            next.locked     = locked_next;
-            next.relock     = state.relock || unlock_now;
-            next.age        = age_next;
-            next.band_rail  = rail;
-            next.band_kept  = band_kept_next;
-            next.band       = boosted < 0                     ? 6'd0
-                            : boosted > $signed({2'b00, BAND_MAX}) ? BAND_MAX
-                            :                                   boosted[5:0];
+            next.early_last      = early;
+            next.run_length      = run_next;
+            next.run_past_lock   = run_next >= RUN_BITS'(RUN_LOCK);
+            next.run_past_double = run_next >= RUN_BITS'(2 * RUN_LOCK);
+            next.run_past_track  = run_next >= RUN_BITS'(RUN_TRACK - 1);
+            next.tracking        = tracking_next;
+            next.locked          = locked_next;
+            next.relock          = state.relock || unlock_now;
+            next.age             = age_next;
+            next.band_rail       = rail;
+            next.band_kept       = band_kept_next;
+            next.band            = boosted < 0                          ? 6'd0
+                                 : boosted > $signed({2'b00, BAND_MAX}) ? BAND_MAX
+                                 :                                        boosted[5:0];
 
             if ((hop_up || hop_down) && !rail) begin
                 next.integral = VALUE_BITS'(FINE_MID) << FRACTION_BITS;
@@ -257,6 +251,23 @@ module tubil_loop_step
                 next.window_count = state.window_count + 1'b1;
                 next.window_sum   = window_total;
             end
+            next.window_last = next.window_count == (next.relock ? RELOCK_LAST : LOCK_LAST);
+        end
+
+        // lock test cleared: load and restart
+        if (command.load || command.restart) begin
+            next.early_last      = 1'b0;
+            next.run_length      = '0;
+            next.run_past_lock   = 1'b0;
+            next.run_past_double = 1'b0;
+            next.run_past_track  = 1'b0;
+            next.window_count    = '0;
+            next.window_sum      = '0;
+            next.window_last     = 1'b0;
+            next.tracking        = mode.gear_override == 2'd2;
+            next.locked          = 1'b0;
+            next.relock          = 1'b0;
+            next.age             = '0;
         end
     end
 

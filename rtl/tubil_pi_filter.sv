@@ -28,8 +28,10 @@ module tubil_pi_filter
 
     logic signed [WIDE_BITS-1:0] integral_gain;
     logic signed [WIDE_BITS-1:0] proportional_gain;
+    logic signed [WIDE_BITS-1:0] step_gain;
     logic signed [WIDE_BITS-1:0] integral_sum;
-    logic signed [WIDE_BITS-1:0] value_sum;
+    logic signed [WIDE_BITS-1:0] step_sum;
+    logic signed [WIDE_BITS-1:0] load_sum;
 
     function automatic logic [VALUE_BITS-1:0] saturate(input logic signed [WIDE_BITS-1:0] x);
         if (x < 0)
@@ -57,13 +59,21 @@ module tubil_pi_filter
             proportional_gain = WIDE_BITS'(KP_ACQUIRE);
     end
 
+    // a sum of two constants, each picked by two control bits
+    assign step_gain = integral_gain + proportional_gain;
+
     // early means the DCO is fast: both paths step the code down
     assign integral_sum  = early ? $signed({2'b00, integral}) - integral_gain
                                  : $signed({2'b00, integral}) + integral_gain;
     assign integral_next = load ? load_value : saturate(integral_sum);
 
-    assign value_sum = early ? $signed({2'b00, integral_next}) - proportional_gain
-                             : $signed({2'b00, integral_next}) + proportional_gain;
-    assign value     = saturate(value_sum);
+    // The output takes both steps in one add beside the integrator's rather than after it
+    // (design review R17). Both steps point the same way, so a sum past a rail saturates to
+    // the same rail as the integrator's saturation followed by the proportional step.
+    assign step_sum = early ? $signed({2'b00, integral}) - step_gain
+                            : $signed({2'b00, integral}) + step_gain;
+    assign load_sum = early ? $signed({2'b00, load_value}) - proportional_gain
+                            : $signed({2'b00, load_value}) + proportional_gain;
+    assign value    = load ? saturate(load_sum) : saturate(step_sum);
 
 endmodule

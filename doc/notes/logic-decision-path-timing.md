@@ -20,13 +20,13 @@ The table below gives the figures of one run of `make -C rtl timing` on the comm
 
 | Figure | Value |
 |---|---|
-| Cells (sky130_fd_sc_hd, whole hierarchy) | 3164 |
-| Cell area | 27 991 um2, 41 % of it flip-flops |
+| Cells (sky130_fd_sc_hd, whole hierarchy) | 3227 |
+| Cell area | 29 434 um2 |
 | Decision path slack, early from an ideal source | +1.804 ns |
-| Decision path slack, early driven by one sky130_fd_sc_hd__buf_8 | +1.013 ns |
+| Decision path slack, early driven by one sky130_fd_sc_hd__buf_8 | +0.984 ns |
 | Decision path | early, one mux2_1 (0.68 ns), dfrtn_1 setup 0.40 ns, against the falling edge at 4.878 ns |
-| Load on early | 0.29 pF: the select inputs of 91 mux2_1 cells |
-| Worst setup slack of the whole logic | -10.939 ns (a full-cycle path, section 3) |
+| Load on early | 0.30 pF: the select inputs of the mux2_1 cells, one a loop register bit |
+| Worst setup slack of the whole logic | -6.709 ns (a full-cycle path, section 3) |
 | Worst hold slack | +0.558 ns |
 
 The first synthesis let ABC fold the select into the loop's logic; that failure and its fix are
@@ -34,16 +34,28 @@ in the note "Logic: decision select folded into the filter".
 
 ## 3. Open: the next-state logic misses a full cycle
 
-The decision path now meets with margin, but the next-state logic in front of the select does
-not fit in the cycle that R17 gives it. The worst path runs from a falling-edge loop register
-through the run length and lock test, the gain selection, the integrator and proportional adds
-(17 bits with two guard bits, ripple carry), their saturation and the delta-sigma add to the
-select: about 20.6 ns of unsized cells against 9.756 ns. Synthesised alone with ideal inputs,
-tubil_loop_step takes 13.7 ns to the fine code bits, 12.4 ns to the delta-sigma residue and
-11.4 ns to the boosted band code; the rest of the 20.6 ns is the start register, the heavier
-loads and the unbuffered fan-out of the gear-selection nets (one nor4_1 takes 2.0 ns).
+The decision path meets with margin, but the logic in front of the select does not fit in the
+full cycle that R17 gives it. The first synthesis of the two-candidate form had a worst setup
+slack of -10.939 ns, from the run-length register through the run and lock tests, the gear and
+gain selection, the integrator add, its saturation, the proportional add, its saturation and the
+delta-sigma add to the select, about 20 ns of unsized cells against 9.756 ns. Four changes,
+each rerun with `make -C rtl timing` and the unit bench, brought it to the figure above.
 
-This is not fixed here. The candidates for the next step are a carry-select form of the
-delta-sigma (the code and the code plus one formed beside the value's add), the lock and
-gear-selection flags registered one decision early, and the flow's sizing and buffering, which
-this check leaves out. The flow's setup row will judge the result.
+| Change | Worst setup slack (ns) |
+|---|---:|
+| First two-candidate form | -10.939 |
+| Run comparisons for an equal next decision and the lock window's last count registered with the run | -10.169 |
+| Divider count registered after its Gray decode; probe count, side and distance in two register stages, the probe decided at PROBE_CYCLES + 1 | -7.654 |
+| Output add (integrator plus both steps) beside the integrator's add instead of after it | -6.709 |
+
+Two trials made it worse in this synthesis and were dropped: the delta-sigma's code plus one
+formed beside its error add (-7.307 ns), and the loop's mode flags registered from the
+sequencer's next state (-7.001 ns). ABC's mapping without a delay target moves the result by
+several tenths of a nanosecond from one structure to the next.
+
+The remaining worst path runs from the sequencer state and the loop registers through the gain
+selection, the 19-bit output add and its saturation, and the delta-sigma add into the residue,
+about 16 ns of unsized cells. This is not fixed here. The next candidates are the flow's sizing
+and buffering, which this check leaves out, a faster adder form for the output add, and the
+output add split across the cycle before (registering both gear choices' sums). The flow's setup
+row will judge the result.

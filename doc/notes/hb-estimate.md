@@ -64,9 +64,10 @@ The characterisation writes two sweeps as plain two-column text ('#' comments al
 
 Both fail on a missing file, fewer than 9 rows, a row that is not two finite numbers, or a first
 column that does not rise strictly. The fits are shape-preserving cubics through the points
-(Fritsch and Carlson slopes, no overshoot between points); the pair keeps only its odd part, so an offset or even part drops out. The
-free-running swing and the injection amplitude must lie inside the swept span, or the estimate
-fails rather than extrapolating.
+(Fritsch and Carlson slopes, no overshoot between points); the pair keeps only its odd part, so
+an offset or even part drops out. The free-running swing and the injection amplitude must lie
+inside the swept span, or the estimate fails rather than extrapolating. ngspice's `wrdata` of one
+vector after a DC sweep writes this form.
 
 Where the tank's loss is not known, `resistance_from_swing` (and `--swing` of `tubil_model hb`)
 takes Rp from a measured free-running swing V as V / I1(V), with I1 the first harmonic of the
@@ -78,9 +79,10 @@ therefore be scaled by the coupling ratio onto the tail gate before it is given 
 
 ## 5. Tests
 
-`make -C model test` ran on the committed tree with these files added: 77 passed, 0 failed, of
-which 34 are the hb tests. The specification's case (tanh pair, exp injection, N = 2, Q = 10,
-G = 0.08) gives B = 10.145 and the ranges below, from `tubil_model hb`.
+`make -C model test` ran on a clean export of commit 03aaa87: 134 passed and 1 failed (a loop
+driver test on a saved preset, outside hb); all 35 hb tests passed. The specification's case
+(tanh pair, exp injection, N = 2, Q = 10, G = 0.08) gives B = 10.145 and the ranges below, from
+`tubil_model hb`.
 
 | A | One term, Δω̂ Q / ω0 | Two terms | One term, ± % of ω0 | Two terms, ± % |
 |---|---:|---:|---:|---:|
@@ -92,9 +94,10 @@ G = 0.08) gives B = 10.145 and the ranges below, from `tubil_model hb`.
 
 The one- and two-term forms must agree within A²/4 (relative). At small A they differ only through
 a2 = I2(A) ≈ A²/8 against a1 ≈ A/2, and at the one-term optimum sin(2Nθ) is O(A) and cos(2Nθ)
-near −1, so the second term moves the maximum by a relative O(A²). The factor is 1/20 for a square-wave f
-and 0.065 for this tanh pair, so A²/4 leaves margin for a softer f. The test also requires the difference to scale as A² (a ratio of 4 ± 0.4 per
-doubling of A), which a misplaced second term entering at first order would break.
+near −1, so the second term moves the maximum by a relative O(A²). The factor is 1/20 for a
+square-wave f and 0.065 for this tanh pair, so A²/4 leaves margin for a softer f. The test also
+requires the difference to scale as A² (a ratio of 4 ± 0.4 per doubling of A), which a misplaced
+second term entering at first order would break.
 
 Other known answers in the tests: a square-wave f with linear injection, where (29) gives
 (2A/3)/sqrt(1 − A²/9) and the k-term search must match it; Table 1's two-term ratio written out
@@ -118,17 +121,49 @@ ratio to the two-term estimate.
 The span agrees within 4 %, and better with two terms than with one (1.042 and 1.096 at A = 0.5
 and 1.0). The edges grow apart unevenly with A, which the symmetric estimate cannot show.
 
-Not run: the estimate on sweeps of the ILFD's transistors, and against the ILFD transient bench;
-both belong to the characterisation.
+## 6. One-off check on the ILFD at tt
 
-## 6. Limits
+The ILFD of commit 4dbbe7b (before the injection dummy, which touches neither the pair nor the
+tail) was swept once by hand in ngspice at tt (1.8 V, 27 °C, coil Q 11), trim code 8, with scratch
+decks outside the project and the kit's continuous tt models as the sign-off header loads them.
+These runs are not part of any bench; the characterisation is to make its own. The inputs are
+listed below.
 
-The paper's model takes the pair's current as Γ g(t) f(v): a tail current that scales a fixed
-curve. A MOS pair's curve widens with its tail current, and the tail node's capacitance at 2ω0
-filters the injection; neither is in DC sweeps. Expect the estimate to differ from the transient
-bench by more than the transient test above shows.
+| Input | Run | Value |
+|---|---|---|
+| Pair sweep | DC, drains at 1.8 V ± v/2, −1.6 to 1.6 V in 10 mV, tail from the bias block | negative conductance 5.22 mS; I(on) − I(op) peaks at 1.543 mA at 0.8 V, then droops |
+| Tail sweep | DC of vbn about its 0.905 V operating point, −0.5 to 0.5 V in 5 mV | 1.517 mA at 0 V |
+| Tail-gate amplitude | transient locked at 3.1907 GHz, 0.595 V peak behind 50 Ω on tp, 40 to 50 ns | 0.296 V peak (AC: 0.492 of tp) |
+| Free-running | transient, 30 ns | 1.5954 GHz, 0.397 V differential peak |
+| Tank | L = 4 nH, Rp from the swing (`--swing`) | Rp 428 Ω, Q 10.7, G 0.020, Q²G 2.23 |
 
-## 7. Conversion damage in the paper's text
+The estimate (`tubil_model hb --pair-sweep ... --swing 0.3972 --amplitude 0.298`) is compared
+below with a transient bisection of each edge (7 halvings from a 2 to 8 % bracket, locked when the
+mean output over 40 cycles after 42 ns is half the input within 1e-4, as the ilfd bench judges).
+
+| Figure | High edge | Low edge |
+|---|---:|---:|
+| Transient, locked edge (%) | +3.59 | −3.73 |
+| One-term estimate (%) | +4.23 | −4.23 |
+| Two-term estimate (%) | +4.41 | −4.41 |
+| Two-term over transient | 1.23 | 1.18 |
+
+The estimate is about 20 % wide at this drive. The locked swing is 0.80 V against 0.40 V free
+running, so the injection is not weak here; but B solved with the injection at each θ (the real
+part of (20) with a0 and an) moved the two-term edge by less than 0.3 %, so the free-running B is
+not the cause. The difference was not traced further. Candidates are the tail node's capacitance,
+which takes part of the 2ω0 tail current away from the pair (the tail node moves 0.19 V per volt on
+tp in the AC run), and the pair's curve widening with its tail current, which a product Γ g(t) f(v)
+cannot show.
+
+## 7. Limits
+
+The paper's model takes the pair's current as Γ g(t) f(v), a tail current that scales a fixed
+curve, and takes B as the free-running amplitude. DC sweeps carry no 2ω0 filtering at the tail.
+The estimate is symmetric about the free-running frequency for an even injection, while the
+transients above show edges that move apart unevenly.
+
+## 8. Conversion damage in the paper's text
 
 The text version of the paper carries these faults. Each was resolved as listed.
 

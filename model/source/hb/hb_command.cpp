@@ -122,7 +122,7 @@ Injection described_injection(const std::string& name, double amplitude) {
 int run_described(const Arguments& arguments) {
     refuse(arguments, {"pair-sweep", "tail-sweep", "inductance", "frequency", "capacitance", "resistance", "swing"}, "a described case");
     const auto nonlinearity = described_nonlinearity(arguments.text("nonlinearity"));
-    described_injection(arguments.text("injection"), 0.0);
+    described_injection(arguments.text("injection"), 0.0);  // name check before any work
     const double q = arguments.value("q");
     const double g = arguments.value("g");
     const int ratio = arguments.has("n") ? parse_count("--n", arguments.text("n"), 2, 16) : 2;

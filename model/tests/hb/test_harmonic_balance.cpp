@@ -1,6 +1,7 @@
 // ==============================================================================================
 // test_harmonic_balance.cpp                     Tests of the harmonic-balance estimate
 // ==============================================================================================
+#include <algorithm>
 #include <cmath>
 #include <string>
 

@@ -1,6 +1,7 @@
 // ==============================================================================================
 // test_sweep.cpp                                Tests of the sweep fits and locking range
 // ==============================================================================================
+#include <algorithm>
 #include <cmath>
 #include <sstream>
 #include <string>

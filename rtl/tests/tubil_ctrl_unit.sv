@@ -783,6 +783,11 @@ module tubil_ctrl_unit;
         restart();
         place_target(31.25);
         decision_mode = ALWAYS_LATE;
+        wait_state(STATE_ACQUIRE, 1000, reached);
+        cycles(100);
+        read_register(ADDRESS_STATUS, value);
+        check("no run rule in ACQUIRE: 100 equal decisions keep the try (R1)",
+              reached && state == STATE_ACQUIRE && value[STATUS_TRIES_LOW +: 2] == 2'd0);
         wait_state(STATE_FAIL, 4000, reached);
         read_register(ADDRESS_STATUS, value);
         check("FAIL after three failed tries", reached && value[STATUS_FAIL]

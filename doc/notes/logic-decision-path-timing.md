@@ -55,7 +55,7 @@ several tenths of a nanosecond from one structure to the next.
 
 The remaining worst path runs from the sequencer state and the loop registers through the gain
 selection, the 19-bit output add and its saturation, and the delta-sigma add into the residue,
-about 16 ns of unsized cells. This is not fixed here. The next candidates are the flow's sizing
+about 15 ns of unsized cells. This is not fixed here. The next candidates are the flow's sizing
 and buffering, which this check leaves out, a faster adder form for the output add, and the
 output add split across the cycle before (registering both gear choices' sums). The flow's setup
 row will judge the result.

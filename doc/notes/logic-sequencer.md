@@ -75,7 +75,9 @@ samples them and the TSPC Gray state through two falling-edge stages. The TSPC s
 0 to 7 (Gray 000 001 011 010 110 111 101 100) has div_clk rising at 4 and falling at 0, and the
 divider's reset sets position 5. Each count is read only at positions at least two quarter cycles
 from its own edge: the fall count at positions 2 to 5, the rise count (plus one at positions 0 and
-1) at 6, 7, 0 and 1.
+1) at 6, 7, 0 and 1. The decoded count is registered, and each probe's count, its side of 4096
+and its distance from 4096 pass two more register stages, so a probe decides PROBE_CYCLES + 1
+cycles after its window opens, on a window of exactly PROBE_CYCLES cycles.
 
 | Probe | Band probed | Decision |
 |---|---|---|

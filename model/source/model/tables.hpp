@@ -8,9 +8,9 @@
 
 namespace tubil {
 
-// DCO frequency at one band and fine code. The benches measure a sparse set: the model
-// interpolates along the fine code within a band, and between bands measured at the same fine
-// code where a band is missing.
+// DCO frequency at one band and fine code, slip_div2 enabled. The benches measure a sparse set:
+// the model interpolates along the fine code within a band, and between bands measured at the
+// same fine code where a band is missing.
 struct DcoPoint {
     int band = 0;
     int fine = 0;

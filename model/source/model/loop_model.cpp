@@ -26,7 +26,7 @@ constexpr double infinity = std::numeric_limits<double>::infinity();
 constexpr double divide_ratio = 32.0;
 constexpr double settle_time = 8e-9;   // s, ILFD phase settling before a placed edge
 
-enum class Kind { decision, slip_output, divider, codes, trim };
+enum class Kind { decision, slip_output, divider, band, fine, trim };
 
 struct Event {
     double time;
@@ -94,20 +94,24 @@ struct LoopModel::State {
 
     void evaluate() { apply(logic.evaluate(inputs)); }
 
-    // Outputs reach the blocks: enables at once, codes after the DAC's delay.
+    // Outputs reach the blocks: enables, band and trim codes at once through their switches'
+    // inverters, the fine code after the DAC's delay.
     void apply(const LogicOutputs& outputs) {
         plant.set_oscillators(outputs.en_bias && outputs.en_dco);
         plant.set_slip_divider(outputs.en_slip_div2);
         plant.set_checker(outputs.en_checker);
         plant.set_divider_reset(!outputs.div_rst_n);
-        if (outputs.band != scheduled_band || outputs.fine != scheduled_fine) {
+        if (outputs.band != scheduled_band) {
             scheduled_band = outputs.band;
+            push(plant.time(), Kind::band, outputs.band);
+        }
+        if (outputs.fine != scheduled_fine) {
             scheduled_fine = outputs.fine;
-            push(plant.time() + tables.dac_delay, Kind::codes, outputs.band, outputs.fine);
+            push(plant.time() + tables.dac_delay, Kind::fine, outputs.fine);
         }
         if (outputs.ilfd != scheduled_trim) {
             scheduled_trim = outputs.ilfd;
-            push(plant.time() + tables.dac_delay, Kind::trim, outputs.ilfd);
+            push(plant.time(), Kind::trim, outputs.ilfd);
         }
     }
 
@@ -181,8 +185,11 @@ struct LoopModel::State {
             inputs.div_clk = (event.first & 4) != 0;
             evaluate();
             break;
-        case Kind::codes:
-            plant.set_codes(event.first, event.second);
+        case Kind::band:
+            plant.set_band(event.first);
+            break;
+        case Kind::fine:
+            plant.set_fine(event.first);
             break;
         case Kind::trim:
             plant.set_trim(event.first);

@@ -40,6 +40,8 @@ public:
 
     // inputs from the logic
     void set_codes(int band, int fine);
+    void set_band(int band) { band_ = band; }
+    void set_fine(int fine) { fine_ = fine; }
     void set_trim(int code);
     void set_oscillators(bool on);
     void set_slip_divider(bool on);

@@ -50,7 +50,7 @@ struct Tables {
     double checker_beat_swing = 0.0;     // V, peak filtered XOR level of a slow beat
 
     double divider_delay = 0.0;          // s, DCO edge to divided edge at the detector
-    double dac_delay = 0.0;              // s, logic code update to the DCO's new frequency
+    double dac_delay = 0.0;              // s, logic fine-code update to the DCO's new frequency
 };
 
 // Text form: "name = value" lines and "dco BAND FINE HZ" and "ilfd CODE FREE LOW HIGH" rows, '#'

@@ -77,8 +77,18 @@ TEST_CASE("loop model: the tracking gear pulls a small phase error of either sig
         double mean = 0.0;
         model.run(256, [&](const CycleRecord& record) { mean += record.time_error / 256.0; });
         check::near(mean, tables.detector_offset, 1e-12, "settled time error");
-        check::that(model.last().state == registers::state_track && model.last().lock, "TRACK and lock");
     }
+}
+
+TEST_CASE("loop model: the monitor counts 8 x 4096 eighths a window in lock") {
+    // the count comes through the divider's Gray state, so a wrong order or delay garbles it
+    const auto tables = typical();
+    LoopModel model(tables, 9);
+    model.set_noise({false, false, false});
+    preset_start(model, registers::gear_tracking, tables.detector_offset);
+    model.run(2 * 4096 + 10);
+    check::that(model.last().state == registers::state_track, "TRACK");
+    check::that(model.read_register(registers::monitor_count) == 32768, "count of a locked window");
 }
 
 TEST_CASE("loop model: a reference step moves the time error by the step") {

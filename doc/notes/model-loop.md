@@ -22,7 +22,7 @@ Each analog block is modelled as listed below; the names in the last column are 
 |---|---|---|
 | DCO | frequency F(band, fine) of the table, less slip_enable_shift while slip_div2 is off; phase is its integral | dco rows, slip_enable_shift |
 | DCO noise | white FM: each step h adds a phase of variance L(1 MHz) x (1 MHz)^2 x h cycles^2, which gives L(f) = L(1 MHz) (1 MHz / f)^2 | dco_phase_noise_1mhz |
-| DAC | a code change reaches the DCO as a step after a fixed delay | dac_delay |
+| DAC | a fine-code change reaches the DCO as a step after a fixed delay; band and trim codes switch at once, through inverters only | dac_delay |
 | ILFD | Adler's equation in the injection's frame, dψ/dt = 2π (f_DCO - f_free - Δ_lock sin ψ), with Δ_lock the locking edge's distance from f_free on the side of the detuning | ilfd rows |
 | Prescaler | the divider chain counts the ILFD's phase, f_DCO cycles less ψ / 2π | |
 | TSPC divide-by-8 | Gray count 000, 001, 011, 010, 110, 111, 101, 100, one step per 4 cycles of the prescaler phase; div is state2; reset holds 111 | divider_delay |
@@ -51,7 +51,7 @@ every event re-evaluates the logic.
 | comparator output | rise + detector_latency | slip |
 | reference fall | rise + half a period | ref_clk low, the record closed with its time error |
 | TSPC clock | prescaler phase at the next multiple of 4 | div_state and div_clk to the logic after divider_delay, div transitions kept for the detector |
-| code change | logic output change + dac_delay | band and fine to the DCO, trim code to the ILFD |
+| code change | logic output change, + dac_delay for the fine code | band and fine to the DCO, trim code to the ILFD |
 
 ## 4. Tables
 

@@ -214,25 +214,14 @@ Extremes one_term_range(const Series& injection, const std::vector<double>& b, i
     return {-peak, peak};
 }
 
-Extremes k_term_range(const Series& injection, const std::vector<double>& b, int ratio, int terms) {
-    check_lengths(injection, b, ratio, terms);
-    const auto ratio_at = [&](double theta) {
-        return numerator(theta, injection, b, ratio, terms) / denominator(theta, injection, b, ratio, terms);
-    };
-    // P and D repeat every 2 pi / N in theta
-    const double period = 2.0 * pi / ratio;
+Extremes extremes_over_period(const std::function<double(double)>& function, double period) {
     const double step = period / theta_points;
     int lowest_point = 0;
     int highest_point = 0;
     double lowest = 0.0;
     double highest = 0.0;
     for (int point = 0; point < theta_points; ++point) {
-        const double theta = point * step;
-        const double d = denominator(theta, injection, b, ratio, terms);
-        if (!(d > 0.0)) {
-            throw std::domain_error("D(theta) reaches " + number(d) + " at theta " + number(theta) + ": injection too strong for the estimate");
-        }
-        const double value = numerator(theta, injection, b, ratio, terms) / d;
+        const double value = function(point * step);
         if (point == 0 || value < lowest) {
             lowest = value;
             lowest_point = point;
@@ -243,9 +232,22 @@ Extremes k_term_range(const Series& injection, const std::vector<double>& b, int
         }
     }
     Extremes extremes;
-    extremes.lowest = std::min(lowest, golden_extreme(ratio_at, (lowest_point - 1) * step, (lowest_point + 1) * step, -1.0));
-    extremes.highest = std::max(highest, golden_extreme(ratio_at, (highest_point - 1) * step, (highest_point + 1) * step, 1.0));
+    extremes.lowest = std::min(lowest, golden_extreme(function, (lowest_point - 1) * step, (lowest_point + 1) * step, -1.0));
+    extremes.highest = std::max(highest, golden_extreme(function, (highest_point - 1) * step, (highest_point + 1) * step, 1.0));
     return extremes;
+}
+
+Extremes k_term_range(const Series& injection, const std::vector<double>& b, int ratio, int terms) {
+    check_lengths(injection, b, ratio, terms);
+    const auto ratio_at = [&](double theta) {
+        const double d = denominator(theta, injection, b, ratio, terms);
+        if (!(d > 0.0)) {
+            throw std::domain_error("D(theta) reaches " + number(d) + " at theta " + number(theta) + ": injection too strong for the estimate");
+        }
+        return numerator(theta, injection, b, ratio, terms) / d;
+    };
+    // P and D repeat every 2 pi / N in theta
+    return extremes_over_period(ratio_at, 2.0 * pi / ratio);
 }
 
 Estimate estimate(const Nonlinearity& nonlinearity, const Injection& injection, double q, double g, int ratio, int terms) {

@@ -69,13 +69,17 @@ struct Extremes {
     double span() const { return 0.5 * (highest - lowest); }
 };
 
+// Extremes of a function of theta over one period: a grid of 2048 points, then 80
+// golden-section steps about the lowest and the highest grid point.
+Extremes extremes_over_period(const std::function<double(double)>& function, double period);
+
 // Equation (29), the one-term closed form, for even injection (cn = 0). Throws when the
 // injection is not even or C3^2 <= C4^2.
 Extremes one_term_range(const Series& injection, const std::vector<double>& b, int ratio);
 
-// Table 1 and equation (25): P/D over theta with k terms, on a grid of 2048 points over one
-// period of theta, then 80 golden-section steps about each grid extreme. Throws when D(theta)
-// reaches zero on the grid, where the weak-injection estimate no longer holds.
+// Table 1 and equation (25): P/D over theta with k terms, by extremes_over_period over one
+// period of theta (2 pi / N). Throws when D(theta) reaches zero, where the weak-injection
+// estimate no longer holds.
 Extremes k_term_range(const Series& injection, const std::vector<double>& b, int ratio, int terms);
 
 // Both estimates for one injection, normalised: P/D extremes (multiply by omega0 / (2Q))

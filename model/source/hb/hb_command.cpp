@@ -1,6 +1,7 @@
 // ==============================================================================================
 // hb_command.cpp                                Subcommand hb: locking range estimates
 // ==============================================================================================
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <iostream>
@@ -11,6 +12,7 @@
 #include <vector>
 
 #include "command.hpp"
+#include "hb/family.hpp"
 #include "hb/harmonic_balance.hpp"
 #include "hb/locking.hpp"
 #include "hb/sweep.hpp"
@@ -23,7 +25,9 @@ const char* usage_text =
     "usage: tubil_model hb --nonlinearity tanh|cubic --injection exp|linear --q Q --g G [--n N] [--terms K]\n"
     "                      --amplitude A[,A...]\n"
     "       tubil_model hb --pair-sweep FILE --tail-sweep FILE --inductance H (--frequency HZ | --capacitance F)\n"
-    "                      (--q Q | --resistance OHM | --swing VOLT) [--n N] [--terms K] --amplitude VOLT[,VOLT...]\n";
+    "                      (--q Q | --resistance OHM | --swing VOLT) [--n N] [--terms K] --amplitude VOLT[,VOLT...]\n"
+    "       tubil_model hb --pair-family OFFSET=FILE,OFFSET=FILE,... --inductance H (--frequency HZ | --capacitance F)\n"
+    "                      (--q Q | --resistance OHM | --swing VOLT) [--n N] --amplitude VOLT[,VOLT...]\n";
 
 // ---------------------------------------------------------------------------------------------
 // Arguments
@@ -75,7 +79,7 @@ struct Arguments {
 Arguments parse(const std::vector<std::string>& words) {
     static const std::vector<std::string> known = {"nonlinearity", "injection",  "q",         "g",           "n",
                                                    "terms",        "amplitude",  "pair-sweep", "tail-sweep", "inductance",
-                                                   "frequency",    "capacitance", "resistance", "swing"};
+                                                   "frequency",    "capacitance", "resistance", "swing",      "pair-family"};
     Arguments arguments;
     for (std::size_t index = 0; index < words.size(); index += 2) {
         const std::string& word = words[index];
@@ -120,7 +124,8 @@ Injection described_injection(const std::string& name, double amplitude) {
 }
 
 int run_described(const Arguments& arguments) {
-    refuse(arguments, {"pair-sweep", "tail-sweep", "inductance", "frequency", "capacitance", "resistance", "swing"}, "a described case");
+    refuse(arguments, {"pair-sweep", "tail-sweep", "pair-family", "inductance", "frequency", "capacitance", "resistance", "swing"},
+           "a described case");
     const auto nonlinearity = described_nonlinearity(arguments.text("nonlinearity"));
     described_injection(arguments.text("injection"), 0.0);  // name check before any work
     const double q = arguments.value("q");
@@ -170,7 +175,7 @@ Tank measured_tank(const Arguments& arguments, const PairFit& pair) {
 }
 
 int run_measured(const Arguments& arguments) {
-    refuse(arguments, {"nonlinearity", "injection", "g"}, "measured sweeps");
+    refuse(arguments, {"nonlinearity", "injection", "g", "pair-family"}, "measured sweeps");
     const auto pair = fit_pair(read_sweep(arguments.text("pair-sweep")));
     const auto tail = fit_tail(read_sweep(arguments.text("tail-sweep")));
     const Tank tank = measured_tank(arguments, pair);
@@ -198,9 +203,49 @@ int run_measured(const Arguments& arguments) {
     return 0;
 }
 
+// ---------------------------------------------------------------------------------------------
+// Pair family
+// ---------------------------------------------------------------------------------------------
+
+std::vector<std::pair<double, Sweep>> read_family(const std::string& list) {
+    std::vector<std::pair<double, Sweep>> sweeps;
+    std::istringstream stream(list);
+    for (std::string item; std::getline(stream, item, ',');) {
+        const auto equals = item.find('=');
+        if (equals == std::string::npos) throw std::invalid_argument("--pair-family: OFFSET=FILE, not " + item);
+        sweeps.push_back({parse_value("--pair-family", item.substr(0, equals)), read_sweep(item.substr(equals + 1))});
+    }
+    return sweeps;
+}
+
+int run_family(const Arguments& arguments) {
+    refuse(arguments, {"nonlinearity", "injection", "g", "pair-sweep", "tail-sweep", "terms"}, "a pair family");
+    const auto family = fit_pair_family(read_family(arguments.text("pair-family")));
+    const auto quiescent = std::find(family.offsets.begin(), family.offsets.end(), 0.0) - family.offsets.begin();
+    const Tank tank = measured_tank(arguments, family.members[quiescent]);
+    const int ratio = arguments.has("n") ? parse_count("--n", arguments.text("n"), 2, 16) : 2;
+    const auto amplitudes = parse_list("--amplitude", arguments.text("amplitude"));
+
+    std::vector<FamilyLocking> results;
+    for (double amplitude : amplitudes) results.push_back(family_locking(tank, family, amplitude, ratio));
+    std::printf("# hb: pair family of %zu sweeps, tail-gate offsets %g to %g V, N %d; first harmonic, no product form\n",
+                family.members.size(), family.offsets.front(), family.offsets.back(), ratio);
+    std::printf("# tank %.6g GHz, Q %.4g, Rp %.6g ohm\n", tank.frequency * 1e-9, tank.q, tank.resistance);
+    std::printf("# locking edges in DCO GHz about %.6g GHz\n", ratio * tank.frequency * 1e-9);
+    std::printf("%-12s %10s %12s %12s %12s\n", "amplitude_v", "swing_v", "low", "high", "side_pct");
+    for (std::size_t index = 0; index < amplitudes.size(); ++index) {
+        const auto& locking = results[index];
+        const double side = 100.0 * 0.5 * (locking.high - locking.low) / locking.free_running;
+        std::printf("%-12.6g %10.6g %12.7g %12.7g %12.6g\n", amplitudes[index], locking.swing, locking.low * 1e-9, locking.high * 1e-9,
+                    side);
+    }
+    return 0;
+}
+
 int run(const std::vector<std::string>& words) {
     if (words.empty()) throw std::invalid_argument(std::string("no arguments\n") + usage_text);
     const auto arguments = parse(words);
+    if (arguments.has("pair-family")) return run_family(arguments);
     if (arguments.has("pair-sweep") || arguments.has("tail-sweep")) return run_measured(arguments);
     return run_described(arguments);
 }

@@ -103,6 +103,33 @@ TEST_CASE("hb command: a measured swing gives the tank's resistance") {
     check::near(rows[0][6], described_side_pct(0.2), 2e-3 * rows[0][6], "either side in percent");
 }
 
+TEST_CASE("hb command: a pair family without tail dependence does not lock") {
+    // the same sweep at three offsets: the tail current never moves, so the range is zero
+    const std::string family = "hb --pair-family -0.05=tests/cases/hb-pair-tanh.txt,0=tests/cases/hb-pair-tanh.txt,"
+                               "0.05=tests/cases/hb-pair-tanh.txt --inductance 7.957747e-9 --frequency 1.6e9 --q 10 ";
+    const auto output = capture(family + "--amplitude 0.02,0.05");
+    check::that(output.status == 0, "exit status 0");
+    const auto rows = table(output.text);
+    check::that(rows.size() == 2, "two rows");
+    for (const auto& row : rows) {
+        check::that(row.size() == 5, "five columns");
+        check::near(row[1], 1.01449, 1e-3, "free-running swing at Rp 800 ohm");
+        check::near(row[2], 3.2, 1e-9, "low edge at the centre");
+        check::near(row[3], 3.2, 1e-9, "high edge at the centre");
+    }
+    check::that(capture(family + "--amplitude 0.06").status != 0, "amplitude beyond the offsets");
+    check::that(capture("hb --pair-family 0=tests/cases/hb-pair-tanh.txt,0.05=tests/cases/hb-pair-tanh.txt --inductance 8e-9 "
+                        "--frequency 1.6e9 --q 10 --amplitude 0.01").status != 0,
+                "two members");
+    check::that(capture("hb --pair-family -0.05=tests/cases/hb-pair-tanh.txt,0=tests/cases/hb-sweep-garbled.txt,"
+                        "0.05=tests/cases/hb-pair-tanh.txt --inductance 8e-9 --frequency 1.6e9 --q 10 --amplitude 0.01").status != 0,
+                "garbled member");
+    check::that(capture("hb --pair-family tests/cases/hb-pair-tanh.txt --inductance 8e-9 --frequency 1.6e9 --q 10 "
+                        "--amplitude 0.01").status != 0,
+                "member without an offset");
+    check::that(capture(family + "--amplitude 0.01 --terms 2").status != 0, "terms do not apply");
+}
+
 TEST_CASE("hb command: bad arguments and inputs fail") {
     const std::vector<std::string> bad = {
         "hb",

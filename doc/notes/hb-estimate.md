@@ -148,22 +148,43 @@ mean output over 40 cycles after 42 ns is half the input within 1e-4, as the ilf
 | Two-term estimate (%) | +4.41 | −4.41 |
 | Two-term over transient | 1.23 | 1.18 |
 
-The estimate is about 20 % wide at this drive. The locked swing is 0.80 V against 0.40 V free
-running, so the injection is not weak here; but B solved with the injection at each θ (the real
-part of (20) with a0 and an) moved the two-term edge by less than 0.3 %, so the free-running B is
-not the cause. The difference was not traced further. Candidates are the tail node's capacitance,
-which takes part of the 2ω0 tail current away from the pair (the tail node moves 0.19 V per volt on
-tp in the AC run), and the pair's curve widening with its tail current, which a product Γ g(t) f(v)
-cannot show.
+The estimate is about 20 % wide at this drive. Three causes were checked with scratch programs on
+the same sweeps:
 
-## 7. Limits
+- Injection strength. The locked swing is 0.80 V against 0.40 V free running, but B solved with
+  the injection at each θ (the real part of (20) with a0 and an) moved the two-term edge by less
+  than 0.3 %.
+- Tail current. The tail sweep predicts a mean, first and second harmonic of 2.075, 2.638 and
+  0.557 mA at 0.296 V; the locked transient's tail drain current has 2.104, 2.673 and 0.524 mA.
+- The product form. Pair sweeps at tail-gate offsets of −0.3 to 0.3 V in 0.1 V steps give peaks of
+  0.05 to 5.35 mA, and the curve widens with the current: I(on) − I(op) at 0.1 V is 0.70 of its
+  peak at −0.1 V and 0.33 at 0.3 V. The product Γ g(t) f(v) cannot show this.
+
+The last is the cause. The pair-family estimate of section 7, on those seven sweeps, gives
+±3.64 % against the transient's +3.59 and −3.73 %.
+
+## 7. Pair family, beyond the paper
+
+model/source/hb/family.cpp drops the product form. The pair's tank current i(v, u) is interpolated
+linearly in the tail-gate offset u between pair sweeps taken at several offsets (each with the
+tail current that its offset sets), and the first harmonic I1 of i(V cos(φ + θ), A cos Nφ),
+relative to the output's phase, replaces the bracket of (20): V (1 + 2jQΔω/ω0) = Rp I1, so
+Δω/ω0 = Im I1 / (2Q Re I1). The free-running swing solves V = Rp Re I1 with the member at 0 V. For a
+product family this is the paper's sum over every member of S; a test holds it to the six-term
+estimate within 0.3 % of the range, and another shows a curve that widens as the square root of
+the tail current locking over 5 to 25 % less at Q²G = 3. `tubil_model hb --pair-family
+OFFSET=FILE,...` runs it. The specification names the paper's estimate, so the loop model's tables
+and the stretch row keep it; the family is there for the characterisation to compare.
+
+## 8. Limits
 
 The paper's model takes the pair's current as Γ g(t) f(v), a tail current that scales a fixed
-curve, and takes B as the free-running amplitude. DC sweeps carry no 2ω0 filtering at the tail.
-The estimate is symmetric about the free-running frequency for an even injection, while the
-transients above show edges that move apart unevenly.
+curve, and takes B as the free-running amplitude. DC sweeps carry no 2ω0 filtering at the tail
+(the tail current check of section 6 found it small at tt). Both estimates are symmetric about the
+free-running frequency for an even injection, while the transients above show edges that move
+apart unevenly.
 
-## 8. Conversion damage in the paper's text
+## 9. Conversion damage in the paper's text
 
 The text version of the paper carries these faults. Each was resolved as listed.
 

@@ -124,17 +124,17 @@ and named on stderr, and the command then exits with status 2.
 ## 7. Results
 
 The figures below come from `tubil_model run` with seed 1 on each committed table set, built from
-a clean export of commit 03aaa87, in 33 to 34 CPU-seconds a corner. They are model figures on the
+a clean export of commit a35cebe, in 30 to 32 CPU-seconds a corner. They are model figures on the
 hand-written tables, not yet on the model bench's characterisation.
 
 | Figure | tt | ss | ff | Limit |
 |---|---:|---:|---:|---|
 | cold_start_us (lower bound, reference) | 205.1 (97.5 MHz) | 205.1 (97.5 MHz) | 205.1 (97.5 MHz) | at most 100 |
 | relock_us (lower bound, reference) | 41.0 (97.5 MHz) | 41.0 (97.5 MHz) | 41.0 (97.5 MHz) | at most 3 |
-| bw_mhz (reference) | 19.8 (100 MHz) | 19.3 (100 MHz) | 12.7 (102.5 MHz) | at most 10 |
-| dj_pp_ps (reference) | 0.79 (100 MHz) | 0.63 (97.5 MHz) | 0.53 (102.5 MHz) | at most 4 |
+| bw_mhz (reference) | 20.5 (100 MHz) | 19.0 (100 MHz) | 13.1 (102.5 MHz) | at most 10 |
+| dj_pp_ps (reference) | 0.79 (100 MHz) | 0.62 (97.5 MHz) | 0.53 (102.5 MHz) | at most 4 |
 | monitor_err_pct | 0.00001 | 0.00001 | 0.00001 | at most 0.05 |
-| rj_first_estimate_ps (reference) | 0.177 (100 MHz) | 0.175 (100 MHz) | 0.124 (102.5 MHz) | first estimate only |
+| rj_first_estimate_ps (reference) | 0.176 (100 MHz) | 0.178 (100 MHz) | 0.125 (102.5 MHz) | first estimate only |
 
 No cold start reached lock at any reference, and no relock case held the 10 ps band, because the
 acquisition gear never locks once band boost has fired (note "Loop model: the acquisition gear

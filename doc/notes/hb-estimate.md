@@ -79,8 +79,9 @@ therefore be scaled by the coupling ratio onto the tail gate before it is given 
 
 ## 5. Tests
 
-`make -C model test` ran on a clean export of commit 03aaa87: 134 passed and 1 failed (a loop
-driver test on a saved preset, outside hb); all 35 hb tests passed. The specification's case
+`make -C model test` ran on a clean export of commit 9961106 built in /tmp: 140 passed and 1
+failed (a loop driver test outside hb that needs a build/model folder in the tree); all 40 hb
+tests passed. The specification's case
 (tanh pair, exp injection, N = 2, Q = 10, G = 0.08) gives B = 10.145 and the ranges below, from
 `tubil_model hb`.
 
@@ -157,7 +158,7 @@ the same sweeps:
 - Tail current. The tail sweep predicts a mean, first and second harmonic of 2.075, 2.638 and
   0.557 mA at 0.296 V; the locked transient's tail drain current has 2.104, 2.673 and 0.524 mA.
 - The product form. Pair sweeps at tail-gate offsets of −0.3 to 0.3 V in 0.1 V steps give peaks of
-  0.05 to 5.35 mA, and the curve widens with the current: I(on) − I(op) at 0.1 V is 0.70 of its
+  0.034 to 5.35 mA, and the curve widens with the current: I(on) − I(op) at 0.1 V is 0.70 of its
   peak at −0.1 V and 0.33 at 0.3 V. The product Γ g(t) f(v) cannot show this.
 
 The last is the cause. The pair-family estimate of section 7, on those seven sweeps, gives

@@ -31,8 +31,6 @@ public:
     MonotoneCurve(std::vector<double> x, std::vector<double> y);
 
     double operator()(double at) const;
-    double first() const { return x_.front(); }
-    double last() const { return x_.back(); }
 
 private:
     std::vector<double> x_;

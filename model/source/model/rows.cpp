@@ -174,9 +174,9 @@ double cold_start_case(const Tables& tables, std::uint64_t seed, double referenc
 // Relock
 // ---------------------------------------------------------------------------------------------
 
-// Preset start at the kept codes with the DCO offset so that the kept fine code is exact, into
-// TRACK in the tracking gear, then automatic gears; then a step of the reference and the time until the time error
-// stays within 10 ps of its pre-step mean for 1 us.
+// Preset start at the kept codes, the DCO offset so that the kept fine code is exact, into TRACK
+// in the tracking gear, then automatic gears; then a step of the reference and the time until
+// the time error stays within 10 ps of its pre-step mean for 1 us.
 double relock_case(const Tables& tables, std::uint64_t seed, double reference, const Codes& kept, double step, std::string& log) {
     LoopModel model(tables, seed);
     start_from_reset(model, reference);

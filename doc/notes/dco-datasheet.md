@@ -8,9 +8,10 @@ from vbp through a switch that the enable opens. The tank is the coil_dco pi mod
 differential, Q = coil_q at 3.2 GHz) with about 1.1 pF of differential capacitance, made of:
 
 - fixed NMOS capacitors in inversion, two kinds: gate at vdd with the channel on the tank
-  (109 um, l = 1 um, a side) and gate on the tank with the channel at vss (40 um). The first
+  (106.3 um, l = 1 um, a side) and gate on the tank with the channel at vss (38.9 um). The first
   loses capacitance at the top of the swing and the second at the bottom, so the frequency
-  barely follows the amplitude (0.08 % for a 10 % change of tail current).
+  follows the amplitude only weakly: a 10 % change of tail current moves it by 0.5 % or less
+  (section 4).
 - a 6-bit band bank of identical unit cells: a 2.11 um MIM square on each side of an NMOS switch,
   with 2.8 um of switch, 0.35 um of bias resistor and 2 fF of wire estimate a unit. Bit k is 2^k
   units, so every bit is an exact multiple of the unit at every corner and in mismatch.
@@ -19,6 +20,10 @@ differential, Q = coil_q at 3.2 GHz) with about 1.1 pF of differential capacitan
 
 A higher band or fine code raises the frequency. The band, fine and enable inputs each enter
 through two kit inverters. The subcircuit dco_assembly joins core, bank, DAC and coil.
+
+The ILFD's injection branch loads tp with about 0.12 pF; a matched dummy inside the ILFD cell
+loads tn with the same, so the tank sides stay balanced (design note "DCO: ILFD injection loaded
+one tank side").
 
 ## 2. Ports
 
@@ -54,45 +59,76 @@ The main device values and their budgets are listed below.
 ## 4. Results
 
 The dco testbench gives these figures on the schematic, with the ILFD, slip_div2, outbuf and
-bias netlists in place. The mismatch column is 5 samples at tt.
+bias netlists in place (`signoff sim`, bench dco, one corner a run). The mismatch column is 5
+samples at tt. The balance figures are taken at band 32, fine 64; the "no dummy" rows leave the
+ILFD's injection dummy open through a bench resistor, as in the cell before it had one.
 
 | Figure | tt | ss | ff | tt, mismatch | Limit |
 |---|---|---|---|---|---|
-| f_low_ghz | 2.989 | 2.914 | 3.054 | 2.988 to 2.989 | at most 3.12 |
-| f_high_ghz | 3.359 | 3.373 | 3.349 | 3.358 to 3.364 | at least 3.28 |
-| overlap_steps | 1.74 | 1.06 | 2.42 | 1.63 to 1.73 | at least 0.25 |
-| swing_v (differential peak, band 0 and 63) | 1.20 | 1.10 | 1.23 | 1.15 to 1.29 | at least 0.8 |
-| band_step_mhz_max | 6.70 | 8.93 | 5.09 | 6.67 to 6.85 | |
-| fine_lsb_khz_max (band 32, codes 62 to 64) | 135 | 126 | 140 | 132 to 152 | 190 |
-| enable_shift_mhz (band 32, fine 64) | -1.72 | -1.82 | -1.61 | -1.77 to -1.68 | |
-| CPU time of the bench, s | 130 | 123 | 162 | about 146 a sample | 180 |
+| f_low_ghz | 2.984 | 2.907 | 3.052 | 2.983 to 2.985 | at most 3.12 |
+| f_high_ghz | 3.352 | 3.361 | 3.347 | 3.351 to 3.357 | at least 3.28 |
+| overlap_steps | 1.75 | 1.06 | 2.41 | 1.65 to 1.74 | at least 0.25 |
+| swing_v (differential peak, band 0 and 63) | 1.20 | 1.11 | 1.23 | 1.16 to 1.29 | at least 0.8 |
+| band_step_mhz_max | 6.65 | 8.79 | 5.06 | 6.61 to 6.82 | |
+| fine_lsb_khz_max (band 32, codes 62 to 64) | 135 | 124 | 140 | 131 to 151 | 190 |
+| enable_shift_mhz (band 32, fine 64) | -1.70 | -1.81 | -1.60 | -1.75 to -1.67 | |
+| swing_ratio (tp over tn, peak-to-peak) | 1.001 | 1.000 | 1.000 | 0.999 to 1.001 | |
+| duty_cycle_pct (outbuf, 100 fF a side) | 49.99 | 49.99 | 49.99 | 49.62 to 50.25 | |
+| swing_ratio_no_dummy | 0.942 | 0.935 | 0.954 | 0.939 to 0.944 | |
+| duty_cycle_pct_no_dummy | 50.25 | 50.16 | 50.27 | 49.85 to 50.50 | |
+| CPU time of the bench, s | 146 | 127 | 110 | 151 to 224 a sample | 180 |
 
-Hand runs on the same schematic add the following. The top-band fine steps were sampled at
-codes 0, 31, 63, 95 and 126, each timed over 16 periods after 6.
+The corner runs ran one at a time and the mismatch samples two at a time, on a machine loaded to
+7 to 10 runnable processes on 8 cores; two samples took 220 and 224 s.
+
+Hand runs of the bench's jobs on the same schematic add the following. The top-band fine steps
+were sampled at codes 0, 31, 63, 95 and 126, each timed over 16 periods after 6; the frequencies
+read to 1 kHz.
 
 | Figure | tt | ss | ff | Target |
 |---|---|---|---|---|
-| fine range at band 63, MHz | 19.1 | 18.7 | 18.3 | |
-| fine range over the largest band step | 2.84 | 2.09 | 3.59 | at least 2 |
-| largest sampled fine step at band 63, kHz | 171 | 151 | 187 | at most 190 |
-| code nearest 3.200 GHz | band 39, fine 69 (3200.04 MHz) | | | |
+| fine range at band 63, MHz | 18.8 | 18.1 | 18.5 | |
+| fine range over the largest band step | 2.82 | 2.06 | 3.65 | at least 2 |
+| largest sampled fine step at band 63, kHz | 169 | 148 | 185 | at most 190 |
+| code nearest 3.200 GHz | band 40, fine 68 (3199.96 MHz) | | | |
+
+The tail was changed from 40 to 36 and 44 units (-10 and +10 %) in further hand runs, each timed
+over 16 periods after 6. The frequency changes by these amounts:
+
+| Band, fine | tt | ss | ff |
+|---|---|---|---|
+| 0, 0 | -0.00 / +0.07 % | -0.18 / +0.23 % | +0.26 / -0.20 % |
+| 32, 64 | -0.02 / +0.11 % | -0.25 / +0.32 % | +0.28 / -0.22 % |
+| 63, 127 | -0.06 / +0.18 % | -0.39 / +0.49 % | +0.28 / -0.21 % |
 
 ## 5. Testbench
 
-One ngspice process runs 134 transients a corner. Codes change with `alter` on 1 kOhm-driven
+One ngspice process runs 135 transients a corner. Codes change with `alter` on 1 kOhm-driven
 sources; a reset would re-expand the kit's models each time. Each run starts from the operating
 point and a 0.8 pC differential kick. The 128 band-edge runs (every band at fine 0 and 127) time
 3 periods; they read within 5 MHz of a settled run, mostly because the ILFD has not started.
 Two runs settle the swing at band 0 and 63, three time the fine steps across the DAC's MSB in
-band 32 over 16 periods, and one repeats fine 64 with slip_div2 disabled. The ILFD runs in its
-own coil at trim 8; outbuf drives 100 fF a side. A failed measurement, a band or fine code that
-does not raise the frequency, or a missing run makes the bench print an error and no figures.
+band 32 over 16 periods, one repeats fine 64 with slip_div2 disabled and one with the ILFD's
+injection dummy open. The last fine-step run (fine 64) and the dummy-open run also give the
+ratio of the tp and tn peak-to-peak swings and the share of the period for which outbuf's
+out_p - out_n is positive, over 12 output periods from the start of the timing window; the
+measurement is in benches/dco_balance.ctl and its known-answer cases in
+tests/cases/dco-balance.sp. The ILFD runs in its own coil at trim 8; outbuf drives 100 fF a
+side. A failed measurement, a band or fine code that does not raise the frequency, or a missing
+run makes the bench print an error and no figures.
 
 ## 6. Open items
 
-- The band range misses the planned 3.00 to 3.40 GHz at the top at every corner and at the
-  bottom at ff.
-- The bench measures the fine step in the mid band only. The top band at ff reaches 187 kHz in a
-  hand run, 2 % under the 190 kHz target.
+- The band range misses the planned 3.00 to 3.40 GHz at the top at every corner (by 48, 39 and
+  53 MHz at tt, ss and ff) and at the bottom at ff (by 52 MHz); the ff span of 295 MHz cannot
+  cover 400 MHz at any centring.
+- The bench measures the fine step in the mid band only. The top band at ff reaches 185 kHz in a
+  hand run, 3 % under the 190 kHz target.
+- The frequency follows the tail current by up to 0.49 % for 10 % at ss (section 4), more than
+  the 0.08 % that the fixed-capacitor mix was first measured to give. Extrapolated, a bias
+  current that moves by -38 to +50 % at the crossings would move the band by several band steps;
+  no crossing run of the DCO exists yet.
+- The bench's CPU time depends on the machine's load; two mismatch samples exceeded 180 s on a
+  loaded machine.
 - The DAC's ladder current (up to 0.39 mA) is outside the DCO's 7.2 mW line of the power table.
 - All figures are schematic; no layout exists.

@@ -15,11 +15,11 @@ namespace tubil {
 // Reference and reset
 // ---------------------------------------------------------------------------------------------
 
-std::string reference_lines(double vdd) {
+std::string reference_lines(double vdd, double train_start) {
     std::ostringstream start;
     start << "pwl(0 0";
     for (int edge = 0; edge < start_edges; ++edge) {
-        const double rise = start_first + edge * start_spacing;
+        const double rise = train_start + edge * start_spacing;
         const double fall = rise + 0.5 * start_spacing;
         start << " " << number(rise) << " 0 " << number(rise + reference_ramp) << " {vdd} " << number(fall) << " {vdd} "
               << number(fall + reference_ramp) << " 0";
@@ -47,6 +47,11 @@ std::string reference_lines(double vdd) {
     return lines.str();
 }
 
+std::string reference_pulse(double vdd, double delay) {
+    return "alter @vclock[pulse] = [ 0 " + number(vdd) + " " + number(delay) + " " + number(reference_ramp) + " " + number(reference_ramp) +
+           " " + number(0.5 * reference_period - reference_ramp) + " " + number(reference_period) + " ]";
+}
+
 std::string logic_file(const Settings& settings) {
     // The d_cosim model names its library under $ROOT, which only signoff's own decks expand.
     std::string logic = file_text(settings.root + "/rtl/tubil_logic.spice");
@@ -61,10 +66,10 @@ std::string logic_file(const Settings& settings) {
 // ---------------------------------------------------------------------------------------------
 
 LoopStart run_from_first_edge(SpiceSession& session, const std::string& divided, const std::string& dco_vectors,
-                              const FrequencyProbe& dco_frequency, double offset, int cycles, double maximum_step,
-                              double vdd, const std::string& wave_path) {
+                              const FrequencyProbe& dco_frequency, double train_start, double offset, int cycles,
+                              double maximum_step, double vdd, const std::string& wave_path) {
     const double half = 0.5 * vdd;
-    const double guard = start_first + start_edges * start_spacing + first_edge_limit;
+    const double guard = train_start + start_edges * start_spacing + first_edge_limit;
     const double limit = guard + (cycles + 2) * reference_period;
 
     // divided clock falls after release, then rises
@@ -90,21 +95,22 @@ LoopStart run_from_first_edge(SpiceSession& session, const std::string& divided,
         throw std::runtime_error(std::to_string(reference_edges.size()) + " start edges at the detector, expected " +
                                  std::to_string(start_edges));
     }
-    start.buffer_delay = reference_edges.back() - (start_first + (start_edges - 1) * start_spacing);
+    start.buffer_delay = reference_edges.back() - (train_start + (start_edges - 1) * start_spacing);
 
     // next divided edge by the DCO's own frequency over the last 4 ns
     start.dco_frequency = dco_frequency(wave, start.divided_edge - 4e-9, wave.time.back());
     start.reference_edge = start.divided_edge + divide_ratio / start.dco_frequency + offset;
-    const double source_delay = start.reference_edge - start.buffer_delay;
-    if (source_delay < wave.time.back() + maximum_step) throw std::runtime_error("reference placed in the past");
+    start.source_delay = start.reference_edge - start.buffer_delay;
+    if (start.source_delay < wave.time.back() + maximum_step) throw std::runtime_error("reference placed in the past");
     start.stop = start.reference_edge + cycles * reference_period + 0.3e-9;
-
-    session.command("alter @vclock[pulse] = [ 0 " + number(vdd) + " " + number(source_delay) + " " + number(reference_ramp) + " " +
-                    number(reference_ramp) + " " + number(0.5 * reference_period - reference_ramp) + " " + number(reference_period) + " ]");
-    session.command("delete all");
-    session.command("stop when time > " + number(start.stop));
-    session.command("resume");
+    session.command(reference_pulse(vdd, start.source_delay));
     return start;
+}
+
+void run_until(SpiceSession& session, double time) {
+    session.command("delete all");
+    session.command("stop when time > " + number(time));
+    session.command("resume");
 }
 
 }  // namespace tubil

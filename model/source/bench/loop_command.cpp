@@ -4,10 +4,16 @@
 #include <cmath>
 #include <cstdio>
 #include <iostream>
+#include <optional>
 #include <stdexcept>
 #include <string>
+#include <sys/resource.h>
 
+#include "characterise.hpp"
 #include "command.hpp"
+#include "measure.hpp"
+#include "model/rows.hpp"
+#include "model/tables.hpp"
 #include "netlist.hpp"
 #include "preset.hpp"
 #include "settings.hpp"
@@ -24,14 +30,28 @@ void figure(const std::string& name, double value) { std::printf("%s = %.6g\n", 
 
 constexpr double least_phase_error_ps = 100.0;
 
-// Exit status of a run whose transistor cycles miss the count or the correction's sign.
+// Exit status of a run whose transistor cycles miss the count, the correction's sign or the held
+// gear, or whose model rows miss a case.
 constexpr int status_wrong_loop = 3;
+
+// CPU seconds of this process and of its finished ngspice runs.
+double process_cpu_seconds() {
+    double total = 0.0;
+    for (int who : {RUSAGE_SELF, RUSAGE_CHILDREN}) {
+        struct rusage usage {};
+        getrusage(who, &usage);
+        total += usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec + usage.ru_stime.tv_usec * 1e-6;
+    }
+    return total;
+}
 
 struct Arguments {
     std::string preset_file;
+    std::string tables_file;           // by hand in place of the characterisation
     std::string settle_file;
     std::string transistor_file;
     double measure_vdd = 0.0;
+    std::optional<double> lock_point;  // s, by hand in place of the settling run's
     SettleOptions settle;
     TransistorOptions transistor;
     bool preset_only = false;
@@ -56,14 +76,20 @@ Arguments parse(const std::vector<std::string>& words) {
         };
         if (word == "--preset") {
             arguments.preset_file = value();
+        } else if (word == "--tables") {
+            arguments.tables_file = value();
         } else if (word == "--preset-only") {
             arguments.preset_only = true;
         } else if (word == "--settle-cycles") {
             arguments.settle.cycles = whole_number(word, value());
         } else if (word == "--window") {
             arguments.settle.window = parse_setting(word, value());
-        } else if (word == "--transistor-cycles") {
-            arguments.transistor.cycles = whole_number(word, value());
+        } else if (word == "--counted-cycles") {
+            arguments.transistor.counted = whole_number(word, value());
+        } else if (word == "--step-cycles") {
+            arguments.transistor.after = whole_number(word, value());
+        } else if (word == "--lock-point") {
+            arguments.lock_point = parse_setting(word, value()) * 1e-12;
         } else if (word == "--skip-settle") {
             arguments.skip_settle = true;
         } else if (word == "--skip-transistor") {
@@ -90,20 +116,78 @@ void print_settle(const SettleFigures& figures) {
     }
     figure("freq_err_ppm", std::fabs(figures.frequency_error_ppm));
     figure("initial_phase_error_ps", std::fabs(figures.initial_phase_error_ps));
+    figure("lock_point_ps", figures.locked_phase_error_ps);
     if (figures.lock_us) figure("lock_us", *figures.lock_us);
 }
 
-// True when the cycles show the right count and a correction of the right sign.
-bool print_transistor(const TransistorFigures& figures) {
+// True when the cycles show the right count, a correction of the right sign and the gear held.
+bool print_transistor(const TransistorFigures& figures, double lock_point) {
     figure("transistor_count", figures.count_mean);
     figure("transistor_count_error", figures.count_error);
     figure("transistor_correction", figures.correction);
     figure("transistor_phase_error_ps", figures.phase_error_ps);
     figure("analog_power_mw", figures.analog_power_mw);
     std::cerr << "loop: fine code " << figures.fine_start << " to " << figures.fine_first << " at the first decision, "
-              << figures.fine_end << " at the last, with the divided clock "
-              << (figures.phase_error_ps < 0 ? "early" : "late") << " by " << std::fabs(figures.phase_error_ps) << " ps\n";
-    return figures.count_error == 0 && figures.correction == 1;
+              << figures.fine_end << " before the step, with the divided clock "
+              << (figures.phase_error_ps < lock_point * 1e12 ? "early" : "late") << " of the lock point by "
+              << std::fabs(figures.phase_error_ps - lock_point * 1e12) << " ps\n";
+    if (!figures.gear_held) std::cerr << "loop: the gear left acquisition during the transistor run\n";
+    return figures.count_error == 0 && figures.correction == 1 && figures.gear_held;
+}
+
+// Step features of the transistor run; throws where the step is not seen or does not return.
+StepFeatures print_step(const TransistorFigures& figures, const TransistorOptions& options) {
+    std::cerr << "loop: time error at each reference edge (ps):";
+    for (double error : figures.errors) std::cerr << " " << std::lround(error * 1e13) * 0.1;
+    std::cerr << "\n";
+    const auto step = step_features(figures.errors, options.counted, options.step);
+    figure("step_ps", options.step * 1e12);
+    figure("step_level_transistor_ps", step.level * 1e12);
+    figure("step_return_transistor_cycles", step.return_cycles);
+    figure("step_overshoot_transistor_ps", step.overshoot * 1e12);
+    return step;
+}
+
+// Model rows as bench model prints them; false when a case could not be measured.
+bool print_model_rows(const Tables& tables, const Settings& settings) {
+    const auto rows = model_rows(tables, RowOptions{static_cast<std::uint64_t>(settings.seed > 0 ? settings.seed : 1), {97.5e6, 100.0e6, 102.5e6}});
+    for (const auto& line : rows.log) std::cerr << "loop: model: " << line << "\n";
+    figure("cold_start_us", rows.cold_start_us);
+    figure("relock_us", rows.relock_us);
+    figure("bw_mhz", rows.bandwidth_mhz);
+    figure("dj_pp_ps", rows.deterministic_pp_ps);
+    figure("monitor_err_pct", std::fabs(rows.monitor_error_pct));
+    std::cerr << "loop: random jitter is a first estimate from the tables' first estimate of the DCO's phase noise\n";
+    figure("rj_first_estimate_ps", rows.random_jitter_ps);
+    for (const auto& miss : rows.misses) std::cerr << "loop: model miss: " << miss << "\n";
+    return rows.misses.empty();
+}
+
+// Model on the transistor run's start; prints both returns and their difference. The model starts
+// as far from its own detector threshold as the transistor run from its lock point, since that
+// distance, not the absolute time error, sets the first decisions.
+void print_comparison(const Tables& tables, const Preset& preset, const TransistorFigures& figures, const TransistorOptions& options,
+                      double lock_point, const StepFeatures& transistor) {
+    StepStart start;
+    start.band = preset.band;
+    start.fine = preset.fine;
+    start.ilfd = preset.ilfd;
+    start.reference = 1.0 / reference_period;
+    start.phase_error = tables.detector_offset + (figures.errors.front() - lock_point);
+    std::cerr << "loop: model starts at " << start.phase_error * 1e12 << " ps, its detector offset " << tables.detector_offset * 1e12
+              << " ps; the transistor run at " << figures.errors.front() * 1e12 << " ps, its lock point " << lock_point * 1e12 << " ps\n";
+    start.step = options.step;
+    start.cycles_before = options.counted;
+    start.cycles_after = options.after + 1;
+    const auto errors = step_response(tables, start);
+    std::cerr << "loop: model time error at each reference edge (ps):";
+    for (double error : errors) std::cerr << " " << std::lround(error * 1e13) * 0.1;
+    std::cerr << "\n";
+    const auto model = step_features(errors, options.counted, options.step);
+    figure("step_level_model_ps", model.level * 1e12);
+    figure("step_return_model_cycles", model.return_cycles);
+    figure("step_overshoot_model_ps", model.overshoot * 1e12);
+    figure("step_err_pct", step_error_pct(model.return_cycles, transistor.return_cycles));
 }
 
 int run(const Arguments& arguments) {
@@ -113,7 +197,17 @@ int run(const Arguments& arguments) {
         bool right = true;
         if (!arguments.settle_file.empty()) print_settle(settle_figures(read_waveform(arguments.settle_file), arguments.measure_vdd, arguments.settle.window));
         if (!arguments.transistor_file.empty()) {
-            right = print_transistor(transistor_figures(read_waveform(arguments.transistor_file), arguments.measure_vdd, arguments.transistor.cycles));
+            if (!arguments.lock_point) throw std::runtime_error("measuring a transistor run needs --lock-point");
+            const auto& options = arguments.transistor;
+            const auto figures = transistor_figures(read_waveform(arguments.transistor_file), arguments.measure_vdd, options.counted,
+                                                    options.counted + options.after, *arguments.lock_point);
+            right = print_transistor(figures, *arguments.lock_point);
+            const auto step = print_step(figures, options);
+            if (!arguments.tables_file.empty() && !arguments.preset_file.empty()) {
+                print_comparison(parse_tables(file_text(arguments.tables_file), arguments.tables_file),
+                                 parse_preset(file_text(arguments.preset_file), arguments.preset_file), figures, options,
+                                 *arguments.lock_point, step);
+            }
         }
         return right ? 0 : status_wrong_loop;
     }
@@ -121,14 +215,35 @@ int run(const Arguments& arguments) {
     const Settings settings = read_settings();
     std::cerr << "loop: corner " << settings.corner << ", vdd " << settings.vdd << " V, " << settings.temperature << " C, coil Q "
               << settings.coil_q << "\n";
-    double cpu_seconds = 0.0;
+    bool right = true;
+
+    // block tables and the model rows, as bench model prints them; not for a preset alone
+    Tables tables;
+    if (!arguments.preset_only) {
+        if (arguments.tables_file.empty()) {
+            std::cerr << "loop: characterisation starts\n";
+            CharacteriseReport report;
+            tables = characterise(settings, {}, &report);
+            write_text(settings.folder + "/tables.txt", tables_text(tables));
+            for (const auto& [name, value] : report.figures) figure(name, value);
+            figure("characterise_cpu_s", report.cpu_seconds);
+            std::cerr << "loop: characterisation " << report.cpu_seconds << " s CPU\n";
+        } else {
+            tables = parse_tables(file_text(arguments.tables_file), arguments.tables_file);
+            std::cerr << "loop: tables taken from " << arguments.tables_file << ", not characterised\n";
+        }
+        std::cerr << "loop: model rows start\n";
+        const double rows_start = process_cpu_seconds();
+        right = print_model_rows(tables, settings) && right;
+        figure("model_rows_cpu_s", process_cpu_seconds() - rows_start);
+    }
 
     // preset codes, searched or, by hand, taken from an earlier run
     Preset preset;
     if (arguments.preset_file.empty()) {
+        std::cerr << "loop: preset search starts\n";
         preset = search_preset(settings);
         write_text(settings.folder + "/preset.txt", preset_text(preset));
-        cpu_seconds += preset.cpu_seconds;
         figure("preset_band", preset.band);
         figure("preset_fine", preset.fine);
         figure("preset_ilfd", preset.ilfd);
@@ -141,31 +256,36 @@ int run(const Arguments& arguments) {
     }
     std::cerr << "loop: DCO " << preset.dco_frequency * 1e-9 << " GHz, " << preset.dco_swing << " V peak about " << preset.dco_common
               << " V; ILFD free " << preset.ilfd_frequency * 1e-9 << " GHz, driven " << preset.ilfd_locked * 1e-9 << " GHz\n";
-    if (arguments.preset_only) return 0;
+    if (arguments.preset_only) return right ? 0 : status_wrong_loop;
 
-    // settling run, behavioural DCO and dividers
+    // settling run, behavioural DCO and dividers; it gives the transistor run's lock point
+    std::optional<double> lock_point = arguments.lock_point;
     if (!arguments.skip_settle) {
+        std::cerr << "loop: settling run starts\n";
         const auto settle = run_settle(settings, preset, arguments.settle);
         std::cerr << "loop: settling run " << settle.cpu_seconds << " s CPU, reference placed " << settle.start.reference_edge * 1e9
                   << " ns\n";
         print_settle(settle.figures);
         figure("settle_cpu_s", settle.cpu_seconds);
-        cpu_seconds += settle.cpu_seconds;
+        if (!lock_point) lock_point = settle.figures.locked_phase_error_ps * 1e-12;
     }
 
-    // ten reference cycles on transistors
-    bool right = true;
+    // transistor run from lock with the step, and the model on its start
     if (!arguments.skip_transistor) {
-        const auto transistor = run_transistor(settings, preset, arguments.transistor);
+        if (!lock_point) throw std::runtime_error("the transistor run needs the settling run or --lock-point");
+        std::cerr << "loop: transistor run starts\n";
+        const auto transistor = run_transistor(settings, preset, arguments.transistor, *lock_point);
         std::cerr << "loop: transistor run " << transistor.cpu_seconds << " s CPU, reference placed "
                   << transistor.start.reference_edge * 1e9 << " ns\n";
-        right = print_transistor(transistor.figures);
         figure("transistor_cpu_s", transistor.cpu_seconds);
-        cpu_seconds += transistor.cpu_seconds;
+        right = print_transistor(transistor.figures, *lock_point) && right;
+        const auto step = print_step(transistor.figures, arguments.transistor);
+        std::cerr << "loop: model step response starts\n";
+        print_comparison(tables, preset, transistor.figures, arguments.transistor, *lock_point, step);
     }
 
-    figure("cpu_s", cpu_seconds);
-    if (!right) std::cerr << "loop: the transistor cycles miss the count of 32 or the correction's sign\n";
+    figure("cpu_s", process_cpu_seconds());
+    if (!right) std::cerr << "loop: a model row missed a case, or the transistor cycles miss the count of 32, the correction's sign or the held gear\n";
     return right ? 0 : status_wrong_loop;
 }
 

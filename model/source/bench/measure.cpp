@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <stdexcept>
+#include <string>
 
 namespace tubil {
 
@@ -258,6 +259,53 @@ CubicLaw fit_rising_cubic(const std::vector<std::pair<double, double>>& points, 
         if (!(law.slope(x) > 0.0)) throw std::runtime_error("fitted law does not rise over its range");
     }
     return law;
+}
+
+// ---------------------------------------------------------------------------------------------
+// Step response
+// ---------------------------------------------------------------------------------------------
+
+StepFeatures step_features(const std::vector<double>& errors, int step_edge, double step) {
+    if (!(step > 0.0)) throw std::invalid_argument("the step must move the reference later");
+    if (step_edge < step_level_edges || step_edge >= static_cast<int>(errors.size())) {
+        throw std::runtime_error("fewer than " + std::to_string(step_level_edges) + " edges before the step, or none after it");
+    }
+    for (double error : errors) {
+        if (!std::isfinite(error)) throw std::runtime_error("time error is not a number");
+    }
+
+    StepFeatures features;
+    for (int edge = step_edge - step_level_edges; edge < step_edge; ++edge) features.level += errors[edge];
+    features.level /= step_level_edges;
+    features.jump = errors[step_edge] - features.level;
+    if (!(features.jump <= -0.5 * step)) {
+        throw std::runtime_error("the error at the step moved by " + std::to_string(features.jump * 1e12) + " ps, not a fall near " +
+                                 std::to_string(step * 1e12) + " ps");
+    }
+
+    // first edge back at or above the level
+    const int count = static_cast<int>(errors.size());
+    int back = -1;
+    for (int edge = step_edge + 1; edge < count && back < 0; ++edge) {
+        if (errors[edge] >= features.level) back = edge;
+    }
+    if (back < 0) throw std::runtime_error("the error never returns to its level before the step");
+    const double below = features.level - errors[back - 1];
+    const double above = errors[back] - features.level;
+    features.return_cycles = (back - 1 - step_edge) + below / (below + above);
+    features.cycles_after_return = (count - 1) - (step_edge + features.return_cycles);
+    // 1e-6 of a cycle for the rounding of the interpolation
+    if (features.cycles_after_return < step_cycles_after_return - 1e-6) {
+        throw std::runtime_error("only " + std::to_string(features.cycles_after_return) + " cycles after the return, " +
+                                 std::to_string(step_cycles_after_return) + " wanted");
+    }
+    for (int edge = back; edge < count; ++edge) features.overshoot = std::max(features.overshoot, errors[edge] - features.level);
+    return features;
+}
+
+double step_error_pct(double model, double transistor) {
+    if (!(model > 0.0) || !(transistor > 0.0)) throw std::invalid_argument("step features must be positive to compare");
+    return std::fabs(model - transistor) / transistor * 100.0;
 }
 
 }  // namespace tubil

@@ -87,4 +87,31 @@ struct CubicLaw {
 // few points, a singular fit, or a law whose slope is not positive over the points' range.
 CubicLaw fit_rising_cubic(const std::vector<std::pair<double, double>>& points, double centre);
 
+// ---------------------------------------------------------------------------------------------
+// Step response
+// ---------------------------------------------------------------------------------------------
+
+// Edges before the step that set the level, and cycles wanted after the return.
+constexpr int step_level_edges = 4;
+constexpr int step_cycles_after_return = 10;
+
+// Features of the response to a reference phase step. errors holds the time error (divided less
+// reference edge, s) at successive reference edges; from edge step_edge on the reference moves
+// later by step, so the error falls by step there. The return is the first time after the step
+// that the error is back at the level before it, interpolated between edges.
+struct StepFeatures {
+    double level = 0.0;               // s, mean error over the step_level_edges edges before the step
+    double jump = 0.0;                // s, error at the step edge less level
+    double return_cycles = 0.0;       // reference cycles from the step edge to the return
+    double overshoot = 0.0;           // s, largest error above level after the return
+    double cycles_after_return = 0.0; // from the return to the last edge
+};
+
+// Throws on too few edges before the step, a value that is not finite, a jump that is not a fall
+// of at least half the step, no return, or fewer than step_cycles_after_return cycles after it.
+StepFeatures step_features(const std::vector<double>& errors, int step_edge, double step);
+
+// |model - transistor| / transistor x 100; throws unless both are positive.
+double step_error_pct(double model, double transistor);
+
 }  // namespace tubil

@@ -47,6 +47,10 @@ SettleFigures settle_figures(const Waveform& wave, double vdd, double window) {
         if (edge >= stop - window && edge <= stop) inside.push_back(edge);
     }
     if (inside.size() < 11) throw std::runtime_error("fewer than ten reference cycles in the window");
+    const auto divided = logic_edges(wave, settle_column::divided, vdd);
+    for (double edge : inside) figures.locked_phase_error_ps += (nearest_edge(divided, edge) - edge) * 1e12;
+    figures.locked_phase_error_ps /= static_cast<double>(inside.size());
+
     const auto& cycles = wave.columns[wave.column(settle_column::cycles)];
     const double gained = sample_at(wave.time, cycles, inside.back()) - sample_at(wave.time, cycles, inside.front());
     const double periods = static_cast<double>(inside.size() - 1);
@@ -60,6 +64,9 @@ SettleFigures settle_figures(const Waveform& wave, double vdd, double window) {
 // ---------------------------------------------------------------------------------------------
 // Run
 // ---------------------------------------------------------------------------------------------
+
+// The behavioural DCO needs no start-up time.
+static constexpr double train_start = 1e-9;
 
 SettleRun run_settle(const Settings& settings, const Preset& preset, const SettleOptions& options) {
     const auto law = frequency_law(preset);
@@ -79,7 +86,7 @@ SettleRun run_settle(const Settings& settings, const Preset& preset, const Settl
          << ".options method=trap\n\n"
          << "* supply of the transistor blocks\n"
          << "vanalog vdd_analog 0 {vdd}\n\n"
-         << reference_lines(settings.vdd) << "\n"
+         << reference_lines(settings.vdd, train_start) << "\n"
          << "* logic; the checker and the divider state are not part of this run\n"
          << "xlogic vdd_analog 0 ref rst_n early slip div state2 state1 state0\n"
          << "+ b5 b4 b3 b2 b1 b0 d6 d5 d4 d3 d2 d1 d0 t3 t2 t1 t0\n"
@@ -111,8 +118,9 @@ SettleRun run_settle(const Settings& settings, const Preset& preset, const Settl
         return (sample_at(wave.time, cycles, to) - sample_at(wave.time, cycles, from)) / (to - from);
     };
     SettleRun result;
-    result.start = run_from_first_edge(session, "div", "v(cycles)", phase_frequency, options.offset, options.cycles,
+    result.start = run_from_first_edge(session, "div", "v(cycles)", phase_frequency, train_start, options.offset, options.cycles,
                                        options.maximum_step, settings.vdd, wave_path);
+    run_until(session, result.start.stop);
     session.command("let cycles = v(cycles)\nlet reference = v(ref)\nlet divided = v(div)\nlet lock = v(lock)\nlet vtune = v(vtune)\nlet early = v(early)");
     session.command("wrdata " + wave_path + " cycles reference divided lock vtune early");
     result.cpu_seconds = session.finish();

@@ -24,13 +24,14 @@ inline const std::string lock = "lock";
 struct SettleFigures {
     double frequency_error_ppm = 0.0;     // signed, over the last window
     double initial_phase_error_ps = 0.0;  // signed, divided edge after reference is positive
+    double locked_phase_error_ps = 0.0;   // mean over the last window's reference edges: the lock point
     std::optional<double> lock_us;        // from the start of the run
 };
 
 // Figures of a settling waveform. The first reference edge after the start train is the loop's
 // first; the divided edge nearest it gives the initial phase error. The frequency is the DCO's
 // phase gain (column cycles, in cycles) between the first and last reference edges of the last
-// window against 32 x the reference.
+// window against 32 x the reference. The lock point is the mean phase error at those edges.
 SettleFigures settle_figures(const Waveform& wave, double vdd, double window);
 
 struct SettleOptions {

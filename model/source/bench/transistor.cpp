@@ -1,5 +1,5 @@
 // ==============================================================================================
-// transistor.cpp                                Ten reference cycles on transistors
+// transistor.cpp                                Transistor run from lock with a phase step
 // ==============================================================================================
 #include "transistor.hpp"
 
@@ -28,14 +28,15 @@ static int fine_code_at(const Waveform& wave, double at, double vdd) {
     return code;
 }
 
-TransistorFigures transistor_figures(const Waveform& wave, double vdd, int cycles) {
-    if (cycles < 1) throw std::invalid_argument("no cycle to count");
+TransistorFigures transistor_figures(const Waveform& wave, double vdd, int counted, int cycles, double lock_point) {
+    if (counted < 1 || cycles < counted) throw std::invalid_argument("no cycle to count, or fewer cycles than counted");
     const auto reference = rising_crossings(wave.time, wave.columns[wave.column(transistor_column::reference)], 0.5 * vdd, 0.1 * vdd);
     const auto divided = rising_crossings(wave.time, wave.columns[wave.column(transistor_column::divided)], 0.5 * vdd, 0.1 * vdd);
     if (static_cast<int>(reference.size()) < start_edges + cycles + 1) throw std::runtime_error("too few reference edges");
 
     // divided edge paired with each reference edge
     std::vector<double> edges;
+    TransistorFigures figures;
     for (int cycle = 0; cycle <= cycles; ++cycle) {
         const double at = reference[start_edges + cycle];
         double best = -1.0;
@@ -47,12 +48,13 @@ TransistorFigures transistor_figures(const Waveform& wave, double vdd, int cycle
         }
         if (!edges.empty() && best <= edges.back()) throw std::runtime_error("two reference edges share one divided edge");
         edges.push_back(best);
+        figures.errors.push_back(best - at);
     }
 
-    TransistorFigures figures;
     const double first = reference[start_edges];
+    const double counted_end = reference[start_edges + counted];
     const double last = reference[start_edges + cycles];
-    figures.phase_error_ps = (edges.front() - first) * 1e12;
+    figures.phase_error_ps = figures.errors.front() * 1e12;
 
     // DCO cycles between divided edges
     const auto& dco = wave.columns[wave.column(transistor_column::dco)];
@@ -67,18 +69,27 @@ TransistorFigures transistor_figures(const Waveform& wave, double vdd, int cycle
     }
     figures.count_mean = static_cast<double>(total) / cycles;
 
-    // correction against the first phase error
-    if (std::fabs(figures.phase_error_ps) < 2.0) throw std::runtime_error("first phase error under 2 ps, so its sign is not known");
+    // correction against the first phase error from the lock point
+    const double from_lock = figures.errors.front() - lock_point;
+    if (std::fabs(from_lock) < 2e-12) throw std::runtime_error("first phase error within 2 ps of the lock point, so its sign is not known");
     figures.fine_start = fine_code_at(wave, first - 1e-9, vdd);
     figures.fine_first = fine_code_at(wave, reference[start_edges + 1] - 1e-9, vdd);
-    figures.fine_end = fine_code_at(wave, last - 1e-9, vdd);
+    figures.fine_end = fine_code_at(wave, counted_end - 1e-9, vdd);
     const int move = figures.fine_first - figures.fine_start;
     if (move != 0) {
-        const bool early = figures.phase_error_ps < 0.0;
+        const bool early = from_lock < 0.0;
         figures.correction = (early == (move < 0)) ? 1 : -1;
     }
 
-    figures.analog_power_mw = -vdd * time_average(wave.time, wave.columns[wave.column(transistor_column::supply)], first, last) * 1e3;
+    figures.analog_power_mw = -vdd * time_average(wave.time, wave.columns[wave.column(transistor_column::supply)], first, counted_end) * 1e3;
+
+    // acquisition gear from the first decision to the end
+    double gear_highest = 0.0;
+    const auto& gear = wave.columns[wave.column(transistor_column::gear)];
+    for (std::size_t index = 0; index < wave.size(); ++index) {
+        if (wave.time[index] >= first && wave.time[index] <= last) gear_highest = std::max(gear_highest, gear[index]);
+    }
+    figures.gear_held = gear_highest < 0.5 * vdd;
     return figures;
 }
 
@@ -86,9 +97,18 @@ TransistorFigures transistor_figures(const Waveform& wave, double vdd, int cycle
 // Run
 // ---------------------------------------------------------------------------------------------
 
-TransistorRun run_transistor(const Settings& settings, const Preset& preset, const TransistorOptions& options) {
+// KLU takes a fifth off the CPU time against the default sparse solver, with the same edges to
+// 0.05 ps over 30 ns; bypass=1 would take a further quarter but moves the DCO by 70 ppm.
+static const char* const transistor_options = ".options method=trap klu";
+
+// Start the loop 30 ns after the DCO, past the fast part of its start-up drift, as the preset
+// search's first window does; started at 1 ns, the loop pulled the fine code down 11 codes in ten
+// cycles to follow the drift.
+static constexpr double train_start = 30e-9;
+
+TransistorRun run_transistor(const Settings& settings, const Preset& preset, const TransistorOptions& options, double lock_point) {
     std::ostringstream deck;
-    deck << "* TUBIL ten reference cycles on transistors, started in lock, at corner " << settings.corner << "\n"
+    deck << "* TUBIL transistor run from lock with a reference phase step, at corner " << settings.corner << "\n"
          << ".include \"" << settings.header << "\"\n"
          << ".include \"" << settings.netlist << "\"\n"
          << ".include \"" << settings.root << "/blocks/top/dco_assembly.spice\"\n"
@@ -96,13 +116,13 @@ TransistorRun run_transistor(const Settings& settings, const Preset& preset, con
          << ".include \"" << settings.root << "/blocks/top/tubil_top.spice\"\n"
          << ".param vdd=" << number(settings.vdd) << " coil_q=" << number(settings.coil_q) << "\n"
          << ".temp " << number(settings.temperature) << "\n"
-         << ".options method=trap\n\n"
+         << transistor_options << "\n\n"
          << "* supply of the IP's analog blocks\n"
          << "vanalog vdd_analog 0 {vdd}\n\n"
-         << reference_lines(settings.vdd) << "\n"
-         << "* the IP, its output loads\n"
+         << reference_lines(settings.vdd, train_start) << "\n"
+         << "* the IP, its output loads; the gear held in acquisition by its bring-up register\n"
          << "xtop vdd_analog 0 ref rst_n clk_outp clk_outn lock tubil_top preset_band=" << preset.band << " preset_fine=" << preset.fine
-         << " preset_ilfd=" << preset.ilfd << "\n"
+         << " preset_ilfd=" << preset.ilfd << " gear_override=1\n"
          << "cload_outp clk_outp 0 100f\ncload_outn clk_outn 0 100f\n\n"
          << "* preset voltages: both tanks 20 mV off balance about their common mode\n"
          << ".ic v(xtop.tp)=" << number(preset.dco_common + 0.02) << " v(xtop.tn)=" << number(preset.dco_common - 0.02)
@@ -114,7 +134,7 @@ TransistorRun run_transistor(const Settings& settings, const Preset& preset, con
     SpiceSession session(deck_path, settings.folder + "/transistor.log");
     std::string bits;
     for (int bit = 6; bit >= 0; --bit) bits += " v(xtop.d" + std::to_string(bit) + ")";
-    session.command("save v(xtop.tp) v(xtop.tn) i(vanalog) v(ref) v(xtop.div) v(lock)" + bits);
+    session.command("save v(xtop.tp) v(xtop.tn) i(vanalog) v(ref) v(xtop.div) v(xtop.gear)" + bits);
 
     const std::string wave_path = settings.folder + "/transistor_wave.txt";
     auto tank_frequency = [](const Waveform& wave, double from, double to) {
@@ -123,21 +143,31 @@ TransistorRun run_transistor(const Settings& settings, const Preset& preset, con
         if (swing < 0.05) throw std::runtime_error("DCO not oscillating at the first divided edge");
         return mean_frequency(rising_crossings(wave.time, dco, 0.0, 0.2 * swing), from, to);
     };
+
+    // A positive offset leaves the divided clock early.
     TransistorRun result;
-    result.start = run_from_first_edge(session, "xtop.div", "v(xtop.tp)-v(xtop.tn)", tank_frequency, options.offset, options.cycles,
-                                       dco_step, settings.vdd, wave_path);
+    result.lock_point = lock_point;
+    const int cycles = options.counted + options.after;
+    result.start = run_from_first_edge(session, "xtop.div", "v(xtop.tp)-v(xtop.tn)", tank_frequency, train_start,
+                                       -(lock_point + options.start_error), cycles, dco_step, settings.vdd, wave_path);
+
+    // step while the reference is low, a quarter cycle before its edge counted
+    run_until(session, result.start.reference_edge + (options.counted - 0.25) * reference_period);
+    session.command(reference_pulse(settings.vdd, result.start.source_delay + options.step));
+    run_until(session, result.start.stop + options.step);
+
     std::string fine_names;
     for (int bit = 6; bit >= 0; --bit) {
         session.command("let " + transistor_column::fine_bit(bit) + " = v(xtop.d" + std::to_string(bit) + ")");
         fine_names += " " + transistor_column::fine_bit(bit);
     }
-    session.command("let dco = v(xtop.tp)-v(xtop.tn)\nlet supply = i(vanalog)\nlet reference = v(ref)\nlet divided = v(xtop.div)");
-    session.command("wrdata " + wave_path + " dco supply reference divided" + fine_names);
+    session.command("let dco = v(xtop.tp)-v(xtop.tn)\nlet supply = i(vanalog)\nlet reference = v(ref)\nlet divided = v(xtop.div)\nlet gear = v(xtop.gear)");
+    session.command("wrdata " + wave_path + " dco supply reference divided gear" + fine_names);
     result.cpu_seconds = session.finish();
 
     const auto wave = read_waveform(wave_path);
     if (wave.time.back() < result.start.stop - dco_step) throw std::runtime_error("transistor run ended early");
-    result.figures = transistor_figures(wave, settings.vdd, options.cycles);
+    result.figures = transistor_figures(wave, settings.vdd, options.counted, cycles, lock_point);
     return result;
 }
 

@@ -1,9 +1,10 @@
 // ==============================================================================================
-// transistor.hpp                                Ten reference cycles on transistors
+// transistor.hpp                                Transistor run from lock with a phase step
 // ==============================================================================================
 #pragma once
 
 #include <string>
+#include <vector>
 
 #include "loop.hpp"
 #include "preset.hpp"
@@ -18,6 +19,7 @@ inline const std::string dco = "dco";
 inline const std::string supply = "supply";
 inline const std::string reference = "reference";
 inline const std::string divided = "divided";
+inline const std::string gear = "gear";
 inline const std::string fine_bit(int bit) { return "fine" + std::to_string(bit); }
 }  // namespace transistor_column
 
@@ -28,30 +30,38 @@ struct TransistorFigures {
     double phase_error_ps = 0.0;  // divided edge less reference edge at the first decision
     int fine_start = 0;           // fine code before the first decision
     int fine_first = 0;           // fine code after the first decision
-    int fine_end = 0;             // fine code after the last decision
+    int fine_end = 0;             // fine code after the last counted decision
     double analog_power_mw = 0.0; // over the counted cycles
+    bool gear_held = false;       // gear output low (acquisition) over the whole run
+    std::vector<double> errors;   // s, divided less reference edge at every reference edge
 };
 
-// Figures over the given number of reference cycles from the first reference edge after the
-// start train. A code is read 1 ns before a reference edge, after the logic's update on the
-// falling edge. The correction compares the fine code's move at the first decision with the sign
-// of the first phase error, which must be at least 2 ps; later decisions also answer the DCO's
-// own drift after start-up, so they are not used.
-TransistorFigures transistor_figures(const Waveform& wave, double vdd, int cycles);
+// Figures from the first reference edge after the start train. The count covers every cycle of
+// the run; the codes and the power cover the first counted cycles, before the step. A code is
+// read 1 ns before a reference edge, after the logic's update on the falling edge. The
+// correction compares the fine code's move at the first decision with the sign of the first
+// phase error measured from the lock point, which must be at least 2 ps; later decisions also
+// answer the DCO's own drift after start-up, so they are not used.
+TransistorFigures transistor_figures(const Waveform& wave, double vdd, int counted, int cycles, double lock_point);
 
 struct TransistorOptions {
-    int cycles = 10;
-    double offset = 25e-12;  // divided clock early at the first decision
+    int counted = 10;              // cycles for the count, the correction and the power
+    int after = 23;                // cycles after the step: return in about 13, then ten more
+    double start_error = -5e-12;   // first phase error from the lock point: divided early
+    double step = 20e-12;          // reference later from edge counted on
 };
 
 struct TransistorRun {
     TransistorFigures figures;
     LoopStart start;
+    double lock_point = 0.0;       // s, divided less reference edge at which the loop locks
     double cpu_seconds = 0.0;
 };
 
 // One ngspice process: tubil_top with every block as transistors and the logic, tanks started
-// about their preset common modes, 50 steps a DCO cycle.
-TransistorRun run_transistor(const Settings& settings, const Preset& preset, const TransistorOptions& options);
+// about their preset common modes, 50 steps a DCO cycle. The run starts start_error from
+// lock_point (the settling run's, s), and the reference moves later by the step between the
+// counted cycles and the rest.
+TransistorRun run_transistor(const Settings& settings, const Preset& preset, const TransistorOptions& options, double lock_point);
 
 }  // namespace tubil

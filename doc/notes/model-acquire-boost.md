@@ -15,7 +15,10 @@ a few ps of the threshold does lock, in either gear, which is how the tracking-g
 TRACK.
 
 The fix belongs to the logic and is not made yet, so cold_start and relock stay failing in the
-model. Candidates, none of them run here: start the boost after a longer run (the fine path
-removes about 13 ps in 32 decisions), boost by a fraction of a band step through the fine code,
-or let the lock test ignore a run that a boost has ended. The model's cold_start and relock rows
-show the effect of any of them without a transistor run.
+model. Two changes were tried on a scratch copy of the logic at commit 962f0ea (tt tables, seed
+1), and neither is committed. Band boost only from a run of 32 decisions, with the fine boost and
+integrator hold still from 9, relocked every one of the eight relock cases in 1.52 to 1.80 µs,
+but cold start still ended in FAIL at 97.5 and 100 MHz (59.7 µs at 102.5 MHz). Moving the fine
+boost and the integrator hold to a run of 32 as well gave cold starts of 69.3, 75.7 and 61.5 µs,
+but left three relock cases outside the 10 ps band after 4000 cycles and two at 3.6 and 3.7 µs.
+The model's run command shows such a trade in about 35 CPU-seconds a corner.

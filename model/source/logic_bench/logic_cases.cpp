@@ -1,0 +1,677 @@
+// ==============================================================================================
+// logic_cases.cpp                               Self-checking cases of the logic around the model
+// ==============================================================================================
+#include "logic_bench/logic_cases.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdint>
+#include <cstdio>
+#include <stdexcept>
+
+#include "logic_bench/table_changes.hpp"
+#include "model/loop_model.hpp"
+#include "model/measures.hpp"
+#include "model/plant.hpp"
+#include "model/registers.hpp"
+
+namespace tubil::logic_bench {
+
+namespace {
+
+// ---------------------------------------------------------------------------------------------
+// Counts
+// ---------------------------------------------------------------------------------------------
+
+constexpr double nominal_reference = 100e6;
+constexpr double low_reference = 97.5e6;
+constexpr double high_reference = 102.5e6;
+constexpr double divide_ratio = 32.0;
+
+constexpr int fine_mid = 64;
+constexpr long preset_limit = 4000;        // cycles from a preset start to TRACK and lock
+constexpr long settle_before_step = 256;   // cycles of lock before a step
+constexpr long hold_after_fail = 256;      // cycles that FAIL must hold its codes
+constexpr long entry_slack = 4;            // edges from the loop's lock to the lock output
+constexpr long slip_window = 128;          // checker count, reference cycles
+
+constexpr long bias_cycles = 200;
+constexpr long probe_cycles = 520;         // 512 counted and the settling before them
+constexpr int probes = 7;
+
+constexpr double ilfd_margin = 0.005;      // of the DCO frequency, inside a passing code's range
+constexpr double ilfd_fail_beat = 40e6;    // Hz at the DCO, a failing code's beat or faster
+constexpr double alias_offset = 0.2e6;     // Hz, far code's XOR beat from the reference
+
+// ---------------------------------------------------------------------------------------------
+// Helpers
+// ---------------------------------------------------------------------------------------------
+
+std::string format(const char* pattern, double a = 0, double b = 0, double c = 0, double d = 0, double e = 0, double f = 0) {
+    char text[320];
+    std::snprintf(text, sizeof text, pattern, a, b, c, d, e, f);
+    return text;
+}
+
+// FNV-1a of the case name, so that each case keeps its seed whatever runs beside it
+std::uint64_t seed_of(const std::string& name) {
+    std::uint64_t hash = 1469598103934665603ull;
+    for (unsigned char letter : name) hash = (hash ^ letter) * 1099511628211ull;
+    return hash;
+}
+
+unsigned field(unsigned value, int low, int bits) { return (value >> low) & ((1u << bits) - 1u); }
+
+// Conditions of one result, with the first that failed named in the measured text.
+class Verdict {
+public:
+    Verdict(std::string name, std::string corner) { result_.name = std::move(name); result_.corner = std::move(corner); }
+
+    void expect(bool condition, const std::string& what) {
+        if (!condition && missed_.empty()) missed_ = what;
+    }
+    void measure(const std::string& text) { result_.measured += (result_.measured.empty() ? "" : ", ") + text; }
+
+    Result result() const {
+        Result result = result_;
+        result.passed = missed_.empty();
+        if (!missed_.empty()) result.measured += "; expected " + missed_;
+        return result;
+    }
+
+private:
+    Result result_;
+    std::string missed_;
+};
+
+void start_cold(LoopModel& model, double reference) {
+    model.set_reference(reference);
+    model.reset(4);
+    model.release();
+}
+
+int nearest_band(const DcoTable& table, double target) {
+    int best = 0;
+    for (int band = 1; band < 64; ++band) {
+        if (std::fabs(table(band, fine_mid) - target) < std::fabs(table(best, fine_mid) - target)) best = band;
+    }
+    return best;
+}
+
+int nearest_fine(const DcoTable& table, int band, double target) {
+    int best = 0;
+    for (int fine = 1; fine < 128; ++fine) {
+        if (std::fabs(table(band, fine) - target) < std::fabs(table(band, best) - target)) best = fine;
+    }
+    return best;
+}
+
+// band step at mid fine toward side (+1 up, -1 down)
+double band_step(const DcoTable& table, int band, int side) {
+    const int other = std::clamp(band + side, 0, 63);
+    if (other == band) throw std::runtime_error("no band beyond " + std::to_string(band));
+    return std::fabs(table(other, fine_mid) - table(band, fine_mid));
+}
+
+// ILFD code whose free-running frequency is nearest the target
+int nearest_ilfd(const Tables& tables, double target) {
+    const IlfdPoint* best = &tables.ilfd.front();
+    for (const auto& point : tables.ilfd) {
+        if (std::fabs(point.free_running - target) < std::fabs(best->free_running - target)) best = &point;
+    }
+    return best->code;
+}
+
+void preset_start(LoopModel& model, int band, int fine, int ilfd, double phase_error) {
+    model.write_register(registers::preset_band, static_cast<unsigned>(band));
+    model.write_register(registers::preset_fine, static_cast<unsigned>(fine));
+    model.write_register(registers::preset_ilfd, static_cast<unsigned>(ilfd));
+    model.write_register(registers::control, registers::control_preset_start | registers::control_slip_enable);
+    model.place_reference(phase_error);
+}
+
+bool locked_in_track(const CycleRecord& record) { return record.state == registers::state_track && record.lock; }
+
+// slip_div2 seen through the DCO: the tables hold it enabled, and its enable moves the DCO by
+// slip_enable_shift, so a record whose frequency sits nearer the table's is enabled.
+bool slip_divider_on(const Tables& tables, const DcoTable& table, const CycleRecord& record) {
+    const double enabled = table(record.band, record.fine);
+    const double disabled = enabled - tables.slip_enable_shift;
+    return std::fabs(record.dco_frequency - enabled) < std::fabs(record.dco_frequency - disabled);
+}
+
+// States seen over a run.
+struct Trace {
+    int last_state = -1;
+    int band_entries = 0;
+    int acquire_entries = 0;   // from BAND
+    int centre_entries = 0;
+    bool failed = false;
+    bool locked_once = false;
+
+    void see(const CycleRecord& record) {
+        if (record.state != last_state) {
+            if (record.state == registers::state_band) ++band_entries;
+            if (record.state == registers::state_acquire && last_state == registers::state_band) ++acquire_entries;
+            if (record.state == registers::state_centre) ++centre_entries;
+        }
+        failed = failed || record.state == registers::state_fail;
+        locked_once = locked_once || record.lock;
+        last_state = record.state;
+    }
+};
+
+// Cold start record: run until lock has held for the error window, or the limit.
+struct ColdStart {
+    bool settled = false;
+    double lock_time = 0.0;      // s from release
+    double error_ppm = 0.0;      // over the window ending at the last cycle
+    double fine_mean = 0.0;      // over the same window
+    CycleRecord last;
+    Trace trace;
+    int band_chosen = -1;        // band applied at the first entry to ACQUIRE
+};
+
+ColdStart cold_start(LoopModel& model, double reference, const Expectations& expectations,
+                     const std::function<void(const CycleRecord&)>& each = nullptr) {
+    ColdStart start;
+    const double release = model.time();
+    const long limit = std::lround(expectations.cold_start * reference);
+    const long window = std::lround(expectations.error_window * reference);
+    std::vector<double> times;
+    std::vector<double> phases;
+    std::vector<double> fines;
+    long locked_for = 0;
+    double lock_rise = 0.0;
+    model.run_until(limit, [&](const CycleRecord& record) {
+        start.trace.see(record);
+        if (start.band_chosen < 0 && record.state == registers::state_acquire) start.band_chosen = record.band;
+        if (each) each(record);
+        times.push_back(record.time);
+        phases.push_back(record.dco_phase);
+        fines.push_back(record.fine);
+        if (locked_in_track(record)) {
+            if (locked_for == 0) lock_rise = record.time;
+            ++locked_for;
+        } else {
+            locked_for = 0;
+        }
+        return locked_for > window || start.trace.failed;
+    });
+    start.last = model.last();
+    start.settled = locked_for > window;
+    start.lock_time = lock_rise - release;
+    if (static_cast<long>(times.size()) > window) {
+        start.error_ppm = window_errors_ppm(times, phases, reference, window).back();
+        for (long k = 0; k < window; ++k) start.fine_mean += fines[fines.size() - 1 - k] / static_cast<double>(window);
+    }
+    return start;
+}
+
+std::string codes_text(const CycleRecord& record) {
+    return format("band %.0f fine %.0f ilfd %.0f", record.band, record.fine, record.ilfd) + " in " +
+           registers::state_name(record.state);
+}
+
+// ---------------------------------------------------------------------------------------------
+// Cold start at the ends and middle of the reference range
+// ---------------------------------------------------------------------------------------------
+
+std::vector<Result> cold_start_case(const Tables& tables, const Expectations& expectations) {
+    std::vector<Result> results;
+    for (double reference : {low_reference, nominal_reference, high_reference}) {
+        const std::string name = format("cold_start %.1f MHz", reference * 1e-6);
+        LoopModel model(tables, seed_of(name));
+        start_cold(model, reference);
+        const auto start = cold_start(model, reference, expectations);
+
+        Verdict verdict(name, tables.corner);
+        verdict.expect(start.settled, format("lock held %.0f us within %.0f us", expectations.error_window * 1e6, expectations.cold_start * 1e6));
+        if (start.settled) verdict.measure(format("lock at %.2f us", start.lock_time * 1e6));
+        verdict.measure(format("error %.2f ppm", start.error_ppm));
+        verdict.measure(codes_text(start.last));
+        verdict.expect(std::fabs(start.error_ppm) < expectations.error_ppm, format("error under %.0f ppm", expectations.error_ppm));
+        verdict.expect(start.fine_mean >= expectations.fine_low && start.fine_mean <= expectations.fine_high,
+                       format("mean fine code within %.0f to %.0f", expectations.fine_low, expectations.fine_high));
+        verdict.expect(start.last.ilfd_locked, "the DCO inside the kept ILFD code's locking range");
+        verdict.expect(!start.trace.failed, "no FAIL");
+        results.push_back(verdict.result());
+    }
+    return results;
+}
+
+// ---------------------------------------------------------------------------------------------
+// Entry to ACQUIRE at the worst phase and frequency errors (R1)
+// ---------------------------------------------------------------------------------------------
+
+std::vector<Result> acquire_entry_case(const Tables& tables, const Expectations& expectations) {
+    std::vector<Result> results;
+    const DcoTable table(tables.dco);
+    const double reference = nominal_reference;
+    const double target = divide_ratio * reference;
+    const int band = nearest_band(table, target);
+    for (double phase : {5e-9, -5e-9}) {
+        for (int side : {1, -1}) {
+            const std::string name = format("acquire_entry %+.0f ns %+.1f step", phase * 1e9, 0.5 * side);
+            LoopModel model(tables, seed_of(name));
+            start_cold(model, reference);
+            const double dco = target + side * 0.5 * band_step(table, band, side);
+            model.set_dco_offset(dco - table(band, fine_mid));
+            preset_start(model, band, fine_mid, nearest_ilfd(tables, target), phase);
+
+            Trace trace;
+            const long cycles = model.run_until(expectations.acquire_limit + entry_slack, [&](const CycleRecord& record) {
+                trace.see(record);
+                return locked_in_track(record) || trace.failed || trace.band_entries > 0;
+            });
+
+            Verdict verdict(name, tables.corner);
+            const bool locked = cycles >= 0 && locked_in_track(model.last());
+            if (locked) verdict.measure(format("lock after %.0f cycles", cycles));
+            verdict.measure(format("%.0f BAND entries", trace.band_entries));
+            verdict.measure(codes_text(model.last()));
+            verdict.expect(trace.band_entries == 0 && !trace.failed, "no failed try");
+            verdict.expect(locked, format("lock within %.0f cycles", expectations.acquire_limit));
+            results.push_back(verdict.result());
+        }
+    }
+    return results;
+}
+
+// ---------------------------------------------------------------------------------------------
+// Relock after quarter-cycle steps from kept codes (R2)
+// ---------------------------------------------------------------------------------------------
+
+std::vector<Result> relock_case(const Tables& tables, const Expectations& expectations) {
+    std::vector<Result> results;
+    const DcoTable table(tables.dco);
+    for (double reference : {low_reference, high_reference}) {
+        const double target = divide_ratio * reference;
+        const int band = nearest_band(table, target);
+        const double step_codes = band_step(table, band, 1) / ((table(band, 127) - table(band, 0)) / 127.0);
+        for (int side : {-1, 1}) {
+            // worst kept fine code, half a band step off mid
+            const int fine = std::clamp(fine_mid + side * static_cast<int>(std::lround(0.5 * step_codes)), 0, 127);
+            for (double sign : {1.0, -1.0}) {
+                const double step = sign * 0.25 / reference;
+                const std::string name = format("relock %.1f MHz fine %.0f step %+.0f ps", reference * 1e-6, fine, step * 1e12);
+                LoopModel model(tables, seed_of(name));
+                start_cold(model, reference);
+                model.set_dco_offset(target - table(band, fine));
+                preset_start(model, band, fine, nearest_ilfd(tables, target), tables.detector_offset);
+
+                Verdict verdict(name, tables.corner);
+                if (model.run_until(preset_limit, locked_in_track) < 0) {
+                    verdict.measure("no lock before the step, " + codes_text(model.last()));
+                    verdict.expect(false, "lock before the step");
+                    results.push_back(verdict.result());
+                    continue;
+                }
+                model.run(settle_before_step);
+                const int band_before = model.last().band;
+
+                model.step_reference(step);
+                Trace trace;
+                bool lost = false;
+                const long cycles = model.run_until(expectations.relock_limit + entry_slack, [&](const CycleRecord& record) {
+                    trace.see(record);
+                    lost = lost || !record.lock;
+                    return (lost && locked_in_track(record)) || trace.band_entries > 0 || trace.failed;
+                });
+                const bool back = cycles >= 0 && locked_in_track(model.last());
+                verdict.measure(lost ? (back ? format("lock back after %.0f cycles", cycles) : "lock lost and not back")
+                                     : "lock never lost");
+                verdict.measure(format("%.0f BAND entries, kept band %.0f now %.0f", trace.band_entries, band_before, model.last().band));
+                verdict.expect(trace.band_entries == 0 && !trace.failed, "no return to BAND");
+                verdict.expect(back || !lost, format("lock back within %.0f cycles", expectations.relock_limit));
+                results.push_back(verdict.result());
+            }
+        }
+    }
+    return results;
+}
+
+// ---------------------------------------------------------------------------------------------
+// Band targets between band centres (R3)
+// ---------------------------------------------------------------------------------------------
+
+std::vector<Result> band_target_case(const Tables& tables, const Expectations& expectations) {
+    std::vector<Result> results;
+    const DcoTable table(tables.dco);
+    const int band = nearest_band(table, divide_ratio * nominal_reference);
+    for (int side : {1, -1}) {
+        for (double steps : {0.6, 0.9, 1.1}) {
+            const double target = table(band, fine_mid) + side * steps * band_step(table, band, side);
+            const double reference = target / divide_ratio;
+            const std::string name = format("band_target %+.1f steps from band %.0f", side * steps, band);
+            LoopModel model(tables, seed_of(name));
+            start_cold(model, reference);
+            const auto start = cold_start(model, reference, expectations);
+
+            Verdict verdict(name, tables.corner);
+            const int kept = start.last.band;
+            const bool reaches = table(kept, 0) <= target && target <= table(kept, 127);
+            verdict.measure(format("reference %.3f MHz, BAND chose %.0f", reference * 1e-6, start.band_chosen));
+            verdict.measure(codes_text(start.last));
+            verdict.measure(format("fine range %.4f to %.4f GHz, target %.4f GHz", table(kept, 0) * 1e-9, table(kept, 127) * 1e-9,
+                                   target * 1e-9));
+            verdict.expect(reaches, "the kept band's fine range to reach the target");
+            verdict.expect(start.settled, format("lock held %.0f us within %.0f us", expectations.error_window * 1e6,
+                                                 expectations.cold_start * 1e6));
+            results.push_back(verdict.result());
+        }
+    }
+    return results;
+}
+
+// ---------------------------------------------------------------------------------------------
+// Centring on a constructed ILFD table (R5, R15)
+// ---------------------------------------------------------------------------------------------
+
+// Cold start at the nominal reference whose ILFD table is replaced, at the entry to CENTRE, by
+// one built about the DCO frequency from the map's code; build returns it and the run that it
+// expects, or throws where the map's code leaves no room.
+struct Centring {
+    Tables tables;
+    int low = 0;
+    int high = 0;
+};
+
+struct CentreOutcome {
+    ColdStart start;
+    int map = -1;
+    int low = -1;
+    int high = -1;
+    int kept = -1;
+    bool centred = false;
+};
+
+CentreOutcome centre_run(const Tables& tables, const std::string& name, const Expectations& expectations,
+                         const std::function<Centring(int map)>& build, Centring& used) {
+    CentreOutcome outcome;
+    LoopModel model(tables, seed_of(name));
+    start_cold(model, nominal_reference);
+    bool forced = false;
+    std::string error;
+    outcome.start = cold_start(model, nominal_reference, expectations, [&](const CycleRecord& record) {
+        if (forced || record.state != registers::state_centre) return;
+        forced = true;
+        outcome.map = static_cast<int>(field(model.read_register(registers::centre), 12, 4));
+        used = build(outcome.map);
+        for (const auto& point : used.tables.ilfd) model.force_ilfd(point.code, point);
+    });
+    if (!forced) return outcome;
+    const unsigned centre = model.read_register(registers::centre);
+    outcome.kept = static_cast<int>(field(centre, 0, 4));
+    outcome.low = static_cast<int>(field(centre, 4, 4));
+    outcome.high = static_cast<int>(field(centre, 8, 4));
+    outcome.centred = outcome.start.trace.centre_entries == 1;
+    return outcome;
+}
+
+std::vector<Result> even_run_case(const Tables& tables, const Expectations& expectations) {
+    std::vector<Result> results;
+    const double dco = divide_ratio * nominal_reference;
+    // runs of eight codes, one step to either side of the map's code
+    for (int below : {4, 3}) {
+        const int above = 7 - below;
+        const std::string name = format("even_run map-%.0f to map+%.0f", below, above);
+        Centring used;
+        const auto outcome = centre_run(tables, name, expectations, [&](int map) {
+            if (map - below < 0 || map + above > 15) throw std::runtime_error("the map's code leaves no room for the run");
+            return Centring{ilfd_run(tables, dco, nominal_reference, map - below, map + above, ilfd_margin * dco, ilfd_fail_beat),
+                            map - below, map + above};
+        }, used);
+
+        Verdict verdict(name, tables.corner);
+        if (outcome.map < 0) {
+            verdict.measure("no CENTRE, " + codes_text(outcome.start.last));
+            verdict.expect(false, "CENTRE");
+            results.push_back(verdict.result());
+            continue;
+        }
+        // the two middle codes of the even run, the one nearer the map's code kept
+        const int lower_middle = (used.low + used.high) / 2;
+        const int rule = std::abs(lower_middle - outcome.map) <= std::abs(lower_middle + 1 - outcome.map) ? lower_middle : lower_middle + 1;
+        verdict.measure(format("map %.0f, run %.0f to %.0f found %.0f to %.0f, kept %.0f", outcome.map, used.low, used.high, outcome.low,
+                               outcome.high, outcome.kept));
+        verdict.measure(codes_text(outcome.start.last));
+        verdict.expect(outcome.low == used.low && outcome.high == used.high, "the run's ends found");
+        verdict.expect(outcome.kept == lower_middle || outcome.kept == lower_middle + 1, "a middle code of the run kept");
+        verdict.expect(outcome.kept == rule, format("the middle code nearer the map's code (%.0f) kept", rule));
+        verdict.expect(outcome.start.last.ilfd == outcome.kept, "the kept code applied");
+        verdict.expect(outcome.start.settled && outcome.centred, "one centring and lock");
+        results.push_back(verdict.result());
+    }
+    return results;
+}
+
+std::vector<Result> isolated_pass_case(const Tables& tables, const Expectations& expectations) {
+    std::vector<Result> results;
+    const double dco = divide_ratio * nominal_reference;
+    // far code five steps out, beyond a failing code, beating at the reference plus or minus
+    for (int side : {1, -1}) {
+        const double xor_beat = nominal_reference + side * alias_offset;
+        const std::string name = format("isolated_pass map%+.0f beat %.1f MHz", 5.0 * side, xor_beat * 1e-6);
+        Centring used;
+        int far = -1;
+        const auto outcome = centre_run(tables, name, expectations, [&](int map) {
+            far = map + 5 * side;
+            if (map - 3 < 0 || map + 3 > 15 || far < 0 || far > 15) throw std::runtime_error("the map's code leaves no room for the far code");
+            const Tables run = ilfd_run(tables, dco, nominal_reference, map - 3, map + 3, ilfd_margin * dco, ilfd_fail_beat);
+            return Centring{ilfd_beating(run, far, dco, 2.0 * xor_beat), map - 3, map + 3};
+        }, used);
+
+        Verdict verdict(name, tables.corner);
+        if (outcome.map < 0) {
+            verdict.measure("no CENTRE, " + codes_text(outcome.start.last));
+            verdict.expect(false, "CENTRE");
+            results.push_back(verdict.result());
+            continue;
+        }
+        verdict.measure(format("map %.0f, far code %.0f, run %.0f to %.0f found %.0f to %.0f", outcome.map, far, used.low, used.high,
+                               outcome.low, outcome.high) +
+                        format(", kept %.0f", outcome.kept));
+        verdict.measure(codes_text(outcome.start.last));
+        verdict.expect(outcome.low == used.low && outcome.high == used.high, "the isolated pass not counted");
+        verdict.expect(outcome.kept == outcome.map, "the run's middle, the map's code, kept");
+        verdict.expect(outcome.start.last.ilfd == outcome.kept, "the kept code applied");
+        verdict.expect(outcome.start.settled && outcome.centred, "one centring and lock");
+        results.push_back(verdict.result());
+    }
+    return results;
+}
+
+// ---------------------------------------------------------------------------------------------
+// slip_div2 enable through a calibration and in TRACK (R7, R11)
+// ---------------------------------------------------------------------------------------------
+
+std::vector<Result> slip_enable_case(const Tables& tables, const Expectations& expectations) {
+    std::vector<Result> results;
+    const DcoTable table(tables.dco);
+    const double reference = nominal_reference;
+    if (!(std::fabs(tables.slip_enable_shift) > 1e3)) throw std::runtime_error("slip_enable_shift too small to see slip_div2's state");
+
+    // calibration with the enable clear
+    const std::string name = "slip_enable clear through a calibration";
+    LoopModel model(tables, seed_of(name));
+    start_cold(model, reference);
+    model.write_register(registers::control, 0);
+    long off_in_calibration = 0;
+    long on_after_calibration = 0;
+    bool second = false;
+    int previous = -1;
+    const auto start = cold_start(model, reference, expectations, [&](const CycleRecord& record) {
+        // a failed try starts the calibration again
+        if (record.state == registers::state_band) second = false;
+        if (record.state == registers::state_acquire && previous == registers::state_centre) second = true;
+        previous = record.state;
+        const bool on = slip_divider_on(tables, table, record);
+        const bool calibrating = record.state == registers::state_band || record.state == registers::state_centre ||
+                                 (record.state == registers::state_acquire && !second);
+        if (calibrating && !on) ++off_in_calibration;
+        if (second && on) ++on_after_calibration;
+    });
+    Verdict calibration(name, tables.corner);
+    calibration.measure(format("%.0f cycles off from BAND to CENTRE, %.0f on after", off_in_calibration, on_after_calibration));
+    calibration.measure(codes_text(start.last));
+    calibration.expect(second && start.trace.band_entries == 1, "one calibration with a second ACQUIRE after CENTRE");
+    calibration.expect(off_in_calibration == 0, "slip_div2 on from BAND to the end of CENTRE");
+    calibration.expect(on_after_calibration == 0, "the clear enable applied from the second ACQUIRE on");
+    calibration.expect(start.settled, "lock");
+    results.push_back(calibration.result());
+    if (!start.settled) return results;
+
+    // writes in TRACK, set then clear
+    for (bool enable : {true, false}) {
+        const std::string write_name = enable ? "slip_enable set in TRACK" : "slip_enable cleared in TRACK";
+        model.write_register(registers::control, enable ? registers::control_slip_enable : 0u);
+        Trace trace;
+        bool acquired = false;
+        long wrong = 0;
+        const long cycles = model.run_until(expectations.acquire_limit + entry_slack, [&](const CycleRecord& record) {
+            trace.see(record);
+            acquired = acquired || record.state == registers::state_acquire;
+            if (acquired && slip_divider_on(tables, table, record) != enable) ++wrong;
+            return (acquired && locked_in_track(record)) || trace.band_entries > 0 || trace.failed;
+        });
+        Verdict verdict(write_name, tables.corner);
+        const bool back = cycles >= 0 && locked_in_track(model.last());
+        verdict.measure(back ? format("lock back after %.0f cycles", cycles) : "lock not back");
+        verdict.measure(format("%.0f BAND entries, %.0f cycles with slip_div2 ", trace.band_entries, wrong) + (enable ? "off" : "on") +
+                        " after ACQUIRE");
+        verdict.expect(acquired, "the write routed through ACQUIRE");
+        verdict.expect(trace.band_entries == 0 && !trace.failed, "no band search");
+        verdict.expect(wrong == 0, "the enable applied on entry to ACQUIRE");
+        verdict.expect(back, "lock");
+        results.push_back(verdict.result());
+        if (!back) break;
+    }
+    return results;
+}
+
+// ---------------------------------------------------------------------------------------------
+// Long noisy run in TRACK (R10)
+// ---------------------------------------------------------------------------------------------
+
+std::vector<Result> false_switch_case(const Tables& tables, const Expectations& expectations) {
+    const DcoTable table(tables.dco);
+    const double reference = nominal_reference;
+    const double target = divide_ratio * reference;
+    const std::string name = format("false_switch %.0f cycles in TRACK", expectations.tracking_cycles);
+    LoopModel model(tables, seed_of(name));
+    start_cold(model, reference);
+    const int band = nearest_band(table, target);
+    preset_start(model, band, nearest_fine(table, band, target), nearest_ilfd(tables, target), tables.detector_offset);
+
+    Verdict verdict(name, tables.corner);
+    const auto tracking = [](const CycleRecord& record) { return locked_in_track(record) && record.gear; };
+    if (model.run_until(preset_limit, tracking) < 0) {
+        verdict.measure("no lock in the tracking gear, " + codes_text(model.last()));
+        verdict.expect(false, "lock in the tracking gear");
+        return {verdict.result()};
+    }
+    long switches = 0;
+    long losses = 0;
+    bool gear = true;
+    bool lock = true;
+    model.run(expectations.tracking_cycles, [&](const CycleRecord& record) {
+        if (gear && !record.gear) ++switches;
+        if (lock && !record.lock) ++losses;
+        gear = record.gear;
+        lock = record.lock;
+    });
+    verdict.measure(format("%.0f gear switches, %.0f losses of lock", switches, losses));
+    verdict.measure(codes_text(model.last()));
+    verdict.expect(switches + losses <= expectations.false_switches, format("at most %.0f", expectations.false_switches));
+    return {verdict.result()};
+}
+
+// ---------------------------------------------------------------------------------------------
+// Calibration that must fail
+// ---------------------------------------------------------------------------------------------
+
+std::vector<Result> calibration_fail_case(const Tables& tables, const Expectations& expectations) {
+    std::vector<Result> results;
+    const double reference = nominal_reference;
+    // room for two tries more than expected, so that a late FAIL is seen and counted
+    const long limit = bias_cycles + (expectations.tries + 2) * (probes * probe_cycles + expectations.acquire_limit);
+    // every band too slow, then every band too fast
+    for (double factor : {0.9, 1.1}) {
+        const std::string name = format("calibration_fail DCO and ILFD x%.1f", factor);
+        const Tables scaled = frequencies_scaled(tables, factor);
+        LoopModel model(scaled, seed_of(name));
+        start_cold(model, reference);
+        Trace trace;
+        const long cycles = model.run_until(limit, [&](const CycleRecord& record) {
+            trace.see(record);
+            return trace.failed;
+        });
+
+        Verdict verdict(name, tables.corner);
+        if (cycles < 0) {
+            verdict.measure(format("no FAIL in %.0f cycles, %.0f tries, ", limit, trace.acquire_entries) + codes_text(model.last()));
+            verdict.expect(false, "FAIL");
+            results.push_back(verdict.result());
+            continue;
+        }
+        const CycleRecord held = model.last();
+        bool moved = false;
+        model.run(hold_after_fail, [&](const CycleRecord& record) {
+            trace.see(record);
+            moved = moved || record.band != held.band || record.fine != held.fine || record.ilfd != held.ilfd ||
+                    record.state != registers::state_fail;
+        });
+        const unsigned status = model.read_register(registers::status);
+        const int tries = static_cast<int>(field(status, registers::status_tries_low, 2));
+        verdict.measure(format("FAIL after %.0f cycles, %.0f tries, status tries %.0f, fail bit %.0f", cycles, trace.acquire_entries, tries,
+                               (status & registers::status_fail) ? 1 : 0));
+        verdict.measure(codes_text(held));
+        verdict.expect(trace.acquire_entries == expectations.tries, format("%.0f tries", expectations.tries));
+        verdict.expect(tries == expectations.tries, format("the status to count %.0f tries", expectations.tries));
+        verdict.expect((status & registers::status_fail) != 0, "the status's fail bit");
+        verdict.expect(!moved, "codes and state held in FAIL");
+        verdict.expect(!trace.locked_once, "no lock");
+        results.push_back(verdict.result());
+    }
+    return results;
+}
+
+}  // namespace
+
+// ---------------------------------------------------------------------------------------------
+// Case list
+// ---------------------------------------------------------------------------------------------
+
+const std::vector<Case>& cases() {
+    static const std::vector<Case> all = {
+        {"cold_start", "architecture section 4", cold_start_case},
+        {"acquire_entry", "R1", acquire_entry_case},
+        {"relock", "R2", relock_case},
+        {"band_target", "R3", band_target_case},
+        {"even_run", "R5", even_run_case},
+        {"slip_enable", "R7, R11", slip_enable_case},
+        {"false_switch", "R10", false_switch_case},
+        {"isolated_pass", "R15", isolated_pass_case},
+        {"calibration_fail", "architecture section 4", calibration_fail_case},
+    };
+    return all;
+}
+
+std::vector<Result> run_case(const Case& entry, const Tables& tables, const Expectations& expectations) {
+    try {
+        auto results = entry.body(tables, expectations);
+        if (results.empty()) throw std::runtime_error("no result");
+        return results;
+    } catch (const std::exception& error) {
+        Result result;
+        result.name = entry.name;
+        result.corner = tables.corner;
+        result.ran = false;
+        result.passed = false;
+        result.measured = std::string("could not run: ") + error.what();
+        return {result};
+    }
+}
+
+}  // namespace tubil::logic_bench

@@ -67,20 +67,21 @@ package tubil_loop;
     // Trim code whose free-running frequency (x 2) sits nearest the band's mid-fine frequency
     // at tt; the sequencer note gives the derivation.
     function automatic logic [3:0] ilfd_of_band(input logic [5:0] band);
-        if      (band < 6'd11) return 4'd0;
-        else if (band < 6'd15) return 4'd1;
-        else if (band < 6'd19) return 4'd2;
-        else if (band < 6'd24) return 4'd3;
-        else if (band < 6'd28) return 4'd4;
-        else if (band < 6'd32) return 4'd5;
-        else if (band < 6'd37) return 4'd6;
-        else if (band < 6'd41) return 4'd7;
-        else if (band < 6'd46) return 4'd8;
-        else if (band < 6'd50) return 4'd9;
-        else if (band < 6'd54) return 4'd10;
-        else if (band < 6'd59) return 4'd11;
-        else if (band < 6'd63) return 4'd12;
-        else                   return 4'd13;
+        if      (band < 6'd6)  return 4'd0;
+        else if (band < 6'd10) return 4'd1;
+        else if (band < 6'd14) return 4'd2;
+        else if (band < 6'd19) return 4'd3;
+        else if (band < 6'd23) return 4'd4;
+        else if (band < 6'd28) return 4'd5;
+        else if (band < 6'd32) return 4'd6;
+        else if (band < 6'd36) return 4'd7;
+        else if (band < 6'd41) return 4'd8;
+        else if (band < 6'd45) return 4'd9;
+        else if (band < 6'd50) return 4'd10;
+        else if (band < 6'd54) return 4'd11;
+        else if (band < 6'd58) return 4'd12;
+        else if (band < 6'd63) return 4'd13;
+        else                   return 4'd14;
     endfunction
 
 endpackage

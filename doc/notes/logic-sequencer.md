@@ -143,22 +143,25 @@ and the counter. In FAIL the enables stay as they were.
 
 The map gives each band the trim code whose free-running frequency, doubled, sits nearest the
 band's mid-fine frequency at tt, the mid-fine frequency being the mean of the band's fine 0 and
-fine 127 frequencies. The figures came from the dco and ilfd benches run once each at tt in a
-scratch configuration on the working tree of this change, whose DCO carries the tn dummy load of
-design review R13: bands 0 to 63 span 2968 to 3311 MHz at mid fine, and the ILFD's doubled
-free-running frequency runs from 3005 MHz at code 0 to 3378 MHz at code 15 (steps 0.68 to
-0.92 %). The map's code 8 sits at 3190 MHz, 0.31 % below 3.2 GHz. A DCO change that moves the
-bands moves the map by the same number of bands; centring corrects up to a few trim steps.
+fine 127 frequencies. The figures came from the dco bench (its band table) and the ilfd bench (its
+free-running frequency of every code), run once each at tt in a scratch configuration on the
+committed blocks with the re-centred band plan and the ILFD's tn dummy: bands 0 to 63 span 2990.5
+to 3342.2 MHz at mid fine, and the ILFD's doubled free-running frequency runs from 3005.4 MHz at
+code 0 to 3378.4 MHz at code 15 (steps 0.68 to 0.92 %). Band 40 sits at 3199.2 MHz and maps to
+code 8 (3190.2 MHz), the pair that the loop bench's preset search finds at tt (band 40, fine 74,
+ILFD 8). A DCO change that moves the bands moves the map by the same number of bands; centring
+corrects up to a few trim steps.
 
 | Bands | ILFD code | | Bands | ILFD code |
 |---|---|---|---|---|
-| 0 to 10 | 0 | | 37 to 40 | 7 |
-| 11 to 14 | 1 | | 41 to 45 | 8 |
-| 15 to 18 | 2 | | 46 to 49 | 9 |
-| 19 to 23 | 3 | | 50 to 53 | 10 |
-| 24 to 27 | 4 | | 54 to 58 | 11 |
-| 28 to 31 | 5 | | 59 to 62 | 12 |
-| 32 to 36 | 6 | | 63 | 13 |
+| 0 to 5 | 0 | | 36 to 40 | 8 |
+| 6 to 9 | 1 | | 41 to 44 | 9 |
+| 10 to 13 | 2 | | 45 to 49 | 10 |
+| 14 to 18 | 3 | | 50 to 53 | 11 |
+| 19 to 22 | 4 | | 54 to 57 | 12 |
+| 23 to 27 | 5 | | 58 to 62 | 13 |
+| 28 to 31 | 6 | | 63 | 14 |
+| 32 to 35 | 7 | | | |
 
 ## 9. Registers
 

@@ -368,9 +368,9 @@ std::vector<Result> band_target_case(const Tables& tables, const Expectations& e
 // Centring on a constructed ILFD table (R5, R15)
 // ---------------------------------------------------------------------------------------------
 
-// Cold start at the nominal reference whose ILFD table is replaced, at the entry to CENTRE, by
-// one built about the DCO frequency from the map's code; build returns it and the run that it
-// expects, or throws where the map's code leaves no room.
+// Cold start whose ILFD table is replaced, at the entry to CENTRE, by one built about the DCO
+// frequency from the map's code; build returns it and the run that it expects, or throws where
+// the map's code leaves no room. A control value, when given, is written in BIAS.
 struct Centring {
     Tables tables;
     int low = 0;
@@ -384,16 +384,30 @@ struct CentreOutcome {
     int high = -1;
     int kept = -1;
     bool centred = false;
+    std::string prelude;   // why the prelude failed
 };
 
-CentreOutcome centre_run(const Tables& tables, const std::string& name, const Expectations& expectations,
-                         const std::function<Centring(int map)>& build, Centring& used) {
+// Run of codes from map - below to map + above, moved as a whole to lie within first to last.
+Centring run_about(int map, int below, int above, int first, int last) {
+    Centring run;
+    run.low = std::clamp(map - below, first, last - below - above);
+    run.high = run.low + below + above;
+    if (map < run.low || map > run.high) throw std::runtime_error("the map's code lies outside the run's room");
+    return run;
+}
+
+// Runs before the calibration under test: false where it could not bring the loop there, with the
+// reason in its text.
+using Prelude = std::function<bool(LoopModel& model, std::string& text)>;
+
+CentreOutcome centre_run(const Tables& tables, const std::string& name, const Expectations& expectations, double reference,
+                         const Prelude& prelude, const std::function<Centring(int map)>& build, Centring& used) {
     CentreOutcome outcome;
     LoopModel model(tables, seed_of(name));
-    start_cold(model, nominal_reference);
+    start_cold(model, reference);
+    if (prelude && !prelude(model, outcome.prelude)) return outcome;
     bool forced = false;
-    std::string error;
-    outcome.start = cold_start(model, nominal_reference, expectations, [&](const CycleRecord& record) {
+    outcome.start = cold_start(model, reference, expectations, [&](const CycleRecord& record) {
         if (forced || record.state != registers::state_centre) return;
         forced = true;
         outcome.map = static_cast<int>(field(model.read_register(registers::centre), 12, 4));
@@ -417,10 +431,10 @@ std::vector<Result> even_run_case(const Tables& tables, const Expectations& expe
         const int above = 7 - below;
         const std::string name = format("even_run map-%.0f to map+%.0f", below, above);
         Centring used;
-        const auto outcome = centre_run(tables, name, expectations, [&](int map) {
-            if (map - below < 0 || map + above > 15) throw std::runtime_error("the map's code leaves no room for the run");
-            return Centring{ilfd_run(tables, dco, nominal_reference, map - below, map + above, ilfd_margin * dco, ilfd_fail_beat),
-                            map - below, map + above};
+        const auto outcome = centre_run(tables, name, expectations, nominal_reference, nullptr, [&](int map) {
+            Centring run = run_about(map, below, above, 0, 15);
+            run.tables = ilfd_run(tables, dco, nominal_reference, run.low, run.high, ilfd_margin * dco, ilfd_fail_beat);
+            return run;
         }, used);
 
         Verdict verdict(name, tables.corner);
@@ -449,17 +463,20 @@ std::vector<Result> even_run_case(const Tables& tables, const Expectations& expe
 std::vector<Result> isolated_pass_case(const Tables& tables, const Expectations& expectations) {
     std::vector<Result> results;
     const double dco = divide_ratio * nominal_reference;
-    // far code five steps out, beyond a failing code, beating at the reference plus or minus
+    // far code two steps beyond the run's end, past a failing code, beating at the reference plus
+    // or minus; five steps from the map's code where the run is centred on it
     for (int side : {1, -1}) {
         const double xor_beat = nominal_reference + side * alias_offset;
-        const std::string name = format("isolated_pass map%+.0f beat %.1f MHz", 5.0 * side, xor_beat * 1e-6);
+        const std::string name =
+            std::string("isolated_pass ") + (side > 0 ? "upper" : "lower") + format(" far code, beat %.1f MHz", xor_beat * 1e-6);
         Centring used;
         int far = -1;
-        const auto outcome = centre_run(tables, name, expectations, [&](int map) {
-            far = map + 5 * side;
-            if (map - 3 < 0 || map + 3 > 15 || far < 0 || far > 15) throw std::runtime_error("the map's code leaves no room for the far code");
-            const Tables run = ilfd_run(tables, dco, nominal_reference, map - 3, map + 3, ilfd_margin * dco, ilfd_fail_beat);
-            return Centring{ilfd_beating(run, far, dco, 2.0 * xor_beat), map - 3, map + 3};
+        const auto outcome = centre_run(tables, name, expectations, nominal_reference, nullptr, [&](int map) {
+            Centring run = side > 0 ? run_about(map, 3, 3, 0, 13) : run_about(map, 3, 3, 2, 15);
+            far = side > 0 ? run.high + 2 : run.low - 2;
+            run.tables = ilfd_beating(ilfd_run(tables, dco, nominal_reference, run.low, run.high, ilfd_margin * dco, ilfd_fail_beat), far, dco,
+                                      2.0 * xor_beat);
+            return run;
         }, used);
 
         Verdict verdict(name, tables.corner);
@@ -474,8 +491,52 @@ std::vector<Result> isolated_pass_case(const Tables& tables, const Expectations&
                         format(", kept %.0f", outcome.kept));
         verdict.measure(codes_text(outcome.start.last));
         verdict.expect(outcome.low == used.low && outcome.high == used.high, "the isolated pass not counted");
-        verdict.expect(outcome.kept == outcome.map, "the run's middle, the map's code, kept");
+        verdict.expect(outcome.kept == (used.low + used.high) / 2, "the run's middle kept");
         verdict.expect(outcome.start.last.ilfd == outcome.kept, "the kept code applied");
+        verdict.expect(outcome.start.settled && outcome.centred, "one centring and lock");
+        results.push_back(verdict.result());
+    }
+    return results;
+}
+
+// Calibration at the low reference started from TRACK in each monitor mode other than slip
+// watch, so that the mode is already applied: the checker must count in CENTRE all the same, and
+// the constructed run is found whatever the mode (R18).
+std::vector<Result> monitor_mode_case(const Tables& tables, const Expectations& expectations) {
+    std::vector<Result> results;
+    const double dco = divide_ratio * low_reference;
+    for (unsigned mode : {1u, 2u, 3u}) {
+        const std::string name = format("monitor_mode %.0f at %.1f MHz", mode, low_reference * 1e-6);
+        const unsigned control = registers::control_slip_enable | (mode << registers::control_mode_low);
+        const Prelude prelude = [&](LoopModel& model, std::string& text) {
+            const auto first = cold_start(model, low_reference, expectations);
+            if (!first.settled) {
+                text = "no lock in slip watch before the mode write, " + codes_text(first.last);
+                return false;
+            }
+            model.write_register(registers::control, control);
+            model.write_register(registers::control, control | registers::control_start);
+            return true;
+        };
+        Centring used;
+        const auto outcome = centre_run(tables, name, expectations, low_reference, prelude, [&](int map) {
+            Centring run = run_about(map, 3, 3, 0, 15);
+            run.tables = ilfd_run(tables, dco, low_reference, run.low, run.high, ilfd_margin * dco, ilfd_fail_beat);
+            return run;
+        }, used);
+
+        Verdict verdict(name, tables.corner);
+        if (outcome.map < 0) {
+            verdict.measure(outcome.prelude.empty() ? "no CENTRE, " + codes_text(outcome.start.last) : outcome.prelude);
+            verdict.expect(false, "a calibration started in the mode");
+            results.push_back(verdict.result());
+            continue;
+        }
+        verdict.measure(format("map %.0f, run %.0f to %.0f found %.0f to %.0f, kept %.0f", outcome.map, used.low, used.high, outcome.low,
+                               outcome.high, outcome.kept));
+        verdict.measure(codes_text(outcome.start.last));
+        verdict.expect(outcome.low == used.low && outcome.high == used.high, "the checker counting in CENTRE");
+        verdict.expect(outcome.kept == (used.low + used.high) / 2, "the run's middle kept");
         verdict.expect(outcome.start.settled && outcome.centred, "one centring and lock");
         results.push_back(verdict.result());
     }
@@ -486,22 +547,15 @@ std::vector<Result> isolated_pass_case(const Tables& tables, const Expectations&
 // slip_div2 enable through a calibration and in TRACK (R7, R11)
 // ---------------------------------------------------------------------------------------------
 
-std::vector<Result> slip_enable_case(const Tables& tables, const Expectations& expectations) {
-    std::vector<Result> results;
+// One calibration watched for slip_div2's state: on from BAND to the end of CENTRE, and as the
+// register holds it from the second ACQUIRE on.
+Result enable_calibration(LoopModel& model, const Tables& tables, const Expectations& expectations, const std::string& name, bool enable) {
     const DcoTable table(tables.dco);
-    const double reference = nominal_reference;
-    if (!(std::fabs(tables.slip_enable_shift) > 1e3)) throw std::runtime_error("slip_enable_shift too small to see slip_div2's state");
-
-    // calibration with the enable clear
-    const std::string name = "slip_enable clear through a calibration";
-    LoopModel model(tables, seed_of(name));
-    start_cold(model, reference);
-    model.write_register(registers::control, 0);
-    long off_in_calibration = 0;
-    long on_after_calibration = 0;
+    long wrong_in_calibration = 0;
+    long wrong_after = 0;
     bool second = false;
     int previous = -1;
-    const auto start = cold_start(model, reference, expectations, [&](const CycleRecord& record) {
+    const auto start = cold_start(model, model.reference_frequency(), expectations, [&](const CycleRecord& record) {
         // a failed try starts the calibration again
         if (record.state == registers::state_band) second = false;
         if (record.state == registers::state_acquire && previous == registers::state_centre) second = true;
@@ -509,22 +563,36 @@ std::vector<Result> slip_enable_case(const Tables& tables, const Expectations& e
         const bool on = slip_divider_on(tables, table, record);
         const bool calibrating = record.state == registers::state_band || record.state == registers::state_centre ||
                                  (record.state == registers::state_acquire && !second);
-        if (calibrating && !on) ++off_in_calibration;
-        if (second && on) ++on_after_calibration;
+        if (calibrating && !on) ++wrong_in_calibration;
+        if (second && on != enable) ++wrong_after;
     });
-    Verdict calibration(name, tables.corner);
-    calibration.measure(format("%.0f cycles off from BAND to CENTRE, %.0f on after", off_in_calibration, on_after_calibration));
-    calibration.measure(codes_text(start.last));
-    calibration.expect(second && start.trace.band_entries == 1, "one calibration with a second ACQUIRE after CENTRE");
-    calibration.expect(off_in_calibration == 0, "slip_div2 on from BAND to the end of CENTRE");
-    calibration.expect(on_after_calibration == 0, "the clear enable applied from the second ACQUIRE on");
-    calibration.expect(start.settled, "lock");
-    results.push_back(calibration.result());
-    if (!start.settled) return results;
+    Verdict verdict(name, tables.corner);
+    verdict.measure(format("%.0f cycles off from BAND to CENTRE, %.0f cycles ", wrong_in_calibration, wrong_after) + (enable ? "off" : "on") +
+                    " after");
+    verdict.measure(codes_text(start.last));
+    verdict.expect(second && start.trace.band_entries == 1, "one calibration with a second ACQUIRE after CENTRE");
+    verdict.expect(wrong_in_calibration == 0, "slip_div2 on from BAND to the end of CENTRE");
+    verdict.expect(wrong_after == 0, "the register applied from the second ACQUIRE on");
+    verdict.expect(start.settled, "lock");
+    return verdict.result();
+}
 
-    // writes in TRACK, set then clear
+// The enable written clear before a calibration, set and cleared in TRACK, then left clear
+// through a calibration started from TRACK, where it is already applied (R7, R11).
+std::vector<Result> slip_enable_case(const Tables& tables, const Expectations& expectations) {
+    std::vector<Result> results;
+    const DcoTable table(tables.dco);
+    if (!(std::fabs(tables.slip_enable_shift) > 1e3)) throw std::runtime_error("slip_enable_shift too small to see slip_div2's state");
+
+    const std::string first = "slip_enable clear from BIAS";
+    LoopModel model(tables, seed_of(first));
+    start_cold(model, nominal_reference);
+    model.write_register(registers::control, 0);
+    results.push_back(enable_calibration(model, tables, expectations, first, false));
+    if (!results.back().passed) return results;
+
     for (bool enable : {true, false}) {
-        const std::string write_name = enable ? "slip_enable set in TRACK" : "slip_enable cleared in TRACK";
+        const std::string name = enable ? "slip_enable set in TRACK" : "slip_enable cleared in TRACK";
         model.write_register(registers::control, enable ? registers::control_slip_enable : 0u);
         Trace trace;
         bool acquired = false;
@@ -535,7 +603,7 @@ std::vector<Result> slip_enable_case(const Tables& tables, const Expectations& e
             if (acquired && slip_divider_on(tables, table, record) != enable) ++wrong;
             return (acquired && locked_in_track(record)) || trace.band_entries > 0 || trace.failed;
         });
-        Verdict verdict(write_name, tables.corner);
+        Verdict verdict(name, tables.corner);
         const bool back = cycles >= 0 && locked_in_track(model.last());
         verdict.measure(back ? format("lock back after %.0f cycles", cycles) : "lock not back");
         verdict.measure(format("%.0f BAND entries, %.0f cycles with slip_div2 ", trace.band_entries, wrong) + (enable ? "off" : "on") +
@@ -545,8 +613,12 @@ std::vector<Result> slip_enable_case(const Tables& tables, const Expectations& e
         verdict.expect(wrong == 0, "the enable applied on entry to ACQUIRE");
         verdict.expect(back, "lock");
         results.push_back(verdict.result());
-        if (!back) break;
+        if (!back) return results;
     }
+
+    const std::string again = "slip_enable clear through a calibration from TRACK";
+    model.write_register(registers::control, registers::control_start);
+    results.push_back(enable_calibration(model, tables, expectations, again, false));
     return results;
 }
 
@@ -653,6 +725,7 @@ const std::vector<Case>& cases() {
         {"slip_enable", "R7, R11", slip_enable_case},
         {"false_switch", "R10", false_switch_case},
         {"isolated_pass", "R15", isolated_pass_case},
+        {"monitor_mode", "R18", monitor_mode_case},
         {"calibration_fail", "architecture section 4", calibration_fail_case},
     };
     return all;

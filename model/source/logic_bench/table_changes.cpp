@@ -65,7 +65,8 @@ Tables ilfd_run(const Tables& tables, double dco, double reference, int low, int
         if (code >= low && code <= high) {
             half_width = std::max(half_width, detuning + margin);
         } else {
-            half_width = std::min(half_width, std::sqrt(std::max(0.0, detuning * detuning - beat * beat)));
+            // far codes beat at beat too, away from the alias of a faster natural beat
+            half_width = std::sqrt(std::max(0.0, detuning * detuning - beat * beat));
             const double actual = std::sqrt(detuning * detuning - half_width * half_width);
             if (expected_transitions(actual, reference, slip_window) < 2.0 * slip_threshold) {
                 throw std::runtime_error("ilfd_run: code " + std::to_string(code) + " would beat at " + std::to_string(actual * 1e-6) +

@@ -68,7 +68,8 @@ TEST_CASE("logic bench: a constructed run locks its codes and beats the others")
             check::that(beat == 0.0, "code " + std::to_string(point.code) + " in the run beats");
             check::that(point.lock_low <= dco - 15e6 + 1.0 || point.lock_high >= dco + 15e6 - 1.0, "margin of code " + std::to_string(point.code));
         } else {
-            check::that(beat >= 40e6 - 1.0, "code " + std::to_string(point.code) + " outside the run beats too slowly");
+            const double expected = std::min(40e6, std::fabs(dco - point.free_running));
+            check::near(beat, expected, 1.0, "beat of code " + std::to_string(point.code) + " outside the run");
         }
     }
     // code 6, 40 MHz above the DCO, is widened to 55 MHz toward it and keeps 50 MHz above

@@ -33,7 +33,7 @@ corner each.
 | duty_cycle_pct (outbuf, 100 fF a side) | 50.25 | 49.99 | 50.16 | 49.99 | 50.27 | 49.99 |
 | frequency at band 32, fine 64 (MHz) | 3202.5 | 3154.1 | 3160.0 | 3109.7 | 3238.1 | 3192.9 |
 
-In the bench's window (periods 6 to 22) the ILFD is still pulling in: its period is 0.2 % off
+In the bench's window (periods 6 to 22) the ILFD is still pulling in: its period is 0.3 % off
 twice the tank's. A hand run of the same jobs for 32 ns at tt, timed from period 80 with the ILFD
 locked, gives a swing ratio of 1.0006 and a duty cycle of 49.997 % with the dummy, and 0.9430 and
 50.27 % without, so the bench's window reads the locked balance within 0.001 and 0.03 points.

@@ -19,7 +19,7 @@ ILFD locked, hand runs), the capacitance of each branch at the fundamental is:
 
 The dummy draws no current. Its 0.12 pF on tn lowered the DCO by about 48 MHz, so the fixed NMOS
 capacitors in dco_core were cut by 2.7 % (109.2 to 106.3 um and 40 to 38.9 um a side, the same
-ratio, so the amplitude compensation stands). The band range is again centred for equal margin
+ratio, so the mix of the two kinds is kept). The band range is again centred for equal margin
 to dco_low and dco_high at ff (68 and 67 MHz).
 
 The dco testbench now prints the balance figures at band 32, fine 64. The "without" figures come
@@ -37,6 +37,10 @@ In the bench's window (periods 6 to 22) the ILFD is still pulling in: its period
 twice the tank's. A hand run of the same jobs for 32 ns at tt, timed from period 80 with the ILFD
 locked, gives a swing ratio of 1.0006 and a duty cycle of 49.997 % with the dummy, and 0.9430 and
 50.27 % without, so the bench's window reads the locked balance within 0.001 and 0.03 points.
+
+With device mismatch (5 samples at tt, `signoff sim`, same bench) the swing ratio spans 0.999 to
+1.001 with the dummy and 0.939 to 0.944 without, and the duty cycle 49.62 to 50.25 % with and
+49.85 to 50.50 % without: after the fix, mismatch sets the duty-cycle error, not the load.
 
 The band figures moved as follows. The earlier schematic's tt column is a `signoff sim` run of
 bench dco on this machine before the change; its ss and ff columns are from the release's

@@ -69,6 +69,8 @@ test: unit signoff
 unit: all
 	$(MAKE) -C rtl test
 	$(MAKE) -C model test
+	ngspice -b tests/cases/dco-balance.sp > build/dco-balance.log 2>&1 || { cat build/dco-balance.log; exit 1; }
+	grep 'dco-balance:' build/dco-balance.log
 
 signoff: all
 	@status=0; for config in $(SIGNOFF_RUNS); do \

@@ -1,0 +1,139 @@
+# Logic bench: self-checking cases of the loop logic around the model
+
+## 1. Design
+
+The logic bench is the subcommand `logic` of the model program (`build/bin/tubil_model logic`). It
+closes the loop around the Verilated tubil_ctrl with the event-driven loop model (LoopModel) and
+runs every case on each committed table set (tests/cases/model-tables-tt.txt, -ss.txt and
+-ff.txt), so each case runs at every corner. The bench has no analog corner of its own, and one
+run stands for the row logic_bench at every corner.
+
+Each case prints one line on stderr: its name and variant, the corner, its source in the design
+review, pass or FAIL, and the quantities it measured. A FAIL line ends with the first expectation
+that was missed. The program prints `failures = N` on stdout, the count of FAIL lines, which the
+row logic_bench holds to 0, and `cpu_s`. It exits non-zero only where a check cannot run: a
+missing or garbled table (status 1, before any case runs) or a case whose set-up cannot be built
+(status 2, and that case counts as a failure). Options `--case NAME` (repeatable) and table paths
+narrow a run while designing.
+
+Every run is bounded by a count of reference cycles (section 3). The model's noise sources stay on.
+Each case seeds its model from a hash of its own name, so a case keeps its noise whatever runs
+beside it.
+
+The bench sees slip_div2 through the DCO. The tables hold the DCO with slip_div2 enabled, and its
+enable moves the DCO by slip_enable_shift, so a cycle whose DCO frequency lies nearer the table
+frequency of its codes has slip_div2 on. A table whose shift is under 1 kHz cannot show the state,
+and case slip_enable then refuses to run. The checker is seen through centring: in a constructed
+ILFD table only a known run of codes follows the DCO, and a checker that did not count would pass
+every code.
+
+The constructed ILFD tables replace the corner's ILFD entries on entry to CENTRE, so band search
+and the first ACQUIRE see the corner's own table. Codes in the run are widened, where needed, to
+follow the DCO with 0.5 % to spare. Every other code beats against the DCO at 40 MHz (a 20 MHz XOR
+beat, about 51 transitions in 128 cycles against the threshold of 16), or at its whole detuning
+where that is less. A set-up in which a failing code would alias to fewer than 32 transitions is
+refused. The run is placed about the map's code and moved as a whole to fit the trim range.
+
+## 2. Cases
+
+The cases and the expectations that they hold the logic to are listed below. Every expectation is
+taken from the architecture's sequences (section 4), its loop rules (section 5) or the design
+review, not from the logic's own behaviour.
+
+| Case | Source | Set-up | Expectation |
+|---|---|---|---|
+| cold_start | architecture 4 | reset and release at 97.5, 100 and 102.5 MHz | within 100 us: TRACK with lock held for 2 us, frequency error over those 2 us under 10 ppm, mean fine code within 16 to 111, DCO inside the kept ILFD code's locking range, no FAIL |
+| acquire_entry | R1 | preset start at 100 MHz, band nearest 3.2 GHz at fine 64, DCO offset by +1/2 and -1/2 band step, reference placed +5 ns and -5 ns | no failed try (no BAND, no FAIL), TRACK with lock within 2048 cycles |
+| relock | R2 | preset start at 97.5 and 102.5 MHz from the kept band with the fine code half a band step either side of 64 (DCO offset so that it is exact), lock, 256 cycles, then a quarter-cycle reference step of either sign | no return to BAND, TRACK with lock again within 2048 cycles |
+| band_target | R3 | cold start with the target 0.6, 0.9 and 1.1 band steps above and below the mid-fine frequency of the band nearest 3.2 GHz | the kept band's fine range holds the target, and lock held for 2 us within 100 us |
+| even_run | R5 | cold start at 100 MHz, a run of eight passing codes from map - 4 to map + 3 and from map - 3 to map + 4 | the run's ends found, one of its two middle codes kept, the one nearer the map's code, that code applied, one centring and lock |
+| slip_enable | R7, R11 | enable written clear in BIAS and calibrated at 100 MHz; set in TRACK; cleared in TRACK; CONTROL start from TRACK with the enable clear | each calibration: slip_div2 on from BAND to the end of CENTRE, as the register holds it from the second ACQUIRE on, one calibration and lock; each write in TRACK: routed through ACQUIRE, no band search, applied on entry to ACQUIRE, lock again within 2048 cycles |
+| false_switch | R10 | preset start at 100 MHz at the nearest codes, TRACK in the tracking gear, then 100 000 cycles (1 ms) with noise | no gear switch and no loss of lock |
+| isolated_pass | R15 | cold start at 100 MHz, a run of seven codes about the map's code, and one far code two steps beyond an end (past a failing code) whose XOR beat is 100.2 MHz above the run or 99.8 MHz below it | the isolated pass not counted (the run's ends found), the run's middle kept and applied, one centring and lock |
+| monitor_mode | R18 | cold start at 97.5 MHz in slip watch to lock, monitor mode 1, 2 or 3 written in TRACK, then CONTROL start | centring finds the constructed run of seven codes, keeps its middle, one centring and lock |
+| calibration_fail | architecture 4 | cold start at 100 MHz with every DCO and ILFD frequency times 0.9, then times 1.1 | FAIL after exactly 3 tries (entries to ACQUIRE from BAND), status try count 3, status fail bit, codes and state held for 256 cycles, lock never raised |
+
+## 3. Counts
+
+Each run ends at the first count below that it reaches.
+
+| Run | Count (reference cycles) | Origin |
+|---|---|---|
+| cold start to lock held for the error window | 100 us at the reference | the specification's cold-start limit |
+| preset start or write to lock | 2048 + 4 | ACQUIRE time-out and the edges from the loop's lock to the lock output |
+| preset start to lock before a step or a long run | 4000 | |
+| relock after a step | 2048 + 4 | TRACK's unlocked time-out |
+| long tracking run | 100 000 | |
+| calibration that must fail | 200 + 5 x (7 x 520 + 2048) | BIAS, then room for two tries more than expected |
+
+## 4. Results
+
+The figures below come from one run of `build/bin/tubil_model logic` in a copy of the tree at
+commit f68bb12 (git archive, `make programs`), on the committed tables of tt, ss and ff. The run
+gave `failures = 87` in 21.6 CPU-seconds and exited 0. Each entry gives the passing variants.
+
+| Case | tt | ss | ff |
+|---|---|---|---|
+| cold_start | 0 of 3 | 0 of 3 | 0 of 3 |
+| acquire_entry | 0 of 4 | 0 of 4 | 0 of 4 |
+| relock | 0 of 8 | 0 of 8 | 0 of 8 |
+| band_target | 0 of 6 | 0 of 6 | 0 of 6 |
+| even_run | 0 of 2 | 0 of 2 | 0 of 2 |
+| slip_enable | 0 of 1 | 0 of 1 | 0 of 1 |
+| false_switch | 1 of 1 | 1 of 1 | 1 of 1 |
+| isolated_pass | 0 of 2 | 0 of 2 | 0 of 2 |
+| monitor_mode | 0 of 3 | 0 of 3 | 0 of 3 |
+| calibration_fail | 2 of 2 | 2 of 2 | 2 of 2 |
+
+Every miss has one cause: no ACQUIRE locks once band boost has fired (design note "Loop control:
+band boost keeps ACQUIRE from ever passing its lock test"). Cold starts, band targets and the
+calibrations of even_run, isolated_pass, monitor_mode and slip_enable end their count in ACQUIRE
+or BAND, the R1 starts time out into BAND, and every relock loses lock and does not regain it,
+though none returns to BAND. slip_enable stops after its first calibration, so its writes in TRACK
+did not run. The centring expectations (R5, R15, R18) and the slip_div2 expectations (R7, R11) are
+therefore not yet tested on this logic. The long tracking run (R10) and the failing calibration
+pass at every corner: 0 gear switches and 0 losses of lock in 1 ms, and FAIL after 17 307 cycles
+with 3 tries, the try count 3 and the fail bit set.
+
+## 5. Planted faults
+
+Two patches for `patch -p1` from the project's root hold deliberate slips in rtl/tubil_ctrl.sv.
+Each was applied to its own copy of the tree at commit f68bb12, built with `make programs` and run
+as in section 4.
+
+| Patch | Slip | Catching case | failures |
+|---|---|---|---|
+| (none) | | | 87 |
+| tests/faults/logic-fail-after-four-tries.patch | TRIES_LAST written as the count of tries: FAIL on the fourth failed try, try count wrapped to 0 | calibration_fail, both variants at every corner | 93 |
+| tests/faults/logic-centre-isolated-pass.patch | the upward centring sweep goes on past a failing code | isolated_pass, upper far code | 87 |
+
+The try-count patch is caught on this logic: 4 tries and a try count of 0 at every corner. The
+centring patch is not, because no case reaches CENTRE here. It was caught in a scratch copy with
+band boost turned off and tables moved so that band 36 sits at 3.2 GHz at mid fine: the clean
+scratch copy passed isolated_pass, and with the patch the upper case found the run 3 to 11 in
+place of 3 to 9 and kept code 7 in place of 6. That copy is not the design, and the run is not
+part of CI.
+
+## 6. Checks of the bench itself
+
+The tests in model/tests/logic_bench check the transition count of a beat and of its alias
+against the reference, the constructed ILFD run (codes in it follow the DCO with margin, codes
+outside beat at the asked rate, a slowly beating neighbour is refused), the moved far code's beat
+and side, the scaled tables, a case with a known outcome (calibration_fail passes), a deliberately
+wrong expectation (two tries expected) reported as a failure with the missed expectation named, a
+case that throws or returns nothing counted as not run and failed, and the command's refusal of a
+garbled table (tests/cases/logic-tables-garbled.txt), a missing table and an unknown case.
+
+The scratch copy with band boost turned off (section 5) was also used to see that the cases can
+pass and can fail, on tt tables moved so that band search at the case's reference ends at mid fine.
+There even_run, isolated_pass, monitor_mode and slip_enable passed (slip_enable on tables with a
+0.1 MHz enable shift, because without boost the second ACQUIRE could not take the 1.74 MHz shift). With slip_div2 and the checker following their registers in every
+state (en_slip_div2 = applied enable, en_checker = applied mode 0), slip_enable failed its
+calibration from TRACK (7327 cycles with slip_div2 off from BAND to CENTRE) and monitor_mode
+failed in every mode (the run found as codes 0 to 15).
+
+## 7. Not covered
+
+The one-shot count and MEASURE state (R12) are not built, so no case covers them. The slip flag in
+TRACK belongs to the slip bench. The cold-start and relock times are the model bench's rows; this
+bench checks only that lock is reached and held within the counts of section 3.

@@ -10,6 +10,8 @@ module tubil_ctrl
     parameter int LOCK_WINDOW    = 256,
     parameter int RUN_LOCK       = 8,
     parameter int RUN_TRACK      = 32,
+    parameter int FINE_BOOST_RUN = 16,
+    parameter int BOOST_RUN      = 32,
     parameter int BIAS_CYCLES    = 200,
     parameter int PROBE_SETTLE   = 8,
     parameter int PROBE_CYCLES   = 512,
@@ -271,7 +273,9 @@ module tubil_ctrl
         .LOCK_WINDOW  (LOCK_WINDOW),
         .RELOCK_WINDOW(RELOCK_WINDOW),
         .RUN_LOCK     (RUN_LOCK),
-        .RUN_TRACK    (RUN_TRACK)
+        .RUN_TRACK    (RUN_TRACK),
+        .FINE_BOOST_RUN(FINE_BOOST_RUN),
+        .BOOST_RUN    (BOOST_RUN)
     ) step_early (
         .state  (loop),
         .mode   (mode),
@@ -284,7 +288,9 @@ module tubil_ctrl
         .LOCK_WINDOW  (LOCK_WINDOW),
         .RELOCK_WINDOW(RELOCK_WINDOW),
         .RUN_LOCK     (RUN_LOCK),
-        .RUN_TRACK    (RUN_TRACK)
+        .RUN_TRACK    (RUN_TRACK),
+        .FINE_BOOST_RUN(FINE_BOOST_RUN),
+        .BOOST_RUN    (BOOST_RUN)
     ) step_late (
         .state  (loop),
         .mode   (mode),

@@ -10,7 +10,7 @@ package tubil_loop;
     localparam int VALUE_BITS  = CODE_BITS + FRACTION_BITS;
     localparam int WINDOW_BITS = 9;  // lock windows up to 256
     localparam int RUN_BITS    = 6;  // runs counted up to 63
-    localparam int AGE_BITS    = 5;  // decisions since a loss of lock, up to 31
+    localparam int AGE_BITS    = 6;  // decisions since a loss of lock, up to 63
 
     localparam logic [6:0] FINE_MID  = 7'd64;
     localparam logic [6:0] FINE_LOW  = 7'd16;   // within 1/8 of the lower rail below this
@@ -28,7 +28,9 @@ package tubil_loop;
         logic                             early_last;
         logic [RUN_BITS-1:0]              run_length;
         logic                             run_past_lock;    // run_length >= RUN_LOCK
-        logic                             run_past_double;  // run_length >= 2 x RUN_LOCK
+        logic                             run_past_fine;    // run_length >= FINE_BOOST_RUN
+        logic                             run_past_boost;   // run_length >= BOOST_RUN
+        logic                             run_past_boost_two;  // run_length >= BOOST_RUN + RUN_LOCK
         logic                             run_past_track;   // run_length >= RUN_TRACK - 1
         logic [WINDOW_BITS-1:0]           window_count;
         logic                             window_last;      // window_count is the window's last

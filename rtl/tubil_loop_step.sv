@@ -9,7 +9,9 @@ module tubil_loop_step
     parameter int LOCK_WINDOW   = 256,
     parameter int RELOCK_WINDOW = 128,
     parameter int RUN_LOCK      = 8,
-    parameter int RUN_TRACK     = 32
+    parameter int RUN_TRACK      = 32,
+    parameter int FINE_BOOST_RUN = 16,
+    parameter int BOOST_RUN      = 32
 ) (
     input  loop_state_t   state,
     input  loop_mode_t    mode,
@@ -25,8 +27,8 @@ module tubil_loop_step
     localparam logic [WINDOW_BITS-1:0] RELOCK_LAST = WINDOW_BITS'(RELOCK_WINDOW - 1);
     localparam logic [RUN_BITS-1:0]    RUN_MAX     = {RUN_BITS{1'b1}};
     localparam logic [AGE_BITS-1:0]    AGE_MAX     = {AGE_BITS{1'b1}};
-    localparam logic [AGE_BITS-1:0]    AGE_ONE     = AGE_BITS'(RUN_LOCK);
-    localparam logic [AGE_BITS-1:0]    AGE_TWO     = AGE_BITS'(2 * RUN_LOCK);
+    localparam logic [AGE_BITS-1:0]    AGE_ONE     = AGE_BITS'(BOOST_RUN);
+    localparam logic [AGE_BITS-1:0]    AGE_TWO     = AGE_BITS'(BOOST_RUN + RUN_LOCK);
 
     // The window mean is loaded into the integrator by a shift.
     if (LOCK_WINDOW != (1 << LOCK_BITS) || RELOCK_WINDOW != (1 << RELOCK_BITS)
@@ -34,8 +36,10 @@ module tubil_loop_step
     begin : gen_window_check
         $error("lock windows must be powers of two from 2 to 256");
     end
-    if (RUN_TRACK <= RUN_LOCK || RUN_TRACK > 63 || 2 * RUN_LOCK + 1 > 31) begin : gen_run_check
-        $error("RUN_TRACK must exceed RUN_LOCK and fit the run counter");
+    if (RUN_TRACK <= RUN_LOCK || BOOST_RUN <= RUN_LOCK || FINE_BOOST_RUN < RUN_LOCK
+        || FINE_BOOST_RUN > 62 || RUN_TRACK > 62
+        || BOOST_RUN + RUN_LOCK > 62) begin : gen_run_check
+        $error("RUN_TRACK and BOOST_RUN must exceed RUN_LOCK and fit the run counter");
     end
 
     // -----------------------------------------------------------------------------------------
@@ -47,7 +51,9 @@ module tubil_loop_step
     logic [AGE_BITS-1:0] age_next;
     logic                same;
     logic                long_run;
-    logic                double_run;
+    logic                fine_boost;
+    logic                boost_run;
+    logic                boost_two_run;
     logic                track_run;
 
     always_comb begin
@@ -61,7 +67,9 @@ module tubil_loop_step
 
     assign same       = state.run_length != '0 && early == state.early_last;
     assign long_run   = same && state.run_past_lock;
-    assign double_run = same && state.run_past_double;
+    assign fine_boost = same && state.run_past_fine;
+    assign boost_run     = same && state.run_past_boost;
+    assign boost_two_run = same && state.run_past_boost_two;
     assign track_run  = same && state.run_past_track;
 
     // -----------------------------------------------------------------------------------------
@@ -116,9 +124,11 @@ module tubil_loop_step
     // -----------------------------------------------------------------------------------------
     // PI filter and delta-sigma
     // -----------------------------------------------------------------------------------------
-    // A run longer than RUN_LOCK in the acquisition gear adds KP_BOOST to the proportional
-    // path and holds the integrator, so the phase slews fast without winding the integrator
-    // up; the first reversal drops the boost.
+    // A run longer than FINE_BOOST_RUN in the acquisition gear adds KP_BOOST to the
+    // proportional path and holds the integrator, so the phase slews fast without winding the
+    // integrator up; the first reversal drops the boost. FINE_BOOST_RUN sits above the run
+    // that the boost's own overshoot leaves (one boosted step, about 9 decisions back), or the
+    // boost feeds itself in runs of 9 and the lock test never passes.
     logic [VALUE_BITS-1:0]    integral_next;
     logic [VALUE_BITS-1:0]    value;
     logic [CODE_BITS-1:0]     code;
@@ -130,11 +140,11 @@ module tubil_loop_step
         .integral             (state.integral),
         .early                (early),
         .integral_tracking    (state.tracking),
-        .integral_hold        (long_run),
+        .integral_hold        (fine_boost),
         .load                 (load_mean),
         .load_value           (window_mean),
         .proportional_tracking(tracking_next),
-        .boost                (long_run),
+        .boost                (fine_boost),
         .integral_next        (integral_next),
         .value                (value)
     );
@@ -174,9 +184,12 @@ module tubil_loop_step
     // -----------------------------------------------------------------------------------------
     // Band boost (design review R2)
     // -----------------------------------------------------------------------------------------
-    // One band code beyond a run of RUN_LOCK, two beyond 2 x RUN_LOCK, toward the run's sign;
-    // the first reversal restores the kept band. After a loss of lock in TRACK the run counts
-    // from the loss (design review R10): the decisions since the loss must pass the same marks.
+    // One band code beyond a run of BOOST_RUN, two beyond BOOST_RUN + RUN_LOCK, toward the
+    // run's sign; the first reversal restores the kept band. BOOST_RUN sits well above the run
+    // that a boost's own overshoot leaves (about 20 decisions after 40 ps), or boost and
+    // overshoot feed each other and the lock test never passes. After a loss of lock in TRACK
+    // the run counts from the loss (design review R10): the decisions since the loss must pass
+    // the same marks.
     logic              boost_allowed;
     logic              age_one;
     logic              age_two;
@@ -187,8 +200,8 @@ module tubil_loop_step
     assign age_one       = !mode.track || (!unlock_now && state.age >= AGE_ONE);
     assign age_two       = !mode.track || (!unlock_now && state.age >= AGE_TWO);
     assign boost_level   = !boost_allowed           ? 2'd0
-                         : double_run && age_two    ? 2'd2
-                         : long_run && age_one      ? 2'd1
+                         : boost_two_run && age_two ? 2'd2
+                         : boost_run && age_one     ? 2'd1
                          :                            2'd0;
     // early means the DCO is fast: boost downward
     assign boosted = early ? $signed({2'b00, band_kept_next}) - $signed({6'd0, boost_level})
@@ -222,7 +235,9 @@ module tubil_loop_step
             next.early_last      = early;
             next.run_length      = run_next;
             next.run_past_lock   = run_next >= RUN_BITS'(RUN_LOCK);
-            next.run_past_double = run_next >= RUN_BITS'(2 * RUN_LOCK);
+            next.run_past_fine   = run_next >= RUN_BITS'(FINE_BOOST_RUN);
+            next.run_past_boost     = run_next >= RUN_BITS'(BOOST_RUN);
+            next.run_past_boost_two = run_next >= RUN_BITS'(BOOST_RUN + RUN_LOCK);
             next.run_past_track  = run_next >= RUN_BITS'(RUN_TRACK - 1);
             next.tracking        = tracking_next;
             next.locked          = locked_next;
@@ -259,7 +274,9 @@ module tubil_loop_step
             next.early_last      = 1'b0;
             next.run_length      = '0;
             next.run_past_lock   = 1'b0;
-            next.run_past_double = 1'b0;
+            next.run_past_fine   = 1'b0;
+            next.run_past_boost     = 1'b0;
+            next.run_past_boost_two = 1'b0;
             next.run_past_track  = 1'b0;
             next.window_count    = '0;
             next.window_sum      = '0;

@@ -524,13 +524,20 @@ module tubil_ctrl_unit;
         start_fine = int'(fine);
         for (int cycle = 0; cycle < 6; cycle++) decide(1'b1);
         check("early steps the fine code down", int'(fine) < start_fine - 2);
-        for (int cycle = 0; cycle < 8; cycle++) decide(1'b0);
-        check("a run of 8 gives no boost", int'(fine) <= start_fine + 3 && band == 6'd34);
+        for (int cycle = 0; cycle < 15; cycle++) decide(1'b0);
         start_fine = int'(fine);
         decide(1'b0);
-        check("the ninth equal decision boosts by 8",
+        check("a run of 16 gives no boost", int'(fine) <= start_fine + 1 && band == 6'd34);
+        start_fine = int'(fine);
+        decide(1'b0);
+        check("the 17th equal decision boosts by 8",
               int'(fine) >= start_fine + 7 && int'(fine) <= start_fine + 9);
-        check("the ninth late decision boosts the band up by one", band == 6'd35);
+        for (int cycle = 0; cycle < 15; cycle++) decide(1'b0);
+        check("a run of 32 gives no band boost", band == 6'd34);
+        decide(1'b0);
+        check("the 33rd late decision boosts the band up by one", band == 6'd35);
+        for (int cycle = 0; cycle < 8; cycle++) decide(1'b0);
+        check("the 41st late decision boosts the band up by two", band == 6'd36);
         window_total = int'(fine);
         decide(1'b1);
         check("a reversal drops the boost",
@@ -594,10 +601,10 @@ module tubil_ctrl_unit;
         check("a run of 31 keeps the lock", lock && gear);
         decide(1'b1);
         check("a run of 32 drops the lock", !lock && !gear && state == STATE_TRACK);
-        for (int cycle = 0; cycle < 8; cycle++) decide(1'b1);
-        check("no band boost for 8 decisions after the loss", int'(band) == kept_band);
+        for (int cycle = 0; cycle < 32; cycle++) decide(1'b1);
+        check("no band boost for 32 decisions after the loss", int'(band) == kept_band);
         decide(1'b1);
-        check("band boost down on the ninth decision after the loss", int'(band) == kept_band - 1);
+        check("band boost down on the 33rd decision after the loss", int'(band) == kept_band - 1);
         decide(1'b0);
         check("band restored at the reversal", int'(band) == kept_band);
 

@@ -54,7 +54,9 @@ the ngspice loop benches shorten some of them as listed.
 | PROBE_CYCLES | 512 | probe window; target 8 x PROBE_CYCLES = 4096 eighths | 64 | 512 |
 | LOCK_WINDOW | 256 | lock test: no run longer than RUN_LOCK over the window | 16 | 32 |
 | relock window | LOCK_WINDOW / 2 = 128 | lock test in TRACK after a loss of lock | 8 | 16 |
-| RUN_LOCK | 8 | longest run allowed in a lock window; boost starts beyond it | 8 | 8 |
+| RUN_LOCK | 8 | longest run allowed in a lock window | 8 | 8 |
+| FINE_BOOST_RUN | 16 | run beyond which the proportional boost adds 8 LSB and the integrator holds | 16 | 16 |
+| BOOST_RUN | 32 | run beyond which the band boost gives one code; two beyond BOOST_RUN + RUN_LOCK | 32 | 32 |
 | RUN_TRACK | 32 | run that drops the lock in TRACK (R10 threshold) | 32 | 32 |
 | ACQUIRE_LIMIT | 2048 | cycles without lock that end a try, or end TRACK's relock | 256 | 2048 |
 | CENTRE_SETTLE | 32 | cycles after an ILFD code change before its count | 8 | 32 |
@@ -111,14 +113,15 @@ The loop's rules in each state are listed below.
 
 | Rule | Choice |
 |---|---|
-| Gains | acquisition Kp 1 LSB, Ki 1/4 LSB; proportional boost 8 LSB with the integrator held during a run longer than RUN_LOCK; tracking Kp 1/8 LSB, Ki 1/128 LSB |
+| Gains | acquisition Kp 1 LSB, Ki 1/4 LSB; proportional boost 8 LSB with the integrator held during a run longer than FINE_BOOST_RUN; tracking Kp 1/8 LSB, Ki 1/128 LSB |
 | Lock | a window of LOCK_WINDOW decisions with no run longer than RUN_LOCK, looked for in ACQUIRE and in TRACK after a loss; a longer run restarts the window |
 | Gear at lock | tracking; the integrator takes the window's mean code (it keeps the phase that the acquisition gear reached) |
 | Lock output | high in TRACK while the lock flag is set; one cycle after the gear changes |
 | ACQUIRE | no run rule (R1) |
 | Loss of lock (TRACK) | a run of RUN_TRACK drops the lock flag and the gear to acquisition with every code kept; the next lock test uses the relock window |
-| Band boost (R2) | in the acquisition gear while not locked, in ACQUIRE and TRACK: one band code beyond a run of RUN_LOCK, two beyond 2 x RUN_LOCK, toward the run's sign (late raises the band); the first reversal restores the kept band |
-| Band boost after a loss (R10) | the run is counted from the loss of lock, so boost starts only after RUN_LOCK further equal decisions in the acquisition gear |
+| Band boost (R2) | in the acquisition gear while not locked, in ACQUIRE and TRACK: one band code beyond a run of BOOST_RUN, two beyond BOOST_RUN + RUN_LOCK, toward the run's sign (late raises the band); the first reversal restores the kept band |
+| Boost thresholds | each boost starts beyond a run that its own overshoot cannot produce, or boost and overshoot feed each other (note "Logic: boosts that fed themselves kept ACQUIRE from locking") |
+| Band boost after a loss (R10) | the run is counted from the loss of lock, so boost starts only after BOOST_RUN further equal decisions in the acquisition gear |
 | Fine-rail hop (R3) | in ACQUIRE, and in TRACK's acquisition gear: when the integrator's whole code falls below 16 or rises above 111, the kept band moves one code toward that rail and the integrator and fine code go to 64; the test reads the integrator, not the boosted and dithered output code |
 | Band rail | a hop needed beyond band 0 or 63: a failed try in ACQUIRE, BAND in TRACK |
 | Gear override | CONTROL gear field, copied at the falling edge: 1 holds the acquisition gear, 2 the tracking gear, in every state; lock detection and the sequence run as in auto; no window-mean load when the gear does not change |
@@ -206,7 +209,8 @@ The runs below were made on this change.
 
 | Run | Command | Result |
 |---|---|---|
-| Unit bench (Icarus) | `make -C rtl test` | 125 passed, 0 failed |
+| Unit bench (Icarus) | `make -C rtl test` | 128 passed, 0 failed |
+| Model's logic bench on this logic | `tubil_model logic` (model helper's bench, its working tree, committed corner tables) | 105 cases, 0 failed |
 | Reset test (Icarus) | `make -C rtl reset` | unknown_outputs = 0; a copy with div_rst_n's reset removed gave 1 |
 | Lint (Verilator -Wall) | `make -C rtl lint` | clean at both windows |
 | Timing | `make -C rtl timing` | note "Logic: decision path timing at the slow corner" |

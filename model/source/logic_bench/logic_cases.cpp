@@ -39,6 +39,12 @@ constexpr long bias_cycles = 200;
 constexpr long probe_cycles = 520;         // 512 counted and the settling before them
 constexpr int probes = 7;
 
+// CENTRE register fields, as rtl/tubil_registers.sv places them
+constexpr int centre_kept_low = 0;
+constexpr int centre_low_low = 4;
+constexpr int centre_high_low = 8;
+constexpr int centre_map_low = 12;
+
 constexpr double ilfd_margin = 0.005;      // of the DCO frequency, inside a passing code's range
 constexpr double ilfd_fail_beat = 40e6;    // Hz at the DCO, a failing code's beat or faster
 constexpr double alias_offset = 0.2e6;     // Hz, far code's XOR beat from the reference
@@ -365,12 +371,10 @@ std::vector<Result> band_target_case(const Tables& tables, const Expectations& e
 }
 
 // ---------------------------------------------------------------------------------------------
-// Centring on a constructed ILFD table (R5, R15)
+// Centring on a constructed ILFD table (R5, R15, R18)
 // ---------------------------------------------------------------------------------------------
 
-// Cold start whose ILFD table is replaced, at the entry to CENTRE, by one built about the DCO
-// frequency from the map's code; build returns it and the run that it expects, or throws where
-// the map's code leaves no room. A control value, when given, is written in BIAS.
+// ILFD table for CENTRE and the run of codes that it passes
 struct Centring {
     Tables tables;
     int low = 0;
@@ -400,6 +404,8 @@ Centring run_about(int map, int below, int above, int first, int last) {
 // reason in its text.
 using Prelude = std::function<bool(LoopModel& model, std::string& text)>;
 
+// Cold start, after the prelude if any, whose ILFD table is replaced on entry to CENTRE by the one
+// that build makes from the map's code; build throws where the map's code leaves no room.
 CentreOutcome centre_run(const Tables& tables, const std::string& name, const Expectations& expectations, double reference,
                          const Prelude& prelude, const std::function<Centring(int map)>& build, Centring& used) {
     CentreOutcome outcome;
@@ -410,15 +416,15 @@ CentreOutcome centre_run(const Tables& tables, const std::string& name, const Ex
     outcome.start = cold_start(model, reference, expectations, [&](const CycleRecord& record) {
         if (forced || record.state != registers::state_centre) return;
         forced = true;
-        outcome.map = static_cast<int>(field(model.read_register(registers::centre), 12, 4));
+        outcome.map = static_cast<int>(field(model.read_register(registers::centre), centre_map_low, 4));
         used = build(outcome.map);
         for (const auto& point : used.tables.ilfd) model.force_ilfd(point.code, point);
     });
     if (!forced) return outcome;
     const unsigned centre = model.read_register(registers::centre);
-    outcome.kept = static_cast<int>(field(centre, 0, 4));
-    outcome.low = static_cast<int>(field(centre, 4, 4));
-    outcome.high = static_cast<int>(field(centre, 8, 4));
+    outcome.kept = static_cast<int>(field(centre, centre_kept_low, 4));
+    outcome.low = static_cast<int>(field(centre, centre_low_low, 4));
+    outcome.high = static_cast<int>(field(centre, centre_high_low, 4));
     outcome.centred = outcome.start.trace.centre_entries == 1;
     return outcome;
 }
@@ -426,7 +432,7 @@ CentreOutcome centre_run(const Tables& tables, const std::string& name, const Ex
 std::vector<Result> even_run_case(const Tables& tables, const Expectations& expectations) {
     std::vector<Result> results;
     const double dco = divide_ratio * nominal_reference;
-    // runs of eight codes, one step to either side of the map's code
+    // runs of eight codes whose upper, then lower, middle code is the map's
     for (int below : {4, 3}) {
         const int above = 7 - below;
         const std::string name = format("even_run map-%.0f to map+%.0f", below, above);

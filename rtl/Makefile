@@ -62,7 +62,7 @@ $(UNIT): $(RTL_SOURCES) tests/tubil_ctrl_unit.sv
 
 # Prints unknown_outputs = N; fails when the simulation cannot run.
 reset: $(RESET)
-	vvp -n $(RESET)
+	@vvp -n $(RESET)
 
 $(RESET): $(RTL_SOURCES) tests/tubil_ctrl_reset.sv
 	@mkdir -p $(BUILD)

@@ -85,7 +85,7 @@ module tubil_ctrl_reset;
         #3;
         sample();
         $display("unknown_outputs = %0d", $countones(unknown));
-        $finish;
+        $finish(0);
     end
 
 endmodule

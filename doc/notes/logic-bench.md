@@ -69,50 +69,46 @@ Each run ends at the first count below that it reaches.
 ## 4. Results
 
 The figures below come from one run of `build/bin/tubil_model logic` in a copy of the tree at
-commit f68bb12 (git archive, `make programs`), on the committed tables of tt, ss and ff. The run
-gave `failures = 87` in 21.6 CPU-seconds and exited 0. Each entry gives the passing variants.
+commit 45afe66 (git archive, `make programs`), on the committed tables of tt, ss and ff. The run
+gave `failures = 0` in 19.2 CPU-seconds and exited 0. Each entry gives the passing variants and the
+case's main figure.
 
 | Case | tt | ss | ff |
 |---|---|---|---|
-| cold_start | 0 of 3 | 0 of 3 | 0 of 3 |
-| acquire_entry | 0 of 4 | 0 of 4 | 0 of 4 |
-| relock | 0 of 8 | 0 of 8 | 0 of 8 |
-| band_target | 0 of 6 | 0 of 6 | 0 of 6 |
-| even_run | 0 of 2 | 0 of 2 | 0 of 2 |
-| slip_enable | 0 of 1 | 0 of 1 | 0 of 1 |
-| false_switch | 1 of 1 | 1 of 1 | 1 of 1 |
-| isolated_pass | 0 of 2 | 0 of 2 | 0 of 2 |
-| monitor_mode | 0 of 3 | 0 of 3 | 0 of 3 |
-| calibration_fail | 2 of 2 | 2 of 2 | 2 of 2 |
+| cold_start: lock (us) at 97.5, 100, 102.5 MHz | 3 of 3: 68.9, 69.1, 59.9 | 3 of 3: 65.8, 68.8, 61.0 | 3 of 3: 66.6, 68.4, 65.8 |
+| cold_start: largest error over 2 us (ppm) | 0.33 | 0.78 | 0.47 |
+| acquire_entry: cycles to lock | 4 of 4: 776 to 871 | 4 of 4: 919 to 1111 | 4 of 4: 798 to 811 |
+| relock: cycles from the step back to lock | 8 of 8: 308 to 326 | 8 of 8: 294 to 315 | 8 of 8: 309 to 339 |
+| band_target: kept band's fine range reaches the target | 6 of 6 | 6 of 6 | 6 of 6 |
+| even_run: map's code, kept code | 2 of 2: 8, 8 | 2 of 2: 9, 9 | 2 of 2: 6, 6 |
+| slip_enable: cycles to lock after the set and the clear in TRACK | 4 of 4: 499, 455 | 4 of 4: 529, 549 | 4 of 4: 427, 427 |
+| false_switch: gear switches and losses of lock in 1 ms | 1 of 1: 0 | 1 of 1: 0 | 1 of 1: 0 |
+| isolated_pass: far codes above and below, kept code | 2 of 2: 13, 3, kept 8 | 2 of 2: 14, 4, kept 9 | 2 of 2: 11, 1, kept 6 |
+| monitor_mode: run found in modes 1 to 3, kept code | 3 of 3: 1 to 7, 4 | 3 of 3: 3 to 9, 6 | 3 of 3: 0 to 6, 3 |
+| calibration_fail: cycles to FAIL, tries | 2 of 2: 17 307, 3 | 2 of 2: 17 307, 3 | 2 of 2: 17 307, 3 |
 
-Every miss has one cause: no ACQUIRE locks once band boost has fired (design note "Loop control:
-band boost keeps ACQUIRE from ever passing its lock test"). Cold starts, band targets and the
-calibrations of even_run, isolated_pass, monitor_mode and slip_enable end their count in ACQUIRE
-or BAND, the R1 starts time out into BAND, and every relock loses lock and does not regain it,
-though none returns to BAND. slip_enable stops after its first calibration, so its writes in TRACK
-did not run. The centring expectations (R5, R15, R18) and the slip_div2 expectations (R7, R11) are
-therefore not yet tested on this logic. The long tracking run (R10) and the failing calibration
-pass at every corner: 0 gear switches and 0 losses of lock in 1 ms, and FAIL after 17 307 cycles
-with 3 tries, the try count 3 and the fail bit set.
+No relock returned to BAND, and no R1 start made a failed try. In the failing calibrations every
+try ended on the 2048-cycle time-out, none on a band rail, and the fine code ended near mid range
+(62 to 66). At ff and 97.5 MHz the map's code is 2, so the run of monitor_mode was moved to codes
+0 to 6 and its middle is code 3. Before the logic's boost thresholds were changed, an earlier form
+of this bench (29 checks a corner) failed 78 of its 87 checks at commit 9961106 (design note
+"Logic bench: no ACQUIRE locked once band boost had fired").
 
 ## 5. Planted faults
 
 Two patches for `patch -p1` from the project's root hold deliberate slips in rtl/tubil_ctrl.sv.
-Each was applied to its own copy of the tree at commit f68bb12, built with `make programs` and run
+Each was applied to its own copy of the tree at commit 45afe66, built with `make programs` and run
 as in section 4.
 
 | Patch | Slip | Catching case | failures |
 |---|---|---|---|
-| (none) | | | 87 |
-| tests/faults/logic-fail-after-four-tries.patch | TRIES_LAST written as the count of tries: FAIL on the fourth failed try, try count wrapped to 0 | calibration_fail, both variants at every corner | 93 |
-| tests/faults/logic-centre-isolated-pass.patch | the upward centring sweep goes on past a failing code | isolated_pass, upper far code | 87 |
+| (none) | | | 0 |
+| tests/faults/logic-fail-after-four-tries.patch | TRIES_LAST written as the count of tries: FAIL on the fourth failed try, try count wrapped to 0 | calibration_fail, both variants at every corner | 6 |
+| tests/faults/logic-centre-isolated-pass.patch | the upward centring sweep goes on past a failing code | isolated_pass with the far code above the run, at every corner | 3 |
 
-The try-count patch is caught on this logic: 4 tries and a try count of 0 at every corner. The
-centring patch is not, because no case reaches CENTRE here. It was caught in a scratch copy with
-band boost turned off and tables moved so that band 36 sits at 3.2 GHz at mid fine: the clean
-scratch copy passed isolated_pass, and with the patch the upper case found the run 3 to 11 in
-place of 3 to 9 and kept code 7 in place of 6. That copy is not the design, and the run is not
-part of CI.
+With the try-count patch, both failing calibrations reached FAIL after 23 009 cycles and 4 tries,
+with a try count of 0. With the centring patch the far code became the run's upper end (tt: run 5
+to 13 found in place of 5 to 11, code 9 kept in place of 8).
 
 ## 6. Checks of the bench itself
 
@@ -124,13 +120,11 @@ wrong expectation (two tries expected) reported as a failure with the missed exp
 case that throws or returns nothing counted as not run and failed, and the command's refusal of a
 garbled table (tests/cases/logic-tables-garbled.txt), a missing table and an unknown case.
 
-The scratch copy with band boost turned off (section 5) was also used to see that the cases can
-pass and can fail, on tt tables moved so that band search at the case's reference ends at mid fine.
-There even_run, isolated_pass, monitor_mode and slip_enable passed (slip_enable on tables with a
-0.1 MHz enable shift, because without boost the second ACQUIRE could not take the 1.74 MHz shift). With slip_div2 and the checker following their registers in every
-state (en_slip_div2 = applied enable, en_checker = applied mode 0), slip_enable failed its
-calibration from TRACK (7327 cycles with slip_div2 off from BAND to CENTRE) and monitor_mode
-failed in every mode (the run found as codes 0 to 15).
+The enables were checked once more by hand, in a copy at commit 45afe66 whose slip_div2 and
+checker follow their registers in every state (en_slip_div2 = applied enable, en_checker = applied
+mode 0). There slip_enable failed its calibration from TRACK at every corner (6801 to 6859 cycles
+with slip_div2 off from BAND to CENTRE), and monitor_mode failed in every mode at every corner
+(centring passed codes 0 to 15).
 
 ## 7. Not covered
 

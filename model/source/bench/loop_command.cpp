@@ -121,24 +121,28 @@ void print_settle(const SettleFigures& figures) {
 }
 
 // True when the cycles show the right count, a correction of the right sign and the gear held.
-bool print_transistor(const TransistorFigures& figures, double lock_point) {
+bool print_transistor(const TransistorFigures& figures) {
     figure("transistor_count", figures.count_mean);
     figure("transistor_count_error", figures.count_error);
     figure("transistor_correction", figures.correction);
     figure("transistor_phase_error_ps", figures.phase_error_ps);
+    figure("transistor_threshold_ps", figures.threshold * 1e12);
     figure("analog_power_mw", figures.analog_power_mw);
-    std::cerr << "loop: fine code " << figures.fine_start << " to " << figures.fine_first << " at the first decision, "
+    std::cerr << "loop: threshold between " << figures.threshold_low * 1e12 << " ps (early) and " << figures.threshold_high * 1e12
+              << " ps (late); fine code " << figures.fine_start << " to " << figures.fine_first << " at the first decision, "
               << figures.fine_end << " before the step, with the divided clock "
-              << (figures.phase_error_ps < lock_point * 1e12 ? "early" : "late") << " of the lock point by "
-              << std::fabs(figures.phase_error_ps - lock_point * 1e12) << " ps\n";
+              << (figures.phase_error_ps < figures.threshold * 1e12 ? "early" : "late") << " of the threshold by "
+              << std::fabs(figures.phase_error_ps - figures.threshold * 1e12) << " ps\n";
     if (!figures.gear_held) std::cerr << "loop: the gear left acquisition during the transistor run\n";
     return figures.count_error == 0 && figures.correction == 1 && figures.gear_held;
 }
 
 // Step features of the transistor run; throws where the step is not seen or does not return.
 StepFeatures print_step(const TransistorFigures& figures, const TransistorOptions& options) {
-    std::cerr << "loop: time error at each reference edge (ps):";
-    for (double error : figures.errors) std::cerr << " " << std::lround(error * 1e13) * 0.1;
+    std::cerr << "loop: time error and decision at each reference edge (ps):";
+    for (std::size_t edge = 0; edge < figures.errors.size(); ++edge) {
+        std::cerr << " " << std::lround(figures.errors[edge] * 1e13) * 0.1 << (figures.early[edge] ? "e" : "l");
+    }
     std::cerr << "\n";
     const auto step = step_features(figures.errors, options.counted, options.step);
     figure("step_ps", options.step * 1e12);
@@ -164,18 +168,18 @@ bool print_model_rows(const Tables& tables, const Settings& settings) {
 }
 
 // Model on the transistor run's start; prints both returns and their difference. The model starts
-// as far from its own detector threshold as the transistor run from its lock point, since that
+// as far from its own detector threshold as the transistor run from its threshold, since that
 // distance, not the absolute time error, sets the first decisions.
 void print_comparison(const Tables& tables, const Preset& preset, const TransistorFigures& figures, const TransistorOptions& options,
-                      double lock_point, const StepFeatures& transistor) {
+                      const StepFeatures& transistor) {
     StepStart start;
     start.band = preset.band;
     start.fine = preset.fine;
     start.ilfd = preset.ilfd;
     start.reference = 1.0 / reference_period;
-    start.phase_error = tables.detector_offset + (figures.errors.front() - lock_point);
+    start.phase_error = tables.detector_offset + (figures.errors.front() - figures.threshold);
     std::cerr << "loop: model starts at " << start.phase_error * 1e12 << " ps, its detector offset " << tables.detector_offset * 1e12
-              << " ps; the transistor run at " << figures.errors.front() * 1e12 << " ps, its lock point " << lock_point * 1e12 << " ps\n";
+              << " ps; the transistor run at " << figures.errors.front() * 1e12 << " ps, its threshold " << figures.threshold * 1e12 << " ps\n";
     start.step = options.step;
     start.cycles_before = options.counted;
     start.cycles_after = options.after + 1;
@@ -197,16 +201,14 @@ int run(const Arguments& arguments) {
         bool right = true;
         if (!arguments.settle_file.empty()) print_settle(settle_figures(read_waveform(arguments.settle_file), arguments.measure_vdd, arguments.settle.window));
         if (!arguments.transistor_file.empty()) {
-            if (!arguments.lock_point) throw std::runtime_error("measuring a transistor run needs --lock-point");
             const auto& options = arguments.transistor;
             const auto figures = transistor_figures(read_waveform(arguments.transistor_file), arguments.measure_vdd, options.counted,
-                                                    options.counted + options.after, *arguments.lock_point);
-            right = print_transistor(figures, *arguments.lock_point);
+                                                    options.counted + options.after);
+            right = print_transistor(figures);
             const auto step = print_step(figures, options);
             if (!arguments.tables_file.empty() && !arguments.preset_file.empty()) {
                 print_comparison(parse_tables(file_text(arguments.tables_file), arguments.tables_file),
-                                 parse_preset(file_text(arguments.preset_file), arguments.preset_file), figures, options,
-                                 *arguments.lock_point, step);
+                                 parse_preset(file_text(arguments.preset_file), arguments.preset_file), figures, options, step);
             }
         }
         return right ? 0 : status_wrong_loop;
@@ -278,10 +280,10 @@ int run(const Arguments& arguments) {
         std::cerr << "loop: transistor run " << transistor.cpu_seconds << " s CPU, reference placed "
                   << transistor.start.reference_edge * 1e9 << " ns\n";
         figure("transistor_cpu_s", transistor.cpu_seconds);
-        right = print_transistor(transistor.figures, *lock_point) && right;
+        right = print_transistor(transistor.figures) && right;
         const auto step = print_step(transistor.figures, arguments.transistor);
         std::cerr << "loop: model step response starts\n";
-        print_comparison(tables, preset, transistor.figures, arguments.transistor, *lock_point, step);
+        print_comparison(tables, preset, transistor.figures, arguments.transistor, step);
     }
 
     figure("cpu_s", process_cpu_seconds());

@@ -28,7 +28,7 @@ static int fine_code_at(const Waveform& wave, double at, double vdd) {
     return code;
 }
 
-TransistorFigures transistor_figures(const Waveform& wave, double vdd, int counted, int cycles, double lock_point) {
+TransistorFigures transistor_figures(const Waveform& wave, double vdd, int counted, int cycles) {
     if (counted < 1 || cycles < counted) throw std::invalid_argument("no cycle to count, or fewer cycles than counted");
     const auto reference = rising_crossings(wave.time, wave.columns[wave.column(transistor_column::reference)], 0.5 * vdd, 0.1 * vdd);
     const auto divided = rising_crossings(wave.time, wave.columns[wave.column(transistor_column::divided)], 0.5 * vdd, 0.1 * vdd);
@@ -69,9 +69,29 @@ TransistorFigures transistor_figures(const Waveform& wave, double vdd, int count
     }
     figures.count_mean = static_cast<double>(total) / cycles;
 
-    // correction against the first phase error from the lock point
-    const double from_lock = figures.errors.front() - lock_point;
-    if (std::fabs(from_lock) < 2e-12) throw std::runtime_error("first phase error within 2 ps of the lock point, so its sign is not known");
+    // threshold between the decisions
+    const auto& early = wave.columns[wave.column(transistor_column::early)];
+    bool any_early = false;
+    bool any_late = false;
+    for (int cycle = 0; cycle <= cycles; ++cycle) {
+        const bool decided_early = sample_at(wave.time, early, reference[start_edges + cycle] + 4.5e-9) > 0.5 * vdd;
+        const double error = figures.errors[cycle];
+        figures.early.push_back(decided_early);
+        if (decided_early && (!any_early || error > figures.threshold_low)) figures.threshold_low = error;
+        if (!decided_early && (!any_late || error < figures.threshold_high)) figures.threshold_high = error;
+        any_early = any_early || decided_early;
+        any_late = any_late || !decided_early;
+    }
+    if (!any_early || !any_late) throw std::runtime_error("the decisions never change sign, so the loop's threshold is not bracketed");
+    if (figures.threshold_low > figures.threshold_high + 1e-12) {
+        throw std::runtime_error("an early decision at " + std::to_string(figures.threshold_low * 1e12) + " ps lies above a late one at " +
+                                 std::to_string(figures.threshold_high * 1e12) + " ps");
+    }
+    figures.threshold = 0.5 * (figures.threshold_low + figures.threshold_high);
+
+    // correction against the first phase error from the threshold
+    const double from_lock = figures.errors.front() - figures.threshold;
+    if (std::fabs(from_lock) < 2e-12) throw std::runtime_error("first phase error within 2 ps of the threshold, so its sign is not known");
     figures.fine_start = fine_code_at(wave, first - 1e-9, vdd);
     figures.fine_first = fine_code_at(wave, reference[start_edges + 1] - 1e-9, vdd);
     figures.fine_end = fine_code_at(wave, counted_end - 1e-9, vdd);
@@ -102,8 +122,7 @@ TransistorFigures transistor_figures(const Waveform& wave, double vdd, int count
 static const char* const transistor_options = ".options method=trap klu";
 
 // Start the loop 30 ns after the DCO, past the fast part of its start-up drift, as the preset
-// search's first window does; started at 1 ns, the loop pulled the fine code down 11 codes in ten
-// cycles to follow the drift.
+// search's first window does.
 static constexpr double train_start = 30e-9;
 
 TransistorRun run_transistor(const Settings& settings, const Preset& preset, const TransistorOptions& options, double lock_point) {
@@ -134,7 +153,7 @@ TransistorRun run_transistor(const Settings& settings, const Preset& preset, con
     SpiceSession session(deck_path, settings.folder + "/transistor.log");
     std::string bits;
     for (int bit = 6; bit >= 0; --bit) bits += " v(xtop.d" + std::to_string(bit) + ")";
-    session.command("save v(xtop.tp) v(xtop.tn) i(vanalog) v(ref) v(xtop.div) v(xtop.gear)" + bits);
+    session.command("save v(xtop.tp) v(xtop.tn) i(vanalog) v(ref) v(xtop.div) v(xtop.gear) v(xtop.early)" + bits);
 
     const std::string wave_path = settings.folder + "/transistor_wave.txt";
     auto tank_frequency = [](const Waveform& wave, double from, double to) {
@@ -146,7 +165,6 @@ TransistorRun run_transistor(const Settings& settings, const Preset& preset, con
 
     // A positive offset leaves the divided clock early.
     TransistorRun result;
-    result.lock_point = lock_point;
     const int cycles = options.counted + options.after;
     result.start = run_from_first_edge(session, "xtop.div", "v(xtop.tp)-v(xtop.tn)", tank_frequency, train_start,
                                        -(lock_point + options.start_error), cycles, dco_step, settings.vdd, wave_path);
@@ -161,13 +179,13 @@ TransistorRun run_transistor(const Settings& settings, const Preset& preset, con
         session.command("let " + transistor_column::fine_bit(bit) + " = v(xtop.d" + std::to_string(bit) + ")");
         fine_names += " " + transistor_column::fine_bit(bit);
     }
-    session.command("let dco = v(xtop.tp)-v(xtop.tn)\nlet supply = i(vanalog)\nlet reference = v(ref)\nlet divided = v(xtop.div)\nlet gear = v(xtop.gear)");
-    session.command("wrdata " + wave_path + " dco supply reference divided gear" + fine_names);
+    session.command("let dco = v(xtop.tp)-v(xtop.tn)\nlet supply = i(vanalog)\nlet reference = v(ref)\nlet divided = v(xtop.div)\nlet gear = v(xtop.gear)\nlet early = v(xtop.early)");
+    session.command("wrdata " + wave_path + " dco supply reference divided gear early" + fine_names);
     result.cpu_seconds = session.finish();
 
     const auto wave = read_waveform(wave_path);
     if (wave.time.back() < result.start.stop - dco_step) throw std::runtime_error("transistor run ended early");
-    result.figures = transistor_figures(wave, settings.vdd, options.counted, cycles, lock_point);
+    result.figures = transistor_figures(wave, settings.vdd, options.counted, cycles);
     return result;
 }
 

@@ -1,6 +1,7 @@
 // ==============================================================================================
 // test_transistor.cpp                           Tests of the transistor run's figures
 // ==============================================================================================
+#include <algorithm>
 #include <cmath>
 
 #include "bench/transistor.hpp"
@@ -18,12 +19,13 @@ namespace {
 using synthetic::square;
 using synthetic::vdd;
 constexpr double loop_first = 15e-9;
-constexpr double dco_frequency = 3.2e9;
 constexpr int counted = 10;
 constexpr int cycles = 14;
 
 struct Run {
     double skew = -25e-12;          // first divided edge less first reference edge
+    double drift = 5e-12;           // divided edges later by this each cycle
+    double threshold = 2e-12;       // decided early below it
     double step = 0.0;              // reference later from edge counted on
     int extra_cycle = -1;           // divided period with 33 DCO cycles
     int fine_start = 65;
@@ -35,19 +37,24 @@ struct Run {
 };
 
 // Fourteen cycles from loop_first; the fine code changes 5.35 ns after the first and the
-// tenth decisions.
+// tenth decisions, and early is high from a reference edge to the next while that edge's time
+// error lies below the threshold.
 Waveform synthetic_transistor(const Run& run) {
     std::vector<double> reference = {1e-9, 2e-9, 3e-9, 4e-9};
     std::vector<double> divided;
+    std::vector<bool> early;
+    // DCO at 32 cycles a divided period, so that the drift moves no DCO edge across a divided one
+    const double dco_frequency = 32.0 / (10e-9 + run.drift);
     double edge = loop_first + run.skew;
     for (int cycle = 0; cycle <= cycles + 1; ++cycle) {
         reference.push_back(loop_first + cycle * 10e-9 + (cycle >= counted ? run.step : 0.0));
         divided.push_back(edge);
+        early.push_back(edge - reference.back() < run.threshold);
         edge += (cycle == run.extra_cycle ? 33.0 : 32.0) / dco_frequency;
     }
     Waveform wave;
-    wave.names = {transistor_column::dco, transistor_column::supply, transistor_column::reference, transistor_column::divided,
-                  transistor_column::gear};
+    wave.names = {transistor_column::dco,     transistor_column::supply, transistor_column::reference,
+                  transistor_column::divided, transistor_column::gear,   transistor_column::early};
     for (int bit = 6; bit >= 0; --bit) wave.names.push_back(transistor_column::fine_bit(bit));
     wave.columns.assign(wave.names.size(), {});
     const double current_change = loop_first + counted * 10e-9 + 1e-9;
@@ -63,13 +70,22 @@ Waveform synthetic_transistor(const Run& run) {
         wave.columns[2].push_back(square(time, reference, 20e-12));
         wave.columns[3].push_back(square(time, divided, 50e-12));
         wave.columns[4].push_back(run.gear_rise >= 0.0 && time > run.gear_rise ? vdd : 0.0);
-        for (int bit = 6; bit >= 0; --bit) wave.columns[5 + 6 - bit].push_back(((code >> bit) & 1) ? vdd : 0.0);
+        const int cycle = std::max(0, std::min(cycles + 1, static_cast<int>(std::floor((time - loop_first) / 10e-9))));
+        wave.columns[5].push_back(early[cycle] ? vdd : 0.0);
+        for (int bit = 6; bit >= 0; --bit) wave.columns[6 + 6 - bit].push_back(((code >> bit) & 1) ? vdd : 0.0);
     }
     return wave;
 }
 
-TransistorFigures figures_of(const Run& run, double lock_point) {
-    return transistor_figures(synthetic_transistor(run), vdd, counted, cycles, lock_point);
+TransistorFigures figures_of(const Run& run) { return transistor_figures(synthetic_transistor(run), vdd, counted, cycles); }
+
+// A run whose first decision is late: divided edges 25 ps late, drifting earlier.
+Run late_run() {
+    Run run;
+    run.skew = 25e-12;
+    run.drift = -5e-12;
+    run.threshold = -2e-12;
+    return run;
 }
 
 }  // namespace
@@ -79,7 +95,7 @@ TransistorFigures figures_of(const Run& run, double lock_point) {
 // ---------------------------------------------------------------------------------------------
 
 TEST_CASE("transistor figures of a run with known answers") {
-    const auto figures = figures_of(Run{}, 0.0);
+    const auto figures = figures_of(Run{});
     check::near(figures.count_mean, 32.0, 1e-12, "mean count");
     check::that(figures.count_error == 0, "count error");
     check::near(figures.phase_error_ps, -25.0, 0.3, "divided edge early");
@@ -88,63 +104,87 @@ TEST_CASE("transistor figures of a run with known answers") {
     check::near(figures.analog_power_mw, 21.6, 1e-6, "power over the counted cycles");
     check::that(figures.gear_held, "gear held");
     check::that(static_cast<int>(figures.errors.size()) == cycles + 1, "one error a reference edge");
+    check::near(figures.threshold_low * 1e12, 0.0, 0.3, "largest error decided early");
+    check::near(figures.threshold_high * 1e12, 5.0, 0.3, "smallest error decided late");
+    check::near(figures.threshold * 1e12, 2.5, 0.3, "threshold");
+    check::that(figures.early[0] && !figures.early[cycles], "decisions");
 }
 
 TEST_CASE("transistor figures: the step's edges in the time errors") {
     Run run;
     run.step = 20e-12;
-    const auto figures = figures_of(run, 0.0);
-    check::near(figures.errors[counted - 1] * 1e12, -25.0, 0.3, "last edge before the step");
-    check::near(figures.errors[counted] * 1e12, -45.0, 0.3, "first edge after the step");
-    check::near(figures.errors[cycles] * 1e12, -45.0, 0.3, "last edge");
+    run.threshold = 22e-12;
+    const auto figures = figures_of(run);
+    check::near(figures.errors[counted - 1] * 1e12, 20.0, 0.3, "last edge before the step");
+    check::near(figures.errors[counted] * 1e12, 5.0, 0.3, "first edge after the step");
+    check::near(figures.errors[cycles] * 1e12, 25.0, 0.3, "last edge");
     check::near(figures.count_mean, 32.0, 1e-12, "count across the step");
 }
 
 TEST_CASE("transistor figures: one long divided period is caught, after the step too") {
     Run run;
     run.extra_cycle = 4;
-    const auto figures = figures_of(run, 0.0);
+    run.skew = -150e-12;
+    const auto figures = figures_of(run);
     check::near(figures.count_mean, 32.0 + 1.0 / cycles, 1e-12, "mean count");
     check::that(figures.count_error == 1, "count error");
     Run late;
     late.extra_cycle = 12;
-    check::that(figures_of(late, 0.0).count_error == 1, "count error after the step");
+    late.skew = -150e-12;
+    check::that(figures_of(late).count_error == 1, "count error after the step");
 }
 
 TEST_CASE("transistor figures: the correction's sign in every case") {
     Run early_up;
     early_up.fine_first = 66;
-    check::that(figures_of(early_up, 0.0).correction == -1, "early, code up");
+    check::that(figures_of(early_up).correction == -1, "early, code up");
 
-    Run late_up;
-    late_up.skew = 25e-12;
+    Run late_up = late_run();
     late_up.fine_first = 66;
-    check::that(figures_of(late_up, 0.0).correction == 1, "late, code up");
+    check::that(figures_of(late_up).correction == 1, "late, code up");
 
-    Run late_down;
-    late_down.skew = 25e-12;
-    check::that(figures_of(late_down, 0.0).correction == -1, "late, code down");
+    const Run late_down = late_run();
+    check::that(figures_of(late_down).correction == -1, "late, code down");
+    check::near(figures_of(late_down).threshold * 1e12, -2.5, 0.3, "threshold of the late run");
 
     Run still;
     still.fine_first = 65;
-    check::that(figures_of(still, 0.0).correction == 0, "no move");
+    check::that(figures_of(still).correction == 0, "no move");
 }
 
-TEST_CASE("transistor figures: the correction's sign is taken from the lock point") {
+TEST_CASE("transistor figures: the correction's sign is taken from the threshold") {
     Run run;
     run.skew = 40e-12;
-    check::that(figures_of(run, 48e-12).correction == 1, "8 ps early of a lock point at 48 ps, code down");
-    check::that(figures_of(run, 30e-12).correction == -1, "10 ps late of a lock point at 30 ps, code down");
-    check::throws([&] { figures_of(run, 41e-12); }, "within 2 ps of the lock point");
+    run.threshold = 62e-12;
+    const auto figures = figures_of(run);
+    check::near(figures.threshold * 1e12, 62.5, 0.3, "threshold between 60 and 65 ps");
+    check::that(figures.correction == 1, "40 ps is early of a threshold at 62.5 ps, code down");
+}
+
+TEST_CASE("transistor figures: decisions of one sign or of the wrong polarity fail") {
+    Run all_early;
+    all_early.threshold = 1e-9;
+    check::throws([&] { figures_of(all_early); }, "never late");
+    Run all_late;
+    all_late.threshold = -1e-9;
+    check::throws([&] { figures_of(all_late); }, "never early");
+    auto wave = synthetic_transistor(Run{});
+    for (auto& value : wave.columns[5]) value = vdd - value;
+    check::throws([&] { transistor_figures(wave, vdd, counted, cycles); }, "early above late");
+    Run centred;
+    centred.skew = 1e-12;
+    centred.drift = 1e-12;
+    centred.threshold = 1.5e-12;
+    check::throws([&] { figures_of(centred); }, "first error within 2 ps of the threshold");
 }
 
 TEST_CASE("transistor figures: the gear leaving acquisition is caught") {
     Run run;
     run.gear_rise = loop_first + 120e-9;
-    check::that(!figures_of(run, 0.0).gear_held, "gear high after the step");
+    check::that(!figures_of(run).gear_held, "gear high after the step");
     Run before;
     before.gear_rise = 2e-9;
-    check::that(!figures_of(before, 0.0).gear_held, "gear high from the start train on");
+    check::that(!figures_of(before).gear_held, "gear high from the start train on");
 }
 
 // ---------------------------------------------------------------------------------------------
@@ -153,19 +193,22 @@ TEST_CASE("transistor figures: the gear leaving acquisition is caught") {
 
 TEST_CASE("transistor figures: missing or short inputs fail") {
     const auto wave = synthetic_transistor(Run{});
-    check::throws([&] { transistor_figures(wave, vdd, counted, cycles + 2, 0.0); }, "too few reference edges");
-    check::throws([&] { transistor_figures(wave, vdd, cycles + 1, cycles, 0.0); }, "more counted than run");
-    check::throws([&] { transistor_figures(wave, vdd, 0, cycles, 0.0); }, "nothing counted");
+    check::throws([&] { transistor_figures(wave, vdd, counted, cycles + 2); }, "too few reference edges");
+    check::throws([&] { transistor_figures(wave, vdd, cycles + 1, cycles); }, "more counted than run");
+    check::throws([&] { transistor_figures(wave, vdd, 0, cycles); }, "nothing counted");
     auto no_bit = wave;
-    no_bit.names[6] = "other";
-    check::throws([&] { transistor_figures(no_bit, vdd, counted, cycles, 0.0); }, "fine bit missing");
+    no_bit.names[7] = "other";
+    check::throws([&] { transistor_figures(no_bit, vdd, counted, cycles); }, "fine bit missing");
     auto no_gear = wave;
     no_gear.names[4] = "other";
-    check::throws([&] { transistor_figures(no_gear, vdd, counted, cycles, 0.0); }, "gear missing");
+    check::throws([&] { transistor_figures(no_gear, vdd, counted, cycles); }, "gear missing");
     auto dead = wave;
     for (auto& value : dead.columns[0]) value *= 1e-3;
-    check::throws([&] { transistor_figures(dead, vdd, counted, cycles, 0.0); }, "dead DCO");
+    check::throws([&] { transistor_figures(dead, vdd, counted, cycles); }, "dead DCO");
     auto no_divider = wave;
     for (auto& value : no_divider.columns[3]) value = 0.0;
-    check::throws([&] { transistor_figures(no_divider, vdd, counted, cycles, 0.0); }, "no divided edge");
+    check::throws([&] { transistor_figures(no_divider, vdd, counted, cycles); }, "no divided edge");
+    auto no_early = wave;
+    no_early.names[5] = "other";
+    check::throws([&] { transistor_figures(no_early, vdd, counted, cycles); }, "early missing");
 }

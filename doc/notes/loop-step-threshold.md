@@ -1,0 +1,18 @@
+# Loop bench: step run started off the transistor loop's threshold
+
+The first step run at tt started 5 ps early of the settling run's lock point (48.4 ps), at
+43.4 ps. Every decision of the ten counted cycles was early while the time error rose from 43.4
+to 50.0 ps, so the run of equal decisions reached eight just before the step, and the logic's
+boost (eight fine codes and one band code) fired at the step's edge. The time error then ran to
+94 ps, and the level before the step was a ramp: the measured return of 0.54 cycles meant
+nothing. Decisions of the same run placed the transistor loop's own threshold between 57.3 ps
+(early) and 69.5 ps (late), about 15 ps later than the settling run's lock point, because the
+settling run's behavioural divider drives the detector with ideal complementary edges and the
+TSPC divider does not.
+
+The step run now records the detector's decision at every reference edge and takes the loop's
+threshold as the middle of the largest time error decided early and the smallest decided late;
+an early decision more than 1 ps above a late one fails the run (a detector of the wrong
+polarity). The first correction is judged against that threshold, the model starts as far from
+its own detector offset as the run from that threshold, and the run starts 10 ps late of the
+settling run's lock point, about 5 ps early of the threshold at tt.

@@ -450,9 +450,8 @@ std::vector<Result> even_run_case(const Tables& tables, const Expectations& expe
             results.push_back(verdict.result());
             continue;
         }
-        // the two middle codes of the even run, the one nearer the map's code kept
         const int lower_middle = (used.low + used.high) / 2;
-        const int rule = std::abs(lower_middle - outcome.map) <= std::abs(lower_middle + 1 - outcome.map) ? lower_middle : lower_middle + 1;
+        const int rule = kept_code(used.low, used.high, outcome.map);
         verdict.measure(format("map %.0f, run %.0f to %.0f found %.0f to %.0f, kept %.0f", outcome.map, used.low, used.high, outcome.low,
                                outcome.high, outcome.kept));
         verdict.measure(codes_text(outcome.start.last));
@@ -720,6 +719,13 @@ std::vector<Result> calibration_fail_case(const Tables& tables, const Expectatio
 // ---------------------------------------------------------------------------------------------
 // Case list
 // ---------------------------------------------------------------------------------------------
+
+int kept_code(int low, int high, int map) {
+    if (low > high) throw std::runtime_error("kept_code: empty run");
+    const int lower_middle = low + (high - low) / 2;
+    if ((high - low) % 2 == 0) return lower_middle;
+    return std::abs(lower_middle + 1 - map) < std::abs(lower_middle - map) ? lower_middle + 1 : lower_middle;
+}
 
 const std::vector<Case>& cases() {
     static const std::vector<Case> all = {

@@ -44,6 +44,10 @@ struct Case {
 
 const std::vector<Case>& cases();
 
+// Code that centring keeps from the passing run low to high: its middle, and of an even run's two
+// middle codes the one nearer the map's code.
+int kept_code(int low, int high, int map);
+
 // Runs one named case; a body that throws gives a result that did not run.
 std::vector<Result> run_case(const Case& entry, const Tables& tables, const Expectations& expectations);
 

@@ -101,6 +101,16 @@ TEST_CASE("logic bench: scaled tables move the DCO and the ILFD together") {
     check::throws([] { frequencies_scaled(test_tables(), 0.0); }, "zero factor");
 }
 
+TEST_CASE("logic bench: the kept code of a run, with the map's code on either side") {
+    check::that(kept_code(3, 9, 3) == 6 && kept_code(3, 9, 9) == 6, "odd run keeps its middle whatever the map");
+    check::that(kept_code(4, 11, 8) == 8, "even run 4 to 11, map 8 at the upper middle");
+    check::that(kept_code(5, 12, 8) == 8, "even run 5 to 12, map 8 at the lower middle");
+    check::that(kept_code(4, 11, 4) == 7, "even run, map below both middles");
+    check::that(kept_code(4, 11, 11) == 8, "even run, map above both middles");
+    check::that(kept_code(0, 0, 0) == 0, "run of one code");
+    check::throws([] { kept_code(9, 8, 8); }, "empty run");
+}
+
 // ---------------------------------------------------------------------------------------------
 // Cases and their verdicts
 // ---------------------------------------------------------------------------------------------

@@ -11,6 +11,8 @@
 #include <stdexcept>
 
 #include "characterise_measure.hpp"
+#include "hb/locking.hpp"
+#include "hb/sweep.hpp"
 #include "measure.hpp"
 #include "netlist.hpp"
 #include "spice.hpp"
@@ -25,24 +27,46 @@ using namespace blocks;
 // ---------------------------------------------------------------------------------------------
 // Timing of every run
 // ---------------------------------------------------------------------------------------------
-// 50 steps a DCO cycle at 3.2 GHz. The first window of a run waits 30 ns, past the DCO's fast
-// start-up drift; later windows wait for a code change only.
-
+// 50 steps a DCO cycle at 3.2 GHz. The DCO's first window waits 20 ns for the ILFD load to start
+// (the DCO's own drift is 0.05 % in the first 11 ns after its kick at tt, then flat). A band change takes up to 4 ns to
+// settle through the bank's bit buffers and bias resistors, a fine change 2 ns through the DAC.
+// The ILFD's first window waits 30 ns for its start from a small kick.
 constexpr double step = 1.0 / (50.0 * 3.2e9);
 constexpr double start_settle = 30e-9;
-constexpr double band_settle = 1.0e-9;
-constexpr double fine_settle = 2.5e-9;
-constexpr double dco_window = 2.5e-9;
+
+constexpr double band_settle = 5e-9;
+constexpr double fine_settle = 2.0e-9;
+constexpr double slip_settle = 10e-9;  // slip_div2's enable moves the DCO with a tail of a few ns
+constexpr double dco_window = 2.0e-9;
+constexpr double dco_start_ilfd = 20e-9;     // the ILFD load starts from a small kick
+constexpr int trim_hysteresis = 3;           // codes, inside the ILFD's locking range of about 4
+constexpr double nominal_band_step = 6.5e6;  // Hz, only until two bands are measured
+constexpr double follow_tolerance = 2e-3;    // ILFD output against half the DCO, 0.006 cycles in a window
+constexpr int retrim_limit = 2;
 constexpr double run_limit = 4e-6;
 
-constexpr double ilfd_settle = 5e-9;
-constexpr double ilfd_window = 5e-9;
-constexpr double lock_settle = 10e-9;
-constexpr double lock_window = 6e-9;
-constexpr double lock_tolerance = 1e-3;  // output against half the drive, 0.006 cycles in the window
+// A trim bit that switches leaves its floating plates to settle through 22 kOhm, about 15 ns for
+// the MSB's 0.66 pF: wait by the largest bit that changed.
+constexpr double trim_bit_settle[4] = {3e-9, 4e-9, 8e-9, 15e-9};
+constexpr double pull_in = 5e-9;  // a following ILFD pulls in again after a trim move
+
+double trim_settle(int from, int to) {
+    double settle = 0.0;
+    for (int bit = 0; bit < 4; ++bit) {
+        if (((from ^ to) >> bit) & 1) settle = trim_bit_settle[bit];
+    }
+    return settle;
+}
+constexpr double ilfd_window = 3e-9;
+constexpr double lock_tolerance = 1e-3;  // output against half the drive
+constexpr double prescaler_settle = 20e-9;  // driven from the start, the ILFD locks as it starts
 constexpr double delay_window = 22e-9;
 
 constexpr double reference_period = 10e-9;
+constexpr double trip_step = 25e-12;
+constexpr double trip_span = 16e-3;  // comparator trips searched in +-16 mV
+constexpr int trip_halvings = 9;
+constexpr double beat_settle = 20e-9;
 constexpr double detector_edge = 50e-12;
 constexpr double detector_span = 300e-12;  // bisection from -span to +span
 constexpr double detector_step = 10e-12;
@@ -153,15 +177,41 @@ void record(CharacteriseReport& report, const std::string& name, int probes, dou
 
 void figure(CharacteriseReport& report, const std::string& name, double value) { report.figures.emplace_back(name, value); }
 
+// Values by code, as nearest_code takes them.
+std::vector<std::pair<int, double>> coded(const std::vector<double>& values) {
+    std::vector<std::pair<int, double>> list;
+    for (std::size_t code = 0; code < values.size(); ++code) list.emplace_back(static_cast<int>(code), values[code]);
+    return list;
+}
+
 // ---------------------------------------------------------------------------------------------
 // DCO: frequency table, swing, tail current, tank and enable shift
 // ---------------------------------------------------------------------------------------------
+
+// Instance line of the DCO's tail device with new nets, from dco_core in the netlist, so that a
+// copy can be biased alone for its drain noise.
+std::string tail_copy(const std::string& netlist, const std::string& nets) {
+    std::istringstream lines(file_text(netlist));
+    bool inside = false;
+    for (std::string line; std::getline(lines, line);) {
+        std::istringstream words(line);
+        std::vector<std::string> fields;
+        for (std::string word; words >> word;) fields.push_back(word);
+        if (fields.size() >= 2 && fields[0] == ".subckt") inside = fields[1] == "dco_core";
+        if (!inside || fields.size() < 6 || fields[0] != "xm_tail") continue;
+        std::string copy = "xtail_copy " + nets;
+        for (std::size_t index = 5; index < fields.size() && fields[index][0] != '$'; ++index) copy += " " + fields[index];
+        return copy;
+    }
+    throw std::runtime_error(netlist + ": no xm_tail in dco_core");
+}
 
 struct DcoResult {
     double common = 0.0;
 };
 
-DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& options, Tables& tables, CharacteriseReport& report) {
+DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& options, const std::vector<double>& ilfd_law, Tables& tables,
+                      CharacteriseReport& report) {
     const std::string assembly = settings.root + "/blocks/top/dco_assembly.spice";
     const auto dco_ports = subckt_ports_in_file(assembly, "dco_assembly");
     const auto ilfd_ports = subckt_ports_in_file(settings.netlist, "ilfd");
@@ -179,10 +229,9 @@ DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& optio
     std::ostringstream deck;
     deck << deck_head(settings, "TUBIL characterisation, DCO assembly with its loop loads");
     deck << ".include \"" << assembly << "\"\n";
-    deck << "\n* codes and enables from the logic\n" << code_sources("b", 6) << code_sources("d", 7);
+    deck << "\n* codes and enables from the logic\n" << code_sources("b", 6) << code_sources("d", 7) << code_sources("t", 4);
     deck << "ven en_source 0 {vdd}\nren en_source en 1k\n"
-         << "vslip slip_source 0 {vdd}\nrslip slip_source slip_en 1k\n"
-         << "vt3 t3 0 {vdd}\nvt2 t2 0 0\nvt1 t1 0 0\nvt0 t0 0 0\n";
+         << "vslip slip_source 0 {vdd}\nrslip slip_source slip_en 1k\n";
     deck << "\n* DCO assembly\n" << instance_line("xdco", "dco_assembly", dco_ports, dco_nets) << "\n";
     deck << "\n* loads as in the loop: ILFD, slip divider, output buffer\n"
          << instance_line("xilfd", "ilfd", ilfd_ports, ilfd_nets) << "\n"
@@ -201,38 +250,103 @@ DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& optio
     deck << "\n* a second coil, alone, for its reactance at the DCO's frequency\n"
          << instance_line("xcoil_probe", "coil_dco", coil_dco_ports, {{"vdd", "vdd"}, {"vss", "0"}, {"a", "coil_a"}, {"b", "coil_b"}, {"ct", "vdd"}})
          << "\niprobe coil_b coil_a dc 0 ac 1\n"
-         << "* input of the noise analysis, which reads output noise only\nvnoise noise_input 0 dc 0 ac 1\nrnoise noise_input 0 1k\n";
-    deck << "\n* a 0.8 pC differential kick starts the tank near its swing\nikick tn tp pulse(0 20m 0 10p 10p 40p)\n.end\n";
+         << "* input of the noise analysis, which reads output noise only\nvnoise noise_input 0 dc 0 ac 1\nrnoise noise_input 0 1k\n"
+         << "\n* copy of the tail device, set to the tail's mean bias before its noise run; its drain current\n"
+         << "* flows into 100 Ohm, far under its output resistance\n"
+         << tail_copy(settings.netlist, "copy_drain copy_gate vdd vdd") << "\n"
+         << "vcopy_gate copy_gate 0 dc 0.4\nrcopy copy_drain copy_load 100\nvcopy_load copy_load 0 dc 0.8\n";
+    deck << "\n* a 0.8 pC differential kick starts the tank near its swing, a smaller one the ILFD\n"
+         << "ikick tn tp pulse(0 20m 0 10p 10p 40p)\nikick_ilfd ilfd_p ilfd_n pulse(0 2m 0 20p 20p 200p 1)\n.end\n";
     const std::string deck_path = settings.folder + "/characterise_dco.sp";
     write_text(deck_path, deck.str());
     note("DCO run starts");
 
     SpiceSession session(deck_path, settings.folder + "/characterise_dco.log");
     const std::string tail = "@m.xdco.xcore.xm_tail.msky130_fd_pr__pfet_01v8[id]";
-    session.command("save v(tp) v(tn) " + tail);
-    Windows run(session, settings.folder + "/characterise_dco_wave.txt", "v(tp)-v(tn) v(tp)+v(tn) " + tail, step);
+    session.command("save v(tp) v(tn) v(xdco.xcore.tail_gate) v(xdco.ct) v(ilfd_p) v(ilfd_n) " + tail);
+    Windows run(session, settings.folder + "/characterise_dco_wave.txt",
+                "v(tp)-v(tn) v(tp)+v(tn) " + tail + " v(xdco.xcore.tail_gate) v(xdco.ct) v(ilfd_p)-v(ilfd_n)", step);
+    double tail_gate = 0.0;
+    double tail_drain = 0.0;
+
+    // The ILFD's trim follows the DCO, as the logic sets it from the band: an ILFD left off lock
+    // beats and pulls the DCO by up to 10 MHz. The trim moves with the band toward the code whose
+    // free-running frequency lies nearest the DCO's expected one; a window whose ILFD does not
+    // follow is measured again at the code nearest the DCO's measured frequency, up to a count,
+    // and one that still does not follow is kept and counted.
+    const auto law = coded(ilfd_law);
+    int trim = nearest_code(law, 3.2e9);
+    int retrims = 0;
+    int unfollowed = 0;
+    set_code(session, "t", 4, trim, settings.vdd);
 
     int band_now = -1;
     int fine_now = -1;
     bool slip_now = true;
+    // DCO frequency expected at a code: linear in band through the measured bands at the same
+    // fine code, or from the nearest measured band with a nominal step where there is one
+    std::map<std::pair<int, int>, double> frequency;
+    auto expected = [&](int band, int fine) {
+        std::vector<std::pair<int, double>> known;
+        for (const auto& [codes, value] : frequency) {
+            if (codes.second == fine) known.emplace_back(codes.first, value);
+        }
+        if (known.empty()) return frequency.empty() ? 3.2e9 : frequency.begin()->second;
+        if (known.size() == 1) return known.front().second + (band - known.front().first) * nominal_band_step;
+        std::sort(known.begin(), known.end(), [&](const auto& x, const auto& y) { return std::abs(x.first - band) < std::abs(y.first - band); });
+        const auto& [band_a, value_a] = known[0];
+        const auto& [band_b, value_b] = known[1];
+        return value_a + (value_b - value_a) * (band - band_a) / (band_b - band_a);
+    };
+
     auto measure = [&](int band, int fine, bool slip) {
-        double settle = run.count() == 0 ? start_settle : band_settle;
-        if (fine != fine_now || slip != slip_now) settle = std::max(settle, fine_settle);
+        double settle = fine_settle;
+        if (band != band_now) settle = band_settle;
+        if (slip != slip_now) settle = slip_settle;
+        if (run.count() == 0) settle = dco_start_ilfd;
+        // trim moved with the band only when far off, since each move disturbs the ILFD for ~10 ns
+        const int wanted = nearest_code(law, expected(band, fine));
+        if (run.count() > 0 && std::abs(wanted - trim) >= trim_hysteresis) {
+            ++retrims;
+            set_code(session, "t", 4, wanted, settings.vdd);
+            settle = std::max(settle, trim_settle(trim, wanted) + pull_in);
+            trim = wanted;
+        }
         set_code(session, "b", 6, band, settings.vdd);
         set_code(session, "d", 7, fine, settings.vdd);
         session.command("alter vslip dc = " + number(slip ? settings.vdd : 0.0));
         band_now = band;
         fine_now = fine;
         slip_now = slip;
-        double from = 0.0;
-        double to = 0.0;
-        const auto wave = run.window(settle, dco_window, from, to);
-        return oscillation(wave, from, to);
+        for (int attempt = 0;; ++attempt) {
+            double from = 0.0;
+            double to = 0.0;
+            const auto wave = run.window(settle, dco_window, from, to);
+            tail_gate = time_average(wave.time, wave.columns.at(3), from, to);
+            tail_drain = time_average(wave.time, wave.columns.at(4), from, to);
+            const auto result = oscillation(wave, from, to);
+            const auto ilfd = oscillation(Waveform{{wave.names.at(5)}, wave.time, {wave.columns.at(5)}}, from, to);
+            if (std::fabs(2.0 * ilfd.frequency / result.frequency - 1.0) < follow_tolerance) return result;
+            const int next = nearest_code(law, result.frequency);
+            if (next == trim || attempt == retrim_limit) {
+                ++unfollowed;
+                note("ILFD does not follow the DCO at band " + std::to_string(band) + ", fine " + std::to_string(fine) + ", trim " +
+                     std::to_string(trim));
+                return result;
+            }
+            ++retrims;
+            set_code(session, "t", 4, next, settings.vdd);
+            settle = trim_settle(trim, next) + pull_in;
+            trim = next;
+        }
     };
+
 
     // middle band: swing, tail current, enable shift from on, off, on against drift
     const int middle = options.middle_band;
     const auto first = measure(middle, 64, true);
+    const double middle_gate = tail_gate;
+    const double middle_drain = tail_drain;
     const auto off = measure(middle, 64, false);
     const auto second = measure(middle, 64, true);
     tables.slip_enable_shift = 0.5 * (first.frequency + second.frequency) - off.frequency;
@@ -243,22 +357,21 @@ DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& optio
     const double common = 0.5 * (first.common + second.common);
 
     // fine law at the middle band, then sparse bands in snake order at fine 0, 64 and 127
-    std::map<std::pair<int, int>, double> frequency;
     frequency[{middle, 64}] = centre;
     for (int code : options.law_codes) {
         if (code != 64) frequency[{middle, code}] = measure(middle, code, true).frequency;
     }
-    // band law at mid fine code, then the fine rails at fewer bands; band changes settle at once
-    auto bands = [](int stride) {
-        std::vector<int> list;
-        for (int band = 0; band < 63; band += stride) list.push_back(band);
-        list.push_back(63);
-        return list;
-    };
-    for (int fine : {64, 0, 127}) {
-        for (int band : bands(fine == 64 ? options.band_stride : options.rail_stride)) {
-            if (!frequency.count({band, fine})) frequency[{band, fine}] = measure(band, fine, true).frequency;
-        }
+    // fine rails at every few bands in snake order, mid code at every other one of them; a band
+    // change settles at once, a fine change waits for the DAC
+    bool upward = fine_now != 127;
+    for (int band = 0; band <= 63; band = band == 63 ? 64 : std::min(band + options.band_stride, 63)) {
+        if (band == middle) continue;
+        std::vector<int> fines = {0};
+        if (band % options.middle_stride == 0 || band == 63) fines.push_back(64);
+        fines.push_back(127);
+        if (!upward) std::reverse(fines.begin(), fines.end());
+        for (int fine : fines) frequency[{band, fine}] = measure(band, fine, true).frequency;
+        upward = !upward;
     }
     for (const auto& [codes, value] : frequency) tables.dco.push_back({codes.first, codes.second, value});
 
@@ -269,8 +382,11 @@ DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& optio
     const double loss = printed_value(session.command("print real(v(coil_a)-v(coil_b))"), "real(v(coil_a)-v(coil_b))");
     const double inductance = inductance_from_reactance(reactance, centre);
 
-    // flicker corner of the noise at the tail's drain, first estimate of the DCO's 1/f^3 corner
-    session.command("noise v(xdco.ct) vnoise dec 10 1e3 1e8");
+    // flicker corner of the tail's drain noise at its mean bias in the middle band, first estimate
+    // of the corner of the DCO's 1/f^3 region
+    session.command("alter vcopy_gate dc = " + number(middle_gate));
+    session.command("alter vcopy_load dc = " + number(middle_drain));
+    session.command("noise v(copy_drain) vnoise dec 10 1e3 1e9");
     session.command("setplot noise1\nlet hertz = real(frequency)\nwrdata " + settings.folder + "/characterise_dco_noise.txt hertz onoise_spectrum");
     const auto spectrum = read_waveform(settings.folder + "/characterise_dco_noise.txt");
     tables.dco_flicker_corner = flicker_corner(spectrum.columns.at(0), spectrum.columns.at(1));
@@ -297,6 +413,8 @@ DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& optio
     figure(report, "dco_flicker_corner_khz", tables.dco_flicker_corner * 1e-3);
     figure(report, "slip_enable_shift_mhz", tables.slip_enable_shift * 1e-6);
     figure(report, "dco_points", static_cast<double>(tables.dco.size()));
+    figure(report, "dco_retrims", retrims);
+    figure(report, "dco_unfollowed_windows", unfollowed);
     record(report, "DCO", run.count() + 1, session.finish());
     return {common};
 }
@@ -305,8 +423,74 @@ DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& optio
 // ILFD: free-running trim law, locking edges, prescaler delay
 // ---------------------------------------------------------------------------------------------
 
-void measure_ilfd(const Settings& settings, const CharacteriseOptions& options, double dco_common, Tables& tables,
-                  CharacteriseReport& report) {
+struct IlfdSweeps {
+    std::string pair_path;
+    std::string tail_path;
+    double coupling = 0.0;    // tail gate over injection input at 3.2 GHz
+    double inductance = 0.0;  // H, differential, coil_ilfd alone
+};
+
+// Two-column sweep file, as the harmonic-balance estimate reads it.
+void write_sweep(const std::string& path, const std::string& about, const std::vector<double>& x, const std::vector<double>& y) {
+    std::ostringstream text;
+    text << "# " << about << ", written by tubil_model model\n";
+    for (std::size_t index = 0; index < x.size(); ++index) text << number(x[index]) << " " << number(y[index]) << "\n";
+    write_text(path, text.str());
+}
+
+IlfdSweeps sweep_ilfd(const Settings& settings, double dco_common, double output_frequency, CharacteriseReport& report) {
+    const auto ilfd_ports = subckt_ports_in_file(settings.netlist, "ilfd");
+    const auto coil_ports = subckt_ports_in_file(settings.netlist, "coil_ilfd");
+    auto nets = code_nets("t", 4);
+    nets.insert({{"vdd", "vdd"}, {"vss", "0"}, {"inj", "inj"}, {"dummy", "0"}, {"op", "op"}, {"on", "on"}, {"ct", "vdd"}, {"vbn", "gate_bias"}});
+
+    std::ostringstream deck;
+    deck << deck_head(settings, "TUBIL characterisation, ILFD pair and tail sweeps");
+    deck << "\n* trim code at mid range; the trim bank carries no DC current\n"
+         << "vt3 t3 0 {vdd}\nvt2 t2 0 0\nvt1 t1 0 0\nvt0 t0 0 0\n"
+         << "\n* drains held at the supply plus and minus half the difference, through current senses\n"
+         << "vdifference difference 0 dc 0\n"
+         << "ep drive_p vdd difference 0 0.5\nen drive_n vdd difference 0 -0.5\n"
+         << "vsense_p drive_p op 0\nvsense_n drive_n on 0\n"
+         << "* tail gate bias offset from vbn (the bias resistor carries no DC current); injection for the AC coupling\n"
+         << "voffset gate_bias vbn dc 0\n"
+         << "vinjection inj 0 dc " << number(dco_common) << " ac 1\n"
+         << instance_line("xilfd", "ilfd", ilfd_ports, nets) << "\n"
+         << "\n* coil alone, for its inductance\n"
+         << instance_line("xcoil_probe", "coil_ilfd", coil_ports, {{"vdd", "vdd"}, {"vss", "0"}, {"a", "coil_a"}, {"b", "coil_b"}, {"ct", "vdd"}})
+         << "\niprobe coil_b coil_a dc 0 ac 1\n.end\n";
+    const std::string deck_path = settings.folder + "/characterise_ilfd_sweeps.sp";
+    write_text(deck_path, deck.str());
+    note("ILFD sweeps run starts");
+
+    SpiceSession session(deck_path, settings.folder + "/characterise_ilfd_sweeps.log");
+    IlfdSweeps sweeps;
+    const std::string pair_wave = settings.folder + "/characterise_ilfd_pair_wave.txt";
+    session.command("dc vdifference -1.6 1.6 0.02\nwrdata " + pair_wave + " i(vsense_n)-i(vsense_p)");
+    const auto pair = read_waveform(pair_wave);
+    sweeps.pair_path = settings.folder + "/ilfd_pair_sweep.txt";
+    write_sweep(sweeps.pair_path, "ILFD pair at corner " + settings.corner + ": V(op) - V(on) (V), I(on) - I(op) (A), drains about the supply",
+                pair.time, pair.columns.at(0));
+
+    const std::string tail_wave = settings.folder + "/characterise_ilfd_tail_wave.txt";
+    session.command("dc voffset -0.5 0.5 0.01\nwrdata " + tail_wave + " i(vsense_n)+i(vsense_p)");
+    const auto tail = read_waveform(tail_wave);
+    sweeps.tail_path = settings.folder + "/ilfd_tail_sweep.txt";
+    write_sweep(sweeps.tail_path, "ILFD tail at corner " + settings.corner + ": tail gate about its bias (V), tail current (A), drains at the supply",
+                tail.time, tail.columns.at(0));
+
+    session.command("ac lin 1 3.2e9 3.2e9");
+    sweeps.coupling = printed_value(session.command("print mag(v(xilfd.gate_tail))"), "mag(v(xilfd.gate_tail))");
+    session.command("ac lin 1 " + number(output_frequency) + " " + number(output_frequency));
+    const double reactance = printed_value(session.command("print imag(v(coil_a)-v(coil_b))"), "imag(v(coil_a)-v(coil_b))");
+    sweeps.inductance = inductance_from_reactance(reactance, output_frequency);
+    record(report, "ILFD sweeps", 4, session.finish());
+    return sweeps;
+}
+
+// ILFD with its prescaler and loads as in the loop, driven through a low impedance at the DCO's
+// common mode, since the DCO's swing already carries the load.
+std::string ilfd_deck(const Settings& settings, double dco_common, double drive_peak, const std::string& title, bool prescaler) {
     const auto ilfd_ports = subckt_ports_in_file(settings.netlist, "ilfd");
     const auto coil_ports = subckt_ports_in_file(settings.netlist, "coil_ilfd");
     const auto divider_ports = subckt_ports_in_file(settings.netlist, "div2_cml");
@@ -318,22 +502,23 @@ void measure_ilfd(const Settings& settings, const CharacteriseOptions& options, 
     ilfd_nets.insert({{"vdd", "vdd"}, {"vss", "0"}, {"inj", "inj"}, {"dummy", "0"}, {"op", "op"}, {"on", "on"}, {"ct", "vdd"}, {"vbn", "vbn"}});
 
     std::ostringstream deck;
-    deck << deck_head(settings, "TUBIL characterisation, ILFD and prescaler");
+    deck << deck_head(settings, title);
     deck << "\n* trim code\n" << code_sources("t", 4)
-         << "\n* DCO drive at its measured common mode and swing through a low impedance, since the swing already carries\n"
-         << "* the load; off for the free-running probes\n"
-         << "vdrive drive 0 sin(" << number(dco_common) << " 0 3.2e9)\n"
-         << "rdrive drive inj 10\n"
+         << "\n* DCO drive\nvdrive drive 0 sin(" << number(dco_common) << " " << number(drive_peak) << " 3.2e9)\nrdrive drive inj 10\n"
          << "\n* ILFD, prescaler and loads as in the loop\n"
          << instance_line("xilfd", "ilfd", ilfd_ports, ilfd_nets) << "\n"
          << instance_line("xcoil", "coil_ilfd", coil_ports, {{"vdd", "vdd"}, {"vss", "0"}, {"a", "op"}, {"b", "on"}, {"ct", "vdd"}}) << "\n"
          << instance_line("xdivider", "div2_cml", divider_ports,
                           {{"vdd", "vdd"}, {"vss", "0"}, {"ip", "op"}, {"in", "on"}, {"op", "div_p"}, {"on", "div_n"}, {"vbn", "vbn"}})
          << "\n"
-         << instance_line("xconverter", "cml2cmos", converter_ports, {{"vdd", "vdd"}, {"vss", "0"}, {"ip", "div_p"}, {"in", "div_n"}, {"out", "clock"}})
+         << "* cml2cmos and div8_tspc on their own supply; held off where they are not measured, since their\n"
+         << "* edges would set the time step, and they do not load the ILFD\n"
+         << "vprescaler vdd_prescaler 0 " << (prescaler ? "{vdd}" : "0") << "\n"
+         << instance_line("xconverter", "cml2cmos", converter_ports,
+                          {{"vdd", "vdd_prescaler"}, {"vss", "0"}, {"ip", "div_p"}, {"in", "div_n"}, {"out", "clock"}})
          << "\n"
          << instance_line("xtspc", "div8_tspc", tspc_ports,
-                          {{"vdd", "vdd"}, {"vss", "0"}, {"clk", "clock"}, {"rst_n", "vdd"}, {"div", "div"}, {"divb", "divb"},
+                          {{"vdd", "vdd_prescaler"}, {"vss", "0"}, {"clk", "clock"}, {"rst_n", "vdd_prescaler"}, {"div", "div"}, {"divb", "divb"},
                            {"state2", "state2"}, {"state1", "state1"}, {"state0", "state0"}})
          << "\n"
          << instance_line("xxor", "slip_xor", xor_ports,
@@ -344,82 +529,80 @@ void measure_ilfd(const Settings& settings, const CharacteriseOptions& options, 
          << "cload_xor_p xor_p 0 10f\ncload_xor_n xor_n 0 10f\n"
          << "\n* differential kicks, 200 ps: the ILFD and the divider are balanced at power-up\n"
          << "ikick op on pulse(0 2m 0 20p 20p 200p 1)\nikick_div div_p div_n pulse(0 0.5m 0 20p 20p 200p 1)\n.end\n";
+    return deck.str();
+}
+
+struct IlfdLaw {
+    std::vector<double> frequency;  // Hz of DCO, twice the free-running output, by code
+    std::vector<double> swing;      // V, free-running differential peak, by code
+};
+
+// Free-running frequency and swing of every trim code, the drive off.
+IlfdLaw measure_ilfd_law(const Settings& settings, CharacteriseReport& report) {
     const std::string deck_path = settings.folder + "/characterise_ilfd.sp";
-    write_text(deck_path, deck.str());
+    // the drive's DC level reaches only the injection capacitor
+    write_text(deck_path, ilfd_deck(settings, 0.8, 0.0, "TUBIL characterisation, ILFD free-running", false));
     note("ILFD run starts");
-
     SpiceSession session(deck_path, settings.folder + "/characterise_ilfd.log");
-    session.command("save v(op) v(on) v(drive) v(div_p) v(div_n) v(clock) v(div)");
-    Windows run(session, settings.folder + "/characterise_ilfd_wave.txt", "v(op)-v(on) v(op)+v(on) v(drive) v(div_p)-v(div_n) v(clock) v(div)",
-                step);
-    const double drive_peak = 0.5 * tables.dco_swing;
-    auto drive = [&](double amplitude, double frequency) {
-        session.command("alter @vdrive[sin] = [ " + number(dco_common) + " " + number(amplitude) + " " + number(frequency) + " ]");
-    };
-
-    // free-running frequency of every code, in DCO Hz
-    std::vector<double> free_running(16);
-    double ilfd_swing = 0.0;
-    for (int code = 0; code < 16; ++code) {
+    session.command("save v(op) v(on)");
+    Windows run(session, settings.folder + "/characterise_ilfd_wave.txt", "v(op)-v(on) v(op)+v(on)", step);
+    // codes in Gray order, one bit a step, so the MSB switches once
+    IlfdLaw law;
+    law.frequency.assign(16, 0.0);
+    law.swing.assign(16, 0.0);
+    int previous = 0;
+    for (int step = 0; step < 16; ++step) {
+        const int code = step ^ (step >> 1);
         set_code(session, "t", 4, code, settings.vdd);
         double from = 0.0;
         double to = 0.0;
-        const auto wave = run.window(run.count() == 0 ? start_settle : ilfd_settle, ilfd_window, from, to);
-        const auto result = oscillation(Waveform{{wave.names[0], wave.names[1]}, wave.time, {wave.columns[0], wave.columns[1]}}, from, to);
-        free_running[code] = 2.0 * result.frequency;
-        ilfd_swing = std::max(ilfd_swing, result.swing);
+        const auto wave = run.window(run.count() == 0 ? start_settle : trim_settle(previous, code), ilfd_window, from, to);
+        const auto result = oscillation(wave, from, to);
+        law.frequency[code] = 2.0 * result.frequency;
+        law.swing[code] = result.swing;
+        previous = code;
     }
-
-    // locking edges at the chosen codes, outward from twice the free-running output
-    std::vector<MeasuredRange> measured;
-    for (int code : options.range_codes) {
-        if (code < 0 || code > 15) throw std::runtime_error("ILFD range code out of 0 to 15");
-        set_code(session, "t", 4, code, settings.vdd);
-        MeasuredRange range;
-        range.code = code;
-        for (int side : {-1, 1}) {
-            EdgeSearch search(0.01, 0.015, 5, 3);
-            while (auto offset = search.next()) {
-                const double input = free_running[code] * (1.0 + side * *offset);
-                drive(drive_peak, input);
-                double from = 0.0;
-                double to = 0.0;
-                const auto wave = run.window(lock_settle, lock_window, from, to);
-                const auto output = oscillation(Waveform{{wave.names[0]}, wave.time, {wave.columns[0]}}, from, to);
-                const bool locked = std::fabs(2.0 * output.frequency / input - 1.0) < lock_tolerance;
-                search.record(locked);
-            }
-            (side < 0 ? range.below : range.above) = search.edge();
+    int inversions = 0;
+    for (int code = 1; code < 16; ++code) {
+        if (law.frequency[code] <= law.frequency[code - 1]) {
+            ++inversions;
+            note("ILFD trim code " + std::to_string(code) + " runs no faster than code " + std::to_string(code - 1));
         }
-        measured.push_back(range);
-        figure(report, "ilfd_lock_below_pct_code" + std::to_string(code), range.below * 100.0);
-        figure(report, "ilfd_lock_above_pct_code" + std::to_string(code), range.above * 100.0);
     }
-    tables.ilfd = scaled_ranges(free_running, measured);
-    tables.ilfd_swing = tables.dco_swing;
+    figure(report, "ilfd_law_inversions", inversions);
+    figure(report, "ilfd_free_low_ghz", law.frequency.front() * 1e-9);
+    figure(report, "ilfd_free_high_ghz", law.frequency.back() * 1e-9);
+    figure(report, "ilfd_free_swing_v", *std::max_element(law.swing.begin(), law.swing.end()));
+    record(report, "ILFD", run.count(), session.finish());
+    return law;
+}
 
-    // prescaler delay, locked at the code nearest 3.2 GHz: drive to ILFD, ILFD to div2_cml,
-    // div2_cml to cml2cmos, cml2cmos to div8_tspc's output
-    std::vector<std::pair<int, double>> codes;
-    for (int code = 0; code < 16; ++code) codes.emplace_back(code, free_running[code]);
-    const int nearest = nearest_code(codes, 3.2e9);
+// Prescaler delay, locked at 3.2 GHz at the code nearest: drive to ILFD, ILFD to div2_cml,
+// div2_cml to cml2cmos, cml2cmos to div8_tspc's output, each from the latest rising input crossing.
+void measure_divider_delay(const Settings& settings, double dco_common, const IlfdLaw& law, Tables& tables, CharacteriseReport& report) {
+    const int nearest = nearest_code(coded(law.frequency), 3.2e9);
+    const std::string deck_path = settings.folder + "/characterise_prescaler.sp";
+    write_text(deck_path, ilfd_deck(settings, dco_common, 0.5 * tables.dco_swing, "TUBIL characterisation, ILFD and prescaler locked", true));
+    note("prescaler run starts");
+    SpiceSession session(deck_path, settings.folder + "/characterise_prescaler.log");
     set_code(session, "t", 4, nearest, settings.vdd);
-    drive(drive_peak, 3.2e9);
+    session.command("save v(op) v(on) v(drive) v(div_p) v(div_n) v(clock) v(div)");
+    Windows run(session, settings.folder + "/characterise_prescaler_wave.txt", "v(op)-v(on) v(drive) v(div_p)-v(div_n) v(clock) v(div)", step);
     double from = 0.0;
     double to = 0.0;
-    const auto wave = run.window(lock_settle, delay_window, from, to);
+    const auto wave = run.window(prescaler_settle, delay_window, from, to);
     auto edges = [&](std::size_t column, double level) {
         std::vector<double> kept;
-        for (double edge : rising_crossings(wave.time, wave.columns[column], level, 0.1)) {
+        for (double edge : rising_crossings(wave.time, wave.columns.at(column), level, 0.1)) {
             if (edge >= from && edge <= to) kept.push_back(edge);
         }
         return kept;
     };
-    const auto drive_edges = edges(2, dco_common);
+    const auto drive_edges = edges(1, dco_common);
     const auto ilfd_edges = edges(0, 0.0);
-    const auto divider_edges = edges(3, 0.0);
-    const auto clock_edges = edges(4, 0.5 * settings.vdd);
-    const auto divided_edges = edges(5, 0.5 * settings.vdd);
+    const auto divider_edges = edges(2, 0.0);
+    const auto clock_edges = edges(3, 0.5 * settings.vdd);
+    const auto divided_edges = edges(4, 0.5 * settings.vdd);
     if (std::fabs(2.0 * mean_frequency(ilfd_edges, from, to) / 3.2e9 - 1.0) > lock_tolerance) {
         throw std::runtime_error("ILFD not locked at 3.2 GHz at code " + std::to_string(nearest) + " for the divider delay");
     }
@@ -428,17 +611,35 @@ void measure_ilfd(const Settings& settings, const CharacteriseOptions& options, 
     const double stage_converter = mean_delay(divider_edges, clock_edges);
     const double stage_tspc = mean_delay(clock_edges, divided_edges);
     tables.divider_delay = stage_ilfd + stage_divider + stage_converter + stage_tspc;
-
-    figure(report, "ilfd_free_low_ghz", free_running.front() * 1e-9);
-    figure(report, "ilfd_free_high_ghz", free_running.back() * 1e-9);
-    figure(report, "ilfd_free_swing_v", ilfd_swing);
-    figure(report, "ilfd_delay_code", nearest);
+    figure(report, "ilfd_code_nearest", nearest);
     figure(report, "divider_delay_ps", tables.divider_delay * 1e12);
     figure(report, "divider_delay_ilfd_ps", stage_ilfd * 1e12);
     figure(report, "divider_delay_div2_ps", stage_divider * 1e12);
     figure(report, "divider_delay_cml2cmos_ps", stage_converter * 1e12);
     figure(report, "divider_delay_div8_ps", stage_tspc * 1e12);
-    record(report, "ILFD", run.count(), session.finish());
+    record(report, "prescaler", run.count(), session.finish());
+}
+
+// Locking range of every code from the harmonic-balance estimate, on the pair and tail sweeps,
+// at the DCO's swing coupled onto the tail gate.
+void estimate_ilfd_ranges(const Settings& settings, double dco_common, const IlfdLaw& law, Tables& tables, CharacteriseReport& report) {
+    double mean_output = 0.0;
+    for (double frequency : law.frequency) mean_output += frequency / 32.0;
+    const auto sweeps = sweep_ilfd(settings, dco_common, mean_output, report);
+    const auto pair = hb::fit_pair(hb::read_sweep(sweeps.pair_path));
+    const auto tail = hb::fit_tail(hb::read_sweep(sweeps.tail_path));
+    const double amplitude = 0.5 * tables.dco_swing * sweeps.coupling;
+    tables.ilfd.clear();
+    for (int code = 0; code < 16; ++code) {
+        const auto tank = hb::tank_with_resistance(0.5 * law.frequency[code], sweeps.inductance, hb::resistance_from_swing(pair, law.swing[code]));
+        tables.ilfd.push_back(hb::ilfd_point(code, hb::locking_range(tank, pair, tail, amplitude, 2, 2)));
+    }
+    tables.ilfd_swing = tables.dco_swing;
+    const auto& centre = tables.ilfd.at(nearest_code(coded(law.frequency), 3.2e9));
+    figure(report, "ilfd_lock_below_pct", (1.0 - centre.lock_low / centre.free_running) * 100.0);
+    figure(report, "ilfd_lock_above_pct", (centre.lock_high / centre.free_running - 1.0) * 100.0);
+    figure(report, "ilfd_tail_gate_v", amplitude);
+    figure(report, "ilfd_coil_nh", sweeps.inductance * 1e9);
 }
 
 // ---------------------------------------------------------------------------------------------
@@ -473,13 +674,14 @@ void measure_detector(const Settings& settings, const CharacteriseOptions& optio
     note("detector run starts");
 
     SpiceSession session(deck_path, settings.folder + "/characterise_detector.log");
-    session.command("save v(early) v(ref) v(xdut.ip_buffered)");
-    Windows run(session, settings.folder + "/characterise_detector_wave.txt", "v(early) v(xdut.ip_buffered)", detector_step);
+    session.command("save v(early) v(ref) v(xdut.ip_b) v(xdut.ip_buffered)");
+    Windows run(session, settings.folder + "/characterise_detector_wave.txt", "v(early) v(xdut.ip_b) v(xdut.ip_buffered)", detector_step);
 
     struct Outcome {
         bool early = false;
         std::optional<double> decision;  // s after the reference edge
-        double slope = 0.0;              // V/s of the buffered divided clock at half supply
+        double slope_first = 0.0;        // V/s, magnitude, first buffer stage at half supply
+        double slope_second = 0.0;       // V/s, second stage
     };
     int trial = 0;
     bool state = false;
@@ -507,20 +709,25 @@ void measure_detector(const Settings& settings, const CharacteriseOptions& optio
             if (!outcome.decision) throw std::runtime_error("detector output changed with no settled edge");
         }
         state = outcome.early;
-        const auto buffered = rising_crossings(wave.time, wave.columns[1], 0.5 * settings.vdd, 0.1);
-        for (double edge : buffered) {
-            if (edge > rise - 0.2e-9 && edge < rise + 1e-9) {
-                const double before = sample_at(wave.time, wave.columns[1], edge - 2e-12);
-                const double after = sample_at(wave.time, wave.columns[1], edge + 2e-12);
-                outcome.slope = (after - before) / 4e-12;
+        // slopes at half supply: the first stage falls and the second rises after the divided edge
+        auto slope = [&](const std::vector<double>& signal, double sign) {
+            std::vector<double> oriented(signal.size());
+            for (std::size_t index = 0; index < signal.size(); ++index) oriented[index] = sign * signal[index];
+            for (double edge : rising_crossings(wave.time, oriented, sign * 0.5 * settings.vdd, 0.1)) {
+                if (edge > rise - 0.2e-9 && edge < rise + 1e-9) {
+                    return (sample_at(wave.time, oriented, edge + 2e-12) - sample_at(wave.time, oriented, edge - 2e-12)) / 4e-12;
+                }
             }
-        }
+            return 0.0;
+        };
+        outcome.slope_first = slope(wave.columns[1], -1.0);
+        outcome.slope_second = slope(wave.columns[2], 1.0);
         return outcome;
     };
 
     // start with a late decision, then bisect the flip point
     attempt(-detector_span);
-    std::vector<Trial> trials;
+    std::vector<Decision> trials;
     double low = -detector_span;
     double high = detector_span;
     for (int count = 0; count < options.detector_halvings; ++count) {
@@ -530,7 +737,7 @@ void measure_detector(const Settings& settings, const CharacteriseOptions& optio
         (outcome.early ? high : low) = middle;
     }
     trials.push_back({-detector_span, false});
-    const double flip = flip_lead(trials);
+    const double flip = flip_point(trials);
 
     // decision times near and far from the flip point, each from the opposite state
     DecisionTimes times;
@@ -549,22 +756,19 @@ void measure_detector(const Settings& settings, const CharacteriseOptions& optio
     times.far_early = *timed(flip + times.far_distance, true).decision;
     times.far_late = *timed(flip - times.far_distance, false).decision;
     const auto timing = detector_timing(times, 0.5 * reference_period);
-    if (!(near_early.slope > 0.0)) throw std::runtime_error("no rising edge of the buffered divided clock in the timed trial");
+    if (!(near_early.slope_first > 0.0) || !(near_early.slope_second > 0.0)) {
+        throw std::runtime_error("no edge of the divided clock's buffer stages in the timed trial");
+    }
 
-    // input noise: the data buffer's output noise at its switching point over its slope
+    // input noise: each buffer node's noise at rest (about kT/C) over its slope in the edge, two
+    // stages a path, and two matched paths (reference and divided) adding in power; the StrongARM's
+    // own noise is left out
     session.command("delete all");
-    const auto sweep = session.command("dc voffset 0 " + number(settings.vdd) + " 0.005\nwrdata " + settings.folder +
-                                       "/characterise_detector_dc.txt v(xdut.ip_buffered)");
-    (void)sweep;
-    const auto transfer = read_waveform(settings.folder + "/characterise_detector_dc.txt");
-    const auto threshold = rising_crossings(transfer.time, transfer.columns[0], 0.5 * settings.vdd, 0.0);
-    if (threshold.size() != 1) throw std::runtime_error("buffered divided clock crosses half supply " + std::to_string(threshold.size()) + " times in the sweep");
-    session.command("alter voffset dc = " + number(threshold.front()));
-    const auto noise = session.command("noise v(xdut.ip_buffered) voffset dec 20 1e6 1e11\nsetplot noise2\nprint onoise_total");
-    const double output_noise = printed_value(noise, "onoise_total");
-    // two matched paths, reference and divided, add in power
-    tables.detector_noise = std::sqrt(2.0) * output_noise / near_early.slope;
-
+    const double noise_first = printed_value(session.command("noise v(xdut.ip_b) voffset dec 20 1e6 1e12\nprint onoise_total"), "onoise_total");
+    const double noise_second =
+        printed_value(session.command("noise v(xdut.ip_buffered) voffset dec 20 1e6 1e12\nprint onoise_total"), "onoise_total");
+    const double path = std::hypot(noise_first / near_early.slope_first, noise_second / near_early.slope_second);
+    tables.detector_noise = std::sqrt(2.0) * path;
     tables.detector_offset = -flip;
     tables.detector_latency = timing.latency;
     tables.detector_window = timing.window;
@@ -574,8 +778,10 @@ void measure_detector(const Settings& settings, const CharacteriseOptions& optio
     figure(report, "detector_tau_ps", timing.tau * 1e12);
     figure(report, "detector_window_s", tables.detector_window);
     figure(report, "detector_noise_fs", tables.detector_noise * 1e15);
-    figure(report, "detector_buffer_noise_mv", output_noise * 1e3);
-    figure(report, "detector_threshold_v", threshold.front());
+    figure(report, "detector_node_noise_first_mv", noise_first * 1e3);
+    figure(report, "detector_node_noise_second_mv", noise_second * 1e3);
+    figure(report, "detector_slope_first_v_per_ps", near_early.slope_first * 1e-12);
+    figure(report, "detector_slope_second_v_per_ps", near_early.slope_second * 1e-12);
     record(report, "detector", trial + 2, session.finish());
 }
 
@@ -622,7 +828,8 @@ void measure_checker(const Settings& settings, double dco_common, double ilfd_sw
 
     SpiceSession session(deck_path, settings.folder + "/characterise_checker.log");
     session.command("save v(slip) v(filter_p) v(filter_n)");
-    Windows run(session, settings.folder + "/characterise_checker_wave.txt", "v(slip) v(filter_p)-v(filter_n)", 12.5e-12);
+    // the trip search has no fast signal, so its run takes long steps; the beat gets a run of its own
+    Windows run(session, settings.folder + "/characterise_checker_wave.txt", "v(slip) v(filter_p)-v(filter_n)", trip_step);
 
     // comparator state 5.5 ns after each reference edge (edges at 2.5 ns + k x 10 ns)
     int cycle = 0;
@@ -635,25 +842,24 @@ void measure_checker(const Settings& settings, double dco_common, double ilfd_sw
         const auto wave = run.window(sample - run.time(), 0.0, from, to);
         return sample_at(wave.time, wave.columns[0], sample) > 0.5 * settings.vdd;
     };
-    Staircase staircase;
-    const double level_step = 0.25e-3;
-    const int step_limit = 80;
-    state_after(-16e-3);
-    state_after(-16e-3);
-    double level = -4e-3;
-    for (int count = 0; count < step_limit; ++count, level += level_step) {
-        staircase.rising.push_back(level);
-        staircase.rising_state.push_back(state_after(level));
-        if (staircase.rising_state.back()) break;
-    }
-    for (int count = 0; count < step_limit; ++count, level -= level_step) {
-        staircase.falling.push_back(level);
-        staircase.falling_state.push_back(state_after(level));
-        if (!staircase.falling_state.back()) break;
-    }
-    const auto trips = staircase_trips(staircase);
-    tables.checker_hysteresis = trips.hysteresis();
-    const int staircase_steps = cycle;
+
+    // each trip by bisection, every probe one cycle after a cycle that clears or sets the output
+    auto trip = [&](double from_state, double low, double high) {
+        std::vector<Decision> trials;
+        for (int count = 0; count < trip_halvings; ++count) {
+            state_after(from_state);
+            const double middle = 0.5 * (low + high);
+            const bool set = state_after(middle);
+            trials.push_back({middle, set});
+            (set ? high : low) = middle;
+        }
+        return flip_point(trials);
+    };
+    if (state_after(-trip_span) || state_after(-trip_span)) throw std::runtime_error("comparator set at -" + number(trip_span * 1e3) + " mV");
+    const double up = trip(-trip_span, -trip_span, trip_span);
+    const double down = trip(trip_span, -trip_span, trip_span);
+    tables.checker_hysteresis = up - down;
+    const int trip_cycles = cycle;
 
     // beat: DCO at its swing, ILFD stand-in 1 % off half the DCO
     session.command("alter vlevel dc = 0");
@@ -666,7 +872,8 @@ void measure_checker(const Settings& settings, double dco_common, double ilfd_sw
     session.command("alter @vilfd_n[sin] = [ " + number(settings.vdd) + " " + number(ilfd) + " " + number(beat_frequency) + " 0 0 180 ]");
     double from = 0.0;
     double to = 0.0;
-    const auto wave = run.window(30e-9, 1.1 / (beat_frequency - 1.6e9), from, to);
+    Windows beat(session, settings.folder + "/characterise_checker_beat.txt", "v(slip) v(filter_p)-v(filter_n)", step);
+    const auto wave = beat.window(beat_settle, 1.1 / (beat_frequency - 1.6e9), from, to);
     tables.checker_beat_swing = half_swing(wave.time, wave.columns[1], from, to);
 
     // filter corner with the chain at rest
@@ -682,10 +889,10 @@ void measure_checker(const Settings& settings, double dco_common, double ilfd_sw
     tables.checker_filter_corner = corner_frequency(sweep.columns.at(0), sweep.columns.at(1));
 
     figure(report, "checker_hysteresis_mv", tables.checker_hysteresis * 1e3);
-    figure(report, "checker_offset_mv", trips.offset() * 1e3);
+    figure(report, "checker_offset_mv", 0.5 * (up + down) * 1e3);
     figure(report, "checker_beat_mv", tables.checker_beat_swing * 1e3);
     figure(report, "checker_corner_mhz", tables.checker_filter_corner * 1e-6);
-    record(report, "checker", staircase_steps + 2, session.finish());
+    record(report, "checker", trip_cycles + beat.count() + 1, session.finish());
 }
 
 }  // namespace
@@ -702,13 +909,11 @@ Tables characterise(const Settings& settings, const CharacteriseOptions& options
     tables.origin = "tubil_model model at corner " + settings.corner + ", every block as transistors";
 
     measure_detector(settings, options, tables, out);
-    const auto dco = measure_dco(settings, options, tables, out);
-    measure_ilfd(settings, options, dco.common, tables, out);
-    double ilfd_swing = 0.0;
-    for (const auto& [name, value] : out.figures) {
-        if (name == "ilfd_free_swing_v") ilfd_swing = value;
-    }
-    measure_checker(settings, dco.common, ilfd_swing, tables, out);
+    const auto law = measure_ilfd_law(settings, out);
+    const auto dco = measure_dco(settings, options, law.frequency, tables, out);
+    measure_divider_delay(settings, dco.common, law, tables, out);
+    estimate_ilfd_ranges(settings, dco.common, law, tables, out);
+    measure_checker(settings, dco.common, *std::max_element(law.swing.begin(), law.swing.end()), tables, out);
     return tables;
 }
 

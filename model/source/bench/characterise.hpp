@@ -27,11 +27,10 @@ struct CharacteriseReport {
 
 // Counts of the characterisation; every limit is a count, never a time.
 struct CharacteriseOptions {
-    int band_stride = 4;                          // bands 0, stride, ... and 63 at fine 64
-    int rail_stride = 8;                          // the same at fine 0 and 127
+    int band_stride = 6;                          // bands 0, stride, ... and 63 at fine 0 and 127
+    int middle_stride = 12;                       // of those, bands also measured at fine 64
     std::vector<int> law_codes = {0, 16, 32, 48, 64, 80, 96, 112, 127};  // fine law at the middle band
     int middle_band = 32;
-    std::vector<int> range_codes = {0, 15};       // ILFD codes whose locking edges are searched
     int detector_halvings = 14;
 };
 

@@ -3,15 +3,11 @@
 // ==============================================================================================
 #pragma once
 
-#include <optional>
 #include <utility>
 #include <vector>
 
-#include "model/tables.hpp"
-
 namespace tubil::blocks {
 
-using tubil::IlfdPoint;
 
 // ---------------------------------------------------------------------------------------------
 // DCO tank
@@ -38,26 +34,27 @@ struct LeesonInputs {
 // carrier power P = V^2 / (2 Rp). dBc/Hz.
 double leeson_phase_noise(const LeesonInputs& inputs);
 
-// Highest frequency at which a noise density is twice its value at the sweep's top, taken as
-// the white floor; interpolated in log frequency and density. Throws when the density at the
-// bottom is under twice the floor, or the sweep is empty, uneven, unsorted or not positive.
+// Highest frequency at which a noise density (V/sqrt(Hz)) is sqrt(2) times its value at the
+// sweep's top, taken as the white floor: there the 1/f power equals the white power. Interpolated
+// in log frequency and density. Throws when the density at the bottom is under that level, or the
+// sweep is empty, uneven, unsorted or not positive.
 double flicker_corner(const std::vector<double>& frequency, const std::vector<double>& density);
 
 // ---------------------------------------------------------------------------------------------
 // Detector
 // ---------------------------------------------------------------------------------------------
 
-// One detector trial: lead of the divided edge over the reference edge (s) and the decision
-// (true for early).
-struct Trial {
-    double lead = 0.0;
-    bool early = false;
+// One trial of a decision against its input: for the detector the lead of the divided edge over
+// the reference edge (s) and early; for the comparator the input (V) and its output set.
+struct Decision {
+    double input = 0.0;
+    bool high = false;
 };
 
-// Lead at which the decision flips: midpoint of the largest lead decided late and the smallest
-// decided early. Throws when a lead decided early lies below one decided late, or when only one
+// Input at which the decision flips: midpoint of the largest input decided low and the smallest
+// decided high. Throws when an input decided high lies below one decided low, or when only one
 // decision was seen.
-double flip_lead(const std::vector<Trial>& trials);
+double flip_point(const std::vector<Decision>& trials);
 
 // Decision times (s, reference edge to the settled output) at a near and a far distance from
 // the flip point, on each side.
@@ -89,67 +86,7 @@ DetectorTiming detector_timing(const DecisionTimes& times, double available);
 // log frequency. Throws when it never does or the sweep is empty, uneven or unsorted.
 double corner_frequency(const std::vector<double>& frequency, const std::vector<double>& gain);
 
-// Staircase levels applied and the comparator state after each. Trip up is the first level that
-// sets the output in the rising part, trip down the first that clears it in the falling part.
-struct Staircase {
-    std::vector<double> rising;
-    std::vector<bool> rising_state;
-    std::vector<double> falling;
-    std::vector<bool> falling_state;
-};
-
-struct Trips {
-    double up = 0.0;
-    double down = 0.0;
-    double hysteresis() const { return up - down; }
-    double offset() const { return 0.5 * (up + down); }
-};
-
-// Throws when a part never trips or starts in the wrong state.
-Trips staircase_trips(const Staircase& staircase);
-
 // Mean time from each output edge back to the latest input edge before it.
 double mean_delay(const std::vector<double>& input_edges, const std::vector<double>& output_edges);
-
-// ---------------------------------------------------------------------------------------------
-// ILFD locking edges
-// ---------------------------------------------------------------------------------------------
-
-// Search of one locking edge, outward from the centre in relative steps: coarse steps to the
-// first unlocked probe, then halvings of the bracket. The edge is the last locked offset, a
-// lower bound within the last bracket.
-class EdgeSearch {
-public:
-    EdgeSearch(double first, double step, int coarse_limit, int halvings);
-
-    std::optional<double> next() const;  // relative offset to probe, none when done
-    void record(bool locked);
-    double edge() const;                 // throws when even the first probe did not lock
-    int probes() const { return probes_; }
-
-private:
-    double first_;
-    double step_;
-    int coarse_limit_;
-    int halvings_;
-    double locked_ = -1.0;
-    double unlocked_ = -1.0;
-    int coarse_ = 0;
-    int halved_ = 0;
-    int probes_ = 0;
-    bool done_ = false;
-};
-
-// Relative extents measured about twice the free-running output of a trim code.
-struct MeasuredRange {
-    int code = 0;
-    double below = 0.0;  // fraction of the centre
-    double above = 0.0;
-};
-
-// Locking edges of every code from its free-running frequency (Hz of DCO, twice the output) and
-// the relative extents measured at one or more codes, interpolated linearly in code and held
-// beyond the ends. Throws on no measured code or a free-running frequency that is not positive.
-std::vector<IlfdPoint> scaled_ranges(const std::vector<double>& free_running, const std::vector<MeasuredRange>& measured);
 
 }  // namespace tubil::blocks

@@ -24,25 +24,6 @@ void low_pass(double corner, std::vector<double>& frequency, std::vector<double>
 // Latch decision time t = t0 + tau ln(1 ps / distance), with t0 at 1 ps.
 double decision(double at_1ps, double tau, double distance) { return at_1ps + tau * std::log(1e-12 / distance); }
 
-// Comparator with trip levels up and down, stepped through a staircase from clear.
-Staircase comparator_staircase(double up, double down, double start, double step) {
-    Staircase staircase;
-    bool state = false;
-    double level = start;
-    for (int count = 0; count < 200 && !state; ++count, level += step) {
-        state = level >= up - 1e-9;
-        staircase.rising.push_back(level);
-        staircase.rising_state.push_back(state);
-    }
-    level -= step;
-    for (int count = 0; count < 200 && state; ++count, level -= step) {
-        state = !(level <= down + 1e-9);
-        staircase.falling.push_back(level);
-        staircase.falling_state.push_back(state);
-    }
-    return staircase;
-}
-
 }  // namespace
 
 // ---------------------------------------------------------------------------------------------
@@ -86,8 +67,10 @@ TEST_CASE("flicker corner of a 1/f plus white density") {
         frequency.push_back(hertz);
         density.push_back(1e-9 * std::sqrt(1.0 + 200e3 / hertz));  // V/sqrt(Hz)
     }
-    // density twice the floor where 1 + fc / f = 4: f = 200 kHz / 3
-    check::near(flicker_corner(frequency, density) / (200e3 / 3.0), 1.0, 0.02, "corner");
+    // 1/f power equals the white power at 200 kHz, where the density is sqrt(2) times the floor
+    check::near(flicker_corner(frequency, density) / 200e3, 1.0, 0.03, "corner");
+    for (auto& value : density) value *= 3.0;
+    check::near(flicker_corner(frequency, density) / 200e3, 1.0, 0.03, "corner independent of the scale");
     auto white = density;
     for (auto& value : white) value = 1e-9;
     check::throws([&] { flicker_corner(frequency, white); }, "no corner in a white density");
@@ -99,17 +82,37 @@ TEST_CASE("flicker corner of a 1/f plus white density") {
 // Detector
 // ---------------------------------------------------------------------------------------------
 
-TEST_CASE("flip lead between the decisions, in either order") {
-    const std::vector<Trial> trials = {{-300e-12, false}, {0.0, true}, {-150e-12, false}, {-75e-12, false}, {-37.5e-12, true}};
-    check::near(flip_lead(trials), -56.25e-12, 1e-16, "midpoint of -75 and -37.5 ps");
-    const std::vector<Trial> reversed(trials.rbegin(), trials.rend());
-    check::near(flip_lead(reversed), -56.25e-12, 1e-16, "same in reverse order");
+TEST_CASE("flip point between the decisions, in either order") {
+    const std::vector<Decision> trials = {{-300e-12, false}, {0.0, true}, {-150e-12, false}, {-75e-12, false}, {-37.5e-12, true}};
+    check::near(flip_point(trials), -56.25e-12, 1e-16, "midpoint of -75 and -37.5 ps");
+    const std::vector<Decision> reversed(trials.rbegin(), trials.rend());
+    check::near(flip_point(reversed), -56.25e-12, 1e-16, "same in reverse order");
 }
 
-TEST_CASE("flip lead fails on one decision or a crossed pair") {
-    check::throws([] { flip_lead({{-10e-12, false}, {10e-12, false}}); }, "only late");
-    check::throws([] { flip_lead({{-10e-12, true}, {10e-12, false}}); }, "early below late");
-    check::throws([] { flip_lead({{NAN, true}, {10e-12, false}}); }, "lead not a number");
+TEST_CASE("comparator trips by bisection give hysteresis and offset with their signs") {
+    // set from clear at +6 mV, cleared from set at -5 mV
+    auto bisect = [](double trip, double low, double high) {
+        std::vector<Decision> trials;
+        for (int count = 0; count < 12; ++count) {
+            const double middle = 0.5 * (low + high);
+            const bool set = middle >= trip;
+            trials.push_back({middle, set});
+            (set ? high : low) = middle;
+        }
+        return flip_point(trials);
+    };
+    const double up = bisect(6e-3, 0.0, 16e-3);
+    const double down = bisect(-5e-3, -16e-3, 0.0);
+    check::near(up, 6e-3, 0.01e-3, "trip up");
+    check::near(down, -5e-3, 0.01e-3, "trip down");
+    check::near(up - down, 11e-3, 0.02e-3, "hysteresis");
+    check::near(0.5 * (up + down), 0.5e-3, 0.01e-3, "offset keeps its sign");
+}
+
+TEST_CASE("flip point fails on one decision or a crossed pair") {
+    check::throws([] { flip_point({{-10e-12, false}, {10e-12, false}}); }, "only low");
+    check::throws([] { flip_point({{-10e-12, true}, {10e-12, false}}); }, "high below low");
+    check::throws([] { flip_point({{NAN, true}, {10e-12, false}}); }, "input not a number");
 }
 
 TEST_CASE("detector timing takes the slower side, in either order") {
@@ -178,30 +181,6 @@ TEST_CASE("corner fails on a garbled, flat or missing sweep file") {
     check::throws([] { read_waveform("tests/cases/characterise-gain-missing.txt"); }, "missing file");
 }
 
-TEST_CASE("comparator trips and hysteresis from a staircase") {
-    const auto trips = staircase_trips(comparator_staircase(6e-3, -5e-3, -4e-3, 0.25e-3));
-    check::near(trips.up, 6e-3, 1e-9, "trip up");
-    check::near(trips.down, -5e-3, 1e-9, "trip down");
-    check::near(trips.hysteresis(), 11e-3, 1e-9, "hysteresis");
-    check::near(trips.offset(), 0.5e-3, 1e-9, "offset keeps its sign");
-    const auto mirrored = staircase_trips(comparator_staircase(5e-3, -6e-3, -8e-3, 0.25e-3));
-    check::near(mirrored.offset(), -0.5e-3, 1e-9, "negative offset");
-}
-
-TEST_CASE("comparator staircase fails on a wrong start or no trip") {
-    auto staircase = comparator_staircase(6e-3, -5e-3, -4e-3, 0.25e-3);
-    auto wrong_start = staircase;
-    wrong_start.rising_state.front() = true;
-    check::throws([&] { staircase_trips(wrong_start); }, "set at the start");
-    auto never = staircase;
-    for (std::size_t index = 0; index < never.rising_state.size(); ++index) never.rising_state[index] = false;
-    never.falling_state.front() = true;
-    check::throws([&] { staircase_trips(never); }, "never set");
-    auto uneven = staircase;
-    uneven.falling.pop_back();
-    check::throws([&] { staircase_trips(uneven); }, "uneven");
-}
-
 TEST_CASE("mean delay of a divided output") {
     std::vector<double> input;
     std::vector<double> output;
@@ -212,47 +191,4 @@ TEST_CASE("mean delay of a divided output") {
     for (double edge : output) late.push_back(edge + 100e-12);
     check::near(mean_delay(input, late), 200e-12, 1e-16, "200 ps");
     check::throws([&] { mean_delay(input, {0.5e-9}); }, "no output edge after an input edge");
-}
-
-// ---------------------------------------------------------------------------------------------
-// ILFD locking edges
-// ---------------------------------------------------------------------------------------------
-
-TEST_CASE("edge search brackets a known edge from below") {
-    for (double edge : {0.033, 0.052, 0.018}) {
-        EdgeSearch search(0.01, 0.015, 5, 3);
-        while (auto offset = search.next()) search.record(*offset <= edge);
-        check::that(search.edge() <= edge, "edge is a lower bound");
-        check::that(edge - search.edge() <= 0.015 / 8.0 + 1e-12, "within the last bracket");
-        check::that(search.probes() <= 8, "bounded probes");
-    }
-}
-
-TEST_CASE("edge search fails when the first probe does not lock") {
-    EdgeSearch search(0.01, 0.015, 5, 3);
-    while (auto offset = search.next()) search.record(false);
-    check::throws([&] { search.edge(); }, "no locked probe");
-}
-
-TEST_CASE("locking ranges scaled between measured codes, in either order") {
-    std::vector<double> free_running;
-    for (int code = 0; code < 16; ++code) free_running.push_back(3.04e9 + code * 0.02e9);
-    const std::vector<MeasuredRange> measured = {{0, 0.02, 0.03}, {15, 0.04, 0.05}};
-    const auto points = scaled_ranges(free_running, measured);
-    check::that(points.size() == 16, "every code");
-    check::near(points[5].lock_low, free_running[5] * (1.0 - (0.02 + 5.0 / 15.0 * 0.02)), 1.0, "interpolated low edge");
-    check::near(points[5].lock_high, free_running[5] * (1.0 + (0.03 + 5.0 / 15.0 * 0.02)), 1.0, "interpolated high edge");
-    check::that(points[5].lock_low < points[5].free_running && points[5].free_running < points[5].lock_high, "edges about the centre");
-    const std::vector<MeasuredRange> reversed = {measured[1], measured[0]};
-    check::near(scaled_ranges(free_running, reversed)[5].lock_low, points[5].lock_low, 1e-3, "order of the measured codes");
-    const auto one = scaled_ranges(free_running, {{8, 0.02, 0.03}});
-    check::near(one[0].lock_high, free_running[0] * 1.03, 1.0, "one code held at every code");
-}
-
-TEST_CASE("locking ranges fail on no measured code or a bad frequency") {
-    std::vector<double> free_running(16, 3.2e9);
-    check::throws([&] { scaled_ranges(free_running, {}); }, "nothing measured");
-    check::throws([&] { scaled_ranges(free_running, {{3, 0.02, 0.03}, {3, 0.02, 0.03}}); }, "code measured twice");
-    free_running[4] = 0.0;
-    check::throws([&] { scaled_ranges(free_running, {{3, 0.02, 0.03}}); }, "zero free-running frequency");
 }

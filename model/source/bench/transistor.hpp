@@ -54,8 +54,8 @@ TransistorFigures transistor_figures(const Waveform& wave, double vdd, int count
 
 struct TransistorOptions {
     int counted = 10;              // cycles for the count, the correction and the power
-    int after = 23;                // cycles after the step: return in about 13, then ten more
-    double start_error = 10e-12;   // first phase error from the settling run's lock point
+    int after = 30;                // cycles after the step: return in about 17, then ten more
+    double start_error = 5e-12;    // first phase error from the settling run's lock point
     double step = 20e-12;          // reference later from edge counted on
 };
 
@@ -69,8 +69,8 @@ struct TransistorRun {
 // about their preset common modes, 50 steps a DCO cycle. The run starts start_error from
 // lock_point (the settling run's, s), and the reference moves later by the step between the
 // counted cycles and the rest. The transistor divider's edges put the loop's own threshold
-// about 15 ps later than the settling run's lock point at tt (between 57 and 70 ps against
-// 48 ps), so a start 10 ps late of that lock point lies about 5 ps early of the threshold.
+// about 11 ps later than the settling run's lock point at tt (59.4 to 59.9 ps against 48.4 ps),
+// so a start 5 ps late of that lock point lies about 6 ps early of the threshold.
 TransistorRun run_transistor(const Settings& settings, const Preset& preset, const TransistorOptions& options, double lock_point);
 
 }  // namespace tubil

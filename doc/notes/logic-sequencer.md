@@ -214,3 +214,6 @@ The runs below were made on this change.
 | Reset test (Icarus) | `make -C rtl reset` | unknown_outputs = 0; a copy with div_rst_n's reset removed gave 1 |
 | Lint (Verilator -Wall) | `make -C rtl lint` | clean at both windows |
 | Timing | `make -C rtl timing` | note "Logic: decision path timing at the slow corner" |
+| Loop bench, tt, logic before the boost change | `signoff sim` of bench loop in a scratch copy of signoff/tubil.toml | settling run freq_err_ppm 0.631, lock 0.74 us; transistor run count 32, correction +1 |
+| Loop bench, tt, this logic | the same | settling run freq_err_ppm 0.681, lock 1.05 us; the transistor run (gear_override=1) ran to its end, and the bench stopped at its own check that the first phase error lay within 2 ps of the detector's threshold; its waveform shows 32 DCO cycles in each of its 34 divided cycles (counted by a hand script, not by the bench) |
+| Map figures | `signoff sim` of benches/dco.sp and benches/ilfd.sp at tt in a scratch configuration | section 8 |

@@ -403,9 +403,12 @@ module tubil_ctrl
     assign probe_bit      = 6'd1 << (3'd5 - probe);
     assign search_result  = probe_slow ? probe_band : search_band;
     // after the sixth probe the nearer of search_result and search_result + 1 is still open
-    assign seventh_band   = (probe_slow && probe_band != BAND_MAX) ? probe_band + 1'b1 : search_result;
+    assign seventh_band   = (probe_slow && probe_band != BAND_MAX) ? probe_band + 1'b1
+                                                                   : search_result;
+    // a tie keeps the lower band
     assign chosen_band    = probe_distance < last_distance  ? probe_band
-                          : probe_distance == last_distance ? (probe_band < last_band ? probe_band : last_band)
+                          : probe_distance > last_distance  ? last_band
+                          : probe_band < last_band          ? probe_band
                           :                                   last_band;
 
     // centring arithmetic

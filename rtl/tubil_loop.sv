@@ -27,13 +27,13 @@ package tubil_loop;
         logic [3:0]                       ilfd;
         logic                             early_last;
         logic [RUN_BITS-1:0]              run_length;
-        logic                             run_past_lock;    // run_length >= RUN_LOCK
-        logic                             run_past_fine;    // run_length >= FINE_BOOST_RUN
-        logic                             run_past_boost;   // run_length >= BOOST_RUN
+        logic                             run_past_lock;       // run_length >= RUN_LOCK
+        logic                             run_past_fine;       // run_length >= FINE_BOOST_RUN
+        logic                             run_past_boost;      // run_length >= BOOST_RUN
         logic                             run_past_boost_two;  // run_length >= BOOST_RUN + RUN_LOCK
-        logic                             run_past_track;   // run_length >= RUN_TRACK - 1
+        logic                             run_past_track;      // run_length >= RUN_TRACK - 1
         logic [WINDOW_BITS-1:0]           window_count;
-        logic                             window_last;      // window_count is the window's last
+        logic                             window_last;         // window_count is the window's last
         logic [CODE_BITS+WINDOW_BITS-1:0] window_sum;
         logic                             tracking;   // gear, 1 tracking
         logic                             locked;

@@ -6,9 +6,9 @@ module tubil_loop_step
     import tubil_gains::FRACTION_BITS;
     import tubil_loop::*;
 #(
-    parameter int LOCK_WINDOW   = 256,
-    parameter int RELOCK_WINDOW = 128,
-    parameter int RUN_LOCK      = 8,
+    parameter int LOCK_WINDOW    = 256,
+    parameter int RELOCK_WINDOW  = 128,
+    parameter int RUN_LOCK       = 8,
     parameter int RUN_TRACK      = 32,
     parameter int FINE_BOOST_RUN = 16,
     parameter int BOOST_RUN      = 32
@@ -39,7 +39,7 @@ module tubil_loop_step
     if (RUN_TRACK <= RUN_LOCK || BOOST_RUN <= RUN_LOCK || FINE_BOOST_RUN < RUN_LOCK
         || FINE_BOOST_RUN > 62 || RUN_TRACK > 62
         || BOOST_RUN + RUN_LOCK > 62) begin : gen_run_check
-        $error("RUN_TRACK and BOOST_RUN must exceed RUN_LOCK and fit the run counter");
+        $error("run thresholds must reach RUN_LOCK and fit the run counter");
     end
 
     // -----------------------------------------------------------------------------------------
@@ -65,12 +65,12 @@ module tubil_loop_step
             run_next = state.run_length + 1'b1;
     end
 
-    assign same       = state.run_length != '0 && early == state.early_last;
-    assign long_run   = same && state.run_past_lock;
-    assign fine_boost = same && state.run_past_fine;
+    assign same          = state.run_length != '0 && early == state.early_last;
+    assign long_run      = same && state.run_past_lock;
+    assign fine_boost    = same && state.run_past_fine;
     assign boost_run     = same && state.run_past_boost;
     assign boost_two_run = same && state.run_past_boost_two;
-    assign track_run  = same && state.run_past_track;
+    assign track_run     = same && state.run_past_track;
 
     // -----------------------------------------------------------------------------------------
     // Lock and gear

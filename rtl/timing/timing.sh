@@ -21,10 +21,12 @@ LIBERTY="$LIBERTY" BUILD="$BUILD" sta -no_init -exit decision_path.tcl > "$BUILD
 grep -q '^decision_slack_ns = ' "$BUILD/sta.log" || { cat "$BUILD/sta.log"; exit 1; }
 
 # totals of the design hierarchy, the select included
-cells=$(awk '/=== design hierarchy ===/ { top = 1 } top && $NF == "cells" { print $1; exit }' "$BUILD/cells.txt")
+cells=$(awk '/=== design hierarchy ===/ { top = 1 } top && $NF == "cells" { print $1; exit }' \
+    "$BUILD/cells.txt")
 area=$(awk '/Chip area for top module/ { print $NF; exit }' "$BUILD/cells.txt")
 test -n "$cells" && test -n "$area"
 echo "cells = $cells"
 echo "area_um2 = $area"
-grep -E '^(decision_slack_ns|decision_slack_driven_ns|worst_setup_slack_ns|worst_hold_slack_ns) = ' "$BUILD/sta.log"
+grep -E '^(decision_slack|decision_slack_driven|worst_setup_slack|worst_hold_slack)_ns = ' \
+    "$BUILD/sta.log"
 echo "reports: $BUILD/sta.log, $BUILD/cells.txt"

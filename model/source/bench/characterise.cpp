@@ -69,7 +69,7 @@ constexpr int trip_halvings = 9;
 constexpr double beat_settle = 20e-9;
 constexpr double detector_edge = 50e-12;
 constexpr double detector_span = 300e-12;  // bisection from -span to +span
-constexpr double detector_step = 10e-12;
+constexpr double detector_step = 5e-12;  // latency 1.03 ns at 10 ps, 1.166 at 5 ps and 1.163 at 2 ps (tt)
 
 constexpr double offset_frequency = 1e6;
 
@@ -342,19 +342,16 @@ DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& optio
     };
 
 
-    // middle band: swing, tail current, enable shift from on, off, on against drift
+    // middle band: swing and tail current
     const int middle = options.middle_band;
     const auto first = measure(middle, 64, true);
     const double middle_gate = tail_gate;
     const double middle_drain = tail_drain;
-    const auto off = measure(middle, 64, false);
-    const auto second = measure(middle, 64, true);
-    tables.slip_enable_shift = 0.5 * (first.frequency + second.frequency) - off.frequency;
-    tables.dco_swing = 0.5 * (first.swing + second.swing);
+    tables.dco_swing = first.swing;
     // pfet drain current is negative (into the drain)
-    tables.dco_tail_current = std::fabs(0.5 * (first.current + second.current));
-    const double centre = 0.5 * (first.frequency + second.frequency);
-    const double common = 0.5 * (first.common + second.common);
+    tables.dco_tail_current = std::fabs(first.current);
+    const double centre = first.frequency;
+    const double common = first.common;
 
     // fine law at the middle band, then sparse bands in snake order at fine 0, 64 and 127
     frequency[{middle, 64}] = centre;
@@ -374,6 +371,11 @@ DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& optio
         upward = !upward;
     }
     for (const auto& [codes, value] : frequency) tables.dco.push_back({codes.first, codes.second, value});
+
+    // enable shift last, enabled then disabled: switching it on leaves a tail of several ns
+    const auto enabled = measure(middle, 64, true);
+    const auto disabled = measure(middle, 64, false);
+    tables.slip_enable_shift = enabled.frequency - disabled.frequency;
 
     // coil reactance at the centre frequency, from the coil alone
     session.command("delete all");

@@ -15,12 +15,6 @@
 #include "netlist.hpp"
 #include "settings.hpp"
 
-// Link model_rows weakly: the loop model's rows may not be built into this program yet, and then
-// the bench prints the characterisation alone and says so.
-namespace tubil {
-RowFigures model_rows(const Tables& tables, const RowOptions& options) __attribute__((weak));
-}
-
 using namespace tubil;
 
 namespace {
@@ -55,24 +49,20 @@ int run(const std::vector<std::string>& words) {
     for (const auto& [name, value] : report.figures) figure(name, value);
     figure("characterise_cpu_s", report.cpu_seconds);
 
-    int status = 0;
-    if (&model_rows == nullptr) {
-        std::cerr << "model: the loop model's rows are not in this program; characterisation only\n";
-    } else {
-        const auto rows = model_rows(tables, RowOptions{static_cast<std::uint64_t>(settings.seed > 0 ? settings.seed : 1), {97.5e6, 100.0e6, 102.5e6}});
-        for (const auto& line : rows.log) std::cerr << "model: " << line << "\n";
-        figure("cold_start_us", rows.cold_start_us);
-        figure("relock_us", rows.relock_us);
-        figure("bw_mhz", rows.bandwidth_mhz);
-        figure("dj_pp_ps", rows.deterministic_pp_ps);
-        figure("monitor_err_pct", std::fabs(rows.monitor_error_pct));
-        std::cerr << "model: random jitter is a first estimate from the tables' first estimate of the DCO's phase noise\n";
-        figure("rj_first_estimate_ps", rows.random_jitter_ps);
-        for (const auto& miss : rows.misses) std::cerr << "model: miss: " << miss << "\n";
-        if (!rows.misses.empty()) status = status_model_miss;
-    }
+    RowOptions options;
+    if (settings.seed > 0) options.seed = static_cast<std::uint64_t>(settings.seed);
+    const auto rows = model_rows(tables, options);
+    for (const auto& line : rows.log) std::cerr << "model: " << line << "\n";
+    figure("cold_start_us", rows.cold_start_us);
+    figure("relock_us", rows.relock_us);
+    figure("bw_mhz", rows.bandwidth_mhz);
+    figure("dj_pp_ps", rows.deterministic_pp_ps);
+    figure("monitor_err_pct", std::fabs(rows.monitor_error_pct));
+    std::cerr << "model: random jitter is a first estimate from the tables' first estimate of the DCO's phase noise\n";
+    figure("rj_first_estimate_ps", rows.random_jitter_ps);
+    for (const auto& miss : rows.misses) std::cerr << "model: miss: " << miss << "\n";
     figure("cpu_s", process_cpu_seconds());
-    return status;
+    return rows.misses.empty() ? 0 : status_model_miss;
 }
 
 const CommandRegistration model_command("model", "model bench: characterise every block at the corner, then the loop model's rows",

@@ -1,0 +1,161 @@
+# Block characterisation for the loop model
+
+## 1. Design
+
+`tubil_model model` (bench `model`) measures every block of the loop at the corner that signoff
+gives, writes the loop model's tables to `$SIGNOFF_DIR/tables.txt` and runs the model's rows on
+them. The blocks are the schematic netlists of `$SIGNOFF_NETLIST` with the kit through
+`$SIGNOFF_HEADER`; nothing is taken from another bench or an earlier run. The same function,
+`characterise()` in model/source/bench/characterise.hpp, also feeds the loop bench.
+
+Each block is one ngspice process, and each process holds one transient that is stopped at the end
+of a probe window, changed by `alter` and resumed. Every limit is a count: windows, trials,
+halvings and sweep points. The time step is at most 6.25 ps (50 steps a DCO cycle at 3.2 GHz)
+wherever a frequency or a DCO-rate signal is measured. Any ngspice error line, failed analysis,
+missing vector, a window without oscillation or an unlocked ILFD in the delay run throws, and the
+command exits 1.
+
+The processes are listed below, in the order they run.
+
+| Run | Circuit | Probes | Figures for the tables |
+|---|---|---|---|
+| detector | bbpd; reference and divided clock through 200 Ohm drivers, 50 ps edges; 10 fF on early | 22 trials of 10 ns, two noise analyses | offset, latency, metastability window, noise |
+| ILFD | ILFD, coil_ilfd, div2_cml, slip_xor b input; cml2cmos and div8_tspc held unpowered; drive off | 16 windows | free-running frequency and swing of every trim code |
+| DCO | dco_assembly with the ILFD (its trim following the DCO), slip_div2 and outbuf as loads, as in the loop | 40 codes in about 46 windows, one AC point, one noise analysis | frequency table, swing, tail current, tank Q, phase noise, flicker corner, slip_div2 enable shift |
+| prescaler | the ILFD deck with cml2cmos and div8_tspc powered, driven at 3.2 GHz at the DCO's swing | one window | divider delay |
+| ILFD sweeps | a copy of the ILFD with its drains held by sources; coil_ilfd alone | two DC sweeps, two AC points | pair and tail sweeps, injection coupling, coil inductance, then the harmonic-balance locking range of every code |
+| checker | slip_div2, slip_xor, slip_filter, slip_comp; DCO and ILFD tanks as sines behind 250 and 200 Ohm | 38 reference cycles, one beat run, one AC sweep | comparator hysteresis, beat level, filter corner |
+
+## 2. DCO
+
+The DCO is measured with its loop loads: the ILFD in its own coil, slip_div2 (enable from a
+1 kOhm driver), outbuf into 100 fF a side, and wire estimates of 30 fF on the ILFD outputs and
+10 fF on slip_div2's. A 0.8 pC differential kick starts the tank and a 0.4 pC kick the ILFD; the
+first window waits 20 ns for the ILFD to start. Each window is 2 ns (6.4 cycles) and its frequency
+is the mean over the rising zero crossings of tp − tn inside it.
+
+A band change settles in 5 ns before the next window, a fine change in 2 ns and a change of
+slip_div2's enable in 10 ns. These settling times were read from the frequency over the whole run
+at tt, in 2-cycle steps: a band change takes up to 4 ns through the bank's bit buffers and bias
+resistors (with 1 ns of settling, band 0 read 3.16 GHz right after band 32, its own value being
+3.00 GHz), and the enable's move of the DCO has a tail of a few ns (with 2 ns of settling the
+enable shift read −0.87 MHz; the trace shows about −1.7 MHz).
+
+The ILFD's trim code follows the DCO, as the logic sets it from the band. At a fixed trim of 8
+the ILFD is off lock at the low and high bands, beats, and pulls the DCO by up to 10 MHz: band 0
+read 2.98, 2.99 and 3.00 GHz at fine 64, 127 and 0. The ILFD run therefore comes first. At each
+band change the trim moves to the code whose free-running frequency lies nearest the DCO's
+expected frequency (linear in band through the bands measured at that fine code), but only when
+that code is 3 or more away, since each move disturbs the ILFD: a trim bit that switches leaves
+its floating plates to settle through 22 kOhm, about 15 ns for the MSB. The wait after a move is
+3, 4, 8 or 15 ns by the largest bit that changed, plus 5 ns for the ILFD to pull in. A window whose
+ILFD output is not half the DCO's within 0.2 % is measured again at the code nearest the measured
+frequency, at most twice; one whose ILFD still does not follow is kept and counted
+(dco_unfollowed_windows).
+
+The codes measured are listed below.
+
+| Set | Codes | Use in the model |
+|---|---|---|
+| Middle band | band 32 at fine 0, 16, 32, 48, 64, 80, 96, 112, 127 | the fine law's shape |
+| Rails | bands 0, 6, 12, ..., 60 and 63 at fine 0 and 127, in snake order | interpolated along fine and between bands |
+| Middle code | bands 0, 12, 24, 36, 48, 60 and 63 at fine 64 | band search at fine 64 |
+| slip_div2 enable | band 32, fine 64, enabled then disabled, after every other code | enable shift |
+
+The enable shift is measured last, enabled then disabled, because switching slip_div2 on leaves a
+tail of several ns (5 to 6 ns time constant at tt) while switching it off settles in 2 ns. An
+earlier order, enabled, disabled and enabled again with the two enabled windows averaged, read
+−1.36 MHz against the −1.68 MHz of the first two windows.
+
+The swing is the differential peak and the tail current the mean drain current of the tail device
+(xm_tail in dco_core), both over the first window, at band 32, fine 64, 20 ns after the start.
+
+The tank Q, the phase noise and the flicker corner are first estimates:
+
+- Tank resistance: the tail current switched fully from side to side has a fundamental of 4I/π,
+  so Rp = πV/(4I) for the differential peak V.
+- Inductance: a second coil_dco instance, alone in the deck, gives its differential reactance at
+  the middle band's frequency by one AC point; L = X/ω. Its Q (X/R) is printed as dco_coil_q.
+- Loaded tank Q = Rp/(ωL).
+- Phase noise at 1 MHz: Leeson's form without its flicker term,
+  L = 10 log10(2FkT/P · (f0/(2Q·Δf))²) with P = V²/(2Rp) and a noise factor F = 2 (tank and pair
+  noise taken equal). It leaves out the tail's noise and the cyclostationary weighting.
+- Flicker corner: a copy of xm_tail (its line read from dco_core in the netlist), biased at the tail
+  gate's and drain's mean voltages over the middle-band window, drives 100 Ohm; the corner is the
+  frequency at which its drain noise density is √2 times its value at 1 GHz, where the 1/f power
+  equals the white power. This is the device's corner, not the DCO's 1/f³ corner, which the
+  impulse sensitivity function sets.
+
+## 3. Detector
+
+The divided clock's edges come from a B source whose rise and fall times are node voltages
+(ns) set between trials, so that every trial is one reference cycle (10 ns) of one transient at
+a 5 ps step limit: at 10 ps the latency read 1.03 ns against 1.166 ns at 5 ps and 1.163 ns at 2 ps
+(tt), while the offset moved by 0.2 ps. The divided clock rises at the reference edge less the lead and falls 5 ns
+later; its complement is supply less it. The decision is the level of early 0.1 ns before the
+reference's falling edge, where the logic samples it.
+
+- Offset: 14 halvings of the lead from ±300 ps (0.04 ps). The table's offset is the divided edge
+  less the reference edge at the flip point, so a positive offset is a divided clock that must
+  lag to be called late.
+- Latency: the time from the reference edge at its source to early crossing 90 % (rising) or 10 %
+  (falling) of the supply, 1 ps either side of the flip point, each trial started from the
+  opposite decision; the slower side is kept.
+- Metastability window: the same at 10 ps gives the regeneration time τ of each side from
+  t = t0 + τ ln(1 ps/d); the window is the distance from the flip point whose decision takes the
+  whole 5 ns to the falling edge, 1 ps · exp(−(5 ns − t(1 ps))/τ), the larger of the two sides.
+- Noise: the input buffer's two nodes (ip_b and ip_buffered) at rest give their integrated output
+  noise by `.noise` (1 MHz to 1 THz, about kT/C); each over its slope at half supply in the timed
+  trial gives a time noise, the two stages add in power, and the reference path's matched buffer
+  adds as much again (√2). The StrongARM's own noise at the decision instant is left out.
+
+## 4. ILFD
+
+The ILFD run measures the free-running frequency of every trim code over 3 ns windows, 30 ns
+after a start-up kick for the first, with cml2cmos and div8_tspc unpowered: their edges would set
+the time step, and their inputs hang on div2_cml, not on the tank. The codes run in Gray order, so
+that the MSB switches once, and each waits 3, 4, 8 or 15 ns by the bit that changed. With 3 ns
+after every change in counting order, code 8 read 3.237 GHz between 3.161 and 3.211 GHz. A code
+that runs no faster than the one below it is counted (ilfd_law_inversions).
+
+The locking range of every code is the harmonic-balance estimate (model/source/hb, the paper's
+two-term form, N = 2), from:
+
+| Input | Measurement |
+|---|---|
+| Pair sweep | DC, drains at the supply ± v/2 through current senses, v from −1.6 to 1.6 V in 20 mV, tail gate at vbn from the bias block; I(on) − I(op) |
+| Tail sweep | DC, drains at the supply, tail gate offset from vbn by −0.5 to 0.5 V in 10 mV (the 11 kOhm bias resistor carries no DC); I(op) + I(on) |
+| Injection amplitude | half the DCO's measured differential swing times the AC ratio of the tail gate to the injection input at 3.2 GHz |
+| Tank | each code's free-running output frequency, coil_ilfd's inductance from one AC point at the mean output frequency, and Rp from each code's free-running swing through the pair's first harmonic |
+
+The estimate is about 20 % wider than transient edges at tt (the estimate's design note, section 6).
+
+The prescaler run drives the ILFD at 3.2 GHz at the DCO's swing and common mode through 10 Ohm,
+at the trim code nearest 3.2 GHz, with the whole prescaler powered, and waits 20 ns. The divider
+delay is the sum of four stage delays, each the mean time from an output's rising crossing back to
+the latest rising crossing of its input: drive to ILFD, ILFD to div2_cml, div2_cml to cml2cmos,
+cml2cmos to div8_tspc's div output.
+
+## 5. Checker
+
+- Comparator trips: a DC source in series with the comparator's positive input, with the chain at
+  rest. Each trip is bisected over ±16 mV in 9 halvings (0.06 mV), every probe one reference cycle
+  after a cycle at −16 mV (for the trip up) or +16 mV (for the trip down); the state is read 5.5 ns
+  after the reference edge. The hysteresis is the difference of the trips.
+- Beat level: the DCO tank at its measured swing and common mode, the ILFD tank at its largest
+  free-running swing at 1.616 GHz (a 1 % beat), chain enabled; a new transient at 6.25 ps, 20 ns of
+  settling, then 1.1 beat periods; the level is half the peak-to-peak filtered differential output,
+  which carries the comparator's feedback of ± half the hysteresis.
+- Filter corner: an AC sweep from 1 MHz to 10 GHz, 40 points a decade, through sources in series
+  with the XOR's outputs, so the filter sees the XOR's own loads; the corner is where the gain
+  first falls to 1/√2 of its value at 1 MHz.
+
+## 6. Results
+
+## 7. Tests
+
+model/tests/bench/test_characterise_measure.cpp tests every measurement function that the
+characterisation writes, with known answers tight enough to catch a factor of 2 or a swapped sign,
+unequal sides in both orders where a worst is taken, and failing inputs: tests/cases/
+characterise-gain-garbled.txt (a letter in a number), characterise-gain-flat.txt (a gain that never
+falls) and a missing file.

@@ -785,6 +785,26 @@ module tubil_ctrl_unit;
         check("STATUS shows the slip flag", value[STATUS_SLIP_FLAG]);
 
         // =====================================================================================
+        // TRACK: acquisition time-out
+        // =====================================================================================
+        restart();
+        place_target(32.0);
+        preset_start(32, 64, 8, CONTROL_PRESET);
+        decision_mode = ALTERNATING;
+        wait_state(STATE_TRACK, 200, reached);
+        decision_mode = ALWAYS_LATE;
+        decisions = 0;
+        while (state == STATE_TRACK && decisions < 32 + ACQUIRE_LIMIT + 8) begin
+            cycles(1);
+            decisions++;
+        end
+        read_register(ADDRESS_STATUS, value);
+        $display("TRACK time-out: BAND after %0d late decisions", decisions);
+        check("TRACK unlocked for ACQUIRE_LIMIT cycles goes to BAND, no failed try",
+              state == STATE_BAND && decisions >= 32 + ACQUIRE_LIMIT
+              && decisions <= 32 + ACQUIRE_LIMIT + 4 && value[STATUS_TRIES_LOW +: 2] == 2'd0);
+
+        // =====================================================================================
         // Failed tries
         // =====================================================================================
         restart();

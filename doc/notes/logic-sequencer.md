@@ -209,7 +209,7 @@ The runs below were made on this change.
 
 | Run | Command | Result |
 |---|---|---|
-| Unit bench (Icarus) | `make -C rtl test` | 128 passed, 0 failed |
+| Unit bench (Icarus) | `make -C rtl test` | 129 passed, 0 failed |
 | Model's logic bench on this logic | `tubil_model logic` (model helper's bench, its working tree, committed corner tables) | 105 cases, 0 failed |
 | Reset test (Icarus) | `make -C rtl reset` | unknown_outputs = 0; a copy with div_rst_n's reset removed gave 1 |
 | Lint (Verilator -Wall) | `make -C rtl lint` | clean at both windows |

@@ -163,7 +163,7 @@ module tubil_ctrl
         .eighths  (eighths)
     );
 
-    // slip_comp decides on the rising edge; two stages all the same for a slow comparator
+    // slip_comp decides on the rising edge; two stages in case a slow corner settles late
     logic slip_meta;
     logic slip_sync;
     logic slip_last;
@@ -402,7 +402,7 @@ module tubil_ctrl
 
     assign probe_bit      = 6'd1 << (3'd5 - probe);
     assign search_result  = probe_slow ? probe_band : search_band;
-    // after the sixth probe the nearer of search_result and search_result + 1 is still open
+    // after the sixth probe, search_result or search_result + 1 is the nearer band
     assign seventh_band   = (probe_slow && probe_band != BAND_MAX) ? probe_band + 1'b1
                                                                    : search_result;
     // a tie keeps the lower band

@@ -18,6 +18,6 @@ of klu alone.
 The time step is set by the 6.25 ps limit, not by the truncation error, so looser tolerances
 save nothing. KLU takes a fifth off with identical edges, and the step run uses it. bypass=1 skips
 device evaluations whose terminal voltages moved less than the tolerances, and moved the DCO by
-70 ppm (2.2 ps over 30 ns, about two fine codes), so it is not used. With KLU a step run of
-10 + 23 cycles after a 30 ns start costs about 6 to 9 CPU-minutes, depending on the machine's
-load.
+70 ppm (2.2 ps over 30 ns, about two fine codes), so it is not used. With KLU the step run of
+10 + 30 cycles after a 30 ns start took 617 CPU-seconds at tt (about 10.3 CPU-minutes, on a
+machine with every core busy), and runs of 10 + 23 cycles took 533 and 595 CPU-seconds.

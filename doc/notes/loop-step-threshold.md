@@ -13,6 +13,13 @@ TSPC divider does not.
 The step run now records the detector's decision at every reference edge and takes the loop's
 threshold as the middle of the largest time error decided early and the smallest decided late;
 an early decision more than 1 ps above a late one fails the run (a detector of the wrong
-polarity). The first correction is judged against that threshold, the model starts as far from
-its own detector offset as the run from that threshold, and the run starts 10 ps late of the
-settling run's lock point, about 5 ps early of the threshold at tt.
+polarity). The first correction is judged against that threshold, and the model starts as far
+from its own detector offset as the run from that threshold.
+
+A second run started 10 ps late of the settling run's lock point, at 58.4 ps, and placed the
+threshold between 59.4 ps (early) and 59.9 ps (late): the first error lay 1.3 ps from it, under
+the 2 ps that the correction's sign needs, and the run failed on that. The step run now starts
+5 ps late of the lock point, about 6 ps early of the threshold at tt. The same run returned
+from the step in 17.3 cycles, since the logic boosts the fine code only after sixteen equal
+decisions, and left 5.7 cycles after the return where ten are needed; the run after the step is
+now 30 cycles.

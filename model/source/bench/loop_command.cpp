@@ -1,5 +1,5 @@
 // ==============================================================================================
-// loop_command.cpp                              Loop bench: presets, settling and transistor runs
+// loop_command.cpp                              Loop bench: model, preset, settle and step runs
 // ==============================================================================================
 #include <cmath>
 #include <cstdio>
@@ -183,7 +183,9 @@ void print_comparison(const Tables& tables, const Preset& preset, const Transist
     start.step = options.step;
     start.cycles_before = options.counted;
     start.cycles_after = options.after + 1;
+    const double model_start = process_cpu_seconds();
     const auto errors = step_response(tables, start);
+    figure("step_model_cpu_s", process_cpu_seconds() - model_start);
     std::cerr << "loop: model time error at each reference edge (ps):";
     for (double error : errors) std::cerr << " " << std::lround(error * 1e13) * 0.1;
     std::cerr << "\n";

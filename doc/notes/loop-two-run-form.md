@@ -19,7 +19,7 @@ The runs, in the order in which the bench makes them, are listed below.
 | Preset search | DCO assembly with ILFD, slip divider and output buffer as loads; then the ILFD with its CML divider and XOR loads | preset_band, preset_fine, preset_ilfd, preset_freq_ghz, preset_probes, preset_cpu_s |
 | Settling run | Verilated logic, transistor bbpd and dco_dac, reference buffer; loop_settle (behavioural DCO and divide-by-32) | freq_err_ppm, initial_phase_error_ps, lock_point_ps, lock_us, settle_cpu_s |
 | Step run | tubil_top with every block as transistors, Verilated logic, slip watch on, gear held in acquisition | transistor_count, transistor_count_error, transistor_correction, transistor_phase_error_ps, transistor_threshold_ps, analog_power_mw, step_ps, step_level_transistor_ps, step_return_transistor_cycles, step_overshoot_transistor_ps, transistor_cpu_s |
-| Model step response | loop model on the tables, started as the step run | step_level_model_ps, step_return_model_cycles, step_overshoot_model_ps, step_err_pct |
+| Model step response | loop model on the tables, started as the step run | step_level_model_ps, step_return_model_cycles, step_overshoot_model_ps, step_err_pct, step_model_cpu_s |
 
 Each run's start is printed on stderr, and each run's CPU time is printed as a figure; cpu_s is
 the whole process with its ngspice children. The logic's power is not in the transistor deck's

@@ -150,6 +150,8 @@ struct LoopModel::State {
         current.lock = outputs.lock;
         current.slip_flag = outputs.slip_flag;
         current.slip = plant.checker_output();
+        current.en_slip_div2 = outputs.en_slip_div2;
+        current.en_checker = outputs.en_checker;
         current.ilfd_locked = plant.ilfd_locked();
 
         next_fall = time + 0.5 * period;

@@ -27,6 +27,8 @@ struct CycleRecord {
     bool slip_flag = false;
     bool early = false;           // detector output sampled by the logic in this cycle
     bool slip = false;            // checker comparator output
+    bool en_slip_div2 = false;    // logic outputs at the rising edge
+    bool en_checker = false;
     bool ilfd_locked = false;     // DCO inside the ILFD's locking range
 };
 

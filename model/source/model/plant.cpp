@@ -4,7 +4,9 @@
 #include "model/plant.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
+#include <cstdlib>
 #include <limits>
 #include <map>
 #include <stdexcept>
@@ -18,13 +20,46 @@ constexpr double two_pi = 2.0 * M_PI;
 constexpr double base_step = 0.25e-9;   // s, integration step at most
 constexpr int kept_transitions = 64;
 
+using FineLaw = std::vector<std::pair<int, double>>;
+
 // piecewise linear along the fine code, the end segments extended
-double along_fine(const std::vector<std::pair<int, double>>& points, int fine) {
+double along_fine(const FineLaw& points, double fine) {
     std::size_t upper = 1;
     while (upper + 1 < points.size() && points[upper].first < fine) ++upper;
     const auto& [fine_low, frequency_low] = points[upper - 1];
     const auto& [fine_high, frequency_high] = points[upper];
     return frequency_low + (frequency_high - frequency_low) * (fine - fine_low) / (fine_high - fine_low);
+}
+
+// Band measured at fewer codes: between each pair of its own points, the shape of a fuller band's
+// law, so that a curved law is not cut to a chord.
+double along_shape(const FineLaw& points, const FineLaw& shape, int fine) {
+    std::size_t upper = 1;
+    while (upper + 1 < points.size() && points[upper].first < fine) ++upper;
+    const auto& [fine_low, frequency_low] = points[upper - 1];
+    const auto& [fine_high, frequency_high] = points[upper];
+    const double shape_low = along_fine(shape, fine_low);
+    const double shape_high = along_fine(shape, fine_high);
+    // a flat shape segment carries no shape; a straight line then
+    if (std::fabs(shape_high - shape_low) < 1e-9 * std::fabs(shape_low)) return along_fine(points, fine);
+    return frequency_low + (frequency_high - frequency_low) * (along_fine(shape, fine) - shape_low) / (shape_high - shape_low);
+}
+
+// nearest band with more measured codes, the fuller first at equal distance; none gives -1
+int shape_band(const std::map<int, FineLaw>& bands, int band) {
+    const std::size_t own = bands.at(band).size();
+    int best = -1;
+    for (const auto& [other, law] : bands) {
+        if (law.size() <= own) continue;
+        if (best < 0) {
+            best = other;
+            continue;
+        }
+        const int distance = std::abs(other - band);
+        const int best_distance = std::abs(best - band);
+        if (distance < best_distance || (distance == best_distance && law.size() > bands.at(best).size())) best = other;
+    }
+    return best;
 }
 
 }  // namespace
@@ -34,7 +69,7 @@ double along_fine(const std::vector<std::pair<int, double>>& points, int fine) {
 // ---------------------------------------------------------------------------------------------
 
 DcoTable::DcoTable(const std::vector<DcoPoint>& points) : grid_(64 * 128) {
-    std::map<int, std::vector<std::pair<int, double>>> bands;
+    std::map<int, FineLaw> bands;
     for (const auto& point : points) {
         if (point.band < 0 || point.band > 63 || point.fine < 0 || point.fine > 127) {
             throw std::runtime_error("DCO table: code out of range");
@@ -50,6 +85,17 @@ DcoTable::DcoTable(const std::vector<DcoPoint>& points) : grid_(64 * 128) {
         }
     }
 
+    // each measured band's whole fine law
+    std::map<int, std::array<double, 128>> laws;
+    for (const auto& [band, list] : bands) {
+        const int shape = shape_band(bands, band);
+        auto& law = laws[band];
+        for (int fine = 0; fine < 128; ++fine) {
+            law[fine] = shape < 0 ? along_fine(list, fine) : along_shape(list, bands[shape], fine);
+        }
+    }
+
+    // bands between measured ones, straight lines at each fine code
     std::vector<int> measured;
     for (const auto& entry : bands) measured.push_back(entry.first);
     for (int band = 0; band < 64; ++band) {
@@ -70,8 +116,8 @@ DcoTable::DcoTable(const std::vector<DcoPoint>& points) : grid_(64 * 128) {
             high = *above;
         }
         for (int fine = 0; fine < 128; ++fine) {
-            const double frequency_low = along_fine(bands[low], fine);
-            const double frequency_high = along_fine(bands[high], fine);
+            const double frequency_low = laws[low][fine];
+            const double frequency_high = laws[high][fine];
             grid_[band * 128 + fine] =
                 low == high ? frequency_low : frequency_low + (frequency_high - frequency_low) * (band - low) / (high - low);
         }

@@ -14,7 +14,9 @@
 
 namespace tubil {
 
-// DCO frequency of every band and fine code, filled from the sparse table.
+// DCO frequency of every band and fine code, filled from the sparse table. A band measured at
+// fewer codes than another takes, between its own points, the fine law's shape of the nearest
+// band measured at more codes; bands between measured ones are straight lines at each fine code.
 class DcoTable {
 public:
     explicit DcoTable(const std::vector<DcoPoint>& points);

@@ -39,6 +39,12 @@ constexpr int status_tries_low = 6;  // [7:6]
 constexpr unsigned status_gear = 1u << 8;
 constexpr unsigned status_second = 1u << 9;
 
+// CENTRE fields, 4 bits each
+constexpr int centre_kept_low = 0;   // [3:0] kept ILFD code
+constexpr int centre_low_low = 4;    // [7:4] lowest passing code of the run
+constexpr int centre_high_low = 8;   // [11:8] highest passing code of the run
+constexpr int centre_map_low = 12;   // [15:12] map's code, where the sweep began
+
 // sequencer states
 constexpr int state_bias = 0;
 constexpr int state_band = 1;

@@ -105,12 +105,13 @@ TEST_CASE("loop model: a reference step moves the time error by the step") {
     check::that(errors.size() == 50, "one time error an edge");
     check::near(errors[0], tables.detector_offset, 0.2e-12, "first edge");
     check::near(errors[10] - errors[9], -20e-12, 2e-12, "later reference, earlier divided edge");
-    // back through the threshold within 15 cycles of the step
+    // Expect the return 14 to 20 cycles after the step: at 0.4 ps a cycle an LSB, 1 LSB and 1/4 LSB
+    // a decision need about 16 decisions for 20 ps, and the fine boost starts beyond 16.
     long returned = -1;
-    for (long k = 10; k < 25 && returned < 0; ++k) {
+    for (long k = 10; k < 50 && returned < 0; ++k) {
         if (errors[k] >= tables.detector_offset) returned = k;
     }
-    check::that(returned > 10, "error returns through the threshold");
+    check::that(returned >= 10 + 14 && returned <= 10 + 20, "error returns through the threshold 14 to 20 cycles after the step");
 }
 
 TEST_CASE("loop model: an ILFD forced 0.5 % beyond its locking edge raises the slip flag") {

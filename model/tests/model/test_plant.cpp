@@ -1,7 +1,10 @@
 // ==============================================================================================
 // test_plant.cpp                                Tests of the model's analog blocks
 // ==============================================================================================
+#include <algorithm>
 #include <cmath>
+#include <functional>
+#include <vector>
 
 #include "check.hpp"
 #include "model/plant.hpp"
@@ -89,6 +92,56 @@ TEST_CASE("plant: DCO table interpolates along fine and between bands") {
     check::near(table(0, 50), 3.0e9 + 50 * 1e5, 1.0, "along fine");
     check::near(table(40, 100), 3.0e9 + 0.4e9 * 40 / 63 + 100 * 1e5, 1.0, "between bands");
     check::near(table(21, 0), 3.0e9 + 0.4e9 * 21 / 63, 1.0, "band only");
+}
+
+// Varactor-like fine law, steep at fine 0 and flat at 127: a fraction of the rail-to-rail span.
+double curved_share(double fine) {
+    const double x = fine / 127.0;
+    return 1.0 - (1.0 - x) * (1.0 - x);
+}
+
+// Band 40 at nine codes, bands 36 and 44 at their rails only, one shape, unequal spans.
+std::vector<DcoPoint> curved_points() {
+    std::vector<DcoPoint> points;
+    for (int fine : {0, 16, 32, 48, 64, 80, 96, 112, 127}) points.push_back({40, fine, 3.20e9 + 12e6 * curved_share(fine)});
+    points.push_back({36, 0, 3.17e9});
+    points.push_back({36, 127, 3.17e9 + 15e6});
+    points.push_back({44, 0, 3.23e9});
+    points.push_back({44, 127, 3.23e9 + 9e6});
+    return points;
+}
+
+// largest distance of band 36 from a law of that band's rails and the given share
+double largest_distance(const DcoTable& table, double span, const std::function<double(double)>& share) {
+    double largest = 0.0;
+    for (int fine = 0; fine < 128; ++fine) {
+        largest = std::max(largest, std::fabs(table(36, fine) - (3.17e9 + span * share(fine))));
+    }
+    return largest;
+}
+
+TEST_CASE("plant: DCO band at its rails only follows the fuller band's curved law") {
+    const DcoTable table(curved_points());
+    // piecewise linear shape on 16-code steps: chord error (16 / 127)^2 / 4 = 0.4 % of the span
+    const double bound = 5e-3 * 15e6;
+    check::that(largest_distance(table, 15e6, curved_share) < bound, "band 36 on its own span and the shape");
+    check::near(table(44, 64), 3.23e9 + 9e6 * curved_share(64), 5e-3 * 9e6, "band 44 on its own span");
+    check::near(table(36, 0), 3.17e9, 1.0, "own lower rail");
+    check::near(table(36, 127), 3.17e9 + 15e6, 1.0, "own upper rail");
+    // the test tells a factor of 2 in the span and a law turned end to end from the right one
+    check::that(largest_distance(table, 30e6, curved_share) > 10.0 * bound, "span doubled told apart");
+    check::that(largest_distance(table, 15e6, [](double fine) { return 1.0 - curved_share(127.0 - fine); }) > 10.0 * bound,
+                "turned law told apart");
+    // a straight line between the rails, the old interpolation, misses by a quarter of the span
+    check::that(largest_distance(table, 15e6, [](double fine) { return fine / 127.0; }) > 0.2 * 15e6, "chord told apart");
+}
+
+TEST_CASE("plant: DCO band at its own codes keeps plain interpolation") {
+    const DcoTable table(curved_points());
+    check::near(table(40, 48), 3.20e9 + 12e6 * curved_share(48), 1.0, "measured code");
+    const double midway = 0.5 * (curved_share(48) + curved_share(64));
+    check::near(table(40, 56), 3.20e9 + 12e6 * midway, 1.0, "straight between its codes");
+    check::near(table(38, 56), 0.5 * (table(36, 56) + table(40, 56)), 1.0, "between bands at one code");
 }
 
 TEST_CASE("plant: DCO table without two fine codes a band fails") {

@@ -4,7 +4,6 @@
 #include "model/plant.hpp"
 
 #include <algorithm>
-#include <array>
 #include <cmath>
 #include <cstdlib>
 #include <limits>
@@ -85,13 +84,17 @@ DcoTable::DcoTable(const std::vector<DcoPoint>& points) : grid_(64 * 128) {
         }
     }
 
-    // each measured band's whole fine law
-    std::map<int, std::array<double, 128>> laws;
-    for (const auto& [band, list] : bands) {
+    // Fill each measured band's whole law, fullest first, so that a band's shape comes from its
+    // source's whole law, itself shaped by a fuller band where it has fewer codes.
+    std::vector<int> order;
+    for (const auto& entry : bands) order.push_back(entry.first);
+    std::stable_sort(order.begin(), order.end(), [&](int a, int b) { return bands[a].size() > bands[b].size(); });
+    std::map<int, FineLaw> laws;
+    for (const int band : order) {
         const int shape = shape_band(bands, band);
         auto& law = laws[band];
         for (int fine = 0; fine < 128; ++fine) {
-            law[fine] = shape < 0 ? along_fine(list, fine) : along_shape(list, bands[shape], fine);
+            law.push_back({fine, shape < 0 ? along_fine(bands[band], fine) : along_shape(bands[band], laws.at(shape), fine)});
         }
     }
 
@@ -116,8 +119,8 @@ DcoTable::DcoTable(const std::vector<DcoPoint>& points) : grid_(64 * 128) {
             high = *above;
         }
         for (int fine = 0; fine < 128; ++fine) {
-            const double frequency_low = laws[low][fine];
-            const double frequency_high = laws[high][fine];
+            const double frequency_low = laws[low][fine].second;
+            const double frequency_high = laws[high][fine].second;
             grid_[band * 128 + fine] =
                 low == high ? frequency_low : frequency_low + (frequency_high - frequency_low) * (band - low) / (high - low);
         }

@@ -25,29 +25,36 @@ namespace {
 using namespace blocks;
 
 // ---------------------------------------------------------------------------------------------
-// Timing of every run
+// Timing and counts of every run
 // ---------------------------------------------------------------------------------------------
-// 50 steps a DCO cycle at 3.2 GHz. The DCO's first window waits 20 ns for the ILFD load to start
-// (the DCO's own drift is 0.05 % in the first 11 ns after its kick at tt, then flat). A band change takes up to 4 ns to
-// settle through the bank's bit buffers and bias resistors, a fine change 2 ns through the DAC.
-// The ILFD's first window waits 30 ns for its start from a small kick.
-constexpr double step = 1.0 / (50.0 * 3.2e9);
-constexpr double start_settle = 30e-9;
+// 50 steps a DCO cycle at 3.2 GHz wherever a frequency or a DCO-rate signal is measured. Settling
+// times were read from the frequency over whole runs at tt and ss (design note "Characterisation:
+// code changes settle slower than a window").
 
-constexpr double band_settle = 5e-9;
-constexpr double fine_settle = 2.0e-9;
-constexpr double slip_settle = 10e-9;  // slip_div2's enable moves the DCO with a tail of a few ns
-constexpr double dco_window = 2.0e-9;
-constexpr double dco_start_ilfd = 20e-9;     // the ILFD load starts from a small kick
+constexpr double step = 1.0 / (50.0 * 3.2e9);
+constexpr double run_limit = 4e-6;
+constexpr double start_settle = 30e-9;  // ILFD from its start-up kick
+
+// DCO
+constexpr double dco_start_settle = 20e-9;  // the ILFD load starts from a small kick
+constexpr double band_settle = 5e-9;        // up to 4 ns through the bank's buffers and resistors
+constexpr double fine_settle = 2e-9;        // DAC
+constexpr double slip_off_settle = 5e-9;
+constexpr double slip_on_settle = 18e-9;    // switching slip_div2 on moves the DCO back with a 6 ns tail
+constexpr double dco_window = 2e-9;
+constexpr double offset_frequency = 1e6;    // phase noise offset
+
+// ILFD trim following the DCO
 constexpr int trim_hysteresis = 3;           // codes, inside the ILFD's locking range of about 4
 constexpr double nominal_band_step = 6.5e6;  // Hz, only until two bands are measured
-constexpr double follow_tolerance = 2e-3;    // ILFD output against half the DCO, 0.006 cycles in a window
+constexpr double follow_tolerance = 2e-3;    // ILFD output against half the DCO
+constexpr double follow_span = 3e-9;         // 2 ns hold as few as two ILFD cycles
 constexpr int retrim_limit = 2;
-constexpr double run_limit = 4e-6;
 
 // A trim bit that switches leaves its floating plates to settle through 22 kOhm, about 15 ns for
-// the MSB's 0.66 pF: wait by the largest bit that changed.
-constexpr double trim_bit_settle[4] = {3e-9, 4e-9, 8e-9, 15e-9};
+// the MSB's 0.66 pF at tt and longer at ss (8 ns left code 10 high after code 14): wait by the
+// largest bit that changed.
+constexpr double trim_bit_settle[4] = {3e-9, 5e-9, 12e-9, 20e-9};
 constexpr double pull_in = 5e-9;  // a following ILFD pulls in again after a trim move
 
 double trim_settle(int from, int to) {
@@ -57,21 +64,24 @@ double trim_settle(int from, int to) {
     }
     return settle;
 }
+
+// ILFD and prescaler
 constexpr double ilfd_window = 3e-9;
-constexpr double lock_tolerance = 1e-3;  // output against half the drive
+constexpr double lock_tolerance = 1e-3;     // output against half the drive
 constexpr double prescaler_settle = 20e-9;  // driven from the start, the ILFD locks as it starts
 constexpr double delay_window = 22e-9;
 
+// Detector
 constexpr double reference_period = 10e-9;
-constexpr double trip_step = 25e-12;
-constexpr double trip_span = 16e-3;  // comparator trips searched in +-16 mV
-constexpr int trip_halvings = 9;
-constexpr double beat_settle = 20e-9;
 constexpr double detector_edge = 50e-12;
 constexpr double detector_span = 300e-12;  // bisection from -span to +span
-constexpr double detector_step = 5e-12;  // latency 1.03 ns at 10 ps, 1.166 at 5 ps and 1.163 at 2 ps (tt)
+constexpr double detector_step = 5e-12;    // latency 1.03 ns at 10 ps, 1.166 at 5 ps and 1.163 at 2 ps (tt)
 
-constexpr double offset_frequency = 1e6;
+// Checker
+constexpr double trip_step = 25e-12;  // 100 ps gave 5.5 mV of hysteresis against 12.1 mV (tt)
+constexpr double trip_span = 16e-3;   // comparator trips searched in +-16 mV
+constexpr int trip_halvings = 9;
+constexpr double beat_settle = 20e-9;
 
 void note(const std::string& text) { std::cerr << "characterise: " << text << "\n"; }
 
@@ -275,7 +285,7 @@ DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& optio
     // follow is measured again at the code nearest the DCO's measured frequency, up to a count,
     // and one that still does not follow is kept and counted.
     const auto law = coded(ilfd_law);
-    int trim = nearest_code(law, 3.2e9);
+    int trim = 0;
     int retrims = 0;
     int unfollowed = 0;
     set_code(session, "t", 4, trim, settings.vdd);
@@ -291,7 +301,19 @@ DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& optio
         for (const auto& [codes, value] : frequency) {
             if (codes.second == fine) known.emplace_back(codes.first, value);
         }
-        if (known.empty()) return frequency.empty() ? 3.2e9 : frequency.begin()->second;
+        if (known.empty()) {
+            // nearest band, then nearest fine code, of any measured so far
+            double best = 3.2e9;
+            int distance = 1 << 20;
+            for (const auto& [codes, value] : frequency) {
+                const int score = 256 * std::abs(codes.first - band) + std::abs(codes.second - fine);
+                if (score < distance) {
+                    distance = score;
+                    best = value;
+                }
+            }
+            return best;
+        }
         if (known.size() == 1) return known.front().second + (band - known.front().first) * nominal_band_step;
         std::sort(known.begin(), known.end(), [&](const auto& x, const auto& y) { return std::abs(x.first - band) < std::abs(y.first - band); });
         const auto& [band_a, value_a] = known[0];
@@ -302,8 +324,8 @@ DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& optio
     auto measure = [&](int band, int fine, bool slip) {
         double settle = fine_settle;
         if (band != band_now) settle = band_settle;
-        if (slip != slip_now) settle = slip_settle;
-        if (run.count() == 0) settle = dco_start_ilfd;
+        if (slip != slip_now) settle = std::max(settle, slip ? slip_on_settle : slip_off_settle);
+        if (run.count() == 0) settle = dco_start_settle;
         // trim moved with the band only when far off, since each move disturbs the ILFD for ~10 ns
         const int wanted = nearest_code(law, expected(band, fine));
         if (run.count() > 0 && std::abs(wanted - trim) >= trim_hysteresis) {
@@ -325,7 +347,7 @@ DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& optio
             tail_gate = time_average(wave.time, wave.columns.at(3), from, to);
             tail_drain = time_average(wave.time, wave.columns.at(4), from, to);
             const auto result = oscillation(wave, from, to);
-            const auto ilfd = oscillation(Waveform{{wave.names.at(5)}, wave.time, {wave.columns.at(5)}}, from, to);
+            const auto ilfd = oscillation(Waveform{{wave.names.at(5)}, wave.time, {wave.columns.at(5)}}, to - follow_span, to);
             if (std::fabs(2.0 * ilfd.frequency / result.frequency - 1.0) < follow_tolerance) return result;
             const int next = nearest_code(law, result.frequency);
             if (next == trim || attempt == retrim_limit) {
@@ -342,40 +364,54 @@ DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& optio
     };
 
 
-    // middle band: swing and tail current
+    // Bands rise from 0 to 63 in snake order, so that the ILFD's trim moves a few codes at a time:
+    // fine rails at every few bands, the middle code at every other one of them, and at the middle
+    // band the whole fine law, the swing and tail current, and the slip_div2 enable shift (enabled
+    // then disabled, since switching it on leaves a tail of several ns)
     const int middle = options.middle_band;
-    const auto first = measure(middle, 64, true);
-    const double middle_gate = tail_gate;
-    const double middle_drain = tail_drain;
+    std::vector<int> bands;
+    for (int band = 0; band < 63; band += options.band_stride) {
+        if (band > middle && bands.back() < middle) bands.push_back(middle);
+        bands.push_back(band);
+    }
+    bands.push_back(63);
+    bool upward = true;
+    Oscillation first;
+    double middle_gate = 0.0;
+    double middle_drain = 0.0;
+    for (int band : bands) {
+        std::vector<int> fines;
+        if (band == middle) {
+            fines = options.law_codes;
+        } else {
+            fines = {0};
+            if (band % options.middle_stride == 0 || band == 63) fines.push_back(64);
+            fines.push_back(127);
+        }
+        if (!upward) std::reverse(fines.begin(), fines.end());
+        for (int fine : fines) {
+            const auto result = measure(band, fine, true);
+            frequency[{band, fine}] = result.frequency;
+            if (band == middle && fine == 64) {
+                first = result;
+                middle_gate = tail_gate;
+                middle_drain = tail_drain;
+            }
+        }
+        if (band == middle) {
+            const auto enabled = measure(middle, 64, true);
+            const auto disabled = measure(middle, 64, false);
+            tables.slip_enable_shift = enabled.frequency - disabled.frequency;
+        }
+        upward = !upward;
+    }
+    if (!frequency.count({middle, 64})) throw std::runtime_error("middle band's fine law has no code 64");
+    for (const auto& [codes, value] : frequency) tables.dco.push_back({codes.first, codes.second, value});
     tables.dco_swing = first.swing;
     // pfet drain current is negative (into the drain)
     tables.dco_tail_current = std::fabs(first.current);
     const double centre = first.frequency;
     const double common = first.common;
-
-    // fine law at the middle band, then sparse bands in snake order at fine 0, 64 and 127
-    frequency[{middle, 64}] = centre;
-    for (int code : options.law_codes) {
-        if (code != 64) frequency[{middle, code}] = measure(middle, code, true).frequency;
-    }
-    // fine rails at every few bands in snake order, mid code at every other one of them; a band
-    // change settles at once, a fine change waits for the DAC
-    bool upward = fine_now != 127;
-    for (int band = 0; band <= 63; band = band == 63 ? 64 : std::min(band + options.band_stride, 63)) {
-        if (band == middle) continue;
-        std::vector<int> fines = {0};
-        if (band % options.middle_stride == 0 || band == 63) fines.push_back(64);
-        fines.push_back(127);
-        if (!upward) std::reverse(fines.begin(), fines.end());
-        for (int fine : fines) frequency[{band, fine}] = measure(band, fine, true).frequency;
-        upward = !upward;
-    }
-    for (const auto& [codes, value] : frequency) tables.dco.push_back({codes.first, codes.second, value});
-
-    // enable shift last, enabled then disabled: switching it on leaves a tail of several ns
-    const auto enabled = measure(middle, 64, true);
-    const auto disabled = measure(middle, 64, false);
-    tables.slip_enable_shift = enabled.frequency - disabled.frequency;
 
     // coil reactance at the centre frequency, from the coil alone
     session.command("delete all");

@@ -31,11 +31,11 @@ The processes are listed below, in the order they run.
 The DCO is measured with its loop loads: the ILFD in its own coil, slip_div2 (enable from a
 1 kOhm driver), outbuf into 100 fF a side, and wire estimates of 30 fF on the ILFD outputs and
 10 fF on slip_div2's. A 0.8 pC differential kick starts the tank and a 0.4 pC kick the ILFD; the
-first window waits 20 ns for the ILFD to start. Each window is 2 ns (6.4 cycles) and its frequency
+first window, at band 0, waits 20 ns for the ILFD to start. Each window is 2 ns (6.4 cycles) and its frequency
 is the mean over the rising zero crossings of tp − tn inside it.
 
-A band change settles in 5 ns before the next window, a fine change in 2 ns and a change of
-slip_div2's enable in 10 ns. These settling times were read from the frequency over the whole run
+A band change settles in 5 ns before the next window, a fine change in 2 ns, slip_div2 switched
+off in 5 ns and switched on in 18 ns. These settling times were read from the frequency over the whole run
 at tt, in 2-cycle steps: a band change takes up to 4 ns through the bank's bit buffers and bias
 resistors (with 1 ns of settling, band 0 read 3.16 GHz right after band 32, its own value being
 3.00 GHz), and the enable's move of the DCO has a tail of a few ns (with 2 ns of settling the
@@ -43,12 +43,15 @@ enable shift read −0.87 MHz; the trace shows about −1.7 MHz).
 
 The ILFD's trim code follows the DCO, as the logic sets it from the band. At a fixed trim of 8
 the ILFD is off lock at the low and high bands, beats, and pulls the DCO by up to 10 MHz: band 0
-read 2.98, 2.99 and 3.00 GHz at fine 64, 127 and 0. The ILFD run therefore comes first. At each
-band change the trim moves to the code whose free-running frequency lies nearest the DCO's
-expected frequency (linear in band through the bands measured at that fine code), but only when
-that code is 3 or more away, since each move disturbs the ILFD: a trim bit that switches leaves
-its floating plates to settle through 22 kOhm, about 15 ns for the MSB. The wait after a move is
-3, 4, 8 or 15 ns by the largest bit that changed, plus 5 ns for the ILFD to pull in. A window whose
+read 2.98, 2.99 and 3.00 GHz at fine 64, 127 and 0. The ILFD run therefore comes first, and the
+bands rise from 0 to 63 so that the trim moves a few codes at a time; the run starts at trim 0.
+At each band change the trim moves to the code whose free-running frequency lies nearest the
+DCO's expected frequency (linear in band through the bands measured at that fine code), but only
+when that code is 3 or more away, since each move disturbs the ILFD: a trim bit that switches
+leaves its floating plates to settle through 22 kOhm, about 15 ns for the MSB at tt. The wait
+after a move is 3, 5, 12 or 20 ns by the largest bit that changed, plus 5 ns for the ILFD to pull
+in. An earlier order, the middle band first and then band 0, moved the trim by 4 to 10 codes at
+once, and at ss the ILFD had not followed again 20 ns after such a move. A window whose
 ILFD output is not half the DCO's within 0.2 % is measured again at the code nearest the measured
 frequency, at most twice; one whose ILFD still does not follow is kept and counted
 (dco_unfollowed_windows).
@@ -60,15 +63,15 @@ The codes measured are listed below.
 | Middle band | band 32 at fine 0, 16, 32, 48, 64, 80, 96, 112, 127 | the fine law's shape |
 | Rails | bands 0, 6, 12, ..., 60 and 63 at fine 0 and 127, in snake order | interpolated along fine and between bands |
 | Middle code | bands 0, 12, 24, 36, 48, 60 and 63 at fine 64 | band search at fine 64 |
-| slip_div2 enable | band 32, fine 64, enabled then disabled, after every other code | enable shift |
+| slip_div2 enable | band 32, fine 64, enabled then disabled, after the fine law | enable shift |
 
-The enable shift is measured last, enabled then disabled, because switching slip_div2 on leaves a
-tail of several ns (5 to 6 ns time constant at tt) while switching it off settles in 2 ns. An
+The enable shift is taken from enabled to disabled, because switching slip_div2 on leaves a tail
+of several ns (a 5 to 6 ns time constant at tt) while switching it off settles in 2 ns. An
 earlier order, enabled, disabled and enabled again with the two enabled windows averaged, read
-−1.36 MHz against the −1.68 MHz of the first two windows.
+−1.36 MHz against the −1.68 MHz of the first two windows at tt.
 
 The swing is the differential peak and the tail current the mean drain current of the tail device
-(xm_tail in dco_core), both over the first window, at band 32, fine 64, 20 ns after the start.
+(xm_tail in dco_core), both over the fine law's window at band 32, fine 64.
 
 The tank Q, the phase noise and the flicker corner are first estimates:
 
@@ -114,8 +117,9 @@ reference's falling edge, where the logic samples it.
 The ILFD run measures the free-running frequency of every trim code over 3 ns windows, 30 ns
 after a start-up kick for the first, with cml2cmos and div8_tspc unpowered: their edges would set
 the time step, and their inputs hang on div2_cml, not on the tank. The codes run in Gray order, so
-that the MSB switches once, and each waits 3, 4, 8 or 15 ns by the bit that changed. With 3 ns
-after every change in counting order, code 8 read 3.237 GHz between 3.161 and 3.211 GHz. A code
+that the MSB switches once, and each waits 3, 5, 12 or 20 ns by the bit that changed. With 3 ns
+after every change in counting order, code 8 read 3.237 GHz between 3.161 and 3.211 GHz at tt; with
+8 ns after bit 2, code 10 read 3.272 GHz above code 11's 3.263 GHz at ss. A code
 that runs no faster than the one below it is counted (ilfd_law_inversions).
 
 The locking range of every code is the harmonic-balance estimate (model/source/hb, the paper's

@@ -10,9 +10,9 @@ The frequency over the whole run, in 2-cycle steps, showed four causes:
 | Change | Effect | Cause | Wait now |
 |---|---|---|---|
 | DCO band | up to 4 ns to the new frequency, with an overshoot of up to 150 MHz when the upper bits switch | the bank's bit buffers and bias resistors | 5 ns |
-| slip_div2 enable | off: the DCO rises 1.7 MHz within 2 ns; on: it falls back with a 5 to 6 ns time constant | not traced further | 10 ns, and the shift taken from enabled to disabled |
-| ILFD trim (in the ILFD run) | code 8 read 3.237 GHz between 3.161 and 3.211 GHz after 3 ns | a switching bit's floating plates settle through 22 kOhm, about 15 ns for the MSB's 0.66 pF | 3, 4, 8 or 15 ns by the largest bit switched, codes in Gray order |
-| ILFD trim (in the DCO run) | the ILFD ran at up to 3.45 GHz for 10 ns and pulled the DCO | as above, and the ILFD then pulls in again | the bit's wait and 5 ns |
+| slip_div2 enable | off: the DCO rises 1.7 MHz within 2 ns; on: it falls back with a 5 to 6 ns time constant | not traced further | 5 ns off, 18 ns on, and the shift taken from enabled to disabled |
+| ILFD trim (in the ILFD run) | code 8 read 3.237 GHz between 3.161 and 3.211 GHz after 3 ns at tt; code 10 read above code 11 after 8 ns at ss | a switching bit's floating plates settle through 22 kOhm, about 15 ns for the MSB's 0.66 pF at tt | 3, 5, 12 or 20 ns by the largest bit switched, codes in Gray order |
+| ILFD trim (in the DCO run) | the ILFD ran at up to 3.45 GHz for 10 ns and pulled the DCO; at ss it had not followed again 20 ns after a move of 4 codes | as above, and the ILFD then pulls in again | the bit's wait and 5 ns, with bands in rising order so that moves are small |
 
 A fixed ILFD trim had a further effect: at the low and high bands the ILFD was off lock, beat
 with the DCO and moved it by up to 10 MHz within a window. The trim now follows the DCO as the

@@ -215,5 +215,5 @@ The runs below were made on this change.
 | Lint (Verilator -Wall) | `make -C rtl lint` | clean at both windows |
 | Timing | `make -C rtl timing` | note "Logic: decision path timing at the slow corner" |
 | Loop bench, tt, logic before the boost change | `signoff sim` of bench loop in a scratch copy of signoff/tubil.toml | settling run freq_err_ppm 0.631, lock 0.74 us; transistor run count 32, correction +1 |
-| Loop bench, tt, this logic | the same | settling run freq_err_ppm 0.681, lock 1.05 us; the transistor run (gear_override=1) ran to its end, and the bench stopped at its own check that the first phase error lay within 2 ps of the detector's threshold; its waveform shows 32 DCO cycles in each of its 34 divided cycles (counted by a hand script, not by the bench) |
+| Loop bench, tt, this logic | the same, with the model program of the tree after the model's step-run change | settling run freq_err_ppm 0.681, lock 1.05 us; transistor run (gear_override=1) count 32, correction +1, step_err_pct 7.84; model rows in the same run: cold_start_us 71.9, relock_us 1.74; the power row printed no figure (the logic's power is not built) |
 | Map figures | `signoff sim` of benches/dco.sp and benches/ilfd.sp at tt in a scratch configuration | section 8 |

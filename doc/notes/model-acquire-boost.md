@@ -22,3 +22,7 @@ but cold start still ended in FAIL at 97.5 and 100 MHz (59.7 µs at 102.5 MHz). 
 boost and the integrator hold to a run of 32 as well gave cold starts of 69.3, 75.7 and 61.5 µs,
 but left three relock cases outside the 10 ps band after 4000 cycles and two at 3.6 and 3.7 µs.
 The model's run command shows such a trade in about 35 CPU-seconds a corner.
+
+The logic's fix (fine boost beyond 16 decisions, band boost beyond 32, commit bd9f35e) ended
+this failure in the model: on the committed tables every cold start locked (59.0 to 68.6 µs) and
+every relock case held the band in 1.44 to 1.93 µs (model datasheet, section 7).

@@ -58,7 +58,12 @@ every event re-evaluates the logic.
 A table set is a text file of `name = value` lines with `dco BAND FINE HZ` and `ilfd CODE FREE LOW
 HIGH` rows (tables.hpp). Reading fails on a missing, repeated, garbled or unknown line. The DCO
 is interpolated along the fine code within each listed band and between listed bands at the same
-fine code; a listed band needs two fine codes, and every trim code from 0 to 15 needs its row.
+fine code; a listed band needs two fine codes, and every trim code from 0 to 15 needs its row. A
+band listed at fewer fine codes than another takes, between each pair of its own points, the law's
+shape of the nearest band listed at more codes (frequency as a fraction of that band's span
+between the same codes), and bands are filled fullest first, so that a rails-only band follows the
+curved law of the band measured at nine codes (note "Loop model: a rails-only band cut the DCO's
+curved fine law to a chord").
 The DCO rows hold the frequency with slip_div2 enabled.
 
 The committed sets tests/cases/model-tables-tt.txt, -ss.txt and -ff.txt were written by hand
@@ -95,8 +100,9 @@ below; every run is limited by a count of reference cycles.
 
 A CycleRecord holds the edge time, the time error (NaN without a divided edge within half a
 cycle), the DCO phase and frequency, the applied codes, the state, gear, lock and slip flag, the
-sampled decision, the comparator output and whether the ILFD is locked. registers.hpp mirrors
-rtl/tubil_registers.sv. step_response (rows.hpp) resets the model, writes the presets and a
+sampled decision, the comparator output, the logic's en_slip_div2 and en_checker at the rising
+edge, and whether the ILFD is locked. registers.hpp mirrors
+rtl/tubil_registers.sv, the CENTRE register's fields included. step_response (rows.hpp) resets the model, writes the presets and a
 preset start with the gear held in acquisition, places the reference at the given phase error,
 runs cycles_before cycles, steps the reference and runs cycles_after cycles, all without noise,
 and returns the time error of every cycle.
@@ -123,25 +129,24 @@ and named on stderr, and the command then exits with status 2.
 
 ## 7. Results
 
-The figures below come from `tubil_model run` with seed 1 on each committed table set, built from
-a clean export of commit a35cebe, in 30 to 32 CPU-seconds a corner. They are model figures on the
+The figures below come from `tubil_model run` with seed 1 on each committed table set, built in
+/tmp from the working tree at commit 45a50f1 with the DCO shape change of the commit after it
+(the logic of commit fa48543), in 24 to 34 CPU-seconds a corner. They are model figures on the
 hand-written tables, not yet on the model bench's characterisation.
 
 | Figure | tt | ss | ff | Limit |
 |---|---:|---:|---:|---|
-| cold_start_us (lower bound, reference) | 205.1 (97.5 MHz) | 205.1 (97.5 MHz) | 205.1 (97.5 MHz) | at most 100 |
-| relock_us (lower bound, reference) | 41.0 (97.5 MHz) | 41.0 (97.5 MHz) | 41.0 (97.5 MHz) | at most 3 |
-| bw_mhz (reference) | 20.5 (100 MHz) | 19.0 (100 MHz) | 13.1 (102.5 MHz) | at most 10 |
-| dj_pp_ps (reference) | 0.79 (100 MHz) | 0.62 (97.5 MHz) | 0.53 (102.5 MHz) | at most 4 |
-| monitor_err_pct | 0.00001 | 0.00001 | 0.00001 | at most 0.05 |
-| rj_first_estimate_ps (reference) | 0.176 (100 MHz) | 0.178 (100 MHz) | 0.125 (102.5 MHz) | first estimate only |
+| cold_start_us (reference) | 68.58 (97.5 MHz) | 65.69 (97.5 MHz) | 68.42 (100 MHz) | at most 100 |
+| relock_us (reference) | 1.795 (97.5 MHz) | 1.672 (97.5 MHz) | 1.928 (97.5 MHz) | at most 3 |
+| bw_mhz (reference) | 20.30 (100 MHz) | 19.24 (100 MHz) | 13.52 (102.5 MHz) | at most 10 |
+| dj_pp_ps (reference) | 0.456 (102.5 MHz) | 0.625 (97.5 MHz) | 0.531 (102.5 MHz) | at most 4 |
+| monitor_err_pct | 0.0000072 | 0.0000092 | 0.0000092 | at most 0.05 |
+| rj_first_estimate_ps (reference) | 0.179 (100 MHz) | 0.177 (100 MHz) | 0.125 (102.5 MHz) | first estimate only |
 
-No cold start reached lock at any reference, and no relock case held the 10 ps band, because the
-acquisition gear never locks once band boost has fired (note "Loop model: the acquisition gear
-never locks once band boost has fired"). The bandwidth fails as the note "Loop model:
-tracking-gear bandwidth above 10 MHz" describes. The relock cases' worst is the first of the
-equal lower bounds (+2564 ps, kept fine 42, 36 and 46). Each monitor reading was 32768, exactly
-32 times the reference, against a table mean within 0.00001 % of it.
+Every case was measured and each run exited with status 0. Every cold start locked, and every
+relock case held the 10 ps band, with the logic's boosts beyond runs of 16 and 32. The bandwidth
+fails as the note "Loop model: tracking-gear bandwidth above 10 MHz" describes, where trials of a
+smaller tracking gain and of a dithered delta-sigma on scratch copies of the logic are listed.
 
 ## 8. Assumptions and limits
 

@@ -1,16 +1,102 @@
 # Loop model: tracking-gear bandwidth above 10 MHz
 
-On the committed model tables the jitter transfer of the tracking gear stayed above -3 dB to
-13.1 MHz at ff (102.5 MHz reference), against the specification's 10 MHz. Its roll-off is smooth
-there, with 1 to 2 dB of peaking at 1 to 3 MHz, for a proportional step of 1/8 LSB (0.05 ps a
-decision) against an rms time error of 0.12 ps.
+## 1. Failure
 
-At 100 MHz the tables put 3.200 GHz exactly on a fine code at tt and ss, so the delta-sigma has
-no fraction to dither. At tt the noiseless loop then repeats an 8-cycle pattern with lines at
-12.5 and 25 MHz (fine codes 82, 84, 83, 83), and a small reference tone near 12.5 MHz entrains it: the gain comes back to 1.0 to 1.2
-at 13 and 16 MHz after falling to about 0.6 at 8 to 10 MHz, and the row's -3 dB point, taken at
-the last fall, lands at 20.5 MHz (tt) and 19.0 MHz (ss).
+On the committed model tables (seed 1, the logic of commit fa48543, unchanged since) the bw_mhz row reads 20.3 MHz
+at tt and 19.2 MHz at ss (both at 100 MHz) and 13.5 MHz at ff (102.5 MHz), against 10 MHz. At
+100 MHz and tt the tone sweep falls to 0.60 at 8 MHz, comes back to 1.11 at 13 MHz and 1.08 at
+16 MHz, and falls for good only after 16 MHz; the row takes the last fall.
 
-The fix belongs to the logic and is not made yet. Candidates, none of them run here: the 1/16 LSB
-proportional step that the architecture allows for the tracking gear, and a dither of the
-delta-sigma's residue so that a whole code gives no fixed pattern.
+## 2. Cause
+
+The resurgence belongs to the loop, not to the measurement. In the tracking gear the first-order
+delta-sigma steps the fine code between two or three codes, and one code moves the divided edge
+by 0.4 ps a cycle, so the rms time error at the detector (0.12 to 0.18 ps) is made by the loop's
+own code pattern; the tables' detector noise (20 fs) and white FM add little to it. A bang-bang
+detector's gain to a small tone is set by the time error's spread at its threshold, so the
+small-signal bandwidth follows the pattern, and the pattern follows where 32 x f_ref falls
+between two fine codes.
+
+Each probe below reruns the row's tracking case at 100 MHz on the tt tables (band 36, fine 83,
+ILFD 8) with one setting changed: the reference tone (as a share of the rms time error σ), the
+record length, the seed, the DCO offset (in fine LSB, 127962 Hz, so that 32 x f_ref falls between
+codes) and the detector noise. The probe is a scratch program outside the repository that calls
+LoopModel, tone_phasor and corner_frequency as the row does, with the row's 15 tone frequencies.
+
+| Offset (LSB) | Tone | Record (cycles) | Seed | Detector noise | σ (ps) | Gain at 8 / 13 / 16 / 20 MHz | −3 dB (MHz) |
+|---:|---|---:|---:|---:|---:|---|---:|
+| 0 | σ/4 | 32768 | 1 | 20 fs | 0.178 | 0.61 / 1.06 / 1.26 / 0.65 | 19.5 |
+| 0 | σ/4 | 32768 | 2 | 20 fs | 0.177 | 0.62 / 0.97 / 1.11 / 0.69 | 19.8 |
+| 0 | σ/4 | 32768 | 3 | 20 fs | 0.178 | 0.61 / 0.98 / 1.20 / 0.66 | 19.5 |
+| 0 | σ/4 | 131072 | 1 | 20 fs | 0.178 | 0.66 / 1.11 / 1.16 / 0.70 | 19.9 |
+| 0 | σ/16 | 32768 | 1 | 20 fs | 0.178 | 0.64 / 1.25 / 1.34 / 0.59 | 19.0 |
+| 0 | σ | 32768 | 1 | 20 fs | 0.178 | 0.52 / 0.63 / 0.64 / 0.49 | 5.1 |
+| 0 | σ/4 | 32768 | 1 | 68 fs | 0.173 | 0.64 / 1.07 / 0.94 / 0.54 | 17.9 |
+| 0 | σ/4 | 32768 | 1 | 100 fs | 0.171 | 0.70 / 0.86 / 0.84 / 0.53 | 17.4 |
+| 0.125 | σ/4 | 32768 | 1 | 20 fs | 0.130 | 0.90 / 0.70 / 0.60 / 0.43 | 12.7 |
+| 0.25 | σ/4 | 32768 | 1 | 20 fs | 0.116 | 0.64 / 0.36 / 0.32 / 0.43 | 7.5 |
+| 0.5 | σ/4 | 32768 | 1 | 20 fs | 0.117 | 0.97 / 0.88 / 0.93 / 0.92 | 31.7 |
+| 0.5 | σ/4 | 131072 | 1 | 20 fs | 0.117 | 0.91 / 0.86 / 0.89 / 0.91 | 32.2 |
+| 0.5 | σ/4 | 32768 | 2 | 20 fs | 0.118 | 0.87 / 0.84 / 0.87 / 0.85 | 31.7 |
+| 0.5 | σ | 32768 | 1 | 20 fs | 0.117 | 0.81 / 0.62 / 0.55 / 0.52 | 10.4 |
+| 0.5 | σ/4 | 32768 | 1 | 100 fs | 0.131 | 0.65 / 0.48 / 0.46 / 0.41 | 7.0 |
+| 0.75 | σ/4 | 32768 | 1 | 20 fs | 0.116 | 0.67 / 0.37 / 0.31 / 0.39 | 7.6 |
+
+The readings hold within 1 MHz over three seeds and a record four times longer, and within
+0.5 MHz from σ/16 to σ/4, so neither the record, the window nor the tone level of the definition
+makes them. Only a tone as large as σ, which the definition excludes, brings them down (5.1 and
+10.4 MHz), because the tone then sets the detector's gain instead of the loop's pattern.
+
+The earlier reading of this note, that a tone near 12.5 MHz entrains an 8-cycle pattern, does not
+hold: in the noisy run the 12.5 MHz line of the time error is 0.0085 ps against σ = 0.178 ps, a
+dense sweep keeps the gain at 1.04 to 1.20 from 12 to 16 MHz (1.04 at 12.0, 1.12 at 12.6, 1.02
+at 14.0, 1.20 at 16.0 MHz) rather than in one narrow peak, and half an LSB of offset, whose code
+alternates every cycle, keeps the gain near 0.9 up to 25 MHz.
+
+## 3. Logic trial
+
+A scratch copy of the logic with the tracking proportional gain at 1/16 LSB (KP_TRACK =
+1 << (FRACTION_BITS - 4) in tubil_gains.sv, nothing else changed), built into its own model
+program, gave the figures below on the tt tables with seed 1.
+
+| Case | Result |
+|---|---|
+| probe, offset 0, σ/4, 20 fs | 15.6 MHz (gain 0.34 at 6 MHz, 1.08 at 13 MHz) |
+| probe, offset 0.5 LSB, σ/4, 20 fs | 5.4 MHz |
+| probe, offset 0, σ/4, 100 fs | 3.2 MHz |
+| probe, offset 0.5 LSB, σ/4, 100 fs | no TRACK and lock in three preset starts |
+| `tubil_model run`, bw_mhz | 5.2 MHz (102.5 MHz); the 100 MHz case was not measured (no TRACK and lock), so the row missed it and the command exited with status 2 |
+| `tubil_model run`, relock_us | 41.0 µs, a lower bound: two of eight cases had no TRACK and lock before the step |
+
+A smaller proportional step narrows the loop, but the whole-code resurgence stays (1.08 at
+13 MHz), and lock detection in the tracking gear (no run of more than 8 equal decisions in 256
+cycles) then misses, because the slower loop makes longer runs. The gain alone is therefore no
+fix.
+
+A second scratch copy kept KP_TRACK at 1/8 LSB and dithered the delta-sigma in the tracking gear
+only: a 16-bit XNOR LFSR (taps 16, 14, 13, 11) in the loop state, stepped with every decision,
+whose low 8 bits (0 to 1/4 LSB) are added to the sum of the value's fraction and the residue, with
+a carry of up to 2 codes. The dither passes to the code unshaped, and its mean (1/8 LSB) is taken
+up by the integrator. It gave the figures below on the tt tables with seed 1.
+
+| Case | Result |
+|---|---|
+| probe, offsets 0 / 0.125 / 0.25 / 0.5 LSB, σ/4, 20 fs | 6.1 / 8.1 / 7.6 / 9.6 MHz, no gain above 0.71 beyond 8 MHz at offset 0 |
+| `tubil_model run`, bw_mhz | 8.1 MHz (102.5 MHz); the 97.5 and 100 MHz sweeps stay below 0.71 from 8 and 6 MHz on |
+| `tubil_model run`, dj_pp_ps | 0.87 ps (97.5 MHz), the LFSR's pattern included |
+| `tubil_model run`, cold_start_us | 68.6 µs (97.5 MHz) |
+| `tubil_model run`, relock_us | 41.0 µs, a lower bound: two of eight cases had no TRACK and lock before the step |
+| `tubil_model run`, rj_first_estimate_ps | 0.193 ps (100 MHz) |
+
+The dither takes the pattern's dependence on the fraction away and brings the row under 10 MHz
+at every reference, but the tracking gear's lock test misses in two relock starts, as with the
+smaller gain.
+
+## 4. Fix
+
+Not made; rtl/ belongs to the logic. The logic needs a dither of the delta-sigma in the tracking
+gear (the trial above, or a shaped form that keeps the dither out of the code's mean), together
+with a lock rule in the tracking gear that the dithered loop passes (its runs of equal decisions
+are longer than 8 in some starts). The tables' detector noise is a planning figure (20 fs); the
+characterised tables of the loop bench at tt hold 68 fs, which moved the whole-code case of the
+present logic only to 17.9 MHz.

@@ -30,3 +30,8 @@ The remaining error at the rails (up to 37 ppm) is the straight line between ban
 one fine code, which the change leaves as it was. Tests "plant: DCO band at its rails only follows
 the fuller band's curved law" and "plant: DCO band at its own codes keeps plain interpolation"
 hold the rule on a quadratic law.
+
+With the shaped law, step_response on the same tables (band 40, fine 74, ILFD 8, started 6.2 ps
+early of the detector offset, 10 cycles before a 5 ps step) moved the time error from 49.3 ps to
+55.8 ps over the 10 cycles, ending 0.3 ps past the 55.5 ps offset, where the loop bench had seen
+the chord's model stand 12 ps past it.

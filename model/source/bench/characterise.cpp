@@ -33,7 +33,7 @@ using namespace blocks;
 
 constexpr double step = 1.0 / (50.0 * 3.2e9);
 constexpr double run_limit = 4e-6;
-constexpr double start_settle = 30e-9;  // ILFD from its start-up kick
+constexpr double start_settle = 20e-9;  // ILFD from its start-up kick, 15 ns at ss
 
 // DCO
 constexpr double dco_start_settle = 20e-9;  // the ILFD load starts from a small kick
@@ -349,16 +349,17 @@ DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& optio
             const auto result = oscillation(wave, from, to);
             const auto ilfd = oscillation(Waveform{{wave.names.at(5)}, wave.time, {wave.columns.at(5)}}, to - follow_span, to);
             if (std::fabs(2.0 * ilfd.frequency / result.frequency - 1.0) < follow_tolerance) return result;
-            const int next = nearest_code(law, result.frequency);
-            if (next == trim || attempt == retrim_limit) {
+            if (attempt == retrim_limit) {
                 ++unfollowed;
                 note("ILFD does not follow the DCO at band " + std::to_string(band) + ", fine " + std::to_string(fine) + ", trim " +
                      std::to_string(trim));
                 return result;
             }
+            // at the same code the ILFD may still be pulling in, so it gets more time
+            const int next = nearest_code(law, result.frequency);
             ++retrims;
             set_code(session, "t", 4, next, settings.vdd);
-            settle = trim_settle(trim, next) + pull_in;
+            settle = next == trim ? 2.0 * pull_in : trim_settle(trim, next) + pull_in;
             trim = next;
         }
     };

@@ -51,10 +51,12 @@ when that code is 3 or more away, since each move disturbs the ILFD: a trim bit 
 leaves its floating plates to settle through 22 kOhm, about 15 ns for the MSB at tt. The wait
 after a move is 3, 5, 12 or 20 ns by the largest bit that changed, plus 5 ns for the ILFD to pull
 in. An earlier order, the middle band first and then band 0, moved the trim by 4 to 10 codes at
-once, and at ss the ILFD had not followed again 20 ns after such a move. A window whose
-ILFD output is not half the DCO's within 0.2 % is measured again at the code nearest the measured
-frequency, at most twice; one whose ILFD still does not follow is kept and counted
-(dco_unfollowed_windows).
+once, and at ss the ILFD had not followed again 20 ns after such a move. A window whose ILFD
+output, over the last 3 ns, is not half the DCO's within 0.2 % is measured again, at most twice:
+at the code nearest the measured frequency after that code's wait, or 10 ns later if that is the
+code already set. Without the extra time, four windows at tt did not follow, and band 32, fine 0
+read 3.1416 GHz against 3.1443 GHz with it. A window whose ILFD still does not follow is kept and
+counted (dco_unfollowed_windows).
 
 The codes measured are listed below.
 
@@ -114,7 +116,7 @@ reference's falling edge, where the logic samples it.
 
 ## 4. ILFD
 
-The ILFD run measures the free-running frequency of every trim code over 3 ns windows, 30 ns
+The ILFD run measures the free-running frequency of every trim code over 3 ns windows, 20 ns
 after a start-up kick for the first, with cml2cmos and div8_tspc unpowered: their edges would set
 the time step, and their inputs hang on div2_cml, not on the tank. The codes run in Gray order, so
 that the MSB switches once, and each waits 3, 5, 12 or 20 ns by the bit that changed. With 3 ns
@@ -156,7 +158,93 @@ cml2cmos to div8_tspc's div output.
 
 ## 6. Results
 
-## 7. Tests
+The figures below come from one run a corner of `signoff sim scratch/characterise.toml model
+--corner tt` and `--corner ss`, on the schematic netlists, with the program built from this tree
+at its commit "an ILFD that does not follow gets more time at the same trim code". The scratch
+configuration copies bench loop's cell list. ff was not run. The last column gives the figure that
+another bench measured, where there is one.
+
+| Figure | Unit | tt | ss | Other bench |
+|---|---|---:|---:|---|
+| DCO frequency at band 32, fine 64 | GHz | 3.153 | 3.109 |  |
+| DCO swing, differential peak | V | 1.22 | 1.17 | 1.20 and 1.11, the less of band 0 and 63 (DCO datasheet) |
+| DCO tail current | mA | 4.05 | 4.3 | 40 units, 4.0 mA |
+| Tank resistance, πV/(4I) | Ohm | 237.3 | 214.5 |  |
+| coil_dco inductance, differential | nH | 2.512 | 2.51 | 2.5 |
+| coil_dco Q alone |  | 10.9 | 9.84 | coil_q: 11 and 10 |
+| Loaded tank Q, first estimate |  | 4.77 | 4.38 |  |
+| Phase noise at 1 MHz, first estimate | dBc/Hz | −122.4 | −120.6 |  |
+| Tail device flicker corner | kHz | 645 | 409 |  |
+| slip_div2 enable shift | MHz | −1.71 | −1.82 | −1.74 and −1.85 (README) |
+| DCO codes in the table |  | 40 | 40 |  |
+| Trim moves, windows not followed |  | 7, 0 | 7, 0 |  |
+| Detector offset, divided less reference | ps | 55.54 | 95.56 | 54.5 and 93.4 (bbpd bench, as −offset) |
+| Detector latency, 1 ps from the flip | ns | 1.17 | 2.52 | 0.83 and 1.30 (bbpd bench) |
+| Detector regeneration τ | ps | 309 | 800 |  |
+| Detector metastability window | s | 4.09e−18 | 4.51e−14 |  |
+| Detector input noise, rms | fs | 68.4 | 127 |  |
+| ILFD free-running, code 0 and 15 (DCO scale) | GHz | 3.005 to 3.377 | 2.973 to 3.391 |  |
+| ILFD trim code nearest 3.2 GHz |  | 8 | 9 |  |
+| ILFD locking range there, each side, estimate | % | 4.56 | 4.43 | +3.59 and −3.73 by transient at tt, code 8 (estimate's note) |
+| Injection amplitude at the tail gate | V | 0.301 | 0.31 |  |
+| Divider delay, DCO to div8_tspc output | ps | 1522 | 1828 |  |
+| Comparator hysteresis | mV | 12.1 | 9.94 | 12.2 and 11.7 (checker bench) |
+| Beat level, half peak to peak | mV | 230 | 196 |  |
+| slip_filter corner | MHz | 56.2 | 41.6 | 56.2 and 41.6 (checker bench) |
+
+The model's rows on these tables, as the same runs printed them, are listed below. The jitter rows
+read no figure: the model prints its random jitter only as a first estimate
+(rj_first_estimate_ps), never as rj_ps.
+
+| Row | Unit | tt | ss | Limit |
+|---|---|---:|---:|---|
+| Cold start | µs | 71.27 | 70.36 | at most 100 |
+| Relock | µs | 1.723 | 1.713 | at most 3 |
+| Bandwidth | MHz | 11.3 | 6.795 | at most 10 |
+| Deterministic jitter | ps | 0.6522 | 0.4979 | at most 4 |
+| Monitor error | % | 4.035 × 10⁻⁶ | 3.458 × 10⁻⁶ | at most 0.05 |
+| Random jitter, first estimate | ps | 0.1458 | 0.1487 | not a row figure |
+
+The tables written at tt hold 40 DCO codes from 2.9821 GHz (band 0, fine 0) to 3.3484 GHz (band
+63, fine 127), the fine law at band 32 from 3.1443 to 3.1601 GHz, and ILFD centres from 3.0052 to
+3.3770 GHz with locking edges 4.6 % either side.
+
+## 7. CPU time
+
+The CPU time of each ngspice process, as `wait4` reports it for the process, is listed below. The
+machine carried 4 to 6 runnable processes on 8 cores during the runs; earlier runs at tt under a
+heavier load took up to 328 s for the characterisation.
+
+| Run | Probes, tt | CPU s, tt | Probes, ss | CPU s, ss |
+|---|---:|---:|---:|---:|
+| detector | 22 | 14 | 22 | 16 |
+| ILFD | 16 | 67 | 16 | 50 |
+| DCO | 46 | 156 | 48 | 153 |
+| prescaler | 1 | 14 | 1 | 16 |
+| ILFD sweeps | 4 | 11 | 4 | 1 |
+| checker | 40 | 31 | 40 | 26 |
+| characterisation | | 294 | | 262 |
+| whole command, model rows included | | 330 | | 308 |
+
+The ILFD sweeps' operating points needed no gmin stepping at ss and gmin stepping at tt, hence 1 s
+against 11 s.
+
+## 8. Differences left open
+
+- Detector latency: 1.17 and 2.52 ns here against 0.83 and 1.30 ns from the bbpd bench, although
+  both read early at 90 % or 10 % of the supply 1 ps from the flip point, from a trial that starts
+  at the opposite decision. This bench's trials are 10 ns long with a B-source divided clock; the
+  bbpd bench's are 4 ns long with PWL sources and one transient each. The offsets agree within
+  1.1 and 2.2 ps. The cause was not traced.
+- Comparator hysteresis at ss: 9.94 mV here against 11.7 mV from the checker bench's slow ramp.
+  Here each probe follows a single clearing or setting cycle; if the comparator's steered pair
+  needs more than one cycle to settle at ss, the bisection reads a narrower band. Not traced.
+- The locking ranges are the paper's two-term estimate, which is about 20 % wider than the ILFD's
+  transient edges at tt; the tables take it as the specification names it.
+- Tank Q, phase noise and flicker corner are first estimates (section 2), not the impulse
+  sensitivity estimate that the jitter row needs.
+
+## 9. Tests
 
 model/tests/bench/test_characterise_measure.cpp tests every measurement function that the
 characterisation writes, with known answers tight enough to catch a factor of 2 or a swapped sign,

@@ -19,7 +19,7 @@ The processes are listed below, in the order they run.
 
 | Run | Circuit | Probes | Figures for the tables |
 |---|---|---|---|
-| detector | bbpd; reference and divided clock through 200 Ohm drivers, 50 ps edges; 10 fF on early | 22 trials of 10 ns, two noise analyses | offset, latency, metastability window, noise |
+| detector | bbpd; reference and divided clock through 200 Ohm drivers, 50 ps edges; 10 fF on early | 20 trials of 10 ns, two noise analyses | offset, latency, metastability window, noise |
 | ILFD | ILFD, coil_ilfd, div2_cml, slip_xor b input; cml2cmos and div8_tspc held unpowered; drive off | 16 windows | free-running frequency and swing of every trim code |
 | DCO | dco_assembly with the ILFD (its trim following the DCO), slip_div2 and outbuf as loads, as in the loop | 40 codes in about 46 windows, one AC point, one noise analysis | frequency table, swing, tail current, tank Q, phase noise, flicker corner, slip_div2 enable shift |
 | prescaler | the ILFD deck with cml2cmos and div8_tspc powered, driven at 3.2 GHz at the DCO's swing | one window | divider delay |
@@ -31,12 +31,12 @@ The processes are listed below, in the order they run.
 The DCO is measured with its loop loads: the ILFD in its own coil, slip_div2 (enable from a
 1 kOhm driver), outbuf into 100 fF a side, and wire estimates of 30 fF on the ILFD outputs and
 10 fF on slip_div2's. A 0.8 pC differential kick starts the tank and a 0.4 pC kick the ILFD; the
-first window, at band 0, waits 20 ns for the ILFD to start. Each window is 2 ns (6.4 cycles) and its frequency
-is the mean over the rising zero crossings of tp − tn inside it.
+first window, at band 0, waits 20 ns for the ILFD to start. Each window is 2 ns (6.4 cycles) and
+its frequency is the mean over the rising zero crossings of tp − tn inside it.
 
 A band change settles in 5 ns before the next window, a fine change in 2 ns, slip_div2 switched
-off in 5 ns and switched on in 18 ns. These settling times were read from the frequency over the whole run
-at tt, in 2-cycle steps: a band change takes up to 4 ns through the bank's bit buffers and bias
+off in 5 ns and switched on in 18 ns. These settling times were read from the frequency over the
+whole run at tt, in 2-cycle steps: a band change takes up to 4 ns through the bank's bit buffers and bias
 resistors (with 1 ns of settling, band 0 read 3.16 GHz right after band 32, its own value being
 3.00 GHz), and the enable's move of the DCO has a tail of a few ns (with 2 ns of settling the
 enable shift read −0.87 MHz; the trace shows about −1.7 MHz).
@@ -95,9 +95,9 @@ The tank Q, the phase noise and the flicker corner are first estimates:
 
 The divided clock's edges come from a B source whose rise and fall times are node voltages
 (ns) set between trials, so that every trial is one reference cycle (10 ns) of one transient at
-a 5 ps step limit: at 10 ps the latency read 1.03 ns against 1.166 ns at 5 ps and 1.163 ns at 2 ps
-(tt), while the offset moved by 0.2 ps. The divided clock rises at the reference edge less the lead and falls 5 ns
-later; its complement is supply less it. The decision is the level of early 0.1 ns before the
+a 5 ps step limit: at 10 ps the latency read 1.03 ns against 1.166 ns at 5 ps and 1.163 ns at
+2 ps (tt), while the offset moved by 0.2 ps. The divided clock rises at the reference edge less the
+lead and falls 5 ns later; its complement is supply less it. The decision is the level of early 0.1 ns before the
 reference's falling edge, where the logic samples it.
 
 - Offset: 14 halvings of the lead from ±300 ps (0.04 ps). The table's offset is the divided edge
@@ -120,9 +120,9 @@ The ILFD run measures the free-running frequency of every trim code over 3 ns wi
 after a start-up kick for the first, with cml2cmos and div8_tspc unpowered: their edges would set
 the time step, and their inputs hang on div2_cml, not on the tank. The codes run in Gray order, so
 that the MSB switches once, and each waits 3, 5, 12 or 20 ns by the bit that changed. With 3 ns
-after every change in counting order, code 8 read 3.237 GHz between 3.161 and 3.211 GHz at tt; with
-8 ns after bit 2, code 10 read 3.272 GHz above code 11's 3.263 GHz at ss. A code
-that runs no faster than the one below it is counted (ilfd_law_inversions).
+after every change in counting order, code 8 read 3.237 GHz between 3.161 and 3.211 GHz at tt;
+with 8 ns after bit 2, code 10 read 3.272 GHz above code 11's 3.263 GHz at ss. A code that runs no
+faster than the one below it is counted (ilfd_law_inversions).
 
 The locking range of every code is the harmonic-balance estimate (model/source/hb, the paper's
 two-term form, N = 2), from:
@@ -147,7 +147,8 @@ cml2cmos to div8_tspc's div output.
 - Comparator trips: a DC source in series with the comparator's positive input, with the chain at
   rest. Each trip is bisected over ±16 mV in 9 halvings (0.06 mV), every probe one reference cycle
   after a cycle at −16 mV (for the trip up) or +16 mV (for the trip down); the state is read 5.5 ns
-  after the reference edge. The hysteresis is the difference of the trips.
+  after the reference edge. The hysteresis is the difference of the trips. The run takes steps of
+  at most 25 ps: at 100 ps it read 5.5 mV of hysteresis against 12.1 mV (tt).
 - Beat level: the DCO tank at its measured swing and common mode, the ILFD tank at its largest
   free-running swing at 1.616 GHz (a 1 % beat), chain enabled; a new transient at 6.25 ps, 20 ns of
   settling, then 1.1 beat periods; the level is half the peak-to-peak filtered differential output,

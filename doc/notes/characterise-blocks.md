@@ -34,12 +34,12 @@ The DCO is measured with its loop loads: the ILFD in its own coil, slip_div2 (en
 first window, at band 0, waits 20 ns for the ILFD to start. Each window is 2 ns (6.4 cycles) and
 its frequency is the mean over the rising zero crossings of tp − tn inside it.
 
-A band change settles in 5 ns before the next window, a fine change in 2 ns, slip_div2 switched
-off in 5 ns and switched on in 18 ns. These settling times were read from the frequency over the
-whole run at tt, in 2-cycle steps: a band change takes up to 4 ns through the bank's bit buffers and bias
-resistors (with 1 ns of settling, band 0 read 3.16 GHz right after band 32, its own value being
-3.00 GHz), and the enable's move of the DCO has a tail of a few ns (with 2 ns of settling the
-enable shift read −0.87 MHz; the trace shows about −1.7 MHz).
+A band change settles in 5 ns before the next window, a fine change in 2 ns, slip_div2 switched off
+in 5 ns and switched on in 18 ns. These settling times were read from the frequency over the whole
+run at tt, in 2-cycle steps: a band change takes up to 4 ns through the bank's bit buffers and bias
+resistors (with 1 ns of settling, band 0 read 3.16 GHz right after band 32, its own value being 3.00
+GHz), and the enable's move of the DCO has a tail of a few ns (with 2 ns of settling the enable
+shift read −0.87 MHz; the trace shows about −1.7 MHz).
 
 The ILFD's trim code follows the DCO, as the logic sets it from the band. At a fixed trim of 8
 the ILFD is off lock at the low and high bands, beats, and pulls the DCO by up to 10 MHz: band 0
@@ -93,11 +93,11 @@ The tank Q, the phase noise and the flicker corner are first estimates:
 
 ## 3. Detector
 
-The divided clock's edges come from a B source whose rise and fall times are node voltages
-(ns) set between trials, so that every trial is one reference cycle (10 ns) of one transient at
-a 5 ps step limit: at 10 ps the latency read 1.03 ns against 1.166 ns at 5 ps and 1.163 ns at
-2 ps (tt), while the offset moved by 0.2 ps. The divided clock rises at the reference edge less the
-lead and falls 5 ns later; its complement is supply less it. The decision is the level of early 0.1 ns before the
+The divided clock's edges come from a B source whose rise and fall times are node voltages (ns) set
+between trials, so that every trial is one reference cycle (10 ns) of one transient at a 5 ps step
+limit: at 10 ps the latency read 1.03 ns against 1.166 ns at 5 ps and 1.163 ns at 2 ps (tt), while
+the offset moved by 0.2 ps. The divided clock rises at the reference edge less the lead and falls 5
+ns later; its complement is supply less it. The decision is the level of early 0.1 ns before the
 reference's falling edge, where the logic samples it.
 
 - Offset: 14 halvings of the lead from ±300 ps (0.04 ps). The table's offset is the divided edge

@@ -273,9 +273,13 @@ DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& optio
 
     SpiceSession session(deck_path, settings.folder + "/characterise_dco.log");
     const std::string tail = "@m.xdco.xcore.xm_tail.msky130_fd_pr__pfet_01v8[id]";
-    session.command("save v(tp) v(tn) v(xdco.xcore.tail_gate) v(xdco.ct) v(ilfd_p) v(ilfd_n) " + tail);
+    session.command("save v(tp) v(tn) v(xdco.xcore.tail_gate) v(xdco.ct) v(ilfd_p) v(ilfd_n) v(xdco.vtune) " + tail);
     Windows run(session, settings.folder + "/characterise_dco_wave.txt",
-                "v(tp)-v(tn) v(tp)+v(tn) " + tail + " v(xdco.xcore.tail_gate) v(xdco.ct) v(ilfd_p)-v(ilfd_n)", step);
+                "v(tp)-v(tn) v(tp)+v(tn) " + tail + " v(xdco.xcore.tail_gate) v(xdco.ct) v(ilfd_p)-v(ilfd_n) v(xdco.vtune)", step);
+    // DAC output of the last window: its level, and its first crossing halfway from the level
+    // before, timed from the code change
+    double vtune_level = 0.0;
+    double dac_delay = 0.0;
     double tail_gate = 0.0;
     double tail_drain = 0.0;
 
@@ -334,6 +338,9 @@ DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& optio
             settle = std::max(settle, trim_settle(trim, wanted) + pull_in);
             trim = wanted;
         }
+        const double change = run.time();
+        const double level_before = vtune_level;
+        const bool fine_changed = fine != fine_now;
         set_code(session, "b", 6, band, settings.vdd);
         set_code(session, "d", 7, fine, settings.vdd);
         session.command("alter vslip dc = " + number(slip ? settings.vdd : 0.0));
@@ -345,6 +352,8 @@ DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& optio
             double to = 0.0;
             const auto wave = run.window(settle, dco_window, from, to);
             tail_gate = time_average(wave.time, wave.columns.at(3), from, to);
+            vtune_level = time_average(wave.time, wave.columns.at(6), from, to);
+            if (attempt == 0 && fine_changed && run.count() > 1) dac_delay = halfway_delay(wave.time, wave.columns.at(6), change, level_before, vtune_level);
             tail_drain = time_average(wave.time, wave.columns.at(4), from, to);
             const auto result = oscillation(wave, from, to);
             const auto ilfd = oscillation(Waveform{{wave.names.at(5)}, wave.time, {wave.columns.at(5)}}, to - follow_span, to);
@@ -390,8 +399,10 @@ DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& optio
             fines.push_back(127);
         }
         if (!upward) std::reverse(fines.begin(), fines.end());
+        std::vector<double> dac_delays;
         for (int fine : fines) {
             const auto result = measure(band, fine, true);
+            if (band == middle && fine != fines.front()) dac_delays.push_back(dac_delay);
             frequency[{band, fine}] = result.frequency;
             if (band == middle && fine == 64) {
                 first = result;
@@ -400,6 +411,8 @@ DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& optio
             }
         }
         if (band == middle) {
+            // fine steps of the law, each 16 codes or the last 15
+            tables.dac_delay = *std::max_element(dac_delays.begin(), dac_delays.end());
             const auto enabled = measure(middle, 64, true);
             const auto disabled = measure(middle, 64, false);
             tables.slip_enable_shift = enabled.frequency - disabled.frequency;
@@ -452,6 +465,7 @@ DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& optio
     figure(report, "dco_flicker_corner_khz", tables.dco_flicker_corner * 1e-3);
     figure(report, "slip_enable_shift_mhz", tables.slip_enable_shift * 1e-6);
     figure(report, "dco_points", static_cast<double>(tables.dco.size()));
+    figure(report, "dac_delay_ns", tables.dac_delay * 1e9);
     figure(report, "dco_retrims", retrims);
     figure(report, "dco_unfollowed_windows", unfollowed);
     record(report, "DCO", run.count() + 1, session.finish());

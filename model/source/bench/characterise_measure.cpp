@@ -120,6 +120,23 @@ double corner_frequency(const std::vector<double>& frequency, const std::vector<
     throw std::runtime_error("gain never falls to 1/sqrt(2) of its first value");
 }
 
+double halfway_delay(const std::vector<double>& time, const std::vector<double>& value, double start, double before, double after) {
+    if (time.size() != value.size() || time.size() < 2) throw std::runtime_error("waveform empty or uneven");
+    if (!(std::fabs(after - before) >= 1e-3)) throw std::runtime_error("step under 1 mV, no delay to time");
+    const double level = 0.5 * (before + after);
+    const double sign = after > before ? 1.0 : -1.0;
+    for (std::size_t index = 1; index < time.size(); ++index) {
+        if (time[index] <= start) continue;
+        const double previous = sign * (value[index - 1] - level);
+        const double now = sign * (value[index] - level);
+        if (previous < 0.0 && now >= 0.0) {
+            const double at = time[index - 1] + (time[index] - time[index - 1]) * (-previous) / (now - previous);
+            return std::max(at, start) - start;
+        }
+    }
+    throw std::runtime_error("signal never crosses halfway after the step");
+}
+
 double mean_delay(const std::vector<double>& input_edges, const std::vector<double>& output_edges) {
     double sum = 0.0;
     int count = 0;

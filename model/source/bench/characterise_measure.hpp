@@ -86,6 +86,10 @@ DetectorTiming detector_timing(const DecisionTimes& times, double available);
 // log frequency. Throws when it never does or the sweep is empty, uneven or unsorted.
 double corner_frequency(const std::vector<double>& frequency, const std::vector<double>& gain);
 
+// Time from start to the first crossing, after start, of the level halfway from before to after.
+// Throws when the step is under 1 mV or the signal never crosses.
+double halfway_delay(const std::vector<double>& time, const std::vector<double>& value, double start, double before, double after);
+
 // Mean time from each output edge back to the latest input edge before it.
 double mean_delay(const std::vector<double>& input_edges, const std::vector<double>& output_edges);
 

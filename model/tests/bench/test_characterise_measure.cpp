@@ -181,6 +181,27 @@ TEST_CASE("corner fails on a garbled, flat or missing sweep file") {
     check::throws([] { read_waveform("tests/cases/characterise-gain-missing.txt"); }, "missing file");
 }
 
+TEST_CASE("halfway delay of an RC step, rising and falling") {
+    // 50 % of a first-order step at tau ln 2 after the change
+    const double tau = 0.4e-9;
+    auto step = [&](double before, double after) {
+        std::vector<double> time;
+        std::vector<double> value;
+        for (int index = 0; index <= 1000; ++index) {
+            const double at = index * 5e-12;
+            time.push_back(at);
+            value.push_back(at < 1e-9 ? before : after + (before - after) * std::exp(-(at - 1e-9) / tau));
+        }
+        return std::make_pair(time, value);
+    };
+    const auto [time, rising] = step(0.2, 0.3);
+    check::near(halfway_delay(time, rising, 1e-9, 0.2, 0.3), tau * std::log(2.0), 1e-12, "rising");
+    const auto [same, falling] = step(0.3, 0.1);
+    check::near(halfway_delay(same, falling, 1e-9, 0.3, 0.1), tau * std::log(2.0), 1e-12, "falling");
+    check::throws([&] { halfway_delay(time, rising, 1e-9, 0.2, 0.2005); }, "step under 1 mV");
+    check::throws([&] { halfway_delay(time, rising, 1e-9, 0.2, 0.5); }, "never crosses");
+}
+
 TEST_CASE("mean delay of a divided output") {
     std::vector<double> input;
     std::vector<double> output;

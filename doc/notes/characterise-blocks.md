@@ -21,7 +21,7 @@ The processes are listed below, in the order they run.
 |---|---|---|---|
 | detector | bbpd; reference and divided clock through 200 Ohm drivers, 50 ps edges; 10 fF on early | 20 trials of 10 ns, two noise analyses | offset, latency, metastability window, noise |
 | ILFD | ILFD, coil_ilfd, div2_cml, slip_xor b input; cml2cmos and div8_tspc held unpowered; drive off | 16 windows | free-running frequency and swing of every trim code |
-| DCO | dco_assembly with the ILFD (its trim following the DCO), slip_div2 and outbuf as loads, as in the loop | 40 codes in about 46 windows, one AC point, one noise analysis | frequency table, swing, tail current, tank Q, phase noise, flicker corner, slip_div2 enable shift |
+| DCO | dco_assembly with the ILFD (its trim following the DCO), slip_div2 and outbuf as loads, as in the loop | 40 codes in about 46 windows, one AC point, one noise analysis | frequency table, swing, tail current, tank Q, phase noise, flicker corner, slip_div2 enable shift, DAC delay |
 | prescaler | the ILFD deck with cml2cmos and div8_tspc powered, driven at 3.2 GHz at the DCO's swing | one window | divider delay |
 | ILFD sweeps | a copy of the ILFD with its drains held by sources; coil_ilfd alone | two DC sweeps, two AC points | pair and tail sweeps, injection coupling, coil inductance, then the harmonic-balance locking range of every code |
 | checker | slip_div2, slip_xor, slip_filter, slip_comp; DCO and ILFD tanks as sines behind 250 and 200 Ohm | 38 reference cycles, one beat run, one AC sweep | comparator hysteresis, beat level, filter corner |
@@ -74,6 +74,11 @@ earlier order, enabled, disabled and enabled again with the two enabled windows 
 
 The swing is the differential peak and the tail current the mean drain current of the tail device
 (xm_tail in dco_core), both over the fine law's window at band 32, fine 64.
+
+The DAC delay is timed on the fine law's steps at band 32 (16 codes each, 15 for the last): from
+the code change at the sources to the first crossing of vtune halfway from its mean over the
+window before to its mean over the window after, the halfway point of a first-order step; the
+largest step's delay is kept.
 
 The tank Q, the phase noise and the flicker corner are first estimates:
 
@@ -193,6 +198,13 @@ another bench measured, where there is one.
 | Beat level, half peak to peak | mV | 230 | 196 |  |
 | slip_filter corner | MHz | 56.2 | 41.6 | 56.2 and 41.6 (checker bench) |
 
+The DAC delay was added after these runs. A further run at tt with it (the commit "DAC delay
+from the fine law's steps") gave a DAC delay of 0.152 ns, every other characterisation figure as
+above within the repeatability of the runs (the enable shift −1.710 MHz, no window unfollowed),
+and the rows cold start 71.1 µs, relock 1.75 µs, bandwidth 8.05 MHz, deterministic jitter 1.29 ps
+and monitor error 6.1 × 10⁻⁶ %; its characterisation took 359 CPU-seconds, the DCO run 201 of
+them.
+
 The model's rows on these tables, as the same runs printed them, are listed below. The jitter rows
 read no figure: the model prints its random jitter only as a first estimate
 (rj_first_estimate_ps), never as rj_ps.
@@ -213,8 +225,9 @@ The tables written at tt hold 40 DCO codes from 2.9821 GHz (band 0, fine 0) to 3
 ## 7. CPU time
 
 The CPU time of each ngspice process, as `wait4` reports it for the process, is listed below. The
-machine carried 4 to 6 runnable processes on 8 cores during the runs; earlier runs at tt under a
-heavier load took up to 328 s for the characterisation.
+machine's load average was 4 to 6 on 8 cores during the runs. The characterisation took 294 and 359
+CPU-seconds in the last two runs at tt (the DCO run 156 and 201 of them, the second with the DAC
+delay) and 262 at ss: at or under the 6 CPU-minute budget, with little margin.
 
 | Run | Probes, tt | CPU s, tt | Probes, ss | CPU s, ss |
 |---|---:|---:|---:|---:|

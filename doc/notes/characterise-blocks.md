@@ -202,8 +202,9 @@ The DAC delay was added after these runs. A further run at tt with it (the commi
 from the fine law's steps") gave a DAC delay of 0.152 ns, every other characterisation figure as
 above within the repeatability of the runs (the enable shift −1.710 MHz, no window unfollowed),
 and the rows cold start 71.1 µs, relock 1.75 µs, bandwidth 8.05 MHz, deterministic jitter 1.29 ps
-and monitor error 6.1 × 10⁻⁶ %; its characterisation took 359 CPU-seconds, the DCO run 201 of
-them.
+and monitor error 6.1 × 10⁻⁶ %. The same run at ss gave a DAC delay of 0.140 ns, the enable
+shift −1.818 MHz, no window unfollowed, and the rows cold start 69.6 µs, relock 1.73 µs,
+bandwidth 5.11 MHz, deterministic jitter 1.13 ps and monitor error 9.3 × 10⁻⁶ %.
 
 The model's rows on these tables, as the same runs printed them, are listed below. The jitter rows
 read no figure: the model prints its random jitter only as a first estimate
@@ -225,9 +226,10 @@ The tables written at tt hold 40 DCO codes from 2.9821 GHz (band 0, fine 0) to 3
 ## 7. CPU time
 
 The CPU time of each ngspice process, as `wait4` reports it for the process, is listed below. The
-machine's load average was 4 to 6 on 8 cores during the runs. The characterisation took 294 and 359
-CPU-seconds in the last two runs at tt (the DCO run 156 and 201 of them, the second with the DAC
-delay) and 262 at ss: at or under the 6 CPU-minute budget, with little margin.
+machine's load average was 4 to 6 on 8 cores during the runs. With the DAC delay added, a further
+run at each corner took 359 CPU-seconds at tt and 365 at ss (the DCO run 201 at both, against 156
+and 153 before): the ss run is 5 s over the 6 CPU-minute budget. The DCO run's cost varies from run
+to run under load, and it is the one to shorten (fewer law codes or rail bands).
 
 | Run | Probes, tt | CPU s, tt | Probes, ss | CPU s, ss |
 |---|---:|---:|---:|---:|

@@ -2,16 +2,14 @@
 // loop_command.cpp                              Loop bench: model, preset, settle and step runs
 // ==============================================================================================
 #include <cmath>
-#include <cstdio>
 #include <iostream>
 #include <optional>
 #include <stdexcept>
 #include <string>
-#include <sys/resource.h>
 
-#include "characterise.hpp"
 #include "command.hpp"
 #include "measure.hpp"
+#include "model_bench.hpp"
 #include "model/rows.hpp"
 #include "model/tables.hpp"
 #include "netlist.hpp"
@@ -25,25 +23,13 @@ using namespace tubil;
 
 namespace {
 
-// Figures only on stdout, every other word on stderr. signoff adds the bench name (loop.NAME).
-void figure(const std::string& name, double value) { std::printf("%s = %.6g\n", name.c_str(), value); }
+void figure(const std::string& name, double value) { print_figure(name, value); }
 
 constexpr double least_phase_error_ps = 100.0;
 
 // Exit status of a run whose transistor cycles miss the count, the correction's sign or the held
 // gear, or whose model rows miss a case.
 constexpr int status_wrong_loop = 3;
-
-// CPU seconds of this process and of its finished ngspice runs.
-double process_cpu_seconds() {
-    double total = 0.0;
-    for (int who : {RUSAGE_SELF, RUSAGE_CHILDREN}) {
-        struct rusage usage {};
-        getrusage(who, &usage);
-        total += usage.ru_utime.tv_sec + usage.ru_utime.tv_usec * 1e-6 + usage.ru_stime.tv_sec + usage.ru_stime.tv_usec * 1e-6;
-    }
-    return total;
-}
 
 struct Arguments {
     std::string preset_file;
@@ -152,21 +138,6 @@ StepFeatures print_step(const TransistorFigures& figures, const TransistorOption
     return step;
 }
 
-// Model rows as bench model prints them; false when a case could not be measured.
-bool print_model_rows(const Tables& tables, const Settings& settings) {
-    const auto rows = model_rows(tables, RowOptions{static_cast<std::uint64_t>(settings.seed > 0 ? settings.seed : 1), {97.5e6, 100.0e6, 102.5e6}});
-    for (const auto& line : rows.log) std::cerr << "loop: model: " << line << "\n";
-    figure("cold_start_us", rows.cold_start_us);
-    figure("relock_us", rows.relock_us);
-    figure("bw_mhz", rows.bandwidth_mhz);
-    figure("dj_pp_ps", rows.deterministic_pp_ps);
-    figure("monitor_err_pct", std::fabs(rows.monitor_error_pct));
-    std::cerr << "loop: random jitter is a first estimate from the tables' first estimate of the DCO's phase noise\n";
-    figure("rj_first_estimate_ps", rows.random_jitter_ps);
-    for (const auto& miss : rows.misses) std::cerr << "loop: model miss: " << miss << "\n";
-    return rows.misses.empty();
-}
-
 // Model on the transistor run's start; prints both returns and their difference. The model starts
 // as far from its own detector threshold as the transistor run from its threshold, since that
 // distance, not the absolute time error, sets the first decisions.
@@ -225,21 +196,12 @@ int run(const Arguments& arguments) {
     Tables tables;
     if (!arguments.preset_only) {
         if (arguments.tables_file.empty()) {
-            std::cerr << "loop: characterisation starts\n";
-            CharacteriseReport report;
-            tables = characterise(settings, {}, &report);
-            write_text(settings.folder + "/tables.txt", tables_text(tables));
-            for (const auto& [name, value] : report.figures) figure(name, value);
-            figure("characterise_cpu_s", report.cpu_seconds);
-            std::cerr << "loop: characterisation " << report.cpu_seconds << " s CPU\n";
+            tables = characterise_and_print(settings, "loop");
         } else {
             tables = parse_tables(file_text(arguments.tables_file), arguments.tables_file);
             std::cerr << "loop: tables taken from " << arguments.tables_file << ", not characterised\n";
         }
-        std::cerr << "loop: model rows start\n";
-        const double rows_start = process_cpu_seconds();
-        right = print_model_rows(tables, settings) && right;
-        figure("model_rows_cpu_s", process_cpu_seconds() - rows_start);
+        right = print_model_rows(tables, settings, "loop") && right;
     }
 
     // preset codes, searched or, by hand, taken from an earlier run

@@ -50,15 +50,19 @@ loop: all
 model: programs
 	build/bin/tubil_model run tests/cases/model-tables-tt.txt
 
-# Rewrites the committed block tables from bench model at each corner (about 6 CPU-minutes each).
-tables: all
-	@for corner in $(CORNERS); do \
-	    folder=build/signoff/tubil.sim.model/spec/model/$$corner; \
-	    signoff sim signoff/tubil.toml model --corner $$corner; \
-	    test "$$(cat $$folder/exit_status 2>/dev/null)" = 0 || { echo "tables: bench model failed at $$corner"; exit 1; }; \
-	    { echo "# Written by 'make tables' from bench model at corner $$corner; do not edit."; \
-	      cat $$folder/tables.txt; } > tests/cases/model-tables-$$corner.txt || exit 1; \
-	done
+# Rewrites the committed block tables from bench model, about 7 CPU-minutes a corner; `make -j3
+# tables` runs the corners side by side, each under its own copy of the configuration so that
+# their run folders differ.
+tables: $(addprefix tables-,$(CORNERS))
+
+tables-%: all
+	@mkdir -p build/tables
+	cp signoff/tubil.toml build/tables/tables-$*.toml
+	signoff sim build/tables/tables-$*.toml model --corner $* > build/tables/tables-$*.log 2>&1; \
+	    folder=build/signoff/tables-$*.sim.model/spec/model/$*; \
+	    test "$$(cat $$folder/exit_status 2>/dev/null)" = 0 || { cat build/tables/tables-$*.log; echo "tables: bench model failed at $*"; exit 1; }; \
+	    { echo "# Written by 'make tables' from bench model at corner $* (schematic); do not edit."; \
+	      cat $$folder/tables.txt; } > tests/cases/model-tables-$*.txt
 
 # ---------------------------------------------------------------------------------------------
 # Tests: unit tests, then every sign-off configuration whole

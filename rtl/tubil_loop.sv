@@ -11,6 +11,7 @@ package tubil_loop;
     localparam int WINDOW_BITS = 9;  // lock windows up to 256
     localparam int RUN_BITS    = 6;  // runs counted up to 63
     localparam int AGE_BITS    = 6;  // decisions since a loss of lock, up to 63
+    localparam int DITHER_BITS = 16;
 
     localparam logic [6:0] FINE_MID  = 7'd64;
     localparam logic [6:0] FINE_LOW  = 7'd16;   // within 1/8 of the lower rail below this
@@ -20,7 +21,8 @@ package tubil_loop;
     // Falling-edge loop registers
     typedef struct packed {
         logic [VALUE_BITS-1:0]            integral;
-        logic [FRACTION_BITS-1:0]         residue;
+        logic [FRACTION_BITS:0]           residue;    // signed
+        logic [DITHER_BITS-1:0]           dither;     // LFSR, stepped with every decision
         logic [CODE_BITS-1:0]             fine;
         logic [5:0]                       band_kept;
         logic [5:0]                       band;       // kept band with boost

@@ -129,10 +129,29 @@ module tubil_loop_step
     // integrator up; the first reversal drops the boost. FINE_BOOST_RUN sits above the run
     // that the boost's own overshoot leaves (one boosted step, about 9 decisions back), or the
     // boost feeds itself in runs of 9 and the lock test never passes.
+    //
+    // In the tracking gear the delta-sigma's quantiser takes a dither of 0 to 1 LSB from a
+    // 16-bit LFSR (XNOR, taps 16, 14, 13 and 11), stepped FRACTION_BITS times a decision so
+    // that each decision's dither is new. Without it, near a whole code the delta-sigma's idle
+    // pattern sets the detector's time error and holds the bandwidth above 10 MHz (note
+    // "Loop model: tracking-gear bandwidth above 10 MHz").
     logic [VALUE_BITS-1:0]    integral_next;
     logic [VALUE_BITS-1:0]    value;
     logic [CODE_BITS-1:0]     code;
-    logic [FRACTION_BITS-1:0] residue_next;
+    logic [FRACTION_BITS:0]   residue_next;
+    logic [FRACTION_BITS-1:0] dither;
+    logic [DITHER_BITS-1:0]   dither_next;
+
+    function automatic logic [DITHER_BITS-1:0] lfsr_steps(input logic [DITHER_BITS-1:0] x);
+        logic [DITHER_BITS-1:0] y;
+        y = x;
+        for (int i = 0; i < FRACTION_BITS; i++)
+            y = {y[DITHER_BITS-2:0], ~(y[15] ^ y[13] ^ y[12] ^ y[10])};
+        return y;
+    endfunction
+
+    assign dither_next = lfsr_steps(state.dither);
+    assign dither      = state.tracking ? state.dither[FRACTION_BITS-1:0] : '0;
 
     tubil_pi_filter #(
         .CODE_BITS(CODE_BITS)
@@ -155,6 +174,7 @@ module tubil_loop_step
     ) modulator (
         .value       (value),
         .residue     (state.residue),
+        .dither      (dither),
         .code        (code),
         .residue_next(residue_next)
     );
@@ -233,6 +253,7 @@ module tubil_loop_step
                 next.band = state.band_kept;
         end else if (mode.update) begin
             next.early_last      = early;
+            next.dither          = dither_next;
             next.run_length      = run_next;
             next.run_past_lock   = run_next >= RUN_BITS'(RUN_LOCK);
             next.run_past_fine   = run_next >= RUN_BITS'(FINE_BOOST_RUN);

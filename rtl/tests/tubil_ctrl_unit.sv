@@ -48,46 +48,106 @@ module tubil_ctrl_unit;
     // =========================================================================================
     // Delta-sigma
     // =========================================================================================
-    logic [VALUE_BITS-1:0]    modulator_value;
-    logic [FRACTION_BITS-1:0] modulator_residue;
-    logic [6:0]               modulator_code;
-    logic [FRACTION_BITS-1:0] modulator_residue_next;
+    logic [VALUE_BITS-1:0]           modulator_value;
+    logic signed [FRACTION_BITS:0]   modulator_residue;
+    logic [FRACTION_BITS-1:0]        modulator_dither;
+    logic [6:0]                      modulator_code;
+    logic signed [FRACTION_BITS:0]   modulator_residue_next;
 
     tubil_delta_sigma #(.FRACTION_BITS(FRACTION_BITS)) modulator (
         .value       (modulator_value),
         .residue     (modulator_residue),
+        .dither      (modulator_dither),
         .code        (modulator_code),
         .residue_next(modulator_residue_next)
     );
 
-    task automatic test_delta_sigma(input real target);
+    // Undithered: mean, running error under one LSB, two adjacent codes. Dithered (0 to 1 LSB,
+    // seeded): mean, running error under two LSB, codes from whole - 1 to whole + 2, and off a
+    // whole value a pattern that differs from the undithered one in at least 1/8 of the steps.
+    // On a whole value from a zero residue the dithered code never leaves the whole code.
+    task automatic test_delta_sigma(input real target, input bit dithered);
         real    error_sum;
         real    worst;
         int     code_sum;
-        bit     codes_adjacent;
+        bit     codes_in_range;
         int     whole;
+        int     seed;
+        int     lowest;
+        int     highest;
+        string  name;
+        int     plain_residue;
+        int     plain_code;
+        int     differences;
 
+        name              = $sformatf("%.4f%s", target, dithered ? ", dithered" : "");
         modulator_value   = fixed(target);
         modulator_residue = '0;
+        modulator_dither  = '0;
         whole             = int'(modulator_value >> FRACTION_BITS);
         code_sum          = 0;
         error_sum         = 0.0;
         worst             = 0.0;
-        codes_adjacent    = 1'b1;
+        codes_in_range    = 1'b1;
+        seed              = 7;
+        lowest            = 127;
+        highest           = 0;
+        plain_residue     = 0;
+        differences       = 0;
         for (int step = 0; step < 1024; step++) begin
+            if (dithered)
+                modulator_dither = FRACTION_BITS'($random(seed));
             #1;
             code_sum  += int'(modulator_code);
             error_sum += real'(modulator_code) - lsb(modulator_value);
             if (error_sum > worst)  worst = error_sum;
             if (-error_sum > worst) worst = -error_sum;
-            if (int'(modulator_code) != whole && int'(modulator_code) != whole + 1)
-                codes_adjacent = 1'b0;
+            if (int'(modulator_code) < lowest)  lowest  = int'(modulator_code);
+            if (int'(modulator_code) > highest) highest = int'(modulator_code);
+            plain_residue += int'(modulator_value[FRACTION_BITS-1:0]);
+            plain_code     = whole + plain_residue / 1024;
+            plain_residue  = plain_residue % 1024;
+            if (int'(modulator_code) != plain_code) differences++;
             modulator_residue = modulator_residue_next;
         end
-        check($sformatf("delta-sigma mean of %.4f over 1024 steps", target),
-              near(real'(code_sum) / 1024.0, lsb(modulator_value), 1.0 / 1024.0));
-        check($sformatf("delta-sigma running error of %.4f within one LSB", target), worst < 1.0);
-        check($sformatf("delta-sigma codes of %.4f adjacent", target), codes_adjacent);
+        if (dithered)
+            codes_in_range = lowest >= whole - 1 && highest <= whole + 2;
+        else
+            codes_in_range = lowest >= whole && highest <= whole + 1;
+        check($sformatf("delta-sigma mean of %s over 1024 steps", name),
+              near(real'(code_sum) / 1024.0, lsb(modulator_value),
+                   (dithered ? 2.0 : 1.0) / 1024.0));
+        check($sformatf("delta-sigma running error of %s within %0d LSB", name, dithered + 1),
+              worst < (dithered ? 2.0 : 1.0));
+        check($sformatf("delta-sigma codes of %s in range", name), codes_in_range);
+        if (dithered && modulator_value[FRACTION_BITS-1:0] != '0)
+            check($sformatf("delta-sigma pattern of %s changed by the dither", name),
+                  differences >= 128);
+        else if (!dithered)
+            check($sformatf("delta-sigma pattern of %s as the undithered reference", name),
+                  differences == 0);
+    endtask
+
+    // Rails: a dithered carry past either rail is clipped, so only the range is held there.
+    task automatic test_delta_sigma_rail(input real target);
+        int seed;
+        bit codes_in_range;
+
+        modulator_value   = fixed(target);
+        modulator_residue = '0;
+        seed              = 11;
+        codes_in_range    = 1'b1;
+        for (int step = 0; step < 1024; step++) begin
+            modulator_dither = FRACTION_BITS'($random(seed));
+            #1;
+            if ($isunknown(modulator_code)
+                || int'(modulator_code) < int'(modulator_value >> FRACTION_BITS) - 1
+                || int'(modulator_code) > int'(modulator_value >> FRACTION_BITS) + 2)
+                codes_in_range = 1'b0;
+            modulator_residue = modulator_residue_next;
+        end
+        check($sformatf("delta-sigma codes of %.4f, dithered at a rail, in range", target),
+              codes_in_range);
     endtask
 
     // =========================================================================================
@@ -409,13 +469,21 @@ module tubil_ctrl_unit;
 
     initial begin
         // delta-sigma
-        test_delta_sigma(64.0);
-        test_delta_sigma(64.5);
-        test_delta_sigma(80.733);
-        test_delta_sigma(0.1);
-        test_delta_sigma(126.9);
-        test_delta_sigma(127.0);
-        test_delta_sigma(3.0 / 1024.0);
+        test_delta_sigma(64.0, 1'b0);
+        test_delta_sigma(64.5, 1'b0);
+        test_delta_sigma(80.733, 1'b0);
+        test_delta_sigma(0.1, 1'b0);
+        test_delta_sigma(126.9, 1'b0);
+        test_delta_sigma(127.0, 1'b0);
+        test_delta_sigma(3.0 / 1024.0, 1'b0);
+        test_delta_sigma(64.0, 1'b1);
+        test_delta_sigma(64.5, 1'b1);
+        test_delta_sigma(80.733, 1'b1);
+        test_delta_sigma(64.0 + 3.0 / 1024.0, 1'b1);
+        test_delta_sigma(1.2, 1'b1);
+        test_delta_sigma(125.9, 1'b1);
+        test_delta_sigma_rail(0.0);
+        test_delta_sigma_rail(127.0);
 
         // PI filter: sign and size of every gain
         test_filter("acquire, late",  64.0, 1'b0, 1'b0, 1'b0, 1'b0, 1'b0,  KI_ACQUIRE,  KP_ACQUIRE);
@@ -584,15 +652,17 @@ module tubil_ctrl_unit;
               near(real'(last_total - first_total) / 128.0, 384.0 * 2.0 * KI_TRACK / 4.0, 0.15));
 
         // tracking: proportional gain from the code averages of alternating pairs
+        // Average 8192 cycles: the dither's shaped code error (within 2 LSB) leaves about
+        // 0.012 LSB rms on the difference, against 0.04 over 256 cycles.
         code_total = 0;
-        for (int cycle = 0; cycle < 256; cycle++) begin
+        for (int cycle = 0; cycle < 8192; cycle++) begin
             decide(cycle % 4 >= 2);
             code_total += (cycle % 4 < 2) ? int'(fine) : -int'(fine);
         end
         // Late pairs sit 2 Kp above early pairs, plus one Ki from the integrator's swing.
-        $display("tracking: late pairs above early pairs by %.4f LSB", real'(code_total) / 128.0);
+        $display("tracking: late pairs above early pairs by %.4f LSB", real'(code_total) / 4096.0);
         check("tracking proportional gain",
-              near(real'(code_total) / 128.0, 2.0 * KP_TRACK + KI_TRACK, 0.06));
+              near(real'(code_total) / 4096.0, 2.0 * KP_TRACK + KI_TRACK, 0.06));
 
         // loss of lock, then band boost only after a further run (R10)
         kept_band = int'(band);

@@ -20,13 +20,13 @@ The table below gives the figures of one run of `make -C rtl timing` on the comm
 
 | Figure | Value |
 |---|---|
-| Cells (sky130_fd_sc_hd, whole hierarchy) | 3267 |
-| Cell area | 29 700 um2 |
+| Cells (sky130_fd_sc_hd, whole hierarchy) | 3536 |
+| Cell area | 31 642 um2 |
 | Decision path slack, early from an ideal source | +1.804 ns |
-| Decision path slack, early driven by one sky130_fd_sc_hd__buf_8 | +0.962 ns |
+| Decision path slack, early driven by one sky130_fd_sc_hd__buf_8 | +0.836 ns |
 | Decision path | early, one mux2_1 (0.68 ns), dfrtn_1 setup 0.40 ns, against the falling edge at 4.878 ns |
-| Load on early | 0.30 pF: the select inputs of the mux2_1 cells, one a loop register bit |
-| Worst setup slack of the whole logic | -6.405 ns (a full-cycle path, section 3) |
+| Load on early | 0.37 pF: the select inputs of the mux2_1 cells, one a loop register bit |
+| Worst setup slack of the whole logic | -6.728 ns (a full-cycle path, section 3) |
 | Worst hold slack | +0.558 ns |
 
 The first synthesis let ABC fold the select into the loop's logic; that failure and its fix are
@@ -49,6 +49,7 @@ each rerun with `make -C rtl timing` and the unit bench, brought it to the figur
 | Output add (integrator plus both steps) beside the integrator's add instead of after it | -6.709 |
 | Boost thresholds moved (note "Logic: boosts that fed themselves kept ACQUIRE from locking") | -6.734 |
 | Seventh probe's choice written as three comparisons, the same function | -6.405 |
+| Delta-sigma dither in the tracking gear (note "Logic: delta-sigma dither in the tracking gear") | -6.728 |
 
 Two trials made it worse in this synthesis and were dropped: the delta-sigma's code plus one
 formed beside its error add (-7.307 ns), and the loop's mode flags registered from the
@@ -56,8 +57,8 @@ sequencer's next state (-7.001 ns). ABC's mapping without a delay target moves t
 several tenths of a nanosecond from one structure to the next.
 
 The remaining worst path runs from the sequencer state and the loop registers through the gain
-selection, the 19-bit output add and its saturation, and the delta-sigma add into the residue,
-about 15 ns of unsized cells. This is not fixed here. The next candidates are the flow's sizing
-and buffering, which this check leaves out, a faster adder form for the output add, and the
-output add split across the cycle before (registering both gear choices' sums). The flow's setup
-row will judge the result.
+selection, the 19-bit output add and its saturation, and the delta-sigma add into the fine code
+(into the residue before the dither), about 15 ns of unsized cells. This is not fixed here. The
+next candidates are the flow's sizing and buffering, which this check leaves out, a faster adder
+form for the output add, and the output add split across the cycle before (registering both gear
+choices' sums). The flow's setup row will judge the result.

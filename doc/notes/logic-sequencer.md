@@ -114,6 +114,7 @@ The loop's rules in each state are listed below.
 | Rule | Choice |
 |---|---|
 | Gains | acquisition Kp 1 LSB, Ki 1/4 LSB; proportional boost 8 LSB with the integrator held during a run longer than FINE_BOOST_RUN; tracking Kp 1/8 LSB, Ki 1/128 LSB |
+| Delta-sigma dither | tracking gear only: 0 to 1 LSB from a 16-bit LFSR into the quantiser, kept out of the residue, so the code's mean is the value's (note "Logic: delta-sigma dither in the tracking gear") |
 | Lock | a window of LOCK_WINDOW decisions with no run longer than RUN_LOCK, looked for in ACQUIRE and in TRACK after a loss; a longer run restarts the window |
 | Gear at lock | tracking; the integrator takes the window's mean code (it keeps the phase that the acquisition gear reached) |
 | Lock output | high in TRACK while the lock flag is set; one cycle after the gear changes |
@@ -216,4 +217,5 @@ The runs below were made on this change.
 | Timing | `make -C rtl timing` | note "Logic: decision path timing at the slow corner" |
 | Loop bench, tt, logic before the boost change | `signoff sim` of bench loop in a scratch copy of signoff/tubil.toml | settling run freq_err_ppm 0.631, lock 0.74 us; transistor run count 32, correction +1 |
 | Loop bench, tt, this logic | the same, with the model program of the tree after the model's step-run change | settling run freq_err_ppm 0.681, lock 1.05 us; transistor run (gear_override=1) count 32, correction +1, step_err_pct 7.84; model rows in the same run: cold_start_us 71.9, relock_us 1.74; the power row printed no figure (the logic's power is not built) |
+| Tracking dither | unit, reset, lint, timing, model rows, logic bench, model tests and loop bench at tt | note "Logic: delta-sigma dither in the tracking gear", section 5 |
 | Map figures | `signoff sim` of benches/dco.sp and benches/ilfd.sp at tt in a scratch configuration | section 8 |

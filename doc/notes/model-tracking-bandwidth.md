@@ -92,11 +92,52 @@ The dither takes the pattern's dependence on the fraction away and brings the ro
 at every reference, but the tracking gear's lock test misses in two relock starts, as with the
 smaller gain.
 
-## 4. Fix
+## 4. Third attempt: a shaped dither in the logic
 
-Not made; rtl/ belongs to the logic. The logic needs a dither of the delta-sigma in the tracking
-gear (the trial above, or a shaped form that keeps the dither out of the code's mean), together
-with a lock rule in the tracking gear that the dithered loop passes (its runs of equal decisions
-are longer than 8 in some starts). The tables' detector noise is a planning figure (20 fs); the
-characterised tables of the loop bench at tt hold 68 fs, which moved the whole-code case of the
-present logic only to 17.9 MHz.
+The logic now dithers the delta-sigma's quantiser in the tracking gear and keeps the dither out
+of the residue (tubil_delta_sigma, tubil_loop_step). The quantiser adds 0 to 1 LSB from a 16-bit
+XNOR LFSR (taps 16, 14, 13, 11), stepped 10 times a decision so that each decision's dither is
+new, to the value's fraction and the residue; the residue then takes the fraction plus the old
+residue less the carry, so it runs from -1 to +1 LSB and the carry from -1 to +2. The code is
+therefore the value plus the residue's first difference: its mean is the value's, with no 1/8 LSB
+for the integrator to take up, and the phase error that the code leaves is the residue times one
+code's 0.4 ps a cycle, bounded within 0.8 ps. The trial of section 3 put the dither into the code
+unshaped, so its phase error was a random walk that only the loop held back. The lock rule is
+unchanged (no run of more than 8 equal decisions in 256 cycles, 128 after a relock).
+
+The logic of this change was built into a model program (`make -C model` in /tmp, on the tree
+of commit ca9565a with this logic), and `tubil_model run` gave the figures below with seed 1 on
+each committed table set, in 34 to 38 CPU-seconds a corner; every case was measured and each run
+exited with status 0.
+
+| Figure | tt | ss | ff | Limit |
+|---|---:|---:|---:|---|
+| cold_start_us (reference) | 68.40 (100 MHz) | 65.57 (97.5 MHz) | 68.63 (100 MHz) | at most 100 |
+| relock_us (reference) | 1.785 (97.5 MHz) | 1.703 (97.5 MHz) | 1.928 (97.5 MHz) | at most 3 |
+| bw_mhz (reference) | 7.80 (102.5 MHz) | 7.44 (102.5 MHz) | 7.06 (100 MHz) | at most 10 |
+| dj_pp_ps (reference) | 1.094 (102.5 MHz) | 1.067 (102.5 MHz) | 0.967 (97.5 MHz) | at most 4 |
+| monitor_err_pct | 0.0000100 | 0.0000092 | 0.0000101 | at most 0.05 |
+| rj_first_estimate_ps (reference) | 0.186 (100 MHz) | 0.183 (100 MHz) | 0.168 (102.5 MHz) | first estimate only |
+
+All eight relock cases at each corner reached TRACK and lock before the step and relocked in
+1.49 to 1.93 us. At tt the 100 MHz sweep, the case of section 1, now falls to 0.54 at 8 MHz,
+0.37 at 13 MHz and 0.34 at 16 MHz, with no resurgence. The deterministic jitter roughly doubles
+(0.46 to 0.63 ps before), because the residue now spans 2 LSB in place of 1.
+
+The runs below checked the margin, on a program built the same way from a copy of the tree
+with a functionally equal form of the delta-sigma (the half-LSB row on a scratch change of it).
+
+| Run | bw_mhz | Other rows |
+|---|---:|---|
+| tt, seed 2 | 7.02 | cold start 68.77 us, relock 1.826 us, dj 1.094 ps |
+| tt, seed 3 | 7.36 | cold start 68.91 us, relock 1.805 us, dj 1.094 ps |
+| ss, seed 2 | 7.61 | cold start 65.77 us, relock 1.703 us, dj 1.067 ps |
+| tt, detector noise 68 fs (scratch copy of the tables) | 6.60 | cold start 68.57 us, relock 1.785 us, dj 1.094 ps |
+| tt, dither of 0 to 1/2 LSB (scratch logic) | 9.61 | cold start 68.60 us, relock 1.774 us, dj 0.804 ps |
+
+The half-LSB dither passes with 0.4 MHz to spare, so the logic keeps the full LSB.
+
+## 5. Fix
+
+Made in the logic as section 4 describes; the note "Logic: delta-sigma dither in the tracking
+gear" gives its design, its unit tests and its timing.

@@ -129,24 +129,24 @@ and named on stderr, and the command then exits with status 2.
 
 ## 7. Results
 
-The figures below come from `tubil_model run` with seed 1 on each committed table set, built in
-/tmp from the working tree at commit 45a50f1 with the DCO shape change of the commit after it
-(the logic of commit fa48543), in 24 to 34 CPU-seconds a corner. They are model figures on the
-hand-written tables, not yet on the model bench's characterisation.
+The figures below come from `tubil_model run` with seed 1 on each committed table set, as
+rewritten by `make tables` from bench model (schematic) at commit d66ea5f, with the logic's
+dithered tracking gear (note "Logic: delta-sigma dither in the tracking gear"), in 35 to 40 CPU-seconds a
+corner. They are model figures; the model bench in CI computes the same rows on its own
+characterisation at each corner.
 
 | Figure | tt | ss | ff | Limit |
 |---|---:|---:|---:|---|
-| cold_start_us (reference) | 68.58 (97.5 MHz) | 65.69 (97.5 MHz) | 68.42 (100 MHz) | at most 100 |
-| relock_us (reference) | 1.795 (97.5 MHz) | 1.672 (97.5 MHz) | 1.928 (97.5 MHz) | at most 3 |
-| bw_mhz (reference) | 20.30 (100 MHz) | 19.24 (100 MHz) | 13.52 (102.5 MHz) | at most 10 |
-| dj_pp_ps (reference) | 0.456 (102.5 MHz) | 0.625 (97.5 MHz) | 0.531 (102.5 MHz) | at most 4 |
-| monitor_err_pct | 0.0000072 | 0.0000092 | 0.0000092 | at most 0.05 |
-| rj_first_estimate_ps (reference) | 0.179 (100 MHz) | 0.177 (100 MHz) | 0.125 (102.5 MHz) | first estimate only |
+| cold_start_us (reference) | 71.15 (100 MHz) | 69.59 (100 MHz) | 72.20 (100 MHz) | at most 100 |
+| relock_us (reference) | 1.754 (97.5 MHz) | 1.733 (97.5 MHz) | 1.938 (97.5 MHz) | at most 3 |
+| bw_mhz (reference) | 7.09 (102.5 MHz) | 5.43 (102.5 MHz) | 7.26 (102.5 MHz) | at most 10 |
+| dj_pp_ps (reference) | 1.293 (102.5 MHz) | 1.127 (97.5 MHz) | 1.120 (100 MHz) | at most 4 |
+| monitor_err_pct | 0.0000061 | 0.0000093 | 0.0000039 | at most 0.05 |
+| rj_first_estimate_ps (reference) | 0.204 (102.5 MHz) | 0.192 (100 MHz) | 0.163 (100 MHz) | first estimate only |
 
-Every case was measured and each run exited with status 0. Every cold start locked, and every
-relock case held the 10 ps band, with the logic's boosts beyond runs of 16 and 32. The bandwidth
-fails as the note "Loop model: tracking-gear bandwidth above 10 MHz" describes, where trials of a
-smaller tracking gain and of a dithered delta-sigma on scratch copies of the logic are listed.
+Every case was measured and each run exited with status 0. On the earlier hand-written tables
+and the undithered logic the bandwidth read 13.5 to 20.3 MHz; the note "Loop model:
+tracking-gear bandwidth above 10 MHz" gives that failure, its cause and the three attempts.
 
 ## 8. Assumptions and limits
 

@@ -94,6 +94,11 @@ try ended on the 2048-cycle time-out, none on a band rail, and the fine code end
 of this bench (29 checks a corner) failed 78 of its 87 checks at commit 9961106 (design note
 "Logic bench: no ACQUIRE locked once band boost had fired").
 
+The bench was run again at commit d66ea5f, with the dithered tracking gear (note "Logic:
+delta-sigma dither in the tracking gear") and the table sets rewritten by `make tables` from bench
+model at each corner (schematic). It gave `failures = 0` for all 105 checks in 16.7 CPU-seconds,
+with cold starts locking in 65.6 to 70.6 us (tt), 64.3 to 70.1 us (ss) and 65.9 to 72.3 us (ff).
+
 ## 5. Planted faults
 
 Two patches for `patch -p1` from the project's root hold deliberate slips in rtl/tubil_ctrl.sv.

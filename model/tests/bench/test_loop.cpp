@@ -42,7 +42,7 @@ TEST_CASE("driver fails on garbled tables or a garbled lock point") {
 TEST_CASE("driver fails on a garbled corner setting or argument") {
     const int status = std::system((std::string(
         "SIGNOFF_HEADER=tests/cases/loop-waveform-good.txt SIGNOFF_NETLIST=tests/cases/loop-waveform-good.txt "
-        "SIGNOFF_DIR=tests/cases SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8x SIGNOFF_TEMP=27 SIGNOFF_COIL_Q=11 SIGNOFF_SEED= ")
+        "SIGNOFF_DIR=build/model SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8x SIGNOFF_TEMP=27 SIGNOFF_COIL_Q=11 SIGNOFF_SEED= ")
         + check::program() + " loop > /dev/null 2>&1").c_str());
     check::that(status != 0, "corner setting");
     check::that(check::run("loop --settle-cycles 2.5 > /dev/null 2>&1") != 0, "fractional cycle count");

@@ -31,7 +31,7 @@ Tables test_tables() {
 }
 
 Tables typical() {
-    std::ifstream file("tests/cases/model-tables-tt.txt");
+    std::ifstream file("tests/cases/model-test-tables-tt.txt");
     check::that(static_cast<bool>(file), "cannot read the tt tables");
     std::ostringstream text;
     text << file.rdbuf();
@@ -142,7 +142,7 @@ TEST_CASE("logic bench: a case that throws did not run and is no pass") {
 }
 
 TEST_CASE("logic bench: the command counts failures and refuses missing or garbled tables") {
-    check::that(check::run("logic --case calibration_fail tests/cases/model-tables-tt.txt > /dev/null 2>&1") == 0, "clean run");
+    check::that(check::run("logic --case calibration_fail tests/cases/model-test-tables-tt.txt > /dev/null 2>&1") == 0, "clean run");
     check::that(check::run("logic --case calibration_fail tests/cases/logic-tables-garbled.txt > /dev/null 2>&1") != 0, "garbled table");
     check::that(check::run("logic --case calibration_fail tests/cases/no-such-tables.txt > /dev/null 2>&1") != 0, "missing table");
     check::that(check::run("logic --case no_such_case > /dev/null 2>&1") != 0, "unknown case");

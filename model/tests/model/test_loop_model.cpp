@@ -15,7 +15,7 @@ using namespace tubil;
 namespace {
 
 Tables typical() {
-    std::ifstream file("tests/cases/model-tables-tt.txt");
+    std::ifstream file("tests/cases/model-test-tables-tt.txt");
     check::that(static_cast<bool>(file), "cannot read the typical tables");
     std::ostringstream text;
     text << file.rdbuf();

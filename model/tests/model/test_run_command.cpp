@@ -12,9 +12,9 @@ TEST_CASE("run command: a garbled table file fails") {
 }
 
 TEST_CASE("run command: a bad seed or a stray word fails") {
-    check::that(check::run("run tests/cases/model-tables-tt.txt --seed 1x > /dev/null 2>&1") != 0, "seed 1x");
-    check::that(check::run("run tests/cases/model-tables-tt.txt --seed > /dev/null 2>&1") != 0, "seed without value");
-    check::that(check::run("run tests/cases/model-tables-tt.txt tests/cases/model-tables-ss.txt > /dev/null 2>&1") != 0,
+    check::that(check::run("run tests/cases/model-test-tables-tt.txt --seed 1x > /dev/null 2>&1") != 0, "seed 1x");
+    check::that(check::run("run tests/cases/model-test-tables-tt.txt --seed > /dev/null 2>&1") != 0, "seed without value");
+    check::that(check::run("run tests/cases/model-test-tables-tt.txt tests/cases/model-test-tables-ss.txt > /dev/null 2>&1") != 0,
                 "two table files");
     check::that(check::run("run > /dev/null 2>&1") != 0, "no table file");
 }

@@ -19,7 +19,7 @@ std::string file_text(const std::string& path) {
     return text.str();
 }
 
-std::string typical() { return file_text("tests/cases/model-tables-tt.txt"); }
+std::string typical() { return file_text("tests/cases/model-test-tables-tt.txt"); }
 
 // the text with the first line that starts with prefix replaced
 std::string replaced(const std::string& text, const std::string& prefix, const std::string& line) {
@@ -41,7 +41,7 @@ TEST_CASE("tables: the committed corners parse and keep their values") {
     check::that(tt.dco.size() == 7 && tt.ilfd.size() == 16, "row counts");
     check::near(tt.ilfd[8].free_running, 3.19e9, 1e3, "ILFD code 8");
     for (const char* corner : {"ss", "ff"}) {
-        const auto tables = parse_tables(file_text(std::string("tests/cases/model-tables-") + corner + ".txt"), corner);
+        const auto tables = parse_tables(file_text(std::string("tests/cases/model-test-tables-") + corner + ".txt"), corner);
         check::that(tables.corner == corner, std::string("corner ") + corner);
     }
 }

@@ -14,6 +14,7 @@
 #include "hb/locking.hpp"
 #include "hb/sweep.hpp"
 #include "measure.hpp"
+#include "deck.hpp"
 #include "netlist.hpp"
 #include "spice.hpp"
 #include "waveform.hpp"
@@ -84,43 +85,6 @@ constexpr int trip_halvings = 9;
 constexpr double beat_settle = 20e-9;
 
 void note(const std::string& text) { std::cerr << "characterise: " << text << "\n"; }
-
-std::map<std::string, std::string> code_nets(const std::string& prefix, int count) {
-    std::map<std::string, std::string> nets;
-    for (int bit = 0; bit < count; ++bit) nets[prefix + std::to_string(bit)] = prefix + std::to_string(bit);
-    return nets;
-}
-
-// Code bits from sources through 1 kOhm, as the logic drives them.
-std::string code_sources(const std::string& prefix, int count) {
-    std::ostringstream text;
-    for (int bit = count - 1; bit >= 0; --bit) {
-        const std::string name = prefix + std::to_string(bit);
-        text << "v" << name << " " << name << "_source 0 0\n"
-             << "r" << name << " " << name << "_source " << name << " 1k\n";
-    }
-    return text.str();
-}
-
-void set_code(SpiceSession& session, const std::string& prefix, int count, int code, double vdd) {
-    for (int bit = 0; bit < count; ++bit) {
-        session.command("alter v" + prefix + std::to_string(bit) + " dc = " + number(((code >> bit) & 1) ? vdd : 0.0));
-    }
-}
-
-std::string deck_head(const Settings& settings, const std::string& title) {
-    std::ostringstream deck;
-    deck << "* " << title << " at corner " << settings.corner << ", written by tubil_model model\n"
-         << ".include \"" << settings.header << "\"\n"
-         << ".include \"" << settings.netlist << "\"\n"
-         << ".param vdd=" << number(settings.vdd) << " coil_q=" << number(settings.coil_q) << "\n"
-         << ".temp " << number(settings.temperature) << "\n"
-         << ".options method=trap\n\n"
-         << "* supply and bias\n"
-         << "vsupply vdd 0 {vdd}\n"
-         << "xbias vdd 0 vdd vbn vbp bias\n";
-    return deck.str();
-}
 
 // One transient, stopped at the end of each window and resumed after a change.
 class Windows {

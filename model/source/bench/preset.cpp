@@ -10,6 +10,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "deck.hpp"
 #include "netlist.hpp"
 #include "spice.hpp"
 #include "waveform.hpp"
@@ -34,44 +35,6 @@ constexpr double run_limit = 2e-6;
 // Fit codes alternate ends and middle, so that the slow drift of the first few hundred ns after
 // start-up does not tilt the fitted law.
 const std::vector<int> fit_codes = {0, 127, 64, 32, 96};
-
-std::map<std::string, std::string> code_nets(const std::string& prefix, int count) {
-    std::map<std::string, std::string> nets;
-    for (int bit = 0; bit < count; ++bit) nets[prefix + std::to_string(bit)] = prefix + std::to_string(bit);
-    return nets;
-}
-
-// Code bits from plain sources through 1 kOhm, altered between windows.
-std::string code_sources(const std::string& prefix, int count) {
-    std::ostringstream text;
-    for (int bit = count - 1; bit >= 0; --bit) {
-        const std::string name = prefix + std::to_string(bit);
-        text << "v" << name << " " << name << "_source 0 0\n"
-             << "r" << name << " " << name << "_source " << name << " 1k\n";
-    }
-    return text.str();
-}
-
-void set_code(SpiceSession& session, const std::string& prefix, int count, int code, double vdd) {
-    for (int bit = 0; bit < count; ++bit) {
-        session.command("alter v" + prefix + std::to_string(bit) + " dc = " + number(((code >> bit) & 1) ? vdd : 0.0));
-    }
-}
-
-std::string deck_head(const Settings& settings, const std::string& title) {
-    std::ostringstream deck;
-    deck << "* " << title << " at corner " << settings.corner << "\n"
-         << ".include \"" << settings.header << "\"\n"
-         << ".include \"" << settings.netlist << "\"\n"
-         << ".include \"" << settings.root << "/blocks/top/dco_assembly.spice\"\n"
-         << ".param vdd=" << number(settings.vdd) << " coil_q=" << number(settings.coil_q) << "\n"
-         << ".temp " << number(settings.temperature) << "\n"
-         << ".options method=trap\n\n"
-         << "* supply and bias\n"
-         << "vsupply vdd 0 {vdd}\n"
-         << "xbias vdd 0 vdd vbn vbp bias\n";
-    return deck.str();
-}
 
 // Frequency, swing and mean levels of a differential pair over one window.
 struct Oscillation {
@@ -159,7 +122,7 @@ static void search_dco(const Settings& settings, Preset& preset) {
     ilfd_nets.insert({{"vdd", "vdd"}, {"vss", "0"}, {"inj", "tp"}, {"dummy", "tn"}, {"op", "ilfd_p"}, {"on", "ilfd_n"}, {"ct", "vdd"}, {"vbn", "vbn"}});
 
     std::ostringstream deck;
-    deck << deck_head(settings, "TUBIL preset search, DCO assembly with its loop loads");
+    deck << deck_head(settings, "TUBIL preset search, DCO assembly with its loop loads", "blocks/top/dco_assembly.spice");
     deck << "\n* codes; the ILFD trim sits at mid range\n" << code_sources("b", 6) << code_sources("d", 7);
     deck << "vt3 t3 0 {vdd}\nvt2 t2 0 0\nvt1 t1 0 0\nvt0 t0 0 0\n";
     deck << "\n* DCO assembly\n" << instance_line("xdco", "dco_assembly", dco_ports, dco_nets) << "\n";

@@ -1,6 +1,7 @@
 // ==============================================================================================
 // loop_command.cpp                              Loop bench: model, preset, settle and step runs
 // ==============================================================================================
+#include <algorithm>
 #include <cmath>
 #include <iostream>
 #include <optional>
@@ -154,8 +155,17 @@ void print_comparison(const Tables& tables, const Preset& preset, const Transist
     start.step = options.step;
     start.cycles_before = options.counted;
     start.cycles_after = options.after + 1;
+    // The preset search measured the preset band's fine law at this corner, so the model takes
+    // those points for that band: the sparse table's law there can be hundreds of ppm off, which
+    // starts the model slewing where the transistor loop is locked.
+    Tables at_preset = tables;
+    at_preset.dco.erase(std::remove_if(at_preset.dco.begin(), at_preset.dco.end(),
+                                       [&](const DcoPoint& point) { return point.band == preset.band; }),
+                        at_preset.dco.end());
+    for (const auto& point : preset.fit) at_preset.dco.push_back({preset.band, point.code, point.frequency});
+
     const double model_start = process_cpu_seconds();
-    const auto errors = step_response(tables, start);
+    const auto errors = step_response(at_preset, start);
     figure("step_model_cpu_s", process_cpu_seconds() - model_start);
     std::cerr << "loop: model time error at each reference edge (ps):";
     for (double error : errors) std::cerr << " " << std::lround(error * 1e13) * 0.1;

@@ -36,6 +36,10 @@ constexpr double run_limit = 2e-6;
 // start-up does not tilt the fitted law.
 const std::vector<int> fit_codes = {0, 127, 64, 32, 96};
 
+// ACQUIRE's band-hop zones, as the logic sets them (fine code below 16 or above 111)
+constexpr int fine_hop_low = 16;
+constexpr int fine_hop_high = 111;
+
 // Frequency, swing and mean levels of a differential pair over one window.
 struct Oscillation {
     double frequency = 0.0;
@@ -169,15 +173,32 @@ static void search_dco(const Settings& settings, Preset& preset) {
 
     // fine law at the chosen band, measured afresh
     std::map<int, Oscillation> at_band;
-    for (int code : fit_codes) at_band[code] = measure(preset.band, code, fine_window);
+    auto measure_law = [&] {
+        at_band.clear();
+        for (int code : fit_codes) at_band[code] = measure(preset.band, code, fine_window);
+    };
     auto points = [&] {
         std::vector<FitPoint> list;
         for (const auto& [code, oscillation] : at_band) list.push_back({code, oscillation.vtune, oscillation.frequency});
         return list;
     };
+    measure_law();
+    int guess = predicted_code(points(), target_frequency, 0, 127);
+
+    // The logic hops the band at once in ACQUIRE when the fine code lies within 1/8 of a rail,
+    // and the settling run's DCO knows one band only, so take the neighbouring band in that case.
+    const int hop = guess > fine_hop_high ? 1 : guess < fine_hop_low ? -1 : 0;
+    if (hop != 0 && preset.band + hop >= 0 && preset.band + hop <= 63) {
+        std::cerr << "preset: fine code " << guess << " at band " << preset.band << " lies where the logic hops the band\n";
+        preset.band += hop;
+        measure_law();
+        guess = predicted_code(points(), target_frequency, 0, 127);
+    }
+    if (guess > fine_hop_high || guess < fine_hop_low) {
+        throw std::runtime_error("no band puts 3.2 GHz outside the logic's band-hop zones (fine code " + std::to_string(guess) + ")");
+    }
 
     // predicted code and its neighbour across the target
-    const int guess = predicted_code(points(), target_frequency, 0, 127);
     if (!at_band.count(guess)) at_band[guess] = measure(preset.band, guess, fine_window);
     const int neighbour = at_band.at(guess).frequency < target_frequency ? guess + 1 : guess - 1;
     if (neighbour >= 0 && neighbour <= 127 && !at_band.count(neighbour)) at_band[neighbour] = measure(preset.band, neighbour, fine_window);

@@ -4,7 +4,9 @@ TUBIL is 3.2 GHz clock-synthesis IP for SKY130 at 1.8 V. A bang-bang digital PLL
 to 32 times a 97.5 to 102.5 MHz reference. The DCO drives a tail-injected LC injection-locked
 divide-by-2 (ILFD) as the first prescaler, and a beat checker proves that the ILFD has not slipped.
 Every analog block is hand-written SPICE on the kit's devices, and the loop's logic is
-synthesisable SystemVerilog.
+synthesisable SystemVerilog. From reset the logic biases the blocks, searches the band, acquires,
+centres the ILFD with the loop closed, acquires again and tracks. A C++17 event-driven model
+wraps the same logic, Verilated, and is fed at each corner by the blocks' own characterisation.
 
 ## 1. Block diagram
 
@@ -18,42 +20,84 @@ The loop and its checker are connected as follows.
        │                 slip_xor ◄─────┘         │  │
        │                    ▲ slip_div2 ◄── DCO   │  │
        │        slip_filter ▼                     │  │
-       └─► slip_comp (clocked by ref, hysteresis) ──slip──► logic: PI filter, ΔΣ, lock detection
+       └─► slip_comp (clocked by ref, hysteresis) ──slip──► logic: sequencer, PI filter, ΔΣ, lock, monitor
  bias (constant gm) ──► vbn/vbp to every tail and mirror
 ```
 
 ## 2. Results
 
 The figures below come from one `.ci/run` of this release in a clean clone on this machine
-(`signoff run signoff/tubil.toml`, benches dco and loop), on the schematic netlists of every
-block. In that run the DCO bench took 148 to 175 CPU-seconds a corner and the loop bench 442 to
-467; on a busier machine earlier runs took up to 213 and 523.
+(`signoff run signoff/tubil.toml`: benches dco, model, loop, logic and reset), on the schematic
+netlists of every block. Each figure names its bench and says whether it is a schematic figure
+(ngspice on the transistors) or a model figure (the event-driven loop model fed by that bench's
+own block characterisation at the same corner).
 
-The loop bench uses the specification's two-run form, because the whole transistor deck runs at
-about 85 time steps per CPU-second and would take about 90 CPU-minutes a corner. Run A settles
-the loop from preset codes and a phase error of about 150 ps, with the Verilated logic, the
-transistor detector and DAC, and a behavioural DCO and divide-by-32 fitted to the DCO at that
-corner. Run B runs every analog block as transistors, with the logic and slip watch, for ten
-reference cycles started in lock.
+The DCO bench gives the band plan and the balance of the tank sides.
 
 | Figure | Row and limit | tt | ss | ff | Run |
 |---|---|---:|---:|---:|---|
-| DCO lowest frequency (GHz) | dco_low, at most 3.12 | 3.001 | 2.926 | 3.067 | schematic, bench dco |
-| DCO highest frequency (GHz) | dco_high, at least 3.28 | 3.377 | 3.392 | 3.367 | schematic, bench dco |
-| Least band overlap (steps) | dco_overlap, at least 0.25 | 1.74 | 1.05 | 2.41 | schematic, bench dco |
-| Least band overlap, 5 mismatch samples (steps) | dco_overlap_mismatch, at least 0.25 | 1.63 (worst of 5) | | | schematic, bench dco |
-| DCO swing (V, differential peak) | plan: at least 0.8 | 1.21 | 1.11 | 1.24 | schematic, bench dco |
-| slip_div2 enable shift (MHz) | design review R7 | −1.74 | −1.85 | −1.61 | schematic, bench dco |
-| Frequency error over the last 1 µs (ppm) | lock_typical and lock, at most 10 | 1.78 | 0.29 | 0.12 | schematic, bench loop, run A |
-| Initial phase error (ps) | at least 100 | 147 | 147 | 149 | schematic, bench loop, run A |
-| Lock output rises (µs) | | 0.77 | 0.64 | 0.86 | schematic, bench loop, run A |
-| DCO cycles per divided cycle | 32 | 32 | 32 | 32 | schematic, bench loop, run B |
-| First correction's sign | +1 is right | +1 | +1 | +1 | schematic, bench loop, run B |
-| Analog supply power (mW) | power row needs the logic too | 22.1 | 21.0 | 23.4 | schematic, bench loop, run B |
-| Preset band, fine and ILFD codes | | 36, 83, 8 | 41, 86, 9 | 29, 90, 8 | schematic, bench loop, preset search |
+| DCO lowest frequency (GHz) | dco_low, at most 3.12 | {dco_low} | schematic, bench dco |
+| DCO highest frequency (GHz) | dco_high, at least 3.28 | {dco_high} | schematic, bench dco |
+| Least band overlap (steps) | dco_overlap, at least 0.25 | {dco_overlap} | schematic, bench dco |
+| Least band overlap, 5 mismatch samples (steps) | dco_overlap_mismatch, at least 0.25 | {dco_mismatch} (worst of 5) | | | schematic, bench dco |
+| Tank swing ratio, tp over tn (R13) | plan: 1 | {swing_ratio} | schematic, bench dco |
+| Duty cycle at outbuf's output (%) (R13) | plan: 50 | {duty} | schematic, bench dco |
+
+The model bench characterises every block at the corner (about 6 CPU-minutes of ngspice), writes
+the tables and runs the loop model around the Verilated logic. Each row is the worst over
+reference frequencies of 97.5, 100 and 102.5 MHz.
+
+| Figure | Row and limit | tt | ss | ff | Run |
+|---|---|---:|---:|---:|---|
+| Cold start to 10 ppm over 2 µs (µs) | cold_start, at most 100 | {cold} | model, bench model |
+| Relock after a quarter-cycle step (µs) | relock, at most 3 | {relock} | model, bench model |
+| Tracking bandwidth (MHz) | bandwidth, at most 10 | {bw} | model, bench model |
+| Deterministic jitter, tracking gear (ps pp) | deterministic_jitter, at most 4 | {dj} | model, bench model |
+| Monitor reading against the table (%) | monitor, at most 0.05 | {monitor} | model, bench model |
+| Random jitter, first estimate (ps rms) | not the jitter row | {rj} | model estimate, bench model |
+| Detector offset (ps) | | {offset} | schematic, bench model |
+| ILFD locking range at the code nearest 3.2 GHz (±%) | estimate for ilfd_range | {ilfd_range} | harmonic-balance estimate on schematic sweeps, bench model |
+
+The random-jitter figure is an estimate from Leeson's form of the measured tank and the detector's
+noise, run through the model; the devices are silent in every transient, and the jitter row waits
+for the impulse-sensitivity estimate.
+
+The loop bench uses the specification's two-run form, because the whole transistor deck runs at
+about 85 time steps per CPU-second. Run A settles the loop from preset codes and a phase error of
+about 150 ps, with the Verilated logic, the transistor detector and DAC, and a behavioural DCO and
+divide-by-32 fitted to the DCO at that corner. Run B runs every analog block as transistors with
+the logic and slip watch, from lock, for ten reference cycles and then 30 more after a 20 ps
+reference step with the gear held in acquisition by its bring-up register; the model runs the
+same start and step, and the two are compared on the return time through the pre-step level.
+
+| Figure | Row and limit | tt | ss | ff | Run |
+|---|---|---:|---:|---:|---|
+| Frequency error over the last 1 µs (ppm) | lock_typical and lock, at most 10 | {freq} | schematic, bench loop, run A |
+| Lock output rises (µs) | | {lock_us} | schematic, bench loop, run A |
+| DCO cycles per divided cycle | 32 | {count} | schematic, bench loop, run B |
+| First correction's sign | +1 is right | {correction} | schematic, bench loop, run B |
+| Return after the 20 ps step, transistors (cycles) | | {return_t} | schematic, bench loop, run B |
+| Return after the 20 ps step, model (cycles) | | {return_m} | model, bench loop |
+| Model against transistors on the return (%) | model_agreement, at most 20 | {step_err} | bench loop |
+| Analog supply power (mW) | power row needs the logic too | {power} | schematic, bench loop, run B |
+| Preset band, fine and ILFD codes | | {preset} | schematic, bench loop, preset search |
+
+The logic's own benches run once, with no analog corner.
+
+| Figure | Row and limit | Value | Run |
+|---|---|---:|---|
+| Failed checks of the logic bench (105 checks) | logic_bench, 0 | {logic} | model, bench logic, on the committed table sets |
+| Unknown outputs after reset | logic_reset, 0 | {reset} | Icarus, bench reset |
+| Decision path setup slack at ss_100C_1v60, 102.5 MHz, 5 % derate (ns) | design review R17 | +1.80 | Yosys and OpenSTA, `make -C rtl timing`, unsized cells |
+| Worst full-cycle setup slack, same check (ns) | flow_setup comes with the flow | −6.73 | Yosys and OpenSTA, `make -C rtl timing`, unsized cells |
+
+Both planted faults are caught in the same run: the swapped ILFD trim bits fail row cold_start
+at every corner, and the centring slip fails row logic_bench. CPU time per bench and corner is
+printed by `.ci/run`; in this run the loop bench took {loop_cpu} CPU-seconds a corner, the model
+bench {model_cpu} and the DCO bench {dco_cpu}.
 
 The block benches below were run once each during design with `signoff sim` on the schematic,
-outside CI. They are not yet part of the sign-off configuration.
+outside CI. They are not part of the sign-off configuration.
 
 | Block | Figure | tt | ss | ff | Bench |
 |---|---|---:|---:|---:|---|
@@ -70,31 +114,47 @@ outside CI. They are not yet part of the sign-off configuration.
 | checker | transitions in 32 cycles, locked at 0°, 90°, 180° (worst) | 0 | 0 | 0 | checker |
 | checker | transitions in 32 cycles, 1 % beat | 10 | 10 | 10 | checker |
 
-Every other row of the specification is open, with its reason, in signoff/pending. Random
-jitter and phase noise are not estimated yet: the runs above are noiseless, and their jitter is
-never random jitter.
+Every other row of the specification is open, with its reason, in signoff/pending.
 
 ## 3. Use
 
-The project needs the machine's EDA tools: ngspice 45 with d_cosim, Verilator, g++ (C++17) and
-`signoff`, the sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
-off; `SIGNOFF OPEN` means that every failure is on the pending list (signoff/pending).
+The project needs the machine's EDA tools: ngspice 45 with d_cosim, Verilator, Icarus Verilog,
+Yosys and OpenSTA (for the timing check), g++ (C++17) and `signoff`, the sign-off command. Only a
+last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every
+failure is on the pending list (signoff/pending).
+
+The make targets are listed below.
 
 | Command | What it does |
 |---|---|
-| `make loop` | builds everything from source and runs the whole transistor loop at the typical corner |
+| `make loop` | builds everything and runs bench loop at the typical corner (about 20 CPU-minutes): block characterisation, model rows, preset search, settling run and the transistor run with its step; prints each run's start and CPU time, every figure and signoff's word on each row, names the rows still pending, and ends with the bench's own status |
+| `make model` | runs the loop model alone on the committed tables of the typical corner, in under a minute and without ngspice |
+| `make tables` | rewrites the committed table sets (tests/cases/model-tables-*.txt) from bench model at tt, ss and ff (`make -j3 tables` runs them side by side) |
 | `make test` | builds, runs the unit tests, then `signoff run` whole on each configuration in signoff/ |
+| `make -C rtl timing` | synthesises the logic for sky130hd and times it at the slow Liberty |
 
-`.ci/run` installs what is missing, runs `make test` and prints the pending list and the ngspice
-time of each bench.
+The model program, build/bin/tubil_model, also runs on its own. Its subcommands are listed below.
+
+| Subcommand | What it does |
+|---|---|
+| `run TABLES [--seed N]` | the model's rows on one table set |
+| `logic [TABLES...] [--case NAME]` | the self-checking logic bench, by default on the three committed table sets |
+| `hb ...` | the harmonic-balance locking-range estimate on a described case (`--nonlinearity tanh --injection exp --q 10 --g 0.08 --n 2 --terms 2 --amplitude 0.1,0.5`) or on measured sweeps (`--pair-sweep FILE --tail-sweep FILE`) |
+| `model`, `loop` | benches model and loop, run by signoff with the corner's settings |
+
+`.ci/run` installs what is missing, runs `make test` and prints the pending list and the CPU time
+of each bench and fault run.
 
 ## 4. Files
+
+The repository is laid out as follows.
 
 | Folder | Contents |
 |---|---|
 | blocks/ | one leaf subcircuit a file; blocks/top/ holds the levels above, blocks/behavioural/ the stand-ins |
-| rtl/ | the loop's logic and its d_cosim wrapper |
-| benches/ | ngspice decks and the C++17 loop bench driver |
+| rtl/ | the loop's logic (sequencer, loop filter, delta-sigma, registers, monitor), its d_cosim wrapper, unit and reset benches, timing scripts |
+| model/ | the C++17 program: block characterisation and the loop bench (bench/), the loop model (model/), the harmonic-balance estimate (hb/), the logic bench (logic_bench/), and their tests |
+| benches/ | ngspice decks of the blocks |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review, design notes |
 | tests/ | test inputs (cases/), outside files (fixtures/) and planted faults (faults/) |

@@ -8,5 +8,7 @@ dithered within 1 ps of its own. The tables measure the preset band 40 only at f
 the preset fine code 74, about 1.1 MHz (330 ppm) below the 3.20003 GHz that the preset search
 measured there; a DCO that slow would make such a ramp. The bench still compares the two returns
 (step_err_pct 11.6 %), and prints both levels so that the difference shows. The fix lies in the
-tables or the model's interpolation along the fine code (the middle band's law shape, or a
-fine-64 point at every band), not in the bench; it is not made here.
+tables or the model's interpolation along the fine code. The model now takes the shape of the
+fullest measured band's law (note "Loop model: a rails-only band cut the DCO's curved fine law to a chord"), and
+the step comparison gives the model the preset band's own measured law (note "Loop bench: preset
+fine code in the band-hop zone").

@@ -42,8 +42,11 @@ drift; a code change then settles in 2.5 ns. The band is bracketed at fine code 
 interpolation, the fine codes 0, 127, 64, 32 and 96 are measured at the chosen band, and a cubic
 through them predicts the code nearest 3.2 GHz, which is measured with its neighbour across the
 target. The DAC output (vtune) is recorded with each frequency, and the settling run's law is the
-least-squares cubic of frequency against vtune. The ILFD trim code is the one whose free-running
-frequency lies nearest half the DCO's, then checked driven at the DCO's swing.
+least-squares cubic of frequency against vtune. When the predicted code lies where ACQUIRE hops
+the band (below 16 or above 111), the neighbouring band toward that rail is taken and its law
+measured afresh (note "Loop bench: preset fine code in the band-hop zone"). The ILFD trim code is
+the one whose free-running frequency lies nearest half the DCO's, then checked driven at the
+DCO's swing.
 
 The characterisation's DCO table (40 points over the bands at tt) could seed the band bracket,
 but by estimate it would save only about four of the search's 18 probe windows (about 10 CPU-s

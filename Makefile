@@ -37,6 +37,7 @@ loop: all
 	@signoff sim signoff/tubil.toml loop --corner tt > build/loop-sim.log 2>&1 & simulation=$$!; \
 	    tail --pid=$$simulation -n +1 -F $(LOOP_RUN)/command.log 2>/dev/null | grep --line-buffered -v ' = '; \
 	    wait $$simulation; \
+	    echo; echo "figures of bench loop at tt:"; grep ' = ' $(LOOP_RUN)/command.log | sed 's/^/  /'; \
 	    echo; cat build/loop-sim.log; echo; \
 	    echo "rows of this bench still on the pending list:"; \
 	    grep -E '^tubil:spec:(lock_typical|lock|model_agreement|power) ' signoff/pending | sed 's/^/  /'; \

@@ -36,12 +36,12 @@ The DCO bench gives the band plan and the balance of the tank sides.
 
 | Figure | Row and limit | tt | ss | ff | Run |
 |---|---|---:|---:|---:|---|
-| DCO lowest frequency (GHz) | dco_low, at most 3.12 | {dco_low} | schematic, bench dco |
-| DCO highest frequency (GHz) | dco_high, at least 3.28 | {dco_high} | schematic, bench dco |
-| Least band overlap (steps) | dco_overlap, at least 0.25 | {dco_overlap} | schematic, bench dco |
-| Least band overlap, 5 mismatch samples (steps) | dco_overlap_mismatch, at least 0.25 | {dco_mismatch} (worst of 5) | | | schematic, bench dco |
-| Tank swing ratio, tp over tn (R13) | plan: 1 | {swing_ratio} | schematic, bench dco |
-| Duty cycle at outbuf's output (%) (R13) | plan: 50 | {duty} | schematic, bench dco |
+| DCO lowest frequency (GHz) | dco_low, at most 3.12 | 2.984 | 2.907 | 3.052 | schematic, bench dco |
+| DCO highest frequency (GHz) | dco_high, at least 3.28 | 3.352 | 3.361 | 3.347 | schematic, bench dco |
+| Least band overlap (steps) | dco_overlap, at least 0.25 | 1.75 | 1.06 | 2.41 | schematic, bench dco |
+| Least band overlap, 5 mismatch samples (steps) | dco_overlap_mismatch, at least 0.25 | 1.65 (worst of 5) | | | schematic, bench dco |
+| Tank swing ratio, tp over tn (R13) | plan: 1 | 1.001 | 1.000 | 1.000 | schematic, bench dco |
+| Duty cycle at outbuf's output (%) (R13) | plan: 50 | 49.99 | 49.99 | 49.99 | schematic, bench dco |
 
 The model bench characterises every block at the corner (about 6 CPU-minutes of ngspice), writes
 the tables and runs the loop model around the Verilated logic. Each row is the worst over
@@ -49,14 +49,14 @@ reference frequencies of 97.5, 100 and 102.5 MHz.
 
 | Figure | Row and limit | tt | ss | ff | Run |
 |---|---|---:|---:|---:|---|
-| Cold start to 10 ppm over 2 µs (µs) | cold_start, at most 100 | {cold} | model, bench model |
-| Relock after a quarter-cycle step (µs) | relock, at most 3 | {relock} | model, bench model |
-| Tracking bandwidth (MHz) | bandwidth, at most 10 | {bw} | model, bench model |
-| Deterministic jitter, tracking gear (ps pp) | deterministic_jitter, at most 4 | {dj} | model, bench model |
-| Monitor reading against the table (%) | monitor, at most 0.05 | {monitor} | model, bench model |
-| Random jitter, first estimate (ps rms) | not the jitter row | {rj} | model estimate, bench model |
-| Detector offset (ps) | | {offset} | schematic, bench model |
-| ILFD locking range at the code nearest 3.2 GHz (±%) | estimate for ilfd_range | {ilfd_range} | harmonic-balance estimate on schematic sweeps, bench model |
+| Cold start to 10 ppm over 2 µs (µs) | cold_start, at most 100 | 71.1 | 69.6 | 72.2 | model, bench model |
+| Relock after a quarter-cycle step (µs) | relock, at most 3 | 1.75 | 1.73 | 1.94 | model, bench model |
+| Tracking bandwidth (MHz) | bandwidth, at most 10 | 8.05 | 5.11 | 7.17 | model, bench model |
+| Deterministic jitter, tracking gear (ps pp) | deterministic_jitter, at most 4 | 1.29 | 1.13 | 1.12 | model, bench model |
+| Monitor reading against the table (%) | monitor, at most 0.05 | 0.000006 | 0.000009 | 0.000004 | model, bench model |
+| Random jitter, first estimate (ps rms) | not the jitter row | 0.20 | 0.19 | 0.16 | model estimate, bench model |
+| Detector offset (ps) | | 55.5 | 95.6 | 34.7 | schematic, bench model |
+| ILFD locking range at the code nearest 3.2 GHz (±%) | estimate for ilfd_range | 4.56 | 4.43 | 4.52 | harmonic-balance estimate on schematic sweeps, bench model |
 
 The random-jitter figure is an estimate from Leeson's form of the measured tank and the detector's
 noise, run through the model; the devices are silent in every transient, and the jitter row waits
@@ -72,29 +72,30 @@ same start and step, and the two are compared on the return time through the pre
 
 | Figure | Row and limit | tt | ss | ff | Run |
 |---|---|---:|---:|---:|---|
-| Frequency error over the last 1 µs (ppm) | lock_typical and lock, at most 10 | {freq} | schematic, bench loop, run A |
-| Lock output rises (µs) | | {lock_us} | schematic, bench loop, run A |
-| DCO cycles per divided cycle | 32 | {count} | schematic, bench loop, run B |
-| First correction's sign | +1 is right | {correction} | schematic, bench loop, run B |
-| Return after the 20 ps step, transistors (cycles) | | {return_t} | schematic, bench loop, run B |
-| Return after the 20 ps step, model (cycles) | | {return_m} | model, bench loop |
-| Model against transistors on the return (%) | model_agreement, at most 20 | {step_err} | bench loop |
-| Analog supply power (mW) | power row needs the logic too | {power} | schematic, bench loop, run B |
-| Preset band, fine and ILFD codes | | {preset} | schematic, bench loop, preset search |
+| Frequency error over the last 1 µs (ppm) | lock_typical and lock, at most 10 | 0.72 | 0.13 | 0.24 | schematic, bench loop, run A |
+| Lock output rises (µs) | | 1.05 | 0.79 | 0.98 | schematic, bench loop, run A |
+| DCO cycles per divided cycle | 32 | 32 | 32 | 32 | schematic, bench loop, run B |
+| First correction's sign | +1 is right | +1 | +1 | +1 | schematic, bench loop, run B |
+| Return after the 20 ps step, transistors (cycles) | | 11.1 | 13.7 | 10.7 | schematic, bench loop, run B |
+| Return after the 20 ps step, model (cycles) | | 10.5 | 15.2 | 8.6 | model, bench loop |
+| Model against transistors on the return (%) | model_agreement, at most 20 | 5.1 | 11.7 | 19.7 | bench loop |
+| Analog supply power (mW) | power row needs the logic too | 22.2 | 21.0 | 23.5 | schematic, bench loop, run B |
+| Preset band, fine and ILFD codes | | 40, 74, 8 | 45, 55, 9 | 33, 88, 8 | schematic, bench loop, preset search |
 
-The logic's own benches run once, with no analog corner.
+The logic's own benches run once, with no analog corner; the timing check is a design run.
 
 | Figure | Row and limit | Value | Run |
 |---|---|---:|---|
-| Failed checks of the logic bench (105 checks) | logic_bench, 0 | {logic} | model, bench logic, on the committed table sets |
-| Unknown outputs after reset | logic_reset, 0 | {reset} | Icarus, bench reset |
-| Decision path setup slack at ss_100C_1v60, 102.5 MHz, 5 % derate (ns) | design review R17 | +1.80 | Yosys and OpenSTA, `make -C rtl timing`, unsized cells |
-| Worst full-cycle setup slack, same check (ns) | flow_setup comes with the flow | −6.73 | Yosys and OpenSTA, `make -C rtl timing`, unsized cells |
+| Failed checks of the logic bench (105 checks) | logic_bench, 0 | 0 | model, bench logic, on the committed table sets |
+| Unknown outputs after reset | logic_reset, 0 | 0 | Icarus, bench reset |
+| Decision path setup slack at ss_100C_1v60, 102.5 MHz, 5 % derate (ns) | design review R17 | +1.80 | design run of `make -C rtl timing` (Yosys and OpenSTA, unsized cells), outside CI |
+| Worst full-cycle setup slack, same check (ns) | flow_setup comes with the flow | −6.73 | design run of `make -C rtl timing` (Yosys and OpenSTA, unsized cells), outside CI |
 
 Both planted faults are caught in the same run: the swapped ILFD trim bits fail row cold_start
 at every corner, and the centring slip fails row logic_bench. CPU time per bench and corner is
-printed by `.ci/run`; in this run the loop bench took {loop_cpu} CPU-seconds a corner, the model
-bench {model_cpu} and the DCO bench {dco_cpu}.
+printed by `.ci/run`; in this run the loop bench took 1186 to 1266 CPU-seconds a corner, the model
+bench 375 to 416 (characterisation 324 to 362) and the DCO bench 197 to 223 (ngspice's analysis
+time, with all eight cores busy; 110 to 146 in design runs on a quieter machine).
 
 The block benches below were run once each during design with `signoff sim` on the schematic,
 outside CI. They are not part of the sign-off configuration.

@@ -17,6 +17,7 @@
 #include "preset.hpp"
 #include "settings.hpp"
 #include "settle.hpp"
+#include "step_trace.hpp"
 #include "transistor.hpp"
 #include "waveform.hpp"
 
@@ -139,11 +140,12 @@ StepFeatures print_step(const TransistorFigures& figures, const TransistorOption
     return step;
 }
 
-// Model on the transistor run's start; prints both returns and their difference. The model starts
-// as far from its own detector threshold as the transistor run from its threshold, since that
-// distance, not the absolute time error, sets the first decisions.
+// Model on the transistor run's start; prints both returns and their difference, and writes both
+// responses to trace_path unless it is empty. The model starts as far from its own detector
+// threshold as the transistor run from its threshold, since that distance, not the absolute time
+// error, sets the first decisions.
 void print_comparison(const Tables& tables, const Preset& preset, const TransistorFigures& figures, const TransistorOptions& options,
-                      const StepFeatures& transistor) {
+                      const StepFeatures& transistor, const std::string& trace_path) {
     StepStart start;
     start.band = preset.band;
     start.fine = preset.fine;
@@ -175,6 +177,9 @@ void print_comparison(const Tables& tables, const Preset& preset, const Transist
     figure("step_return_model_cycles", model.return_cycles);
     figure("step_overshoot_model_ps", model.overshoot * 1e12);
     figure("step_err_pct", step_error_pct(model.return_cycles, transistor.return_cycles));
+    if (!trace_path.empty()) {
+        write_text(trace_path, step_trace_text(figures.errors, errors, transistor.level, model.level, options.counted, options.step, tables.corner));
+    }
 }
 
 int run(const Arguments& arguments) {
@@ -191,7 +196,7 @@ int run(const Arguments& arguments) {
             const auto step = print_step(figures, options);
             if (!arguments.tables_file.empty() && !arguments.preset_file.empty()) {
                 print_comparison(parse_tables(file_text(arguments.tables_file), arguments.tables_file),
-                                 parse_preset(file_text(arguments.preset_file), arguments.preset_file), figures, options, step);
+                                 parse_preset(file_text(arguments.preset_file), arguments.preset_file), figures, options, step, "");
             }
         }
         return right ? 0 : status_wrong_loop;
@@ -257,7 +262,7 @@ int run(const Arguments& arguments) {
         right = print_transistor(transistor.figures) && right;
         const auto step = print_step(transistor.figures, arguments.transistor);
         std::cerr << "loop: model step response starts\n";
-        print_comparison(tables, preset, transistor.figures, arguments.transistor, step);
+        print_comparison(tables, preset, transistor.figures, arguments.transistor, step, settings.folder + "/step_response.dat");
     }
 
     figure("cpu_s", process_cpu_seconds());

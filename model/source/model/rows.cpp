@@ -129,20 +129,23 @@ int enter_track(LoopModel& model, const Codes& codes, unsigned gear, double phas
 
 // From reset until lock has held for cold_start_kept cycles, or cold_start_cycles. The cold
 // start ends at the later of the last rise of lock and the end of the first 2 us window under
-// 10 ppm whose every later window is under it too; NaN where the run ends without both.
-double cold_start_case(const Tables& tables, std::uint64_t seed, double reference, std::string& log) {
+// 10 ppm whose every later window is under it too; NaN where the run ends without both. Fills
+// trace, if given, with the run's records.
+double cold_start_case(const Tables& tables, std::uint64_t seed, double reference, std::string& log, ColdStartTrace* trace) {
     LoopModel model(tables, seed);
     start_from_reset(model, reference);
     const double release = model.time();
 
     std::vector<double> times;
     std::vector<double> phases;
+    std::vector<CycleRecord> records;
     long lock_rise = -1;
     long locked_for = 0;
     bool failed = false;
     model.run_until(cold_start_cycles, [&](const CycleRecord& record) {
         times.push_back(record.time);
         phases.push_back(record.dco_phase);
+        if (trace) records.push_back(record);
         if (record.lock) {
             if (locked_for == 0) lock_rise = static_cast<long>(times.size()) - 1;
             ++locked_for;
@@ -156,6 +159,7 @@ double cold_start_case(const Tables& tables, std::uint64_t seed, double referenc
     const long window = std::lround(settle_window * reference);
     const auto errors = window_errors_ppm(times, phases, reference, window);
     const long settled = settled_index(errors, settle_limit_ppm, window);
+    if (trace) *trace = {reference, release, std::move(records), errors};
     const auto& last = model.last();
     if (locked_for < cold_start_kept || settled < 0) {
         log = format("cold start at %.2f MHz: not settled in %.0f cycles, ended in ", reference * 1e-6, static_cast<double>(times.size())) +
@@ -379,7 +383,9 @@ RowFigures model_rows(const Tables& tables, const RowOptions& options) {
         const double reference = options.references[index];
 
         std::string line;
-        const double cold = cold_start_case(tables, case_seed(options, 1, index), reference, line);
+        ColdStartTrace* trace = nullptr;
+        if (options.cold_start_traces) trace = &options.cold_start_traces->emplace_back();
+        const double cold = cold_start_case(tables, case_seed(options, 1, index), reference, line, trace);
         figures.log.push_back(line);
         if (std::isnan(cold)) {
             // the run's length is a lower bound, never a pass

@@ -7,13 +7,23 @@
 #include <string>
 #include <vector>
 
+#include "model/loop_model.hpp"
 #include "model/tables.hpp"
 
 namespace tubil {
 
+// One cold start from release, for plots.
+struct ColdStartTrace {
+    double reference = 0.0;                  // Hz
+    double release = 0.0;                    // s, model time at release
+    std::vector<CycleRecord> records;        // every reference edge after release
+    std::vector<double> window_errors_ppm;   // 2 us window ending at each edge; NaN before the first
+};
+
 struct RowOptions {
     std::uint64_t seed = 1;                                       // every noisy run derives from it
     std::vector<double> references = {97.5e6, 100.0e6, 102.5e6};  // Hz, worst taken
+    std::vector<ColdStartTrace>* cold_start_traces = nullptr;     // each cold start appended, if given
 };
 
 // Figures of the model rows at one corner, each the worst over the reference frequencies.

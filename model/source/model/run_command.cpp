@@ -11,6 +11,7 @@
 #include "command.hpp"
 #include "model/rows.hpp"
 #include "model/tables.hpp"
+#include "model/trace.hpp"
 
 namespace tubil {
 
@@ -42,11 +43,15 @@ void figure(const std::string& name, double value, const std::string& reference_
 
 int run(const std::vector<std::string>& words) {
     std::string path;
+    std::string trace_path;
     RowOptions options;
     for (std::size_t i = 0; i < words.size(); ++i) {
         if (words[i] == "--seed") {
             if (i + 1 == words.size()) throw std::runtime_error("--seed needs a value");
             options.seed = parse_seed(words[++i]);
+        } else if (words[i] == "--trace") {
+            if (i + 1 == words.size()) throw std::runtime_error("--trace needs a file");
+            trace_path = words[++i];
         } else if (!words[i].empty() && words[i][0] == '-') {
             throw std::runtime_error("unknown option " + words[i]);
         } else if (path.empty()) {
@@ -55,13 +60,27 @@ int run(const std::vector<std::string>& words) {
             throw std::runtime_error("one table file only");
         }
     }
-    if (path.empty()) throw std::runtime_error("usage: run TABLES [--seed N]");
+    if (path.empty()) throw std::runtime_error("usage: run TABLES [--seed N] [--trace FILE]");
+    // open the trace before the run, so that a bad path fails in a moment
+    std::ofstream trace_file;
+    std::vector<ColdStartTrace> traces;
+    if (!trace_path.empty()) {
+        trace_file.open(trace_path);
+        if (!trace_file) throw std::runtime_error("cannot write " + trace_path);
+        options.cold_start_traces = &traces;
+    }
 
     const std::clock_t start = std::clock();
     const Tables tables = parse_tables(file_text(path), path);
     std::cerr << "run: corner " << tables.corner << ", tables " << tables.origin << ", seed " << options.seed << "\n";
     const RowFigures figures = model_rows(tables, options);
     for (const auto& line : figures.log) std::cerr << "run: " << line << "\n";
+    if (!trace_path.empty()) {
+        trace_file << cold_start_trace_text(traces, tables);
+        trace_file.close();
+        if (!trace_file) throw std::runtime_error("cannot write " + trace_path);
+        std::cerr << "run: cold start trace written to " << trace_path << "\n";
+    }
 
     std::cout.precision(6);
     figure("cold_start_us", figures.cold_start_us, "cold_start_reference_mhz", figures.cold_start_reference);
@@ -80,7 +99,7 @@ int run(const std::vector<std::string>& words) {
     return figures.misses.empty() ? 0 : status_missed;
 }
 
-const CommandRegistration run_command("run", "loop model rows on a table file: run TABLES [--seed N]", run);
+const CommandRegistration run_command("run", "loop model rows on a table file: run TABLES [--seed N] [--trace FILE]", run);
 
 }  // namespace
 

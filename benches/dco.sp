@@ -346,6 +346,25 @@ while k < 135
   echo "long job $&k frequency_mhz $&f_mhz swing_v $&swing_job"
   let k = k + 1
 end
+
+* ---------------------------------------------------------------------------------------------
+* Tuning curves for the plots
+* ---------------------------------------------------------------------------------------------
+* Write dco_curves.dat in the run folder, the working folder: the header always, so that no file
+* of an earlier run is left, and the points only from a run without failures.
+echo "# Written by benches/dco.sp (bench dco): short-run frequency at the fine rails of every band" > dco_curves.dat
+echo "# band fine frequency_mhz" >> dco_curves.dat
+if failures = 0 and non_monotonic = 0 and fine_non_monotonic = 0
+  let n = 0
+  while n < 64
+    let f_bottom_mhz = bottom[$&n] / 1e6
+    let f_top_mhz    = top[$&n] / 1e6
+    echo "$&n 0 $&f_bottom_mhz" >> dco_curves.dat
+    echo "$&n 127 $&f_top_mhz" >> dco_curves.dat
+    echo >> dco_curves.dat
+    let n = n + 1
+  end
+end
 rusage
 .endc
 .end

@@ -9,19 +9,29 @@ CORNERS         := tt ss ff
 # run folder of `signoff sim signoff/tubil.toml BENCH --corner CORNER`
 sim_folder = build/signoff/tubil.sim.$(1)/spec/$(1)/$(2)
 
-.PHONY: all logic programs test unit signoff loop model tables clean
+.PHONY: all logic programs gds plots-layout test unit signoff loop model tables clean
 
 # ---------------------------------------------------------------------------------------------
 # Build
 # ---------------------------------------------------------------------------------------------
 
-all: logic programs
+all: logic programs gds
 
 logic:
 	$(MAKE) -C rtl
 
 programs:
 	$(MAKE) -C model
+
+# Drawn ILFD; redrawn on every call, about a second
+PYTHON_EXE ?= python3
+
+gds:
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/ilfd.py build/gds/ilfd.gds
+
+plots-layout: gds
+	$(PYTHON_EXE) doc/plots/ilfd-layout.py build/gds/ilfd.gds doc/plots/ilfd-layout.png
 
 # ---------------------------------------------------------------------------------------------
 # Main job: the loop bench at the typical corner

@@ -31,9 +31,10 @@ xm_dummy      vss       gate_dummy vss      vss  sky130_fd_pr__nfet_01v8 w=60 l=
 * Fixed tank capacitance
 * ---------------------------------------------------------------------------------------------
 * Use inversion MOS capacitors, not MIM, for the fixed part: the MIM corner spread (+-13 %)
-* would move the whole trim range, while gate capacitance moves about 1 %.
-xm_cap_p      vss       op        vss       vss  sky130_fd_pr__nfet_01v8 w=977 l=0.5 nf=98 ad=141.665 as=144.556 pd=1005.42 ps=1025.94 $ 4.0 pF, top code at 3.38 GHz
-xm_cap_n      vss       on        vss       vss  sky130_fd_pr__nfet_01v8 w=977 l=0.5 nf=98 ad=141.665 as=144.556 pd=1005.42 ps=1025.94 $ 4.0 pF, top code at 3.38 GHz
+* would move the whole trim range, while gate capacitance moves about 1 %. Drawn as four rows
+* of 25 fingers of 9.77 um under the side's MIMs, the same total width.
+xm_cap_p      vss       op        vss       vss  sky130_fd_pr__nfet_01v8 w=977 l=0.5 nf=100 ad=141.665 as=144.498 pd=1006 ps=1026.12   $ 4.0 pF, top code at 3.38 GHz
+xm_cap_n      vss       on        vss       vss  sky130_fd_pr__nfet_01v8 w=977 l=0.5 nf=100 ad=141.665 as=144.498 pd=1006 ps=1026.12   $ 4.0 pF, top code at 3.38 GHz
 
 * ---------------------------------------------------------------------------------------------
 * Trim bank
@@ -93,26 +94,4 @@ xr_trim_n0    bias_0    trim_n0   vss       sky130_fd_pr__res_high_po_0p35 l=21 
 * Centre tap
 * ---------------------------------------------------------------------------------------------
 xm_decap_ct   vss       ct        vss       vss  sky130_fd_pr__nfet_01v8 w=100 l=2 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48            $ 1.6 pF, local return of the tail's 3.2 GHz current
-
-cw_op         op        vss 20f                                                                                                        $ wire load estimate
-cw_on         on        vss 20f                                                                                                        $ wire load estimate
-cw_tail       tail      vss 2f                                                                                                         $ wire load estimate
-cw_gate_tail  gate_tail vss 2f                                                                                                         $ wire load estimate
-cw_gate_dummy gate_dummy vss 2f                                                                                                        $ wire load estimate
-cw_gate_3     gate_3    vss 2f                                                                                                         $ wire load estimate
-cw_bias_3     bias_3    vss 2f                                                                                                         $ wire load estimate
-cw_gate_2     gate_2    vss 2f                                                                                                         $ wire load estimate
-cw_bias_2     bias_2    vss 2f                                                                                                         $ wire load estimate
-cw_gate_1     gate_1    vss 2f                                                                                                         $ wire load estimate
-cw_bias_1     bias_1    vss 2f                                                                                                         $ wire load estimate
-cw_gate_0     gate_0    vss 2f                                                                                                         $ wire load estimate
-cw_bias_0     bias_0    vss 2f                                                                                                         $ wire load estimate
-cw_trim_p3    trim_p3   vss 2f                                                                                                         $ wire load estimate
-cw_trim_n3    trim_n3   vss 2f                                                                                                         $ wire load estimate
-cw_trim_p2    trim_p2   vss 2f                                                                                                         $ wire load estimate
-cw_trim_n2    trim_n2   vss 2f                                                                                                         $ wire load estimate
-cw_trim_p1    trim_p1   vss 2f                                                                                                         $ wire load estimate
-cw_trim_n1    trim_n1   vss 2f                                                                                                         $ wire load estimate
-cw_trim_p0    trim_p0   vss 2f                                                                                                         $ wire load estimate
-cw_trim_n0    trim_n0   vss 2f                                                                                                         $ wire load estimate
 .ends ilfd

@@ -58,6 +58,8 @@ constexpr int retrim_limit = 2;
 constexpr double trim_bit_settle[4] = {3e-9, 5e-9, 12e-9, 20e-9};
 constexpr double pull_in = 5e-9;  // a following ILFD pulls in again after a trim move
 
+}  // namespace
+
 double trim_settle(int from, int to) {
     double settle = 0.0;
     for (int bit = 0; bit < 4; ++bit) {
@@ -65,6 +67,8 @@ double trim_settle(int from, int to) {
     }
     return settle;
 }
+
+namespace {
 
 // ILFD and prescaler
 constexpr double ilfd_window = 3e-9;
@@ -86,50 +90,24 @@ constexpr double beat_settle = 20e-9;
 
 void note(const std::string& text) { std::cerr << "characterise: " << text << "\n"; }
 
-// One transient, stopped at the end of each window and resumed after a change.
-class Windows {
-public:
-    Windows(SpiceSession& session, std::string wave_path, std::string vectors, double max_step)
-        : session_(session), wave_path_(std::move(wave_path)), vectors_(std::move(vectors)), max_step_(max_step) {}
+}  // namespace
 
-    // Runs on for settle and length, returns the whole waveform and the window's bounds.
-    Waveform window(double settle, double length, double& from, double& to) {
-        from = time_ + settle;
-        to = from + length;
-        if (to > run_limit) throw std::runtime_error("run passes its limit of " + number(run_limit) + " s");
-        session_.command("delete all");
-        session_.command("stop when time > " + number(to));
-        session_.command(started_ ? "resume" : "tran " + number(max_step_) + " " + number(run_limit) + " 0 " + number(max_step_));
-        started_ = true;
-        session_.command("wrdata " + wave_path_ + " " + vectors_);
-        auto wave = read_waveform(wave_path_);
-        if (wave.time.back() < to) throw std::runtime_error("run stopped at " + number(wave.time.back()) + " s, before " + number(to));
-        time_ = wave.time.back();
-        ++count_;
-        return wave;
-    }
+Waveform Windows::window(double settle, double length, double& from, double& to) {
+    from = time_ + settle;
+    to = from + length;
+    if (to > run_limit) throw std::runtime_error("run passes its limit of " + number(run_limit) + " s");
+    session_.command("delete all");
+    session_.command("stop when time > " + number(to));
+    session_.command(started_ ? "resume" : "tran " + number(max_step_) + " " + number(run_limit) + " 0 " + number(max_step_));
+    started_ = true;
+    session_.command("wrdata " + wave_path_ + " " + vectors_);
+    auto wave = read_waveform(wave_path_);
+    if (wave.time.back() < to) throw std::runtime_error("run stopped at " + number(wave.time.back()) + " s, before " + number(to));
+    time_ = wave.time.back();
+    ++count_;
+    return wave;
+}
 
-    double time() const { return time_; }
-    int count() const { return count_; }
-
-private:
-    SpiceSession& session_;
-    std::string wave_path_;
-    std::string vectors_;
-    double max_step_;
-    double time_ = 0.0;
-    bool started_ = false;
-    int count_ = 0;
-};
-
-struct Oscillation {
-    double frequency = 0.0;
-    double swing = 0.0;   // differential peak
-    double common = 0.0;
-    double current = 0.0; // mean of the third column, if any
-};
-
-// Column 0 differential, column 1 sum of the pair, column 2 an optional current.
 Oscillation oscillation(const Waveform& wave, double from, double to) {
     Oscillation result;
     const auto& differential = wave.columns.at(0);
@@ -140,6 +118,8 @@ Oscillation oscillation(const Waveform& wave, double from, double to) {
     if (wave.columns.size() > 2) result.current = time_average(wave.time, wave.columns[2], from, to);
     return result;
 }
+
+namespace {
 
 void record(CharacteriseReport& report, const std::string& name, int probes, double cpu_seconds) {
     report.runs.push_back({name, probes, cpu_seconds});
@@ -184,8 +164,9 @@ struct DcoResult {
     double common = 0.0;
 };
 
-DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& options, const std::vector<double>& ilfd_law, Tables& tables,
-                      CharacteriseReport& report) {
+}  // namespace
+
+std::string dco_deck(const Settings& settings, const std::string& title) {
     const std::string assembly = settings.root + "/blocks/top/dco_assembly.spice";
     const auto dco_ports = subckt_ports_in_file(assembly, "dco_assembly");
     const auto ilfd_ports = subckt_ports_in_file(settings.netlist, "ilfd");
@@ -201,7 +182,7 @@ DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& optio
     ilfd_nets.insert({{"vdd", "vdd"}, {"vss", "0"}, {"inj", "tp"}, {"dummy", "tn"}, {"op", "ilfd_p"}, {"on", "ilfd_n"}, {"ct", "vdd"}, {"vbn", "vbn"}});
 
     std::ostringstream deck;
-    deck << deck_head(settings, "TUBIL characterisation, DCO assembly with its loop loads");
+    deck << deck_head(settings, title);
     deck << ".include \"" << assembly << "\"\n";
     deck << "\n* codes and enables from the logic\n" << code_sources("b", 6) << code_sources("d", 7) << code_sources("t", 4);
     deck << "ven en_source 0 {vdd}\nren en_source en 1k\n"
@@ -231,8 +212,15 @@ DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& optio
          << "vcopy_gate copy_gate 0 dc 0.4\nrcopy copy_drain copy_load 100\nvcopy_load copy_load 0 dc 0.8\n";
     deck << "\n* a 0.8 pC differential kick starts the tank near its swing, a smaller one the ILFD\n"
          << "ikick tn tp pulse(0 20m 0 10p 10p 40p)\nikick_ilfd ilfd_p ilfd_n pulse(0 2m 0 20p 20p 200p 1)\n.end\n";
+    return deck.str();
+}
+
+namespace {
+
+DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& options, const std::vector<double>& ilfd_law, Tables& tables,
+                      CharacteriseReport& report) {
     const std::string deck_path = settings.folder + "/characterise_dco.sp";
-    write_text(deck_path, deck.str());
+    write_text(deck_path, dco_deck(settings, "TUBIL characterisation, DCO assembly with its loop loads"));
     note("DCO run starts");
 
     SpiceSession session(deck_path, settings.folder + "/characterise_dco.log");
@@ -440,20 +428,15 @@ DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& optio
 // ILFD: free-running trim law, locking edges, prescaler delay
 // ---------------------------------------------------------------------------------------------
 
-struct IlfdSweeps {
-    std::string pair_path;
-    std::string tail_path;
-    double coupling = 0.0;    // tail gate over injection input at 3.2 GHz
-    double inductance = 0.0;  // H, differential, coil_ilfd alone
-};
-
 // Two-column sweep file, as the harmonic-balance estimate reads it.
 void write_sweep(const std::string& path, const std::string& about, const std::vector<double>& x, const std::vector<double>& y) {
     std::ostringstream text;
-    text << "# " << about << ", written by tubil_model model\n";
+    text << "# " << about << ", written by tubil_model\n";
     for (std::size_t index = 0; index < x.size(); ++index) text << number(x[index]) << " " << number(y[index]) << "\n";
     write_text(path, text.str());
 }
+
+}  // namespace
 
 IlfdSweeps sweep_ilfd(const Settings& settings, double dco_common, double output_frequency, CharacteriseReport& report) {
     const auto ilfd_ports = subckt_ports_in_file(settings.netlist, "ilfd");
@@ -505,15 +488,10 @@ IlfdSweeps sweep_ilfd(const Settings& settings, double dco_common, double output
     return sweeps;
 }
 
-// ILFD with its prescaler and loads as in the loop, driven through a low impedance at the DCO's
-// common mode, since the DCO's swing already carries the load.
-std::string ilfd_deck(const Settings& settings, double dco_common, double drive_peak, const std::string& title, bool prescaler) {
+std::string ilfd_deck(const Settings& settings, double dco_common, double drive_peak, const std::string& title, IlfdLoads loads) {
     const auto ilfd_ports = subckt_ports_in_file(settings.netlist, "ilfd");
     const auto coil_ports = subckt_ports_in_file(settings.netlist, "coil_ilfd");
     const auto divider_ports = subckt_ports_in_file(settings.netlist, "div2_cml");
-    const auto converter_ports = subckt_ports_in_file(settings.netlist, "cml2cmos");
-    const auto tspc_ports = subckt_ports_in_file(settings.netlist, "div8_tspc");
-    const auto xor_ports = subckt_ports_in_file(settings.netlist, "slip_xor");
 
     auto ilfd_nets = code_nets("t", 4);
     ilfd_nets.insert({{"vdd", "vdd"}, {"vss", "0"}, {"inj", "inj"}, {"dummy", "0"}, {"op", "op"}, {"on", "on"}, {"ct", "vdd"}, {"vbn", "vbn"}});
@@ -522,32 +500,43 @@ std::string ilfd_deck(const Settings& settings, double dco_common, double drive_
     deck << deck_head(settings, title);
     deck << "\n* trim code\n" << code_sources("t", 4)
          << "\n* DCO drive\nvdrive drive 0 sin(" << number(dco_common) << " " << number(drive_peak) << " 3.2e9)\nrdrive drive inj 10\n"
-         << "\n* ILFD, prescaler and loads as in the loop\n"
+         << (loads == IlfdLoads::divider ? "\n* ILFD, its divider, and estimates of the other loads\n" : "\n* ILFD, prescaler and loads as in the loop\n")
          << instance_line("xilfd", "ilfd", ilfd_ports, ilfd_nets) << "\n"
          << instance_line("xcoil", "coil_ilfd", coil_ports, {{"vdd", "vdd"}, {"vss", "0"}, {"a", "op"}, {"b", "on"}, {"ct", "vdd"}}) << "\n"
          << instance_line("xdivider", "div2_cml", divider_ports,
                           {{"vdd", "vdd"}, {"vss", "0"}, {"ip", "op"}, {"in", "on"}, {"op", "div_p"}, {"on", "div_n"}, {"vbn", "vbn"}})
-         << "\n"
-         << "* cml2cmos and div8_tspc on their own supply; held off where they are not measured, since their\n"
-         << "* edges would set the time step, and they do not load the ILFD\n"
-         << "vprescaler vdd_prescaler 0 " << (prescaler ? "{vdd}" : "0") << "\n"
-         << instance_line("xconverter", "cml2cmos", converter_ports,
-                          {{"vdd", "vdd_prescaler"}, {"vss", "0"}, {"ip", "div_p"}, {"in", "div_n"}, {"out", "clock"}})
-         << "\n"
-         << instance_line("xtspc", "div8_tspc", tspc_ports,
-                          {{"vdd", "vdd_prescaler"}, {"vss", "0"}, {"clk", "clock"}, {"rst_n", "vdd_prescaler"}, {"div", "div"}, {"divb", "divb"},
-                           {"state2", "state2"}, {"state1", "state1"}, {"state0", "state0"}})
-         << "\n"
-         << instance_line("xxor", "slip_xor", xor_ports,
-                          {{"vdd", "vdd"}, {"vss", "0"}, {"ap", "vdd"}, {"an", "vdd"}, {"bp", "op"}, {"bn", "on"}, {"op", "xor_p"}, {"on", "xor_n"}, {"vbn", "vbn"}})
-         << "\n"
-         << "* detector and logic inputs, estimates\n"
-         << "cload_div div 0 5f\ncload_divb divb 0 5f\ncload_state2 state2 0 5f\ncload_state1 state1 0 5f\ncload_state0 state0 0 5f\n"
-         << "cload_xor_p xor_p 0 10f\ncload_xor_n xor_n 0 10f\n"
-         << "\n* differential kicks, 200 ps: the ILFD and the divider are balanced at power-up\n"
+         << "\n";
+    if (loads == IlfdLoads::divider) {
+        deck << "* slip_xor's b input is 50 fF in series with an 8 um gate; cml2cmos's input is 53 fF in series\n"
+             << "* with a small inverter gate\n"
+             << "cload_op op 0 10f\ncload_on on 0 10f\ncload_div_p div_p 0 5f\ncload_div_n div_n 0 5f\n";
+    } else {
+        const auto converter_ports = subckt_ports_in_file(settings.netlist, "cml2cmos");
+        const auto tspc_ports = subckt_ports_in_file(settings.netlist, "div8_tspc");
+        const auto xor_ports = subckt_ports_in_file(settings.netlist, "slip_xor");
+        deck << "* cml2cmos and div8_tspc on their own supply; held off where they are not measured, since their\n"
+             << "* edges would set the time step, and they do not load the ILFD\n"
+             << "vprescaler vdd_prescaler 0 " << (loads == IlfdLoads::prescaler_on ? "{vdd}" : "0") << "\n"
+             << instance_line("xconverter", "cml2cmos", converter_ports,
+                              {{"vdd", "vdd_prescaler"}, {"vss", "0"}, {"ip", "div_p"}, {"in", "div_n"}, {"out", "clock"}})
+             << "\n"
+             << instance_line("xtspc", "div8_tspc", tspc_ports,
+                              {{"vdd", "vdd_prescaler"}, {"vss", "0"}, {"clk", "clock"}, {"rst_n", "vdd_prescaler"}, {"div", "div"}, {"divb", "divb"},
+                               {"state2", "state2"}, {"state1", "state1"}, {"state0", "state0"}})
+             << "\n"
+             << instance_line("xxor", "slip_xor", xor_ports,
+                              {{"vdd", "vdd"}, {"vss", "0"}, {"ap", "vdd"}, {"an", "vdd"}, {"bp", "op"}, {"bn", "on"}, {"op", "xor_p"}, {"on", "xor_n"}, {"vbn", "vbn"}})
+             << "\n"
+             << "* detector and logic inputs, estimates\n"
+             << "cload_div div 0 5f\ncload_divb divb 0 5f\ncload_state2 state2 0 5f\ncload_state1 state1 0 5f\ncload_state0 state0 0 5f\n"
+             << "cload_xor_p xor_p 0 10f\ncload_xor_n xor_n 0 10f\n";
+    }
+    deck << "\n* differential kicks, 200 ps: the ILFD and the divider are balanced at power-up\n"
          << "ikick op on pulse(0 2m 0 20p 20p 200p 1)\nikick_div div_p div_n pulse(0 0.5m 0 20p 20p 200p 1)\n.end\n";
     return deck.str();
 }
+
+namespace {
 
 struct IlfdLaw {
     std::vector<double> frequency;  // Hz of DCO, twice the free-running output, by code
@@ -558,7 +547,7 @@ struct IlfdLaw {
 IlfdLaw measure_ilfd_law(const Settings& settings, CharacteriseReport& report) {
     const std::string deck_path = settings.folder + "/characterise_ilfd.sp";
     // the drive's DC level reaches only the injection capacitor
-    write_text(deck_path, ilfd_deck(settings, 0.8, 0.0, "TUBIL characterisation, ILFD free-running", false));
+    write_text(deck_path, ilfd_deck(settings, 0.8, 0.0, "TUBIL characterisation, ILFD free-running", IlfdLoads::prescaler_off));
     note("ILFD run starts");
     SpiceSession session(deck_path, settings.folder + "/characterise_ilfd.log");
     session.command("save v(op) v(on)");
@@ -599,7 +588,7 @@ IlfdLaw measure_ilfd_law(const Settings& settings, CharacteriseReport& report) {
 void measure_divider_delay(const Settings& settings, double dco_common, const IlfdLaw& law, Tables& tables, CharacteriseReport& report) {
     const int nearest = nearest_code(coded(law.frequency), 3.2e9);
     const std::string deck_path = settings.folder + "/characterise_prescaler.sp";
-    write_text(deck_path, ilfd_deck(settings, dco_common, 0.5 * tables.dco_swing, "TUBIL characterisation, ILFD and prescaler locked", true));
+    write_text(deck_path, ilfd_deck(settings, dco_common, 0.5 * tables.dco_swing, "TUBIL characterisation, ILFD and prescaler locked", IlfdLoads::prescaler_on));
     note("prescaler run starts");
     SpiceSession session(deck_path, settings.folder + "/characterise_prescaler.log");
     set_code(session, "t", 4, nearest, settings.vdd);
@@ -639,24 +628,33 @@ void measure_divider_delay(const Settings& settings, double dco_common, const Il
 
 // Locking range of every code from the harmonic-balance estimate, on the pair and tail sweeps,
 // at the DCO's swing coupled onto the tail gate.
+}  // namespace
+
+IlfdFit fit_ilfd(const IlfdSweeps& sweeps) {
+    return {hb::fit_pair(hb::read_sweep(sweeps.pair_path)), hb::fit_tail(hb::read_sweep(sweeps.tail_path)), sweeps.coupling, sweeps.inductance};
+}
+
+hb::Locking estimate_ilfd_range(const IlfdFit& fit, double frequency, double swing, double dco_swing) {
+    const auto tank = hb::tank_with_resistance(0.5 * frequency, fit.inductance, hb::resistance_from_swing(fit.pair, swing));
+    return hb::locking_range(tank, fit.pair, fit.tail, 0.5 * dco_swing * fit.coupling, 2, 2);
+}
+
+namespace {
+
 void estimate_ilfd_ranges(const Settings& settings, double dco_common, const IlfdLaw& law, Tables& tables, CharacteriseReport& report) {
     double mean_output = 0.0;
     for (double frequency : law.frequency) mean_output += frequency / 32.0;
-    const auto sweeps = sweep_ilfd(settings, dco_common, mean_output, report);
-    const auto pair = hb::fit_pair(hb::read_sweep(sweeps.pair_path));
-    const auto tail = hb::fit_tail(hb::read_sweep(sweeps.tail_path));
-    const double amplitude = 0.5 * tables.dco_swing * sweeps.coupling;
+    const auto fit = fit_ilfd(sweep_ilfd(settings, dco_common, mean_output, report));
     tables.ilfd.clear();
     for (int code = 0; code < 16; ++code) {
-        const auto tank = hb::tank_with_resistance(0.5 * law.frequency[code], sweeps.inductance, hb::resistance_from_swing(pair, law.swing[code]));
-        tables.ilfd.push_back(hb::ilfd_point(code, hb::locking_range(tank, pair, tail, amplitude, 2, 2)));
+        tables.ilfd.push_back(hb::ilfd_point(code, estimate_ilfd_range(fit, law.frequency[code], law.swing[code], tables.dco_swing)));
     }
     tables.ilfd_swing = tables.dco_swing;
     const auto& centre = tables.ilfd.at(nearest_code(coded(law.frequency), 3.2e9));
     figure(report, "ilfd_lock_below_pct", (1.0 - centre.lock_low / centre.free_running) * 100.0);
     figure(report, "ilfd_lock_above_pct", (centre.lock_high / centre.free_running - 1.0) * 100.0);
-    figure(report, "ilfd_tail_gate_v", amplitude);
-    figure(report, "ilfd_coil_nh", sweeps.inductance * 1e9);
+    figure(report, "ilfd_tail_gate_v", 0.5 * tables.dco_swing * fit.coupling);
+    figure(report, "ilfd_coil_nh", fit.inductance * 1e9);
 }
 
 // ---------------------------------------------------------------------------------------------

@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <sstream>
 #include <stdexcept>
 
 #include "deck.hpp"
@@ -37,9 +38,58 @@ LockWindow judge_window(const std::vector<double>& edges, double to, double driv
     return window;
 }
 
-LockTrials::LockTrials(SpiceSession& session, const std::string& wave_path, double vdd, double max_step, const LockTest& test)
-    : session_(session), run_(session, wave_path, "v(op)-v(on)", max_step), vdd_(vdd), test_(test) {
+namespace {
+
+constexpr double run_limit = 6e-6;
+
+// Name after "tag=" on a line of its own in an ngspice output.
+std::string tagged(const std::string& output, const std::string& tag) {
+    std::istringstream lines(output);
+    for (std::string line; std::getline(lines, line);) {
+        if (line.compare(0, tag.size() + 1, tag + "=") == 0) {
+            const std::string value = line.substr(tag.size() + 1);
+            const auto last = value.find_last_not_of(" \t\r");
+            if (last != std::string::npos) return value.substr(0, last + 1);
+        }
+    }
+    throw std::runtime_error("ngspice printed no " + tag);
+}
+
+}  // namespace
+
+LockTrials::LockTrials(SpiceSession& session, std::string wave_path, double vdd, double max_step, const LockTest& test)
+    : session_(session), wave_path_(std::move(wave_path)), vdd_(vdd), max_step_(max_step), test_(test) {
     session_.command("save v(op) v(on)");
+}
+
+Waveform LockTrials::window(double settle, double length, double keep, double& from, double& to) {
+    from = time_ + settle;
+    to = from + length;
+    if (to > run_limit) throw std::runtime_error("lock run passes its limit of " + number(run_limit) + " s");
+    session_.command("delete all");
+    session_.command("stop when time > " + number(to));
+    session_.command(plot_.empty() ? "tran " + number(max_step_) + " " + number(run_limit) + " 0 " + number(max_step_) : "resume");
+    if (plot_.empty()) plot_ = tagged(session_.command("echo lock_plot=$curplot"), "lock_plot");
+    const long rows = std::lround(printed_value(session_.command("print length(time)"), "length(time)"));
+    long first = 0;
+    for (const auto& [end, count] : ends_) {
+        if (end <= from - keep) first = count;
+    }
+    const std::string range = "[" + std::to_string(first) + "," + std::to_string(rows - 1) + "]";
+    session_.command("setplot new");
+    const std::string copy = tagged(session_.command("echo lock_plot=$curplot"), "lock_plot");
+    session_.command("let lock_time = " + plot_ + ".time" + range);
+    session_.command("let lock_output = " + plot_ + ".v(op)" + range + " - " + plot_ + ".v(on)" + range);
+    session_.command("setscale lock_time");
+    session_.command("wrdata " + wave_path_ + " lock_output");
+    session_.command("setplot " + plot_);
+    session_.command("destroy " + copy);
+    auto wave = read_waveform(wave_path_);
+    if (wave.time.back() < to) throw std::runtime_error("lock run stopped at " + number(wave.time.back()) + " s, before " + number(to));
+    time_ = wave.time.back();
+    ends_.emplace_back(time_, rows);
+    ++windows_;
+    return wave;
 }
 
 void LockTrials::drive(double common, double peak, double frequency) {
@@ -60,21 +110,17 @@ LockTrial LockTrials::trial(double settle) {
     if (!(frequency_ > 0.0)) throw std::logic_error("lock trial before the drive is set");
     const double output_period = 2.0 / frequency_;
     const double length = (test_.cycles + 2) * output_period;
-    const double wait = std::max(settle, trim_wait_);
+    const double wait = trim_wait_ + settle;
     trim_wait_ = 0.0;
     LockTrial result;
-    for (int window = 0; window < test_.windows; ++window) {
+    for (int count = 0; count < test_.windows; ++count) {
         double from = 0.0;
         double to = 0.0;
-        const auto wave = run_.window(window == 0 ? wait : 0.0, length, from, to);
+        const auto wave = window(count == 0 ? wait : 0.0, length, length, from, to);
         ++result.windows;
-        // this window and the one before it only, since the run's waveform grows
-        const auto begin = std::lower_bound(wave.time.begin(), wave.time.end(), from - length);
-        const auto offset = std::distance(wave.time.begin(), begin);
-        const std::vector<double> time(begin, wave.time.end());
-        const std::vector<double> differential(wave.columns.at(0).begin() + offset, wave.columns.at(0).end());
-        const double swing = half_swing(time, differential, from, to);
-        const auto edges = rising_crossings(time, differential, 0.0, 0.2 * swing);
+        const auto& differential = wave.columns.at(0);
+        const double swing = half_swing(wave.time, differential, from, to);
+        const auto edges = rising_crossings(wave.time, differential, 0.0, 0.2 * swing);
         if (swing < 0.05 || static_cast<int>(edges.size()) < test_.cycles + 1) {
             // no output, or one far slower than half the drive
             result.error = -1.0;
@@ -93,11 +139,12 @@ LockTrial LockTrials::trial(double settle) {
 
 Oscillation LockTrials::free_running(double settle, double length) {
     session_.command("alter @vdrive[sin] = [ " + number(common_) + " 0 " + number(frequency_ > 0.0 ? frequency_ : 3.2e9) + " ]");
-    const double wait = std::max(settle, trim_wait_);
+    const double wait = trim_wait_ + settle;
     trim_wait_ = 0.0;
     double from = 0.0;
     double to = 0.0;
-    auto result = oscillation(run_.window(wait, length, from, to), from, to);
+    const auto wave = window(wait, length, 0.0, from, to);
+    auto result = oscillation(wave, from, to);
     result.frequency *= 2.0;
     return result;
 }

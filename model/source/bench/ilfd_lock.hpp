@@ -5,6 +5,7 @@
 
 #include <functional>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "characterise.hpp"
@@ -44,35 +45,45 @@ struct LockTrial {
 };
 
 // Lock trials on ilfd_deck: one transient, the trim code and the drive altered between trials.
+// Each window writes only its own stretch of the output (and the window before it), copied into
+// a plot of its own, since writing the whole run every window costs more than the window.
 class LockTrials {
 public:
-    LockTrials(SpiceSession& session, const std::string& wave_path, double vdd, double max_step, const LockTest& test = {});
+    LockTrials(SpiceSession& session, std::string wave_path, double vdd, double max_step, const LockTest& test = {});
 
     // Drive on the injection input: common mode (V), single-ended peak (V), frequency (Hz).
     void drive(double common, double peak, double frequency);
     // Trim code; the next trial or probe first waits for the bits that changed.
     void code(int code);
 
-    // Waits settle (and any trim wait), then judges windows until one passes, one misses
-    // clearly, or the count ends.
+    // Waits for the trim bits that changed and then settle, then judges windows until one
+    // passes, one misses clearly, or the count ends.
     LockTrial trial(double settle);
 
-    // Free-running output with the drive off: frequency given on the drive's side (twice the
-    // output) and differential swing.
+    // Free-running output with the drive off (until drive is called again): frequency given on
+    // the drive's side (twice the output) and differential swing.
     Oscillation free_running(double settle, double length);
 
-    int windows() const { return run_.count(); }
-    double time() const { return run_.time(); }
+    int windows() const { return windows_; }
+    double time() const { return time_; }
 
 private:
+    // Runs on for settle and length; the output v(op) - v(on) from keep before the window's start.
+    Waveform window(double settle, double length, double keep, double& from, double& to);
+
     SpiceSession& session_;
-    Windows run_;
+    std::string wave_path_;
     double vdd_;
+    double max_step_;
     LockTest test_;
     double common_ = 0.0;
     double frequency_ = 0.0;
     int code_ = -1;
     double trim_wait_ = 0.0;
+    std::string plot_;
+    double time_ = 0.0;
+    int windows_ = 0;
+    std::vector<std::pair<double, long>> ends_;  // time and row count at each window's end
 };
 
 // ---------------------------------------------------------------------------------------------

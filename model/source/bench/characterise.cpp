@@ -16,6 +16,7 @@
 #include "measure.hpp"
 #include "deck.hpp"
 #include "netlist.hpp"
+#include "noise_dco.hpp"
 #include "spice.hpp"
 #include "waveform.hpp"
 
@@ -43,7 +44,6 @@ constexpr double fine_settle = 2e-9;        // DAC
 constexpr double slip_off_settle = 5e-9;
 constexpr double slip_on_settle = 18e-9;    // switching slip_div2 on moves the DCO back with a 6 ns tail
 constexpr double dco_window = 2e-9;
-constexpr double offset_frequency = 1e6;    // phase noise offset
 
 // ILFD trim following the DCO
 constexpr int trim_hysteresis = 3;           // codes, inside the ILFD's locking range of about 4
@@ -142,24 +142,6 @@ std::vector<std::pair<int, double>> coded(const std::vector<double>& values) {
 // DCO: frequency table, swing, tail current, tank and enable shift
 // ---------------------------------------------------------------------------------------------
 
-// Instance line of the DCO's tail device with new nets, from dco_core in the netlist, so that a
-// copy can be biased alone for its drain noise.
-std::string tail_copy(const std::string& netlist, const std::string& nets) {
-    std::istringstream lines(file_text(netlist));
-    bool inside = false;
-    for (std::string line; std::getline(lines, line);) {
-        std::istringstream words(line);
-        std::vector<std::string> fields;
-        for (std::string word; words >> word;) fields.push_back(word);
-        if (fields.size() >= 2 && fields[0] == ".subckt") inside = fields[1] == "dco_core";
-        if (!inside || fields.size() < 6 || fields[0] != "xm_tail") continue;
-        std::string copy = "xtail_copy " + nets;
-        for (std::size_t index = 5; index < fields.size() && fields[index][0] != '$'; ++index) copy += " " + fields[index];
-        return copy;
-    }
-    throw std::runtime_error(netlist + ": no xm_tail in dco_core");
-}
-
 struct DcoResult {
     double common = 0.0;
 };
@@ -204,12 +186,7 @@ std::string dco_deck(const Settings& settings, const std::string& title) {
          << "cload_slip_p slip_p 0 10f\ncload_slip_n slip_n 0 10f\n";
     deck << "\n* a second coil, alone, for its reactance at the DCO's frequency\n"
          << instance_line("xcoil_probe", "coil_dco", coil_dco_ports, {{"vdd", "vdd"}, {"vss", "0"}, {"a", "coil_a"}, {"b", "coil_b"}, {"ct", "vdd"}})
-         << "\niprobe coil_b coil_a dc 0 ac 1\n"
-         << "* input of the noise analysis, which reads output noise only\nvnoise noise_input 0 dc 0 ac 1\nrnoise noise_input 0 1k\n"
-         << "\n* copy of the tail device, set to the tail's mean bias before its noise run; its drain current\n"
-         << "* flows into 100 Ohm, far under its output resistance\n"
-         << tail_copy(settings.netlist, "copy_drain copy_gate vdd vdd") << "\n"
-         << "vcopy_gate copy_gate 0 dc 0.4\nrcopy copy_drain copy_load 100\nvcopy_load copy_load 0 dc 0.8\n";
+         << "\niprobe coil_b coil_a dc 0 ac 1\n";
     deck << "\n* a 0.8 pC differential kick starts the tank near its swing, a smaller one the ILFD\n"
          << "ikick tn tp pulse(0 20m 0 10p 10p 40p)\nikick_ilfd ilfd_p ilfd_n pulse(0 2m 0 20p 20p 200p 1)\n.end\n";
     return deck.str();
@@ -232,8 +209,6 @@ DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& optio
     // before, timed from the code change
     double vtune_level = 0.0;
     double dac_delay = 0.0;
-    double tail_gate = 0.0;
-    double tail_drain = 0.0;
 
     // The ILFD's trim follows the DCO, as the logic sets it from the band: an ILFD left off lock
     // beats and pulls the DCO by up to 10 MHz. The trim moves with the band toward the code whose
@@ -303,10 +278,8 @@ DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& optio
             double from = 0.0;
             double to = 0.0;
             const auto wave = run.window(settle, dco_window, from, to);
-            tail_gate = time_average(wave.time, wave.columns.at(3), from, to);
             vtune_level = time_average(wave.time, wave.columns.at(6), from, to);
             if (attempt == 0 && fine_changed && run.count() > 1) dac_delay = halfway_delay(wave.time, wave.columns.at(6), change, level_before, vtune_level);
-            tail_drain = time_average(wave.time, wave.columns.at(4), from, to);
             const auto result = oscillation(wave, from, to);
             const auto ilfd = oscillation(Waveform{{wave.names.at(5)}, wave.time, {wave.columns.at(5)}}, to - follow_span, to);
             if (std::fabs(2.0 * ilfd.frequency / result.frequency - 1.0) < follow_tolerance) return result;
@@ -339,8 +312,6 @@ DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& optio
     bands.push_back(63);
     bool upward = true;
     Oscillation first;
-    double middle_gate = 0.0;
-    double middle_drain = 0.0;
     for (int band : bands) {
         std::vector<int> fines;
         if (band == middle) {
@@ -358,8 +329,6 @@ DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& optio
             frequency[{band, fine}] = result.frequency;
             if (band == middle && fine == 64) {
                 first = result;
-                middle_gate = tail_gate;
-                middle_drain = tail_drain;
             }
         }
         if (band == middle) {
@@ -386,25 +355,8 @@ DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& optio
     const double loss = printed_value(session.command("print real(v(coil_a)-v(coil_b))"), "real(v(coil_a)-v(coil_b))");
     const double inductance = inductance_from_reactance(reactance, centre);
 
-    // flicker corner of the tail's drain noise at its mean bias in the middle band, first estimate
-    // of the corner of the DCO's 1/f^3 region
-    session.command("alter vcopy_gate dc = " + number(middle_gate));
-    session.command("alter vcopy_load dc = " + number(middle_drain));
-    session.command("noise v(copy_drain) vnoise dec 10 1e3 1e9");
-    session.command("setplot noise1\nlet hertz = real(frequency)\nwrdata " + settings.folder + "/characterise_dco_noise.txt hertz onoise_spectrum");
-    const auto spectrum = read_waveform(settings.folder + "/characterise_dco_noise.txt");
-    tables.dco_flicker_corner = flicker_corner(spectrum.columns.at(0), spectrum.columns.at(1));
-
     const double resistance = switched_pair_resistance(tables.dco_swing, tables.dco_tail_current);
     tables.dco_tank_q = resistance / (2.0 * M_PI * centre * inductance);
-    LeesonInputs leeson;
-    leeson.frequency = centre;
-    leeson.offset = offset_frequency;
-    leeson.tank_q = tables.dco_tank_q;
-    leeson.resistance = resistance;
-    leeson.swing = tables.dco_swing;
-    leeson.temperature = settings.temperature;
-    tables.dco_phase_noise_1mhz = leeson_phase_noise(leeson);
 
     figure(report, "dco_centre_ghz", centre * 1e-9);
     figure(report, "dco_swing_v", tables.dco_swing);
@@ -413,8 +365,6 @@ DcoResult measure_dco(const Settings& settings, const CharacteriseOptions& optio
     figure(report, "dco_coil_nh", inductance * 1e9);
     figure(report, "dco_coil_q", reactance / loss);
     figure(report, "dco_tank_q", tables.dco_tank_q);
-    figure(report, "dco_pn_1mhz_dbc", tables.dco_phase_noise_1mhz);
-    figure(report, "dco_flicker_corner_khz", tables.dco_flicker_corner * 1e-3);
     figure(report, "slip_enable_shift_mhz", tables.slip_enable_shift * 1e-6);
     figure(report, "dco_points", static_cast<double>(tables.dco.size()));
     figure(report, "dac_delay_ns", tables.dac_delay * 1e9);
@@ -926,6 +876,11 @@ Tables characterise(const Settings& settings, const CharacteriseOptions& options
     measure_detector(settings, options, tables, out);
     const auto law = measure_ilfd_law(settings, out);
     const auto dco = measure_dco(settings, options, law.frequency, tables, out);
+    const auto noise = measure_dco_noise(settings, tables, options.middle_band, out);
+    tables.dco_white_fm = noise.dco.white;
+    tables.dco_flicker_fm = noise.dco.flicker;
+    tables.dac_white_fm = noise.dac.white;
+    tables.dac_flicker_fm = noise.dac.flicker;
     measure_divider_delay(settings, dco.common, law, tables, out);
     estimate_ilfd_ranges(settings, dco.common, law, tables, out);
     measure_checker(settings, dco.common, *std::max_element(law.swing.begin(), law.swing.end()), tables, out);

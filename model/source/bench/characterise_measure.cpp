@@ -12,9 +12,6 @@ namespace tubil::blocks {
 
 namespace {
 
-constexpr double boltzmann = 1.380649e-23;
-constexpr double kelvin_offset = 273.15;
-
 bool positive(double value) { return std::isfinite(value) && value > 0.0; }
 
 }  // namespace
@@ -31,34 +28,6 @@ double switched_pair_resistance(double swing, double tail_current) {
 double inductance_from_reactance(double reactance, double frequency) {
     if (!positive(reactance) || !positive(frequency)) throw std::runtime_error("coil reactance and frequency must be positive");
     return reactance / (2.0 * M_PI * frequency);
-}
-
-double leeson_phase_noise(const LeesonInputs& inputs) {
-    if (!positive(inputs.frequency) || !positive(inputs.offset) || !positive(inputs.tank_q) || !positive(inputs.resistance) ||
-        !positive(inputs.swing) || !positive(inputs.noise_factor)) {
-        throw std::runtime_error("Leeson's form needs positive frequency, offset, Q, resistance, swing and noise factor");
-    }
-    const double power = inputs.swing * inputs.swing / (2.0 * inputs.resistance);
-    const double kelvin = inputs.temperature + kelvin_offset;
-    const double ratio = inputs.frequency / (2.0 * inputs.tank_q * inputs.offset);
-    return 10.0 * std::log10(2.0 * inputs.noise_factor * boltzmann * kelvin / power * ratio * ratio);
-}
-
-double flicker_corner(const std::vector<double>& frequency, const std::vector<double>& density) {
-    if (frequency.size() < 2 || frequency.size() != density.size()) throw std::runtime_error("noise sweep empty or uneven");
-    for (std::size_t index = 0; index < frequency.size(); ++index) {
-        if (!positive(frequency[index]) || !positive(density[index])) throw std::runtime_error("noise sweep value not positive");
-        if (index > 0 && !(frequency[index] > frequency[index - 1])) throw std::runtime_error("noise sweep frequencies not rising");
-    }
-    const double level = std::sqrt(2.0) * density.back();
-    if (density.front() < level) throw std::runtime_error("no flicker corner inside the noise sweep");
-    for (std::size_t index = frequency.size() - 1; index > 0; --index) {
-        if (density[index - 1] >= level && density[index] < level) {
-            const double share = std::log(density[index - 1] / level) / std::log(density[index - 1] / density[index]);
-            return std::exp(std::log(frequency[index - 1]) + share * std::log(frequency[index] / frequency[index - 1]));
-        }
-    }
-    throw std::runtime_error("no flicker corner inside the noise sweep");
 }
 
 // ---------------------------------------------------------------------------------------------

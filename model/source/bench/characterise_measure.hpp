@@ -20,26 +20,6 @@ double switched_pair_resistance(double swing, double tail_current);
 // Effective inductance from the reactance measured at a frequency.
 double inductance_from_reactance(double reactance, double frequency);
 
-struct LeesonInputs {
-    double frequency = 0.0;     // Hz, carrier
-    double offset = 1e6;        // Hz
-    double tank_q = 0.0;
-    double resistance = 0.0;    // Ohm, differential tank resistance
-    double swing = 0.0;         // V, differential peak
-    double noise_factor = 2.0;  // tank and pair noise together, first estimate
-    double temperature = 27.0;  // C
-};
-
-// Leeson's form without its flicker term: 10 log10(2 F k T / P (f0 / (2 Q df))^2), with the
-// carrier power P = V^2 / (2 Rp). dBc/Hz.
-double leeson_phase_noise(const LeesonInputs& inputs);
-
-// Highest frequency at which a noise density (V/sqrt(Hz)) is sqrt(2) times its value at the
-// sweep's top, taken as the white floor: there the 1/f power equals the white power. Interpolated
-// in log frequency and density. Throws when the density at the bottom is under that level, or the
-// sweep is empty, uneven, unsorted or not positive.
-double flicker_corner(const std::vector<double>& frequency, const std::vector<double>& density);
-
 // ---------------------------------------------------------------------------------------------
 // Detector
 // ---------------------------------------------------------------------------------------------

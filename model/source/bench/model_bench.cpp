@@ -7,6 +7,8 @@
 #include <cstdint>
 #include <cstdio>
 #include <iostream>
+#include <sstream>
+#include <stdexcept>
 #include <sys/resource.h>
 
 #include "characterise.hpp"
@@ -14,6 +16,31 @@
 #include "netlist.hpp"
 
 namespace tubil {
+
+std::string phase_noise_text(const RowFigures& rows, const std::string& corner) {
+    if (rows.jitter_runs.empty()) throw std::runtime_error("phase noise: no random jitter run");
+    for (const auto& run : rows.jitter_runs) {
+        if (run.phase_noise_dbc.size() != rows.offsets.size()) throw std::runtime_error("phase noise: run " + run.source + " has no spectrum");
+    }
+    std::ostringstream text;
+    text << "# Written by tubil_model model at corner " << corner << ": the loop model's output phase noise (dBc/Hz), a model estimate,\n"
+         << "# at " << rows.jitter_runs.front().reference * 1e-6 << " MHz; each source column is a run with only that source on,"
+         << " delta_sigma with every random source off\n";
+    text << "offset_hz";
+    for (const auto& run : rows.jitter_runs) text << " " << run.source;
+    text << "\n";
+    char value[32];
+    for (std::size_t index = 0; index < rows.offsets.size(); ++index) {
+        std::snprintf(value, sizeof value, "%.6g", rows.offsets[index]);
+        text << value;
+        for (const auto& run : rows.jitter_runs) {
+            std::snprintf(value, sizeof value, " %.2f", run.phase_noise_dbc[index]);
+            text << value;
+        }
+        text << "\n";
+    }
+    return text.str();
+}
 
 void print_figure(const std::string& name, double value) { std::printf("%s = %.6g\n", name.c_str(), value); }
 
@@ -51,8 +78,16 @@ bool print_model_rows(const Tables& tables, const Settings& settings, const std:
     print_figure("bw_mhz", rows.bandwidth_mhz);
     print_figure("dj_pp_ps", rows.deterministic_pp_ps);
     print_figure("monitor_err_pct", std::fabs(rows.monitor_error_pct));
-    std::cerr << tag << ": random jitter is a first estimate from the tables' first estimate of the DCO's phase noise\n";
-    print_figure("rj_first_estimate_ps", rows.random_jitter_ps);
+    std::cerr << tag << ": rj_ps and its sources are model estimates: DCO impulse sensitivity and .noise at the cycle's bias points, "
+                        "the detector's input noise, run through the loop model with its delta-sigma and bang-bang limit cycle\n";
+    print_figure("rj_ps", rows.random_jitter_ps);
+    print_figure("rj_reference_mhz", rows.random_jitter_reference * 1e-6);
+    for (std::size_t index = 1; index < rows.jitter_runs.size(); ++index) {
+        print_figure("rj_" + rows.jitter_runs[index].source + "_ps", rows.jitter_runs[index].jitter_ps);
+    }
+    const std::string path = settings.folder + "/phase_noise.dat";
+    write_text(path, phase_noise_text(rows, settings.corner));
+    std::cerr << tag << ": output phase noise by source written to " << path << "\n";
     for (const auto& miss : rows.misses) std::cerr << tag << ": model miss: " << miss << "\n";
     print_figure("model_rows_cpu_s", process_cpu_seconds() - start);
     return rows.misses.empty();

@@ -5,6 +5,7 @@
 
 #include <string>
 
+#include "model/rows.hpp"
 #include "model/tables.hpp"
 #include "settings.hpp"
 
@@ -20,6 +21,10 @@ double process_cpu_seconds();
 // Characterises every block at the corner, writes the tables into the run folder and prints the
 // characterisation's figures. tag starts each progress line on stderr.
 Tables characterise_and_print(const Settings& settings, const std::string& tag);
+
+// Text of phase_noise.dat: two comment lines, a header line naming the columns (offset_hz, then
+// total and one column a source), then one row an offset. Throws on a run with no spectrum.
+std::string phase_noise_text(const RowFigures& rows, const std::string& corner);
 
 // The model rows on the tables, printed; false when a case could not be measured.
 bool print_model_rows(const Tables& tables, const Settings& settings, const std::string& tag);

@@ -166,6 +166,7 @@ struct LoopModel::State {
         evaluate();
 
         current.time_error = plant.divided_rise_near(current.time, 0.5 * period) - current.time;
+        current.dco_phase_half = plant.dco_phase();
         current.early = inputs.early;
         last = current;
         ++cycle;

@@ -17,6 +17,7 @@ struct CycleRecord {
     double time = 0.0;            // s, reference rising edge at the detector
     double time_error = 0.0;      // s, nearest divided rising edge less the reference edge; NaN if none within half a cycle
     double dco_phase = 0.0;       // DCO cycles since the model was built, at the reference edge
+    double dco_phase_half = 0.0;  // the same half a reference period later, at the falling edge
     double dco_frequency = 0.0;   // Hz, table frequency of the applied codes, slip_div2 shift included
     int band = 0;                 // codes applied to the DCO and ILFD
     int fine = 0;
@@ -34,7 +35,9 @@ struct CycleRecord {
 
 // Random sources; a noiseless run turns every one off, the metastability coin included.
 struct NoiseSources {
-    bool dco = true;              // white FM from the tables' first estimate at 1 MHz
+    bool dco_thermal = true;      // white FM of the DCO's own sources
+    bool dco_flicker = true;      // flicker FM of the DCO's own sources
+    bool dac = true;              // DAC noise through vtune, white and flicker FM
     bool detector = true;         // input-referred rms time error
     bool metastability = true;    // seeded coin inside the detector's window
 };

@@ -102,10 +102,12 @@ double corner_frequency(const std::vector<double>& frequencies, const std::vecto
     return frequencies[k - 1] * std::pow(frequencies[k] / frequencies[k - 1], position);
 }
 
-double band_rms(const std::vector<double>& samples, double sample_rate, double low, double high) {
+namespace {
+
+// Hann-windowed transform after the mean and slope are removed; window power in power.
+std::vector<std::complex<double>> windowed_transform(const std::vector<double>& samples, double& window_power) {
     const std::size_t count = samples.size();
     if (count < 8 || (count & (count - 1)) != 0) throw std::runtime_error("band_rms: the count must be a power of two");
-    if (!(sample_rate > 0.0 && low >= 0.0 && high > low)) throw std::runtime_error("band_rms: bad band");
 
     // mean and slope
     double mean_index = 0.5 * static_cast<double>(count - 1);
@@ -124,13 +126,23 @@ double band_rms(const std::vector<double>& samples, double sample_rate, double l
     const double slope = covariance / variance;
 
     std::vector<std::complex<double>> data(count);
-    double window_power = 0.0;
+    window_power = 0.0;
     for (std::size_t k = 0; k < count; ++k) {
         const double window = 0.5 - 0.5 * std::cos(2.0 * M_PI * static_cast<double>(k) / static_cast<double>(count));
         window_power += window * window;
         data[k] = window * (samples[k] - mean - slope * (static_cast<double>(k) - mean_index));
     }
     transform(data);
+    return data;
+}
+
+}  // namespace
+
+double band_rms(const std::vector<double>& samples, double sample_rate, double low, double high) {
+    if (!(sample_rate > 0.0 && low >= 0.0 && high > low)) throw std::runtime_error("band_rms: bad band");
+    const std::size_t count = samples.size();
+    double window_power = 0.0;
+    const auto data = windowed_transform(samples, window_power);
 
     double power = 0.0;
     for (std::size_t k = 1; k <= count / 2; ++k) {
@@ -139,6 +151,30 @@ double band_rms(const std::vector<double>& samples, double sample_rate, double l
         power += (k == count / 2 ? 1.0 : 2.0) * std::norm(data[k]);
     }
     return std::sqrt(power / (static_cast<double>(count) * window_power));
+}
+
+std::vector<double> one_sided_density(const std::vector<double>& samples, double sample_rate) {
+    if (!(sample_rate > 0.0)) throw std::runtime_error("one_sided_density: bad sample rate");
+    const std::size_t count = samples.size();
+    double window_power = 0.0;
+    const auto data = windowed_transform(samples, window_power);
+    std::vector<double> density(count / 2 + 1, 0.0);
+    for (std::size_t k = 1; k <= count / 2; ++k) density[k] = (k == count / 2 ? 1.0 : 2.0) * std::norm(data[k]) / (window_power * sample_rate);
+    return density;
+}
+
+double band_mean(const std::vector<double>& density, double sample_rate, double low, double high) {
+    if (density.size() < 2 || !(sample_rate > 0.0 && high > low)) throw std::runtime_error("band_mean: bad density or band");
+    const double step = sample_rate / (2.0 * static_cast<double>(density.size() - 1));
+    double sum = 0.0;
+    int bins = 0;
+    for (std::size_t k = 1; k < density.size(); ++k) {
+        const double frequency = static_cast<double>(k) * step;
+        if (frequency < low || frequency > high) continue;
+        sum += density[k];
+        ++bins;
+    }
+    return bins > 0 ? sum / bins : std::numeric_limits<double>::quiet_NaN();
 }
 
 double monitor_reading(unsigned count, double reference) { return count * 32.0 * reference / (8.0 * 4096.0); }

@@ -32,6 +32,13 @@ double corner_frequency(const std::vector<double>& frequencies, const std::vecto
 // slope are removed; the count must be a power of two.
 double band_rms(const std::vector<double>& samples, double sample_rate, double low, double high);
 
+// One-sided density (unit^2/Hz) of every bin 0 .. count/2, windowed and detrended as band_rms
+// takes it, so that the sum over a band's bins times sample_rate / count is band_rms squared.
+std::vector<double> one_sided_density(const std::vector<double>& samples, double sample_rate);
+
+// Mean of a density's bins between low and high (Hz); NaN where no bin lies there.
+double band_mean(const std::vector<double>& density, double sample_rate, double low, double high);
+
 // DCO frequency (Hz) of a monitor count: eighths of a divided cycle over 4096 reference cycles.
 double monitor_reading(unsigned count, double reference);
 

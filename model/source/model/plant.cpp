@@ -19,6 +19,13 @@ constexpr double two_pi = 2.0 * M_PI;
 constexpr double base_step = 0.25e-9;   // s, integration step at most
 constexpr int kept_transitions = 64;
 
+// Flicker FM poles from 1 kHz, under the 10 kHz edge of the jitter band, to 31.6 MHz, above
+// which white FM dominates; the grid holds each value 2.5 ns, a sixth of the fastest pole's period.
+constexpr double flicker_lowest = 1e3;
+constexpr int flicker_per_decade = 2;
+constexpr int flicker_poles = 10;
+constexpr double flicker_update = 2.5e-9;
+
 using FineLaw = std::vector<std::pair<int, double>>;
 
 // piecewise linear along the fine code, the end segments extended
@@ -154,7 +161,8 @@ Plant::Plant(const Tables& tables, std::uint64_t seed)
       table_(tables.dco),
       ilfd_(16),
       dco_random_(seed * 0x9E3779B97F4A7C15ull + 1),
-      detector_random_(seed * 0x9E3779B97F4A7C15ull + 2) {
+      detector_random_(seed * 0x9E3779B97F4A7C15ull + 2),
+      flicker_random_(seed * 0x9E3779B97F4A7C15ull + 3) {
     std::vector<bool> present(16, false);
     for (const auto& point : tables.ilfd) {
         if (point.code < 0 || point.code > 15) throw std::runtime_error("ILFD table: code out of range");
@@ -166,8 +174,42 @@ Plant::Plant(const Tables& tables, std::uint64_t seed)
     }
     if (!(tables.checker_filter_corner > 0.0)) throw std::runtime_error("tables: checker_filter_corner must be positive");
 
-    // white FM: phase variance in DCO cycles grows by L(1 MHz) x (1 MHz)^2 a second
-    diffusion_ = std::pow(10.0, tables.dco_phase_noise_1mhz / 10.0) * 1e12;
+    for (const double value : {tables.dco_white_fm, tables.dco_flicker_fm, tables.dac_white_fm, tables.dac_flicker_fm}) {
+        if (!(value >= 0.0)) throw std::runtime_error("tables: DCO and DAC noise must not be negative");
+    }
+    update_noise();
+}
+
+// White FM: phase variance in DCO cycles grows by L(df) df^2 a second. Flicker FM: each pole's
+// frequency has a one-sided density 4 s^2 tau / (1 + (2 pi f tau)^2); at p poles a decade and
+// equal variances s^2 they add to s^2 p / (ln 10 f), set to the 2 L(df) df^3 / f that gives
+// L(df) = flicker / df^3.
+void Plant::update_noise() {
+    diffusion_ = (noise_.dco_thermal ? tables_.dco_white_fm : 0.0) + (noise_.dac ? tables_.dac_white_fm : 0.0);
+    const double flicker = (noise_.dco_flicker ? tables_.dco_flicker_fm : 0.0) + (noise_.dac ? tables_.dac_flicker_fm : 0.0);
+    flicker_.clear();
+    flicker_offset_ = 0.0;
+    if (!(flicker > 0.0)) return;
+    const double variance = 2.0 * flicker * std::log(10.0) / flicker_per_decade;
+    for (int pole = 0; pole < flicker_poles; ++pole) {
+        const double corner = flicker_lowest * std::pow(10.0, static_cast<double>(pole) / flicker_per_decade);
+        Relaxation relaxation;
+        relaxation.decay = std::exp(-two_pi * corner * flicker_update);
+        relaxation.spread = std::sqrt(variance * (1.0 - relaxation.decay * relaxation.decay));
+        relaxation.state = std::sqrt(variance) * normal_(flicker_random_);
+        flicker_offset_ += relaxation.state;
+        flicker_.push_back(relaxation);
+    }
+    flicker_time_ = time_ + flicker_update;
+}
+
+void Plant::update_flicker() {
+    flicker_offset_ = 0.0;
+    for (auto& relaxation : flicker_) {
+        relaxation.state = relaxation.decay * relaxation.state + relaxation.spread * normal_(flicker_random_);
+        flicker_offset_ += relaxation.state;
+    }
+    flicker_time_ += flicker_update;
 }
 
 void Plant::set_codes(int band, int fine) {
@@ -195,7 +237,10 @@ void Plant::set_divider_reset(bool held) {
     }
 }
 
-void Plant::set_noise(const NoiseSources& sources) { noise_ = sources; }
+void Plant::set_noise(const NoiseSources& sources) {
+    noise_ = sources;
+    update_noise();
+}
 
 void Plant::set_offset(double frequency) { offset_ = frequency; }
 
@@ -282,8 +327,9 @@ bool Plant::advance(double stop) {
         const double new_ilfd = ilfd_phase_ + step * (p1 + 2.0 * p2 + 2.0 * p3 + p4) / 6.0;
         const double new_filtered = filtered_ + step * (l1 + 2.0 * l2 + 2.0 * l3 + l4) / 6.0;
 
-        double phase_step = dco_frequency() * step;
-        if (noise_.dco && diffusion_ > 0.0) phase_step += std::sqrt(diffusion_ * step) * normal_(dco_random_);
+        while (!flicker_.empty() && time_ >= flicker_time_) update_flicker();
+        double phase_step = (dco_frequency() + flicker_offset_) * step;
+        if (diffusion_ > 0.0) phase_step += std::sqrt(diffusion_ * step) * normal_(dco_random_);
         const double new_phase = dco_phase_ + phase_step;
 
         if (!divider_held_) {

@@ -94,14 +94,28 @@ private:
     DcoTable table_;
     std::vector<IlfdPoint> ilfd_;
     NoiseSources noise_;
+    void update_noise();
+    void update_flicker();
+
     std::mt19937_64 dco_random_;
     std::mt19937_64 detector_random_;
+    std::mt19937_64 flicker_random_;
     std::normal_distribution<double> normal_{0.0, 1.0};
 
     double time_ = 0.0;
     double dco_phase_ = 0.0;
     double offset_ = 0.0;
-    double diffusion_ = 0.0;   // s^2 of timing variance per second, white FM
+    double diffusion_ = 0.0;   // cycles^2 of phase variance per second, white FM
+
+    // Flicker FM as a sum of relaxation processes, two a decade, updated on a fixed grid
+    struct Relaxation {
+        double decay = 0.0;    // over one update
+        double spread = 0.0;   // Hz rms of a new draw
+        double state = 0.0;    // Hz
+    };
+    std::vector<Relaxation> flicker_;
+    double flicker_offset_ = 0.0;  // Hz, sum of the states
+    double flicker_time_ = 0.0;    // s, next update
     int band_ = 0;
     int fine_ = 0;
     int trim_ = 0;

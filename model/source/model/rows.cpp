@@ -55,6 +55,11 @@ constexpr int monitor_readings = 2;
 
 constexpr double jitter_low = 10e3;
 constexpr double jitter_high = 50e6;
+// two output samples a reference cycle, so that 50 MHz lies under the Nyquist frequency at 97.5
+// MHz; 65536 cycles hold 6.5 cycles of 10 kHz at 97.5 MHz, in bins of 1.5 kHz
+constexpr long random_jitter_cycles = 65536;
+constexpr int offsets_per_decade = 10;
+constexpr int offset_count = 38;            // 10 kHz to 50 MHz
 
 std::string format(const char* pattern, double a = 0, double b = 0, double c = 0, double d = 0) {
     char text[256];
@@ -250,7 +255,6 @@ double rms(const std::vector<double>& values) {
 
 struct TrackingFigures {
     double bandwidth = std::numeric_limits<double>::quiet_NaN();
-    double random_jitter = std::numeric_limits<double>::quiet_NaN();
     double deterministic = std::numeric_limits<double>::quiet_NaN();
 };
 
@@ -274,9 +278,7 @@ void noisy_tracking_case(const Tables& tables, std::uint64_t seed, double refere
         return;
     }
     const double sigma = rms(quiet.errors);
-    figures.random_jitter = band_rms(quiet.divided, reference, jitter_low, jitter_high);
-    log.push_back(name + format(": rms time error %.3f ps; integrated jitter %.3f ps rms (first estimate, 10 kHz to 50 MHz)", sigma * 1e12,
-                                figures.random_jitter * 1e12));
+    log.push_back(name + format(": rms time error %.3f ps", sigma * 1e12));
 
     std::vector<double> frequencies;
     std::vector<double> gains;
@@ -308,7 +310,7 @@ void quiet_tracking_case(const Tables& tables, std::uint64_t seed, double refere
                          std::vector<std::string>& log, std::vector<std::string>& misses) {
     const std::string name = format("noiseless tracking at %.2f MHz", reference * 1e-6);
     LoopModel model(tables, seed);
-    model.set_noise({false, false, false});
+    model.set_noise({false, false, false, false, false});
     start_from_reset(model, reference);
     if (enter_track(model, nearest_codes(tables, 32.0 * reference), registers::gear_tracking, tables.detector_offset) < 0) {
         misses.push_back(name + ": no TRACK and lock in the tracking gear");
@@ -322,6 +324,64 @@ void quiet_tracking_case(const Tables& tables, std::uint64_t seed, double refere
     }
     figures.deterministic = peak_to_peak(record.errors);
     log.push_back(name + format(": time error %.3f ps peak to peak over %.0f cycles", figures.deterministic * 1e12, deterministic_cycles));
+}
+
+// ---------------------------------------------------------------------------------------------
+// Random jitter
+// ---------------------------------------------------------------------------------------------
+
+std::vector<double> jitter_offsets() {
+    std::vector<double> offsets;
+    for (int index = 0; index < offset_count; ++index) offsets.push_back(jitter_low * std::pow(10.0, static_cast<double>(index) / offsets_per_decade));
+    return offsets;
+}
+
+// Noisy run in the tracking gear with the given sources: the DCO output's time error against the
+// reference's ideal grid at each reference edge and half a period later, its rms over the band,
+// and its phase noise averaged over each offset's tenth of a decade.
+JitterRun random_jitter_case(const Tables& tables, std::uint64_t seed, double reference, const std::string& source, const NoiseSources& sources,
+                             std::vector<std::string>& log, std::vector<std::string>& misses) {
+    JitterRun run;
+    run.source = source;
+    run.reference = reference;
+    run.jitter_ps = std::numeric_limits<double>::quiet_NaN();
+    const std::string name = format("random jitter at %.2f MHz, ", reference * 1e-6) + source;
+    LoopModel model(tables, seed);
+    model.set_noise(sources);
+    start_from_reset(model, reference);
+    if (enter_track(model, nearest_codes(tables, 32.0 * reference), registers::gear_tracking, tables.detector_offset) < 0) {
+        misses.push_back(name + ": no TRACK and lock in the tracking gear");
+        return run;
+    }
+    model.run(tracking_settle);
+
+    const double period = 1.0 / reference;
+    const double output = 32.0 * reference;
+    std::vector<double> samples;
+    samples.reserve(2 * random_jitter_cycles);
+    double first = 0.0;
+    bool held = true;
+    model.run(random_jitter_cycles, [&](const CycleRecord& record) {
+        if (samples.empty()) first = record.time;
+        samples.push_back(record.dco_phase / output - (record.time - first));
+        samples.push_back(record.dco_phase_half / output - (record.time + 0.5 * period - first));
+        held = held && record.gear && record.state == registers::state_track;
+    });
+    if (!held) {
+        misses.push_back(name + ": left TRACK or the tracking gear");
+        return run;
+    }
+    const double rate = 2.0 * reference;
+    run.jitter_ps = band_rms(samples, rate, jitter_low, jitter_high) * 1e12;
+    const auto density = one_sided_density(samples, rate);
+    const double half_step = std::pow(10.0, 0.5 / offsets_per_decade);
+    for (double offset : jitter_offsets()) {
+        const double mean = band_mean(density, rate, offset / half_step, offset * half_step);
+        const double phase = 2.0 * M_PI * output;
+        run.phase_noise_dbc.push_back(mean > 0.0 ? 10.0 * std::log10(0.5 * phase * phase * mean) : std::numeric_limits<double>::quiet_NaN());
+    }
+    log.push_back(name + format(": %.3f ps rms from 10 kHz to 50 MHz over %.0f cycles (model estimate)", run.jitter_ps, random_jitter_cycles));
+    return run;
 }
 
 // ---------------------------------------------------------------------------------------------
@@ -376,6 +436,7 @@ RowFigures model_rows(const Tables& tables, const RowOptions& options) {
     if (options.references.empty()) throw std::runtime_error("model_rows: no reference frequency");
     RowFigures figures;
     Worst cold_start, relock, bandwidth, deterministic, monitor, random_jitter;
+    std::vector<JitterRun> totals;
     double relock_step = 0.0;
     int relock_fine = 0;
 
@@ -398,7 +459,10 @@ RowFigures model_rows(const Tables& tables, const RowOptions& options) {
         noisy_tracking_case(tables, case_seed(options, 3, index), reference, tracking, figures.log, figures.misses);
         quiet_tracking_case(tables, case_seed(options, 4, index), reference, tracking, figures.log, figures.misses);
         if (!std::isnan(tracking.bandwidth)) bandwidth.offer(tracking.bandwidth, reference);
-        if (!std::isnan(tracking.random_jitter)) random_jitter.offer(tracking.random_jitter, reference);
+
+        auto total = random_jitter_case(tables, case_seed(options, 6, index), reference, "total", NoiseSources{}, figures.log, figures.misses);
+        if (!std::isnan(total.jitter_ps)) random_jitter.offer(total.jitter_ps, reference);
+        totals.push_back(total);
         if (!std::isnan(tracking.deterministic)) deterministic.offer(tracking.deterministic, reference);
 
         const double reading = monitor_case(tables, case_seed(options, 5, index), reference, line);
@@ -440,6 +504,26 @@ RowFigures model_rows(const Tables& tables, const RowOptions& options) {
         }
     }
 
+    // each source alone at the worst reference
+    figures.offsets = jitter_offsets();
+    if (random_jitter.found) {
+        std::size_t worst = 0;
+        while (options.references[worst] != random_jitter.reference) ++worst;
+        figures.jitter_runs.push_back(totals[worst]);
+        const std::vector<std::pair<std::string, NoiseSources>> alone = {
+            {"dco_thermal", {true, false, false, false, false}},
+            {"dco_flicker", {false, true, false, false, false}},
+            {"dac", {false, false, true, false, false}},
+            {"detector", {false, false, false, true, true}},
+            {"delta_sigma", {false, false, false, false, false}},
+        };
+        int variant = 0;
+        for (const auto& [source, sources] : alone) {
+            figures.jitter_runs.push_back(
+                random_jitter_case(tables, case_seed(options, 7, worst, variant++), random_jitter.reference, source, sources, figures.log, figures.misses));
+        }
+    }
+
     figures.cold_start_us = cold_start.value * 1e6;
     figures.cold_start_reference = cold_start.reference;
     figures.relock_us = relock.value * 1e6;
@@ -452,7 +536,7 @@ RowFigures model_rows(const Tables& tables, const RowOptions& options) {
     figures.deterministic_reference = deterministic.reference;
     figures.monitor_error_pct = monitor.found ? monitor.value : std::numeric_limits<double>::quiet_NaN();
     figures.monitor_reference = monitor.reference;
-    figures.random_jitter_ps = random_jitter.found ? random_jitter.value * 1e12 : std::numeric_limits<double>::quiet_NaN();
+    figures.random_jitter_ps = random_jitter.found ? random_jitter.value : std::numeric_limits<double>::quiet_NaN();
     figures.random_jitter_reference = random_jitter.reference;
     return figures;
 }
@@ -464,7 +548,7 @@ RowFigures model_rows(const Tables& tables, const RowOptions& options) {
 std::vector<double> step_response(const Tables& tables, const StepStart& start) {
     if (start.cycles_before < 1 || start.cycles_after < 1) throw std::runtime_error("step_response: cycle counts must be positive");
     LoopModel model(tables, 1);
-    model.set_noise({false, false, false});
+    model.set_noise({false, false, false, false, false});
     start_from_reset(model, start.reference);
     preset_start(model, {start.band, start.fine, start.ilfd}, registers::gear_acquisition, start.phase_error);
 

@@ -26,6 +26,15 @@ struct RowOptions {
     std::vector<ColdStartTrace>* cold_start_traces = nullptr;     // each cold start appended, if given
 };
 
+// Random jitter of one noisy run: integrated over the band, and the output's phase noise at
+// RowFigures::offsets.
+struct JitterRun {
+    std::string source;                   // total, or the one source left on
+    double reference = 0.0;               // Hz
+    double jitter_ps = 0.0;               // rms, 10 kHz to 50 MHz; NaN if not measured
+    std::vector<double> phase_noise_dbc;  // dBc/Hz of the DCO output
+};
+
 // Figures of the model rows at one corner, each the worst over the reference frequencies.
 struct RowFigures {
     double cold_start_us = 0.0;       // reset to error < 10 ppm averaged over 2 us
@@ -33,7 +42,7 @@ struct RowFigures {
     double bandwidth_mhz = 0.0;       // -3 dB of the jitter transfer, noise on
     double deterministic_pp_ps = 0.0; // noiseless tracking gear, peak to peak
     double monitor_error_pct = 0.0;   // |reading - table frequency| / table frequency
-    double random_jitter_ps = 0.0;    // first estimate, 10 kHz to 50 MHz, says so where printed
+    double random_jitter_ps = 0.0;    // model estimate, 10 kHz to 50 MHz, says so where printed
 
     // worst case of each row
     double cold_start_reference = 0.0;     // Hz
@@ -44,6 +53,12 @@ struct RowFigures {
     double deterministic_reference = 0.0; // Hz
     double monitor_reference = 0.0;       // Hz
     double random_jitter_reference = 0.0; // Hz
+
+    // Output phase noise: the worst reference's total run, then one run a source at that reference
+    // with every other source off; the sources do not add to the total, since the detector's gain
+    // depends on the whole jitter
+    std::vector<double> offsets;          // Hz
+    std::vector<JitterRun> jitter_runs;
 
     std::vector<std::string> log;     // one line per case, for stderr
     std::vector<std::string> misses;  // cases that could not be measured; any one fails the run

@@ -90,8 +90,11 @@ int run(const std::vector<std::string>& words) {
     figure("bw_mhz", figures.bandwidth_mhz, "bw_reference_mhz", figures.bandwidth_reference);
     figure("dj_pp_ps", figures.deterministic_pp_ps, "dj_reference_mhz", figures.deterministic_reference);
     figure("monitor_err_pct", figures.monitor_error_pct, "monitor_reference_mhz", figures.monitor_reference);
-    figure("rj_first_estimate_ps", figures.random_jitter_ps, "rj_first_estimate_reference_mhz", figures.random_jitter_reference);
-    std::cerr << "run: rj_first_estimate_ps is a first estimate from the tables' DCO phase noise and detector noise, not the jitter row\n";
+    figure("rj_ps", figures.random_jitter_ps, "rj_reference_mhz", figures.random_jitter_reference);
+    for (std::size_t index = 1; index < figures.jitter_runs.size(); ++index) {
+        figure("rj_" + figures.jitter_runs[index].source + "_ps", figures.jitter_runs[index].jitter_ps);
+    }
+    std::cerr << "run: rj_ps is a model estimate from the tables' DCO, DAC and detector noise\n";
 
     const double cpu = static_cast<double>(std::clock() - start) / CLOCKS_PER_SEC;
     figure("model_cpu_s", cpu);

@@ -33,8 +33,10 @@ struct Tables {
     double dco_swing = 0.0;              // V, differential peak, at the middle band
     double dco_tank_q = 0.0;             // loaded tank Q
     double dco_tail_current = 0.0;       // A
-    double dco_phase_noise_1mhz = 0.0;   // dBc/Hz at 1 MHz offset, first estimate
-    double dco_flicker_corner = 0.0;     // Hz
+    double dco_white_fm = 0.0;           // Hz, L(df) df^2 of the DCO's own white sources
+    double dco_flicker_fm = 0.0;         // Hz^2, L(df) df^3 of its flicker sources
+    double dac_white_fm = 0.0;           // Hz, the DAC's noise through vtune, as above
+    double dac_flicker_fm = 0.0;         // Hz^2
     double slip_enable_shift = 0.0;      // Hz, DCO move when slip_div2 switches on
 
     double detector_latency = 0.0;       // s, reference edge to a settled decision

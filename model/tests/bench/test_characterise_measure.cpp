@@ -42,42 +42,6 @@ TEST_CASE("inductance from the reactance at 3.2 GHz") {
     check::throws([] { inductance_from_reactance(-12.0, 3.2e9); }, "capacitive reactance");
 }
 
-TEST_CASE("Leeson's form at a hand-worked point") {
-    // 2 F k T / P (f0 / 2 Q df)^2 with F 2, T 300 K, P = 1 V^2 / 500 Ohm, f0 / 2 Q df = 160
-    LeesonInputs inputs;
-    inputs.frequency = 3.2e9;
-    inputs.tank_q = 10.0;
-    inputs.resistance = 250.0;
-    inputs.swing = 1.0;
-    inputs.temperature = 26.85;
-    check::near(leeson_phase_noise(inputs), -126.735, 0.01, "hand-worked value");
-    inputs.tank_q = 20.0;
-    check::near(leeson_phase_noise(inputs), -126.735 - 6.0206, 0.01, "twice the Q is 6 dB lower");
-    inputs.swing = 2.0;
-    check::near(leeson_phase_noise(inputs), -126.735 - 12.0412, 0.01, "twice the swing is 6 dB lower again");
-    inputs.offset = 0.0;
-    check::throws([&] { leeson_phase_noise(inputs); }, "zero offset");
-}
-
-TEST_CASE("flicker corner of a 1/f plus white density") {
-    std::vector<double> frequency;
-    std::vector<double> density;
-    for (int index = 0; index <= 50; ++index) {
-        const double hertz = 1e3 * std::pow(10.0, index / 10.0);
-        frequency.push_back(hertz);
-        density.push_back(1e-9 * std::sqrt(1.0 + 200e3 / hertz));  // V/sqrt(Hz)
-    }
-    // 1/f power equals the white power at 200 kHz, where the density is sqrt(2) times the floor
-    check::near(flicker_corner(frequency, density) / 200e3, 1.0, 0.03, "corner");
-    for (auto& value : density) value *= 3.0;
-    check::near(flicker_corner(frequency, density) / 200e3, 1.0, 0.03, "corner independent of the scale");
-    auto white = density;
-    for (auto& value : white) value = 1e-9;
-    check::throws([&] { flicker_corner(frequency, white); }, "no corner in a white density");
-    density[7] = -1.0;
-    check::throws([&] { flicker_corner(frequency, density); }, "negative density");
-}
-
 // ---------------------------------------------------------------------------------------------
 // Detector
 // ---------------------------------------------------------------------------------------------

@@ -52,7 +52,7 @@ TEST_CASE("loop model: registers write on a reference edge and read back") {
 TEST_CASE("loop model: a placed reference gives the asked time error at its first edge") {
     for (double phase_error : {30e-12, -120e-12}) {
         LoopModel model(typical(), 1);
-        model.set_noise({false, false, false});
+        model.set_noise({false, false, false, false, false});
         preset_start(model, registers::gear_tracking, phase_error);
         const auto& first = model.run(1);
         check::near(first.time_error, phase_error, 0.2e-12, "first time error");
@@ -84,7 +84,7 @@ TEST_CASE("loop model: the monitor counts 8 x 4096 eighths a window in lock") {
     // the count comes through the divider's Gray state, so a wrong order or delay garbles it
     const auto tables = typical();
     LoopModel model(tables, 9);
-    model.set_noise({false, false, false});
+    model.set_noise({false, false, false, false, false});
     preset_start(model, registers::gear_tracking, tables.detector_offset);
     model.run(2 * 4096 + 10);
     check::that(model.last().state == registers::state_track, "TRACK");

@@ -2,6 +2,8 @@
 // test_measures.cpp                             Tests of the figures taken from model records
 // ==============================================================================================
 #include <cmath>
+#include <cstdint>
+#include <vector>
 
 #include "check.hpp"
 #include "model/measures.hpp"
@@ -128,4 +130,36 @@ TEST_CASE("measures: monitor count of a locked loop reads 32 times the reference
     // 4096 cycles x 8 eighths: 32768 at lock
     check::near(monitor_reading(32768, 100e6), 3.2e9, 1.0, "locked at 100 MHz");
     check::near(monitor_reading(32784, 97.5e6), 3.12e9 * 32784.0 / 32768.0, 1.0, "16 eighths fast at 97.5 MHz");
+}
+
+// ---------------------------------------------------------------------------------------------
+// Densities
+// ---------------------------------------------------------------------------------------------
+
+TEST_CASE("one-sided density of white samples is flat at 2 sigma^2 / rate and adds up to band_rms") {
+    std::vector<double> samples(65536);
+    std::uint64_t state = 12345;
+    for (auto& sample : samples) {
+        // sum of 12 uniforms, unit variance; 1 ps rms
+        double sum = -6.0;
+        for (int k = 0; k < 12; ++k) {
+            state = state * 6364136223846793005ull + 1442695040888963407ull;
+            sum += static_cast<double>(state >> 11) / 9007199254740992.0;
+        }
+        sample = 1e-12 * sum;
+    }
+    const double rate = 200e6;
+    const auto density = one_sided_density(samples, rate);
+    check::that(density.size() == 32769, "bins 0 to count / 2");
+    check::near(band_mean(density, rate, 1e6, 90e6) / (2.0 * 1e-24 / rate), 1.0, 0.05, "flat level");
+    double power = 0.0;
+    for (std::size_t k = 1; k < density.size(); ++k) {
+        const double frequency = k * rate / 65536.0;
+        if (frequency >= 10e3 && frequency <= 50e6) power += density[k] * rate / 65536.0;
+    }
+    check::near(std::sqrt(power) / band_rms(samples, rate, 10e3, 50e6), 1.0, 1e-9, "same as band_rms");
+    check::near(band_rms(samples, rate, 10e3, 50e6), 1e-12 * std::sqrt(0.5 - 10e3 / 100e6), 0.03e-12, "half the band of 100 MHz");
+    check::that(std::isnan(band_mean(density, rate, 1.0, 2.0)), "no bin in a 1 Hz band");
+    samples[7] = NAN;
+    check::throws([&] { one_sided_density(samples, rate); }, "missing sample");
 }

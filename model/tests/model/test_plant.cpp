@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "check.hpp"
+#include "model/measures.hpp"
 #include "model/plant.hpp"
 
 using namespace tubil;
@@ -21,7 +22,7 @@ Tables test_tables() {
     tables.origin = "written by hand for a test";
     tables.dco = {{0, 0, 3.0e9}, {0, 127, 3.0127e9}, {63, 0, 3.4e9}, {63, 127, 3.4127e9}};
     for (int code = 0; code < 16; ++code) tables.ilfd.push_back({code, 3.2e9, 3.1e9, 3.3e9});
-    tables.dco_phase_noise_1mhz = -119.0;
+    tables.dco_white_fm = 1.259;
     tables.slip_enable_shift = -1.7e6;
     tables.detector_latency = 0.8e-9;
     tables.detector_offset = 0.0;
@@ -35,7 +36,7 @@ Tables test_tables() {
     return tables;
 }
 
-constexpr NoiseSources silent{false, false, false};
+constexpr NoiseSources silent{false, false, false, false, false};
 
 void run_to(Plant& plant, double stop) {
     while (plant.advance(stop)) {
@@ -207,7 +208,7 @@ TEST_CASE("plant: detector noise spreads decisions near the threshold only") {
     auto tables = test_tables();
     tables.detector_noise = 1e-12;
     auto plant = running(tables, 40, 64);
-    plant.set_noise({false, true, true});
+    plant.set_noise({false, false, false, true, true});
     const auto edges = divided_edges(plant, 0.0, 200e-9);
     const double edge = edges.at(edges.size() - 2);
     int near_early = 0;
@@ -328,4 +329,61 @@ TEST_CASE("plant: a bang-bang loop locks from a small phase error of either sign
         // 100 kHz against 3.26 GHz moves the edge 0.3 ps a cycle
         check::that(std::fabs(error) < 1e-12, "settled error " + std::to_string(error * 1e12) + " ps");
     }
+}
+
+// ---------------------------------------------------------------------------------------------
+// DCO noise
+// ---------------------------------------------------------------------------------------------
+
+// DCO frequency offset (Hz) over each 10 ns, 2^15 samples, from the phase, some sources on; the
+// frequency is stationary where the phase is not, so its spectrum is read
+std::vector<double> free_running_frequency(Tables tables, const NoiseSources& sources) {
+    Plant plant(tables, 11);
+    plant.set_noise(sources);
+    plant.set_codes(0, 0);
+    plant.set_oscillators(true);
+    plant.set_slip_divider(true);
+    std::vector<double> frequencies;
+    double last = 0.0;
+    for (int k = 0; k < 32768; ++k) {
+        run_to(plant, plant.time() + 10e-9);
+        frequencies.push_back((plant.dco_phase() - last) / 10e-9 - 3.0e9);
+        last = plant.dco_phase();
+    }
+    return frequencies;
+}
+
+// Mean frequency-noise density (Hz^2/Hz) from f/2 to 2 f, against L(f) = white / f^2 + flicker /
+// f^3, whose frequency noise density is 2 white + 2 flicker / f.
+double density_ratio(const std::vector<double>& frequencies, double white, double flicker, double offset) {
+    const double low = 0.5 * offset;
+    const double high = 2.0 * offset;
+    const double expected = 2.0 * white + 2.0 * flicker * std::log(high / low) / (high - low);
+    return band_mean(one_sided_density(frequencies, 1e8), 1e8, low, high) / expected;
+}
+
+TEST_CASE("plant: white FM gives L(f) = white / f^2") {
+    Tables tables = test_tables();
+    tables.dco_white_fm = 10.0;
+    const auto frequencies = free_running_frequency(tables, {true, false, false, false, false});
+    for (double offset : {100e3, 1e6, 10e6}) check::near(density_ratio(frequencies, 10.0, 0.0, offset), 1.0, 0.25, "white FM at " + std::to_string(offset));
+}
+
+TEST_CASE("plant: flicker FM gives L(f) = flicker / f^3, the DAC's adds, off gives nothing") {
+    Tables tables = test_tables();
+    tables.dco_white_fm = 0.0;
+    tables.dco_flicker_fm = 1e5;
+    const auto frequencies = free_running_frequency(tables, {false, true, false, false, false});
+    for (double offset : {100e3, 1e6, 3e6}) check::near(density_ratio(frequencies, 0.0, 1e5, offset), 1.0, 0.3, "flicker FM at " + std::to_string(offset));
+    tables.dac_flicker_fm = 3e5;
+    const auto both = free_running_frequency(tables, {false, true, true, false, false});
+    check::near(density_ratio(both, 0.0, 4e5, 300e3), 1.0, 0.3, "DAC flicker adds");
+    const auto quiet = free_running_frequency(tables, {true, false, false, true, true});
+    check::near(density_ratio(quiet, 0.0, 4e5, 300e3), 0.0, 1e-6, "flicker and DAC off");
+}
+
+TEST_CASE("plant: negative DCO noise in the tables fails") {
+    Tables tables = test_tables();
+    tables.dco_flicker_fm = -1.0;
+    check::throws([&] { Plant plant(tables, 1); }, "negative flicker");
 }

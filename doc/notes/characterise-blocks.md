@@ -21,7 +21,9 @@ The processes are listed below, in the order they run.
 |---|---|---|---|
 | detector | bbpd; reference and divided clock through 200 Ohm drivers, 50 ps edges; 10 fF on early | 20 trials of 10 ns, two noise analyses | offset, latency, metastability window, noise |
 | ILFD | ILFD, coil_ilfd, div2_cml, slip_xor b input; cml2cmos and div8_tspc held unpowered; drive off | 16 windows | free-running frequency and swing of every trim code |
-| DCO | dco_assembly with the ILFD (its trim following the DCO), slip_div2 and outbuf as loads, as in the loop | 40 codes in about 46 windows, one AC point, one noise analysis | frequency table, swing, tail current, tank Q, phase noise, flicker corner, slip_div2 enable shift, DAC delay |
+| DCO | dco_assembly with the ILFD (its trim following the DCO), slip_div2 and outbuf as loads, as in the loop | 40 codes in about 46 windows, one AC point | frequency table, swing, tail current, tank Q, slip_div2 enable shift, DAC delay |
+| DCO kicks | dco_assembly's blocks with slip_div2, outbuf and the ILFD's injection input as capacitors | 33 charge kicks in one transient | impulse sensitivity at tp and ct, bias points of the cycle |
+| DCO noise points | the same blocks without the coil, tp, tn and ct held at each bias point; the coil alone, held | 16 bias points of four noise analyses, two operating points, one AC point | DCO and DAC white and flicker FM |
 | prescaler | the ILFD deck with cml2cmos and div8_tspc powered, driven at 3.2 GHz at the DCO's swing | one window | divider delay |
 | ILFD sweeps | a copy of the ILFD with its drains held by sources; coil_ilfd alone | two DC sweeps, two AC points | pair and tail sweeps, injection coupling, coil inductance, then the harmonic-balance locking range of every code |
 | checker | slip_div2, slip_xor, slip_filter, slip_comp; DCO and ILFD tanks as sines behind 250 and 200 Ohm | 38 reference cycles, one beat run, one AC sweep | comparator hysteresis, beat level, filter corner |
@@ -80,21 +82,16 @@ the code change at the sources to the first crossing of vtune halfway from its m
 window before to its mean over the window after, the halfway point of a first-order step; the
 largest step's delay is kept.
 
-The tank Q, the phase noise and the flicker corner are first estimates:
+The tank Q is a first estimate:
 
 - Tank resistance: the tail current switched fully from side to side has a fundamental of 4I/π,
   so Rp = πV/(4I) for the differential peak V.
 - Inductance: a second coil_dco instance, alone in the deck, gives its differential reactance at
   the middle band's frequency by one AC point; L = X/ω. Its Q (X/R) is printed as dco_coil_q.
 - Loaded tank Q = Rp/(ωL).
-- Phase noise at 1 MHz: Leeson's form without its flicker term,
-  L = 10 log10(2FkT/P · (f0/(2Q·Δf))²) with P = V²/(2Rp) and a noise factor F = 2 (tank and pair
-  noise taken equal). It leaves out the tail's noise and the cyclostationary weighting.
-- Flicker corner: a copy of xm_tail (its line read from dco_core in the netlist), biased at the tail
-  gate's and drain's mean voltages over the middle-band window, drives 100 Ohm; the corner is the
-  frequency at which its drain noise density is √2 times its value at 1 GHz, where the 1/f power
-  equals the white power. This is the device's corner, not the DCO's 1/f³ corner, which the
-  impulse sensitivity function sets.
+
+The DCO's phase noise comes from two more runs, charge kicks and noise at bias points, which the
+note "DCO phase noise from impulse sensitivity" describes.
 
 ## 3. Detector
 
@@ -257,8 +254,8 @@ against 11 s.
   needs more than one cycle to settle at ss, the bisection reads a narrower band. Not traced.
 - The locking ranges are the paper's two-term estimate, which is about 20 % wider than the ILFD's
   transient edges at tt; the tables take it as the specification names it.
-- Tank Q, phase noise and flicker corner are first estimates (section 2), not the impulse
-  sensitivity estimate that the jitter row needs.
+- Tank Q is a first estimate (section 2). The phase noise and flicker corner of the results above
+  were first estimates too; the DCO's phase noise now comes from its impulse sensitivity.
 
 ## 9. Tests
 

@@ -21,7 +21,7 @@ Each analog block is modelled as listed below; the names in the last column are 
 | Block | Model | Table entries |
 |---|---|---|
 | DCO | frequency F(band, fine) of the table, less slip_enable_shift while slip_div2 is off; phase is its integral | dco rows, slip_enable_shift |
-| DCO noise | white FM: each step h adds a phase of variance L(1 MHz) x (1 MHz)^2 x h cycles^2, which gives L(f) = L(1 MHz) (1 MHz / f)^2 | dco_phase_noise_1mhz |
+| DCO noise | white FM: each step h adds a phase of variance W x h cycles^2, which gives L(f) = W / f^2; flicker FM: ten relaxation processes, two a decade from 1 kHz to 31.6 MHz, held 2.5 ns each, whose frequency offsets add to a density of 2 F / f, which gives L(f) = F / f^3; the DAC's W and F add to the DCO's own | dco_white_fm, dco_flicker_fm, dac_white_fm, dac_flicker_fm |
 | DAC | a fine-code change reaches the DCO as a step after a fixed delay; band and trim codes switch at once, through inverters only | dac_delay |
 | ILFD | Adler's equation in the injection's frame, dψ/dt = 2π (f_DCO - f_free - Δ_lock sin ψ), with Δ_lock the locking edge's distance from f_free on the side of the detuning | ilfd rows |
 | Prescaler | the divider chain counts the ILFD's phase, f_DCO cycles less ψ / 2π | |
@@ -120,7 +120,7 @@ noisy case takes its own seed from the run's seed.
 | bw_mhz | Preset start at the nearest codes with the gear held tracking, every noise source on, 2048 cycles of settling. The rms time error σ is taken over 16384 cycles, then a reference phase tone of σ / 4 is swept over 15 frequencies from 0.5 to 40 MHz, each on a whole number of cycles of a 32768-cycle record after 512 cycles of settling. The gain is the divided edges' tone phasor over the reference edges' phasor; the figure is the frequency above which the gain stays under 1/√2, interpolated on log scales. |
 | dj_pp_ps | As bw_mhz without any random source (metastability coin included): the peak-to-peak time error over 4096 cycles. |
 | monitor_err_pct | Preset start at the nearest codes with the gear held tracking, into TRACK. For two monitor windows (4096 cycles, from the release of reset), the reading count x f_ref / 1024 against the mean of the table frequencies of the codes applied at the window's rising edges, in %, so a dithering fine code is compared at the mean of its codes' frequencies. |
-| rj_first_estimate_ps | The rms, from 10 kHz to 50 MHz, of the divided edges less the ideal grid in the 16384-cycle noise record of bw_mhz, after its mean and slope are taken out (Hann window). It is a first estimate from the tables' noise, never the jitter row. |
+| rj_ps | At each reference frequency, a preset start at the nearest codes with the gear held tracking, every noise source on, 2048 cycles of settling, then 65536 cycles. The DCO's phase is read at each reference edge and half a period later, and its time error against the reference's grid, after its mean and slope are taken out (Hann window), gives the rms from 10 kHz to 50 MHz and the output's phase noise. The worst of the three is the figure, a model estimate; at that reference the same run with one source at a time (rj_dco_thermal_ps, rj_dco_flicker_ps, rj_dac_ps, rj_detector_ps, and rj_delta_sigma_ps with every random source off) gives the contributions, which do not add up, since the detector's gain depends on the whole jitter. |
 
 The cases that need TRACK reach it by up to three preset starts, because lock detection in the
 tracking gear can miss while decisions are mostly noise. A case that cannot be measured (no TRACK,

@@ -10,6 +10,7 @@
 #include <sstream>
 #include <stdexcept>
 #include <sys/resource.h>
+#include <vector>
 
 #include "characterise.hpp"
 #include "model/rows.hpp"
@@ -18,22 +19,26 @@
 namespace tubil {
 
 std::string phase_noise_text(const RowFigures& rows, const std::string& corner) {
-    if (rows.jitter_runs.empty()) throw std::runtime_error("phase noise: no random jitter run");
+    if (rows.jitter_runs.empty() || rows.jitter_runs.front().phase_noise_dbc.size() != rows.offsets.size()) {
+        throw std::runtime_error("phase noise: no total run with its spectrum");
+    }
+    // a source's run that could not be measured is a miss of the rows; its column is left out
+    std::vector<JitterRun> runs;
     for (const auto& run : rows.jitter_runs) {
-        if (run.phase_noise_dbc.size() != rows.offsets.size()) throw std::runtime_error("phase noise: run " + run.source + " has no spectrum");
+        if (run.phase_noise_dbc.size() == rows.offsets.size()) runs.push_back(run);
     }
     std::ostringstream text;
     text << "# Written by tubil_model model at corner " << corner << ": the loop model's output phase noise (dBc/Hz), a model estimate,\n"
          << "# at " << rows.jitter_runs.front().reference * 1e-6 << " MHz; each source column is a run with only that source on,"
          << " delta_sigma with every random source off\n";
     text << "offset_hz";
-    for (const auto& run : rows.jitter_runs) text << " " << run.source;
+    for (const auto& run : runs) text << " " << run.source;
     text << "\n";
     char value[32];
     for (std::size_t index = 0; index < rows.offsets.size(); ++index) {
         std::snprintf(value, sizeof value, "%.6g", rows.offsets[index]);
         text << value;
-        for (const auto& run : rows.jitter_runs) {
+        for (const auto& run : runs) {
             std::snprintf(value, sizeof value, " %.2f", run.phase_noise_dbc[index]);
             text << value;
         }
@@ -85,9 +90,13 @@ bool print_model_rows(const Tables& tables, const Settings& settings, const std:
     for (std::size_t index = 1; index < rows.jitter_runs.size(); ++index) {
         print_figure("rj_" + rows.jitter_runs[index].source + "_ps", rows.jitter_runs[index].jitter_ps);
     }
-    const std::string path = settings.folder + "/phase_noise.dat";
-    write_text(path, phase_noise_text(rows, settings.corner));
-    std::cerr << tag << ": output phase noise by source written to " << path << "\n";
+    if (!rows.jitter_runs.empty() && !rows.jitter_runs.front().phase_noise_dbc.empty()) {
+        const std::string path = settings.folder + "/phase_noise.dat";
+        write_text(path, phase_noise_text(rows, settings.corner));
+        std::cerr << tag << ": output phase noise by source written to " << path << "\n";
+    } else {
+        std::cerr << tag << ": no phase_noise.dat, since no random jitter run was measured\n";
+    }
     for (const auto& miss : rows.misses) std::cerr << tag << ": model miss: " << miss << "\n";
     print_figure("model_rows_cpu_s", process_cpu_seconds() - start);
     return rows.misses.empty();

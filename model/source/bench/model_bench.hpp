@@ -23,7 +23,7 @@ double process_cpu_seconds();
 Tables characterise_and_print(const Settings& settings, const std::string& tag);
 
 // Text of phase_noise.dat: two comment lines, a header line naming the columns (offset_hz, then
-// total and one column a source), then one row an offset. Throws on a run with no spectrum.
+// total and one column a source measured), then one row an offset. Throws without a total.
 std::string phase_noise_text(const RowFigures& rows, const std::string& corner);
 
 // The model rows on the tables, printed; false when a case could not be measured.

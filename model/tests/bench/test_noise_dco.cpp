@@ -76,8 +76,10 @@ TEST_CASE("phase noise file: comments, a header naming the columns, one row an o
     const std::string text = phase_noise_text(rows, "tt");
     check::that(text.find("\noffset_hz total dco_thermal\n10000 -80.00 -90.00\n1e+06 -110.50 -112.25\n") != std::string::npos, "header and rows");
     check::that(text.rfind("# Written by tubil_model model at corner tt", 0) == 0, "says which program wrote it");
-    rows.jitter_runs[1].phase_noise_dbc.pop_back();
-    check::throws([&] { phase_noise_text(rows, "tt"); }, "a run without its spectrum");
+    rows.jitter_runs[1].phase_noise_dbc.clear();
+    check::that(phase_noise_text(rows, "tt").find("\noffset_hz total\n10000 -80.00\n") != std::string::npos, "unmeasured source left out");
+    rows.jitter_runs[0].phase_noise_dbc.clear();
+    check::throws([&] { phase_noise_text(rows, "tt"); }, "a total without its spectrum");
     rows.jitter_runs.clear();
     check::throws([&] { phase_noise_text(rows, "tt"); }, "no run");
 }

@@ -76,6 +76,96 @@ tables-%: all
 	      cat $$folder/tables.txt; } > tests/cases/model-tables-$*.txt
 
 # ---------------------------------------------------------------------------------------------
+# Plots: doc/plots/*.png, each from its script and a named bench run
+# ---------------------------------------------------------------------------------------------
+# A run folder already there is plotted as it is: remove it to rerun its bench. Bench loop takes
+# about 21 minutes, so it runs only where its run folder has no step response.
+PLOT_CORNER    := tt
+PLOT_BUILD     := build/plots
+PLOT_DCO_RUN   := $(call sim_folder,dco,$(PLOT_CORNER))
+PLOT_MODEL_RUN := $(call sim_folder,model,$(PLOT_CORNER))
+PLOT_LOOP_RUN  := $(call sim_folder,loop,$(PLOT_CORNER))
+PLOT_COLD      := $(PLOT_BUILD)/cold-start-$(PLOT_CORNER).dat
+
+.PHONY: plots plots-tool plot-dco plot-lock plot-phase-noise plots-test
+
+# plots-layout last, so that the other plots are made first if it fails
+plots: plot-dco plot-lock plot-phase-noise plots-layout
+
+plots-tool:
+	@mkdir -p $(PLOT_BUILD)
+	@if ! command -v gnuplot > /dev/null; then \
+	    echo "plots: installing gnuplot-nox"; \
+	    if [ "$$(id -u)" = 0 ]; then apt-get update -q && apt-get install -y -q gnuplot-nox; \
+	    else sudo apt-get update -q && sudo apt-get install -y -q gnuplot-nox; fi > $(PLOT_BUILD)/apt.log 2>&1; \
+	fi; \
+	command -v gnuplot > /dev/null || { cat $(PLOT_BUILD)/apt.log; echo "plots: gnuplot-nox could not be installed"; exit 1; }
+
+# Runs the mismatch samples of bench dco never: the plot takes the corner's own run.
+plot-dco: plots-tool
+	@if [ ! -f $(PLOT_DCO_RUN)/dco_curves.dat ]; then \
+	    echo "plots: bench dco at $(PLOT_CORNER), about 3 minutes"; \
+	    signoff sim -j 2 signoff/tubil.toml dco --corner $(PLOT_CORNER) --samples 0 > $(PLOT_BUILD)/dco-sim.log 2>&1 \
+	        || echo "plots: signoff sim dco exited non-zero (a row not measured, or a failed run), see $(PLOT_BUILD)/dco-sim.log"; \
+	fi
+	gnuplot -e "data='$(PLOT_DCO_RUN)/dco_curves.dat'; output='doc/plots/dco-tuning.png'; corner='$(PLOT_CORNER)'" \
+	    doc/plots/dco-tuning.gp
+
+plot-lock: plots-tool programs
+	build/bin/tubil_model run tests/cases/model-tables-$(PLOT_CORNER).txt --trace $(PLOT_COLD) > $(PLOT_BUILD)/cold-start.log 2>&1 \
+	    || { cat $(PLOT_BUILD)/cold-start.log; echo "plots: the model's cold start run failed"; exit 1; }
+	@if [ ! -f $(PLOT_LOOP_RUN)/step_response.dat ]; then \
+	    echo "plots: no step response in $(PLOT_LOOP_RUN); bench loop at $(PLOT_CORNER), about 21 minutes"; \
+	    rm -rf $(PLOT_LOOP_RUN); \
+	    signoff sim signoff/tubil.toml loop --corner $(PLOT_CORNER) > $(PLOT_BUILD)/loop-sim.log 2>&1 \
+	        || echo "plots: signoff sim loop exited non-zero (a row not measured, or a failed run), see $(PLOT_BUILD)/loop-sim.log"; \
+	fi
+	gnuplot -e "cold='$(PLOT_COLD)'; step='$(PLOT_LOOP_RUN)/step_response.dat'; output='doc/plots/lock-transient.png'; \
+	    corner='$(PLOT_CORNER)'" doc/plots/lock-transient.gp
+
+plot-phase-noise: plots-tool programs
+	@if [ ! -f $(PLOT_MODEL_RUN)/phase_noise.dat ]; then \
+	    echo "plots: no phase noise in $(PLOT_MODEL_RUN); bench model at $(PLOT_CORNER), about 7 minutes"; \
+	    signoff sim signoff/tubil.toml model --corner $(PLOT_CORNER) > $(PLOT_BUILD)/model-sim.log 2>&1 \
+	        || echo "plots: signoff sim model exited non-zero (a row not measured, or a failed run), see $(PLOT_BUILD)/model-sim.log"; \
+	fi
+	@test -f $(PLOT_MODEL_RUN)/phase_noise.dat \
+	    || { echo "plots: bench model wrote no phase_noise.dat in $(PLOT_MODEL_RUN), so there is no phase noise plot"; exit 1; }
+	gnuplot -e "data='$(PLOT_MODEL_RUN)/phase_noise.dat'; output='doc/plots/phase-noise.png'; corner='$(PLOT_CORNER)'" \
+	    doc/plots/phase-noise.gp
+
+# The scripts on the hand-written inputs in tests/cases: the good ones plot, the others fail.
+plots-test: plots-tool
+	@mkdir -p $(PLOT_BUILD)/test
+	@passed=0; failed=0; \
+	for name in good comment-header; do \
+	    gnuplot -e "data='tests/cases/plots-phase-noise-$$name.dat'; output='$(PLOT_BUILD)/test/phase-noise-$$name.png'; corner='test'" \
+	        doc/plots/phase-noise.gp 2> $(PLOT_BUILD)/test/phase-noise-$$name.log \
+	        && { echo "pass  phase-noise.gp plots $$name"; passed=$$((passed + 1)); } || { echo "FAIL  phase-noise.gp plots $$name"; failed=$$((failed + 1)); }; \
+	done; \
+	for name in garbled no-header nowhere; do \
+	    gnuplot -e "data='tests/cases/plots-phase-noise-$$name.dat'; output='$(PLOT_BUILD)/test/phase-noise-$$name.png'; corner='test'" \
+	        doc/plots/phase-noise.gp 2> $(PLOT_BUILD)/test/phase-noise-$$name.log \
+	        && { echo "FAIL  phase-noise.gp plots $$name"; failed=$$((failed + 1)); } || { echo "pass  phase-noise.gp refuses $$name"; passed=$$((passed + 1)); }; \
+	done; \
+	for name in short nowhere; do \
+	    gnuplot -e "data='tests/cases/plots-dco-curves-$$name.dat'; output='$(PLOT_BUILD)/test/dco-tuning-$$name.png'; corner='test'" \
+	        doc/plots/dco-tuning.gp 2> $(PLOT_BUILD)/test/dco-tuning-$$name.log \
+	        && { echo "FAIL  dco-tuning.gp plots $$name"; failed=$$((failed + 1)); } || { echo "pass  dco-tuning.gp refuses $$name"; passed=$$((passed + 1)); }; \
+	done; \
+	for pair in good:good garbled:good good:no-step; do \
+	    cold=$${pair%:*}; step=$${pair#*:}; \
+	    gnuplot -e "cold='tests/cases/plots-cold-start-$$cold.dat'; step='tests/cases/plots-step-$$step.dat'; output='$(PLOT_BUILD)/test/lock-$$cold-$$step.png'; corner='test'" \
+	        doc/plots/lock-transient.gp 2> $(PLOT_BUILD)/test/lock-$$cold-$$step.log; result=$$?; \
+	    if [ $$pair = good:good ]; then \
+	        [ $$result = 0 ] && { echo "pass  lock-transient.gp plots $$pair"; passed=$$((passed + 1)); } || { echo "FAIL  lock-transient.gp plots $$pair"; failed=$$((failed + 1)); }; \
+	    else \
+	        [ $$result != 0 ] && { echo "pass  lock-transient.gp refuses $$pair"; passed=$$((passed + 1)); } || { echo "FAIL  lock-transient.gp plots $$pair"; failed=$$((failed + 1)); }; \
+	    fi; \
+	done; \
+	echo "$$passed passed, $$failed failed"; [ $$failed = 0 ]
+
+# ---------------------------------------------------------------------------------------------
 # Tests: unit tests, then every sign-off configuration whole
 # ---------------------------------------------------------------------------------------------
 

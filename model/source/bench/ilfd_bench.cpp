@@ -9,6 +9,8 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "netlist.hpp"
+
 namespace tubil {
 
 std::vector<std::string> missing_cells(const std::string& netlist, const std::vector<std::string>& cells) {
@@ -27,6 +29,117 @@ std::vector<std::string> missing_cells(const std::string& netlist, const std::ve
         if (std::find(defined.begin(), defined.end(), cell) == defined.end()) missing.push_back(cell);
     }
     return missing;
+}
+
+double spice_number(const std::string& text) {
+    std::string lower = text;
+    std::transform(lower.begin(), lower.end(), lower.begin(), [](unsigned char letter) { return std::tolower(letter); });
+    std::size_t used = 0;
+    double value = 0.0;
+    try {
+        value = std::stod(lower, &used);
+    } catch (const std::exception&) {
+        throw std::runtime_error("not a number: '" + text + "'");
+    }
+    const std::string suffix = lower.substr(used);
+    static const std::vector<std::pair<std::string, double>> scales = {{"meg", 1e6}, {"f", 1e-15}, {"p", 1e-12}, {"n", 1e-9}, {"u", 1e-6},
+                                                                       {"m", 1e-3}, {"k", 1e3},  {"g", 1e9},    {"t", 1e12}, {"", 1.0}};
+    for (const auto& [name, scale] : scales) {
+        if (suffix == name && std::isfinite(value)) return value * scale;
+    }
+    throw std::runtime_error("not a number: '" + text + "'");
+}
+
+MergedNetlist merge_fingers(const std::string& netlist, const std::string& subckt) {
+    static const std::vector<std::string> summed = {"ad", "as", "pd", "ps"};
+    struct Group {
+        std::string head;                        // name, nets and model of the first finger
+        std::vector<std::pair<std::string, std::string>> keys;  // other keys, in order
+        std::map<std::string, double> sums;
+        double width = 0.0;
+        int fingers = 0;
+    };
+    MergedNetlist result;
+    std::ostringstream out;
+    std::istringstream lines(netlist);
+    bool inside = false;
+    std::vector<Group> groups;
+    std::map<std::string, std::size_t> index_of;  // nets, model and keys to group
+    for (std::string line; std::getline(lines, line);) {
+        std::istringstream words(line);
+        std::vector<std::string> fields;
+        for (std::string word; words >> word;) fields.push_back(word);
+        std::string first = fields.empty() ? "" : fields[0];
+        std::transform(first.begin(), first.end(), first.begin(), [](unsigned char letter) { return std::tolower(letter); });
+        if (first == ".subckt" && fields.size() > 1) inside = fields[1] == subckt;
+        const bool mos = inside && fields.size() >= 6 && (first[0] == 'x') && fields[5].find("fet") != std::string::npos;
+        if (first == ".ends" && inside) {
+            for (const auto& group : groups) {
+                out << group.head << " w=" << number(group.width) << " nf=" << group.fingers;
+                for (const auto& [key, value] : group.keys) out << " " << key << "=" << value;
+                for (const auto& key : summed) {
+                    if (group.sums.count(key)) out << " " << key << "=" << number(group.sums.at(key));
+                }
+                out << "\n";
+            }
+            result.merged += static_cast<int>(groups.size());
+            groups.clear();
+            index_of.clear();
+            inside = false;
+            out << line << "\n";
+            continue;
+        }
+        if (!mos) {
+            out << line << "\n";
+            continue;
+        }
+        ++result.devices;
+        std::vector<std::pair<std::string, std::string>> keys;
+        std::map<std::string, double> sums;
+        double width = 0.0;
+        int fingers = 1;
+        for (std::size_t field = 6; field < fields.size(); ++field) {
+            const auto equals = fields[field].find('=');
+            if (equals == std::string::npos) throw std::runtime_error("finger line not read: '" + line + "'");
+            std::string key = fields[field].substr(0, equals);
+            std::transform(key.begin(), key.end(), key.begin(), [](unsigned char letter) { return std::tolower(letter); });
+            const std::string value = fields[field].substr(equals + 1);
+            if (key == "m" || key == "mult") throw std::runtime_error("finger line with a multiplier: '" + line + "'");
+            if (key == "w") {
+                width = spice_number(value);
+            } else if (key == "nf") {
+                fingers = static_cast<int>(std::lround(spice_number(value)));
+            } else if (std::find(summed.begin(), summed.end(), key) != summed.end()) {
+                sums[key] = spice_number(value);
+            } else {
+                keys.emplace_back(key, value);
+            }
+        }
+        if (!(width > 0.0) || fingers < 1) throw std::runtime_error("finger line without a width: '" + line + "'");
+        std::ostringstream identity;
+        for (std::size_t field = 1; field < 6; ++field) identity << fields[field] << " ";
+        identity << width << " " << fingers;
+        for (const auto& [key, value] : keys) identity << " " << key << "=" << value;
+        const auto found = index_of.find(identity.str());
+        if (found == index_of.end()) {
+            index_of[identity.str()] = groups.size();
+            Group group;
+            group.head = fields[0] + " " + fields[1] + " " + fields[2] + " " + fields[3] + " " + fields[4] + " " + fields[5];
+            group.keys = keys;
+            group.sums = sums;
+            group.width = width * fingers;
+            group.fingers = fingers;
+            groups.push_back(group);
+        } else {
+            auto& group = groups[found->second];
+            group.width += width * fingers;
+            group.fingers += fingers;
+            for (const auto& [key, value] : sums) group.sums[key] += value;
+        }
+    }
+    if (inside) throw std::runtime_error("subcircuit " + subckt + " has no .ends");
+    result.text = out.str();
+    return result;
 }
 
 // ---------------------------------------------------------------------------------------------

@@ -15,6 +15,22 @@ namespace tubil {
 // Cells of the list that no .subckt line of a netlist's text defines, in the list's order.
 std::vector<std::string> missing_cells(const std::string& netlist, const std::vector<std::string>& cells);
 
+// Parallel MOS fingers of one subcircuit merged into one device each, as the schematic draws
+// them: lines "Xname d g s b model key=value ..." with the same four nets, model, w, l and other
+// keys become one device with w and the junction areas and perimeters (ad, as, pd, ps) summed
+// and nf the count of fingers. Every other line stays as it is. Throws on a finger line with a
+// value that is not a number, or one with m or mult, which would multiply it twice.
+struct MergedNetlist {
+    std::string text;
+    int devices = 0;  // MOS lines before
+    int merged = 0;   // after
+};
+
+MergedNetlist merge_fingers(const std::string& netlist, const std::string& subckt);
+
+// A SPICE number with an optional scale suffix (f p n u m k meg g t), or throws.
+double spice_number(const std::string& text);
+
 // ---------------------------------------------------------------------------------------------
 // The logic's rules
 // ---------------------------------------------------------------------------------------------

@@ -1,6 +1,7 @@
 // ==============================================================================================
 // ilfd_command.cpp                              ILFD bench: centring and locking edges
 // ==============================================================================================
+#include <algorithm>
 #include <array>
 #include <cmath>
 #include <iostream>
@@ -39,6 +40,9 @@ constexpr double band_settle = 5e-9;   // bank buffers and resistors
 constexpr double pull_in = 5e-9;       // the ILFD load after a trim move
 constexpr double dco_window = 2e-9;
 constexpr int band_probes = 8;         // new probes a target
+constexpr double follow_tolerance = 2e-3;  // ILFD output against half the DCO
+constexpr double follow_span = 3e-9;   // 2 ns hold as few as two ILFD cycles
+constexpr int retrims = 3;
 
 // ILFD run
 constexpr double lock_start = 20e-9;   // ILFD from its kick, 15 ns at ss
@@ -47,8 +51,10 @@ constexpr double code_settle = 5e-9;   // after the trim bits' own wait
 constexpr double drive_settle = 8e-9;  // after a step of the drive's frequency
 constexpr double free_settle = 20e-9;
 constexpr double free_window = 3e-9;
-constexpr double edge_bracket = 0.08;  // drive offset searched each side
-constexpr int edge_halvings = 7;
+constexpr double edge_bracket = 0.08;  // drive offset searched where the estimate has no side
+constexpr double edge_least = 0.005;   // an estimated side under this is not used
+constexpr double edge_margin = 1.25;   // the estimate ran 20 to 35 % wide of the transient
+constexpr int edge_halvings = 6;       // 0.09 % of drive at an estimated side of 4.5 %
 
 // Blocks that the runs simulate; those missing from the sign-off netlist come from blocks/.
 const std::vector<std::string> cells = {"bias",      "coil_dco", "dco_core",  "dco_bank",  "dco_dac",
@@ -58,24 +64,27 @@ void note(const std::string& text) { std::cerr << "ilfd: " << text << "\n"; }
 
 std::string name_of(double target) { return std::to_string(static_cast<int>(std::lround(target * 1e-6))); }
 
-// The sign-off netlist, with each missing block's schematic appended, in the run folder.
+// The sign-off netlist, with each missing block's schematic appended and the ILFD's parallel
+// fingers merged, in the run folder. An extracted ILFD lists each of its 318 fingers as a device
+// and ran 5.7 times slower than its schematic (design note "ILFD bench: extracted fingers").
 Settings with_blocks(const Settings& settings) {
     std::string text = file_text(settings.netlist);
     const auto missing = missing_cells(text, cells);
-    if (missing.empty()) {
-        note("every block from the sign-off netlist " + settings.netlist);
-        return settings;
-    }
     std::string list;
-    text += "\n* blocks absent from the sign-off netlist, appended by tubil_model ilfd from blocks/\n";
+    if (!missing.empty()) text += "\n* blocks absent from the sign-off netlist, appended by tubil_model ilfd from blocks/\n";
     for (const auto& cell : missing) {
         text += file_text(settings.root + "/blocks/" + cell + ".spice") + "\n";
         list += " " + cell;
     }
+    note(missing.empty() ? "every block from the sign-off netlist " + settings.netlist
+                         : "blocks from blocks/ (schematic):" + list + "; the rest from " + settings.netlist);
+    const auto merged = merge_fingers(text, "ilfd");
+    note("ILFD devices: " + std::to_string(merged.devices) + " in the netlist, " + std::to_string(merged.merged) + " after merging parallel fingers");
+    print_figure("ilfd_devices", merged.devices);
+    print_figure("ilfd_devices_merged", merged.merged);
     Settings completed = settings;
     completed.netlist = settings.folder + "/ilfd_cells.spice";
-    write_text(completed.netlist, text);
-    note("blocks from blocks/ (schematic):" + list + "; the rest from " + settings.netlist);
+    write_text(completed.netlist, "* " + settings.netlist + " with blocks appended and ILFD fingers merged by tubil_model ilfd\n" + merged.text);
     return completed;
 }
 
@@ -88,35 +97,50 @@ struct DcoPoint {
     Oscillation oscillation;
 };
 
+// The ILFD load starts at the map's code, as in BAND. An ILFD that beats pulls the DCO by up to
+// 10 MHz (design note "Block characterisation for the loop model", section 2), so a probe whose ILFD
+// does not follow is measured again one code toward the DCO, up to a count, and counted.
 std::vector<DcoPoint> measure_dco(const Settings& settings, const std::array<int, 64>& map, double& cpu_seconds) {
     const std::string deck_path = settings.folder + "/ilfd_dco.sp";
     write_text(deck_path, dco_deck(settings, "TUBIL ilfd bench, DCO assembly with its loop loads"));
     note("DCO run starts");
     SpiceSession session(deck_path, settings.folder + "/ilfd_dco.log");
-    session.command("save v(tp) v(tn)");
-    Windows run(session, settings.folder + "/ilfd_dco_wave.txt", "v(tp)-v(tn) v(tp)+v(tn)", step);
+    session.command("save v(tp) v(tn) v(ilfd_p) v(ilfd_n)");
+    Windows run(session, settings.folder + "/ilfd_dco_wave.txt", "v(tp)-v(tn) v(tp)+v(tn) v(ilfd_p)-v(ilfd_n)", step);
     set_code(session, "d", 7, fine_middle, settings.vdd);
 
     int trim = -1;
+    int unfollowed = 0;
     std::map<int, Oscillation> probed;
     auto probe = [&](int band) {
         set_code(session, "b", 6, band, settings.vdd);
         double settle = run.count() == 0 ? dco_start : band_settle;
-        if (map[band] != trim) {
-            set_code(session, "t", 4, map[band], settings.vdd);
-            if (trim >= 0) settle = std::max(settle, trim_settle(trim, map[band]) + pull_in);
-            trim = map[band];
+        int wanted = map[band];
+        for (int attempt = 0;; ++attempt) {
+            if (wanted != trim) {
+                set_code(session, "t", 4, wanted, settings.vdd);
+                if (trim >= 0) settle = std::max(settle, trim_settle(trim, wanted) + pull_in);
+                trim = wanted;
+            }
+            double from = 0.0;
+            double to = 0.0;
+            const auto wave = run.window(settle, dco_window, from, to);
+            const auto result = oscillation(wave, from, to);
+            const auto ilfd = oscillation(Waveform{{wave.names.at(2)}, wave.time, {wave.columns.at(2)}}, to - follow_span, to);
+            const double error = 2.0 * ilfd.frequency / result.frequency - 1.0;
+            const bool follows = std::fabs(error) < follow_tolerance;
+            std::ostringstream text;
+            text << "band " << band << ", ILFD code " << trim << " (map " << map[band] << "): " << result.frequency * 1e-9 << " GHz, " << result.swing
+                 << " V peak, common " << result.common << " V, ILFD " << (follows ? "follows" : "does not follow");
+            note(text.str());
+            if (follows || attempt == retrims) {
+                if (!follows) ++unfollowed;
+                probed[band] = result;
+                return result.frequency;
+            }
+            wanted = std::clamp(trim + (error > 0.0 ? -1 : 1), 0, 15);
+            settle = wanted == trim ? 2.0 * pull_in : 0.0;
         }
-        double from = 0.0;
-        double to = 0.0;
-        const auto wave = run.window(settle, dco_window, from, to);
-        const auto result = oscillation(wave, from, to);
-        probed[band] = result;
-        std::ostringstream text;
-        text << "band " << band << " (ILFD code " << map[band] << "): " << result.frequency * 1e-9 << " GHz, " << result.swing << " V peak, common "
-             << result.common << " V";
-        note(text.str());
-        return result.frequency;
     };
 
     std::map<int, double> measured;
@@ -127,7 +151,8 @@ std::vector<DcoPoint> measure_dco(const Settings& settings, const std::array<int
         points[index] = {band, probed.at(band)};
     }
     cpu_seconds = session.finish();
-    note("DCO run: " + std::to_string(run.count()) + " probes, " + number(cpu_seconds) + " s CPU");
+    note("DCO run: " + std::to_string(run.count()) + " windows, " + number(cpu_seconds) + " s CPU");
+    print_figure("dco_unfollowed_probes", unfollowed);
     return points;
 }
 
@@ -210,11 +235,21 @@ int run(const std::vector<std::string>& words) {
         print_figure("passing_high_" + name, centring.high);
         print_figure("kept_code_" + name, kept);
 
-        // edges of the kept code, which locks at the target itself
+        // harmonic-balance estimate at the kept code, from its free-running frequency and swing
         trials.code(kept);
+        const auto free = trials.free_running(free_settle, free_window);
+        const auto estimate = estimate_ilfd_range(fit, free.frequency, free.swing, point.oscillation.swing);
+        result.estimate_low = estimate.k_low;
+        result.estimate_high = estimate.k_high;
+
+        // edges of the kept code, which locks at the target itself, each searched out to a
+        // quarter beyond the estimate's side; the search widens the bracket if it locks there
+        auto bracket = [&](double side) { return std::isfinite(side) && side > edge_least ? edge_margin * side : edge_bracket; };
+        settle = relock;
         auto locks = [&](double offset) {
             trials.drive(common, peak, target * (1.0 + offset));
-            const auto trial = trials.trial(drive_settle);
+            const auto trial = trials.trial(settle);
+            settle = drive_settle;
             ++trial_count;
             std::ostringstream text;
             text << name << " MHz, code " << kept << ", drive " << offset * 100.0 << " %: " << (trial.locked ? "locked" : "not locked") << ", error "
@@ -222,16 +257,10 @@ int run(const std::vector<std::string>& words) {
             note(text.str());
             return trial.locked;
         };
-        const auto below = search_edge(locks, 0.0, -edge_bracket, edge_halvings);
-        const auto above = search_edge(locks, 0.0, edge_bracket, edge_halvings);
+        const auto below = search_edge(locks, 0.0, -bracket(1.0 - estimate.k_low / target), edge_halvings);
+        const auto above = search_edge(locks, 0.0, bracket(estimate.k_high / target - 1.0), edge_halvings);
         result.lock_low = target * (1.0 + below.locked);
         result.lock_high = target * (1.0 + above.locked);
-
-        // harmonic-balance estimate at the same code, from its free-running frequency and swing
-        const auto free = trials.free_running(free_settle, free_window);
-        const auto estimate = estimate_ilfd_range(fit, free.frequency, free.swing, point.oscillation.swing);
-        result.estimate_low = estimate.k_low;
-        result.estimate_high = estimate.k_high;
         results.push_back(result);
 
         print_figure("lock_below_" + name + "_pct", side_below_pct(result));

@@ -22,7 +22,7 @@ namespace tubil {
 // the locking range, which 2e-4 resolves to about 0.5 % of the range.
 
 struct LockTest {
-    int cycles = 16;           // output cycles a window
+    int cycles = 12;           // output cycles a window
     double tolerance = 2e-4;   // |2 f_out / f_drive - 1| of a window that passes
     double clear_miss = 1e-2;  // a window this far off ends the trial unlocked at once
     int windows = 3;           // windows before a trial fails

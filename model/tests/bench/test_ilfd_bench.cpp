@@ -190,3 +190,49 @@ TEST_CASE("estimate error: nothing to compare, or a range that is not positive")
     auto empty = result(3.12e9, 0.0, 0.0);
     check::throws([&] { worst_estimate_error_pct({empty}); }, "zero transient range");
 }
+
+// ---------------------------------------------------------------------------------------------
+// Finger merging
+// ---------------------------------------------------------------------------------------------
+
+TEST_CASE("spice numbers with scale suffixes") {
+    check::near(spice_number("4.68466k"), 4684.66, 1e-9, "k");
+    check::near(spice_number("2.5meg"), 2.5e6, 1e-6, "meg");
+    check::near(spice_number("9.77"), 9.77, 1e-12, "plain");
+    check::near(spice_number("3u"), 3e-6, 1e-18, "u");
+    check::throws([] { spice_number("abc"); }, "letters");
+    check::throws([] { spice_number("1.5x"); }, "unknown suffix");
+}
+
+TEST_CASE("merge fingers: parallel copies become one device, others stay") {
+    const std::string netlist =
+        "* test netlist\n"
+        ".subckt ilfd vdd vss op on\n"
+        "X1 vss op vss vss sky130_fd_pr__nfet_01v8 ad=1.5 pd=10 as=700 ps=4.5k w=9.77 l=0.5\n"
+        "X2 vss op vss vss sky130_fd_pr__nfet_01v8 ad=1.5 pd=10 as=0 ps=0 w=9.77 l=0.5\n"
+        "X3 vss op vss vss sky130_fd_pr__nfet_01v8 ad=1.5 pd=10 as=0 ps=0 w=9.77 l=0.5\n"
+        "X4 vss on vss vss sky130_fd_pr__nfet_01v8 ad=1.5 pd=10 as=0 ps=0 w=9.77 l=0.5\n"
+        "X5 vss op vss vss sky130_fd_pr__nfet_01v8 ad=1.5 pd=10 as=0 ps=0 w=9.77 l=1\n"
+        "X6 a b vss sky130_fd_pr__res_high_po_0p35 l=21\n"
+        "Cw0 op on 1e-16\n"
+        ".ends ilfd\n"
+        ".subckt other a b\n"
+        "X1 a b a a sky130_fd_pr__nfet_01v8 w=1 l=0.5\n"
+        "X2 a b a a sky130_fd_pr__nfet_01v8 w=1 l=0.5\n"
+        ".ends other\n";
+    const auto merged = merge_fingers(netlist, "ilfd");
+    check::that(merged.devices == 5 && merged.merged == 3, "five fingers to three devices");
+    check::that(merged.text.find("X1 vss op vss vss sky130_fd_pr__nfet_01v8 w=29.31 nf=3 l=0.5 ad=4.5 as=700 pd=30 ps=4500") != std::string::npos,
+                "three fingers summed");
+    check::that(merged.text.find("X4 vss on vss vss sky130_fd_pr__nfet_01v8 w=9.77 nf=1") != std::string::npos, "other gate net kept apart");
+    check::that(merged.text.find("X5 vss op vss vss sky130_fd_pr__nfet_01v8 w=9.77 nf=1 l=1") != std::string::npos, "other length kept apart");
+    check::that(merged.text.find("X6 a b vss sky130_fd_pr__res_high_po_0p35 l=21") != std::string::npos, "resistor kept");
+    check::that(merged.text.find("Cw0 op on 1e-16") != std::string::npos, "capacitor kept");
+    check::that(merged.text.find("X2 a b a a sky130_fd_pr__nfet_01v8 w=1 l=0.5") != std::string::npos, "other subcircuit untouched");
+}
+
+TEST_CASE("merge fingers: a multiplier or a garbled value fails") {
+    check::throws([] { merge_fingers(".subckt ilfd a\nX1 a a a a sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2\n.ends\n", "ilfd"); }, "multiplier");
+    check::throws([] { merge_fingers(".subckt ilfd a\nX1 a a a a sky130_fd_pr__nfet_01v8 w=wide l=0.5\n.ends\n", "ilfd"); }, "garbled width");
+    check::throws([] { merge_fingers(".subckt ilfd a\nX1 a a a a sky130_fd_pr__nfet_01v8 w=1 l=0.5\n", "ilfd"); }, "no .ends");
+}

@@ -46,7 +46,7 @@ TEST_CASE("lock window: output at the drive itself is a factor of 2 off") {
 }
 
 TEST_CASE("lock window: only the last cycles before its end count") {
-    // 20 edges slow by 1 %, then 17 at half the drive: the last 16 cycles lock
+    // 20 edges slow by 1 %, then 17 at half the drive: the last cycles lock
     auto edges = edges_at(1.6e9 * 0.99, 20);
     const auto tail = edges_at(1.6e9, 17, edges.back() + 1 / 1.6e9);
     edges.insert(edges.end(), tail.begin(), tail.end());

@@ -61,6 +61,20 @@ loop: all
 model: programs
 	build/bin/tubil_model run tests/cases/model-tables-tt.txt
 
+# ---------------------------------------------------------------------------------------------
+# Crossings of design review R16, outside CI
+# ---------------------------------------------------------------------------------------------
+# The DCO's swing (bench dco) and the ILFD's locking range (bench ilfd) where the bias current is
+# least (ss, -40 C, 1.71 V, coil Q 10) and greatest (ff, 125 C, 1.71 V, coil Q 12), from a
+# configuration outside signoff/ that adds the two corners. Both crossings run side by side;
+# signoff's output, with every figure, is printed and kept in build/crossings-ilfd.log.
+.PHONY: crossings-ilfd
+
+crossings-ilfd: all
+	@mkdir -p build
+	signoff sim -j 2 benches/crossings/ilfd-crossings.toml dco ilfd --corner slow_cold,fast_hot --samples 0 > build/crossings-ilfd.log 2>&1; \
+	    status=$$?; cat build/crossings-ilfd.log; exit $$status
+
 # Rewrites the committed block tables from bench model, about 7 CPU-minutes a corner; `make -j3
 # tables` runs the corners side by side, each under its own copy of the configuration so that
 # their run folders differ.

@@ -9,13 +9,13 @@ CORNERS         := tt ss ff
 # run folder of `signoff sim signoff/tubil.toml BENCH --corner CORNER`
 sim_folder = build/signoff/tubil.sim.$(1)/spec/$(1)/$(2)
 
-.PHONY: all logic programs gds plots-layout test unit signoff loop model tables clean
+.PHONY: all logic programs gds extracted plots-layout test unit signoff loop model tables clean
 
 # ---------------------------------------------------------------------------------------------
 # Build
 # ---------------------------------------------------------------------------------------------
 
-all: logic programs gds
+all: logic programs gds extracted
 
 logic:
 	$(MAKE) -C rtl
@@ -29,6 +29,13 @@ PYTHON_EXE ?= python3
 gds:
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/ilfd.py build/gds/ilfd.gds
+
+# The project's extraction: Magic's netlist with each transistor's fingers merged into one
+# device, as the schematic draws them, so that benches simulate 34 transistors, not 298
+extracted: gds programs
+	signoff extract signoff/ilfd.toml ilfd
+	@mkdir -p build/layout
+	build/bin/tubil_model merge build/extracted/ilfd.spice ilfd build/layout/ilfd-merged.spice
 
 plots-layout: gds
 	$(PYTHON_EXE) doc/plots/ilfd-layout.py build/gds/ilfd.gds doc/plots/ilfd-layout.png

@@ -33,7 +33,7 @@ gds:
 # The project's extraction: Magic's netlist with each transistor's fingers merged into one
 # device, as the schematic draws them, so that benches simulate 34 transistors, not 298
 extracted: gds programs
-	signoff extract signoff/ilfd.toml ilfd
+	signoff extract layout/extract.toml ilfd
 	@mkdir -p build/layout
 	build/bin/tubil_model merge build/extracted/ilfd.spice ilfd build/layout/ilfd-merged.spice
 

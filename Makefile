@@ -122,8 +122,9 @@ plots-tool:
 	fi; \
 	command -v gnuplot > /dev/null || { cat $(PLOT_BUILD)/apt.log; echo "plots: gnuplot-nox could not be installed"; exit 1; }
 
-# Runs the mismatch samples of bench dco never: the plot takes the corner's own run.
-plot-dco: plots-tool
+# Leaves out bench dco's mismatch samples: the plot takes the corner's own run. Every bench
+# reads the drawn ILFD's extraction (make gds, make extracted), so each plot of a run needs all.
+plot-dco: plots-tool all
 	@if [ ! -f $(PLOT_DCO_RUN)/dco_curves.dat ]; then \
 	    echo "plots: bench dco at $(PLOT_CORNER), about 3 minutes"; \
 	    signoff sim -j 2 signoff/tubil.toml dco --corner $(PLOT_CORNER) --samples 0 > $(PLOT_BUILD)/dco-sim.log 2>&1 \
@@ -132,7 +133,7 @@ plot-dco: plots-tool
 	gnuplot -e "data='$(PLOT_DCO_RUN)/dco_curves.dat'; output='doc/plots/dco-tuning.png'; corner='$(PLOT_CORNER)'" \
 	    doc/plots/dco-tuning.gp
 
-plot-lock: plots-tool programs
+plot-lock: plots-tool all
 	build/bin/tubil_model run tests/cases/model-tables-$(PLOT_CORNER).txt --trace $(PLOT_COLD) > $(PLOT_BUILD)/cold-start.log 2>&1 \
 	    || { cat $(PLOT_BUILD)/cold-start.log; echo "plots: the model's cold start run failed"; exit 1; }
 	@if [ ! -f $(PLOT_LOOP_RUN)/step_response.dat ]; then \
@@ -144,7 +145,7 @@ plot-lock: plots-tool programs
 	gnuplot -e "cold='$(PLOT_COLD)'; step='$(PLOT_LOOP_RUN)/step_response.dat'; output='doc/plots/lock-transient.png'; \
 	    corner='$(PLOT_CORNER)'" doc/plots/lock-transient.gp
 
-plot-phase-noise: plots-tool programs
+plot-phase-noise: plots-tool all
 	@if [ ! -f $(PLOT_MODEL_RUN)/phase_noise.dat ]; then \
 	    echo "plots: no phase noise in $(PLOT_MODEL_RUN); bench model at $(PLOT_CORNER), about 7 minutes"; \
 	    signoff sim signoff/tubil.toml model --corner $(PLOT_CORNER) > $(PLOT_BUILD)/model-sim.log 2>&1 \

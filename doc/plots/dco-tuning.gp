@@ -1,8 +1,8 @@
 # ==============================================================================================
 # dco-tuning.gp                                 DCO tuning curves of every band
 # ==============================================================================================
-# Run: bench dco at the corner, schematic (signoff sim signoff/tubil.toml dco --corner tt), its
-# run folder's dco_curves.dat. `make plots` sets data, output and corner.
+# Run: bench dco at the corner (signoff sim signoff/tubil.toml dco --corner tt), its run folder's
+# dco_curves.dat. `make plots` sets data, output and corner.
 
 if (!exists("data") || !exists("output") || !exists("corner")) exit error "dco-tuning.gp: set data, output and corner"
 if (system(sprintf("test -s '%s' && echo 1", data)) ne "1") exit error sprintf("dco-tuning.gp: no file %s", data)
@@ -16,7 +16,7 @@ if (STATS_records != 128 || STATS_min_x != 0 || STATS_max_x != 63) {
 
 set terminal pngcairo size 800,500 font "Sans,10" noenhanced
 set output output
-set title sprintf("DCO tuning curves, every band against fine code: schematic, bench dco, %s", corner)
+set title sprintf("DCO tuning curves of every band, %s: bench dco, schematic, drawn cells extracted", corner)
 set xlabel "fine code"
 set ylabel "DCO frequency (GHz)"
 set xrange [0:127]

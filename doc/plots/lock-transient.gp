@@ -45,7 +45,7 @@ plot for [b=0:words(references)-1] cold index b using 2:(abs($4)) with lines lw 
 unset arrow 1
 
 # step response
-set title sprintf("%.0f ps reference step, gear held in acquisition: transistors (schematic, bench loop run B) and model, %s", \
+set title sprintf("%.0f ps reference step, gear held in acquisition, %s: bench loop run B (schematic, drawn cells extracted) and model", \
                   step_ps, corner) noenhanced
 set xlabel "reference cycles from the step"
 set ylabel "time error less pre-step level (ps)"

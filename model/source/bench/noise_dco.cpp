@@ -33,10 +33,10 @@ constexpr double two_pi = 2.0 * M_PI;
 
 constexpr double kick_step = 1.0 / (100.0 * 3.2e9);
 constexpr double kick_start = 5e-9;       // period steady to 1e-5 after 3 ns (tt)
-constexpr int kick_spacing = 5;           // cycles from kick to kick
-constexpr int kick_skip = 2;              // crossings after a kick left to settle, 1 % after two (tt)
+constexpr int kick_spacing = 8;           // cycles from kick to kick
+constexpr int kick_skip = 5;              // crossings after a kick left to settle: the period still moved after four at ss
 constexpr int kick_used = 2;              // crossings fitted on each side
-constexpr int tank_phases = 24;
+constexpr int tank_phases = 16;
 constexpr int tail_phases = 8;
 constexpr double tank_charge = 25e-15;    // about 2 % of the tank's charge swing
 constexpr double tail_charge = 50e-15;    // common mode moves the phase less
@@ -233,11 +233,12 @@ KickResult run_kicks(const Settings& settings, int band, CharacteriseReport& rep
         result.bias.push_back(bias);
     }
 
-    // kicks: tank phases, the linearity kick at the first of them, then the tail
+    // Kicks: the first tank phase, the linearity kick at the same phase next to it, since the
+    // sensitivity drifts by a few % over the run at ss as the bias settles, the other tank phases,
+    // then the tail. Phases lie half a step off the crossings, which a kick would straddle.
     std::vector<Kick> kicks;
-    // phases half a step off the crossings, which the kicks would otherwise straddle
     for (int index = 0; index < tank_phases; ++index) kicks.push_back({false, two_pi * (index + 0.5) / tank_phases, tank_charge, 0.0});
-    kicks.push_back({false, kicks.front().phase, linearity_charge, 0.0});
+    kicks.insert(kicks.begin() + 1, {false, kicks.front().phase, linearity_charge, 0.0});
     for (int index = 0; index < tail_phases; ++index) kicks.push_back({true, two_pi * (index + 0.5) / tail_phases, tail_charge, 0.0});
     for (std::size_t index = 0; index < kicks.size(); ++index) {
         kicks[index].time = reference + period * (2 + kick_spacing * static_cast<double>(index) + kicks[index].phase / two_pi);
@@ -263,7 +264,7 @@ KickResult run_kicks(const Settings& settings, int band, CharacteriseReport& rep
         if (kicks[index].tail) {
             result.tail.phases.push_back(shifts[index].phase);
             result.tail.values.push_back(sensitivity);
-        } else if (kicks[index].charge == linearity_charge && index == static_cast<std::size_t>(tank_phases)) {
+        } else if (index == 1) {
             linearity_shift = sensitivity;
         } else {
             result.tank.phases.push_back(shifts[index].phase);

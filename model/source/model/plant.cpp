@@ -20,7 +20,7 @@ constexpr double base_step = 0.25e-9;   // s, integration step at most
 constexpr int kept_transitions = 64;
 
 // Flicker FM poles from 1 kHz, under the 10 kHz edge of the jitter band, to 31.6 MHz, above
-// which white FM dominates; the grid holds each value 2.5 ns, a sixth of the fastest pole's period.
+// which white FM dominates; the grid holds each value 2.5 ns, half the fastest pole's time constant.
 constexpr double flicker_lowest = 1e3;
 constexpr int flicker_per_decade = 2;
 constexpr int flicker_poles = 10;

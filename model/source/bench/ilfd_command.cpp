@@ -46,14 +46,14 @@ constexpr int retrims = 3;
 
 // ILFD run
 constexpr double lock_start = 20e-9;   // ILFD from its kick, 15 ns at ss
-constexpr double relock = 12e-9;       // a new target after the free-running probe
+constexpr double relock = 12e-9;       // the drive back on after the free-running probe
 constexpr double code_settle = 5e-9;   // after the trim bits' own wait
 constexpr double drive_settle = 8e-9;  // after a step of the drive's frequency
 constexpr double free_settle = 20e-9;
 constexpr double free_window = 3e-9;
 constexpr double edge_bracket = 0.08;  // drive offset searched where the estimate has no side
 constexpr double edge_least = 0.005;   // an estimated side under this is not used
-constexpr double edge_margin = 1.25;   // the estimate ran 20 to 35 % wide of the transient
+constexpr double edge_margin = 1.25;   // the estimate ran 19 to 46 % wide of the transient
 constexpr int edge_halvings = 6;       // 0.09 % of drive at an estimated side of 4.5 %
 
 // Blocks that the runs simulate; those missing from the sign-off netlist come from blocks/.
@@ -65,8 +65,8 @@ void note(const std::string& text) { std::cerr << "ilfd: " << text << "\n"; }
 std::string name_of(double target) { return std::to_string(static_cast<int>(std::lround(target * 1e-6))); }
 
 // The sign-off netlist, with each missing block's schematic appended and the ILFD's parallel
-// fingers merged, in the run folder. An extracted ILFD lists each of its 318 fingers as a device
-// and ran 5.7 times slower than its schematic (design note "ILFD bench: extracted fingers").
+// fingers merged, in the run folder. An extracted ILFD lists each finger as a device and ran 5.7
+// times slower than its schematic (design note "ILFD bench: extracted fingers").
 Settings with_blocks(const Settings& settings) {
     std::string text = file_text(settings.netlist);
     const auto missing = missing_cells(text, cells);

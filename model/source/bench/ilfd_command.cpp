@@ -15,6 +15,7 @@
 #include "deck.hpp"
 #include "ilfd_bench.hpp"
 #include "ilfd_lock.hpp"
+#include "measure.hpp"
 #include "model_bench.hpp"
 #include "netlist.hpp"
 #include "settings.hpp"
@@ -43,6 +44,7 @@ constexpr int band_probes = 8;         // new probes a target
 constexpr double follow_tolerance = 2e-3;  // ILFD output against half the DCO
 constexpr double follow_span = 3e-9;   // 2 ns hold as few as two ILFD cycles
 constexpr int retrims = 3;
+constexpr double minimum_swing = 0.05;  // V peak of an ILFD load that oscillates
 
 // ILFD run
 constexpr double lock_start = 20e-9;   // ILFD from its kick, 15 ns at ss
@@ -126,14 +128,19 @@ std::vector<DcoPoint> measure_dco(const Settings& settings, const std::array<int
             double to = 0.0;
             const auto wave = run.window(settle, dco_window, from, to);
             const auto result = oscillation(wave, from, to);
-            const auto ilfd = oscillation(Waveform{{wave.names.at(2)}, wave.time, {wave.columns.at(2)}}, to - follow_span, to);
-            const double error = 2.0 * ilfd.frequency / result.frequency - 1.0;
-            const bool follows = std::fabs(error) < follow_tolerance;
+            // an ILFD load that does not oscillate pulls nothing, and no trim move starts it
+            const bool alive = half_swing(wave.time, wave.columns.at(2), to - follow_span, to) > minimum_swing;
+            double error = 0.0;
+            if (alive) {
+                const auto ilfd = oscillation(Waveform{{wave.names.at(2)}, wave.time, {wave.columns.at(2)}}, to - follow_span, to);
+                error = 2.0 * ilfd.frequency / result.frequency - 1.0;
+            }
+            const bool follows = alive && std::fabs(error) < follow_tolerance;
             std::ostringstream text;
             text << "band " << band << ", ILFD code " << trim << " (map " << map[band] << "): " << result.frequency * 1e-9 << " GHz, " << result.swing
-                 << " V peak, common " << result.common << " V, ILFD " << (follows ? "follows" : "does not follow");
+                 << " V peak, common " << result.common << " V, ILFD " << (follows ? "follows" : alive ? "does not follow" : "does not oscillate");
             note(text.str());
-            if (follows || attempt == retrims) {
+            if (follows || !alive || attempt == retrims) {
                 if (!follows) ++unfollowed;
                 probed[band] = result;
                 return result.frequency;

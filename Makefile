@@ -139,7 +139,7 @@ plot-lock: plots-tool all
 	@if [ ! -f $(PLOT_LOOP_RUN)/step_response.dat ]; then \
 	    echo "plots: no step response in $(PLOT_LOOP_RUN); bench loop at $(PLOT_CORNER), about 21 minutes"; \
 	    rm -rf $(PLOT_LOOP_RUN); \
-	    signoff sim signoff/tubil.toml loop --corner $(PLOT_CORNER) > $(PLOT_BUILD)/loop-sim.log 2>&1 \
+	    signoff sim -j 2 signoff/tubil.toml loop --corner $(PLOT_CORNER) > $(PLOT_BUILD)/loop-sim.log 2>&1 \
 	        || echo "plots: signoff sim loop exited non-zero (a row not measured, or a failed run), see $(PLOT_BUILD)/loop-sim.log"; \
 	fi
 	gnuplot -e "cold='$(PLOT_COLD)'; step='$(PLOT_LOOP_RUN)/step_response.dat'; output='doc/plots/lock-transient.png'; \
@@ -147,8 +147,8 @@ plot-lock: plots-tool all
 
 plot-phase-noise: plots-tool all
 	@if [ ! -f $(PLOT_MODEL_RUN)/phase_noise.dat ]; then \
-	    echo "plots: no phase noise in $(PLOT_MODEL_RUN); bench model at $(PLOT_CORNER), about 7 minutes"; \
-	    signoff sim signoff/tubil.toml model --corner $(PLOT_CORNER) > $(PLOT_BUILD)/model-sim.log 2>&1 \
+	    echo "plots: no phase noise in $(PLOT_MODEL_RUN); bench model at $(PLOT_CORNER), about 9 minutes"; \
+	    signoff sim -j 2 signoff/tubil.toml model --corner $(PLOT_CORNER) > $(PLOT_BUILD)/model-sim.log 2>&1 \
 	        || echo "plots: signoff sim model exited non-zero (a row not measured, or a failed run), see $(PLOT_BUILD)/model-sim.log"; \
 	fi
 	@test -f $(PLOT_MODEL_RUN)/phase_noise.dat \

@@ -26,12 +26,13 @@ plotted as it is; remove it to rerun that bench.
 |---|---|---|
 | plots | all of the below | |
 | plot-dco | build/signoff/tubil.sim.dco/spec/dco/tt/dco_curves.dat | `signoff sim -j 2 signoff/tubil.toml dco --corner tt --samples 0`, about 3 minutes |
-| plot-lock | build/plots/cold-start-tt.dat (always rewritten, about 35 s); build/signoff/tubil.sim.loop/spec/loop/tt/step_response.dat | `signoff sim signoff/tubil.toml loop --corner tt`, about 21 minutes |
-| plot-phase-noise | build/signoff/tubil.sim.model/spec/model/tt/phase_noise.dat | `signoff sim signoff/tubil.toml model --corner tt`, about 7 minutes; fails if the bench writes no such file |
+| plot-lock | build/plots/cold-start-tt.dat (always rewritten, about 35 s); build/signoff/tubil.sim.loop/spec/loop/tt/step_response.dat | `signoff sim -j 2 signoff/tubil.toml loop --corner tt`, about 21 minutes |
+| plot-phase-noise | build/signoff/tubil.sim.model/spec/model/tt/phase_noise.dat | `signoff sim -j 2 signoff/tubil.toml model --corner tt`, about 9 minutes; fails if the bench writes no such file |
 | plots-layout | build/gds/ilfd.gds | `make gds` |
 | plots-test | tests/cases/plots-*.dat | the scripts on hand-written inputs: good ones must plot, garbled, short or missing ones must fail |
 
-Each target installs gnuplot-nox from Debian's packages when gnuplot is missing.
+Each target installs gnuplot-nox from Debian's packages when gnuplot is missing, and each target
+that reads a run builds `all` first, since the benches read the drawn ILFD's extraction.
 
 ## 3. Data files
 
@@ -56,5 +57,8 @@ eca5fc5 with the plot targets and scripts of this folder, on the runs below.
 | lock-transient.png, cold start | the model on tests/cases/model-tables-tt.txt, seed 1 | cold start 70.7, 71.1 and 64.4 µs at 97.5, 100 and 102.5 MHz |
 | lock-transient.png, step | bench loop at tt, run B and the model | return 11.1 cycles (transistors) and 10.5 cycles (model), 5.1 % apart |
 
-phase-noise.png is not committed yet: it waits for a bench model run on the commit that added
-phase_noise.dat. ilfd-layout.png comes from the layout's own script.
+phase-noise.png is not committed: in a clone of commit 0895390, `make plot-phase-noise` ran
+bench model at tt, whose model rows found no TRACK and lock in the tracking gear at 97.5 and
+100 MHz, so the bench wrote no phase_noise.dat and the target failed, saying so. The script was
+run on the hand-written inputs only (`make plots-test`). ilfd-layout.png comes from the layout's
+own script.

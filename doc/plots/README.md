@@ -48,8 +48,9 @@ refuses a file whose rows do not match it.
 
 ## 4. Runs behind the committed PNGs
 
-The committed PNGs were drawn by `make plot-dco` and `make plot-lock` in a clone of commit
-eca5fc5 with the plot targets and scripts of this folder, on the runs below.
+The runs below were made by `make plot-dco` and `make plot-lock` in a clone of commit eca5fc5
+with the plot targets of this folder; the committed PNGs are drawn from their data by the
+scripts as committed here.
 
 | PNG | Run | Its figures |
 |---|---|---|

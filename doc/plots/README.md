@@ -48,9 +48,10 @@ refuses a file whose rows do not match it.
 
 ## 4. Runs behind the committed PNGs
 
-The runs below were made by `make plot-dco` and `make plot-lock` in a clone of commit eca5fc5
-with the plot targets of this folder; the committed PNGs are drawn from their data by the
-scripts as committed here.
+The runs below were made in a clone holding the tree of commit eca5fc5: bench dco by
+`make plot-dco`, bench loop by `signoff sim -j 2 signoff/tubil.toml loop --corner tt`, and the
+cold start by `make plot-lock`, which then took that loop run. The committed PNGs are drawn from
+their data by the scripts as committed here.
 
 | PNG | Run | Its figures |
 |---|---|---|

@@ -71,3 +71,15 @@ at 3.20 GHz (code 10; codes 3 to 9 passed), so the least side was 0: the schemat
 estimates when the cell was drawn, and its ILFD runs two to three codes fast of the DCO at ss. The
 extracted cell, which carries that wiring, keeps the map's code inside the passing run at every
 corner.
+
+## 5. The ILFD's own configuration
+
+Since commit 9204d1d both configurations simulate the project's merged extraction
+(build/layout/ilfd-merged.spice) in place of Magic's netlist. Bench ilfd was run once at tt on a
+scratch copy of signoff/ilfd.toml (only the ILFD in the netlist, every other block appended from
+blocks/) with the bench of commit f5d4fc9, on that file as written at 04:08 UTC from the layout
+then in the working tree. The ILFD did not oscillate: every DCO probe found its load dead, and
+every one of the 48 lock trials saw no output, so ilfd.lr_side_min_pct was 0 and hb_err_pct was
+not printed (229 CPU-seconds). With that dead load the DCO reached only 3.249 GHz at band 63, fine
+code 64. A 40 ns free-running transient of the same ILFD deck at code 8 gave 6 uV of differential
+swing on that netlist and 0.36 V on Magic's extraction of 03:50 merged by the bench.

@@ -50,8 +50,8 @@ def cuts(layer, x1, y1, x2, y2, size, space):
     """Centred array of square cuts inside a box."""
     columns = max(1, int((x2 - x1 + space) // (size + space) + 1e-9))
     rows = max(1, int((y2 - y1 + space) // (size + space) + 1e-9))
-    x0 = (x1 + x2 - columns * size - (columns - 1) * space) / 2
-    y0 = (y1 + y2 - rows * size - (rows - 1) * space) / 2
+    x0 = snap((x1 + x2 - columns * size - (columns - 1) * space) / 2) / 1000
+    y0 = snap((y1 + y2 - rows * size - (rows - 1) * space) / 2) / 1000
     for i in range(columns):
         for j in range(rows):
             x = x0 + i * (size + space)
@@ -83,10 +83,12 @@ def wire(layer, x1, y1, x2, y2, width):
 # Devices
 # ---------------------------------------------------------------------------------------------
 
-def mos(x, y, finger_width, length, strips, top_gates, rails=(), kind="nfet", li_down=None):
+def mos(x, y, finger_width, length, strips, top_gates, rails=(), kind="nfet", li_down=None,
+        both_ends=False, rail_height=None):
     """Row of vertical fingers; strips are the nf+1 source/drain nets, top_gates[i] says
-    whether finger i goes to the bar above the diffusion (else to the bar below); strips named
-    in li_down run their local interconnect down to a tap bar at that height."""
+    whether finger i goes to the bar above the diffusion (else to the bar below), both_ends
+    takes every finger to both bars; vss strips run their local interconnect down to a tap bar
+    at li_down; rails are met2 bands over the diffusion, rail_height high or sharing it."""
     pitch = length + 0.33
     fingers = len(strips) - 1
     x_end = x + fingers * pitch + 0.33
@@ -97,7 +99,7 @@ def mos(x, y, finger_width, length, strips, top_gates, rails=(), kind="nfet", li
         rect("lvtn", x - 0.18, y - 0.18, x_end + 0.18, y_top + 0.18)
     bars = {}
     for side, sign in (("top", 1), ("bottom", -1)):
-        chosen = [i for i in range(fingers) if top_gates[i] == (side == "top")]
+        chosen = [i for i in range(fingers) if both_ends or top_gates[i] == (side == "top")]
         if not chosen:
             continue
         bx1 = x + 0.33 + chosen[0] * pitch
@@ -114,15 +116,15 @@ def mos(x, y, finger_width, length, strips, top_gates, rails=(), kind="nfet", li
         bars[side] = (bx1, by1, bx2, by2)
     for i in range(fingers):
         gx = x + 0.33 + i * pitch
-        if top_gates[i]:
-            rect("poly", gx, y - 0.13, gx + length, y_top + 0.71)
-        else:
-            rect("poly", gx, y - 0.71, gx + length, y_top + 0.13)
+        low = y - 0.71 if both_ends or not top_gates[i] else y - 0.13
+        high = y_top + 0.71 if both_ends or top_gates[i] else y_top + 0.13
+        rect("poly", gx, low, gx + length, high)
     bands = {}
     if rails:
-        height = (finger_width - 0.2 - 0.3 * (len(rails) - 1)) / len(rails)
+        height = rail_height or (finger_width - 0.2 - 0.3 * (len(rails) - 1)) / len(rails)
+        first = y + (finger_width - len(rails) * height - 0.3 * (len(rails) - 1)) / 2
         for k, net in enumerate(rails):
-            b1 = y + 0.1 + k * (height + 0.3)
+            b1 = first + k * (height + 0.3)
             bands[net] = (b1, b1 + height)
             rect("met2", x, b1, x_end, b1 + height)
     for j, net in enumerate(strips):
@@ -213,28 +215,34 @@ def ladder(x1, x2, bars):
 # Floorplan
 # ---------------------------------------------------------------------------------------------
 # Centre ladder: tail, pair, the four switches, the bit buffers and the resistors, bottom up.
-# Each side: a column with the fixed MOS capacitor in four rows under the side's MIMs, the
+# Each side: a column with the fixed MOS capacitor in two rows under the side's MIMs, the
 # routing channel between; the op side is drawn at negative x and mirrored for on.
 
 CENTRE = 9.2                    # centre ladder, inner half width
-CHANNEL = {"trim_0": 10.4, "trim_1": 11.2, "trim_2": 12.0, "trim_3": 12.8, "gate": 13.6}
-TRUNK = 14.6                    # op/on trunk on met4, 1.34 um or more from every capm
-TAB = 15.8                      # MIM bottom plate tabs drop to met2 here
-MIM_X = 16.2                    # capm edge nearest the centre
-COLUMN = (17.0, 39.9)           # side column ladder, inner edges
-STRAP = 17.55                   # met2 strap joining the capacitor gates
-CAP_X = 18.3
+# Shield the trim tracks from each other with vss tracks: a few fF between two trim nodes makes
+# one bit's step depend on the others' states, which broke the 1 % step at ss.
+CHANNEL = {"trim_0": 10.4, "trim_1": 12.0, "trim_2": 13.6, "trim_3": 15.2, "gate": 16.8}
+SHIELDS = [11.2, 12.8, 14.4, 16.0]
+TRUNK = 17.8                    # op/on trunk on met4, 1.34 um or more from every capm
+TAB = 19.0                      # MIM bottom plate tabs drop to met2 here
+MIM_X = 19.4                    # capm edge nearest the centre
+COLUMN = (20.2, 43.1)           # side column ladder, inner edges
+STRAP = 20.75                   # met2 strap joining the capacitor gates
+CAP_X = 21.5                    # capacitor rows, diffusion edge nearest the centre
 BARS_CENTRE = [0.0, 7.02, 15.65, 23.67, 31.69, 39.71, 47.73, 51.84, 79.0]
-BARS_LEFT = [0.0, 12.02, 24.04, 35.83, 47.62, 59.41, 71.2]
-BARS_RIGHT = [0.0, 7.02, 24.04, 35.83, 47.62, 59.41, 71.2]
+BARS_LEFT = [0.0, 12.02, 24.04, 45.07, 66.1]
+BARS_RIGHT = [0.0, 7.02, 24.04, 45.07, 66.1]
 SWITCH_FINGERS = {3: 16, 2: 8, 1: 4, 0: 2}
 GATE_TRACK = {0: 6.7, 1: 7.5, 2: 8.3, 3: 9.1}
 ROW_Y0 = 48.14                  # inverter row, top of its tap bar
 RESISTOR_Y = 53.05
 LEVEL = {0: 80.0, 1: 80.8, 2: 81.6, 3: 82.4}
-MIM_SIDE = {3: 17.977, 2: 12.617, 1: 8.85, 0: 6.222, "inj": 10.6}
-MIM_Y = {3: 2.0, 2: 21.78, "inj": 36.2, 1: 48.6, 0: 59.25}
-MIM_TAB_Y = {3: 3.0, 2: 31.2, "inj": 37.5, 1: 50.0, 0: 62.0}
+MIM_SIDE = {3: 18.38, 2: 12.915, 1: 9.17, 0: 6.485, "inj": 10.6}
+# Space the MIMs 1.8 um apart: a plate's met3 must stay 1.34 um from its neighbour's capm.
+MIM_Y = {3: 2.0}
+for lower, upper in ((3, 2), (2, "inj"), ("inj", 1), (1, 0)):
+    MIM_Y[upper] = MIM_Y[lower] + MIM_SIDE[lower] + 1.8
+MIM_TAB_Y = {3: 3.0, 2: 31.2, "inj": 37.5, 1: 50.0, 0: 62.0}   # clear of the rails in the channel
 STRAP_EXIT_Y = 47.0
 
 if len(sys.argv) != 2:
@@ -281,10 +289,11 @@ for xc in column_x:
 
 # resistors: xr_bias, then the p and n resistors of bits 3 to 0, then xr_dummy
 resistor_x = [(i - 4.5) * 1.6 for i in range(10)]
+# One rpm over the row: separate ones at this pitch would break the rpm spacing of 0.84 um.
 rect("rpm", resistor_x[0] - 0.635, RESISTOR_Y - 0.2, resistor_x[-1] + 0.635, RESISTOR_Y + 25.36)
 heads = [resistor(x, RESISTOR_Y, 10.0 if i in (0, 9) else 21.0) for i, x in enumerate(resistor_x)]
 
-# decoupler on the op side, dummy gate load on the on side
+# ct decoupler in two rows on the op side, the dummy gate load on the on side
 decap_rows = [mos(-CAP_X - 11.98, y, 10.0, 2.0, ["vss"] * 6, [True] * 5, li_down=y - 0.6)
               for y in (0.91, 12.93)]
 mirror = -1
@@ -401,17 +410,23 @@ def side(tank, trim, top_plate):
     stack(x_bar + 0.2, y_bar, "met1", "met2")
     wire("met2", x_bar + 0.2, y_bar, -TRUNK, y_bar, 0.4)
     stack(-TRUNK, y_bar, "met2", "met4")
-    # fixed capacitor: four rows of 25 fingers, gates strapped at the centre end
+    # fixed capacitor: two rows of 25 fingers, each gate contacted at both ends, which halves
+    # the devices that the extraction lists for the gate resistance of fingers half as long;
+    # the sources and drains reach vss through a narrow met2 rail to the far side of the ring
     strap = []
-    for b in BARS_LEFT[2:6]:
-        row = mos(-CAP_X - 21.08, b + 0.91, 9.77, 0.5, ["vss"] * 26, [True] * 25, li_down=b + 0.2)
-        bx1, by1, bx2, by2 = row["bars"]["top"]
-        rect("poly", bx2, by1, -STRAP + 0.1, by2)
-        rect("li", bx2, by1, -STRAP + 0.1, by2)
-        rect("met1", bx2, by1, -STRAP + 0.2, by2)
-        stack(-STRAP, (by1 + by2) / 2, "met1", "met2")
-        strap.append((by1 + by2) / 2)
-    wire("met2", -STRAP, strap[0], -STRAP, strap[-1], 0.4)
+    for b in BARS_LEFT[2:4]:
+        row = mos(-CAP_X - 21.08, b + 1.52, 18.45, 0.5, ["vss"] * 26, [True] * 25, rails=["vss"],
+                  both_ends=True, rail_height=0.6)
+        for bx1, by1, bx2, by2 in row["bars"].values():
+            rect("poly", bx2, by1, -STRAP + 0.1, by2)
+            rect("li", bx2, by1, -STRAP + 0.1, by2)
+            rect("met1", bx2, by1, -STRAP + 0.2, by2)
+            stack(-STRAP, (by1 + by2) / 2, "met1", "met2")
+            strap.append((by1 + by2) / 2)
+        b1, b2 = row["bands"]["vss"]
+        rect("met2", -COLUMN[1] - 0.41, b1, row["x"], b2)
+        cuts("via1", -COLUMN[1] - 0.41 + 0.1, b1 + 0.085, -COLUMN[1] - 0.1, b2 - 0.085, 0.15, 0.17)
+    wire("met2", -STRAP, min(strap), -STRAP, max(strap), 0.4)
     wire("met2", -STRAP, STRAP_EXIT_Y, -TRUNK, STRAP_EXIT_Y, 0.4)
     stack(-TRUNK, STRAP_EXIT_Y, "met2", "met4")
     # MIMs: bottom plate tab to the tab column, down to met2 and in to the track
@@ -439,6 +454,9 @@ def side(tank, trim, top_plate):
         wire("met3", -CHANNEL[f"trim_{k}"], min(ys), -CHANNEL[f"trim_{k}"], max(ys), 0.4)
     gate_ys = [tail["bars"]["top"][1] + 0.185, heads[0][0], MIM_TAB_Y["inj"]]
     wire("met3", -CHANNEL["gate"], min(gate_ys), -CHANNEL["gate"], max(gate_ys), 0.4)
+    for x in SHIELDS:
+        stack(-x, 0.2, "met1", "met3")
+        wire("met3", -x, 0.2, -x, LEVEL[0] - 0.7, 0.4)
 
 
 for sign, names in ((1, ("op", "trim_p", "inj")), (-1, ("on", "trim_n", "dummy"))):

@@ -32,7 +32,7 @@ constexpr double two_pi = 2.0 * M_PI;
 // grid, and 200 steps would take the run past its budget.
 
 constexpr double kick_step = 1.0 / (100.0 * 3.2e9);
-constexpr double kick_start = 5e-9;       // period steady to 1e-5 after 3 ns (tt)
+constexpr double kick_start = 8e-9;       // period steady to 1e-5 after 3 ns at tt, still drifting at 5 ns at ss and ff
 constexpr int kick_spacing = 8;           // cycles from kick to kick
 constexpr int kick_skip = 5;              // crossings after a kick left to settle: the period still moved after four at ss
 constexpr int kick_used = 2;              // crossings fitted on each side
@@ -207,7 +207,7 @@ KickResult run_kicks(const Settings& settings, int band, CharacteriseReport& rep
     session.command("save v(tp) v(tn) v(ct)");
 
     // start: period and phase from the last crossings
-    const int kick_count = tank_phases + 1 + tail_phases;
+    const int kick_count = tank_phases + 2 + tail_phases;
     const double planned = kick_start + (kick_count * kick_spacing + 12) / 3.0e9;  // periods under 333 ps
     session.command("stop when time > " + number(kick_start));
     session.command("tran " + number(kick_step) + " " + number(planned) + " 0 " + number(kick_step));
@@ -233,12 +233,13 @@ KickResult run_kicks(const Settings& settings, int band, CharacteriseReport& rep
         result.bias.push_back(bias);
     }
 
-    // Kicks: the first tank phase, the linearity kick at the same phase next to it, since the
-    // sensitivity drifts by a few % over the run at ss as the bias settles, the other tank phases,
+    // Kicks: the tank phases, then the first of them again at single and double charge side by
+    // side, since the sensitivity drifts by a few % over the run at ss and ff as the bias settles,
     // then the tail. Phases lie half a step off the crossings, which a kick would straddle.
     std::vector<Kick> kicks;
     for (int index = 0; index < tank_phases; ++index) kicks.push_back({false, two_pi * (index + 0.5) / tank_phases, tank_charge, 0.0});
-    kicks.insert(kicks.begin() + 1, {false, kicks.front().phase, linearity_charge, 0.0});
+    kicks.push_back({false, kicks.front().phase, tank_charge, 0.0});
+    kicks.push_back({false, kicks.front().phase, linearity_charge, 0.0});
     for (int index = 0; index < tail_phases; ++index) kicks.push_back({true, two_pi * (index + 0.5) / tail_phases, tail_charge, 0.0});
     for (std::size_t index = 0; index < kicks.size(); ++index) {
         kicks[index].time = reference + period * (2 + kick_spacing * static_cast<double>(index) + kicks[index].phase / two_pi);
@@ -258,14 +259,18 @@ KickResult run_kicks(const Settings& settings, int band, CharacteriseReport& rep
     for (const auto& kick : kicks) times.push_back(kick.time);
     const auto edges = rising_crossings(wave.time, wave.columns.at(0), 0.0, 0.2 * result.swing);
     const auto shifts = kick_shifts(edges, times, kick_skip, kick_used, kick_guard);
-    double linearity_shift = 0.0;
+    const auto linearity_single = static_cast<std::size_t>(tank_phases);
+    double single = 0.0;
+    double double_charge = 0.0;
     for (std::size_t index = 0; index < kicks.size(); ++index) {
         const double sensitivity = shifts[index].shift / kicks[index].charge;
         if (kicks[index].tail) {
             result.tail.phases.push_back(shifts[index].phase);
             result.tail.values.push_back(sensitivity);
-        } else if (index == 1) {
-            linearity_shift = sensitivity;
+        } else if (index == linearity_single) {
+            single = sensitivity;
+        } else if (index == linearity_single + 1) {
+            double_charge = sensitivity;
         } else {
             result.tank.phases.push_back(shifts[index].phase);
             result.tank.values.push_back(sensitivity);
@@ -274,7 +279,7 @@ KickResult run_kicks(const Settings& settings, int band, CharacteriseReport& rep
     double largest = 0.0;
     for (double value : result.tank.values) largest = std::max(largest, std::fabs(value));
     if (!(largest > 0.0)) throw std::runtime_error("DCO kick run: no kick moved the phase");
-    result.linearity = std::fabs(linearity_shift - result.tank.values.front()) / largest;
+    result.linearity = std::fabs(double_charge - single) / largest;
     record(report, "DCO kicks", static_cast<int>(kicks.size()), session.finish());
     return result;
 }

@@ -69,6 +69,27 @@ model: programs
 	build/bin/tubil_model run tests/cases/model-tables-tt.txt
 
 # ---------------------------------------------------------------------------------------------
+# Slip bench's never-flag cases, outside CI
+# ---------------------------------------------------------------------------------------------
+# Design review R6: an ILFD locked at either locking edge of its kept code must never raise the
+# slip flag. Bench slip runs with --never-flag, one slip window at each edge, under its own copy
+# of the configuration a corner (about an hour of CPU on the unmerged extraction of the ILFD);
+# build/slip/never-flag-CORNER.log holds signoff's output, and the figures are printed. A flag or
+# a failed run fails the target.
+.PHONY: slip-never-flag
+
+slip-never-flag: $(addprefix slip-never-flag-,$(CORNERS))
+
+slip-never-flag-%: all
+	@mkdir -p build/slip
+	sed 's|tubil_model slip"|tubil_model slip --never-flag"|' signoff/tubil.toml > build/slip/never-flag-$*.toml
+	signoff sim build/slip/never-flag-$*.toml slip --corner $* > build/slip/never-flag-$*.log 2>&1; \
+	    folder=build/signoff/never-flag-$*.sim.slip/spec/slip/$*; \
+	    echo "figures of bench slip --never-flag at $*:"; grep ' = ' $$folder/command.log | sed 's/^/  /'; \
+	    test "$$(cat $$folder/exit_status 2>/dev/null)" = 0 || { cat build/slip/never-flag-$*.log; echo "slip-never-flag: bench slip failed at $*"; exit 1; }; \
+	    grep -q '^never_flags = 0$$' $$folder/command.log || { echo "slip-never-flag: a locked ILFD raised the slip flag at $*"; exit 1; }
+
+# ---------------------------------------------------------------------------------------------
 # Crossings of design review R16, outside CI
 # ---------------------------------------------------------------------------------------------
 # The DCO's swing (bench dco) and the ILFD's locking range (bench ilfd) where the bias current is

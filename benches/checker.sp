@@ -83,14 +83,16 @@ let grid   = 0.5n
 let step   = 12.5p
 let stop   = (first_sample + cycles)*10n + 10n
 let output_frequency = 1.6e9
-let locked = vector(4)
-let level  = vector(4)
-let state  = vector(4)
-let phase  = vector(4)
-let target = vector(4)
+let locked = vector(6)
+let level  = vector(6)
+let state  = vector(6)
+let phase  = vector(6)
+let target = vector(6)
 let target[0] = 0
 let target[1] = 180
 let target[2] = 90
+let target[4] = 135
+let target[5] = 225
 let theta_divider = 0
 let trip_up = 0
 let trip_down = 0
@@ -126,15 +128,19 @@ setplot const
 * locked at 0, 180 and 90 degrees, then at the phase that puts the level on the threshold
 * The level falls as the cosine of the phase for a sine ILFD, so its slope at quadrature is the
 * level at 0 degrees per radian.
+* Then at the nominal locking edges, 135 and 225 degrees: slip_div2's buffer puts the middle of
+* the lock range near 180 degrees, and a divide-by-2's output moves at most 45 degrees from it
+* across the range (the injection, at twice the output, by at most 90). The real edge phases come
+* from the slip bench's never-flag runs on the transistor ILFD.
 alterparam enable = 1
 alterparam ilfd_amp = 0.3
 alterparam noise_rms = 1m
 alterparam ramp_low = 0
 alterparam ramp_high = 0
 let run = 0
-while run < 5
+while run < 7
   setplot const
-  if run < 4
+  if run < 6
     if run eq 3
       let offset = (trip_up + trip_down)/2
       let feedback = (trip_up - trip_down)/2
@@ -152,7 +158,7 @@ while run < 5
   tran $&grid $&stop 0 $&step
 
   * phase by which the ILFD lags the divider, at the XOR pins
-  if run < 4
+  if run < 6
     meas tran t_a when v(div_p)=v(div_n) rise=1 td=$&settle
     meas tran t_b when v(ilfd_p)=v(ilfd_n) rise=1 td=t_a
     let const.phase[run] = 360*output_frequency*(t_b - t_a)
@@ -174,7 +180,7 @@ while run < 5
     let previous = now
     let k = k + 1
   end
-  if run < 4
+  if run < 6
     let const.locked[run] = count
     let const.level[run] = mean(filtered)
     let const.state[run] = previous
@@ -213,10 +219,19 @@ let p0 = wrapped[0]
 let p180 = abs(wrapped[1])
 let p90 = wrapped[2]
 let pt = wrapped[3]
+let p135 = wrapped[4]
+let p225 = wrapped[5] - 360*floor(wrapped[5]/360)
 let n0 = locked[0]
 let n180 = locked[1]
 let n90 = locked[2]
 let nt = locked[3]
+let l135 = level_mv[4]
+let l225 = level_mv[5]
+* margin: the locked level's distance from the nearer trip point, positive outside the hysteresis
+let margins = vector(2)
+let margins[0] = abs(l135 - offset_mv) - hysteresis_mv/2
+let margins[1] = abs(l225 - offset_mv) - hysteresis_mv/2
+let locked_margin_mv = vecmin(margins)
 echo "locked_transitions_max = $&locked_max"
 echo "beat_transitions = $&beat"
 if ramp_valid
@@ -241,5 +256,14 @@ echo "phase_0_deg = $&p0"
 echo "phase_180_deg = $&p180"
 echo "phase_90_deg = $&p90"
 echo "phase_threshold_deg = $&pt"
+echo "level_135_mv = $&l135"
+echo "level_225_mv = $&l225"
+echo "phase_135_deg = $&p135"
+echo "phase_225_deg = $&p225"
+if ramp_valid
+  echo "locked_margin_mv = $&locked_margin_mv"
+else
+  echo "locked_margin_mv = void, a trip fell outside its ramp"
+end
 .endc
 .end

@@ -12,32 +12,36 @@
 // with XSPICE gates, so the codes and enables are valid at the operating point.
 //
 //   d_cosim input   bit   signal             d_cosim output   bit   signal
-//   0               27    ref_clk            0-5              27-22 band[5:0] ^ preset_band
-//   1               26    rst_n              6-12             21-15 fine[6:0] ^ preset_fine
-//   2               25    early              13-16            14-11 ilfd[3:0] ^ preset_ilfd
-//   3               24    slip               17               10    div_rst_n
-//   4               23    div_clk            18               9     ~en_bias
-//   5-7             22-20 div_state[2:0]     19               8     ~en_dco
-//   8-13            19-14 preset_band[5:0]   20               7     ~en_slip_div2
-//   14-20           13-7  preset_fine[6:0]   21               6     ~en_checker
-//   21-24           6-3   preset_ilfd[3:0]   22               5     lock
-//   25              2     preset_start       23               4     gear
-//   26-27           1-0   gear_override[1:0] 24               3     slip_flag
-//                                            25-27            2-0   state[2:0]
+//   0-3             31-28 force_step[3:0]    0                28    slip window start
+//   4               27    ref_clk            1-6              27-22 band[5:0] ^ preset_band
+//   5               26    rst_n              7-13             21-15 fine[6:0] ^ preset_fine
+//   6               25    early              14-17            14-11 ilfd[3:0] ^ preset_ilfd
+//   7               24    slip               18               10    div_rst_n
+//   8               23    div_clk            19               9     ~en_bias
+//   9-11            22-20 div_state[2:0]     20               8     ~en_dco
+//   12-17           19-14 preset_band[5:0]   21               7     ~en_slip_div2
+//   18-24           13-7  preset_fine[6:0]   22               6     ~en_checker
+//   25-28           6-3   preset_ilfd[3:0]   23               5     lock
+//   29              2     preset_start       24               4     gear
+//   30-31           1-0   gear_override[1:0] 25               3     slip_flag
+//                                            26-28            2-0   state[2:0]
 //
 // After reset the wrapper writes PRESET_BAND, PRESET_FINE, PRESET_ILFD and CONTROL on the
 // first four rising edges. The CONTROL write carries the slip_div2 enable, the gear override
 // and, with preset_start high, the preset start, which releases the divider on that fourth
 // edge and loads the presets at the falling edge after it. Until that falling edge the codes
 // sent are the presets.
+//
+// force_step and the window start serve the slip bench only; a force_step of 0 leaves the
+// logic as it is (see "Forced ILFD code" below).
 
 module tubil_ctrl_cosim
     import tubil_registers::*;
 #(
     parameter int LOCK_WINDOW = 256
 ) (
-    input  logic [27:0] cosim_in,
-    output logic [27:0] cosim_out
+    input  logic [31:0] cosim_in,
+    output logic [28:0] cosim_out
 );
 
     logic       ref_clk;
@@ -47,7 +51,9 @@ module tubil_ctrl_cosim
     logic [3:0] preset_ilfd;
     logic       preset_start;
     logic [1:0] gear_override;
+    logic [3:0] force_step;
 
+    assign force_step    = cosim_in[31:28];
     assign ref_clk       = cosim_in[27];
     assign rst_n         = cosim_in[26];
     assign preset_band   = cosim_in[19:14];
@@ -140,9 +146,34 @@ module tubil_ctrl_cosim
         .state       (cosim_out[2:0])
     );
 
+    // -----------------------------------------------------------------------------------------
+    // Forced ILFD code (slip bench)
+    // -----------------------------------------------------------------------------------------
+    // Design review R19: the code changes one cycle after a slip window starts, the worst case.
+    // A non-zero force_step is added to the ILFD code on the falling edge that ends the
+    // FORCE_CYCLE-th cycle of the first slip window in TRACK, and that code is held to the end
+    // of the run. The window's timer and the state are read from the core, so the window start
+    // is the logic's own.
+    localparam logic [11:0] FORCE_CYCLE = 12'd1;
+
+    logic       forced;
+    logic [3:0] forced_code;
+
+    always_ff @(negedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            forced      <= 1'b0;
+            forced_code <= '0;
+        end else if (!forced && force_step != '0 && core.sequence_state == STATE_TRACK && core.slip_armed
+                     && !core.slip_restart && core.slip_timer == FORCE_CYCLE - 1'b1) begin
+            forced      <= 1'b1;
+            forced_code <= ilfd + force_step;
+        end
+    end
+
+    assign cosim_out[28]    = core.slip_timer == '0 && !core.slip_restart;
     assign cosim_out[27:22] = loaded ? band ^ preset_band : '0;
     assign cosim_out[21:15] = loaded ? fine ^ preset_fine : '0;
-    assign cosim_out[14:11] = loaded ? ilfd ^ preset_ilfd : '0;
+    assign cosim_out[14:11] = loaded ? (forced ? forced_code : ilfd) ^ preset_ilfd : '0;
     assign cosim_out[9]     = !en_bias;
     assign cosim_out[8]     = !en_dco;
     assign cosim_out[7]     = !en_slip_div2;

@@ -11,10 +11,17 @@ xm_enable_n        enable       enable_bar   vss          vss  sky130_fd_pr__nfe
 xm_enable_p        enable       enable_bar   vdd          vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ balanced with the nfet
 
 * tail gate switch and filter
-xm_pass_n          tail_gate    enable       vbp          vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes vbp near 0.5 V
-xm_pass_p          tail_gate    enable_bar   vbp          vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the switch on if vbp rises
+* Filter the bias's 1/f noise before the 40:1 tail mirror: unfiltered it gave the DCO a flicker
+* FM corner near 23 MHz that the tracking gear cannot follow. The corner is 40 kHz (4 us), which
+* the logic's BIAS count of 16 us covers before band search.
+xm_pass_n          tail_switched enable       vbp          vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes vbp near 0.5 V
+xm_pass_p          tail_switched enable_bar   vbp          vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the switch on if vbp rises
+xr_filter          tail_switched tail_gate    vss          sky130_fd_pr__res_xhigh_po_0p35 l=88 $ 0.5 Mohm, no DC current
 xm_off             tail_gate    enable       vdd          vdd  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the tail off when disabled
-xc_filter          tail_gate    vdd          sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ 0.9 pF, keeps tank ripple off vbp
+xc_filter_0        tail_gate    vdd          sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, 40 kHz with xr_filter
+xc_filter_1        tail_gate    vdd          sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, 40 kHz with xr_filter
+xc_filter_2        tail_gate    vdd          sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, 40 kHz with xr_filter
+xc_filter_3        tail_gate    vdd          sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, 40 kHz with xr_filter
 
 * tail, 40 bias units
 xm_tail            ct           tail_gate    vdd          vdd  sky130_fd_pr__pfet_01v8 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 $ 40 x 100 uA
@@ -44,6 +51,7 @@ cw_tp              tp           vss 20f  $ wire load estimate
 cw_tn              tn           vss 20f  $ wire load estimate
 cw_ct              ct           vss 2f   $ wire load estimate
 cw_tail_gate       tail_gate    vss 2f   $ wire load estimate
+cw_tail_switched   tail_switched vss 2f  $ wire load estimate
 cw_enable          enable       vss 2f   $ wire load estimate
 cw_enable_bar      enable_bar   vss 2f   $ wire load estimate
 .ends dco_core

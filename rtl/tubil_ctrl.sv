@@ -12,7 +12,7 @@ module tubil_ctrl
     parameter int RUN_TRACK      = 32,
     parameter int FINE_BOOST_RUN = 16,
     parameter int BOOST_RUN      = 32,
-    parameter int BIAS_CYCLES    = 200,
+    parameter int BIAS_CYCLES    = 1600,
     parameter int PROBE_SETTLE   = 8,
     parameter int PROBE_CYCLES   = 512,
     parameter int ACQUIRE_LIMIT  = 2048,
@@ -64,7 +64,7 @@ module tubil_ctrl
     localparam logic [1:0]            TRIES_LAST         = 2'(TRIES - 1);
     localparam logic [5:0]            BAND_START         = 6'd32;
 
-    if (BIAS_CYCLES < 1 || PROBE_SETTLE < 4 || PROBE_CYCLES > 4093 || ACQUIRE_LIMIT > 4096
+    if (BIAS_CYCLES < 1 || BIAS_CYCLES > 4096 || PROBE_SETTLE < 4 || PROBE_CYCLES > 4093 || ACQUIRE_LIMIT > 4096
         || CENTRE_SETTLE < 1 || SLIP_WINDOW > 4096 || MONITOR_CYCLES > 4096
         || 8 * MONITOR_CYCLES * 5 / 4 > 65535 || TRIES < 1 || TRIES > 3)
     begin : gen_count_check

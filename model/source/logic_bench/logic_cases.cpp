@@ -35,7 +35,7 @@ constexpr long hold_after_fail = 256;      // cycles that FAIL must hold its cod
 constexpr long entry_slack = 4;            // edges from the loop's lock to the lock output
 constexpr long slip_window = 128;          // checker count, reference cycles
 
-constexpr long bias_cycles = 200;
+constexpr long bias_cycles = 1600;  // 16 us: the DCO tail filter settles (4 us)
 constexpr long probe_cycles = 520;         // 512 counted and the settling before them
 constexpr int probes = 7;
 

@@ -73,7 +73,7 @@ model: programs
 # ---------------------------------------------------------------------------------------------
 # Design review R6: an ILFD locked at either locking edge of its kept code must never raise the
 # slip flag. Bench slip runs with --never-flag, one slip window at each edge, under its own copy
-# of the configuration a corner (about an hour of CPU on the unmerged extraction of the ILFD);
+# of the configuration a corner (an estimated 20 CPU-minutes);
 # build/slip/never-flag-CORNER.log holds signoff's output, and the figures are printed. A flag or
 # a failed run fails the target.
 .PHONY: slip-never-flag

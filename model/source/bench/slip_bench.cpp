@@ -35,8 +35,8 @@ constexpr double free_settle = 10e-9;    // the tank settles in a few ns once th
 constexpr double free_length = 10e-9;
 constexpr double nominal_range = 0.035;  // a code's edge from its free running, to choose the forced code
 constexpr int probe_codes = 5;           // codes from the kept one to the second free-running probe
-constexpr double forced_reach = 0.02;    // forced code's bracket ends this past the kept code's frequency
-constexpr int forced_halvings = 7;       // 0.05 % of bracket at the forced code's edge
+constexpr double forced_reach = 0.02;    // forced code's bracket, either side of the kept code's frequency
+constexpr int forced_halvings = 7;       // 0.03 % of drive at the forced code's edge
 constexpr double edge_reach = 0.08;      // bracket of a kept code's edge, never-flag runs
 constexpr int edge_halvings = 7;
 
@@ -408,6 +408,19 @@ public:
         return result;
     }
 
+    // The kept code locked at the drive, then the forced code with the drive untouched, as the
+    // forced run reaches the edge: a locked ILFD holds lock beyond the edge at which it pulls in
+    // after a jump of the drive's phase.
+    bool holds(int kept, int forced, double frequency) {
+        if (!locks(kept, frequency)) throw std::runtime_error("the kept code does not lock at " + number(frequency * 1e-9) + " GHz");
+        trials_.code(forced);
+        ++count_;
+        const auto trial = trials_.trial(lock_settle);
+        std::cerr << "slip: code " << forced << " after code " << kept << " at " << frequency * 1e-9 << " GHz "
+                  << (trial.locked ? "holds lock" : "does not hold lock") << " (error " << trial.error << ")\n";
+        return trial.locked;
+    }
+
     int trials() const { return count_; }
     double finish() { return session_.finish(); }
 
@@ -449,11 +462,16 @@ SlipPlan plan_slip(const Settings& settings, const Preset& preset, double beyond
     plan.forced = plan.kept + direction * static_cast<int>(std::lround(codes));
     if (plan.forced < 0 || plan.forced > 15) throw std::runtime_error("the forced code " + std::to_string(plan.forced) + " lies outside the trim range");
 
-    // its edge, bracketed from its free running to forced_reach past the kept code's frequency
-    const double outer = target * (1.0 + side * forced_reach) / session.free_running(plan.forced) - 1.0;
-    plan.forced_edge = session.edge(plan.forced, side, outer, forced_halvings);
-    const double edge = plan.forced_edge.free_running * (1.0 + plan.forced_edge.unlocked);
-    plan.drive.frequency = edge * (1.0 + side * beyond);
+    // its hold edge, bracketed forced_reach about the kept code's frequency; offsets from it
+    const int before = session.trials();
+    auto held = [&](double offset) { return session.holds(plan.kept, plan.forced, target * (1.0 + offset)); };
+    const double inner = -side * forced_reach;
+    if (!held(inner)) throw std::runtime_error("the forced code does not hold lock at " + number(inner * 100.0) + " % from the kept code");
+    const auto edge = search_edge(held, inner, side * forced_reach, forced_halvings);
+    plan.forced_edge = {plan.forced, target, edge.locked, edge.unlocked, session.trials() - before};
+    note("code " + std::to_string(plan.forced) + (side < 0 ? " lower" : " upper") + " hold edge between " +
+         number(target * (1.0 + edge.locked) * 1e-9) + " and " + number(target * (1.0 + edge.unlocked) * 1e-9) + " GHz");
+    plan.drive.frequency = target * (1.0 + edge.unlocked) * (1.0 + side * beyond);
     if (!session.locks(plan.kept, plan.drive.frequency)) throw std::runtime_error("the kept code does not lock at the drive");
     plan.trials = session.trials();
     plan.cpu_seconds = session.finish();

@@ -72,7 +72,8 @@ struct SlipDrive {
 };
 
 // Locking edges found on the ILFD with its loop loads and the checker; offsets are f / f_free - 1
-// of the code's free-running frequency on the drive's side.
+// of a free-running frequency on the drive's side: the code's own for a kept code's edge, the
+// kept code's for the forced code's hold edge.
 struct SlipEdge {
     int code = 0;
     double free_running = 0.0;  // Hz, drive side
@@ -96,9 +97,11 @@ struct SlipPlan {
 // The kept code is the preset's. The free-running frequencies of the kept code and of a code five
 // away give the trim law's step; the forced code is the one whose edge facing the kept code,
 // taken 3.5 % from its free running, puts the drive, beyond it, nearest the kept code's
-// free-running frequency. Its edge is then bracketed from its free running to 2 % past the kept
-// code's frequency and halved, and the drive placed beyond its unlocked bound must lock the kept
-// code. Codes above the kept one (lower edges) come first.
+// free-running frequency. Its hold edge is then bracketed 2 % either side of the kept code's
+// frequency and halved: each trial locks the kept code at the trial's drive, then switches to the
+// forced code with the drive untouched, as the forced run does. The drive placed beyond the
+// nearest frequency that did not hold must lock the kept code. Codes above the kept one (lower
+// edges) come first.
 SlipPlan plan_slip(const Settings& settings, const Preset& preset, double beyond);
 
 // Both locking edges of the preset's kept code, for the never-flag runs.

@@ -68,7 +68,6 @@ Arguments parse(const std::vector<std::string>& words) {
 void print_edge(const std::string& name, const SlipEdge& edge) {
     figure(name + "_locked_ghz", edge.free_running * (1.0 + edge.locked) * 1e-9);
     figure(name + "_unlocked_ghz", edge.free_running * (1.0 + edge.unlocked) * 1e-9);
-    figure(name + "_pct", edge.unlocked * 100.0);
 }
 
 int run(const std::vector<std::string>& words) {

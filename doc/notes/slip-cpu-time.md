@@ -14,7 +14,8 @@ apart takes the logic through its writes and most of ACQUIRE's lock window, whic
 300 ns from each forced run; the forced code is chosen from two free-running probes and a nominal
 3.5 % edge, so only its own edge is searched (9 trials); and both decks use KLU.
 
-The bench still took 1671 to 3542 CPU-seconds a corner on that extraction (design note "Slip
-bench: forced ILFD code to the slip flag", section 5), two to four times the budget. A first run
-on the project's merged extraction (34 transistors) at ss took 68 s for the preset search and
-100 s for the edge search, against 261 s and 491 s on Magic's netlist.
+The bench still took 1671 to 3542 CPU-seconds a corner on that extraction, two to four times the
+budget. The configuration now simulates the project's merged extraction (34 transistors, every
+capacitor of Magic's kept), on which the same ss case took 68 s for the preset search and 100 s
+for the edge search against 261 s and 491 s, and the whole bench, with the hold-edge search of 17
+trials, 754 s at ss (design note "Slip bench: forced ILFD code to the slip flag", section 5).

@@ -15,8 +15,10 @@ lock farther out than it acquires. At tt (code 11 to 6, upper edge) and ff (code
 edge) the drive 0.5 % beyond the acquisition edge was also beyond the hold edge, and both flagged
 at the first window's end (1.28 µs).
 
-Fix, not yet made: search the forced code's edge as the forced run reaches it. Lock the kept code
-at a trial drive frequency (a jump there is harmless, deep inside the kept code's range), switch
-the code to the forced one with the drive untouched, and judge lock after the trim settles; bisect
-the drive frequency on that outcome. Each trial then takes about 100 ns of simulated time instead
-of 50 ns.
+Fix: the bench now searches the forced code's edge as the forced run reaches it. Each trial
+locks the kept code at the trial's drive frequency (a jump there is harmless, deep inside the
+kept code's range), switches the code to the forced one with the drive untouched, and judges lock
+after the trim settles; the drive frequency is bisected on that outcome. A trial takes about
+twice as long, and the edge search 17 trials instead of 9. On the project's merged extraction at
+ss, code 13 after code 9 held lock down to 3.20863 GHz and lost it at 3.20763 GHz, against
+3.21048 and 3.20904 GHz for the pull-in edge of the first version on the same netlist.

@@ -15,9 +15,10 @@ never_flags). The target fails on a flag or a failed run.
 
 ## 2. Results
 
-The never-flag runs have not been made at any corner. On Magic's extraction of the ILFD, finger by
-finger, each corner needs about an hour of CPU (16 lock trials and two forced runs of 1.4 µs);
-the two cores of this work went to the forced runs of row slip. The edges that those runs would
+The never-flag runs have not been made at any corner: the two cores of this work went to the
+forced runs of row slip. On the merged extraction of the ILFD a corner needs an estimated 20
+CPU-minutes (about 16 lock trials and two runs of 1.4 µs, from the times of the forced runs), on
+Magic's extraction finger by finger about an hour. The edges that those runs would
 use are also acquisition edges (design note "Slip bench: a locked ILFD holds lock past the edge
 that the search finds"); a locked ILFD holds lock somewhat beyond them, so a run at such an edge
 tests a point inside the range, not at its end.

@@ -15,6 +15,7 @@
 #include "characterise_measure.hpp"
 #include "deck.hpp"
 #include "measure.hpp"
+#include "model/plant.hpp"
 #include "netlist.hpp"
 #include "spice.hpp"
 #include "waveform.hpp"
@@ -47,7 +48,8 @@ constexpr double kick_guard = 2 * kick_edge + kick_flat + 5e-12;  // the kick, a
 constexpr double linearity_limit = 0.05;  // of the largest sensitivity
 
 constexpr int bias_phases = 16;
-constexpr double flicker_frequency = 1e5;  // Hz, MOS 1/f read here and scaled as 1/f
+constexpr double tuning_white_frequency = 1e5;  // Hz, the vtune thermal density read here as before
+constexpr double summary_frequency = 1e6;       // Hz, the groups' flicker constants and dco_flicker_fm
 
 // ILFD injection input and its dummy as capacitors, since the ILFD itself would double the run's
 // time: 0.116 pF a side at the fundamental at tt (note "DCO: ILFD injection loaded one tank side")
@@ -374,7 +376,7 @@ std::string noise_group(const std::string& device) {
 // Both runs
 // ---------------------------------------------------------------------------------------------
 
-DcoNoise measure_dco_noise(const Settings& settings, const Tables& tables, int band, CharacteriseReport& report) {
+DcoNoise measure_dco_noise(const Settings& settings, Tables& tables, int band, CharacteriseReport& report) {
     // fine law around mid code, for the tuning gain
     double frequency_low = 0.0;
     double frequency_high = 0.0;
@@ -415,7 +417,9 @@ DcoNoise measure_dco_noise(const Settings& settings, const Tables& tables, int b
     const double charge_swing = kicks.swing / (two_pi * kicks.frequency * two_pi * kicks.frequency * inductance);
 
     std::map<std::string, double> white;     // device: cycle mean of weighted density, (rad/s)^2/Hz
-    std::map<std::string, double> flicker;   // device: cycle mean of weighted 1/f amplitude
+    // flicker at the frequencies of the model's relaxation processes, since the tail filter bends the 1/f
+    const auto frequencies = flicker_frequencies();
+    std::vector<std::map<std::string, double>> flicker(frequencies.size());  // device: cycle mean of weighted 1/f amplitude
     for (const auto& bias : kicks.bias) {
         session.command("alter vhold_tp dc = " + number(bias.tp));
         session.command("alter vhold_tn dc = " + number(bias.tn));
@@ -431,8 +435,12 @@ DcoNoise measure_dco_noise(const Settings& settings, const Tables& tables, int b
         for (int node = 0; node < 3; ++node) {
             set_gains(session, node == 0, node == 1, node == 2);
             const double weight = node == 0 ? tank_tp : node == 1 ? tank_tn : tail;
-            for (const auto& [device, noise] : noise_at(session, "v(sense)", flicker_frequency)) flicker[device] += weight * noise.flicker / bias_phases;
-            ++runs;
+            for (std::size_t point = 0; point < frequencies.size(); ++point) {
+                for (const auto& [device, noise] : noise_at(session, "v(sense)", frequencies[point])) {
+                    flicker[point][device] += weight * noise.flicker / bias_phases;
+                }
+                ++runs;
+            }
         }
     }
 
@@ -441,29 +449,65 @@ DcoNoise measure_dco_noise(const Settings& settings, const Tables& tables, int b
     session.command("alter vhold_tp dc = " + number(first.tp));
     session.command("alter vhold_tn dc = " + number(first.tn));
     session.command("alter vhold_ct dc = " + number(first.ct));
-    const auto tuning = noise_at(session, "v(vtune)", flicker_frequency);
-    ++runs;
+    std::vector<std::map<std::string, DeviceNoise>> tuning;
+    for (double frequency : frequencies) {
+        tuning.push_back(noise_at(session, "v(vtune)", frequency));
+        ++runs;
+    }
     record(report, "DCO noise points", runs, session.finish());
 
-    // groups
+    // groups: white from the carrier and vtune at 100 kHz, flicker at every process frequency
+    auto point_at = [&](double wanted) {
+        const auto found = std::find_if(frequencies.begin(), frequencies.end(), [&](double frequency) { return std::fabs(frequency / wanted - 1.0) < 1e-9; });
+        if (found == frequencies.end()) throw std::runtime_error("DCO noise: no relaxation process at " + number(wanted) + " Hz");
+        return static_cast<std::size_t>(found - frequencies.begin());
+    };
+    const auto summary_point = point_at(summary_frequency);
     std::map<std::string, NoiseGroup> groups;
-    for (const char* name : {"tail", "bias", "pair", "varactors", "bank", "coil", "dac", "loads", "other"}) groups[name].name = name;
+    for (const char* name : {"tail", "bias", "pair", "varactors", "bank", "coil", "dac", "loads", "other"}) {
+        groups[name].name = name;
+        groups[name].flicker.assign(frequencies.size(), 0.0);
+    }
     for (const auto& [device, density] : white) groups[noise_group(device)].tank.white += white_from_weighted(density);
-    for (const auto& [device, amplitude] : flicker) groups[noise_group(device)].tank.flicker += flicker_from_weighted(amplitude, flicker_frequency);
-    for (const auto& [device, noise] : tuning) {
-        auto& group = groups[noise_group(device)];
+    for (const auto& [device, noise] : tuning[point_at(tuning_white_frequency)]) {
         const double thermal = std::sqrt(std::max(0.0, noise.total * noise.total - noise.flicker * noise.flicker));
-        group.tuning.white += white_from_tuning(gain, thermal);
-        group.tuning.flicker += flicker_from_tuning(gain, noise.flicker, flicker_frequency);
+        groups[noise_group(device)].tuning.white += white_from_tuning(gain, thermal);
+    }
+    for (std::size_t point = 0; point < frequencies.size(); ++point) {
+        for (const auto& [device, amplitude] : flicker[point]) {
+            groups[noise_group(device)].flicker[point] += flicker_from_weighted(amplitude, frequencies[point]);
+        }
+        for (const auto& [device, noise] : tuning[point]) {
+            groups[noise_group(device)].flicker[point] += flicker_from_tuning(gain, noise.flicker, frequencies[point]);
+        }
     }
     DcoNoise result;
+    std::vector<double> dco_flicker(frequencies.size(), 0.0);
     for (const char* name : {"tail", "bias", "pair", "varactors", "bank", "coil", "dac", "loads", "other"}) {
-        const auto& group = groups[name];
+        auto& group = groups[name];
+        const bool dac = std::string(name) == "dac";
+        group.tank.flicker = group.flicker[summary_point];
         result.groups.push_back(group);
-        FmNoise& target = std::string(name) == "dac" ? result.dac : result.dco;
+        FmNoise& target = dac ? result.dac : result.dco;
         target.white += group.tank.white + group.tuning.white;
-        target.flicker += group.tank.flicker + group.tuning.flicker;
+        target.flicker += group.tank.flicker;
+        if (!dac) {
+            for (std::size_t point = 0; point < frequencies.size(); ++point) dco_flicker[point] += group.flicker[point];
+        }
     }
+    tables.dco_flicker.clear();
+    for (std::size_t point = 0; point < frequencies.size(); ++point) tables.dco_flicker.push_back({frequencies[point], dco_flicker[point]});
+
+    std::ostringstream spectrum;
+    spectrum << "flicker constant (Hz^2) at";
+    for (double frequency : frequencies) spectrum << " " << number(frequency);
+    spectrum << " Hz:";
+    for (const auto& group : result.groups) {
+        spectrum << " " << group.name;
+        for (double value : group.flicker) spectrum << " " << number(value);
+        spectrum << ";";
+    }
+    note(spectrum.str());
 
     // sensitivities normalised by the charge swing, as Hajimiri and Lee write them
     std::ostringstream table;

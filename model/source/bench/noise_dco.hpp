@@ -31,10 +31,13 @@ std::map<std::string, DeviceNoise> device_noise(const std::string& output);
 std::string noise_group(const std::string& device);
 
 // Phase noise of each source group: through the tank (impulse sensitivity) and through vtune.
+// The flicker constants of both paths are in flicker, one a relaxation process of the model's
+// flicker generator; tank.flicker holds their sum at 1 MHz and tuning.flicker stays 0.
 struct NoiseGroup {
     std::string name;
     FmNoise tank;
     FmNoise tuning;
+    std::vector<double> flicker;  // Hz^2, at flicker_frequencies()
 };
 
 struct DcoNoise {
@@ -44,8 +47,9 @@ struct DcoNoise {
 };
 
 // Impulse sensitivity from charge kicks in one transient of the DCO at band and fine code 64, then
-// .noise at bias points along the cycle in a second process. Adds its runs and figures to the
-// report; throws on any failed run, kick or parse.
-DcoNoise measure_dco_noise(const Settings& settings, const Tables& tables, int band, CharacteriseReport& report);
+// .noise at bias points along the cycle in a second process. Writes the DCO's flicker spectrum
+// into tables.dco_flicker; the flicker constants in the result are those at 1 MHz. Adds its runs
+// and figures to the report; throws on any failed run, kick or parse.
+DcoNoise measure_dco_noise(const Settings& settings, Tables& tables, int band, CharacteriseReport& report);
 
 }  // namespace tubil

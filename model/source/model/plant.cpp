@@ -153,6 +153,27 @@ double adler_beat(double dco_frequency, const IlfdPoint& point) {
 }
 
 // ---------------------------------------------------------------------------------------------
+// Flicker generator
+// ---------------------------------------------------------------------------------------------
+
+std::vector<double> flicker_frequencies() {
+    std::vector<double> frequencies;
+    for (int pole = 0; pole < flicker_poles; ++pole) {
+        frequencies.push_back(flicker_lowest * std::pow(10.0, static_cast<double>(pole) / flicker_per_decade));
+    }
+    return frequencies;
+}
+
+std::vector<double> flicker_variances(const Tables& tables, bool dco, bool dac) {
+    std::vector<double> variances;
+    for (double frequency : flicker_frequencies()) {
+        const double flicker = (dco ? dco_flicker_at(tables, frequency) : 0.0) + (dac ? tables.dac_flicker_fm : 0.0);
+        variances.push_back(2.0 * flicker * std::log(10.0) / flicker_per_decade);
+    }
+    return variances;
+}
+
+// ---------------------------------------------------------------------------------------------
 // Plant
 // ---------------------------------------------------------------------------------------------
 
@@ -177,26 +198,31 @@ Plant::Plant(const Tables& tables, std::uint64_t seed)
     for (const double value : {tables.dco_white_fm, tables.dco_flicker_fm, tables.dac_white_fm, tables.dac_flicker_fm}) {
         if (!(value >= 0.0)) throw std::runtime_error("tables: DCO and DAC noise must not be negative");
     }
+    for (const auto& point : tables.dco_flicker) {
+        if (!(point.flicker >= 0.0)) throw std::runtime_error("tables: DCO flicker spectrum must not be negative");
+    }
     update_noise();
 }
 
 // White FM: phase variance in DCO cycles grows by L(df) df^2 a second. Flicker FM: each pole's
 // frequency has a one-sided density 4 s^2 tau / (1 + (2 pi f tau)^2); at p poles a decade and
 // equal variances s^2 they add to s^2 p / (ln 10 f), set to the 2 L(df) df^3 / f that gives
-// L(df) = flicker / df^3.
+// L(df) = flicker / df^3. A measured spectrum sets each pole's variance from the flicker constant
+// at its own frequency.
 void Plant::update_noise() {
     diffusion_ = (noise_.dco_thermal ? tables_.dco_white_fm : 0.0) + (noise_.dac ? tables_.dac_white_fm : 0.0);
-    const double flicker = (noise_.dco_flicker ? tables_.dco_flicker_fm : 0.0) + (noise_.dac ? tables_.dac_flicker_fm : 0.0);
     flicker_.clear();
     flicker_offset_ = 0.0;
-    if (!(flicker > 0.0)) return;
-    const double variance = 2.0 * flicker * std::log(10.0) / flicker_per_decade;
-    for (int pole = 0; pole < flicker_poles; ++pole) {
-        const double corner = flicker_lowest * std::pow(10.0, static_cast<double>(pole) / flicker_per_decade);
+    const auto frequencies = flicker_frequencies();
+    const auto variances = flicker_variances(tables_, noise_.dco_flicker, noise_.dac);
+    double largest = 0.0;
+    for (double variance : variances) largest = std::max(largest, variance);
+    if (!(largest > 0.0)) return;
+    for (std::size_t pole = 0; pole < frequencies.size(); ++pole) {
         Relaxation relaxation;
-        relaxation.decay = std::exp(-two_pi * corner * flicker_update);
-        relaxation.spread = std::sqrt(variance * (1.0 - relaxation.decay * relaxation.decay));
-        relaxation.state = std::sqrt(variance) * normal_(flicker_random_);
+        relaxation.decay = std::exp(-two_pi * frequencies[pole] * flicker_update);
+        relaxation.spread = std::sqrt(variances[pole] * (1.0 - relaxation.decay * relaxation.decay));
+        relaxation.state = std::sqrt(variances[pole]) * normal_(flicker_random_);
         flicker_offset_ += relaxation.state;
         flicker_.push_back(relaxation);
     }

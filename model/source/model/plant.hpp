@@ -36,6 +36,13 @@ double adler_beat(double dco_frequency, const IlfdPoint& point);
 
 // DCO, ILFD, dividers, detector and checker between the logic's events. Time is in seconds
 // and phases in DCO cycles.
+// Frequencies (Hz) of the flicker generator's relaxation processes, two a decade from 1 kHz.
+std::vector<double> flicker_frequencies();
+
+// Variance (Hz^2) of each relaxation process: 2 F ln 10 / 2, F the flicker constant at the
+// process's own frequency, the DCO's (dco_flicker_at) and the DAC's 1/f added as chosen.
+std::vector<double> flicker_variances(const Tables& tables, bool dco, bool dac);
+
 class Plant {
 public:
     Plant(const Tables& tables, std::uint64_t seed);

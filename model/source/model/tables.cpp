@@ -94,6 +94,7 @@ std::string tables_text(const Tables& tables) {
     for (const auto& point : tables.ilfd) {
         text << "ilfd " << point.code << " " << point.free_running << " " << point.lock_low << " " << point.lock_high << "\n";
     }
+    for (const auto& point : tables.dco_flicker) text << "dco_flicker " << point.frequency << " " << point.flicker << "\n";
     return text.str();
 }
 
@@ -156,6 +157,14 @@ Tables parse_tables(const std::string& text, const std::string& origin) {
             }
             if (!ilfd_codes.insert(point.code).second) throw std::runtime_error(where + ": repeated ilfd row");
             tables.ilfd.push_back(point);
+        } else if (row[0] == "dco_flicker") {
+            if (row.size() != 3) throw std::runtime_error(where + ": a dco_flicker row is HZ HZ2");
+            FlickerPoint point{number(row[1], where), number(row[2], where)};
+            if (!(point.frequency > 0.0) || point.flicker < 0.0) throw std::runtime_error(where + ": dco_flicker row out of range");
+            if (!tables.dco_flicker.empty() && !(point.frequency > tables.dco_flicker.back().frequency)) {
+                throw std::runtime_error(where + ": dco_flicker rows must rise in frequency");
+            }
+            tables.dco_flicker.push_back(point);
         } else {
             throw std::runtime_error(where + ": unknown line '" + line + "'");
         }
@@ -175,6 +184,23 @@ Tables parse_tables(const std::string& text, const std::string& origin) {
     }
     if (!missing.empty()) throw std::runtime_error(origin + ": missing" + missing);
     return tables;
+}
+
+double dco_flicker_at(const Tables& tables, double frequency) {
+    const auto& rows = tables.dco_flicker;
+    if (rows.empty()) return tables.dco_flicker_fm;
+    // a hair of slack for frequencies written with 12 digits
+    const double slack = 1e-9;
+    if (!(frequency >= rows.front().frequency * (1.0 - slack) && frequency <= rows.back().frequency * (1.0 + slack))) {
+        throw std::runtime_error("dco_flicker: no row around " + std::to_string(frequency) + " Hz");
+    }
+    if (frequency <= rows.front().frequency) return rows.front().flicker;
+    for (std::size_t index = 1; index < rows.size(); ++index) {
+        if (frequency > rows[index].frequency) continue;
+        const double share = std::log(frequency / rows[index - 1].frequency) / std::log(rows[index].frequency / rows[index - 1].frequency);
+        return rows[index - 1].flicker + share * (rows[index].flicker - rows[index - 1].flicker);
+    }
+    return rows.back().flicker;
 }
 
 }  // namespace tubil

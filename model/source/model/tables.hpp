@@ -25,6 +25,12 @@ struct IlfdPoint {
     double lock_high = 0.0;     // Hz, highest DCO frequency that it follows
 };
 
+// Flicker FM constant measured at one offset: the same at every offset for a pure 1/f spectrum.
+struct FlickerPoint {
+    double frequency = 0.0;  // Hz
+    double flicker = 0.0;    // Hz^2, L(df) df^3 at frequency
+};
+
 struct Tables {
     std::string corner;        // tt, ss, ff or a made-up name for a test case
     std::string origin;        // run that measured them, or "written by hand for a test"
@@ -34,7 +40,8 @@ struct Tables {
     double dco_tank_q = 0.0;             // loaded tank Q
     double dco_tail_current = 0.0;       // A
     double dco_white_fm = 0.0;           // Hz, L(df) df^2 of the DCO's own white sources
-    double dco_flicker_fm = 0.0;         // Hz^2, L(df) df^3 of its flicker sources
+    double dco_flicker_fm = 0.0;         // Hz^2, L(df) df^3 of its flicker sources; at 1 MHz where rows exist
+    std::vector<FlickerPoint> dco_flicker;  // measured spectrum of the same, rising; empty: 1/f from dco_flicker_fm
     double dac_white_fm = 0.0;           // Hz, the DAC's noise through vtune, as above
     double dac_flicker_fm = 0.0;         // Hz^2
     double slip_enable_shift = 0.0;      // Hz, DCO move when slip_div2 switches on
@@ -55,9 +62,14 @@ struct Tables {
     double dac_delay = 0.0;              // s, logic fine-code update to the DCO's new frequency
 };
 
-// Text form: "name = value" lines and "dco BAND FINE HZ" and "ilfd CODE FREE LOW HIGH" rows, '#'
-// comments. Reading throws on a missing, repeated, garbled or unknown line, naming it.
+// Text form: "name = value" lines and "dco BAND FINE HZ", "ilfd CODE FREE LOW HIGH" and
+// "dco_flicker HZ HZ2" rows, '#' comments. Reading throws on a missing, repeated, garbled or unknown
+// line, naming it, and on dco_flicker rows out of order.
 std::string tables_text(const Tables& tables);
 Tables parse_tables(const std::string& text, const std::string& origin);
+
+// DCO flicker constant (Hz^2) at frequency: linear in log frequency between the dco_flicker rows,
+// dco_flicker_fm where there are none. Throws outside the rows.
+double dco_flicker_at(const Tables& tables, double frequency);
 
 }  // namespace tubil

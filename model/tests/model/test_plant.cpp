@@ -382,6 +382,51 @@ TEST_CASE("plant: flicker FM gives L(f) = flicker / f^3, the DAC's adds, off giv
     check::near(density_ratio(quiet, 0.0, 4e5, 300e3), 0.0, 1e-6, "flicker and DAC off");
 }
 
+TEST_CASE("plant: a 1/f spectrum gives the equal weights of dco_flicker_fm, the DAC's adds") {
+    Tables tables = test_tables();
+    tables.dco_flicker_fm = 2e6;
+    const auto frequencies = flicker_frequencies();
+    check::that(frequencies.size() == 10, "ten processes");
+    check::near(frequencies.front(), 1e3, 1e-6, "lowest process");
+    check::near(frequencies.back(), 3.16227766e7, 1.0, "highest process");
+    const auto scalar = flicker_variances(tables, true, false);
+    for (double variance : scalar) check::near(variance, 2e6 * std::log(10.0), 1e-3, "equal weight of dco_flicker_fm");
+    tables.dco_flicker_fm = 7e6;  // read by no process once rows exist
+    for (double frequency : frequencies) tables.dco_flicker.push_back({frequency, 2e6});
+    const auto rows = flicker_variances(tables, true, false);
+    for (std::size_t k = 0; k < rows.size(); ++k) check::near(rows[k], scalar[k], 1e-3, "1/f rows as the scalar");
+    tables.dac_flicker_fm = 1e6;
+    for (double variance : flicker_variances(tables, true, true)) check::near(variance, 3e6 * std::log(10.0), 1e-3, "DAC adds");
+    for (double variance : flicker_variances(tables, false, false)) check::near(variance, 0.0, 1e-12, "both off");
+}
+
+TEST_CASE("plant: a single-pole-filtered 1/f spectrum gives weights falling as 1/(1 + (f/fc)^2)") {
+    Tables tables = test_tables();
+    const double corner = 40e3;
+    for (double frequency : flicker_frequencies()) tables.dco_flicker.push_back({frequency, 2e6 / (1.0 + std::pow(frequency / corner, 2))});
+    const auto frequencies = flicker_frequencies();
+    const auto variances = flicker_variances(tables, true, false);
+    for (std::size_t k = 0; k < variances.size(); ++k) {
+        const double expected = 1.0 / (1.0 + std::pow(frequencies[k] / corner, 2));
+        check::near(variances[k] / (2e6 * std::log(10.0)), expected, 1e-6 * expected, "weight at " + std::to_string(frequencies[k]));
+    }
+    check::that(variances.front() > 600.0 * variances[6], "28 dB down at 1 MHz");
+    // density against the processes' own sum, which falls only as 1/f^2 past the corner: 0.282 and
+    // 0.038 of the 1/f line at 100 kHz and 1 MHz, where the filter gives 0.138 and 0.0016
+    tables.dco_white_fm = 0.0;
+    const auto wander = free_running_frequency(tables, {false, true, false, false, false});
+    check::near(density_ratio(wander, 0.0, 2e6, 100e3) / 0.2823, 1.0, 0.3, "at 100 kHz");
+    check::near(density_ratio(wander, 0.0, 2e6, 1e6) / 0.0381, 1.0, 0.3, "at 1 MHz");
+}
+
+TEST_CASE("plant: a spectrum that stops short of the processes fails") {
+    Tables tables = test_tables();
+    tables.dco_flicker = {{1e3, 2e6}, {1e6, 2e6}};
+    check::throws([&] { Plant plant(tables, 1); }, "rows end under 31.6 MHz");
+    tables.dco_flicker = {{1e3, 2e6}, {3.2e7, -1.0}};
+    check::throws([&] { Plant plant(tables, 1); }, "negative row");
+}
+
 TEST_CASE("plant: negative DCO noise in the tables fails") {
     Tables tables = test_tables();
     tables.dco_flicker_fm = -1.0;

@@ -1,6 +1,7 @@
 // ==============================================================================================
 // test_tables.cpp                               Tests of the model tables' text form
 // ==============================================================================================
+#include <cmath>
 #include <fstream>
 #include <sstream>
 
@@ -79,4 +80,29 @@ TEST_CASE("tables: a garbled line fails") {
 TEST_CASE("tables: an unknown line fails") {
     check::throws([] { parse_tables(typical() + "dco_gain = 3\n", "t"); }, "unknown name");
     check::throws([] { parse_tables(typical() + "vco 1 2 3\n", "t"); }, "unknown row");
+}
+
+TEST_CASE("tables: dco_flicker rows read back, lie between rows, and fall back to dco_flicker_fm") {
+    auto tables = parse_tables(typical(), "tt");
+    tables.dco_flicker_fm = 5e6;
+    check::near(dco_flicker_at(tables, 3e5), 5e6, 1e-6, "no rows: the 1/f constant");
+    tables.dco_flicker = {{1e3, 8e6}, {1e4, 2e6}, {1e5, 4e6}};
+    const auto again = parse_tables(tables_text(tables), "written");
+    check::that(again.dco_flicker.size() == 3, "row count");
+    check::near(again.dco_flicker[1].flicker, 2e6, 1e-6, "second row");
+    check::near(dco_flicker_at(again, 1e4), 2e6, 1e-6, "at a row");
+    check::near(dco_flicker_at(again, std::sqrt(10.0) * 1e3), 5e6, 1e-3, "falling, halfway in log frequency");
+    check::near(dco_flicker_at(again, std::sqrt(10.0) * 1e4), 3e6, 1e-3, "rising, halfway in log frequency");
+    check::throws([&] { dco_flicker_at(again, 900.0); }, "under the rows");
+    check::throws([&] { dco_flicker_at(again, 2e5); }, "over the rows");
+}
+
+TEST_CASE("tables: a garbled, short or unordered dco_flicker row fails") {
+    check::throws([] { parse_tables(typical() + "dco_flicker 1e3 2e6x\n", "t"); }, "garbled value");
+    check::throws([] { parse_tables(typical() + "dco_flicker 1e3\n", "t"); }, "short row");
+    check::throws([] { parse_tables(typical() + "dco_flicker 1e3 2e6 3\n", "t"); }, "long row");
+    check::throws([] { parse_tables(typical() + "dco_flicker 1e3 -2e6\n", "t"); }, "negative constant");
+    check::throws([] { parse_tables(typical() + "dco_flicker 0 2e6\n", "t"); }, "zero frequency");
+    check::throws([] { parse_tables(typical() + "dco_flicker 1e4 2e6\ndco_flicker 1e3 2e6\n", "t"); }, "falling frequency");
+    check::throws([] { parse_tables(typical() + "dco_flicker 1e4 2e6\ndco_flicker 1e4 3e6\n", "t"); }, "repeated frequency");
 }

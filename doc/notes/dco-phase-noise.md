@@ -29,18 +29,27 @@ from .noise and the transient gives only the sensitivity.
    alone with its three ends held at the supply. H sources weight each held current by that
    node's Γ(φ)/q_max and add them into one output, so that a device reaching several nodes adds
    coherently. At each phase one .noise point at the carrier gives each device's weighted white
-   density, whose cycle mean S gives white FM W = S/(8π²) (L = Γ_rms² i²/(2 q_max² Δω²)). Three
-   .noise points at 100 kHz, one held node at a time, give each MOS device's 1/f amplitude a(φ)
-   into that node; the cycle mean m of Σ Γ(φ) a(φ)/q_max gives flicker FM F = m² × 100 kHz/(8π²)
-   (Γ_dc upconversion, the 1/f density scaled as 1/f), with each device's 1/f taken to keep its
-   sign over the cycle. A .noise point of vtune at 100 kHz, times the tuning gain from vtune at
+   density, whose cycle mean S gives white FM W = S/(8π²) (L = Γ_rms² i²/(2 q_max² Δω²)). At
+   each of the ten frequencies f_k of the loop model's relaxation processes (two a decade from
+   1 kHz to 31.6 MHz), three .noise points, one held node at a time, give each MOS device's 1/f
+   amplitude a(φ, f_k) into that node; the cycle mean m_k of Σ Γ(φ) a(φ, f_k)/q_max gives the
+   flicker constant F(f_k) = m_k² f_k/(8π²) (Γ_dc upconversion), with each device's 1/f taken to
+   keep its sign over the cycle. F(f_k) is the same at every f_k for a 1/f density, and falls as
+   1/(1 + (f/f_c)²) behind a single pole such as the tail filter (note "DCO: tail filter against
+   the bias's 1/f noise"). A .noise point of vtune at each f_k, times the tuning gain from vtune at
    fine 48 and 80 against the table's frequencies, adds each device's FM through the varactors:
-   W += K² v²/2 for the white part, F += K² v² × 100 kHz/2 for the 1/f part. Devices are grouped
-   by instance: tail (dco_core), bias, pair, varactors (with the fixed MOS capacitors), bank,
-   coil, DAC, loads (slip_div2 and outbuf) and other.
-3. Loop model. The tables carry dco_white_fm and dco_flicker_fm (every group but the DAC) and
-   dac_white_fm and dac_flicker_fm. The plant adds white FM as before and flicker FM as ten
-   relaxation processes, two a decade from 1 kHz to 31.6 MHz, updated every 2.5 ns. At each
+   W += K² v²/2 for the white part (at 100 kHz, as before), F(f_k) += K² v² f_k/2 for the 1/f part. Each
+   frequency is its own single-point .noise, since the device lines are read from a single
+   point's summary; 16 phases take 496 of them and 10 for vtune. Devices are grouped by
+   instance: tail (dco_core), bias, pair, varactors (with the fixed MOS capacitors), bank, coil,
+   DAC, loads (slip_div2 and outbuf) and other.
+3. Loop model. The tables carry dco_white_fm and the rows "dco_flicker HZ HZ2", F(f_k) of every
+   group but the DAC, with dco_flicker_fm their value at 1 MHz (read by no model), and
+   dac_white_fm and dac_flicker_fm, the DAC's flicker a 1/f constant at 1 MHz. The plant adds
+   white FM as before and flicker FM as ten relaxation processes at the f_k, updated every
+   2.5 ns; each process takes the variance 2 F(f_k) ln 10 / 2 from the row at its own frequency
+   (linear in log frequency between rows, a failure outside them), and without rows every process
+   takes dco_flicker_fm, the equal weights of a 1/f spectrum. At each
    reference frequency a noisy run in the tracking gear records 65536 reference cycles after
    2048 of settling; the DCO's phase at each reference edge and half a period later gives the
    output time error at twice the reference rate, so 50 MHz lies below its Nyquist frequency
@@ -146,9 +155,63 @@ model/tests/bench/test_noise_dco.cpp: ngspice's device noise lines (totals, 1/f 
 that misses the spectrum, no spectrum, a garbled value), the groups, and phase_noise.dat.
 model/tests/model/test_measures.cpp: the one-sided density of white samples (flat level, the
 same power as band_rms, half the band). model/tests/model/test_plant.cpp: the plant's white
-and flicker FM against their densities from the frequency record, the DAC's adding, and off.
+and flicker FM against their densities from the frequency record, the DAC's adding, and off; a
+1/f spectrum in rows gives the equal weights of dco_flicker_fm; a 1/f behind a 40 kHz pole gives
+weights falling as 1/(1 + (f/40 kHz)²) and a density at 100 kHz and 1 MHz within 30 % of the
+processes' sum; rows that end under 31.6 MHz or hold a negative value fail.
+model/tests/model/test_tables.cpp: dco_flicker rows written and read back, values between rows
+and outside them, and garbled, short, long, negative, zero-frequency, falling and repeated rows
+that must fail.
 
-## 7. Open
+## 7. Flicker spectrum at ss
+
+Bench model ran once at ss with the spectrum (`signoff sim scratch/h16.toml model --corner ss`,
+commit 6cb8b01, schematic netlists with the extracted ILFD and the tail filter of fbda332). The
+DCO noise points took 508 .noise points and 35.1 CPU-seconds; the DCO run took 199.9 and the kicks
+48.8. The run then failed on the kicks' linearity, 24.3 % of Γ's peak (note "DCO kicks:
+linearity fails at ss with the tail filter"), so it wrote no tables and measured no row. The
+flicker constants it printed before the failure are listed below, in Hz²; F is the same at every
+offset for a 1/f density.
+
+| Offset | bias | tail | pair | DCO total (no DAC) |
+|---|---:|---:|---:|---:|
+| 1 kHz | 1.23e8 | 8.96e4 | 2.03e5 | 1.23e8 |
+| 3.16 kHz | 1.41e8 | 8.88e4 | 1.61e5 | 1.41e8 |
+| 10 kHz | 1.36e8 | 8.23e4 | 1.28e5 | 1.36e8 |
+| 31.6 kHz | 5.81e7 | 6.29e4 | 1.02e5 | 5.82e7 |
+| 100 kHz | 9.29e6 | 5.34e4 | 8.06e4 | 9.43e6 |
+| 316 kHz | 1.14e6 | 5.21e4 | 6.41e4 | 1.25e6 |
+| 1 MHz | 1.32e5 | 5.20e4 | 5.09e4 | 2.35e5 |
+| 3.16 MHz | 1.25e4 | 5.19e4 | 4.04e4 | 1.05e5 |
+| 10 MHz | 562 | 5.19e4 | 3.21e4 | 8.46e4 |
+| 31.6 MHz | 18.9 | 5.19e4 | 2.55e4 | 7.75e4 |
+
+The bias's flicker at 1 MHz is −128.8 dBc/Hz measured at 1 MHz, against −110.3 dBc/Hz from the
+100 kHz point scaled as 1/f and −96.0 dBc/Hz before the tail filter (section 3). Under 10 kHz the
+bias still gives about 1.3e8 Hz², half of the 2.5e8 Hz² of section 3. The DAC's F stays near
+0.019 Hz² at every offset.
+
+With no tables from the bench, `tubil_model run` ran by hand (seed 1, 39 CPU-seconds) on the
+committed ss set tests/cases/model-tables-ss.txt (DCO and ILFD tables from before the tail
+filter) with section 3's white FM and DAC noise at ss and the dco_flicker rows above. Its rows
+are listed below; no case missed TRACK and lock.
+
+| Figure | Hand run, ss |
+|---|---:|
+| cold_start_us | 83.3 |
+| relock_us | 1.73 |
+| bw_mhz | 5.30 |
+| rj_ps (worst of 97.5, 100, 102.5 MHz) | 0.211 |
+| rj_dco_flicker_ps | 0.186 |
+| dj_pp_ps | 1.13 |
+
+## 8. Open
+
+- A relaxation process's density falls as 1/f² above its frequency, so past a pole in the
+  spectrum the processes' sum falls as 1/f², not 1/f³: with the tail filter's 40 kHz, their sum
+  is 0.28 and 0.038 of the 1/f line at 100 kHz and 1 MHz, against the filter's 0.14 and 0.0016
+  (−14 dB instead of −28 dB at 1 MHz). The sum was computed from the processes' weights and
+  measured in the plant's test. Following the spectrum above a pole needs a filtered generator.
 
 - The ILFD in the kick run is its injection input's capacitance, not the ILFD.
 - Flicker of a device that reaches two held nodes at low frequency is taken with one sign.

@@ -25,8 +25,9 @@ Hand runs at ss (the kick deck of that run folder with the same header, band 32,
 kick of 25 or 50 fC at 11.25 degrees after a rising crossing, read against a run without a kick
 over the next 80 crossings) gave the same sensitivity for both charges to 0.6 %: 0.80 ps of shift
 for 25 fC and 1.60 ps for 50 fC from the sixth crossing on. The DCO is linear there; the kick's
-phase relaxes by about 3 % over the first six crossings and not after. The same single kick with
-the filter's resistor cut to a few kilohm gave the same shift.
+phase relaxes by about 3 % over the first six crossings and not after. At band 0, kicks of 25,
+50 and 100 fC with the filter's resistor cut to a few kilohm gave shifts within 2 % of the
+filtered ones.
 
 In the bench's own run (spacing 24, settle 16, to rule out a relaxation tail) the pair at 11.25
 degrees still read 0.83 and 0.69 ps per 25 fC: the pair comes after sixteen kicks, whose shifts of

@@ -15,13 +15,26 @@ never_flags). The target fails on a flag or a failed run.
 
 ## 2. Results
 
-The never-flag runs have not been made at any corner: the two cores of this work went to the
-forced runs of row slip. On the merged extraction of the ILFD a corner needs an estimated 20
-CPU-minutes (about 16 lock trials and two runs of 1.4 µs, from the times of the forced runs), on
-Magic's extraction finger by finger about an hour. The edges that those runs would
-use are also acquisition edges (design note "Slip bench: a locked ILFD holds lock past the edge
-that the search finds"); a locked ILFD holds lock somewhat beyond them, so a run at such an edge
-tests a point inside the range, not at its end.
+`make slip-never-flag` was run once in a clean clone of commit 15ac605 with the tail filter of
+fbda332 (extracted ILFD with its fingers merged, every other block's schematic), at 05:38 to 06:12
+UTC; it ended with status 0 at every corner. Its figures are listed below.
+
+| Figure | tt | ss | ff |
+|---|---:|---:|---:|
+| Kept code | 9 | 9 | 8 |
+| Lower edge, last locked / first not locked (GHz) | 3.09247 / 3.09046 | 3.09478 / 3.09279 | 3.08060 / 3.07860 |
+| Upper edge, last locked / first not locked (GHz) | 3.32110 / 3.32310 | 3.29657 / 3.29857 | 3.31464 / 3.31664 |
+| Transitions in the window, lower / upper edge | 0 / 0 | 0 / 0 | 0 / 0 |
+| Mean filtered level, lower / upper edge (mV) | -169.8 / -159.3 | 122.0 / 176.6 | 174.7 / -114.3 |
+| Slip flag raised | no | no | no |
+| CPU time (s) | 1252 | 1348 | 1420 |
+
+No locked case raised the flag, and every level lies more than 100 mV from the comparator's
+threshold, against 12 mV of hysteresis. The level's sign differs between corners, since the
+ILFD's phase against slip_div2 moves with the corner; either sign is a steady decision. The edges
+are the ones that the search finds (acquisition edges); a locked ILFD holds lock somewhat beyond
+them (design note "Slip bench: a locked ILFD holds lock past the edge that the search finds"), so
+these runs test points just inside the range's ends.
 
 ## 3. Checker bench margin
 

@@ -118,7 +118,7 @@ MergedNetlist merge_fingers(const std::string& netlist, const std::string& subck
         if (!(width > 0.0) || fingers < 1) throw std::runtime_error("finger line without a width: '" + line + "'");
         std::ostringstream identity;
         for (std::size_t field = 1; field < 6; ++field) identity << fields[field] << " ";
-        identity << width << " " << fingers;
+        identity << width / fingers;  // w is the device's whole width, as the schematic writes it
         for (const auto& [key, value] : keys) identity << " " << key << "=" << value;
         const auto found = index_of.find(identity.str());
         if (found == index_of.end()) {
@@ -127,12 +127,12 @@ MergedNetlist merge_fingers(const std::string& netlist, const std::string& subck
             group.head = fields[0] + " " + fields[1] + " " + fields[2] + " " + fields[3] + " " + fields[4] + " " + fields[5];
             group.keys = keys;
             group.sums = sums;
-            group.width = width * fingers;
+            group.width = width;
             group.fingers = fingers;
             groups.push_back(group);
         } else {
             auto& group = groups[found->second];
-            group.width += width * fingers;
+            group.width += width;
             group.fingers += fingers;
             for (const auto& [key, value] : sums) group.sums[key] += value;
         }

@@ -231,6 +231,19 @@ TEST_CASE("merge fingers: parallel copies become one device, others stay") {
     check::that(merged.text.find("X2 a b a a sky130_fd_pr__nfet_01v8 w=1 l=0.5") != std::string::npos, "other subcircuit untouched");
 }
 
+TEST_CASE("merge fingers: a merged netlist merges to itself, whole widths add") {
+    const std::string netlist =
+        ".subckt ilfd vdd vss op\n"
+        "X1 vss op vss vss sky130_fd_pr__nfet_01v8 w=29.31 nf=3 l=0.5\n"
+        "X2 vss op vss vss sky130_fd_pr__nfet_01v8 w=9.77 nf=1 l=0.5\n"
+        ".ends\n";
+    const auto once = merge_fingers(netlist, "ilfd");
+    check::that(once.text.find("X1 vss op vss vss sky130_fd_pr__nfet_01v8 w=39.08 nf=4 l=0.5") != std::string::npos,
+                "a device of three fingers and one more finger give 39.08 um in four: " + once.text);
+    const auto twice = merge_fingers(once.text, "ilfd");
+    check::that(twice.text == once.text, "merging again changes nothing: " + twice.text);
+}
+
 TEST_CASE("merge fingers: a multiplier or a garbled value fails") {
     check::throws([] { merge_fingers(".subckt ilfd a\nX1 a a a a sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2\n.ends\n", "ilfd"); }, "multiplier");
     check::throws([] { merge_fingers(".subckt ilfd a\nX1 a a a a sky130_fd_pr__nfet_01v8 w=wide l=0.5\n.ends\n", "ilfd"); }, "garbled width");

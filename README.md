@@ -26,11 +26,54 @@ The loop and its checker are connected as follows.
 
 ## 2. Results
 
-The figures below come from one `.ci/run` of this release in a clean clone on this machine
-(`signoff run signoff/tubil.toml`: benches dco, model, loop, logic and reset), on the schematic
-netlists of every block. Each figure names its bench and says whether it is a schematic figure
-(ngspice on the transistors) or a model figure (the event-driven loop model fed by that bench's
-own block characterisation at the same corner).
+Two runs stand behind this section. The ILFD's own configuration (signoff/ilfd.toml) passed whole
+in a clean-clone `.ci/run` of commit c7858af: SIGNOFF PASS with DRC, LVS, extraction, row
+ilfd_range and the layout fault. The figures of the loop's configuration (signoff/tubil.toml)
+below are from the previous release's clean-clone run, on the schematic ILFD, except where a row
+names a design run of this release; the clean-clone run of tubil.toml for this release is named
+in section 2.3. Each figure says whether it comes from the model, a schematic or the extracted
+ILFD.
+
+### 2.1 Drawn ILFD
+
+The drawn ILFD gave the figures below in signoff/ilfd.toml (clean-clone `.ci/run`, commit
+c7858af; bench ilfd on the extraction with its fingers merged, every other block's schematic).
+
+| Figure | Row and limit | tt | ss | ff | Run |
+|---|---|---:|---:|---:|---|
+| Least locking side after centring, 3.12/3.20/3.28 GHz (%) | ilfd_range, at least 1.5 | 3.14 | 2.83 | 3.10 | extracted, bench ilfd |
+| Two-term estimate against the transient range, worst (%) | ilfd_estimate, at most 20, stretch | 27.7 | 44.1 | 24.9 | model against extracted, bench ilfd |
+| Area (um2) | reported | 7223.8 | | | layout, signoff/ilfd.toml lvs |
+| DRC, LVS | zero errors, match | clean, 47 devices and 12 ports | | | layout, signoff/ilfd.toml |
+| CPU time of bench ilfd (s) | plan: 480 | 465 | 495 | 461 | extracted, bench ilfd |
+
+The estimate's miss is the paper's product form (design note "ILFD bench: harmonic-balance estimate wider than the transient"); the row is a stretch row and gates nothing.
+
+### 2.2 Slip, never-flag and jitter, design runs of this release
+
+The rows below were run once a corner with `signoff sim` during this release, on the merged
+extraction of the ILFD (design notes "Slip bench: forced ILFD code to the slip flag", "Slip
+checker: never-flag cases at the locking edges" and "DCO: tail filter against the bias's 1/f
+noise").
+
+| Figure | Row and limit | tt | ss | ff | Run |
+|---|---|---:|---:|---:|---|
+| Slip flagged after the forced code (us) | slip, at most 3 | 1.28 | 1.28 | 1.28 | extracted ILFD and checker on transistors, Verilated logic, bench slip |
+| Flags with the ILFD locked at either edge (review R6) | none | 0 | 0 | 0 | same, `make slip-never-flag`, outside CI |
+| Random jitter, 10 kHz to 50 MHz, estimate (ps rms) | jitter, at most 2.5 | 0.20 | | 0.20 | model estimate from impulse sensitivity and .noise, bench model |
+| Cold start with the tail filter (us) | cold_start, at most 100 | 88.5 | | 106.5 | model, bench model (ff with a kick spacing of 16, a design variant) |
+
+### 2.3 Loop configuration, clean-clone run of this release
+
+In the clean-clone `.ci/run` of commit c7858af, `signoff run signoff/tubil.toml` stopped before
+any check with "SIGNOFF ERROR: build/signoff/tubil holds files that signoff did not write": a CI
+run stopped a few minutes earlier had left processes that wrote into the new clone's build
+folder. The configuration was then run again on its own in that clone (`signoff run
+signoff/tubil.toml`, 06:51 UTC); its verdict is recorded in the session note of this release, and
+until a whole `.ci/run` of this release passes, the loop's figures below stay the previous
+release's.
+
+### 2.4 Previous release's loop figures (schematic ILFD)
 
 The DCO bench gives the band plan and the balance of the tank sides.
 
@@ -120,7 +163,9 @@ Every other row of the specification is open, with its reason, in signoff/pendin
 ## 3. Use
 
 The project needs the machine's EDA tools: ngspice 45 with d_cosim, Verilator, Icarus Verilog,
-Yosys and OpenSTA (for the timing check), g++ (C++17) and `signoff`, the sign-off command. Only a
+Yosys and OpenSTA (for the timing check), KLayout's Python module ($PYTHON_EXE, for the layout),
+Magic and Netgen (through signoff's extraction), g++ (C++17), gnuplot from Debian's gnuplot-nox
+(for the plots, installed by `make plots`) and `signoff`, the sign-off command. Only a
 last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that every
 failure is on the pending list (signoff/pending).
 
@@ -131,6 +176,11 @@ The make targets are listed below.
 | `make loop` | builds everything and runs bench loop at the typical corner (about 20 CPU-minutes): block characterisation, model rows, preset search, settling run and the transistor run with its step; prints each run's start and CPU time, every figure and signoff's word on each row, names the rows still pending, and ends with the bench's own status |
 | `make model` | runs the loop model alone on the committed tables of the typical corner, in under a minute and without ngspice |
 | `make tables` | rewrites the committed table sets (tests/cases/model-tables-*.txt) from bench model at tt, ss and ff (`make -j3 tables` runs them side by side) |
+| `make gds` | draws the ILFD (build/gds/ilfd.gds) with layout/ilfd.py, in about a second |
+| `make extracted` | extracts the drawn ILFD with Magic (signoff's extraction, from layout/extract.toml) and merges each transistor's fingers into one device (build/layout/ilfd-merged.spice), the netlist that every bench simulates |
+| `make plots` | remakes the PNGs of doc/plots/ from bench runs at tt (bench loop only when no run folder of it holds its step response) |
+| `make crossings-ilfd` | benches dco and ilfd at the two crossings of design review R16, outside CI |
+| `make slip-never-flag` | bench slip with the ILFD locked at both edges of its kept code, one slip window each (review R6), at tt, ss and ff, outside CI |
 | `make test` | builds, runs the unit tests, then `signoff run` whole on each configuration in signoff/ |
 | `make -C rtl timing` | synthesises the logic for sky130hd and times it at the slow Liberty |
 
@@ -141,7 +191,8 @@ The model program, build/bin/tubil_model, also runs on its own. Its subcommands 
 | `run TABLES [--seed N]` | the model's rows on one table set |
 | `logic [TABLES...] [--case NAME]` | the self-checking logic bench, by default on the three committed table sets |
 | `hb ...` | the harmonic-balance locking-range estimate on a described case (`--nonlinearity tanh --injection exp --q 10 --g 0.08 --n 2 --terms 2 --amplitude 0.1,0.5`) or on measured sweeps (`--pair-sweep FILE --tail-sweep FILE`) |
-| `model`, `loop` | benches model and loop, run by signoff with the corner's settings |
+| `model`, `loop`, `ilfd`, `slip` | benches model, loop, ilfd and slip, run by signoff with the corner's settings |
+| `merge EXTRACTED SUBCKT OUT` | an extracted netlist with each transistor's parallel fingers merged into one device |
 
 `.ci/run` installs what is missing, runs `make test` and prints the pending list and the CPU time
 of each bench and fault run.
@@ -153,9 +204,10 @@ The repository is laid out as follows.
 | Folder | Contents |
 |---|---|
 | blocks/ | one leaf subcircuit a file; blocks/top/ holds the levels above, blocks/behavioural/ the stand-ins |
+| layout/ | the ILFD's klayout.db script and the configuration of its extraction |
 | rtl/ | the loop's logic (sequencer, loop filter, delta-sigma, registers, monitor), its d_cosim wrapper, unit and reset benches, timing scripts |
 | model/ | the C++17 program: block characterisation and the loop bench (bench/), the loop model (model/), the harmonic-balance estimate (hb/), the logic bench (logic_bench/), and their tests |
 | benches/ | ngspice decks of the blocks |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review, design notes |
+| signoff/ | the sign-off configurations (tubil.toml for the loop, ilfd.toml for the drawn ILFD), the locked limits and the pending list |
+| doc/ | design review, design notes (notes/), plots and their gnuplot and klayout.db scripts (plots/) |
 | tests/ | test inputs (cases/), outside files (fixtures/) and planted faults (faults/) |

@@ -49,7 +49,7 @@ c7858af; bench ilfd on the extraction with its fingers merged, every other block
 
 The estimate's miss is the paper's product form (design note "ILFD bench: harmonic-balance estimate wider than the transient"); the row is a stretch row and gates nothing.
 
-### 2.2 Slip, never-flag and jitter, design runs of this release
+### 2.2 Slip and never-flag, design runs of this release
 
 The rows below were run once a corner with `signoff sim` during this release, on the merged
 extraction of the ILFD (design notes "Slip bench: forced ILFD code to the slip flag", "Slip
@@ -60,18 +60,29 @@ noise").
 |---|---|---:|---:|---:|---|
 | Slip flagged after the forced code (us) | slip, at most 3 | 1.28 | 1.28 | 1.28 | extracted ILFD and checker on transistors, Verilated logic, bench slip |
 | Flags with the ILFD locked at either edge (review R6) | none | 0 | 0 | 0 | same, `make slip-never-flag`, outside CI |
-| Random jitter, 10 kHz to 50 MHz, estimate (ps rms) | jitter, at most 2.5 | 0.20 | | 0.20 | model estimate from impulse sensitivity and .noise, bench model |
-| Cold start with the tail filter (us) | cold_start, at most 100 | 88.5 | | 106.5 | model, bench model (ff with a kick spacing of 16, a design variant) |
 
 ### 2.3 Loop configuration, clean-clone run of this release
 
 In the clean-clone `.ci/run` of commit c7858af, `signoff run signoff/tubil.toml` stopped before
 any check with "SIGNOFF ERROR: build/signoff/tubil holds files that signoff did not write": a CI
 run stopped a few minutes earlier had left processes that wrote into the new clone's build
-folder. The configuration was then run again on its own in that clone (`signoff run
-signoff/tubil.toml`, 06:51 UTC); its verdict is recorded in the session note of this release, and
-until a whole `.ci/run` of this release passes, the loop's figures below stay the previous
-release's.
+folder. The configuration was run again on its own in that clone from 06:51 UTC; the benches
+below had finished when this section was written, and its verdict, with the loop, slip and fault
+runs, was not in yet.
+
+| Figure | Row and limit | tt | ss | ff | Run |
+|---|---|---:|---:|---:|---|
+| DCO lowest / highest frequency (GHz) | dco_low at most 3.12, dco_high at least 3.28 | 2.976 / 3.340 | 2.898 / 3.346 | 3.044 / 3.337 | schematic DCO, extracted ILFD, bench dco |
+| Least band overlap (steps) | dco_overlap, at least 0.25 | 1.75 | 1.07 | 2.41 | same |
+| Least locking side after centring (%) | ilfd_range, at least 1.5 | 3.14 | 2.83 | 3.10 | extracted, bench ilfd |
+| Cold start (us) | cold_start, at most 100 | 88.7 | 82.8 | 87.4 | model, bench model |
+| Relock (us) | relock, at most 3 | 1.74 | 1.66 | 41.0, a lower bound (missed, pending) | model, bench model |
+| Tracking bandwidth (MHz) | bandwidth, at most 10 | 6.34 | 4.90 | 5.89 | model, bench model |
+| Deterministic jitter (ps pp) | deterministic_jitter, at most 4 | 1.12 | 1.09 | 1.12 | model, bench model |
+| Monitor against the table (%) | monitor, at most 0.05 | 0.0008 | 0.0021 | 0.0013 | model, bench model |
+| Random jitter, 10 kHz to 50 MHz (ps rms) | jitter, at most 2.5 (stretch 2.0) | 0.197 | 0.207 | 0.203 | model estimate from DCO impulse sensitivity, .noise and the bang-bang limit cycle, bench model |
+| DCO phase noise at 1 MHz, of it the bias (dBc/Hz) | | -120.2, -135.7 | -118.5, -128.9 | -119.2, -123.0 | estimate, bench model |
+| CPU time of bench model (s) | plan: 480 | 544 | 557 | 650 | bench model |
 
 ### 2.4 Previous release's loop figures (schematic ILFD)
 

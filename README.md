@@ -83,6 +83,11 @@ runs, was not in yet.
 | Random jitter, 10 kHz to 50 MHz (ps rms) | jitter, at most 2.5 (stretch 2.0) | 0.197 | 0.207 | 0.203 | model estimate from DCO impulse sensitivity, .noise and the bang-bang limit cycle, bench model |
 | DCO phase noise at 1 MHz, of it the bias (dBc/Hz) | | -120.2, -135.7 | -118.5, -128.9 | -119.2, -123.0 | estimate, bench model |
 | CPU time of bench model (s) | plan: 480 | 544 | 557 | 650 | bench model |
+| Frequency error over the last 1 us (ppm) | lock_typical and lock, at most 10 | 0.49 | 0.11 | 1.35 | schematic blocks and extracted ILFD, bench loop, run A |
+| Model against transistors on the step return (%) | model_agreement, at most 20 | 24.3 (missed, pending) | 3.7 | not in yet | bench loop |
+| Analog supply power (mW) | power row needs the logic too | 22.1 | 20.9 | not in yet | bench loop, run B |
+| Slip flagged after the forced code (us) | slip, at most 3 | 1.28 | 1.28 | 1.28 | extracted ILFD and checker on transistors, Verilated logic, bench slip |
+| CPU time of bench slip (s) | plan: 900 | 817 | 821 | 842 | bench slip |
 
 ### 2.4 Previous release's loop figures (schematic ILFD)
 

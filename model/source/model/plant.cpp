@@ -164,13 +164,107 @@ std::vector<double> flicker_frequencies() {
     return frequencies;
 }
 
-std::vector<double> flicker_variances(const Tables& tables, bool dco, bool dac) {
-    std::vector<double> variances;
-    for (double frequency : flicker_frequencies()) {
-        const double flicker = (dco ? dco_flicker_at(tables, frequency) : 0.0) + (dac ? tables.dac_flicker_fm : 0.0);
-        variances.push_back(2.0 * flicker * std::log(10.0) / flicker_per_decade);
+namespace {
+
+// Flicker constant (Hz^2) to fit at each process frequency and at each geometric midpoint,
+// the midpoints as the geometric mean of their neighbours (a straight line in log-log)
+std::vector<std::pair<double, double>> flicker_targets(const Tables& tables, bool dco, bool dac) {
+    std::vector<std::pair<double, double>> points;
+    const auto frequencies = flicker_frequencies();
+    auto constant = [&](double frequency) {
+        return (dco ? dco_flicker_at(tables, frequency) : 0.0) + (dac ? tables.dac_flicker_fm : 0.0);
+    };
+    for (std::size_t pole = 0; pole < frequencies.size(); ++pole) {
+        if (pole > 0) {
+            const double low = constant(frequencies[pole - 1]);
+            const double high = constant(frequencies[pole]);
+            points.push_back({std::sqrt(frequencies[pole - 1] * frequencies[pole]), std::sqrt(low * high)});
+        }
+        points.push_back({frequencies[pole], constant(frequencies[pole])});
     }
-    return variances;
+    return points;
+}
+
+// One-sided density (Hz^2/Hz) at f of a relaxation process of unit variance at pole
+double relaxation_density(double frequency, double pole) {
+    const double tau = 1.0 / (two_pi * pole);
+    return 4.0 * tau / (1.0 + std::pow(two_pi * frequency * tau, 2));
+}
+
+// Non-negative least squares by cyclic coordinate descent over a fixed count of sweeps, each
+// column scaled to unit length; minimises the sum of (fit/target - 1)^2.
+constexpr int fit_sweeps = 4000;
+
+std::vector<double> non_negative_fit(const std::vector<std::vector<double>>& columns, std::size_t rows, double& residual) {
+    std::vector<std::vector<double>> unit = columns;
+    std::vector<double> length(columns.size(), 0.0);
+    for (std::size_t j = 0; j < columns.size(); ++j) {
+        for (double value : columns[j]) length[j] += value * value;
+        length[j] = std::sqrt(length[j]);
+        for (double& value : unit[j]) value = length[j] > 0.0 ? value / length[j] : 0.0;
+    }
+    std::vector<double> weight(columns.size(), 0.0);
+    std::vector<double> error(rows, -1.0);  // fit - 1
+    for (int sweep = 0; sweep < fit_sweeps; ++sweep) {
+        for (std::size_t j = 0; j < unit.size(); ++j) {
+            double gradient = 0.0;
+            for (std::size_t i = 0; i < rows; ++i) gradient += unit[j][i] * error[i];
+            const double next = std::max(0.0, weight[j] - gradient);
+            for (std::size_t i = 0; i < rows; ++i) error[i] += (next - weight[j]) * unit[j][i];
+            weight[j] = next;
+        }
+    }
+    residual = 0.0;
+    for (double value : error) residual += value * value;
+    for (std::size_t j = 0; j < weight.size(); ++j) weight[j] = length[j] > 0.0 ? weight[j] / length[j] : 0.0;
+    return weight;
+}
+
+}  // namespace
+
+// Target density 2 F(f) / f at each point. Columns: each process's density alone, then the same
+// through one pole at the corner. The corner is tried at four a decade from 3.16 kHz to 3.16 MHz
+// and none; the least residual wins, the first of equals.
+FlickerFit fit_flicker(const Tables& tables, bool dco, bool dac) {
+    const auto frequencies = flicker_frequencies();
+    FlickerFit best;
+    best.direct.assign(frequencies.size(), 0.0);
+    best.filtered.assign(frequencies.size(), 0.0);
+    const auto targets = flicker_targets(tables, dco, dac);
+    double largest = 0.0;
+    for (const auto& target : targets) largest = std::max(largest, target.second);
+    if (!(largest > 0.0)) return best;
+    for (const auto& target : targets) {
+        if (!(target.second > 0.0)) throw std::runtime_error("flicker fit: the spectrum is zero at " + std::to_string(target.first) + " Hz but not everywhere");
+    }
+
+    std::vector<double> corners = {0.0};
+    for (int step = 0; step <= 12; ++step) corners.push_back(3.16227766e3 * std::pow(10.0, step / 4.0));
+    double least = std::numeric_limits<double>::infinity();
+    for (double corner : corners) {
+        std::vector<std::vector<double>> columns;
+        for (int bank = 0; bank < (corner > 0.0 ? 2 : 1); ++bank) {
+            for (double pole : frequencies) {
+                std::vector<double> column;
+                for (const auto& [frequency, constant] : targets) {
+                    const double pass = bank == 0 ? 1.0 : 1.0 / (1.0 + std::pow(frequency / corner, 2));
+                    column.push_back(relaxation_density(frequency, pole) * pass / (2.0 * constant / frequency));
+                }
+                columns.push_back(column);
+            }
+        }
+        double residual = 0.0;
+        const auto weights = non_negative_fit(columns, targets.size(), residual);
+        if (residual < least) {
+            least = residual;
+            best.corner = corner;
+            best.direct.assign(weights.begin(), weights.begin() + frequencies.size());
+            best.filtered.assign(frequencies.size(), 0.0);
+            if (corner > 0.0) std::copy(weights.begin() + frequencies.size(), weights.end(), best.filtered.begin());
+            best.residual_db = 10.0 * std::log10(1.0 + std::sqrt(residual / targets.size()));
+        }
+    }
+    return best;
 }
 
 // ---------------------------------------------------------------------------------------------
@@ -204,37 +298,48 @@ Plant::Plant(const Tables& tables, std::uint64_t seed)
     update_noise();
 }
 
-// White FM: phase variance in DCO cycles grows by L(df) df^2 a second. Flicker FM: each pole's
-// frequency has a one-sided density 4 s^2 tau / (1 + (2 pi f tau)^2); at p poles a decade and
-// equal variances s^2 they add to s^2 p / (ln 10 f), set to the 2 L(df) df^3 / f that gives
-// L(df) = flicker / df^3. A measured spectrum sets each pole's variance from the flicker constant
-// at its own frequency.
+// White FM: phase variance in DCO cycles grows by L(df) df^2 a second. Flicker FM: L(df) =
+// F(df) / df^3, a one-sided frequency density of 2 F / df, drawn as relaxation processes whose
+// densities 4 s^2 tau / (1 + (2 pi f tau)^2) are fitted to it (fit_flicker); the filtered bank
+// passes one pole, as the DCO tail's filter bends its bias's 1/f, which processes alone, falling
+// no faster than 1/f^2, cannot follow.
 void Plant::update_noise() {
     diffusion_ = (noise_.dco_thermal ? tables_.dco_white_fm : 0.0) + (noise_.dac ? tables_.dac_white_fm : 0.0);
     flicker_.clear();
     flicker_offset_ = 0.0;
+    flicker_filtered_ = 0.0;
     const auto frequencies = flicker_frequencies();
-    const auto variances = flicker_variances(tables_, noise_.dco_flicker, noise_.dac);
-    double largest = 0.0;
-    for (double variance : variances) largest = std::max(largest, variance);
-    if (!(largest > 0.0)) return;
-    for (std::size_t pole = 0; pole < frequencies.size(); ++pole) {
-        Relaxation relaxation;
-        relaxation.decay = std::exp(-two_pi * frequencies[pole] * flicker_update);
-        relaxation.spread = std::sqrt(variances[pole] * (1.0 - relaxation.decay * relaxation.decay));
-        relaxation.state = std::sqrt(variances[pole]) * normal_(flicker_random_);
-        flicker_offset_ += relaxation.state;
-        flicker_.push_back(relaxation);
+    const FlickerFit fit = fit_flicker(tables_, noise_.dco_flicker, noise_.dac);
+    filter_decay_ = fit.corner > 0.0 ? std::exp(-two_pi * fit.corner * flicker_update) : 0.0;
+    double filtered_sum = 0.0;
+    for (int bank = 0; bank < 2; ++bank) {
+        const auto& variances = bank == 0 ? fit.direct : fit.filtered;
+        for (std::size_t pole = 0; pole < frequencies.size(); ++pole) {
+            if (!(variances[pole] > 0.0)) continue;
+            Relaxation relaxation;
+            relaxation.decay = std::exp(-two_pi * frequencies[pole] * flicker_update);
+            relaxation.spread = std::sqrt(variances[pole] * (1.0 - relaxation.decay * relaxation.decay));
+            relaxation.state = std::sqrt(variances[pole]) * normal_(flicker_random_);
+            relaxation.filtered = bank == 1;
+            (relaxation.filtered ? filtered_sum : flicker_offset_) += relaxation.state;
+            flicker_.push_back(relaxation);
+        }
     }
+    // the filter starts at its input's value: the processes' slow states pass it whole
+    flicker_filtered_ = filtered_sum;
+    flicker_offset_ += flicker_filtered_;
     flicker_time_ = time_ + flicker_update;
 }
 
 void Plant::update_flicker() {
-    flicker_offset_ = 0.0;
+    double direct = 0.0;
+    double filtered = 0.0;
     for (auto& relaxation : flicker_) {
         relaxation.state = relaxation.decay * relaxation.state + relaxation.spread * normal_(flicker_random_);
-        flicker_offset_ += relaxation.state;
+        (relaxation.filtered ? filtered : direct) += relaxation.state;
     }
+    flicker_filtered_ = filter_decay_ * flicker_filtered_ + (1.0 - filter_decay_) * filtered;
+    flicker_offset_ = direct + flicker_filtered_;
     flicker_time_ += flicker_update;
 }
 

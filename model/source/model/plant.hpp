@@ -39,9 +39,17 @@ double adler_beat(double dco_frequency, const IlfdPoint& point);
 // Frequencies (Hz) of the flicker generator's relaxation processes, two a decade from 1 kHz.
 std::vector<double> flicker_frequencies();
 
-// Variance (Hz^2) of each relaxation process: 2 F ln 10 / 2, F the flicker constant at the
-// process's own frequency, the DCO's (dco_flicker_at) and the DAC's 1/f added as chosen.
-std::vector<double> flicker_variances(const Tables& tables, bool dco, bool dac);
+// Flicker FM fitted as relaxation processes at flicker_frequencies(): the variance (Hz^2) of
+// each process alone and of each behind one pole at corner (Hz; 0 none), non-negative, fitted
+// to the DCO's flicker constant (dco_flicker_at) and the DAC's, as chosen, at the processes and
+// their midpoints; residual_db is the rms misfit.
+struct FlickerFit {
+    std::vector<double> direct;
+    std::vector<double> filtered;
+    double corner = 0.0;
+    double residual_db = 0.0;
+};
+FlickerFit fit_flicker(const Tables& tables, bool dco, bool dac);
 
 class Plant {
 public:
@@ -119,9 +127,12 @@ private:
         double decay = 0.0;    // over one update
         double spread = 0.0;   // Hz rms of a new draw
         double state = 0.0;    // Hz
+        bool filtered = false; // behind the pole
     };
     std::vector<Relaxation> flicker_;
-    double flicker_offset_ = 0.0;  // Hz, sum of the states
+    double flicker_offset_ = 0.0;  // Hz, direct states and the filter's output
+    double flicker_filtered_ = 0.0;  // Hz, the pole's output
+    double filter_decay_ = 0.0;    // of the pole, over one update
     double flicker_time_ = 0.0;    // s, next update
     int band_ = 0;
     int fine_ = 0;

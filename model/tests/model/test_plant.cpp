@@ -382,41 +382,51 @@ TEST_CASE("plant: flicker FM gives L(f) = flicker / f^3, the DAC's adds, off giv
     check::near(density_ratio(quiet, 0.0, 4e5, 300e3), 0.0, 1e-6, "flicker and DAC off");
 }
 
-TEST_CASE("plant: a 1/f spectrum gives the equal weights of dco_flicker_fm, the DAC's adds") {
+// density (Hz^2/Hz) of a fit's processes at f, the filtered bank through its pole
+double fitted_density(const FlickerFit& fit, double frequency) {
+    const auto poles = flicker_frequencies();
+    double density = 0.0;
+    for (std::size_t k = 0; k < poles.size(); ++k) {
+        const double tau = 1.0 / (2.0 * M_PI * poles[k]);
+        const double process = 4.0 * tau / (1.0 + std::pow(2.0 * M_PI * frequency * tau, 2));
+        const double pass = fit.corner > 0.0 ? 1.0 / (1.0 + std::pow(frequency / fit.corner, 2)) : 0.0;
+        density += process * (fit.direct[k] + fit.filtered[k] * pass);
+    }
+    return density;
+}
+
+TEST_CASE("plant: the flicker fit follows a 1/f spectrum within 1 dB, the DAC's adds") {
     Tables tables = test_tables();
     tables.dco_flicker_fm = 2e6;
     const auto frequencies = flicker_frequencies();
     check::that(frequencies.size() == 10, "ten processes");
     check::near(frequencies.front(), 1e3, 1e-6, "lowest process");
     check::near(frequencies.back(), 3.16227766e7, 1.0, "highest process");
-    const auto scalar = flicker_variances(tables, true, false);
-    for (double variance : scalar) check::near(variance, 2e6 * std::log(10.0), 1e-3, "equal weight of dco_flicker_fm");
-    tables.dco_flicker_fm = 7e6;  // read by no process once rows exist
-    for (double frequency : frequencies) tables.dco_flicker.push_back({frequency, 2e6});
-    const auto rows = flicker_variances(tables, true, false);
-    for (std::size_t k = 0; k < rows.size(); ++k) check::near(rows[k], scalar[k], 1e-3, "1/f rows as the scalar");
+    const auto fit = fit_flicker(tables, true, false);
+    check::that(fit.residual_db < 0.5, "residual " + std::to_string(fit.residual_db) + " dB");
+    for (double frequency : {3e3, 2e4, 1.5e5, 1e6, 7e6}) {
+        check::near(fitted_density(fit, frequency) / (2.0 * 2e6 / frequency), 1.0, 0.26, "1/f at " + std::to_string(frequency));
+    }
     tables.dac_flicker_fm = 1e6;
-    for (double variance : flicker_variances(tables, true, true)) check::near(variance, 3e6 * std::log(10.0), 1e-3, "DAC adds");
-    for (double variance : flicker_variances(tables, false, false)) check::near(variance, 0.0, 1e-12, "both off");
+    const auto both = fit_flicker(tables, true, true);
+    check::near(fitted_density(both, 1e5) / (2.0 * 3e6 / 1e5), 1.0, 0.26, "DAC adds");
+    const auto none = fit_flicker(tables, false, false);
+    for (std::size_t k = 0; k < frequencies.size(); ++k) check::that(none.direct[k] == 0.0 && none.filtered[k] == 0.0, "both off");
 }
 
-TEST_CASE("plant: a single-pole-filtered 1/f spectrum gives weights falling as 1/(1 + (f/fc)^2)") {
+TEST_CASE("plant: a single-pole-filtered 1/f spectrum is drawn through the pole, not as 1/f^2 tails") {
     Tables tables = test_tables();
     const double corner = 40e3;
     for (double frequency : flicker_frequencies()) tables.dco_flicker.push_back({frequency, 2e6 / (1.0 + std::pow(frequency / corner, 2))});
-    const auto frequencies = flicker_frequencies();
-    const auto variances = flicker_variances(tables, true, false);
-    for (std::size_t k = 0; k < variances.size(); ++k) {
-        const double expected = 1.0 / (1.0 + std::pow(frequencies[k] / corner, 2));
-        check::near(variances[k] / (2e6 * std::log(10.0)), expected, 1e-6 * expected, "weight at " + std::to_string(frequencies[k]));
-    }
-    check::that(variances.front() > 600.0 * variances[6], "28 dB down at 1 MHz");
-    // density against the processes' own sum, which falls only as 1/f^2 past the corner: 0.282 and
-    // 0.038 of the 1/f line at 100 kHz and 1 MHz, where the filter gives 0.138 and 0.0016
+    const auto fit = fit_flicker(tables, true, false);
+    check::that(fit.residual_db < 0.5, "residual " + std::to_string(fit.residual_db) + " dB");
+    check::that(fit.corner > 20e3 && fit.corner < 80e3, "corner " + std::to_string(fit.corner) + " Hz");
+    // the generator's density against the filtered line, 0.138 and 0.0016 of the 1/f line at
+    // 100 kHz and 1 MHz, where processes alone gave 0.282 and 0.038
     tables.dco_white_fm = 0.0;
     const auto wander = free_running_frequency(tables, {false, true, false, false, false});
-    check::near(density_ratio(wander, 0.0, 2e6, 100e3) / 0.2823, 1.0, 0.3, "at 100 kHz");
-    check::near(density_ratio(wander, 0.0, 2e6, 1e6) / 0.0381, 1.0, 0.3, "at 1 MHz");
+    check::near(density_ratio(wander, 0.0, 2e6, 100e3) / 0.138, 1.0, 0.3, "at 100 kHz");
+    check::near(density_ratio(wander, 0.0, 2e6, 1e6) / 0.0016, 1.0, 0.4, "at 1 MHz");
 }
 
 TEST_CASE("plant: a spectrum that stops short of the processes fails") {

@@ -47,9 +47,9 @@ from .noise and the transient gives only the sensitivity.
    group but the DAC, with dco_flicker_fm their value at 1 MHz (read by no model), and
    dac_white_fm and dac_flicker_fm, the DAC's flicker a 1/f constant at 1 MHz. The plant adds
    white FM as before and flicker FM as ten relaxation processes at the f_k, updated every
-   2.5 ns; each process takes the variance 2 F(f_k) ln 10 / 2 from the row at its own frequency
-   (linear in log frequency between rows, a failure outside them), and without rows every process
-   takes dco_flicker_fm, the equal weights of a 1/f spectrum. At each
+   2.5 ns, their variances fitted to the rows (section 8; before it, each process took the
+   variance 2 F(f_k) ln 10 / 2 of the row at its own frequency); without rows the fit follows
+   dco_flicker_fm as a 1/f spectrum. At each
    reference frequency a noisy run in the tracking gear records 65536 reference cycles after
    2048 of settling; the DCO's phase at each reference edge and half a period later gives the
    output time error at twice the reference rate, so 50 MHz lies below its Nyquist frequency
@@ -156,9 +156,7 @@ that misses the spectrum, no spectrum, a garbled value), the groups, and phase_n
 model/tests/model/test_measures.cpp: the one-sided density of white samples (flat level, the
 same power as band_rms, half the band). model/tests/model/test_plant.cpp: the plant's white
 and flicker FM against their densities from the frequency record, the DAC's adding, and off; a
-1/f spectrum in rows gives the equal weights of dco_flicker_fm; a 1/f behind a 40 kHz pole gives
-weights falling as 1/(1 + (f/40 kHz)²) and a density at 100 kHz and 1 MHz within 30 % of the
-processes' sum; rows that end under 31.6 MHz or hold a negative value fail.
+1/f spectrum and a 1/f behind a 40 kHz pole are followed by the fit (section 8); rows that end under 31.6 MHz or hold a negative value fail.
 model/tests/model/test_tables.cpp: dco_flicker rows written and read back, values between rows
 and outside them, and garbled, short, long, negative, zero-frequency, falling and repeated rows
 that must fail.
@@ -205,13 +203,47 @@ are listed below; no case missed TRACK and lock.
 | rj_dco_flicker_ps | 0.186 |
 | dj_pp_ps | 1.13 |
 
-## 8. Open
+## 8. Flicker generator fitted to the spectrum
 
-- A relaxation process's density falls as 1/f² above its frequency, so past a pole in the
-  spectrum the processes' sum falls as 1/f², not 1/f³: with the tail filter's 40 kHz, their sum
-  is 0.28 and 0.038 of the 1/f line at 100 kHz and 1 MHz, against the filter's 0.14 and 0.0016
-  (−14 dB instead of −28 dB at 1 MHz). The sum was computed from the processes' weights and
-  measured in the plant's test. Following the spectrum above a pole needs a filtered generator.
+What failed: bench model at ff in this release's clean-clone CI run (tubil.toml) found no TRACK
+and lock at 102.5 MHz in the tracking gear (jitter transfer, random jitter, monitor) and in three
+of the eight relock starts, so the bench exited with its misses and every model row at ff went
+unmeasured. `tubil_model run` on that run's ff tables gave the same misses; with the DCO's
+flicker rows set to zero it missed none. In the failing starts the time error stayed within
+0.5 ps of its mean, but every lock window held a run longer than the lock test allows.
+
+Cause: each relaxation process had the variance of the row at its own frequency, and a process's
+density falls only as 1/f² above its frequency. Behind the tail filter's pole the spectrum falls
+as 1/f³, so the low processes' tails set the density there: at ff, +7.7 dB at 316 kHz,
++11.7 dB at 1 MHz and +13.0 dB at 3.16 MHz over the measured rows. That fast wander is what the
+tracking gear's small steps cannot follow, and it broke the runs of the lock test.
+
+Fix (model/source/model/plant.cpp, fit_flicker): two banks of processes at the same ten
+frequencies, the second through one pole, drawn as a first-order low-pass of its sum at the
+generator's 2.5 ns grid. Their variances are non-negative and fitted to the density 2 F(f)/f at
+the ten rows and their nine geometric midpoints (the geometric mean of the neighbouring rows),
+minimising the sum of (fit/target − 1)² by 4000 sweeps of coordinate descent; the pole is
+tried at four a decade from 3.16 kHz to 3.16 MHz and not at all, and the least residual wins.
+On this release's CI tables the fit chose 31.6 kHz at tt and ff, with an rms misfit of 0.15 and
+0.16 dB at the fit points.
+
+`tubil_model run` (seed 1) on the ff tables of that CI run, after the fix, is listed below.
+
+| Figure at ff | Before | After |
+|---|---:|---:|
+| relock_us | 41.0, a lower bound | 1.92 |
+| bw_mhz | not measured | 6.59 |
+| rj_ps | not measured | 0.189 |
+| rj_dco_flicker_ps | 0.196 | 0.184 |
+| cold_start_us | 87.4 | 87.3 |
+| misses | 3 | 0 |
+
+The plant's test now checks a 1/f spectrum within 1 dB of the fit at five offsets and a 1/f
+behind a 40 kHz pole: the fit finds the pole between 20 and 80 kHz, and the generator's density
+lies within 30 % of the filtered line (0.138 of 1/f) at 100 kHz and within 40 % (0.0016) at
+1 MHz.
+
+## 9. Open
 
 - The ILFD in the kick run is its injection input's capacitance, not the ILFD.
 - Flicker of a device that reaches two held nodes at low frequency is taken with one sign.

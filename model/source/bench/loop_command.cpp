@@ -3,6 +3,7 @@
 // ==============================================================================================
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <iostream>
 #include <optional>
 #include <stdexcept>
@@ -140,6 +141,13 @@ StepFeatures print_step(const TransistorFigures& figures, const TransistorOption
     return step;
 }
 
+// Model DCO offset search: 25 kHz steps to 400 kHz either side, then 2.5 kHz steps to 25 kHz
+// either side of the best; the preset search's fine law repeats to about 50 kHz
+constexpr double offset_coarse = 25e3;   // Hz
+constexpr int offset_coarse_steps = 16;
+constexpr double offset_fine = 2.5e3;    // Hz
+constexpr int offset_fine_steps = 10;
+
 // Model on the transistor run's start; prints both returns and their difference, and writes both
 // responses to trace_path unless it is empty. The model starts as far from its own detector
 // threshold as the transistor run from its threshold, since that distance, not the absolute time
@@ -167,6 +175,31 @@ void print_comparison(const Tables& tables, const Preset& preset, const Transist
     for (const auto& point : preset.fit) at_preset.dco.push_back({preset.band, point.code, point.frequency});
 
     const double model_start = process_cpu_seconds();
+    // model DCO offset fitted to the edges before the step: a coarse grid, then a fine one about
+    // the coarse best
+    double best = std::numeric_limits<double>::infinity();
+    double best_offset = 0.0;
+    auto try_offsets = [&](double centre, double grid, int steps) {
+        for (int k = -steps; k <= steps; ++k) {
+            start.dco_offset = centre + k * grid;
+            const auto trial = step_response(at_preset, start);
+            double misfit = 0.0;
+            for (int edge = 0; edge < options.counted; ++edge) {
+                const double difference = (trial[edge] - tables.detector_offset) - (figures.errors[edge] - figures.threshold);
+                misfit += difference * difference;
+            }
+            if (misfit < best) {
+                best = misfit;
+                best_offset = start.dco_offset;
+            }
+        }
+    };
+    try_offsets(0.0, offset_coarse, offset_coarse_steps);
+    try_offsets(best_offset, offset_fine, offset_fine_steps);
+    start.dco_offset = best_offset;
+    std::cerr << "loop: model DCO offset " << best_offset * 1e-3 << " kHz, fitted to the transistor run's " << options.counted
+              << " edges before the step, rms misfit " << std::sqrt(best / options.counted) * 1e12 << " ps\n";
+    figure("step_model_offset_khz", best_offset * 1e-3);
     const auto errors = step_response(at_preset, start);
     figure("step_model_cpu_s", process_cpu_seconds() - model_start);
     std::cerr << "loop: model time error at each reference edge (ps):";
@@ -220,20 +253,14 @@ int run(const Arguments& arguments) {
     }
 
     // preset codes, searched or, by hand, taken from an earlier run
-    Preset preset;
+    const Preset preset = searched_or_read_preset(settings, arguments.preset_file, "loop");
     if (arguments.preset_file.empty()) {
-        std::cerr << "loop: preset search starts\n";
-        preset = search_preset(settings);
-        write_text(settings.folder + "/preset.txt", preset_text(preset));
         figure("preset_band", preset.band);
         figure("preset_fine", preset.fine);
         figure("preset_ilfd", preset.ilfd);
         figure("preset_freq_ghz", preset.dco_frequency * 1e-9);
         figure("preset_probes", preset.dco_probes + preset.ilfd_probes);
         figure("preset_cpu_s", preset.cpu_seconds);
-    } else {
-        preset = parse_preset(file_text(arguments.preset_file), arguments.preset_file);
-        std::cerr << "loop: preset taken from " << arguments.preset_file << ", not searched\n";
     }
     std::cerr << "loop: DCO " << preset.dco_frequency * 1e-9 << " GHz, " << preset.dco_swing << " V peak about " << preset.dco_common
               << " V; ILFD free " << preset.ilfd_frequency * 1e-9 << " GHz, driven " << preset.ilfd_locked * 1e-9 << " GHz\n";

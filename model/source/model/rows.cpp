@@ -550,6 +550,7 @@ std::vector<double> step_response(const Tables& tables, const StepStart& start) 
     LoopModel model(tables, 1);
     model.set_noise({false, false, false, false, false});
     start_from_reset(model, start.reference);
+    model.set_dco_offset(start.dco_offset);
     preset_start(model, {start.band, start.fine, start.ilfd}, registers::gear_acquisition, start.phase_error);
 
     std::vector<double> errors;

@@ -84,6 +84,7 @@ struct StepStart {
     double step = 20.0e-12;       // s, reference moved later by this at the step
     int cycles_before = 10;       // reference cycles from the start to the step
     int cycles_after = 23;        // reference cycles after the step
+    double dco_offset = 0.0;      // Hz added to every table frequency
 };
 
 // Time error (divided less reference edge, s) at every reference edge of the run.

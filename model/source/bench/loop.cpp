@@ -35,16 +35,20 @@ std::string reference_lines(double vdd, double train_start) {
           << "vclock reference_source reference_start pulse(0 " << number(vdd) << " 1 " << number(reference_ramp) << " "
           << number(reference_ramp) << " " << number(0.5 * reference_period - reference_ramp) << " " << number(reference_period)
           << ")\n"
-          << "rreference reference_source reference_pad 50\n"
-          << "creference reference_pad 0 100f\n"
-          << "xbuffer_n1 reference_bar reference_pad 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
-          << "xbuffer_p1 reference_bar reference_pad vdd_buffer vdd_buffer sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
-          << "xbuffer_n2 ref reference_bar 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
-          << "xbuffer_p2 ref reference_bar vdd_buffer vdd_buffer sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58\n\n"
+          << reference_buffer_lines() << "\n"
           << "* logic reset, released before the first reference edge\n"
           << "vreset reset_source 0 pwl(0 0 0.3n 0 0.4n {vdd})\n"
           << "rreset reset_source rst_n 50\n";
     return lines.str();
+}
+
+std::string reference_buffer_lines() {
+    return "rreference reference_source reference_pad 50\n"
+           "creference reference_pad 0 100f\n"
+           "xbuffer_n1 reference_bar reference_pad 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+           "xbuffer_p1 reference_bar reference_pad vdd_buffer vdd_buffer sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+           "xbuffer_n2 ref reference_bar 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+           "xbuffer_p2 ref reference_bar vdd_buffer vdd_buffer sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58\n";
 }
 
 std::string reference_pulse(double vdd, double delay) {

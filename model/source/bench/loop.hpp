@@ -41,6 +41,10 @@ struct LoopStart {
     double stop = 0.0;             // end of the run
 };
 
+// Reference path from the source node reference_source to ref: 50 Ohm, 100 fF pad and two kit
+// inverters on vdd_buffer.
+std::string reference_buffer_lines();
+
 // Command that sets the 100 MHz source's pulse to start at delay.
 std::string reference_pulse(double vdd, double delay);
 

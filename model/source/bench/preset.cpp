@@ -381,4 +381,16 @@ Preset parse_preset(const std::string& text, const std::string& origin) {
     return preset;
 }
 
+Preset searched_or_read_preset(const Settings& settings, const std::string& file, const std::string& bench) {
+    if (!file.empty()) {
+        Preset preset = parse_preset(file_text(file), file);
+        std::cerr << bench << ": preset taken from " << file << ", not searched\n";
+        return preset;
+    }
+    std::cerr << bench << ": preset search starts\n";
+    Preset preset = search_preset(settings);
+    write_text(settings.folder + "/preset.txt", preset_text(preset));
+    return preset;
+}
+
 }  // namespace tubil

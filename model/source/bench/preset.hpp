@@ -51,4 +51,8 @@ CubicLaw frequency_law(const Preset& preset);
 std::string preset_text(const Preset& preset);
 Preset parse_preset(const std::string& text, const std::string& origin);
 
+// The preset searched at the corner and written to the run folder's preset.txt, or, where file
+// is named, read from it; bench names the log lines.
+Preset searched_or_read_preset(const Settings& settings, const std::string& file, const std::string& bench);
+
 }  // namespace tubil

@@ -77,16 +77,8 @@ int run(const std::vector<std::string>& words) {
               << settings.coil_q << "\n";
 
     // DCO swing, common mode and the kept code from the preset search at this corner
-    Preset preset;
-    if (arguments.preset_file.empty()) {
-        std::cerr << "slip: preset search starts\n";
-        preset = search_preset(settings);
-        write_text(settings.folder + "/preset.txt", preset_text(preset));
-        figure("preset_cpu_s", preset.cpu_seconds);
-    } else {
-        preset = parse_preset(file_text(arguments.preset_file), arguments.preset_file);
-        std::cerr << "slip: preset taken from " << arguments.preset_file << ", not searched\n";
-    }
+    const Preset preset = searched_or_read_preset(settings, arguments.preset_file, "slip");
+    if (arguments.preset_file.empty()) figure("preset_cpu_s", preset.cpu_seconds);
     std::cerr << "slip: DCO " << preset.dco_frequency * 1e-9 << " GHz, " << preset.dco_swing << " V peak about " << preset.dco_common
               << " V; kept ILFD code " << preset.ilfd << "\n";
 

@@ -14,8 +14,8 @@ concrete cases through the plan in numbers (headroom, range, stability, start-up
 sequences and the CPU time of the longest run) and kept only faults with a failing case. A second
 review of the plan later added R10 to R12. A review of the first transistor loop (every block
 netlist, the top level, the loop bench and one clean-clone run's waveforms) and a further read of
-the plan for the remaining parts added R13 to R19. The plan now carries every fix below, and no
-limit was eased.
+the plan for the remaining parts added R13 to R19. R20 came from a logic-bench case that failed on
+the tables of the drawn ILFD. The plan now carries every fix below, and no limit was eased.
 
 2. Findings
 ===========
@@ -187,3 +187,14 @@ last column says whether that test exists in this release or which later part wi
        at the flag or 3.5 µs, and the never-flag cases at the locking edges run outside CI.
      - .ci/run's table of CPU time per bench and corner. The slip bench comes with the drawn
        ILFD.
+   * - R20
+     - With the DCO 6.4 % below the target at every band, the detector's beat lasts about 16
+       reference cycles, so its runs of equal decisions stay at 8 or below and the lock test (no
+       run over 8 in 256 cycles) passes: the logic entered TRACK with lock at band 63 instead of
+       FAIL.
+     - Blocks the FAIL sequence of architecture section 4; a wrong frequency reads as lock.
+     - A band search whose chosen band still misses the target by more than 1/32 (3.1 %, 128
+       counts of the 4096 target) is a failed try, before ACQUIRE; three are FAIL. Below 6 % the
+       run test sees the beat.
+     - Logic-bench case calibration_fail (every band 5 % off, each way, every corner) and the RTL
+       unit test's out-of-reach search.

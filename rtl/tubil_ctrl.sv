@@ -61,6 +61,7 @@ module tubil_ctrl
     localparam logic [TIMER_BITS-1:0] SLIP_LAST          = TIMER_BITS'(SLIP_WINDOW - 1);
     localparam logic [TIMER_BITS-1:0] MONITOR_LAST       = TIMER_BITS'(MONITOR_CYCLES - 1);
     localparam logic [15:0]           PROBE_TARGET       = 16'(8 * PROBE_CYCLES);
+    localparam logic [15:0]           PROBE_REACH        = 16'(PROBE_CYCLES / 4);  // 1/32 of the target, 3.1 %
     localparam logic [1:0]            TRIES_LAST         = 2'(TRIES - 1);
     localparam logic [5:0]            BAND_START         = 6'd32;
 
@@ -382,6 +383,7 @@ module tubil_ctrl
     logic [15:0] probe_count;
     logic [15:0] probe_distance;
     logic        probe_slow;
+    logic        chosen_far;
     logic [5:0]  probe_bit;
     logic [5:0]  search_result;
     logic [5:0]  seventh_band;
@@ -410,6 +412,10 @@ module tubil_ctrl
                           : probe_distance > last_distance  ? last_band
                           : probe_band < last_band          ? probe_band
                           :                                   last_band;
+    // A search that ends farther from the target than PROBE_REACH counts has met a rail of the
+    // band range. The lock test alone cannot see it: past about 6 % the beat's runs are shorter
+    // than RUN_LOCK and pass for lock.
+    assign chosen_far     = (probe_distance < last_distance ? probe_distance : last_distance) > PROBE_REACH;
 
     // centring arithmetic
     logic [4:0] run_sum;
@@ -506,6 +512,9 @@ module tubil_ctrl
                         command_next.band = probe_band_next;
                         command_next.fine = FINE_MID;
                         command_next.ilfd = ilfd_of_band(probe_band_next);
+                    end else if (chosen_far) begin
+                        // target out of the band range
+                        failed_try = 1'b1;
                     end else begin
                         // first ACQUIRE
                         sequence_state_next = STATE_ACQUIRE;

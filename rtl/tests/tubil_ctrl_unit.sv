@@ -776,6 +776,20 @@ module tubil_ctrl_unit;
                   fine == 7'd64 && ilfd == ilfd_of_band(band));
         end
 
+        // Target beyond the band range: every try ends in BAND, then FAIL with the codes held
+        restart();
+        place_target(-4.0);
+        decision_mode = ALTERNATING;
+        wait_state(STATE_FAIL, 3 * 8 * (PROBE_CYCLES + 16) + 2000, reached);
+        read_register(ADDRESS_STATUS, value);
+        $display("band search out of reach: state %0d, band %0d, tries %0d", state, band, value[STATUS_TRIES_LOW +: 2]);
+        check("a search ending out of reach is a failed try, three are FAIL", reached
+              && value[STATUS_FAIL] && value[STATUS_TRIES_LOW +: 2] == 2'd3 && band == 6'd0 && !lock);
+        held_band = band;
+        held_fine = fine;
+        cycles(600);
+        check("codes held in FAIL", state == STATE_FAIL && band == held_band && fine == held_fine);
+
         // =====================================================================================
         // Centring
         // =====================================================================================

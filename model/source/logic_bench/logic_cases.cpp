@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <cstdint>
 #include <cstdio>
 #include <stdexcept>
@@ -668,14 +669,24 @@ std::vector<Result> false_switch_case(const Tables& tables, const Expectations& 
 // Calibration that must fail
 // ---------------------------------------------------------------------------------------------
 
+// Every band at least 5 % or 8 % off the target, too slow and too fast: each try's band search
+// ends out of reach, with no ACQUIRE, and three tries end in FAIL (design review R20). The factors come from the table's own extremes,
+// since a fixed 0.9 or 1.1 can leave a band within reach at a corner with a wide range.
 std::vector<Result> calibration_fail_case(const Tables& tables, const Expectations& expectations) {
     std::vector<Result> results;
     const double reference = nominal_reference;
+    const double target = divide_ratio * reference;
+    double lowest = std::numeric_limits<double>::infinity();
+    double highest = 0.0;
+    for (const auto& point : tables.dco) {
+        lowest = std::min(lowest, point.frequency);
+        highest = std::max(highest, point.frequency);
+    }
     // room for two tries more than expected, so that a late FAIL is seen and counted
     const long limit = bias_cycles + (expectations.tries + 2) * (probes * probe_cycles + expectations.acquire_limit);
-    // every band too slow, then every band too fast
-    for (double factor : {0.9, 1.1}) {
-        const std::string name = format("calibration_fail DCO and ILFD x%.1f", factor);
+    // 5 %, where the lock test sees the beat's long runs, and 8 %, where its runs pass for lock
+    for (double factor : {0.95 * target / highest, 1.05 * target / lowest, 0.92 * target / highest, 1.08 * target / lowest}) {
+        const std::string name = format("calibration_fail DCO and ILFD x%.3f", factor);
         const Tables scaled = frequencies_scaled(tables, factor);
         LoopModel model(scaled, seed_of(name));
         start_cold(model, reference);
@@ -687,7 +698,7 @@ std::vector<Result> calibration_fail_case(const Tables& tables, const Expectatio
 
         Verdict verdict(name, tables.corner);
         if (cycles < 0) {
-            verdict.measure(format("no FAIL in %.0f cycles, %.0f tries, ", limit, trace.acquire_entries) + codes_text(model.last()));
+            verdict.measure(format("no FAIL in %.0f cycles, %.0f ACQUIRE entries, ", limit, trace.acquire_entries) + codes_text(model.last()));
             verdict.expect(false, "FAIL");
             results.push_back(verdict.result());
             continue;
@@ -701,10 +712,10 @@ std::vector<Result> calibration_fail_case(const Tables& tables, const Expectatio
         });
         const unsigned status = model.read_register(registers::status);
         const int tries = static_cast<int>(field(status, registers::status_tries_low, 2));
-        verdict.measure(format("FAIL after %.0f cycles, %.0f tries, status tries %.0f, fail bit %.0f", cycles, trace.acquire_entries, tries,
-                               (status & registers::status_fail) ? 1 : 0));
+        verdict.measure(format("FAIL after %.0f cycles, %.0f ACQUIRE entries, status tries %.0f, fail bit %.0f", cycles,
+                               trace.acquire_entries, tries, (status & registers::status_fail) ? 1 : 0));
         verdict.measure(codes_text(held));
-        verdict.expect(trace.acquire_entries == expectations.tries, format("%.0f tries", expectations.tries));
+        verdict.expect(trace.acquire_entries == 0, "every try to end in its band search");
         verdict.expect(tries == expectations.tries, format("the status to count %.0f tries", expectations.tries));
         verdict.expect((status & registers::status_fail) != 0, "the status's fail bit");
         verdict.expect(!moved, "codes and state held in FAIL");

@@ -115,6 +115,20 @@ With the try-count patch, both failing calibrations reached FAIL after 23 009 cy
 with a try count of 0. With the centring patch the far code became the run's upper end (tt: run 5
 to 13 found in place of 5 to 11, code 9 kept in place of 8).
 
+Band search's reach (design review R20) added a third patch and changed calibration_fail: its
+factors now come from each table's extremes (every band 5 % and 8 % off, too slow and too fast,
+four variants a corner), and it expects every try to end in its band search, with no ACQUIRE. The
+try-count patch no longer applied to rtl/tubil_ctrl.sv and was rewritten on the same line. Each
+patch was applied to its own copy of the working tree, built with `make programs` and run as
+`tubil_model logic` on the committed tables of this release (make tables); all three are
+[[fault]] entries of signoff/tubil.toml.
+
+| Patch | Slip | Catching case | failures |
+|---|---|---|---|
+| (none) | | | 0 |
+| tests/faults/logic-band-reach-target.patch | reach test against the target count (4096) in place of the reach (128) | calibration_fail: 3 ACQUIRE entries at 5 %; at 8 % lock in TRACK, no FAIL, at every corner | 12 |
+| tests/faults/logic-fail-after-four-tries.patch | as above | calibration_fail: try count 0 at FAIL, every variant at every corner | 12 |
+
 ## 6. Checks of the bench itself
 
 The tests in model/tests/logic_bench check the transition count of a beat and of its alias

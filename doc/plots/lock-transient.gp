@@ -30,7 +30,7 @@ set output output
 set multiplot layout 2,1 title sprintf("Lock transient at %s", corner)
 
 # cold start
-set title sprintf("Cold start from release: model on the tables of bench model (schematic), %s", corner) noenhanced
+set title sprintf("Cold start from release: model on the tables of bench model (schematic, drawn cells extracted), %s", corner) noenhanced
 set xlabel "time from release (µs)"
 set ylabel "|DCO frequency error| over 2 µs (ppm)"
 set logscale y

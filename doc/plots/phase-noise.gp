@@ -25,7 +25,7 @@ if (rows < 2 || bad > 0) exit error sprintf("phase-noise.gp: %s has %d rows, %d 
 
 set terminal pngcairo size 800,500 font "Sans,10" enhanced
 set output output
-set title sprintf("Output phase noise, total and by source: model, bench model, %s", corner) noenhanced
+set title sprintf("Output phase noise, total and by source: model estimate, bench model, %s", corner) noenhanced
 set xlabel "offset (Hz)"
 set ylabel "phase noise (dBc/Hz)"
 set logscale x

@@ -10,7 +10,7 @@ from the schematic.
 |---|---|---|---|
 | dco-tuning.png | dco-tuning.gp | bench dco at tt, schematic: dco_curves.dat of its run folder | frequency of every band at fine 0 and 127, straight lines between, and the operating range |
 | lock-transient.png | lock-transient.gp | the model on tests/cases/model-tables-tt.txt (`tubil_model run ... --trace`), and bench loop at tt: step_response.dat of its run folder | cold start from release at 97.5, 100 and 102.5 MHz (2 µs window error); 20 ps reference step, transistor run B against the model on the same start |
-| phase-noise.png | phase-noise.gp | bench model at tt: phase_noise.dat of its run folder | phase noise in total and by source |
+| phase-noise.png | phase-noise.gp | bench model at tt: phase_noise.dat of its run folder | phase noise in total and by source, a model estimate |
 | ilfd-layout.png | ilfd-layout.py | the drawn ILFD, build/gds/ilfd.gds of `make gds` | layout of the ILFD cell |
 
 The DCO curves are straight between fine 0 and fine 127 because bench dco measures those two

@@ -114,7 +114,7 @@ tables-%: all
 	signoff sim build/tables/tables-$*.toml model --corner $* > build/tables/tables-$*.log 2>&1; \
 	    folder=build/signoff/tables-$*.sim.model/spec/model/$*; \
 	    test "$$(cat $$folder/exit_status 2>/dev/null)" = 0 || { cat build/tables/tables-$*.log; echo "tables: bench model failed at $*"; exit 1; }; \
-	    { echo "# Written by 'make tables' from bench model at corner $* (schematic); do not edit."; \
+	    { echo "# Written by 'make tables' from bench model at corner $* (schematic, the ILFD extracted); do not edit."; \
 	      cat $$folder/tables.txt; } > tests/cases/model-tables-$*.txt
 
 # ---------------------------------------------------------------------------------------------
@@ -220,9 +220,25 @@ unit: all
 	ngspice -b tests/cases/dco-balance.sp > build/dco-balance.log 2>&1 || { cat build/dco-balance.log; exit 1; }
 	grep 'dco-balance:' build/dco-balance.log
 
+# Every configuration runs at once, each into its own log, on its own share of the 8 cores
+# (signoff hands out every core to each run by default): ilfd.toml's DRC, LVS, extraction and
+# bench run mostly one after another, so one core; tubil.toml's 26 runs take the rest. The last
+# configuration's log is shown as it runs; the others are printed whole when all have ended.
+SIGNOFF_JOBS_ilfd  := 1
+SIGNOFF_JOBS_tubil := 7
+config_name = $(basename $(notdir $(1)))
+
 signoff: all
-	@status=0; for config in $(SIGNOFF_RUNS); do \
-	    signoff run $$config || status=1; \
+	@mkdir -p build/logs; pids=""; \
+	$(foreach config,$(SIGNOFF_RUNS),\
+	    signoff run $(config) -j $(or $(SIGNOFF_JOBS_$(call config_name,$(config))),1) \
+	        > build/logs/signoff-$(call config_name,$(config)).log 2>&1 & pids="$$pids $$!"; lastpid=$$!;) \
+	last=build/logs/signoff-$(call config_name,$(lastword $(SIGNOFF_RUNS))).log; \
+	echo "== signoff: $(SIGNOFF_RUNS) started; $$last as it runs"; \
+	tail --pid=$$lastpid -n +1 -F $$last 2>/dev/null; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(filter-out $(lastword $(SIGNOFF_RUNS)),$(SIGNOFF_RUNS)); do \
+	    echo; echo "== signoff run $$config"; cat build/logs/signoff-$$(basename $$config .toml).log; \
 	done; exit $$status
 
 clean:

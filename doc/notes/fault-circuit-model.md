@@ -1,5 +1,9 @@
 # Planted circuit fault: ILFD trim bits 3 and 0 swapped
 
+Sections 1 to 5 describe the fault as first planted, in the schematic alone. Once the ILFD was
+drawn every bench simulated its extraction, so the fault was rewritten as a reversed trim bus in
+both the schematic and the drawing (section 6).
+
 ## 1. Fault
 
 tests/faults/circuit-ilfd-trim-bits-swapped.patch is a deliberate slip in blocks/ilfd.spice, for
@@ -107,5 +111,32 @@ the faulted runs above.
 [[fault]]
 patch = "tests/faults/circuit-ilfd-trim-bits-swapped.patch"
 build = "make programs"
+fails = "spec:cold_start"
+```
+
+## 6. The fault on the drawn ILFD
+
+What failed: the clean-clone CI run of this release could not use the patch. Every bench now
+simulates the drawn ILFD's extraction, so a slip in blocks/ilfd.spice alone no longer reaches
+them, and the patch's context no longer matched the schematic, which had lost its wire loads.
+
+Fix: tests/faults/circuit-ilfd-trim-bus-reversed.patch reverses the trim bus in the schematic
+(each bit's buffer takes t of 3 − k) and labels each buffer's input port in layout/ilfd.py the
+same way, as a drawing made from the faulty schematic would. A patch on the drawing alone is
+caught by the extraction's LVS (tried by hand: signoff extract stopped on the trim plates'
+areas), which is right but tests the layout, not the loop. The fault's build is `make
+extracted`: draw, extract with LVS, merge the fingers.
+
+Run: the patch applied to a copy of the working tree (with the logic's band reach of design
+review R20), `make extracted` (LVS matched), then `signoff sim signoff/tubil.toml model --corner
+tt` in that copy, 654 CPU-seconds. The characterisation counted 7 trim-law inversions. Every
+cold start ended in FAIL (at 97.5, 100 and 102.5 MHz: bands 13, 16 and 56), and row cold_start
+read 205.1 us, a lower bound, against at most 100; relock, jitter, bandwidth and monitor stayed
+met. The entry in signoff/tubil.toml:
+
+```toml
+[[fault]]
+patch = "tests/faults/circuit-ilfd-trim-bus-reversed.patch"
+build = "make extracted"
 fails = "spec:cold_start"
 ```

@@ -116,9 +116,12 @@ fails = "spec:cold_start"
 
 ## 6. The fault on the drawn ILFD
 
-What failed: the clean-clone CI run of this release could not use the patch. Every bench now
-simulates the drawn ILFD's extraction, so a slip in blocks/ilfd.spice alone no longer reaches
-them, and the patch's context no longer matched the schematic, which had lost its wire loads.
+What failed: in the clean-clone CI run of this release signoff refused the fault, since
+cold_start failed at ff without it (the model's flicker, note "DCO phase noise from impulse
+sensitivity", section 8). The patch would not have served either: its context no longer matched
+the schematic, which had lost its wire loads (`git apply --check` refused it), and every bench
+now simulates the drawn ILFD's extraction, so a slip in blocks/ilfd.spice alone no longer
+reaches them.
 
 Fix: tests/faults/circuit-ilfd-trim-bus-reversed.patch reverses the trim bus in the schematic
 (each bit's buffer takes t of 3 − k) and labels each buffer's input port in layout/ilfd.py the

@@ -118,14 +118,14 @@ TEST_CASE("logic bench: the kept code of a run, with the map's code on either si
 TEST_CASE("logic bench: the failing calibration passes its case, and a wrong try count fails it") {
     const auto tables = typical();
     const auto right = run_case(named("calibration_fail"), tables, Expectations{});
-    check::that(right.size() == 2, "two variants");
+    check::that(right.size() == 4, "four variants: 5 and 8 % each way");
     for (const auto& result : right) check::that(result.ran && result.passed, result.name + ": " + result.measured);
 
     Expectations wrong;
     wrong.tries = 2;
     for (const auto& result : run_case(named("calibration_fail"), tables, wrong)) {
         check::that(result.ran && !result.passed, result.name + " passed with two tries expected");
-        check::that(result.measured.find("expected 2 tries") != std::string::npos, "the miss is named: " + result.measured);
+        check::that(result.measured.find("expected the status to count 2 tries") != std::string::npos, "the miss is named: " + result.measured);
     }
 }
 

@@ -114,6 +114,24 @@ TEST_CASE("loop model: a reference step moves the time error by the step") {
     check::that(returned >= 10 + 14 && returned <= 10 + 20, "error returns through the threshold 14 to 20 cycles after the step");
 }
 
+TEST_CASE("loop model: the step run's DCO offset moves the time error by its frequency") {
+    const auto tables = typical();
+    StepStart start;
+    start.band = 36;
+    start.fine = 83;
+    start.ilfd = 8;
+    start.phase_error = tables.detector_offset;
+    start.cycles_before = 4;
+    start.cycles_after = 1;
+    const auto plain = step_response(tables, start);
+    start.dco_offset = 100e3;
+    const auto faster = step_response(tables, start);
+    // 100 kHz of 3.2 GHz over a 10 ns cycle: the divided edge 0.3125 ps earlier each cycle
+    for (int k = 1; k < 4; ++k) {
+        check::near((faster[k] - faster[0]) - (plain[k] - plain[0]), -k * 0.3125e-12, 0.03e-12, "edge " + std::to_string(k));
+    }
+}
+
 TEST_CASE("loop model: an ILFD forced 0.5 % beyond its locking edge raises the slip flag") {
     const auto tables = typical();
     LoopModel model(tables, 5);

@@ -51,7 +51,7 @@ review, not from the logic's own behaviour.
 | false_switch | R10 | preset start at 100 MHz at the nearest codes, TRACK in the tracking gear, then 100 000 cycles (1 ms) with noise | no gear switch and no loss of lock |
 | isolated_pass | R15 | cold start at 100 MHz, a run of seven codes about the map's code, and one far code two steps beyond an end (past a failing code) whose XOR beat is 100.2 MHz above the run or 99.8 MHz below it | the isolated pass not counted (the run's ends found), the run's middle kept and applied, one centring and lock |
 | monitor_mode | R18 | cold start at 97.5 MHz in slip watch to lock, monitor mode 1, 2 or 3 written in TRACK, then CONTROL start | centring finds the constructed run of seven codes, keeps its middle, one centring and lock |
-| calibration_fail | architecture 4 | cold start at 100 MHz with every DCO and ILFD frequency times 0.9, then times 1.1 | FAIL after exactly 3 tries (entries to ACQUIRE from BAND), status try count 3, status fail bit, codes and state held for 256 cycles, lock never raised |
+| calibration_fail | architecture 4, review R20 | cold start at 100 MHz with every DCO and ILFD frequency scaled so that every band is 5 %, then 8 %, too slow and too fast (factors from the table's extremes; 0.9 and 1.1 before R20) | FAIL with no entry to ACQUIRE (each try ends in its band search; before R20, exactly 3 entries), status try count 3, status fail bit, codes and state held for 256 cycles, lock never raised |
 
 ## 3. Counts
 

@@ -26,138 +26,116 @@ The loop and its checker are connected as follows.
 
 ## 2. Results
 
-Two runs stand behind this section. The ILFD's own configuration (signoff/ilfd.toml) passed whole
-in a clean-clone `.ci/run` of commit c7858af: SIGNOFF PASS with DRC, LVS, extraction, row
-ilfd_range and the layout fault. The figures of the loop's configuration (signoff/tubil.toml)
-below are from the previous release's clean-clone run, on the schematic ILFD, except where a row
-names a design run of this release; the clean-clone run of tubil.toml for this release is named
-in section 2.3. Each figure says whether it comes from the model, a schematic or the extracted
-ILFD.
+The figures of this section come from one clean-clone `.ci/run` of commit bfbfa8b, except where
+a table names a design run. That run signed off the drawn ILFD's configuration (signoff/ilfd.toml:
+SIGNOFF PASS) and left the loop's configuration (signoff/tubil.toml) at SIGNOFF OPEN: every
+failure was on the pending list (the power row and the four rows of the logic's flow, not built
+yet). Each figure says whether it comes from the model, a schematic or the extracted ILFD; every
+bench of tubil.toml simulates the schematic blocks with the drawn ILFD's extraction.
 
 ### 2.1 Drawn ILFD
 
-The drawn ILFD gave the figures below in signoff/ilfd.toml (clean-clone `.ci/run`, commit
-c7858af; bench ilfd on the extraction with its fingers merged, every other block's schematic).
+The drawn ILFD gave the figures below in signoff/ilfd.toml (bench ilfd on the extraction with its
+fingers merged, every other block's schematic).
 
 | Figure | Row and limit | tt | ss | ff | Run |
 |---|---|---:|---:|---:|---|
 | Least locking side after centring, 3.12/3.20/3.28 GHz (%) | ilfd_range, at least 1.5 | 3.14 | 2.83 | 3.10 | extracted, bench ilfd |
 | Two-term estimate against the transient range, worst (%) | ilfd_estimate, at most 20, stretch | 27.7 | 44.1 | 24.9 | model against extracted, bench ilfd |
-| Area (um2) | reported | 7223.8 | | | layout, signoff/ilfd.toml lvs |
+| Area (um2) | reported | 7223.8 | | | layout, signoff/ilfd.toml |
 | DRC, LVS | zero errors, match | clean, 47 devices and 12 ports | | | layout, signoff/ilfd.toml |
-| CPU time of bench ilfd (s) | plan: 480 | 465 | 495 | 461 | extracted, bench ilfd |
+| CPU time of bench ilfd (s) | plan: 480 | 363 | 398 | 356 | extracted, bench ilfd in tubil.toml |
 
-The estimate's miss is the paper's product form (design note "ILFD bench: harmonic-balance estimate wider than the transient"); the row is a stretch row and gates nothing.
+The estimate's miss is the paper's product form (design note "ILFD bench: harmonic-balance
+estimate wider than the transient"); the row is a stretch row and gates nothing.
 
-### 2.2 Slip and never-flag, design runs of this release
-
-The rows below were run once a corner with `signoff sim` during this release, on the merged
-extraction of the ILFD (design notes "Slip bench: forced ILFD code to the slip flag", "Slip
-checker: never-flag cases at the locking edges" and "DCO: tail filter against the bias's 1/f
-noise").
-
-| Figure | Row and limit | tt | ss | ff | Run |
-|---|---|---:|---:|---:|---|
-| Slip flagged after the forced code (us) | slip, at most 3 | 1.28 | 1.28 | 1.28 | extracted ILFD and checker on transistors, Verilated logic, bench slip |
-| Flags with the ILFD locked at either edge (review R6) | none | 0 | 0 | 0 | same, `make slip-never-flag`, outside CI |
-
-### 2.3 Loop configuration, clean-clone run of this release
-
-In the clean-clone `.ci/run` of commit c7858af, `signoff run signoff/tubil.toml` stopped before
-any check with "SIGNOFF ERROR: build/signoff/tubil holds files that signoff did not write": a CI
-run stopped a few minutes earlier had left processes that wrote into the new clone's build
-folder. The configuration was run again on its own in that clone from 06:51 UTC; the benches
-below had finished when this section was written, and its verdict, with the loop, slip and fault
-runs, was not in yet.
-
-| Figure | Row and limit | tt | ss | ff | Run |
-|---|---|---:|---:|---:|---|
-| DCO lowest / highest frequency (GHz) | dco_low at most 3.12, dco_high at least 3.28 | 2.976 / 3.340 | 2.898 / 3.346 | 3.044 / 3.337 | schematic DCO, extracted ILFD, bench dco |
-| Least band overlap (steps) | dco_overlap, at least 0.25 | 1.75 | 1.07 | 2.41 | same |
-| Least locking side after centring (%) | ilfd_range, at least 1.5 | 3.14 | 2.83 | 3.10 | extracted, bench ilfd |
-| Cold start (us) | cold_start, at most 100 | 88.7 | 82.8 | 87.4 | model, bench model |
-| Relock (us) | relock, at most 3 | 1.74 | 1.66 | 41.0, a lower bound (missed, pending) | model, bench model |
-| Tracking bandwidth (MHz) | bandwidth, at most 10 | 6.34 | 4.90 | 5.89 | model, bench model |
-| Deterministic jitter (ps pp) | deterministic_jitter, at most 4 | 1.12 | 1.09 | 1.12 | model, bench model |
-| Monitor against the table (%) | monitor, at most 0.05 | 0.0008 | 0.0021 | 0.0013 | model, bench model |
-| Random jitter, 10 kHz to 50 MHz (ps rms) | jitter, at most 2.5 (stretch 2.0) | 0.197 | 0.207 | 0.203 | model estimate from DCO impulse sensitivity, .noise and the bang-bang limit cycle, bench model |
-| DCO phase noise at 1 MHz, of it the bias (dBc/Hz) | | -120.2, -135.7 | -118.5, -128.9 | -119.2, -123.0 | estimate, bench model |
-| CPU time of bench model (s) | plan: 480 | 544 | 557 | 650 | bench model |
-| Frequency error over the last 1 us (ppm) | lock_typical and lock, at most 10 | 0.49 | 0.11 | 1.35 | schematic blocks and extracted ILFD, bench loop, run A |
-| Model against transistors on the step return (%) | model_agreement, at most 20 | 24.3 (missed, pending) | 3.7 | not in yet | bench loop |
-| Analog supply power (mW) | power row needs the logic too | 22.1 | 20.9 | not in yet | bench loop, run B |
-| Slip flagged after the forced code (us) | slip, at most 3 | 1.28 | 1.28 | 1.28 | extracted ILFD and checker on transistors, Verilated logic, bench slip |
-| CPU time of bench slip (s) | plan: 900 | 817 | 821 | 842 | bench slip |
-
-### 2.4 Previous release's loop figures (schematic ILFD)
+### 2.2 Loop configuration
 
 The DCO bench gives the band plan and the balance of the tank sides.
 
 | Figure | Row and limit | tt | ss | ff | Run |
 |---|---|---:|---:|---:|---|
-| DCO lowest frequency (GHz) | dco_low, at most 3.12 | 2.984 | 2.907 | 3.052 | schematic, bench dco |
-| DCO highest frequency (GHz) | dco_high, at least 3.28 | 3.352 | 3.361 | 3.347 | schematic, bench dco |
-| Least band overlap (steps) | dco_overlap, at least 0.25 | 1.75 | 1.06 | 2.41 | schematic, bench dco |
-| Least band overlap, 5 mismatch samples (steps) | dco_overlap_mismatch, at least 0.25 | 1.65 (worst of 5) | | | schematic, bench dco |
-| Tank swing ratio, tp over tn (R13) | plan: 1 | 1.001 | 1.000 | 1.000 | schematic, bench dco |
-| Duty cycle at outbuf's output (%) (R13) | plan: 50 | 49.99 | 49.99 | 49.99 | schematic, bench dco |
+| DCO lowest / highest frequency (GHz) | dco_low at most 3.12, dco_high at least 3.28 | 2.976 / 3.340 | 2.898 / 3.346 | 3.044 / 3.337 | schematic DCO, bench dco |
+| Least band overlap (steps) | dco_overlap, at least 0.25 | 1.75 | 1.07 | 2.41 | same |
+| Least band overlap, 5 mismatch samples (steps) | dco_overlap_mismatch, at least 0.25 | 1.71 (worst of 5) | | | same |
+| Tank swing ratio, tp over tn (R13) | plan: 1 | 1.000 | 1.000 | 1.000 | same |
+| Duty cycle at outbuf's output (%) (R13) | plan: 50 | 50.00 | 49.99 | 49.99 | same |
 
-The model bench characterises every block at the corner (about 6 CPU-minutes of ngspice), writes
-the tables and runs the loop model around the Verilated logic. Each row is the worst over
-reference frequencies of 97.5, 100 and 102.5 MHz.
-
-| Figure | Row and limit | tt | ss | ff | Run |
-|---|---|---:|---:|---:|---|
-| Cold start to 10 ppm over 2 µs (µs) | cold_start, at most 100 | 71.1 | 69.6 | 72.2 | model, bench model |
-| Relock after a quarter-cycle step (µs) | relock, at most 3 | 1.75 | 1.73 | 1.94 | model, bench model |
-| Tracking bandwidth (MHz) | bandwidth, at most 10 | 8.05 | 5.11 | 7.17 | model, bench model |
-| Deterministic jitter, tracking gear (ps pp) | deterministic_jitter, at most 4 | 1.29 | 1.13 | 1.12 | model, bench model |
-| Monitor reading against the table (%) | monitor, at most 0.05 | 0.000006 | 0.000009 | 0.000004 | model, bench model |
-| Random jitter, first estimate (ps rms) | not the jitter row | 0.20 | 0.19 | 0.16 | model estimate, bench model |
-| Detector offset (ps) | | 55.5 | 95.6 | 34.7 | schematic, bench model |
-| ILFD locking range at the code nearest 3.2 GHz (±%) | estimate for ilfd_range | 4.56 | 4.43 | 4.52 | harmonic-balance estimate on schematic sweeps, bench model |
-
-The random-jitter figure is an estimate from Leeson's form of the measured tank and the detector's
-noise, run through the model; the devices are silent in every transient, and the jitter row waits
-for the impulse-sensitivity estimate.
-
-The loop bench uses the specification's two-run form, because the whole transistor deck runs at
-about 85 time steps per CPU-second. Run A settles the loop from preset codes and a phase error of
-about 150 ps, with the Verilated logic, the transistor detector and DAC, and a behavioural DCO and
-divide-by-32 fitted to the DCO at that corner. Run B runs every analog block as transistors with
-the logic and slip watch, from lock, for ten reference cycles and then 30 more after a 20 ps
-reference step with the gear held in acquisition by its bring-up register; the model runs the
-same start and step, and the two are compared on the return time through the pre-step level.
+The model bench characterises every block at the corner, writes the tables and runs the loop
+model around the Verilated logic. Each row is the worst over reference frequencies of 97.5, 100
+and 102.5 MHz.
 
 | Figure | Row and limit | tt | ss | ff | Run |
 |---|---|---:|---:|---:|---|
-| Frequency error over the last 1 µs (ppm) | lock_typical and lock, at most 10 | 0.72 | 0.13 | 0.24 | schematic, bench loop, run A |
-| Lock output rises (µs) | | 1.05 | 0.79 | 0.98 | schematic, bench loop, run A |
-| DCO cycles per divided cycle | 32 | 32 | 32 | 32 | schematic, bench loop, run B |
-| First correction's sign | +1 is right | +1 | +1 | +1 | schematic, bench loop, run B |
-| Return after the 20 ps step, transistors (cycles) | | 11.1 | 13.7 | 10.7 | schematic, bench loop, run B |
-| Return after the 20 ps step, model (cycles) | | 10.5 | 15.2 | 8.6 | model, bench loop |
-| Model against transistors on the return (%) | model_agreement, at most 20 | 5.1 | 11.7 | 19.7 | bench loop |
-| Analog supply power (mW) | power row needs the logic too | 22.2 | 21.0 | 23.5 | schematic, bench loop, run B |
-| Preset band, fine and ILFD codes | | 40, 74, 8 | 45, 55, 9 | 33, 88, 8 | schematic, bench loop, preset search |
+| Cold start to 10 ppm over 2 µs (µs) | cold_start, at most 100 | 88.2 | 83.9 | 87.3 | model, bench model |
+| Relock after a quarter-cycle step (µs) | relock, at most 3 | 1.75 | 1.63 | 1.92 | model, bench model |
+| Tracking bandwidth (MHz) | bandwidth, at most 10 | 6.90 | 5.28 | 6.52 | model, bench model |
+| Deterministic jitter, tracking gear (ps pp) | deterministic_jitter, at most 4 | 1.12 | 1.09 | 1.12 | model, bench model |
+| Monitor reading against the table (%) | monitor, at most 0.05 | 0.0003 | 0.0010 | 0.0019 | model, bench model |
+| Random jitter, 10 kHz to 50 MHz (ps rms) | jitter, at most 2.5 (stretch 2.0) | 0.195 | 0.198 | 0.189 | model estimate from the DCO's impulse sensitivity, .noise at its bias points and the bang-bang limit cycle, bench model |
+| DCO phase noise at 1 MHz, of it the bias (dBc/Hz) | | −120.2, −135.7 | −118.5, −128.9 | −119.2, −123.0 | estimate, bench model |
+| DCO kicks, double against single charge (% of Γ's peak) | plan: at most 5 | 1.80 | 5.76 (pending) | 5.94 (pending) | schematic, bench model |
+| CPU time of bench model (s) | plan: 480 | 509 (pending) | 543 (pending) | 656 (pending) | bench model |
 
-The logic's own benches run once, with no analog corner; the timing check is a design run.
+The loop bench uses the specification's two-run form. Run A settles the loop from preset codes
+and a phase error of about 150 ps, with the Verilated logic, the transistor detector and DAC, and
+a behavioural DCO and divide-by-32 fitted to the DCO at that corner. Run B runs every analog block
+as transistors with the logic and slip watch, from lock, for ten reference cycles and then 30 more
+after a 20 ps reference step with the gear held in acquisition; the model runs the same start and
+step, its DCO offset fitted to run B's ten edges before the step (design note "Loop bench: model
+slewing before the step at the preset codes"), and the two are compared on the return time
+through the pre-step level.
+
+| Figure | Row and limit | tt | ss | ff | Run |
+|---|---|---:|---:|---:|---|
+| Frequency error over the last 1 µs (ppm) | lock_typical and lock, at most 10 | 0.49 | 0.11 | 1.35 | schematic, bench loop, run A |
+| Return after the 20 ps step, transistors / model (cycles) | | 8.21 / 8.14 | 16.64 / 16.38 | 10.68 / 10.69 | schematic, bench loop, run B; model |
+| Model's DCO offset fitted before the step (kHz) | | +77.5 | −50.0 | −22.5 | model, bench loop |
+| Model against transistors on the return (%) | model_agreement, at most 20 | 0.80 | 1.55 | 0.08 | bench loop |
+| Analog supply power (mW) | power row needs the logic too (pending) | 22.1 | 20.9 | 23.2 | schematic, bench loop, run B |
+| CPU time of bench loop (s) | plan: 1680 | 1448 | 1473 | 1558 | bench loop |
+
+The slip bench forces the ILFD's code one cycle into a slip window and times the flag.
+
+| Figure | Row and limit | tt | ss | ff | Run |
+|---|---|---:|---:|---:|---|
+| Slip flagged after the forced code (µs) | slip, at most 3 | 1.28 | 1.28 | 1.28 | extracted ILFD and checker on transistors, Verilated logic, bench slip |
+| CPU time of bench slip (s) | plan: 900 | 880 | 880 | 902 (pending) | bench slip |
+
+The logic's own benches run once, with no analog corner.
 
 | Figure | Row and limit | Value | Run |
 |---|---|---:|---|
-| Failed checks of the logic bench (105 checks) | logic_bench, 0 | 0 | model, bench logic, on the committed table sets |
+| Failed checks of the logic bench (111 checks) | logic_bench, 0 | 0 | model, bench logic, on the committed table sets of this release |
 | Unknown outputs after reset | logic_reset, 0 | 0 | Icarus, bench reset |
-| Decision path setup slack at ss_100C_1v60, 102.5 MHz, 5 % derate (ns) | design review R17 | +1.80 | design run of `make -C rtl timing` (Yosys and OpenSTA, unsized cells), outside CI |
-| Worst full-cycle setup slack, same check (ns) | flow_setup comes with the flow | −6.73 | design run of `make -C rtl timing` (Yosys and OpenSTA, unsized cells), outside CI |
 
-Both planted faults are caught in the same run: the swapped ILFD trim bits fail row cold_start
-at every corner, and the centring slip fails row logic_bench. CPU time per bench and corner is
-printed by `.ci/run`; in this run the loop bench took 1186 to 1266 CPU-seconds a corner, the model
-bench 375 to 416 (characterisation 324 to 362) and the DCO bench 197 to 223 (ngspice's analysis
-time, with all eight cores busy; 110 to 146 in design runs on a quieter machine).
+Every planted fault was caught in the same run; the table below lists them.
 
-The block benches below were run once each during design with `signoff sim` on the schematic,
-outside CI. They are not part of the sign-off configuration.
+| Fault (tests/faults/) | Caught by | Run |
+|---|---|---|
+| circuit-ilfd-trim-bus-reversed.patch: the ILFD's trim bus reversed in schematic and drawing | cold_start, 205.1 µs (a lower bound) at tt, ss and ff | tubil.toml, bench model on the faulted extraction |
+| circuit-dco-band-msb-units.patch: two unit cells too many in the DCO bank's top bit | dco_overlap | tubil.toml, bench dco |
+| logic-centre-isolated-pass.patch: centring counts a pass beyond a failing code | logic_bench | tubil.toml, bench logic |
+| logic-band-reach-target.patch: band search's reach test disabled (design review R20) | logic_bench | tubil.toml, bench logic |
+| logic-fail-after-four-tries.patch: FAIL on the fourth failed try | logic_bench | tubil.toml, bench logic |
+| layout-trim-track-shared.patch: two trim tracks drawn on one x | lvs | ilfd.toml |
+
+The run took about 73 minutes on 8 cores: unit tests 4, tubil.toml's rows 35 and its fault runs
+34 (the ILFD fault's three model benches most of it); ilfd.toml ran beside it on one core and
+ended after 21. `.ci/run` printed 14 912 CPU-seconds of benches and fault runs.
+
+### 2.3 Design runs outside CI
+
+The rows below were run during this release with `signoff sim` or a make target, not in CI.
+
+| Figure | Row and limit | tt | ss | ff | Run |
+|---|---|---:|---:|---:|---|
+| Flags with the ILFD locked at either edge (review R6) | none | 0 | 0 | 0 | extracted ILFD and checker on transistors, `make slip-never-flag` |
+| Decision path setup slack at ss_100C_1v60, 102.5 MHz, 5 % derate (ns) | design review R17 | | +1.80 | | `make -C rtl timing` (Yosys and OpenSTA, unsized cells), an earlier release |
+| Worst full-cycle setup slack, same check (ns) | flow_setup comes with the flow | | −6.73 | | same |
+
+The block benches below were run once each during design in earlier releases, with `signoff sim`
+on the schematic, outside CI. They are not part of the sign-off configuration.
 
 | Block | Figure | tt | ss | ff | Bench |
 |---|---|---:|---:|---:|---|
@@ -197,7 +175,7 @@ The make targets are listed below.
 | `make plots` | remakes the PNGs of doc/plots/ from bench runs at tt (bench loop only when no run folder of it holds its step response) |
 | `make crossings-ilfd` | benches dco and ilfd at the two crossings of design review R16, outside CI |
 | `make slip-never-flag` | bench slip with the ILFD locked at both edges of its kept code, one slip window each (review R6), at tt, ss and ff, outside CI |
-| `make test` | builds, runs the unit tests, then `signoff run` whole on each configuration in signoff/ |
+| `make test` | builds, runs the unit tests, then `signoff run` whole on each configuration in signoff/, side by side (ilfd.toml on one core, tubil.toml on seven) |
 | `make -C rtl timing` | synthesises the logic for sky130hd and times it at the slow Liberty |
 
 The model program, build/bin/tubil_model, also runs on its own. Its subcommands are listed below.

@@ -91,13 +91,19 @@ TEST_CASE("loop model: the monitor counts 8 x 4096 eighths a window in lock") {
     check::that(model.read_register(registers::monitor_count) == 32768, "count of a locked window");
 }
 
-TEST_CASE("loop model: a reference step moves the time error by the step") {
-    const auto tables = typical();
+// Step run from the typical tables' codes near 3.2 GHz, at the detector's offset
+StepStart typical_step_start(const Tables& tables) {
     StepStart start;
     start.band = 36;
     start.fine = 83;
     start.ilfd = 8;
     start.phase_error = tables.detector_offset;
+    return start;
+}
+
+TEST_CASE("loop model: a reference step moves the time error by the step") {
+    const auto tables = typical();
+    StepStart start = typical_step_start(tables);
     start.step = 20e-12;
     start.cycles_before = 10;
     start.cycles_after = 40;
@@ -116,11 +122,7 @@ TEST_CASE("loop model: a reference step moves the time error by the step") {
 
 TEST_CASE("loop model: the step run's DCO offset moves the time error by its frequency") {
     const auto tables = typical();
-    StepStart start;
-    start.band = 36;
-    start.fine = 83;
-    start.ilfd = 8;
-    start.phase_error = tables.detector_offset;
+    StepStart start = typical_step_start(tables);
     start.cycles_before = 4;
     start.cycles_after = 1;
     const auto plain = step_response(tables, start);

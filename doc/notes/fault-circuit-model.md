@@ -143,3 +143,11 @@ patch = "tests/faults/circuit-ilfd-trim-bus-reversed.patch"
 build = "make extracted"
 fails = "spec:cold_start"
 ```
+
+Bench ilfd sees the same fault directly, in about half the CPU time of bench model: in the same
+faulted copy, `signoff sim signoff/tubil.toml ilfd --corner C` gave ilfd_range 0 % at tt, ss and
+ff (the map's code does not lock at the injected frequency: tt at 3.28 GHz, code 12; ss at 3.12
+and 3.20 GHz, codes 7 and 10; ff at 3.12 and 3.20 GHz, codes 3 and 8), in 370, 348 and 349
+CPU-seconds. The CI run of this release kept fails = "spec:cold_start" (its fault runs took 34
+minutes of the 73); aiming the entry at spec:ilfd_range is the next step for the CI time
+(pending row ci_time).

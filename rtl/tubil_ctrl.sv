@@ -413,8 +413,8 @@ module tubil_ctrl
                           : probe_band < last_band          ? probe_band
                           :                                   last_band;
     // A search that ends farther from the target than PROBE_REACH counts has met a rail of the
-    // band range. The lock test alone cannot see it: past about 6 % the beat's runs are shorter
-    // than RUN_LOCK and pass for lock.
+    // band range. The lock test alone cannot see it: past about 6 % the beat's runs are no
+    // longer than RUN_LOCK and pass for lock.
     assign chosen_far     = (probe_distance < last_distance ? probe_distance : last_distance) > PROBE_REACH;
 
     // centring arithmetic

@@ -220,17 +220,14 @@ std::vector<double> non_negative_fit(const std::vector<std::vector<double>>& col
     return weight;
 }
 
-}  // namespace
-
 // Target density 2 F(f) / f at each point. Columns: each process's density alone, then the same
 // through one pole at the corner. The corner is tried at four a decade from 3.16 kHz to 3.16 MHz
 // and none; the least residual wins, the first of equals.
-FlickerFit fit_flicker(const Tables& tables, bool dco, bool dac) {
+FlickerFit fit_flicker_targets(const std::vector<std::pair<double, double>>& targets) {
     const auto frequencies = flicker_frequencies();
     FlickerFit best;
     best.direct.assign(frequencies.size(), 0.0);
     best.filtered.assign(frequencies.size(), 0.0);
-    const auto targets = flicker_targets(tables, dco, dac);
     double largest = 0.0;
     for (const auto& target : targets) largest = std::max(largest, target.second);
     if (!(largest > 0.0)) return best;
@@ -265,6 +262,20 @@ FlickerFit fit_flicker(const Tables& tables, bool dco, bool dac) {
         }
     }
     return best;
+}
+
+}  // namespace
+
+// A fit depends on its targets alone and takes tens of milliseconds, against a plant built for
+// every case of a bench, so each set of targets is fitted once in a run.
+FlickerFit fit_flicker(const Tables& tables, bool dco, bool dac) {
+    static std::map<std::vector<std::pair<double, double>>, FlickerFit> fitted;
+    const auto targets = flicker_targets(tables, dco, dac);
+    const auto found = fitted.find(targets);
+    if (found != fitted.end()) return found->second;
+    const FlickerFit fit = fit_flicker_targets(targets);
+    fitted.emplace(targets, fit);
+    return fit;
 }
 
 // ---------------------------------------------------------------------------------------------

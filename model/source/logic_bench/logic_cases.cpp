@@ -670,8 +670,9 @@ std::vector<Result> false_switch_case(const Tables& tables, const Expectations& 
 // ---------------------------------------------------------------------------------------------
 
 // Every band at least 5 % or 8 % off the target, too slow and too fast: each try's band search
-// ends out of reach, with no ACQUIRE, and three tries end in FAIL (design review R20). The factors come from the table's own extremes,
-// since a fixed 0.9 or 1.1 can leave a band within reach at a corner with a wide range.
+// ends out of reach, with no ACQUIRE, and three tries end in FAIL (design review R20). The
+// factors come from the table's own extremes, since a fixed 0.9 or 1.1 can leave a band within
+// reach at a corner with a wide range.
 std::vector<Result> calibration_fail_case(const Tables& tables, const Expectations& expectations) {
     std::vector<Result> results;
     const double reference = nominal_reference;

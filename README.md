@@ -124,6 +124,12 @@ The run took about 73 minutes on 8 cores: unit tests 4, tubil.toml's rows 35 and
 34 (the ILFD fault's three model benches most of it); ilfd.toml ran beside it on one core and
 ended after 21. `.ci/run` printed 14 912 CPU-seconds of benches and fault runs.
 
+A second clean-clone `.ci/run`, of commit e87297a (the flicker fit computed once a run, comments),
+gave the same figure for every row above and every caught fault but one: the patch
+logic-band-reach-target.patch no longer applied after a comment in rtl/tubil_ctrl.sv was
+reworded, so that run ended in SIGNOFF FAIL on faults. Commit f96f2e1 mends the patch's context;
+its check is named in section 2.3.
+
 ### 2.3 Design runs outside CI
 
 The rows below were run during this release with `signoff sim` or a make target, not in CI.
@@ -133,6 +139,7 @@ The rows below were run during this release with `signoff sim` or a make target,
 | Flags with the ILFD locked at either edge (review R6) | none | 0 | 0 | 0 | extracted ILFD and checker on transistors, `make slip-never-flag` |
 | Decision path setup slack at ss_100C_1v60, 102.5 MHz, 5 % derate (ns) | design review R17 | | +1.80 | | `make -C rtl timing` (Yosys and OpenSTA, unsized cells), an earlier release |
 | Worst full-cycle setup slack, same check (ns) | flow_setup comes with the flow | | −6.73 | | same |
+| Logic bench failures with logic-band-reach-target.patch applied (mended context) | fault caught when above 0 | 12 | | | `signoff run signoff/tubil.toml --only faults` in the clean clone, at f96f2e1 |
 
 The block benches below were run once each during design in earlier releases, with `signoff sim`
 on the schematic, outside CI. They are not part of the sign-off configuration.

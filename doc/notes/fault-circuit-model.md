@@ -148,6 +148,15 @@ Bench ilfd sees the same fault directly, in about half the CPU time of bench mod
 faulted copy, `signoff sim signoff/tubil.toml ilfd --corner C` gave ilfd_range 0 % at tt, ss and
 ff (the map's code does not lock at the injected frequency: tt at 3.28 GHz, code 12; ss at 3.12
 and 3.20 GHz, codes 7 and 10; ff at 3.12 and 3.20 GHz, codes 3 and 8), in 370, 348 and 349
-CPU-seconds. The CI run of this release kept fails = "spec:cold_start" (its fault runs took 34
-minutes of the 73); aiming the entry at spec:ilfd_range is the next step for the CI time
-(pending row ci_time).
+CPU-seconds. The CI run of bfbfa8b kept fails = "spec:cold_start" (its fault runs took 34
+minutes of the 73).
+
+Change for the CI time: the entry now aims at row ilfd_range, which bench ilfd judges on the
+same faulted extraction, so the fault costs three ilfd runs instead of three model runs:
+
+```toml
+[[fault]]
+patch = "tests/faults/circuit-ilfd-trim-bus-reversed.patch"
+build = "make extracted"
+fails = "spec:ilfd_range"
+```

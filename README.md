@@ -26,7 +26,7 @@ The loop and its checker are connected as follows.
 
 ## 2. Results
 
-The figures of this section come from one clean-clone `.ci/run` of commit bfbfa8b, except where
+The figures of this section come from one clean-clone `.ci/run` of commit b5c7796, except where
 a table names a design run. That run signed off the drawn ILFD's configuration (signoff/ilfd.toml:
 SIGNOFF PASS) and left the loop's configuration (signoff/tubil.toml) at SIGNOFF OPEN: every
 failure was on the pending list (the power row and the four rows of the logic's flow, not built
@@ -44,7 +44,7 @@ fingers merged, every other block's schematic).
 | Two-term estimate against the transient range, worst (%) | ilfd_estimate, at most 20, stretch | 27.7 | 44.1 | 24.9 | model against extracted, bench ilfd |
 | Area (um2) | reported | 7223.8 | | | layout, signoff/ilfd.toml |
 | DRC, LVS | zero errors, match | clean, 47 devices and 12 ports | | | layout, signoff/ilfd.toml |
-| CPU time of bench ilfd (s) | plan: 480 | 363 | 398 | 356 | extracted, bench ilfd in tubil.toml |
+| CPU time of bench ilfd (s) | plan: 480 | 189 | 200 | 180 | extracted, bench ilfd in tubil.toml |
 
 The estimate's miss is the paper's product form (design note "ILFD bench: harmonic-balance
 estimate wider than the transient"); the row is a stretch row and gates nothing.
@@ -75,7 +75,8 @@ and 102.5 MHz.
 | Random jitter, 10 kHz to 50 MHz (ps rms) | jitter, at most 2.5 (stretch 2.0) | 0.195 | 0.198 | 0.189 | model estimate from the DCO's impulse sensitivity, .noise at its bias points and the bang-bang limit cycle, bench model |
 | DCO phase noise at 1 MHz, of it the bias (dBc/Hz) | | −120.2, −135.7 | −118.5, −128.9 | −119.2, −123.0 | estimate, bench model |
 | DCO kicks, double against single charge (% of Γ's peak) | plan: at most 5 | 1.80 | 5.76 (pending) | 5.94 (pending) | schematic, bench model |
-| CPU time of bench model (s) | plan: 480 | 509 (pending) | 543 (pending) | 656 (pending) | bench model |
+| CPU time of bench model (s) | plan: 480 | 251 | 266 | 325 | bench model |
+| CPU time of its characterisation (s) | plan: 360 | 193 | 207 | 262 | bench model |
 
 The loop bench uses the specification's two-run form. Run A settles the loop from preset codes
 and a phase error of about 150 ps, with the Verilated logic, the transistor detector and DAC, and
@@ -93,14 +94,14 @@ through the pre-step level.
 | Model's DCO offset fitted before the step (kHz) | | +77.5 | −50.0 | −22.5 | model, bench loop |
 | Model against transistors on the return (%) | model_agreement, at most 20 | 0.80 | 1.55 | 0.08 | bench loop |
 | Analog supply power (mW) | power row needs the logic too (pending) | 22.1 | 20.9 | 23.2 | schematic, bench loop, run B |
-| CPU time of bench loop (s) | plan: 1680 | 1448 | 1473 | 1558 | bench loop |
+| CPU time of bench loop (s) | plan: 1680 | 721 | 729 | 782 | bench loop |
 
 The slip bench forces the ILFD's code one cycle into a slip window and times the flag.
 
 | Figure | Row and limit | tt | ss | ff | Run |
 |---|---|---:|---:|---:|---|
 | Slip flagged after the forced code (µs) | slip, at most 3 | 1.28 | 1.28 | 1.28 | extracted ILFD and checker on transistors, Verilated logic, bench slip |
-| CPU time of bench slip (s) | plan: 900 | 880 | 880 | 902 (pending) | bench slip |
+| CPU time of bench slip (s) | plan: 900 | 463 | 469 | 485 | bench slip |
 
 The logic's own benches run once, with no analog corner.
 
@@ -113,22 +114,24 @@ Every planted fault was caught in the same run; the table below lists them.
 
 | Fault (tests/faults/) | Caught by | Run |
 |---|---|---|
-| circuit-ilfd-trim-bus-reversed.patch: the ILFD's trim bus reversed in schematic and drawing | cold_start, 205.1 µs (a lower bound) at tt, ss and ff | tubil.toml, bench model on the faulted extraction |
-| circuit-dco-band-msb-units.patch: two unit cells too many in the DCO bank's top bit | dco_overlap | tubil.toml, bench dco |
+| circuit-ilfd-trim-bus-reversed.patch: the ILFD's trim bus reversed in schematic and drawing | ilfd_range, 0 % at tt, ss and ff | tubil.toml, bench ilfd on the faulted extraction |
+| circuit-dco-band-msb-units.patch: two unit cells too many in the DCO bank's top bit | dco_overlap, −0.39 steps at ss | tubil.toml, bench dco |
 | logic-centre-isolated-pass.patch: centring counts a pass beyond a failing code | logic_bench | tubil.toml, bench logic |
 | logic-band-reach-target.patch: band search's reach test disabled (design review R20) | logic_bench | tubil.toml, bench logic |
 | logic-fail-after-four-tries.patch: FAIL on the fourth failed try | logic_bench | tubil.toml, bench logic |
 | layout-trim-track-shared.patch: two trim tracks drawn on one x | lvs | ilfd.toml |
 
-The run took about 73 minutes on 8 cores: unit tests 4, tubil.toml's rows 35 and its fault runs
-34 (the ILFD fault's three model benches most of it); ilfd.toml ran beside it on one core and
-ended after 21. `.ci/run` printed 14 912 CPU-seconds of benches and fault runs.
+The run took 31 minutes on 8 cores: build and unit tests 3, tubil.toml's rows 17.5 and its fault
+runs 10.7; ilfd.toml ran beside it on one core and ended after 11.5. `.ci/run` printed 7227
+CPU-seconds of benches and fault runs.
 
-A second clean-clone `.ci/run`, of commit e87297a (the flicker fit computed once a run, comments),
-gave the same figure for every row above and every caught fault but one: the patch
-logic-band-reach-target.patch no longer applied after a comment in rtl/tubil_ctrl.sv was
-reworded, so that run ended in SIGNOFF FAIL on faults. Commit f96f2e1 mends the patch's context;
-its check is named in section 2.3.
+Two earlier clean-clone runs of this release, of commits bfbfa8b and e87297a, gave the same
+figure for every row above, on a host that took about twice the CPU time for each bench (bench
+model 509 to 656 s a corner, bench slip 813 to 902 s, bench loop 1448 to 1558 s), with the ILFD
+fault then aimed at cold_start through three model benches: they took 73 and 82 minutes. The
+run of e87297a ended in SIGNOFF FAIL on faults, as the patch logic-band-reach-target.patch no
+longer applied after a comment in rtl/tubil_ctrl.sv was reworded; commit f96f2e1 mends its
+context. The CPU budgets of the plan that were missed on that host stay in signoff/pending.
 
 ### 2.3 Design runs outside CI
 
@@ -139,7 +142,6 @@ The rows below were run during this release with `signoff sim` or a make target,
 | Flags with the ILFD locked at either edge (review R6) | none | 0 | 0 | 0 | extracted ILFD and checker on transistors, `make slip-never-flag` |
 | Decision path setup slack at ss_100C_1v60, 102.5 MHz, 5 % derate (ns) | design review R17 | | +1.80 | | `make -C rtl timing` (Yosys and OpenSTA, unsized cells), an earlier release |
 | Worst full-cycle setup slack, same check (ns) | flow_setup comes with the flow | | −6.73 | | same |
-| Logic bench failures with logic-band-reach-target.patch applied (mended context) | fault caught when above 0 | 12 | | | `signoff run signoff/tubil.toml --only faults` in the clean clone, at f96f2e1 |
 
 The block benches below were run once each during design in earlier releases, with `signoff sim`
 on the schematic, outside CI. They are not part of the sign-off configuration.

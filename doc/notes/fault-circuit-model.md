@@ -160,3 +160,6 @@ patch = "tests/faults/circuit-ilfd-trim-bus-reversed.patch"
 build = "make extracted"
 fails = "spec:ilfd_range"
 ```
+
+In the clean-clone CI run of b5c7796 signoff caught the fault on row ilfd_range: 0 % at tt, ss
+and ff, in 244, 194 and 194 CPU-seconds of bench ilfd, and the fault runs took 10.7 minutes.

@@ -35,6 +35,16 @@ void preset_start(LoopModel& model, unsigned gear, double phase_error) {
     model.place_reference(phase_error);
 }
 
+// Step run from the typical tables' codes near 3.2 GHz, at the detector's offset
+StepStart typical_step_start(const Tables& tables) {
+    StepStart start;
+    start.band = 36;
+    start.fine = 83;
+    start.ilfd = 8;
+    start.phase_error = tables.detector_offset;
+    return start;
+}
+
 }  // namespace
 
 TEST_CASE("loop model: registers write on a reference edge and read back") {
@@ -89,16 +99,6 @@ TEST_CASE("loop model: the monitor counts 8 x 4096 eighths a window in lock") {
     model.run(2 * 4096 + 10);
     check::that(model.last().state == registers::state_track, "TRACK");
     check::that(model.read_register(registers::monitor_count) == 32768, "count of a locked window");
-}
-
-// Step run from the typical tables' codes near 3.2 GHz, at the detector's offset
-StepStart typical_step_start(const Tables& tables) {
-    StepStart start;
-    start.band = 36;
-    start.fine = 83;
-    start.ilfd = 8;
-    start.phase_error = tables.detector_offset;
-    return start;
 }
 
 TEST_CASE("loop model: a reference step moves the time error by the step") {

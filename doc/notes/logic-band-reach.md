@@ -23,3 +23,15 @@ and 8 % off, each way) and expects no ACQUIRE; the RTL unit bench searches for a
 bands under band 0 (8 % in its table) and expects FAIL after three tries with the codes held;
 tests/faults/logic-band-reach-target.patch disables the rule and the logic bench fails 12 cases,
 the 8 % ones by locking in TRACK (note "Logic bench", section 5).
+
+## The fault patch after a comment's rewording
+
+What failed: the clean-clone CI run of e87297a ended in SIGNOFF FAIL on faults, since
+tests/faults/logic-band-reach-target.patch no longer applied to rtl/tubil_ctrl.sv.
+
+Cause: commit b994ea1 reworded the comment above chosen_far ("shorter than" to "no longer
+than"), and that comment is part of the patch's context.
+
+Fix: commit f96f2e1 carries the new wording into the patch's context; `git apply --check` passed
+for every patch in tests/faults/, and the clean-clone CI runs of b5c7796 and later caught the
+fault (logic bench, 12 failed cases).

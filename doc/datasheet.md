@@ -1,0 +1,528 @@
+# TUBIL datasheet
+
+## 1. Design
+
+TUBIL is 3.2 GHz clock-synthesis IP for SKY130 at 1.8 V. A bang-bang digital PLL locks an LC DCO
+to 32 times a reference of 97.5 to 102.5 MHz, so the output spans 3.12 to 3.28 GHz. The DCO
+drives a tail-injected LC injection-locked divide-by-2 (ILFD) as the first prescaler, followed by
+a CML divide-by-2 and a TSPC divide-by-8. A StrongARM detector compares the divided clock with
+the reference, and the logic, clocked by the reference, sets the DCO's 6-bit band code and,
+through a first-order delta-sigma modulator, its 7-bit fine code. A beat checker compares a
+static CML divide-by-2 of the DCO with the ILFD's output, so an ILFD that has slipped shows as a
+beat and raises the slip flag. A CML buffer drives the output pair.
+
+The loop and its checker are connected as shown below.
+
+```
+ ref ──┬──────────────► bbpd (StrongARM + SR) ──early──┐
+       │                      ▲ div/divb               ▼
+       │  div8_tspc ◄ cml2cmos ◄ div2_cml ◄ ilfd ◄─inj── DCO ──► outbuf ──► clk_out±
+       │     └─state[2:0]──► logic      │     trim▲  ▲ band[5:0], vtune ◄ dco_dac ◄ fine[6:0]
+       │                 slip_xor ◄─────┘         │  │
+       │                    ▲ slip_div2 ◄── DCO   │  │
+       │        slip_filter ▼                     │  │
+       └─► slip_comp (clocked by ref, hysteresis) ──slip──► logic: sequencer, PI filter, ΔΣ, lock, monitor
+ bias (constant gm) ──► vbn/vbp to every tail and mirror
+```
+
+Each analog block is one hand-written SPICE subcircuit on the kit's devices. The blocks are
+listed below with their main devices.
+
+| Block | Circuit |
+|---|---|
+| bias | constant-gm core with a res_high_po resistor, 100 µA unit current at tt, gates vbn and vbp for every tail and mirror |
+| dco_core | cross-coupled nfet_01v8_lvt pair (70 µm a side) fed through the coil's centre tap by a pfet_01v8 tail of 40 units (4.0 mA), with an RC filter (0.5 MΩ, 8 pF) before the tail's gate and fixed MOS capacitors on the tank |
+| dco_bank | 6-bit band bank of identical MIM unit cells (10 fF a side) with NMOS switches, bit k made of 2^k units |
+| dco_dac | 7-bit R-2R ladder of res_high_po, 0 to 0.28 vdd on vtune, which tunes the MOS fine varactors in dco_core |
+| coil_dco, coil_ilfd | pi models of the coils (2.5 nH and 4 nH differential, Q 10 to 12), outside the IP's cells |
+| ilfd | cross-coupled nfet_01v8_lvt pair with a 14-unit tail, injection from tp into the tail's gate through a MIM capacitor, a matched dummy load on tn, and a 4-bit MIM trim |
+| div2_cml | static CML divide-by-2, 1.2 mA |
+| cml2cmos | self-biased inverters, AC coupled, from CML to CMOS levels |
+| div8_tspc | TSPC divide-by-8 with a Gray-coded state (000 001 011 010 110 111 101 100) |
+| bbpd | StrongARM latch and SR latch, clocked by the reference |
+| slip_div2 | static CML divide-by-2 of the DCO with a CML buffer, with an enable |
+| slip_xor | Gilbert-cell XOR of slip_div2's output and the ILFD's output, 0.6 mA |
+| slip_filter | RC low-pass filter, corner 40 to 80 MHz |
+| slip_comp | StrongARM comparator clocked by the reference, with 10 to 15 mV of hysteresis from its last decision |
+| outbuf | CML buffer, 25 units (2.5 mA), into 100 fF a side |
+
+The logic (tubil_ctrl, synthesisable SystemVerilog) holds the start-up sequencer, the PI filter
+with its acquisition and tracking gears, the delta-sigma modulator, lock and loss-of-lock
+detection, the register block and the monitor. The same logic is Verilated into the C++17 loop
+model and into the ngspice decks through d_cosim.
+
+## 2. Pins
+
+### 2.1 IP pins
+
+The IP's pins are listed below. The analog pins are those of the top level tubil_top, and the
+register port and the status outputs are those of the logic.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.8 V ±5 %, ground | supply of every block and of the logic |
+| ref | input | CMOS | reference clock of 97.5 to 102.5 MHz for the logic, bbpd and slip_comp |
+| rst_n | input | CMOS | asynchronous reset of the logic, active low |
+| clk_outp, clk_outn | output | CML | output clock at 32 times the reference, 0.90 V pp differential into 100 fF a side at tt |
+| lock | output | CMOS, ref domain | high in TRACK while the loop is locked |
+| slip_flag | output | CMOS, ref domain | set when slip watch sees a slip, and held until the next entry to TRACK |
+| gear | output | CMOS, ref domain | 1 in the tracking gear |
+| state[2:0] | output | CMOS, ref domain | sequencer state (section 4) |
+| reg_sel, reg_write | input | CMOS, ref domain | register select and write strobe |
+| reg_addr[5:0] | input | CMOS, ref domain | register address |
+| reg_wdata[15:0] | input | CMOS, ref domain | write data |
+| reg_rdata[15:0] | output | CMOS | read data, combinational from reg_addr while reg_sel is high |
+
+In the transistor top level (blocks/top/tubil_top.spice) the register port is written by the
+logic's d_cosim wrapper from deck parameters (preset codes, preset start and gear override), and
+slip_flag, gear and state are internal nets.
+
+### 2.2 Internal signals
+
+The logic drives and reads the analog blocks through the signals below.
+
+| Signal | From | To | Function |
+|---|---|---|---|
+| band[5:0] (b5 to b0) | logic | dco_bank | band code, boost included |
+| fine[6:0] (d6 to d0) | logic | dco_dac | fine code after the delta-sigma modulator |
+| ilfd[3:0] (t3 to t0) | logic | ilfd | trim code |
+| div_rst_n | logic | div8_tspc | divider reset, active low |
+| en_bias, en_dco | logic | bias, dco_core | enables, high from reset on |
+| en_slip_div2 | logic | slip_div2 | slip_div2 enable (section 4) |
+| en_checker | logic | transition counter | checker enable (section 4) |
+| early | bbpd | logic | 1 when the divided clock is early |
+| div, state[2:0] | div8_tspc | logic | divided clock and its Gray state |
+| slip | slip_comp | logic | comparator decision, held between reference edges |
+
+In this release en_checker gates only the logic's transition counter. slip_xor and slip_comp have
+no enable input, so the checker draws its current in every monitor mode (section 8).
+
+### 2.3 Block ports
+
+Each block's ports follow vdd and vss in the order below.
+
+| Block | Ports after vdd vss |
+|---|---|
+| bias | en vbn vbp |
+| dco_core | tp tn ct vbp vtune en |
+| dco_bank | tp tn b5 b4 b3 b2 b1 b0 |
+| dco_dac | d6 d5 d4 d3 d2 d1 d0 vtune |
+| coil_dco, coil_ilfd | a b ct |
+| ilfd | inj dummy op on ct vbn t3 t2 t1 t0 |
+| div2_cml | ip in op on vbn |
+| cml2cmos | ip in out |
+| div8_tspc | clk rst_n div divb state2 state1 state0 |
+| bbpd | clk ip in early |
+| slip_div2 | en ip in op on vbn |
+| slip_xor | ap an bp bn op on vbn |
+| slip_filter | ip in op on |
+| slip_comp | clk ip in out |
+| outbuf | ip in op on vbn |
+
+The ILFD's inj port takes tp and its dummy port takes tn, so the two tank sides carry equal loads.
+dco_assembly (blocks/top/) joins dco_core, dco_bank, dco_dac and coil_dco.
+
+## 3. Registers
+
+The register port writes on the rising edge of ref when reg_sel and reg_write are high. reg_rdata
+follows reg_addr while reg_sel is high and is 0 otherwise and at an unused address. Writes to
+read-only registers are ignored. The registers are listed below.
+
+| Address | Name | Access | Field | Reset | Function |
+|---|---|---|---|---|---|
+| 0x00 | CONTROL | read/write | [0] start | 0 | Write 1 to calibrate again from BIAS. Reads 0. |
+| | | | [1] preset start | 0 | Write 1 to load the preset codes and enter ACQUIRE. Wins over start in one write. Reads 0. |
+| | | | [2] slip_div2 enable | 1 | slip_div2 outside calibration, applied on entry to the second ACQUIRE. |
+| | | | [4:3] monitor mode | 0 | 0 slip watch, 1 continuous reading, 2 one-shot count. 3 is not assigned. |
+| | | | [6:5] gear override | 0 | 0 automatic, 1 acquisition gear held, 2 tracking gear held. 3 acts as 0. |
+| | | | [7] one-shot start | 0 | Write 1 to start a one-shot count at the code in MEASURE_CODE. |
+| 0x01 | STATUS | read | [2:0] state | 0 | sequencer state (section 4) |
+| | | | [3] lock | 0 | as the lock pin |
+| | | | [4] fail | 0 | 1 in FAIL |
+| | | | [5] slip flag | 0 | as the slip_flag pin |
+| | | | [7:6] tries | 0 | failed tries since the last lock |
+| | | | [8] gear | 0 | 1 in the tracking gear |
+| | | | [9] second | 0 | 1 in the ACQUIRE after CENTRE and in TRACK |
+| | | | [10] one-shot done | 0 | 1 when a one-shot count has ended |
+| 0x02 | PRESET_BAND | read/write | [5:0] | 32 | band code of a preset start |
+| 0x03 | PRESET_FINE | read/write | [6:0] | 64 | fine code of a preset start |
+| 0x04 | PRESET_ILFD | read/write | [3:0] | 8 | ILFD trim code of a preset start |
+| 0x05 | BAND | read | [5:0] | 32 | band code applied, boost included |
+| 0x06 | FINE | read | [6:0] | 64 | fine code applied |
+| 0x07 | ILFD | read | [3:0] | 7 | ILFD trim code applied |
+| 0x08 | SLIP_THRESHOLD | read/write | [7:0] | 16 | transitions that a 128-cycle window may hold and pass |
+| 0x09 | MONITOR_COUNT | read | [15:0] | 0 | eighths of a divided cycle over 4096 reference cycles |
+| 0x0A | SLIP_COUNT | read | [7:0] | 0 | checker transitions in the last completed 128-cycle window |
+| 0x0B | CENTRE | read | [3:0] kept | 0 | ILFD code kept by centring |
+| | | | [7:4] low | 0 | lowest passing code of the run |
+| | | | [11:8] high | 0 | highest passing code of the run |
+| | | | [15:12] map | 0 | map's code, where the sweep began |
+| 0x0C | MEASURE_CODE | read/write | [5:0] band | not fixed in this release | band code of a one-shot count |
+| | | | [12:6] fine | not fixed in this release | fine code of a one-shot count |
+
+The DCO frequency is read from MONITOR_COUNT as count × f_ref / 1024, so a loop locked at
+32 times the reference reads 32768. MONITOR_COUNT is updated at the end of every 4096-cycle
+window. In this release a monitor mode other than 0 stops the transition counter and slip watch
+from the second ACQUIRE on, and the one-shot count (CONTROL bit 7, MEASURE_CODE, STATUS bit 10
+and state 6) is not built. Both stand on the pending list (section 8).
+
+## 4. Operating sequence
+
+### 4.1 Calibration from reset
+
+From reset the sequencer walks the states below without any register write. Every state change
+takes place on a falling edge of the reference, and the counts are in reference cycles.
+
+| State | Code | Action | Leaves when |
+|---|---|---|---|
+| BIAS | 0 | Band 32, fine 64 and the band's map entry as ILFD code. The divider is held in reset, and the bias, DCO, slip_div2 and checker are on. | After 1600 cycles (16 µs at 100 MHz), to BAND with the divider released. |
+| BAND | 1 | Loop open at fine 64. Six probes of a binary search over the band bits are followed by a seventh probe of the untested neighbour. Each probe waits 8 cycles and counts eighths of a divided cycle over 512 cycles against 4096 (244 ppm a count). | After the seventh probe, to ACQUIRE with the band nearer the target. A chosen band more than 128 counts (3.1 %) from the target is a failed try. |
+| ACQUIRE | 2 | Acquisition gear, band boost, fine-rail hop and lock test. | Lock, to CENTRE. A band rail or 2048 cycles without lock is a failed try. |
+| CENTRE | 3 | Loop closed in the tracking gear. The ILFD code is swept from the map's code upward, then downward. Each code waits 32 cycles, counts checker transitions over 128 cycles and passes at or below SLIP_THRESHOLD. | Both ends of the passing run found, to the second ACQUIRE with the middle of the run kept. A failing map's code is a failed try. |
+| ACQUIRE (second) | 2 | As the first ACQUIRE, with STATUS.second set. The slip_div2 enable and the monitor mode apply from its entry. | Lock, to TRACK. A band rail or 2048 cycles without lock is a failed try. |
+| TRACK | 4 | Tracking gear with slip watch. The lock output is high while the loop is locked. | A slip flag, a band rail or 2048 cycles without lock, to BAND. |
+| FAIL | 5 | Entered on the third failed try. Codes are held and STATUS.fail is set. | CONTROL start, CONTROL preset start or reset. |
+
+A failed try adds one to the try count and returns to BAND. The third goes to FAIL, and the try
+count clears at every lock. The ILFD map gives each band the trim code whose free-running
+frequency, doubled, lies nearest the band's mid-fine frequency at tt. Centring keeps the middle of
+the run of passing codes that holds the map's code, and with an even number of passing codes the
+one of the two middle codes nearer the map's code. A pass beyond a failing code is never counted.
+The slip_div2 enable and the checker stay on from BIAS to the end of CENTRE whatever the
+registers hold, because switching slip_div2 moves the DCO by about 1.7 MHz and centring needs the
+checker.
+
+In the model a cold start took 83.9 to 88.2 µs to lock at 10 ppm over 2 µs (row cold_start,
+section 5.4).
+
+### 4.2 Loop rules
+
+The loop's rules in each gear are listed below.
+
+| Rule | Setting |
+|---|---|
+| Loop delay | early is taken on the falling edge of the reference, half a cycle after the detector's decision |
+| Acquisition gear | Kp 1 LSB and Ki 1/4 LSB of the fine code, with a proportional boost of 8 LSB and the integrator held during a run longer than 16 |
+| Tracking gear | Kp 1/8 LSB, Ki 1/128 LSB, with a dither of 0 to 1 LSB into the delta-sigma quantiser |
+| Lock | a window of 256 decisions with no run of more than 8 equal decisions (128 after a loss of lock) |
+| Loss of lock | in TRACK a run of 32 equal decisions drops lock and returns to the acquisition gear with every code kept |
+| Band boost | in the acquisition gear while unlocked, one band code toward the run's sign beyond a run of 32 and two beyond 40, with the kept band restored at the first reversal |
+| Fine-rail hop | in ACQUIRE and in TRACK's acquisition gear, an integrator code below 16 or above 111 moves the kept band one code toward that rail and returns the fine code to 64 |
+| Band rail | a hop beyond band 0 or 63 is a failed try in ACQUIRE and returns TRACK to BAND |
+
+### 4.3 Register-driven operation
+
+A CONTROL start write enters BIAS from any state. A CONTROL preset start write, from any state,
+loads PRESET_BAND, PRESET_FINE and PRESET_ILFD and enters the second ACQUIRE, skipping BIAS, BAND
+and CENTRE. The divider is released on the write's rising edge and the codes load at the next
+falling edge, so the loop takes its first decision one rising edge after the write.
+
+The gear override holds the acquisition or the tracking gear in every state, while lock
+detection and the sequence run as in automatic mode. A write of the slip_div2 enable in the second
+ACQUIRE or in TRACK re-enters the second ACQUIRE with every code kept, because the enable moves
+the DCO. A monitor mode write takes effect at once from the second ACQUIRE on.
+
+### 4.4 One-shot count
+
+A one-shot count at a forced code (monitor mode 2) uses the state MEASURE (code 6), which
+freezes the filter, the gears and the time-outs, takes the ILFD code from the forced band's map
+entry, counts, restores the kept codes and re-enters ACQUIRE. MEASURE is not built in this
+release, and the logic sends any unused state code to BIAS.
+
+## 5. Electrical characteristics
+
+### 5.1 Operating conditions
+
+The IP is specified over the conditions below.
+
+| Quantity | Range |
+|---|---|
+| Supply | 1.71 to 1.89 V (1.8 V ±5 %) |
+| Junction temperature | −40 to 125 °C |
+| Reference frequency | 97.5 to 102.5 MHz, nominally 100 MHz |
+| Division ratio | 32 (ILFD ÷2, CML ÷2, TSPC ÷8) |
+| Output frequency | 3.12 to 3.28 GHz |
+| Coils | pi models outside the IP's cells, Q 10 to 12 |
+
+### 5.2 Corners and runs
+
+Every figure in this section comes from one clean-clone CI run of commit b5c7796 (`.ci/run`,
+SIGNOFF PASS for signoff/ilfd.toml, SIGNOFF OPEN for signoff/tubil.toml with every failure on
+the pending list), except where a table names a design run. The commits after b5c7796, up to
+92fa3ba, changed only documents, the pending list and one unit test's source. The corners are
+listed below.
+
+| Corner | Process | Supply | Temperature | Resistors, capacitors | Coil Q |
+|---|---|---:|---:|---|---:|
+| tt | tt | 1.80 V | 27 °C | typical | 11 |
+| ss | ss | 1.71 V | 125 °C | high | 10 |
+| ff | ff | 1.89 V | −40 °C | low | 12 |
+
+Each figure is marked model, schematic or extracted. A schematic figure simulates every block's
+schematic with the drawn ILFD's extraction in its place (fingers merged), and an extracted figure
+judges the drawn ILFD itself. A limit is the specification's. The margin is the limit less the
+figure for a maximum and the figure less the limit for a minimum, in the row's unit, so a positive
+margin is met. An empty ss or ff cell belongs to a row that is judged at tt alone.
+
+### 5.3 DCO and ILFD
+
+Bench dco judges the DCO's band plan, and bench ilfd judges the drawn ILFD's locking range after
+centring at 3.12, 3.20 and 3.28 GHz. The rows of the clean-clone CI run of b5c7796 are listed
+below.
+
+| Row | Limit | tt | ss | ff | Margin tt | Margin ss | Margin ff | Kind, bench |
+|---|---|---:|---:|---:|---:|---:|---:|---|
+| dco_low, lowest frequency (GHz) | at most 3.12 | 2.976 | 2.898 | 3.044 | 0.144 | 0.222 | 0.076 | schematic, bench dco |
+| dco_high, highest frequency (GHz) | at least 3.28 | 3.340 | 3.346 | 3.337 | 0.060 | 0.066 | 0.057 | schematic, bench dco |
+| dco_overlap, least band overlap (steps) | at least 0.25 | 1.75 | 1.07 | 2.41 | 1.50 | 0.82 | 2.16 | schematic, bench dco |
+| dco_overlap_mismatch, worst of 5 samples (steps) | at least 0.25 | 1.71 | | | 1.46 | | | schematic, bench dco |
+| ilfd_range, least locking side (%) | at least 1.5 | 3.14 | 2.83 | 3.10 | 1.64 | 1.33 | 1.60 | extracted, bench ilfd of signoff/ilfd.toml |
+| ilfd_estimate, two-term estimate against the transient (%), stretch | at most 20 | 27.7 | 44.1 | 24.9 | −7.7 | −24.1 | −4.9 | model against extracted, bench ilfd |
+
+Row ilfd_range of signoff/tubil.toml runs the same bench on the same ILFD extraction and passed
+in the same run, but its figures were not recorded apart from those above. The stretch row
+ilfd_estimate is not met and gates nothing. The estimate follows Metaxas et al., "Nonlinear
+Analysis of Differential LC Oscillators and Injection Locked Frequency Dividers", section III,
+whose tail current scales one fixed pair curve and cannot show the curve widening with its
+current (design note "ILFD bench: harmonic-balance estimate wider than the transient"). The drawn
+ILFD passed DRC with no violation and LVS with 47 devices and 12 ports matched in the same run.
+
+### 5.4 Loop model
+
+Bench model characterises every block at the corner, writes the model's tables and runs the loop
+model around the Verilated logic. Each figure is the worst over reference frequencies of 97.5,
+100 and 102.5 MHz. The rows of the clean-clone CI run of b5c7796 are listed below.
+
+| Row | Limit | tt | ss | ff | Margin tt | Margin ss | Margin ff | Kind, bench |
+|---|---|---:|---:|---:|---:|---:|---:|---|
+| cold_start, to 10 ppm over 2 µs (µs) | at most 100 | 88.2 | 83.9 | 87.3 | 11.8 | 16.1 | 12.7 | model, bench model |
+| relock, after a quarter-cycle step (µs) | at most 3 | 1.75 | 1.63 | 1.92 | 1.25 | 1.37 | 1.08 | model, bench model |
+| bandwidth, tracking gear (MHz) | at most 10 | 6.90 | 5.28 | 6.52 | 3.10 | 4.72 | 3.48 | model, bench model |
+| deterministic_jitter, tracking gear (ps pp) | at most 4 | 1.12 | 1.09 | 1.12 | 2.88 | 2.91 | 2.88 | model, bench model |
+| monitor, reading against the table (%) | at most 0.05 | 0.0003 | 0.0010 | 0.0019 | 0.0497 | 0.0490 | 0.0481 | model, bench model |
+| jitter, 10 kHz to 50 MHz (ps rms) | at most 2.5 | 0.195 | 0.198 | 0.189 | 2.305 | 2.302 | 2.311 | model estimate, bench model |
+| jitter_stretch, 10 kHz to 50 MHz (ps rms), stretch | at most 2.0 | 0.195 | 0.198 | 0.189 | 1.805 | 1.802 | 1.811 | model estimate, bench model |
+
+The random jitter is an estimate, since ngspice devices are silent in a transient. The DCO's
+impulse sensitivity comes from charge kicks in one transient, the device noise from .noise at the
+cycle's bias points, and the loop model adds the bang-bang limit cycle, the delta-sigma dither and
+the detector's noise. The monitor figure compares MONITOR_COUNT over two windows in TRACK with the
+mean table frequency of the codes applied.
+
+### 5.5 Transistor loop and slip
+
+Bench loop uses the two-run form. Run A settles the loop from preset codes and a phase error of
+about 150 ps with the Verilated logic, the transistor detector and DAC, and a behavioural DCO and
+divide-by-32 fitted to the DCO at that corner. Run B runs every analog block as transistors with
+the logic and slip watch, from lock, for ten reference cycles and then 30 more after a 20 ps
+reference step with the gear held in acquisition, and the model runs the same start and step.
+Bench slip forces an ILFD code that leaves the drive 0.5 % beyond its locking edge, one cycle into
+a slip window, and times the flag. The rows of the clean-clone CI run of b5c7796 are listed below.
+
+| Row | Limit | tt | ss | ff | Margin tt | Margin ss | Margin ff | Kind, bench |
+|---|---|---:|---:|---:|---:|---:|---:|---|
+| lock_typical, error over the last 1 µs (ppm) | at most 10 | 0.49 | | | 9.51 | | | schematic, bench loop, run A |
+| lock, error over the last 1 µs (ppm) | at most 10 | 0.49 | 0.11 | 1.35 | 9.51 | 9.89 | 8.65 | schematic, bench loop, run A |
+| model_agreement, return after the step (%) | at most 20 | 0.80 | 1.55 | 0.08 | 19.20 | 18.45 | 19.92 | schematic against model, bench loop, run B |
+| slip, flag after the forced code (µs) | at most 3 | 1.28 | 1.28 | 1.28 | 1.72 | 1.72 | 1.72 | extracted ILFD, schematic checker, Verilated logic, bench slip |
+
+### 5.6 Power
+
+The power row counts the supply power of the analog blocks in run B and the logic's own power at
+a locked run's activity. The row's state in the clean-clone CI run of b5c7796 is given below.
+
+| Row | Limit | tt | Margin tt | Kind, bench |
+|---|---|---:|---:|---|
+| power, with slip watch running (mW) | at most 30 | not measured in the run named | | bench loop |
+
+The run measured the analog part alone (loop.analog_power_mw). It was 22.1 mW at tt, 20.9 mW at
+ss and 23.2 mW at ff (schematic, bench loop, run B). The logic's power is not measured yet, so the
+row is pending (section 8).
+
+### 5.7 Logic
+
+The logic's rows run once, with no analog corner. The rows of the clean-clone CI run of b5c7796
+are listed below.
+
+| Row | Limit | Figure | Margin | Kind, bench |
+|---|---|---:|---:|---|
+| logic_bench, failed checks of 111 | 0 | 0 | 0 | model, bench logic, on the committed table sets |
+| logic_reset, unknown outputs after reset | 0 | 0 | 0 | Icarus, bench reset |
+| flow_setup, worst setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | not measured in the run named | | flow |
+| flow_hold, worst hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | not measured in the run named | | flow |
+| flow_drc, DRC violations of the routed logic | 0 | not measured in the run named | | flow |
+| flow_electrical, slew, capacitance, fanout and antenna violations | 0 | not measured in the run named | | flow |
+
+The logic has not been through the kit's OpenROAD flow yet. A quick synthesis with Yosys and ABC
+for sky130_fd_sc_hd, unsized, timed by OpenSTA at ss_100C_1v60 and 102.5 MHz with a 5 % derate
+(`make -C rtl timing`, a design run of an earlier release) gave +1.80 ns on the decision path and
+−6.73 ns on the worst full-cycle path (design note "Logic: decision path timing at the slow
+corner").
+
+### 5.8 Further figures
+
+The same clean-clone CI run of b5c7796 printed the figures below, which no row judges.
+
+| Figure | tt | ss | ff | Kind, bench |
+|---|---:|---:|---:|---|
+| Tank swing ratio, tp over tn | 1.000 | 1.000 | 1.000 | schematic, bench dco |
+| Duty cycle at outbuf's output (%) | 50.00 | 49.99 | 49.99 | schematic, bench dco |
+| DCO phase noise at 1 MHz (dBc/Hz) | −120.2 | −118.5 | −119.2 | estimate, bench model |
+| Part of it from the bias (dBc/Hz) | −135.7 | −128.9 | −123.0 | estimate, bench model |
+| DCO kicks, double against single charge (% of the sensitivity's peak) | 1.80 | 5.76 | 5.94 | schematic, bench model |
+| Return after the 20 ps step, transistors (cycles) | 8.21 | 16.64 | 10.68 | schematic, bench loop, run B |
+| Return after the 20 ps step, model (cycles) | 8.14 | 16.38 | 10.69 | model, bench loop |
+| Model's DCO offset fitted before the step (kHz) | +77.5 | −50.0 | −22.5 | model, bench loop |
+
+The block benches below were run once each during design in earlier releases, with `signoff sim`
+on the schematic, outside CI.
+
+| Block | Figure | tt | ss | ff | Bench |
+|---|---|---:|---:|---:|---|
+| bias | unit current, NMOS / PMOS (µA) | 99.8 / 99.8 | 104.1 / 105.3 | 97.5 / 96.5 | bias |
+| bias | start-up (µs) | 0.22 | 0.36 | 0.26 | bias |
+| bbpd | decision at 1 ps (ns) | 0.83 | 1.30 | 0.53 | bbpd |
+| bbpd | static offset (ps) | −54.5 | −93.4 | −34.1 | bbpd |
+| div8_tspc | power at 800 MHz (mW) | 0.179 | 0.166 | 0.193 | div8 |
+| div8_tspc | highest input frequency (MHz) | 3374 | 1830 | 4499 | div8 |
+| outbuf | swing into 100 fF (V pp differential) | 0.90 | 1.03 | 0.76 | outbuf |
+| slip_div2 | current (mA) | 1.34 | 1.29 | 1.32 | slip_div2 |
+| slip_comp | hysteresis (mV) | 12.2 | 11.7 | 12.7 | checker |
+| slip_filter | corner (MHz) | 56.2 | 41.6 | 76.7 | checker |
+| checker | transitions in 32 cycles, locked at 0°, 90°, 180° (worst) | 0 | 0 | 0 | checker |
+| checker | transitions in 32 cycles, 1 % beat | 10 | 10 | 10 | checker |
+
+The never-flag runs below were made during this release outside CI.
+
+| Figure | tt | ss | ff | Kind, run |
+|---|---:|---:|---:|---|
+| Slip flags with the ILFD locked at either edge of its kept code | 0 | 0 | 0 | extracted ILFD, schematic checker, `make slip-never-flag` |
+
+The bias current spans 62 to 150 µA at the crossings of the specification's ranges (slow and cold,
+and fast and hot at 1.71 V). Benches dco and ilfd were run there once outside CI (design note
+"ILFD and DCO swing at the bias crossings"), with the figures below.
+
+| Figure | Slow and cold | Fast and hot, 1.71 V | Kind, bench |
+|---|---:|---:|---|
+| DCO swing at the range ends, differential peak (V) | 0.841 | 1.665 | schematic, bench dco |
+| DCO band range (GHz) | 2.923 to 3.378 | 3.089 to 3.415 | schematic, bench dco |
+| Least ILFD locking side (%) | 3.07 | 2.77 | extracted, bench ilfd |
+
+## 6. Plots
+
+Each plot below is drawn by the script of the same name in doc/plots from a bench run at tt, and
+the committed PNGs were drawn from runs of this release (commit 2f4e903). The plot's title says
+whether a curve comes from the model or from the schematic.
+
+The DCO's tuning curves come from bench dco at tt (schematic). Bench dco measures every band at
+fine codes 0 and 127 only, so the lines between them are straight.
+
+![DCO tuning curves of every band at tt](plots/dco-tuning.png)
+
+The lock transient shows the model's cold start on the committed tt table set at 97.5, 100 and
+102.5 MHz, and the 20 ps reference step of bench loop's run B (schematic) against the model on
+the same start.
+
+![Cold start and step response at tt](plots/lock-transient.png)
+
+The phase noise by source is a model estimate from bench model at tt.
+
+![Phase noise in total and by source at tt, a model estimate](plots/phase-noise.png)
+
+The ILFD's layout is drawn from build/gds/ilfd.gds of `make gds`.
+
+![Layout of the ILFD cell](plots/ilfd-layout.png)
+
+## 7. Area
+
+The ILFD is the only drawn block. Its cell takes 7223.8 µm² (layout, signoff/ilfd.toml, in the
+clean-clone CI run of b5c7796). The logic's area comes from the flow, which has not run yet, so
+its figure is not measured in the run named. A quick synthesis of an earlier release (Yosys and
+ABC for sky130_fd_sc_hd, unsized) gave 3536 cells and 31 642 µm² of cell area.
+
+The other blocks are estimated from their schematics. Each estimate is the sum of W × L over the
+block's MOS devices (total width times length), the plate area of its MIM capacitors and the body
+area (width times length) of its resistors, from the device lines of its subcircuit. Diffusion
+beyond the gate, wells, taps, spacing and wiring are left out, and the coils are outside the IP's
+cells. The estimates are listed below.
+
+| Block | MOS (µm²) | MIM (µm²) | Resistors (µm²) | Total (µm²) | Kind |
+|---|---:|---:|---:|---:|---|
+| bias | 27.8 | 2048.0 | 5.4 | 2081.1 | schematic estimate |
+| dco_core | 525.7 | 4096.0 | 30.8 | 4652.5 | schematic estimate |
+| dco_bank | 29.5 | 561.0 | 2646.0 | 3236.5 | schematic estimate |
+| dco_dac | 39.7 | 0 | 179.6 | 219.3 | schematic estimate |
+| div2_cml | 74.0 | 50.0 | 106.7 | 230.7 | schematic estimate |
+| cml2cmos | 4.1 | 50.0 | 74.9 | 129.0 | schematic estimate |
+| div8_tspc | 10.1 | 0 | 0 | 10.1 | schematic estimate |
+| bbpd | 10.7 | 0 | 0 | 10.7 | schematic estimate |
+| slip_div2 | 48.3 | 207.5 | 111.6 | 367.3 | schematic estimate |
+| slip_xor | 22.2 | 94.0 | 95.1 | 211.3 | schematic estimate |
+| slip_filter | 0 | 661.0 | 21.1 | 682.1 | schematic estimate |
+| slip_comp | 7.9 | 0 | 545.9 | 553.7 | schematic estimate |
+| outbuf | 68.5 | 388.0 | 95.3 | 551.8 | schematic estimate |
+| Blocks above | | | | 12 936 | schematic estimate |
+| ilfd, same method | 1230.4 | 1486.3 | 65.8 | 2782.5 | schematic estimate |
+| ilfd, drawn | | | | 7223.8 | layout |
+
+The drawn ILFD takes 2.6 times the device area of its schematic. At the same ratio the blocks
+above would take about 33 600 µm², a rough guide until they are drawn.
+
+## 8. Known limits
+
+The rows and parts below are open in this release, each with its reason. Every one stands on the
+pending list in signoff/pending, which `signoff run` reads.
+
+| Item | State |
+|---|---|
+| power | The logic's own power (synthesis and OpenSTA's power report at a locked run's activity) is not measured, so bench loop prints only the analog supply power, 22.1 mW at tt. |
+| flow_setup, flow_hold, flow_drc, flow_electrical | The logic's OpenROAD flow script is not built. The quick timing check gives +1.8 ns on the decision path and −6.7 ns on a full-cycle path of unsized cells (section 5.7). |
+| logic_flow | The logic has not been through the kit's OpenROAD flow. |
+| monitor_modes | The monitor's register-selected modes and the MEASURE state are not built. The mode field exists, and the monitor's two basic counts are built. |
+| checker_enable | slip_xor and slip_comp have no enable input, so en_checker is not connected in the analog deck and the checker draws its current in every mode. |
+| crossings | The crossing runs were made outside CI for bias, bbpd, div8_tspc and outbuf, and for the DCO's swing and the extracted ILFD's locking range. The prescaler, the checker and the loop have not been run there. |
+| dco_band_range | The planned band range of 3.00 GHz or lower to 3.40 GHz or higher is missed (2.976 to 3.340, 2.898 to 3.346 and 3.044 to 3.337 GHz at tt, ss and ff). Rows dco_low and dco_high are met with 57 MHz or more to spare, and the span at ff (293 MHz) cannot reach both planned ends. |
+| dco_fine_range | Bench dco does not print the fine range. Design runs gave 2.06 band steps at ss against the plan's 2, and a fine step of 185 kHz at band 63, ff, against 190 kHz (design note "DCO datasheet"). |
+| dco_isf_linearity | The in-run linearity check of the DCO kicks read 1.80, 5.76 and 5.94 % at tt, ss and ff against the plan's 5 %. Hand runs show the DCO linear to 0.6 % at ss, so the kick schedule's drift is read, and the bench reports the miss instead of stopping. |
+| detector_latency | Bench model's characterisation gives the detector a latency of 1.17 ns (tt) and 2.52 ns (ss) against the bbpd bench's 0.83 and 1.30 ns, with offsets that agree within 2 ps. The difference is not traced yet, and at ss it is over the plan's 2 ns. |
+| model_characterise_budget | Bench model took 251, 266 and 325 CPU-seconds at tt, ss and ff in this run, but up to 656 s on a slower host, against the plan's 480 s (360 s for its characterisation). |
+| slip_bench_budget | Bench slip took 463 to 485 CPU-seconds in this run, but up to 902 s on a slower host, against the plan's 900 s. |
+| ci_time | The clean-clone CI run took 31 minutes on 8 cores against the 30-minute aim. |
+
+The stretch row ilfd_estimate is not met (section 5.3) and gates nothing. No row stands as out
+of reach.
+
+## 9. Sign-off
+
+Every planted fault was caught in the clean-clone CI run of b5c7796. The faults, each a patch in
+tests/faults/, are listed below.
+
+| Patch | Fault | Caught by | Configuration, bench |
+|---|---|---|---|
+| circuit-ilfd-trim-bus-reversed | the ILFD's trim bus reversed in schematic and drawing | ilfd_range, 0 % at tt, ss and ff | tubil.toml, bench ilfd on the faulted extraction |
+| circuit-dco-band-msb-units | two unit cells too many in the DCO bank's top bit | dco_overlap, −0.39 steps at ss | tubil.toml, bench dco |
+| logic-centre-isolated-pass | centring counts a pass beyond a failing code | logic_bench | tubil.toml, bench logic |
+| logic-band-reach-target | band search's reach test disabled (design review R20) | logic_bench | tubil.toml, bench logic |
+| logic-fail-after-four-tries | FAIL on the fourth failed try | logic_bench | tubil.toml, bench logic |
+| layout-trim-track-shared | two trim tracks of the ILFD drawn on one x | lvs | ilfd.toml |
+
+The run took 31 minutes on 8 cores. Build and unit tests took 3 minutes, tubil.toml's rows 17.5
+and its fault runs 10.7, and ilfd.toml ran beside it on one core and ended after 11.5. The
+benches and fault runs used 7227 CPU-seconds. The CPU time of each bench and corner is listed
+below.
+
+| Bench | Plan (s) | tt | ss | ff |
+|---|---:|---:|---:|---:|
+| ilfd | 480 | 189 | 200 | 180 |
+| model | 480 | 251 | 266 | 325 |
+| model, characterisation | 360 | 193 | 207 | 262 |
+| loop | 1680 | 721 | 729 | 782 |
+| slip | 900 | 463 | 469 | 485 |
+
+Two earlier clean-clone runs of this release, of commits bfbfa8b and e87297a, gave the same figure
+for every row on a host that took about twice the CPU time for each bench (bench model 509 to
+656 s a corner, bench slip 813 to 902 s, bench loop 1448 to 1558 s), and ran for 73 and 82
+minutes. In those runs the ILFD's circuit fault was aimed at cold_start through three model
+benches. The run of e87297a ended in SIGNOFF FAIL on faults, because a fault patch no longer
+applied after a comment in the logic was reworded. Commit f96f2e1 mended the patch's context.
+Only a last line of SIGNOFF PASS from `signoff run` is signed off.

@@ -19,6 +19,7 @@ module tubil_ctrl
     parameter int CENTRE_SETTLE  = 32,
     parameter int SLIP_WINDOW    = 128,
     parameter int MONITOR_CYCLES = 4096,
+    parameter int MEASURE_SETTLE = 32,  // 320 ns: ILFD trim and pull-in, count crossing
     parameter int TRIES          = 3
 ) (
     input  logic        ref_clk,
@@ -67,10 +68,13 @@ module tubil_ctrl
 
     if (BIAS_CYCLES < 1 || BIAS_CYCLES > 4096 || PROBE_SETTLE < 4 || PROBE_CYCLES > 4093 || ACQUIRE_LIMIT > 4096
         || CENTRE_SETTLE < 1 || SLIP_WINDOW > 4096 || MONITOR_CYCLES > 4096
+        || MEASURE_SETTLE < 4 || MEASURE_SETTLE > 4096
         || 8 * MONITOR_CYCLES * 5 / 4 > 65535 || TRIES < 1 || TRIES > 3)
     begin : gen_count_check
         $error("a count parameter is outside its counter");
     end
+
+    localparam logic [TIMER_BITS-1:0] MEASURE_SETTLE_LAST = TIMER_BITS'(MEASURE_SETTLE - 1);
 
     function automatic loop_state_t loop_reset();
         loop_state_t reset_state;
@@ -96,8 +100,11 @@ module tubil_ctrl
     logic [PRESET_FINE_BITS-1:0]    preset_fine;
     logic [PRESET_ILFD_BITS-1:0]    preset_ilfd;
     logic [SLIP_THRESHOLD_BITS-1:0] slip_threshold;
+    logic [5:0]                     measure_band;
+    logic [6:0]                     measure_fine;
     logic                           start_request;
     logic                           preset_request;
+    logic                           measure_request;
 
     assign write         = reg_sel && reg_write;
     assign control_write = write && reg_addr == ADDRESS_CONTROL;
@@ -112,12 +119,17 @@ module tubil_ctrl
             preset_fine         <= RESET_PRESET_FINE[PRESET_FINE_BITS-1:0];
             preset_ilfd         <= RESET_PRESET_ILFD[PRESET_ILFD_BITS-1:0];
             slip_threshold      <= RESET_SLIP_THRESHOLD[SLIP_THRESHOLD_BITS-1:0];
+            measure_band        <= RESET_MEASURE_CODE[MEASURE_BAND_LOW +: 6];
+            measure_fine        <= RESET_MEASURE_CODE[MEASURE_FINE_LOW +: 7];
             start_request       <= 1'b0;
             preset_request      <= 1'b0;
+            measure_request     <= 1'b0;
         end else begin
-            // preset start wins over start in one write
-            start_request  <= control_write && reg_wdata[CONTROL_START] && !preset_write;
-            preset_request <= preset_write;
+            // preset start wins over start, and either over a one-shot count, in one write
+            start_request   <= control_write && reg_wdata[CONTROL_START] && !preset_write;
+            preset_request  <= preset_write;
+            measure_request <= control_write && reg_wdata[CONTROL_MEASURE] && !reg_wdata[CONTROL_START]
+                               && !preset_write && reg_wdata[CONTROL_MODE_LOW +: 2] == MODE_ONE_SHOT;
             if (write) begin
                 case (reg_addr)
                     ADDRESS_CONTROL: begin
@@ -129,6 +141,10 @@ module tubil_ctrl
                     ADDRESS_PRESET_FINE:    preset_fine    <= reg_wdata[PRESET_FINE_BITS-1:0];
                     ADDRESS_PRESET_ILFD:    preset_ilfd    <= reg_wdata[PRESET_ILFD_BITS-1:0];
                     ADDRESS_SLIP_THRESHOLD: slip_threshold <= reg_wdata[SLIP_THRESHOLD_BITS-1:0];
+                    ADDRESS_MEASURE_CODE: begin
+                        measure_band <= reg_wdata[MEASURE_BAND_LOW +: 6];
+                        measure_fine <= reg_wdata[MEASURE_FINE_LOW +: 7];
+                    end
                     default: ;
                 endcase
             end
@@ -190,6 +206,9 @@ module tubil_ctrl
     logic [TIMER_BITS-1:0] monitor_timer;
     logic [15:0]           monitor_start;
     logic [15:0]           monitor_count;
+    logic                  window_publish;
+    logic                  measure_end;
+    logic [15:0]           measure_start;
     logic [TIMER_BITS-1:0] slip_timer;
     logic [SLIP_BITS-1:0]  slip_transitions;
     logic [SLIP_BITS-1:0]  slip_count;
@@ -202,12 +221,19 @@ module tubil_ctrl
             monitor_timer <= '0;
             monitor_start <= '0;
             monitor_count <= '0;
-        end else if (monitor_timer == MONITOR_LAST) begin
-            monitor_timer <= '0;
-            monitor_start <= eighths;
-            monitor_count <= eighths - monitor_start;
         end else begin
-            monitor_timer <= monitor_timer + 1'b1;
+            if (monitor_timer == MONITOR_LAST) begin
+                monitor_timer <= '0;
+                monitor_start <= eighths;
+            end else begin
+                monitor_timer <= monitor_timer + 1'b1;
+            end
+
+            // one-shot count, or the window's own
+            if (measure_end)
+                monitor_count <= eighths - measure_start;
+            else if (monitor_timer == MONITOR_LAST && window_publish)
+                monitor_count <= eighths - monitor_start;
         end
     end
 
@@ -324,6 +350,14 @@ module tubil_ctrl
     logic [1:0]            mode_applied;
     logic                  slip_armed;
     logic                  slip_flag_held;
+    logic                  slip_watch;
+
+    // one-shot count
+    logic                  measure_counting;
+    logic                  measure_done;
+    logic [5:0]            forced_band;
+    logic [6:0]            forced_fine;
+    logic [3:0]            forced_ilfd;
 
     // band search
     logic [2:0]            probe;
@@ -375,6 +409,12 @@ module tubil_ctrl
     logic [3:0]            centre_high_next;
     logic [3:0]            centre_kept_next;
     logic [VALUE_BITS-1:0] saved_integral_next;
+    logic                  measure_counting_next;
+    logic                  measure_done_next;
+    logic [15:0]           measure_start_next;
+    logic [5:0]            forced_band_next;
+    logic [6:0]            forced_fine_next;
+    logic [3:0]            forced_ilfd_next;
 
     // probe arithmetic
     // Two register stages: the count since the window's start, then its side of the target and
@@ -429,12 +469,18 @@ module tubil_ctrl
     assign run_middle = (!run_sum[0] || centre_map <= run_floor) ? run_floor : run_floor + 1'b1;
     assign trial_pass = !slip_over;
 
+    // monitor modes
+    assign slip_watch     = mode_applied != MODE_CONTINUOUS && mode_applied != MODE_ONE_SHOT;
+    assign window_publish = !second || mode_applied != MODE_ONE_SHOT;
+    assign measure_end    = sequence_state == STATE_MEASURE && measure_counting && timer == MONITOR_LAST;
+
     // transitions
     logic       enter_bias;
     logic       enter_band;
     logic       enter_centre;
     logic       enter_second;
     logic       enter_track;
+    logic       enter_measure;
     logic       failed_try;
     logic       centre_trial;
     logic [3:0] centre_trial_code;
@@ -442,38 +488,45 @@ module tubil_ctrl
     logic       centre_restore;
 
     always_comb begin
-        sequence_state_next = sequence_state;
-        second_next         = second;
-        timer_next          = timer + 1'b1;
-        tries_next          = tries;
-        divider_run_next    = divider_run;
-        enable_applied_next = enable_applied;
-        mode_applied_next   = second ? control_mode : mode_applied;
-        slip_armed_next     = slip_armed;
-        slip_flag_next      = slip_flag_held;
-        slip_restart_next   = 1'b0;
-        command_next        = COMMAND_NONE;
-        probe_next          = probe;
-        probe_counting_next = probe_counting;
-        search_band_next    = search_band;
-        probe_band_next     = probe_band;
-        probe_start_next    = probe_start;
-        last_band_next      = last_band;
-        last_distance_next  = last_distance;
-        centre_phase_next   = centre_phase;
-        centre_down_next    = centre_down;
-        centre_map_next     = centre_map;
-        centre_code_next    = centre_code;
-        centre_low_next     = centre_low;
-        centre_high_next    = centre_high;
-        centre_kept_next    = centre_kept;
-        saved_integral_next = saved_integral;
+        sequence_state_next   = sequence_state;
+        second_next           = second;
+        timer_next            = timer + 1'b1;
+        tries_next            = tries;
+        divider_run_next      = divider_run;
+        enable_applied_next   = enable_applied;
+        mode_applied_next     = second ? control_mode : mode_applied;
+        slip_armed_next       = slip_armed;
+        slip_flag_next        = slip_flag_held;
+        slip_restart_next     = 1'b0;
+        command_next          = COMMAND_NONE;
+        probe_next            = probe;
+        probe_counting_next   = probe_counting;
+        search_band_next      = search_band;
+        probe_band_next       = probe_band;
+        probe_start_next      = probe_start;
+        last_band_next        = last_band;
+        last_distance_next    = last_distance;
+        centre_phase_next     = centre_phase;
+        centre_down_next      = centre_down;
+        centre_map_next       = centre_map;
+        centre_code_next      = centre_code;
+        centre_low_next       = centre_low;
+        centre_high_next      = centre_high;
+        centre_kept_next      = centre_kept;
+        saved_integral_next   = saved_integral;
+        measure_counting_next = measure_counting;
+        measure_done_next     = measure_done;
+        measure_start_next    = measure_start;
+        forced_band_next      = forced_band;
+        forced_fine_next      = forced_fine;
+        forced_ilfd_next      = forced_ilfd;
 
         enter_bias        = 1'b0;
         enter_band        = 1'b0;
         enter_centre      = 1'b0;
         enter_second      = 1'b0;
         enter_track       = 1'b0;
+        enter_measure     = 1'b0;
         failed_try        = 1'b0;
         centre_trial      = 1'b0;
         centre_trial_code = centre_code;
@@ -528,7 +581,9 @@ module tubil_ctrl
 
             // ---------------------------------------------------------------------------------
             STATE_ACQUIRE: begin
-                if (second && control_slip_enable != enable_applied) begin
+                if (second && measure_request) begin
+                    enter_measure = 1'b1;
+                end else if (second && control_slip_enable != enable_applied) begin
                     // enable write routed through ACQUIRE (design review R11)
                     enter_second = 1'b1;
                 end else if (loop.locked) begin
@@ -614,13 +669,31 @@ module tubil_ctrl
                 if (loop.locked)
                     timer_next = '0;
                 slip_armed_next = 1'b1;
-                if (control_slip_enable != enable_applied) begin
+                if (measure_request) begin
+                    enter_measure = 1'b1;
+                end else if (control_slip_enable != enable_applied) begin
                     enter_second = 1'b1;
                 end else if (slip_armed && slip_done && en_checker && slip_over) begin
                     slip_flag_next = 1'b1;
                     enter_band     = 1'b1;
                 end else if (loop.band_rail || (!loop.locked && timer == ACQUIRE_LAST)) begin
                     enter_band = 1'b1;
+                end
+            end
+
+            // ---------------------------------------------------------------------------------
+            // The loop takes no decision here, so its filter, gear, lock test and kept codes
+            // stand as they were; the forced codes reach the blocks through the output select.
+            STATE_MEASURE: begin
+                if (!measure_counting) begin
+                    if (timer == MEASURE_SETTLE_LAST) begin
+                        measure_counting_next = 1'b1;
+                        measure_start_next    = eighths;
+                        timer_next            = '0;
+                    end
+                end else if (timer == MONITOR_LAST) begin
+                    measure_done_next = 1'b1;
+                    enter_second      = 1'b1;
                 end
             end
 
@@ -680,6 +753,18 @@ module tubil_ctrl
             timer_next            = '0;
             command_next.set_ilfd = 1'b1;
             command_next.ilfd     = ilfd_of_band(loop.band_kept);
+        end
+
+        // The ILFD code comes from the forced band's map entry, as in band search (design
+        // review R12).
+        if (enter_measure) begin
+            sequence_state_next   = STATE_MEASURE;
+            timer_next            = '0;
+            measure_counting_next = 1'b0;
+            measure_done_next     = 1'b0;
+            forced_band_next      = measure_band;
+            forced_fine_next      = measure_fine;
+            forced_ilfd_next      = ilfd_of_band(measure_band);
         end
 
         // The slip_div2 enable and the monitor mode apply from here on (design review R18).
@@ -745,61 +830,73 @@ module tubil_ctrl
 
     always_ff @(negedge ref_clk or negedge rst_n) begin
         if (!rst_n) begin
-            sequence_state <= STATE_BIAS;
-            second         <= 1'b0;
-            timer          <= '0;
-            tries          <= '0;
-            divider_run    <= 1'b0;
-            enable_applied <= RESET_CONTROL[CONTROL_SLIP_ENABLE];
-            mode_applied   <= RESET_CONTROL[CONTROL_MODE_LOW +: 2];
-            gear_override  <= RESET_CONTROL[CONTROL_GEAR_LOW +: 2];
-            slip_armed     <= 1'b0;
-            slip_flag_held <= 1'b0;
-            slip_restart   <= 1'b0;
-            command        <= COMMAND_NONE;
-            probe          <= '0;
-            probe_counting <= 1'b0;
-            search_band    <= '0;
-            probe_band     <= BAND_START;
-            probe_start    <= '0;
-            last_band      <= '0;
-            last_distance  <= '0;
-            centre_phase   <= PHASE_SETTLE;
-            centre_down    <= 1'b0;
-            centre_map     <= '0;
-            centre_code    <= '0;
-            centre_low     <= '0;
-            centre_high    <= '0;
-            centre_kept    <= '0;
-            saved_integral <= '0;
+            sequence_state   <= STATE_BIAS;
+            second           <= 1'b0;
+            timer            <= '0;
+            tries            <= '0;
+            divider_run      <= 1'b0;
+            enable_applied   <= RESET_CONTROL[CONTROL_SLIP_ENABLE];
+            mode_applied     <= RESET_CONTROL[CONTROL_MODE_LOW +: 2];
+            gear_override    <= RESET_CONTROL[CONTROL_GEAR_LOW +: 2];
+            slip_armed       <= 1'b0;
+            slip_flag_held   <= 1'b0;
+            slip_restart     <= 1'b0;
+            command          <= COMMAND_NONE;
+            probe            <= '0;
+            probe_counting   <= 1'b0;
+            search_band      <= '0;
+            probe_band       <= BAND_START;
+            probe_start      <= '0;
+            last_band        <= '0;
+            last_distance    <= '0;
+            centre_phase     <= PHASE_SETTLE;
+            centre_down      <= 1'b0;
+            centre_map       <= '0;
+            centre_code      <= '0;
+            centre_low       <= '0;
+            centre_high      <= '0;
+            centre_kept      <= '0;
+            saved_integral   <= '0;
+            measure_counting <= 1'b0;
+            measure_done     <= 1'b0;
+            measure_start    <= '0;
+            forced_band      <= RESET_MEASURE_CODE[MEASURE_BAND_LOW +: 6];
+            forced_fine      <= RESET_MEASURE_CODE[MEASURE_FINE_LOW +: 7];
+            forced_ilfd      <= ilfd_of_band(RESET_MEASURE_CODE[MEASURE_BAND_LOW +: 6]);
         end else begin
-            sequence_state <= sequence_state_next;
-            second         <= second_next;
-            timer          <= timer_next;
-            tries          <= tries_next;
-            divider_run    <= divider_run_next;
-            enable_applied <= enable_applied_next;
-            mode_applied   <= mode_applied_next;
-            gear_override  <= control_gear;
-            slip_armed     <= slip_armed_next;
-            slip_flag_held <= slip_flag_next;
-            slip_restart   <= slip_restart_next;
-            command        <= command_next;
-            probe          <= probe_next;
-            probe_counting <= probe_counting_next;
-            search_band    <= search_band_next;
-            probe_band     <= probe_band_next;
-            probe_start    <= probe_start_next;
-            last_band      <= last_band_next;
-            last_distance  <= last_distance_next;
-            centre_phase   <= centre_phase_next;
-            centre_down    <= centre_down_next;
-            centre_map     <= centre_map_next;
-            centre_code    <= centre_code_next;
-            centre_low     <= centre_low_next;
-            centre_high    <= centre_high_next;
-            centre_kept    <= centre_kept_next;
-            saved_integral <= saved_integral_next;
+            sequence_state   <= sequence_state_next;
+            second           <= second_next;
+            timer            <= timer_next;
+            tries            <= tries_next;
+            divider_run      <= divider_run_next;
+            enable_applied   <= enable_applied_next;
+            mode_applied     <= mode_applied_next;
+            gear_override    <= control_gear;
+            slip_armed       <= slip_armed_next;
+            slip_flag_held   <= slip_flag_next;
+            slip_restart     <= slip_restart_next;
+            command          <= command_next;
+            probe            <= probe_next;
+            probe_counting   <= probe_counting_next;
+            search_band      <= search_band_next;
+            probe_band       <= probe_band_next;
+            probe_start      <= probe_start_next;
+            last_band        <= last_band_next;
+            last_distance    <= last_distance_next;
+            centre_phase     <= centre_phase_next;
+            centre_down      <= centre_down_next;
+            centre_map       <= centre_map_next;
+            centre_code      <= centre_code_next;
+            centre_low       <= centre_low_next;
+            centre_high      <= centre_high_next;
+            centre_kept      <= centre_kept_next;
+            saved_integral   <= saved_integral_next;
+            measure_counting <= measure_counting_next;
+            measure_done     <= measure_done_next;
+            measure_start    <= measure_start_next;
+            forced_band      <= forced_band_next;
+            forced_fine      <= forced_fine_next;
+            forced_ilfd      <= forced_ilfd_next;
         end
     end
 
@@ -807,13 +904,16 @@ module tubil_ctrl
     // Outputs
     // -----------------------------------------------------------------------------------------
     // The bias and the DCO run from reset on; nothing in the sequence turns them off.
+    logic measuring;
+
+    assign measuring    = sequence_state == STATE_MEASURE;
     assign en_bias      = 1'b1;
     assign en_dco       = 1'b1;
     assign en_slip_div2 = !second || enable_applied;
-    assign en_checker   = !second || mode_applied == 2'd0;
-    assign band         = loop.band;
-    assign fine         = loop.fine;
-    assign ilfd         = loop.ilfd;
+    assign en_checker   = !second || slip_watch;
+    assign band         = measuring ? forced_band : loop.band;
+    assign fine         = measuring ? forced_fine : loop.fine;
+    assign ilfd         = measuring ? forced_ilfd : loop.ilfd;
     assign gear         = loop.tracking;
     assign lock         = loop.locked && sequence_state == STATE_TRACK;
     assign slip_flag    = slip_flag_held;
@@ -825,6 +925,7 @@ module tubil_ctrl
     logic [15:0] status;
     logic [15:0] centre;
     logic [15:0] control;
+    logic [15:0] measure_code;
 
     always_comb begin
         status                          = '0;
@@ -835,6 +936,7 @@ module tubil_ctrl
         status[STATUS_TRIES_LOW +: 2]   = tries;
         status[STATUS_GEAR]             = loop.tracking;
         status[STATUS_SECOND]           = second;
+        status[STATUS_MEASURED]         = measure_done;
 
         centre                          = '0;
         centre[CENTRE_KEPT_LOW +: 4]    = centre_kept;
@@ -846,6 +948,10 @@ module tubil_ctrl
         control[CONTROL_SLIP_ENABLE]    = control_slip_enable;
         control[CONTROL_MODE_LOW +: 2]  = control_mode;
         control[CONTROL_GEAR_LOW +: 2]  = control_gear;
+
+        measure_code                        = '0;
+        measure_code[MEASURE_BAND_LOW +: 6] = measure_band;
+        measure_code[MEASURE_FINE_LOW +: 7] = measure_fine;
     end
 
     always_comb begin
@@ -857,13 +963,14 @@ module tubil_ctrl
                 ADDRESS_PRESET_BAND:    reg_rdata = 16'(preset_band);
                 ADDRESS_PRESET_FINE:    reg_rdata = 16'(preset_fine);
                 ADDRESS_PRESET_ILFD:    reg_rdata = 16'(preset_ilfd);
-                ADDRESS_BAND:           reg_rdata = 16'(loop.band);
-                ADDRESS_FINE:           reg_rdata = 16'(loop.fine);
-                ADDRESS_ILFD:           reg_rdata = 16'(loop.ilfd);
+                ADDRESS_BAND:           reg_rdata = 16'(band);
+                ADDRESS_FINE:           reg_rdata = 16'(fine);
+                ADDRESS_ILFD:           reg_rdata = 16'(ilfd);
                 ADDRESS_SLIP_THRESHOLD: reg_rdata = 16'(slip_threshold);
                 ADDRESS_MONITOR_COUNT:  reg_rdata = monitor_count;
                 ADDRESS_SLIP_COUNT:     reg_rdata = 16'(slip_count);
                 ADDRESS_CENTRE:         reg_rdata = centre;
+                ADDRESS_MEASURE_CODE:   reg_rdata = measure_code;
                 default:                reg_rdata = '0;
             endcase
         end

@@ -9,7 +9,7 @@ module tubil_ctrl_reset;
     import tubil_registers::*;
 
     localparam int OUTPUT_BITS = 45;
-    localparam int ADDRESSES   = 12;
+    localparam int ADDRESSES   = 13;
 
     logic        ref_clk   = 1'b0;
     logic        rst_n     = 1'b0;

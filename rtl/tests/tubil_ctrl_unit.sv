@@ -206,6 +206,7 @@ module tubil_ctrl_unit;
     localparam int MONITOR_CYCLES = 64;
     localparam int ACQUIRE_LIMIT  = 256;
     localparam int CENTRE_SETTLE  = 8;
+    localparam int MEASURE_SETTLE_UNIT = 8;
 
     localparam logic [15:0] CONTROL_RUN    = 16'h0004;  // slip_div2 enable, auto gear
     localparam logic [15:0] CONTROL_PRESET = 16'h0006;  // and preset start
@@ -242,7 +243,8 @@ module tubil_ctrl_unit;
         .ACQUIRE_LIMIT (ACQUIRE_LIMIT),
         .CENTRE_SETTLE (CENTRE_SETTLE),
         .SLIP_WINDOW   (SLIP_WINDOW),
-        .MONITOR_CYCLES(MONITOR_CYCLES)
+        .MONITOR_CYCLES(MONITOR_CYCLES),
+        .MEASURE_SETTLE(MEASURE_SETTLE_UNIT)
     ) control (
         .ref_clk     (ref_clk),
         .rst_n       (rst_n),
@@ -466,6 +468,28 @@ module tubil_ctrl_unit;
 
     logic [15:0] centre;
     bit          centre_done;
+
+    localparam logic [15:0] MODE_TWO    = 16'h0010;  // CONTROL[4:3] = 2, one-shot count
+    localparam logic [15:0] START_COUNT = 16'h0080;  // CONTROL[7]
+
+    int          measure_cycles;
+    int          one_shot_expected;
+    logic [15:0] one_shot_count;
+    logic [15:0] count_after;
+    bit          held_gear;
+    bit          left_measure;
+    bit          moved;
+
+    // Preset start at band 32 in the given control word, then TRACK on alternating decisions.
+    task automatic track_at_target(input logic [15:0] control_word, output bit locked);
+        restart();
+        place_target(32.0);
+        preset_start(32, 64, 8, CONTROL_PRESET | control_word);
+        decision_mode = ALTERNATING;
+        wait_state(STATE_TRACK, 200, locked);
+        cycles(4);
+        locked = locked && lock;
+    endtask
 
     initial begin
         // delta-sigma
@@ -867,6 +891,161 @@ module tubil_ctrl_unit;
         check("slip count of a transition every cycle", value == 16'(SLIP_WINDOW));
         read_register(ADDRESS_STATUS, value);
         check("STATUS shows the slip flag", value[STATUS_SLIP_FLAG]);
+
+        // =====================================================================================
+        // Monitor modes
+        // =====================================================================================
+        restart();
+        read_register(ADDRESS_MEASURE_CODE, value);
+        check("MEASURE_CODE reset value, band 32 fine 64", value == RESET_MEASURE_CODE
+              && value == 16'((64 << MEASURE_FINE_LOW) | 32));
+        write_register(ADDRESS_MEASURE_CODE, 16'((101 << MEASURE_FINE_LOW) | 7));
+        read_register(ADDRESS_MEASURE_CODE, value);
+        check("MEASURE_CODE written", value == 16'((101 << MEASURE_FINE_LOW) | 7));
+        write_register(ADDRESS_CONTROL, CONTROL_RUN | MODE_TWO | START_COUNT);
+        read_register(ADDRESS_CONTROL, value);
+        check("CONTROL's count start reads 0", value == (CONTROL_RUN | MODE_TWO));
+        reached      = state == STATE_BIAS;
+        left_measure = 1'b0;
+        for (int cycle = 0; cycle < 2 * MONITOR_CYCLES; cycle++) begin
+            cycles(1);
+            left_measure = left_measure || state == STATE_MEASURE;
+        end
+        check("a count start in BIAS is ignored", reached && !left_measure);
+
+        // slip watch in mode 3, none in modes 1 and 2
+        for (int mode = 1; mode <= 3; mode++) begin
+            track_at_target(16'(mode << CONTROL_MODE_LOW), reached);
+            write_register(ADDRESS_SLIP_THRESHOLD, 16'd4);
+            check($sformatf("mode %0d: lock in TRACK", mode), reached);
+            check($sformatf("mode %0d: checker %s in TRACK", mode, mode == 3 ? "on" : "off"),
+                  en_checker == (mode == 3) && en_slip_div2);
+            slip_always = 1'b1;
+            wait_state(STATE_BAND, 4 * SLIP_WINDOW, reached);
+            read_register(ADDRESS_SLIP_COUNT, value);
+            if (mode == 3)
+                check("mode 3: a slip flags and sends the loop to BAND", reached && slip_flag);
+            else
+                check($sformatf("mode %0d: no transition counted, no slip flag, TRACK kept", mode),
+                      !reached && !slip_flag && value == '0 && state == STATE_TRACK && lock);
+        end
+
+        // continuous reading: a window count at 32 x the reference
+        fine_step_ghz = 0.0;
+        track_at_target(16'(1 << CONTROL_MODE_LOW), reached);
+        cycles(2 * MONITOR_CYCLES);
+        read_register(ADDRESS_MONITOR_COUNT, first_count);
+        check("mode 1: window count at 32 x the reference", reached
+              && first_count >= 16'(8 * MONITOR_CYCLES - 1) && first_count <= 16'(8 * MONITOR_CYCLES + 1));
+        fine_step_ghz = 0.0002;
+
+        // a count start outside mode 2 is ignored
+        write_register(ADDRESS_CONTROL, CONTROL_RUN | 16'h0008 | START_COUNT);
+        cycles(4);
+        check("a count start in mode 1 is ignored", state == STATE_TRACK && lock);
+
+        // one-shot count at a forced code, from TRACK
+        track_at_target(MODE_TWO, reached);
+        check("mode 2: lock in TRACK", reached && !en_checker);
+        cycles(2 * MONITOR_CYCLES);
+        read_register(ADDRESS_MONITOR_COUNT, first_count);
+        write_register(ADDRESS_MEASURE_CODE, 16'((100 << MEASURE_FINE_LOW) | 40));
+        held_band = band;
+        held_fine = fine;
+        held_ilfd = ilfd;
+        held_gear = gear;
+        read_register(ADDRESS_STATUS, value);
+        decisions = int'(value[STATUS_TRIES_LOW +: 2]);
+        write_register(ADDRESS_CONTROL, CONTROL_RUN | MODE_TWO | START_COUNT);
+        @(negedge ref_clk);
+        #1;
+        read_register(ADDRESS_STATUS, value);
+        check("a count start in TRACK enters MEASURE", state == STATE_MEASURE && !value[STATUS_MEASURED]);
+        check("MEASURE applies the forced codes and the band's map entry",
+              band == 6'd40 && fine == 7'd100 && ilfd == ilfd_of_band(6'd40));
+        read_register(ADDRESS_BAND, value);
+        check("BAND reads the forced band in MEASURE", value == 16'd40);
+        check("MEASURE: no lock output, checker off, gear held", !lock && !en_checker && gear == held_gear);
+
+        // Late decisions throughout: a loop that still ran would walk its codes away.
+        decision_mode = ALWAYS_LATE;
+        measure_cycles = 1;
+        moved          = 1'b0;
+        while (state == STATE_MEASURE && measure_cycles < MEASURE_SETTLE_UNIT + MONITOR_CYCLES + 8) begin
+            cycles(1);
+            if (state == STATE_MEASURE)
+                moved = moved || band != 6'd40 || fine != 7'd100 || gear != held_gear;
+            measure_cycles++;
+        end
+        read_register(ADDRESS_STATUS, value);
+        read_register(ADDRESS_MONITOR_COUNT, one_shot_count);
+        one_shot_expected = $rtoi(8.0 * MONITOR_CYCLES * dco_ghz(40, 100) / 3.2 + 0.5);
+        $display("one-shot count: %0d at band 40 fine 100 (expected %0d), %0d cycles in MEASURE",
+                 one_shot_count, one_shot_expected, measure_cycles);
+        check("MEASURE holds the forced codes and the gear", !moved);
+        check("MEASURE lasts the settle and one window",
+              measure_cycles == MEASURE_SETTLE_UNIT + MONITOR_CYCLES + 1);
+        check("MEASURE returns to the second ACQUIRE with the kept codes",
+              state == STATE_ACQUIRE && value[STATUS_SECOND] && band == held_band && fine == held_fine
+              && ilfd == held_ilfd);
+        check("one-shot done, tries unchanged", value[STATUS_MEASURED]
+              && int'(value[STATUS_TRIES_LOW +: 2]) == decisions);
+        check("one-shot count at the forced code",
+              int'(one_shot_count) >= one_shot_expected - 1 && int'(one_shot_count) <= one_shot_expected + 1);
+        check("one-shot count differs from the locked window", one_shot_count != first_count);
+        decision_mode = ALTERNATING;
+        wait_state(STATE_TRACK, 200, reached);
+        cycles(3 * MONITOR_CYCLES);
+        read_register(ADDRESS_MONITOR_COUNT, count_after);
+        read_register(ADDRESS_STATUS, value);
+        check("lock again after MEASURE, no band search", reached && lock && band == held_band);
+        check("mode 2: windows leave the one-shot count", count_after == one_shot_count
+              && value[STATUS_MEASURED]);
+
+        // a long MEASURE with every decision late leaves no failed try or time-out
+        decision_mode = ALWAYS_LATE;
+        write_register(ADDRESS_CONTROL, CONTROL_RUN | MODE_TWO | START_COUNT);
+        @(negedge ref_clk);
+        #1;
+        read_register(ADDRESS_STATUS, value);
+        check("a new start clears the done bit", state == STATE_MEASURE && !value[STATUS_MEASURED]);
+        left_measure = 1'b0;
+        for (int cycle = 0; cycle < MEASURE_SETTLE_UNIT + MONITOR_CYCLES; cycle++) begin
+            cycles(1);
+            left_measure = left_measure || (state != STATE_MEASURE && cycle < MEASURE_SETTLE_UNIT + MONITOR_CYCLES - 1);
+        end
+        check("no exit from MEASURE before its count ends", !left_measure);
+        decision_mode = ALTERNATING;
+        wait_state(STATE_TRACK, 200, reached);
+        check("lock again after the second MEASURE", reached);
+
+        // from the second ACQUIRE before lock
+        restart();
+        place_target(32.0);
+        preset_start(32, 64, 8, CONTROL_PRESET | MODE_TWO);
+        write_register(ADDRESS_CONTROL, CONTROL_RUN | MODE_TWO | START_COUNT);
+        @(negedge ref_clk);
+        #1;
+        check("a count start in the second ACQUIRE enters MEASURE", state == STATE_MEASURE);
+
+        // not from the first ACQUIRE or CENTRE
+        restart();
+        place_target(31.25);
+        map_code = int'(ilfd_of_band(6'd31));
+        for (int code = 0; code < 16; code++) failing[code] = code < map_code - 1 || code > map_code + 1;
+        write_register(ADDRESS_SLIP_THRESHOLD, 16'd4);
+        write_register(ADDRESS_CONTROL, CONTROL_RUN | MODE_TWO);
+        decision_mode = ALTERNATING;
+        wait_state(STATE_ACQUIRE, 2000, reached);
+        write_register(ADDRESS_CONTROL, CONTROL_RUN | MODE_TWO | START_COUNT);
+        @(negedge ref_clk);
+        #1;
+        check("a count start in the first ACQUIRE is ignored", reached && state == STATE_ACQUIRE);
+        wait_state(STATE_CENTRE, 2000, reached);
+        write_register(ADDRESS_CONTROL, CONTROL_RUN | MODE_TWO | START_COUNT);
+        @(negedge ref_clk);
+        #1;
+        check("a count start in CENTRE is ignored, checker on", reached && state == STATE_CENTRE && en_checker);
 
         // =====================================================================================
         // TRACK: acquisition time-out

@@ -82,6 +82,8 @@ bool print_model_rows(const Tables& tables, const Settings& settings, const std:
     print_figure("relock_us", rows.relock_us);
     print_figure("bw_mhz", rows.bandwidth_mhz);
     print_figure("dj_pp_ps", rows.deterministic_pp_ps);
+    print_figure("monitor_continuous_err_pct", std::fabs(rows.monitor_continuous_pct));
+    print_figure("monitor_one_shot_err_pct", std::fabs(rows.monitor_one_shot_pct));
     print_figure("monitor_err_pct", std::fabs(rows.monitor_error_pct));
     std::cerr << tag << ": rj_ps and its sources are model estimates: DCO impulse sensitivity and .noise at the cycle's bias points, "
                         "the detector's input noise, run through the loop model with its delta-sigma and bang-bang limit cycle\n";

@@ -179,6 +179,17 @@ double band_mean(const std::vector<double>& density, double sample_rate, double 
 
 double monitor_reading(unsigned count, double reference) { return count * 32.0 * reference / (8.0 * 4096.0); }
 
+double monitor_error_pct(unsigned count, double reference, double table_frequency) {
+    if (count == 0) throw std::runtime_error("monitor_error_pct: no count");
+    if (!(reference > 0.0) || !(table_frequency > 0.0)) throw std::runtime_error("monitor_error_pct: frequencies must be positive");
+    return 100.0 * std::fabs(monitor_reading(count, reference) - table_frequency) / table_frequency;
+}
+
+double worse_of(double first, double second) {
+    if (std::isnan(first) || std::isnan(second)) return std::numeric_limits<double>::quiet_NaN();
+    return std::max(first, second);
+}
+
 double peak_to_peak(const std::vector<double>& values) {
     if (values.empty()) throw std::runtime_error("peak_to_peak: empty record");
     for (double value : values) {

@@ -42,6 +42,13 @@ double band_mean(const std::vector<double>& density, double sample_rate, double 
 // DCO frequency (Hz) of a monitor count: eighths of a divided cycle over 4096 reference cycles.
 double monitor_reading(unsigned count, double reference);
 
+// Error (%, a magnitude) of a monitor count against the table frequency (Hz) of the code that was
+// counted; throws on a zero count, or a reference or table frequency that is not positive.
+double monitor_error_pct(unsigned count, double reference, double table_frequency);
+
+// The larger of two figures, NaN where either is NaN, so that a figure not measured never passes.
+double worse_of(double first, double second);
+
 // Largest less smallest; throws on an empty record or a NaN.
 double peak_to_peak(const std::vector<double>& values);
 

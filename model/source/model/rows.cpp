@@ -12,6 +12,7 @@
 
 #include "model/loop_model.hpp"
 #include "model/measures.hpp"
+#include "model/monitor.hpp"
 #include "model/plant.hpp"
 #include "model/registers.hpp"
 
@@ -52,6 +53,10 @@ constexpr double tone_frequencies[] = {0.5e6, 1e6, 2e6, 3e6, 4e6, 5e6, 6e6, 8e6,
 
 constexpr long monitor_window = 4096;       // the logic's monitor count
 constexpr int monitor_readings = 2;
+constexpr long one_shot_limit = 4400;       // cycles from a count start to ACQUIRE, 4129 expected
+// forced codes of the one-shot counts: the ends of the code range, where the ILFD map is
+// stretched furthest
+constexpr int one_shot_codes[][2] = {{0, 0}, {63, 127}};
 
 constexpr double jitter_low = 10e3;
 constexpr double jitter_high = 50e6;
@@ -388,10 +393,10 @@ JitterRun random_jitter_case(const Tables& tables, std::uint64_t seed, double re
 // Monitor
 // ---------------------------------------------------------------------------------------------
 
-// Continuous reading in TRACK against the mean table frequency of the codes applied at the
-// reference edges of the same window; the worst of monitor_readings windows, in %.
-double monitor_case(const Tables& tables, std::uint64_t seed, double reference, std::string& log) {
-    const std::string name = format("monitor at %.2f MHz", reference * 1e-6);
+// Continuous reading in TRACK, mode 1, against the mean table frequency of the codes applied at
+// the reference edges of the same window; the worst of monitor_readings windows, in %.
+double monitor_continuous_case(const Tables& tables, std::uint64_t seed, double reference, std::string& log) {
+    const std::string name = format("monitor, continuous reading at %.2f MHz", reference * 1e-6);
     LoopModel model(tables, seed);
     start_from_reset(model, reference);
     const long first = model.last().cycle + 1;
@@ -399,30 +404,73 @@ double monitor_case(const Tables& tables, std::uint64_t seed, double reference, 
         log = name + ": no TRACK and lock";
         return std::numeric_limits<double>::quiet_NaN();
     }
+    model.write_register(registers::control, registers::control_slip_enable | (registers::gear_tracking << registers::control_gear_low) |
+                                                 (registers::mode_continuous << registers::control_mode_low));
 
     // the monitor's timer runs from the release; a window ends at every 4096th falling edge
     std::vector<double> table_frequencies;
     int readings = 0;
     double worst = 0.0;
+    bool checker_off = true;
     std::string values;
     for (long cycle = 0; cycle < (monitor_readings + 1) * monitor_window && readings < monitor_readings; ++cycle) {
         const auto& record = model.run(1);
         table_frequencies.push_back(record.dco_frequency);
+        checker_off = checker_off && !record.en_checker;
         if ((record.cycle - first + 1) % monitor_window != 0 || static_cast<long>(table_frequencies.size()) < monitor_window) continue;
         double mean = 0.0;
         for (long k = 0; k < monitor_window; ++k) mean += table_frequencies[table_frequencies.size() - 1 - k] / monitor_window;
         const unsigned count = model.read_register(registers::monitor_count);
-        const double reading = monitor_reading(count, reference);
-        const double error = 100.0 * std::fabs(reading - mean) / mean;
+        const double error = monitor_error_pct(count, reference, mean);
         worst = std::max(worst, error);
-        values += format(" %.0f (%.6f GHz against %.6f GHz)", count, reading * 1e-9, mean * 1e-9);
+        values += format(" %.0f (%.6f GHz against %.6f GHz)", count, monitor_reading(count, reference) * 1e-9, mean * 1e-9);
         ++readings;
     }
     if (readings < monitor_readings) {
         log = name + ": too few monitor windows";
         return std::numeric_limits<double>::quiet_NaN();
     }
+    if (!checker_off) {
+        log = name + ": the checker was on in mode 1";
+        return std::numeric_limits<double>::quiet_NaN();
+    }
     log = name + ": count" + values + format(", worst %.4f %%", worst);
+    return worst;
+}
+
+// One-shot counts in mode 2 from TRACK at each of one_shot_codes, each against the table
+// frequency of its forced code, with TRACK and lock again between them; the worst, in %.
+double monitor_one_shot_case(const Tables& tables, std::uint64_t seed, double reference, std::vector<std::string>& log) {
+    const std::string name = format("monitor, one-shot count at %.2f MHz", reference * 1e-6);
+    LoopModel model(tables, seed);
+    start_from_reset(model, reference);
+    if (enter_track(model, nearest_codes(tables, 32.0 * reference), registers::gear_tracking, tables.detector_offset) < 0) {
+        log.push_back(name + ": no TRACK and lock");
+        return std::numeric_limits<double>::quiet_NaN();
+    }
+    // automatic gears, since the second ACQUIRE starts from an arbitrary divider phase
+    const unsigned control = registers::control_slip_enable | (registers::gear_auto << registers::control_gear_low);
+    double worst = 0.0;
+    for (const auto& code : one_shot_codes) {
+        const std::string text = name + format(", band %.0f fine %.0f", code[0], code[1]);
+        const OneShot shot = one_shot_count(model, code[0], code[1], control, one_shot_limit);
+        if (!shot.entered || !shot.done || !shot.codes_forced || shot.state_after != registers::state_acquire) {
+            log.push_back(text + (shot.entered ? ": MEASURE entered" : ": MEASURE not entered") +
+                          format(", %.0f cycles, done bit %.0f, codes ", shot.cycles, shot.done ? 1 : 0) +
+                          (shot.codes_forced ? "forced" : "not forced") + ", then " +
+                          (shot.state_after < 0 ? "no exit" : registers::state_name(shot.state_after)));
+            return std::numeric_limits<double>::quiet_NaN();
+        }
+        log.push_back(text + format(", ILFD %.0f ", shot.ilfd) + (shot.ilfd_locked ? "locked" : "not locked") +
+                      format(": count %.0f (%.6f GHz against %.6f GHz), ", shot.count, monitor_reading(shot.count, reference) * 1e-9,
+                             shot.table_frequency * 1e-9) +
+                      format("%.4f %%, %.0f cycles in MEASURE", shot.error_pct, shot.cycles));
+        worst = std::max(worst, shot.error_pct);
+        if (model.run_until(track_limit, tracking_and_locked) < 0) {
+            log.push_back(text + ": no TRACK and lock after MEASURE");
+            return std::numeric_limits<double>::quiet_NaN();
+        }
+    }
     return worst;
 }
 
@@ -435,7 +483,7 @@ double monitor_case(const Tables& tables, std::uint64_t seed, double reference, 
 RowFigures model_rows(const Tables& tables, const RowOptions& options) {
     if (options.references.empty()) throw std::runtime_error("model_rows: no reference frequency");
     RowFigures figures;
-    Worst cold_start, relock, bandwidth, deterministic, monitor, random_jitter;
+    Worst cold_start, relock, bandwidth, deterministic, continuous, one_shot, random_jitter;
     std::vector<JitterRun> totals;
     double relock_step = 0.0;
     int relock_fine = 0;
@@ -465,12 +513,20 @@ RowFigures model_rows(const Tables& tables, const RowOptions& options) {
         totals.push_back(total);
         if (!std::isnan(tracking.deterministic)) deterministic.offer(tracking.deterministic, reference);
 
-        const double reading = monitor_case(tables, case_seed(options, 5, index), reference, line);
+        const double reading = monitor_continuous_case(tables, case_seed(options, 5, index), reference, line);
         figures.log.push_back(line);
         if (std::isnan(reading)) {
             figures.misses.push_back(line);
         } else {
-            monitor.offer(reading, reference);
+            continuous.offer(reading, reference);
+        }
+        std::vector<std::string> lines;
+        const double counted = monitor_one_shot_case(tables, case_seed(options, 8, index), reference, lines);
+        figures.log.insert(figures.log.end(), lines.begin(), lines.end());
+        if (std::isnan(counted)) {
+            figures.misses.push_back(lines.back());
+        } else {
+            one_shot.offer(counted, reference);
         }
     }
 
@@ -534,8 +590,15 @@ RowFigures model_rows(const Tables& tables, const RowOptions& options) {
     figures.bandwidth_reference = bandwidth.reference;
     figures.deterministic_pp_ps = deterministic.found ? deterministic.value * 1e12 : std::numeric_limits<double>::quiet_NaN();
     figures.deterministic_reference = deterministic.reference;
-    figures.monitor_error_pct = monitor.found ? monitor.value : std::numeric_limits<double>::quiet_NaN();
-    figures.monitor_reference = monitor.reference;
+    const double nan = std::numeric_limits<double>::quiet_NaN();
+    figures.monitor_continuous_pct = continuous.found ? continuous.value : nan;
+    figures.monitor_continuous_reference = continuous.reference;
+    figures.monitor_one_shot_pct = one_shot.found ? one_shot.value : nan;
+    figures.monitor_one_shot_reference = one_shot.reference;
+    figures.monitor_error_pct = worse_of(figures.monitor_continuous_pct, figures.monitor_one_shot_pct);
+    figures.monitor_reference = std::isnan(figures.monitor_error_pct) ? 0.0
+                                : figures.monitor_one_shot_pct > figures.monitor_continuous_pct ? one_shot.reference
+                                                                                                 : continuous.reference;
     figures.random_jitter_ps = random_jitter.found ? random_jitter.value : std::numeric_limits<double>::quiet_NaN();
     figures.random_jitter_reference = random_jitter.reference;
     return figures;

@@ -37,22 +37,26 @@ struct JitterRun {
 
 // Figures of the model rows at one corner, each the worst over the reference frequencies.
 struct RowFigures {
-    double cold_start_us = 0.0;       // reset to error < 10 ppm averaged over 2 us
-    double relock_us = 0.0;           // quarter-cycle steps of both signs, kept codes
-    double bandwidth_mhz = 0.0;       // -3 dB of the jitter transfer, noise on
-    double deterministic_pp_ps = 0.0; // noiseless tracking gear, peak to peak
-    double monitor_error_pct = 0.0;   // |reading - table frequency| / table frequency
-    double random_jitter_ps = 0.0;    // model estimate, 10 kHz to 50 MHz, says so where printed
+    double cold_start_us = 0.0;          // reset to error < 10 ppm averaged over 2 us
+    double relock_us = 0.0;              // quarter-cycle steps of both signs, kept codes
+    double bandwidth_mhz = 0.0;          // -3 dB of the jitter transfer, noise on
+    double deterministic_pp_ps = 0.0;    // noiseless tracking gear, peak to peak
+    double monitor_error_pct = 0.0;      // worse of the two below
+    double monitor_continuous_pct = 0.0; // |reading - table frequency| / table frequency, mode 1
+    double monitor_one_shot_pct = 0.0;   // the same for one-shot counts at forced codes, mode 2
+    double random_jitter_ps = 0.0;       // model estimate, 10 kHz to 50 MHz, says so where printed
 
     // worst case of each row
-    double cold_start_reference = 0.0;     // Hz
-    double relock_reference = 0.0;        // Hz
-    double relock_step = 0.0;             // s, signed, positive moves the reference later
-    int relock_fine = 0;                  // kept fine code before the step
-    double bandwidth_reference = 0.0;     // Hz
-    double deterministic_reference = 0.0; // Hz
-    double monitor_reference = 0.0;       // Hz
-    double random_jitter_reference = 0.0; // Hz
+    double cold_start_reference = 0.0;         // Hz
+    double relock_reference = 0.0;             // Hz
+    double relock_step = 0.0;                  // s, signed, positive moves the reference later
+    int relock_fine = 0;                       // kept fine code before the step
+    double bandwidth_reference = 0.0;          // Hz
+    double deterministic_reference = 0.0;      // Hz
+    double monitor_reference = 0.0;            // Hz
+    double monitor_continuous_reference = 0.0; // Hz
+    double monitor_one_shot_reference = 0.0;   // Hz
+    double random_jitter_reference = 0.0;      // Hz
 
     // Output phase noise: the worst reference's total run, then one run a source at that reference
     // with every other source off; the sources do not add to the total, since the detector's gain

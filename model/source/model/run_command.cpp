@@ -90,6 +90,9 @@ int run(const std::vector<std::string>& words) {
     figure("bw_mhz", figures.bandwidth_mhz, "bw_reference_mhz", figures.bandwidth_reference);
     figure("dj_pp_ps", figures.deterministic_pp_ps, "dj_reference_mhz", figures.deterministic_reference);
     figure("monitor_err_pct", figures.monitor_error_pct, "monitor_reference_mhz", figures.monitor_reference);
+    figure("monitor_continuous_err_pct", figures.monitor_continuous_pct, "monitor_continuous_reference_mhz",
+           figures.monitor_continuous_reference);
+    figure("monitor_one_shot_err_pct", figures.monitor_one_shot_pct, "monitor_one_shot_reference_mhz", figures.monitor_one_shot_reference);
     figure("rj_ps", figures.random_jitter_ps, "rj_reference_mhz", figures.random_jitter_reference);
     for (std::size_t index = 1; index < figures.jitter_runs.size(); ++index) {
         figure("rj_" + figures.jitter_runs[index].source + "_ps", figures.jitter_runs[index].jitter_ps);

@@ -1,12 +1,15 @@
 // ==============================================================================================
 // test_loop_model.cpp                           Tests of the loop model with the Verilated logic
 // ==============================================================================================
+#include <array>
 #include <cmath>
 #include <fstream>
 #include <sstream>
+#include <string>
 
 #include "check.hpp"
 #include "model/loop_model.hpp"
+#include "model/monitor.hpp"
 #include "model/registers.hpp"
 #include "model/rows.hpp"
 
@@ -99,6 +102,43 @@ TEST_CASE("loop model: the monitor counts 8 x 4096 eighths a window in lock") {
     model.run(2 * 4096 + 10);
     check::that(model.last().state == registers::state_track, "TRACK");
     check::that(model.read_register(registers::monitor_count) == 32768, "count of a locked window");
+}
+
+TEST_CASE("loop model: one-shot counts at both ends of the code range read the table and return to lock") {
+    // the map's ILFD codes for bands 0 and 63; 32 settling cycles and 4096 counted in MEASURE
+    const auto tables = typical();
+    LoopModel model(tables, 11);
+    model.set_noise({false, false, false, false, false});
+    preset_start(model, registers::gear_auto, tables.detector_offset);
+    const auto locked = [](const CycleRecord& r) { return r.state == registers::state_track && r.lock; };
+    check::that(model.run_until(4000, locked) > 0, "TRACK before the first count");
+    const int kept_band = model.last().band;
+    const int kept_ilfd = model.last().ilfd;
+    for (const auto& [band, fine, ilfd] : {std::array<int, 3>{0, 0, 0}, std::array<int, 3>{63, 127, 14}}) {
+        const std::string code = "band " + std::to_string(band) + " fine " + std::to_string(fine);
+        const OneShot shot = one_shot_count(model, band, fine, registers::control_slip_enable, 4400);
+        const double expected = 8.0 * 4096.0 * dco_frequency(tables, band, fine) / (32.0 * 100e6);
+        check::that(shot.entered && shot.done, code + ": MEASURE entered and done");
+        check::that(shot.codes_forced && shot.ilfd == ilfd && shot.ilfd_locked, code + ": forced codes, map's ILFD code, locked");
+        check::that(shot.cycles == 32 + 4096, code + ": settle and window in MEASURE");
+        check::that(shot.state_after == registers::state_acquire, code + ": the second ACQUIRE after MEASURE");
+        check::near(shot.count, expected, 1.0, code + ": count");
+        check::near(shot.error_pct, 0.0, 100.0 * 1.0 / expected, code + ": error within one eighth");
+        check::that(model.last().band == kept_band && model.last().ilfd == kept_ilfd, code + ": kept codes restored");
+        check::that(model.run_until(2100, locked) > 0, code + ": TRACK and lock again");
+    }
+}
+
+TEST_CASE("loop model: a one-shot start before a calibration is ignored, and a code out of range fails") {
+    LoopModel model(typical(), 1);
+    model.reset(4);
+    model.release();
+    const OneShot shot = one_shot_count(model, 10, 20, registers::control_slip_enable, 4400);
+    check::that(!shot.entered && !shot.done, "no MEASURE from BIAS");
+    check::that(std::isnan(shot.error_pct), "no figure");
+    check::throws([&] { one_shot_count(model, 64, 0, registers::control_slip_enable, 4400); }, "band 64");
+    check::throws([&] { one_shot_count(model, 0, 128, registers::control_slip_enable, 4400); }, "fine 128");
+    check::throws([&] { one_shot_count(model, -1, 0, registers::control_slip_enable, 4400); }, "band -1");
 }
 
 TEST_CASE("loop model: a reference step moves the time error by the step") {

@@ -126,6 +126,27 @@ TEST_CASE("rows: the worst case is the largest in either order") {
     check::that(!none.found, "nothing offered");
 }
 
+TEST_CASE("measures: monitor error against the table, its sign and its failures") {
+    // 16 eighths in 32768 is 0.0488 %, fast or slow
+    check::near(monitor_error_pct(32768, 100e6, 3.2e9), 0.0, 1e-12, "exact count");
+    check::near(monitor_error_pct(32784, 100e6, 3.2e9), 100.0 * 16.0 / 32768.0, 1e-9, "16 eighths fast");
+    check::near(monitor_error_pct(32752, 100e6, 3.2e9), 100.0 * 16.0 / 32768.0, 1e-9, "16 eighths slow, a magnitude");
+    check::near(monitor_error_pct(30458, 100e6, 2.974396e9), 100.0 * (30458.0 * 3200.0 / 32768.0 / 2974.396 - 1.0), 1e-9,
+                "a forced code's count");
+    check::that(monitor_error_pct(32768, 50e6, 3.2e9) > 49.0, "half the reference is a factor of 2");
+    check::throws([] { monitor_error_pct(0, 100e6, 3.2e9); }, "no count");
+    check::throws([] { monitor_error_pct(32768, 0.0, 3.2e9); }, "no reference");
+    check::throws([] { monitor_error_pct(32768, 100e6, NAN); }, "missing table frequency");
+    check::throws([] { monitor_error_pct(32768, 100e6, -3.2e9); }, "negative table frequency");
+}
+
+TEST_CASE("measures: the worse of two figures in either order, NaN where one is missing") {
+    check::near(worse_of(0.002, 0.0003), 0.002, 0.0, "first worse");
+    check::near(worse_of(0.0003, 0.002), 0.002, 0.0, "second worse");
+    check::that(std::isnan(worse_of(NAN, 0.002)), "first missing");
+    check::that(std::isnan(worse_of(0.002, NAN)), "second missing");
+}
+
 TEST_CASE("measures: monitor count of a locked loop reads 32 times the reference") {
     // 4096 cycles x 8 eighths: 32768 at lock
     check::near(monitor_reading(32768, 100e6), 3.2e9, 1.0, "locked at 100 MHz");

@@ -13,6 +13,7 @@
 #include "logic_bench/table_changes.hpp"
 #include "model/loop_model.hpp"
 #include "model/measures.hpp"
+#include "model/monitor.hpp"
 #include "model/plant.hpp"
 #include "model/registers.hpp"
 
@@ -406,15 +407,18 @@ Centring run_about(int map, int below, int above, int first, int last) {
 using Prelude = std::function<bool(LoopModel& model, std::string& text)>;
 
 // Cold start, after the prelude if any, whose ILFD table is replaced on entry to CENTRE by the one
-// that build makes from the map's code; build throws where the map's code leaves no room.
+// that build makes from the map's code; build throws where the map's code leaves no room. The
+// seed comes from name; watch, if given, sees every record of the cold start.
 CentreOutcome centre_run(const Tables& tables, const std::string& name, const Expectations& expectations, double reference,
-                         const Prelude& prelude, const std::function<Centring(int map)>& build, Centring& used) {
+                         const Prelude& prelude, const std::function<Centring(int map)>& build, Centring& used,
+                         const std::function<void(const CycleRecord&)>& watch = nullptr) {
     CentreOutcome outcome;
     LoopModel model(tables, seed_of(name));
     start_cold(model, reference);
     if (prelude && !prelude(model, outcome.prelude)) return outcome;
     bool forced = false;
     outcome.start = cold_start(model, reference, expectations, [&](const CycleRecord& record) {
+        if (watch) watch(record);
         if (forced || record.state != registers::state_centre) return;
         forced = true;
         outcome.map = static_cast<int>(field(model.read_register(registers::centre), centre_map_low, 4));
@@ -505,14 +509,19 @@ std::vector<Result> isolated_pass_case(const Tables& tables, const Expectations&
     return results;
 }
 
-// Calibration at the low reference started from TRACK in each monitor mode other than slip
-// watch, so that the mode is already applied: the checker must count in CENTRE all the same, and
-// the constructed run is found whatever the mode (R18).
+// Calibration at the low reference started from TRACK in each monitor mode, so that the mode is
+// already applied: the whole checker must be on from BAND to the end of CENTRE, the constructed
+// run must be found, and the mode must apply from the second ACQUIRE on (R18). Every mode runs
+// from one seed, so the calibrations are the same run up to the second ACQUIRE and must keep the
+// same code.
 std::vector<Result> monitor_mode_case(const Tables& tables, const Expectations& expectations) {
     std::vector<Result> results;
     const double dco = divide_ratio * low_reference;
-    for (unsigned mode : {1u, 2u, 3u}) {
+    const std::string seed_name = format("monitor_mode at %.1f MHz", low_reference * 1e-6);
+    int slip_watch_kept = -1;
+    for (unsigned mode : {0u, 1u, 2u, 3u}) {
         const std::string name = format("monitor_mode %.0f at %.1f MHz", mode, low_reference * 1e-6);
+        const bool slip_watch = mode == registers::mode_slip_watch || mode == 3u;
         const unsigned control = registers::control_slip_enable | (mode << registers::control_mode_low);
         const Prelude prelude = [&](LoopModel& model, std::string& text) {
             const auto first = cold_start(model, low_reference, expectations);
@@ -524,12 +533,29 @@ std::vector<Result> monitor_mode_case(const Tables& tables, const Expectations& 
             model.write_register(registers::control, control | registers::control_start);
             return true;
         };
+
+        // checker state by phase of the calibration; a failed try starts it again
+        bool second = false;
+        int previous = -1;
+        long off_in_calibration = 0;
+        long wrong_after = 0;
+        long calibrating_cycles = 0;
+        const auto watch = [&](const CycleRecord& record) {
+            if (record.state == registers::state_band) second = false;
+            if (record.state == registers::state_acquire && previous == registers::state_centre) second = true;
+            previous = record.state;
+            const bool calibrating = record.state == registers::state_band || record.state == registers::state_centre ||
+                                     (record.state == registers::state_acquire && !second);
+            if (calibrating) ++calibrating_cycles;
+            if (calibrating && !record.en_checker) ++off_in_calibration;
+            if (second && record.en_checker != slip_watch) ++wrong_after;
+        };
         Centring used;
-        const auto outcome = centre_run(tables, name, expectations, low_reference, prelude, [&](int map) {
+        const auto outcome = centre_run(tables, seed_name, expectations, low_reference, prelude, [&](int map) {
             Centring run = run_about(map, 3, 3, 0, 15);
             run.tables = ilfd_run(tables, dco, low_reference, run.low, run.high, ilfd_margin * dco, ilfd_fail_beat);
             return run;
-        }, used);
+        }, used, watch);
 
         Verdict verdict(name, tables.corner);
         if (outcome.map < 0) {
@@ -538,12 +564,164 @@ std::vector<Result> monitor_mode_case(const Tables& tables, const Expectations& 
             results.push_back(verdict.result());
             continue;
         }
+        if (mode == 0u) slip_watch_kept = outcome.kept;
         verdict.measure(format("map %.0f, run %.0f to %.0f found %.0f to %.0f, kept %.0f", outcome.map, used.low, used.high, outcome.low,
                                outcome.high, outcome.kept));
+        verdict.measure(format("checker off %.0f of %.0f cycles from BAND to CENTRE, %.0f cycles against the mode after", off_in_calibration,
+                               calibrating_cycles, wrong_after));
         verdict.measure(codes_text(outcome.start.last));
+        verdict.expect(calibrating_cycles > 0 && off_in_calibration == 0, "the checker on from BAND to the end of CENTRE");
         verdict.expect(outcome.low == used.low && outcome.high == used.high, "the checker counting in CENTRE");
         verdict.expect(outcome.kept == (used.low + used.high) / 2, "the run's middle kept");
+        verdict.expect(mode == 0u || outcome.kept == slip_watch_kept, format("the code kept in slip watch (%.0f)", slip_watch_kept));
+        verdict.expect(second && wrong_after == 0, std::string("the checker ") + (slip_watch ? "on" : "off") + " from the second ACQUIRE on");
         verdict.expect(outcome.start.settled && outcome.centred, "one centring and lock");
+        results.push_back(verdict.result());
+    }
+    return results;
+}
+
+// ---------------------------------------------------------------------------------------------
+// Monitor modes in TRACK (R12)
+// ---------------------------------------------------------------------------------------------
+
+// ILFD code of a band as the logic's map in rtl/tubil_loop.sv gives it
+int map_code(int band) {
+    constexpr int first_bands[] = {6, 10, 14, 19, 23, 28, 32, 36, 41, 45, 50, 54, 58, 63};
+    int code = 0;
+    for (int first : first_bands) code += band >= first ? 1 : 0;
+    return code;
+}
+
+// Preset start at the nearest codes for the reference with CONTROL's mode bits, to TRACK and lock.
+bool track_in_mode(LoopModel& model, const Tables& tables, double reference, unsigned mode) {
+    const DcoTable table(tables.dco);
+    const double target = divide_ratio * reference;
+    const int band = nearest_band(table, target);
+    start_cold(model, reference);
+    model.write_register(registers::preset_band, static_cast<unsigned>(band));
+    model.write_register(registers::preset_fine, static_cast<unsigned>(nearest_fine(table, band, target)));
+    model.write_register(registers::preset_ilfd, static_cast<unsigned>(nearest_ilfd(tables, target)));
+    model.write_register(registers::control,
+                         registers::control_preset_start | registers::control_slip_enable | (mode << registers::control_mode_low));
+    model.place_reference(tables.detector_offset);
+    return model.run_until(preset_limit, locked_in_track) > 0;
+}
+
+// The kept ILFD code moved 0.5 % beyond its locking edge in TRACK: slip watch (modes 0 and 3)
+// flags within 3 us, modes 1 and 2 count no transition and raise no flag. The slipping ILFD
+// drops DCO cycles from the divided clock, so mode 1's reading must show it two windows on.
+std::vector<Result> monitor_slip_case(const Tables& tables, const Expectations&) {
+    std::vector<Result> results;
+    const long flag_limit = 300;   // 3 us at 100 MHz
+    const long quiet_cycles = 4 * slip_window;
+    const long monitor_window = 4096;
+    const double slip_reading_pct = 1.0;
+    for (unsigned mode : {0u, 1u, 2u, 3u}) {
+        const std::string name = format("monitor_slip mode %.0f, ILFD 0.5 %% beyond its edge", mode);
+        const bool slip_watch = mode == registers::mode_slip_watch || mode == 3u;
+        LoopModel model(tables, seed_of(name));
+        Verdict verdict(name, tables.corner);
+        if (!track_in_mode(model, tables, nominal_reference, mode)) {
+            verdict.measure("no lock before the force, " + codes_text(model.last()));
+            verdict.expect(false, "lock before the force");
+            results.push_back(verdict.result());
+            continue;
+        }
+        const CycleRecord before = model.last();
+        const auto& kept = tables.ilfd[static_cast<std::size_t>(before.ilfd)];
+        const double shift = before.dco_frequency * (1.0 - 0.005) - kept.lock_high;
+        model.force_ilfd(kept.code, {kept.code, kept.free_running + shift, kept.lock_low + shift, kept.lock_high + shift});
+
+        bool checker_wrong = false;
+        bool lock_lost = false;
+        long flagged_after = -1;
+        long cycle = 0;
+        model.run_until(slip_watch ? flag_limit : quiet_cycles, [&](const CycleRecord& record) {
+            ++cycle;
+            checker_wrong = checker_wrong || (record.state == registers::state_track && record.en_checker != slip_watch);
+            lock_lost = lock_lost || !record.lock;
+            if (record.slip_flag && flagged_after < 0) flagged_after = cycle;
+            return flagged_after >= 0;
+        });
+        const unsigned slip_count = model.read_register(registers::slip_count);
+        verdict.measure(flagged_after >= 0 ? format("slip flag after %.0f cycles", flagged_after) : format("no slip flag in %.0f cycles", cycle));
+        verdict.measure(format("slip count %.0f, lock ", slip_count) + (lock_lost ? "lost" : "held"));
+        verdict.measure(codes_text(model.last()));
+        double reading_error = 0.0;
+        if (mode == registers::mode_continuous) {
+            model.run(2 * monitor_window);
+            reading_error = monitor_error_pct(model.read_register(registers::monitor_count), nominal_reference, model.last().dco_frequency);
+            verdict.measure(format("continuous reading %.2f %% off the DCO, lock ", reading_error) + (model.last().lock ? "held" : "lost"));
+            verdict.expect(reading_error > slip_reading_pct, format("the continuous reading more than %.0f %% off the DCO", slip_reading_pct));
+        }
+        verdict.expect(!checker_wrong, std::string("the checker ") + (slip_watch ? "on" : "off") + " in TRACK");
+        if (slip_watch) {
+            verdict.expect(flagged_after >= 0, format("a slip flag within %.0f cycles", flag_limit));
+        } else {
+            verdict.expect(flagged_after < 0 && slip_count == 0, "no transition counted and no slip flag");
+        }
+        results.push_back(verdict.result());
+    }
+    return results;
+}
+
+// One-shot counts in mode 2 from TRACK at 100 MHz, at each end of the band and fine ranges: the
+// forced codes and the band's map code applied, the ILFD locked, a reading within the row's
+// 0.05 % of the table frequency, then the kept codes back in the second ACQUIRE and lock again,
+// with no band search, failed try or slip flag (R12).
+std::vector<Result> monitor_one_shot_case(const Tables& tables, const Expectations& expectations) {
+    std::vector<Result> results;
+    constexpr double row_limit_pct = 0.05;
+    constexpr long measure_cycles = 32 + 4096;   // settle and window, as the logic counts them
+    const std::string name = "monitor_one_shot at 100.0 MHz";
+    LoopModel model(tables, seed_of(name));
+    if (!track_in_mode(model, tables, nominal_reference, registers::mode_one_shot)) {
+        Verdict verdict(name, tables.corner);
+        verdict.measure("no lock before the first count, " + codes_text(model.last()));
+        verdict.expect(false, "lock before the first count");
+        return {verdict.result()};
+    }
+    const unsigned control = registers::control_slip_enable;
+    for (const auto& [band, fine] : {std::pair{0, 0}, std::pair{0, 127}, std::pair{63, 0}, std::pair{63, 127}}) {
+        Verdict verdict(format("monitor_one_shot band %.0f fine %.0f at 100.0 MHz", band, fine), tables.corner);
+        const CycleRecord before = model.last();
+        if (!locked_in_track(before)) {
+            verdict.measure("no lock before the start, " + codes_text(before));
+            verdict.expect(false, "lock before the start");
+            results.push_back(verdict.result());
+            continue;
+        }
+        const unsigned tries_before = field(model.read_register(registers::status), registers::status_tries_low, 2);
+        const OneShot shot = one_shot_count(model, band, fine, control, measure_cycles + 64);
+        const CycleRecord after = model.last();
+
+        Trace trace;
+        bool flagged = false;
+        const long cycles = model.run_until(expectations.acquire_limit + entry_slack, [&](const CycleRecord& record) {
+            trace.see(record);
+            flagged = flagged || record.slip_flag;
+            return locked_in_track(record) || trace.band_entries > 0 || trace.failed;
+        });
+        const bool back = cycles >= 0 && locked_in_track(model.last());
+        const unsigned tries_after = field(model.read_register(registers::status), registers::status_tries_low, 2);
+
+        verdict.measure(format("%.0f cycles in MEASURE, ILFD %.0f ", shot.cycles, shot.ilfd) + (shot.ilfd_locked ? "locked" : "not locked"));
+        if (!std::isnan(shot.error_pct)) {
+            verdict.measure(format("count %.0f, %.6f GHz against %.6f GHz, %.4f %%", shot.count, monitor_reading(shot.count, nominal_reference) * 1e-9,
+                                   shot.table_frequency * 1e-9, shot.error_pct));
+        }
+        verdict.measure(back ? format("lock back after %.0f cycles", cycles) : "lock not back");
+        verdict.measure(format("%.0f BAND entries, tries %.0f then %.0f", trace.band_entries, tries_before, tries_after));
+        verdict.expect(shot.entered && shot.done, "MEASURE entered and the done bit set");
+        verdict.expect(shot.cycles == measure_cycles, format("%.0f cycles in MEASURE", measure_cycles));
+        verdict.expect(shot.codes_forced && shot.ilfd == map_code(band), format("the forced codes and the map's ILFD code %.0f", map_code(band)));
+        verdict.expect(shot.ilfd_locked, "the ILFD locked through the count");
+        verdict.expect(!std::isnan(shot.error_pct) && shot.error_pct <= row_limit_pct, format("a reading within %.2f %%", row_limit_pct));
+        verdict.expect(shot.state_after == registers::state_acquire && after.band == before.band && after.ilfd == before.ilfd,
+                       "the second ACQUIRE with the kept band and ILFD code");
+        verdict.expect(back && trace.band_entries == 0 && !trace.failed && tries_after == tries_before && !flagged,
+                       format("lock within %.0f cycles, no band search, failed try or slip flag", expectations.acquire_limit));
         results.push_back(verdict.result());
     }
     return results;
@@ -750,6 +928,8 @@ const std::vector<Case>& cases() {
         {"false_switch", "R10", false_switch_case},
         {"isolated_pass", "R15", isolated_pass_case},
         {"monitor_mode", "R18", monitor_mode_case},
+        {"monitor_slip", "architecture section 4", monitor_slip_case},
+        {"monitor_one_shot", "R12", monitor_one_shot_case},
         {"calibration_fail", "architecture section 4", calibration_fail_case},
     };
     return all;

@@ -129,8 +129,9 @@ last column says whether that test exists in this release or which later part wi
      - Add a MEASURE state that freezes the filter, the gears and the time-outs and takes the
        ILFD code from the forced band's map entry, then restores the kept codes and re-enters
        ACQUIRE.
-     - Not built yet: the MEASURE state and the monitor's register-selected modes come later,
-       with a logic-bench case of a forced-code count.
+     - Logic-bench case monitor_one_shot (one-shot counts at bands 0 and 63 with fine 0 and 127,
+       every corner), the unit bench's MEASURE checks, and the one-shot half of row monitor in
+       bench model (bands 0 and 63 at 97.5, 100 and 102.5 MHz).
    * - R13
      - The ILFD's injection capacitor (about 0.12 pF in series with the tail gate) loads tp alone,
        so the tank sides differ by about 5 %: unequal swings, a duty-cycle error at clk_out and
@@ -178,7 +179,9 @@ last column says whether that test exists in this release or which later part wi
      - Blocks the locking-range row in that mode.
      - slip_div2, slip_xor, slip_comp and the counter are on from BIAS to the end of CENTRE
        whatever the mode; the mode register takes effect on entry to the second ACQUIRE.
-     - Logic-bench case monitor_mode (a calibration at 97.5 MHz in each mode).
+     - Logic-bench case monitor_mode (a calibration at 97.5 MHz started in each of modes 0 to
+       3, checker on from BAND to the end of CENTRE, the same kept code in every mode) and case
+       monitor_slip (slip flag in modes 0 and 3 only).
    * - R19
      - A step run in the tracking gear and a slip bench with three never-flag windows would take
        17 to 45 CPU-minutes a corner.

@@ -50,7 +50,9 @@ review, not from the logic's own behaviour.
 | slip_enable | R7, R11 | enable written clear in BIAS and calibrated at 100 MHz; set in TRACK; cleared in TRACK; CONTROL start from TRACK with the enable clear | each calibration: slip_div2 on from BAND to the end of CENTRE, as the register holds it from the second ACQUIRE on, one calibration and lock; each write in TRACK: routed through ACQUIRE, no band search, applied on entry to ACQUIRE, lock again within 2048 cycles |
 | false_switch | R10 | preset start at 100 MHz at the nearest codes, TRACK in the tracking gear, then 100 000 cycles (1 ms) with noise | no gear switch and no loss of lock |
 | isolated_pass | R15 | cold start at 100 MHz, a run of seven codes about the map's code, and one far code two steps beyond an end (past a failing code) whose XOR beat is 100.2 MHz above the run or 99.8 MHz below it | the isolated pass not counted (the run's ends found), the run's middle kept and applied, one centring and lock |
-| monitor_mode | R18 | cold start at 97.5 MHz in slip watch to lock, monitor mode 1, 2 or 3 written in TRACK, then CONTROL start | centring finds the constructed run of seven codes, keeps its middle, one centring and lock |
+| monitor_mode | R18 | cold start at 97.5 MHz in slip watch to lock, monitor mode 0, 1, 2 or 3 written in TRACK, then CONTROL start; one seed for every mode | checker on from BAND to the end of CENTRE, centring finds the constructed run of seven codes, keeps its middle, the same code as in slip watch, checker as the mode from the second ACQUIRE on, one centring and lock |
+| monitor_slip | architecture 4 | preset start at 100 MHz in each mode to TRACK, then the kept ILFD code moved 0.5 % beyond its locking edge | modes 0 and 3: slip flag within 300 cycles; modes 1 and 2: checker off, no transition and no flag in 512 cycles; mode 1: the reading two windows later over 1 % off the DCO |
+| monitor_one_shot | R12 | preset start at 100 MHz in mode 2 to TRACK, then one-shot counts at band 0 and 63 with fine 0 and 127 | 4128 cycles in MEASURE at the forced codes and the map's ILFD code, ILFD locked, reading within 0.05 % of the table, second ACQUIRE with the kept codes, lock within 2048 cycles, no band search, failed try or slip flag |
 | calibration_fail | architecture 4, review R20 | cold start at 100 MHz with every DCO and ILFD frequency scaled so that every band is 5 %, then 8 %, too slow and too fast (factors from the table's extremes; 0.9 and 1.1 before R20) | FAIL with no entry to ACQUIRE (each try ends in its band search; before R20, exactly 3 entries), status try count 3, status fail bit, codes and state held for 256 cycles, lock never raised |
 
 ## 3. Counts
@@ -147,6 +149,7 @@ with slip_div2 off from BAND to CENTRE), and monitor_mode failed in every mode a
 
 ## 7. Not covered
 
-The one-shot count and MEASURE state (R12) are not built, so no case covers them. The slip flag in
-TRACK belongs to the slip bench. The cold-start and relock times are the model bench's rows; this
+The slip flag's timing on transistors belongs to the slip bench; monitor_slip checks only which
+modes raise it in the model. The monitor cases' results are in the note "Logic: monitor modes and
+the MEASURE state". The cold-start and relock times are the model bench's rows; this
 bench checks only that lock is reached and held within the counts of section 3.

@@ -30,10 +30,10 @@ The sequencer walks the states below from reset without any register write.
 | BAND | 1 | seven probes (section 4); fine 64, ILFD from the map of the probed band; loop open | after the seventh probe: ACQUIRE with the kept band, fine 64, map's ILFD code |
 | ACQUIRE, first | 2 | acquisition gear, band boost, fine-rail hop, lock test over LOCK_WINDOW | lock: CENTRE; band rail or ACQUIRE_LIMIT cycles: failed try |
 | CENTRE | 3 | ILFD sweep with the loop closed (section 5) | run found: second ACQUIRE; map's code failing: failed try |
-| ACQUIRE, second | 2 | as the first; STATUS.second set; slip_div2 enable and monitor mode applied on entry | lock: TRACK; band rail or ACQUIRE_LIMIT cycles: failed try |
-| TRACK | 4 | tracking gear, slip watch, loss and relock (section 6) | slip flag, band rail, ACQUIRE_LIMIT cycles unlocked: BAND; enable write: second ACQUIRE |
+| ACQUIRE, second | 2 | as the first; STATUS.second set; slip_div2 enable and monitor mode applied on entry | lock: TRACK; band rail or ACQUIRE_LIMIT cycles: failed try; count start in mode 2: MEASURE |
+| TRACK | 4 | tracking gear, slip watch, loss and relock (section 6) | slip flag, band rail, ACQUIRE_LIMIT cycles unlocked: BAND; enable write: second ACQUIRE; count start in mode 2: MEASURE |
 | FAIL | 5 | loop frozen, codes held, STATUS.fail | CONTROL start: BIAS; CONTROL preset start: ACQUIRE; reset |
-| MEASURE | 6 | reserved for the one-shot monitor mode (design review R12), not built | any unbuilt state goes to BIAS |
+| MEASURE | 6 | loop frozen; forced band and fine codes with the forced band's map code for the ILFD; MEASURE_SETTLE cycles, then one count of MONITOR_CYCLES into MONITOR_COUNT (note "Logic: monitor modes and the MEASURE state") | count published: second ACQUIRE with the kept codes |
 
 A failed try adds one to the try count and goes to BAND, or to FAIL when it is the third. The try
 count clears at every lock, at a start and at a preset start. A CONTROL start write enters BIAS
@@ -62,6 +62,7 @@ the ngspice loop benches shorten some of them as listed.
 | CENTRE_SETTLE | 32 | cycles after an ILFD code change before its count | 8 | 32 |
 | SLIP_WINDOW | 128 | checker transitions counted per window | 16 | 128 |
 | MONITOR_CYCLES | 4096 | divider count window of MONITOR_COUNT | 64 | 4096 |
+| MEASURE_SETTLE | 32 | cycles at the forced code before the one-shot count | 8 | 32 |
 | TRIES | 3 | failed tries before FAIL | 3 | 3 |
 
 The probe settling covers the bank switch and the DAC (nanoseconds), the ILFD's pull to the new
@@ -135,7 +136,7 @@ The enables follow the calibration, not the register, until the second ACQUIRE (
 | Output | BIAS, BAND, first ACQUIRE, CENTRE | Second ACQUIRE and TRACK |
 |---|---|---|
 | en_slip_div2 | 1 | CONTROL slip_div2 enable as applied on entry |
-| en_checker (slip_xor, slip_comp, counter) | 1 | 1 in monitor mode 0 (slip watch), else 0 |
+| en_checker (slip_xor, slip_comp, counter) | 1 | 1 in monitor modes 0 and 3 (slip watch), 0 in modes 1 and 2; MEASURE as the second ACQUIRE |
 | en_bias, en_dco | 1 | 1 |
 
 The enable and the mode are applied on entry to the second ACQUIRE (and at a preset start). A
@@ -175,18 +176,19 @@ Writes to read-only registers are ignored.
 
 | Address | Name | Access | Fields | Reset |
 |---|---|---|---|---|
-| 0x00 | CONTROL | read/write | [0] start (write 1: BIAS), [1] preset start (write 1: presets and ACQUIRE; wins over start in one write), [2] slip_div2 enable, [4:3] monitor mode (0 slip watch), [6:5] gear override (0 auto, 1 acquisition, 2 tracking); bits 0 and 1 read 0 | 0x0004 |
-| 0x01 | STATUS | read | [2:0] state, [3] lock, [4] fail, [5] slip flag, [7:6] tries, [8] gear (1 tracking), [9] second | |
+| 0x00 | CONTROL | read/write | [0] start (write 1: BIAS), [1] preset start (write 1: presets and ACQUIRE; wins over start in one write), [2] slip_div2 enable, [4:3] monitor mode (0 slip watch, 1 continuous reading, 2 one-shot count, 3 as 0), [6:5] gear override (0 auto, 1 acquisition, 2 tracking), [7] count start (write 1 with mode 2: MEASURE from the second ACQUIRE or TRACK, ignored elsewhere and under a start or preset start in the same write); bits 0, 1 and 7 read 0 | 0x0004 |
+| 0x01 | STATUS | read | [2:0] state, [3] lock, [4] fail, [5] slip flag, [7:6] tries, [8] gear (1 tracking), [9] second (also in MEASURE), [10] one-shot count done, cleared on entry to MEASURE | |
 | 0x02 | PRESET_BAND | read/write | [5:0] | 32 |
 | 0x03 | PRESET_FINE | read/write | [6:0] | 64 |
 | 0x04 | PRESET_ILFD | read/write | [3:0] | 8 |
-| 0x05 | BAND | read | [5:0] band output, boost included | |
-| 0x06 | FINE | read | [6:0] fine output | |
-| 0x07 | ILFD | read | [3:0] ILFD output | |
+| 0x05 | BAND | read | [5:0] band output, boost included, the forced band in MEASURE | |
+| 0x06 | FINE | read | [6:0] fine output, the forced code in MEASURE | |
+| 0x07 | ILFD | read | [3:0] ILFD output, the forced band's map code in MEASURE | |
 | 0x08 | SLIP_THRESHOLD | read/write | [7:0] transitions a window may have and pass | 16 |
-| 0x09 | MONITOR_COUNT | read | [15:0] eighths of a divided cycle over MONITOR_CYCLES (32768 at 32 x the reference) | 0 |
+| 0x09 | MONITOR_COUNT | read | [15:0] eighths of a divided cycle over MONITOR_CYCLES (32768 at 32 x the reference): every window's count, except in mode 2 after a calibration, where it holds the last one-shot count | 0 |
 | 0x0A | SLIP_COUNT | read | [7:0] transitions in the last completed window | 0 |
 | 0x0B | CENTRE | read | [3:0] kept code, [7:4] lowest passing code, [11:8] highest passing code, [15:12] map's code | 0 |
+| 0x0C | MEASURE_CODE | read/write | [5:0] forced band, [12:6] forced fine code of the one-shot count, taken at the count start | 0x1020 (band 32, fine 64) |
 
 ## 10. ngspice wrapper
 

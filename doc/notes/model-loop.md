@@ -119,7 +119,9 @@ noisy case takes its own seed from the run's seed.
 | relock_us | At 97.5 and 102.5 MHz, a preset start at the band nearest the target, with the kept fine code half a band step below and above mid and the DCO offset so that this code is exact, held in the tracking gear into TRACK and lock, then automatic gears. After 256 cycles, whose mean time error is the centre, the reference steps a quarter period later or earlier. The figure is the time from the step to the first edge that begins 1 µs of time error within ±10 ps of the centre, within 4000 cycles; without one, the 4000 cycles are printed as a lower bound. Eight cases. |
 | bw_mhz | Preset start at the nearest codes with the gear held tracking, every noise source on, 2048 cycles of settling. The rms time error σ is taken over 16384 cycles, then a reference phase tone of σ / 4 is swept over 15 frequencies from 0.5 to 40 MHz, each on a whole number of cycles of a 32768-cycle record after 512 cycles of settling. The gain is the divided edges' tone phasor over the reference edges' phasor; the figure is the frequency above which the gain stays under 1/√2, interpolated on log scales. |
 | dj_pp_ps | As bw_mhz without any random source (metastability coin included): the peak-to-peak time error over 4096 cycles. |
-| monitor_err_pct | Preset start at the nearest codes with the gear held tracking, into TRACK. For two monitor windows (4096 cycles, from the release of reset), the reading count x f_ref / 1024 against the mean of the table frequencies of the codes applied at the window's rising edges, in %, so a dithering fine code is compared at the mean of its codes' frequencies. |
+| monitor_err_pct | The worse of the two figures below, printed as monitor_continuous_err_pct and monitor_one_shot_err_pct; a figure that could not be measured leaves it unmeasured. |
+| monitor_continuous_err_pct | Preset start at the nearest codes with the gear held tracking, into TRACK, then monitor mode 1 (continuous reading). For two monitor windows (4096 cycles, from the release of reset), the reading count x f_ref / 1024 against the mean of the table frequencies of the codes applied at the window's rising edges, in %, so a dithering fine code is compared at the mean of its codes' frequencies. The checker must stay off throughout. |
+| monitor_one_shot_err_pct | Preset start at the nearest codes into TRACK, then with automatic gears a one-shot count in mode 2 at band 0, fine 0, and at band 63, fine 127, with TRACK and lock again after each. Each count against the DCO table frequency of its forced code, in %; a count that does not enter MEASURE, leaves its codes, or does not return to the second ACQUIRE and then lock is a miss. |
 | rj_ps | At each reference frequency, a preset start at the nearest codes with the gear held tracking, every noise source on, 2048 cycles of settling, then 65536 cycles. The DCO's phase is read at each reference edge and half a period later, and its time error against the reference's grid, after its mean and slope are taken out (Hann window), gives the rms from 10 kHz to 50 MHz and the output's phase noise. The worst of the three is the figure, a model estimate; at that reference the same run with one source at a time (rj_dco_thermal_ps, rj_dco_flicker_ps, rj_dac_ps, rj_detector_ps, and rj_delta_sigma_ps with every random source off) gives the contributions, which do not add up, since the detector's gain depends on the whole jitter. |
 
 The cases that need TRACK reach it by up to three preset starts, because lock detection in the

@@ -75,9 +75,9 @@ The cases below cover the modes; each names its run.
 | one-shot counts | model unit tests (`make -C model test`) | counts at bands 0 and 63 on the test tables within one eighth, 4128 cycles, map's ILFD code, kept codes back; a start from BIAS not entered and no figure; codes out of range refused |
 | monitor row | bench model | section 5 |
 
-The logic bench (`build/bin/tubil_model logic` at commit 5fcd731, on the committed tables of tt, ss
-and ff) gave `failures = 0` for all 138 checks in 17.0 CPU-seconds. The monitor cases gave the
-figures in the table below.
+The logic bench (`build/bin/tubil_model logic`, on the committed tables of tt, ss and ff) gave
+`failures = 0` for all 138 checks and exited 0, in 17.0 CPU-seconds at commit 5fcd731 and 19.1 at
+79f8c30, with the same output. The monitor cases gave the figures in the table below.
 
 | Case | tt | ss | ff |
 |---|---|---|---|

@@ -206,7 +206,7 @@ module tubil_ctrl_unit;
     localparam int MONITOR_CYCLES = 64;
     localparam int ACQUIRE_LIMIT  = 256;
     localparam int CENTRE_SETTLE  = 8;
-    localparam int MEASURE_SETTLE_UNIT = 8;
+    localparam int MEASURE_SETTLE = 8;
 
     localparam logic [15:0] CONTROL_RUN    = 16'h0004;  // slip_div2 enable, auto gear
     localparam logic [15:0] CONTROL_PRESET = 16'h0006;  // and preset start
@@ -244,7 +244,7 @@ module tubil_ctrl_unit;
         .CENTRE_SETTLE (CENTRE_SETTLE),
         .SLIP_WINDOW   (SLIP_WINDOW),
         .MONITOR_CYCLES(MONITOR_CYCLES),
-        .MEASURE_SETTLE(MEASURE_SETTLE_UNIT)
+        .MEASURE_SETTLE(MEASURE_SETTLE)
     ) control (
         .ref_clk     (ref_clk),
         .rst_n       (rst_n),
@@ -479,6 +479,7 @@ module tubil_ctrl_unit;
     bit          held_gear;
     bit          left_measure;
     bit          moved;
+    int          tries_before;
 
     // Preset start at band 32 in the given control word, then TRACK on alternating decisions.
     task automatic track_at_target(input logic [15:0] control_word, output bit locked);
@@ -955,7 +956,7 @@ module tubil_ctrl_unit;
         held_ilfd = ilfd;
         held_gear = gear;
         read_register(ADDRESS_STATUS, value);
-        decisions = int'(value[STATUS_TRIES_LOW +: 2]);
+        tries_before = int'(value[STATUS_TRIES_LOW +: 2]);
         write_register(ADDRESS_CONTROL, CONTROL_RUN | MODE_TWO | START_COUNT);
         @(negedge ref_clk);
         #1;
@@ -971,7 +972,7 @@ module tubil_ctrl_unit;
         decision_mode = ALWAYS_LATE;
         measure_cycles = 1;
         moved          = 1'b0;
-        while (state == STATE_MEASURE && measure_cycles < MEASURE_SETTLE_UNIT + MONITOR_CYCLES + 8) begin
+        while (state == STATE_MEASURE && measure_cycles < MEASURE_SETTLE + MONITOR_CYCLES + 8) begin
             cycles(1);
             if (state == STATE_MEASURE)
                 moved = moved || band != 6'd40 || fine != 7'd100 || gear != held_gear;
@@ -984,12 +985,12 @@ module tubil_ctrl_unit;
                  one_shot_count, one_shot_expected, measure_cycles);
         check("MEASURE holds the forced codes and the gear", !moved);
         check("MEASURE lasts the settle and one window",
-              measure_cycles == MEASURE_SETTLE_UNIT + MONITOR_CYCLES + 1);
+              measure_cycles == MEASURE_SETTLE + MONITOR_CYCLES + 1);
         check("MEASURE returns to the second ACQUIRE with the kept codes",
               state == STATE_ACQUIRE && value[STATUS_SECOND] && band == held_band && fine == held_fine
               && ilfd == held_ilfd);
         check("one-shot done, tries unchanged", value[STATUS_MEASURED]
-              && int'(value[STATUS_TRIES_LOW +: 2]) == decisions);
+              && int'(value[STATUS_TRIES_LOW +: 2]) == tries_before);
         check("one-shot count at the forced code",
               int'(one_shot_count) >= one_shot_expected - 1 && int'(one_shot_count) <= one_shot_expected + 1);
         check("one-shot count differs from the locked window", one_shot_count != first_count);
@@ -1010,9 +1011,9 @@ module tubil_ctrl_unit;
         read_register(ADDRESS_STATUS, value);
         check("a new start clears the done bit", state == STATE_MEASURE && !value[STATUS_MEASURED]);
         left_measure = 1'b0;
-        for (int cycle = 0; cycle < MEASURE_SETTLE_UNIT + MONITOR_CYCLES; cycle++) begin
+        for (int cycle = 0; cycle < MEASURE_SETTLE + MONITOR_CYCLES; cycle++) begin
             cycles(1);
-            left_measure = left_measure || (state != STATE_MEASURE && cycle < MEASURE_SETTLE_UNIT + MONITOR_CYCLES - 1);
+            left_measure = left_measure || (state != STATE_MEASURE && cycle < MEASURE_SETTLE + MONITOR_CYCLES - 1);
         end
         check("no exit from MEASURE before its count ends", !left_measure);
         decision_mode = ALTERNATING;

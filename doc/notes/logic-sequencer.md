@@ -49,7 +49,7 @@ the ngspice loop benches shorten some of them as listed.
 
 | Parameter | Default | Use | Unit bench | ngspice loop benches |
 |---|---|---|---|---|
-| BIAS_CYCLES | 200 | BIAS length (2 us at 100 MHz) | 8 | 200 |
+| BIAS_CYCLES | 1600 | BIAS length (16 us at 100 MHz, four time constants of the DCO tail filter) | 8 | 1600 |
 | PROBE_SETTLE | 8 | cycles after a band change before a probe's window | 8 | 8 |
 | PROBE_CYCLES | 512 | probe window; target 8 x PROBE_CYCLES = 4096 eighths | 64 | 512 |
 | LOCK_WINDOW | 256 | lock test: no run longer than RUN_LOCK over the window | 16 | 32 |

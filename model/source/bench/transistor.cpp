@@ -103,6 +103,14 @@ TransistorFigures transistor_figures(const Waveform& wave, double vdd, int count
 
     figures.analog_power_mw = -vdd * time_average(wave.time, wave.columns[wave.column(transistor_column::supply)], first, counted_end) * 1e3;
 
+    // slip watch over the power's cycles
+    double slip_enable_lowest = vdd;
+    const auto& slip_enable = wave.columns[wave.column(transistor_column::slip_enable)];
+    for (std::size_t index = 0; index < wave.time.size(); ++index) {
+        if (wave.time[index] >= first && wave.time[index] <= counted_end) slip_enable_lowest = std::min(slip_enable_lowest, slip_enable[index]);
+    }
+    figures.slip_watch = slip_enable_lowest > 0.5 * vdd;
+
     // acquisition gear from the first decision to the end
     double gear_highest = 0.0;
     const auto& gear = wave.columns[wave.column(transistor_column::gear)];
@@ -153,7 +161,7 @@ TransistorRun run_transistor(const Settings& settings, const Preset& preset, con
     SpiceSession session(deck_path, settings.folder + "/transistor.log");
     std::string bits;
     for (int bit = 6; bit >= 0; --bit) bits += " v(xtop.d" + std::to_string(bit) + ")";
-    session.command("save v(xtop.tp) v(xtop.tn) i(vanalog) v(ref) v(xtop.div) v(xtop.gear) v(xtop.early)" + bits);
+    session.command("save v(xtop.tp) v(xtop.tn) i(vanalog) v(ref) v(xtop.div) v(xtop.gear) v(xtop.early) v(xtop.en_slip)" + bits);
 
     const std::string wave_path = settings.folder + "/transistor_wave.txt";
     auto tank_frequency = [](const Waveform& wave, double from, double to) {
@@ -180,7 +188,8 @@ TransistorRun run_transistor(const Settings& settings, const Preset& preset, con
         fine_names += " " + transistor_column::fine_bit(bit);
     }
     session.command("let dco = v(xtop.tp)-v(xtop.tn)\nlet supply = i(vanalog)\nlet reference = v(ref)\nlet divided = v(xtop.div)\nlet gear = v(xtop.gear)\nlet early = v(xtop.early)");
-    session.command("wrdata " + wave_path + " dco supply reference divided gear early" + fine_names);
+    session.command("let slip_enable = v(xtop.en_slip)");
+    session.command("wrdata " + wave_path + " dco supply reference divided gear early" + fine_names + " slip_enable");
     result.cpu_seconds = session.finish();
 
     const auto wave = read_waveform(wave_path);

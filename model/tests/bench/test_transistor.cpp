@@ -34,6 +34,7 @@ struct Run {
     double current = -12e-3;        // A, over the counted cycles
     double current_after = -20e-3;  // A, from 1 ns after them
     double gear_rise = -1.0;        // s, none when negative
+    double slip_enable_fall = -1.0; // s, none when negative
 };
 
 // Fourteen cycles from loop_first; the fine code changes 5.35 ns after the first and the
@@ -56,6 +57,7 @@ Waveform synthetic_transistor(const Run& run) {
     wave.names = {transistor_column::dco,     transistor_column::supply, transistor_column::reference,
                   transistor_column::divided, transistor_column::gear,   transistor_column::early};
     for (int bit = 6; bit >= 0; --bit) wave.names.push_back(transistor_column::fine_bit(bit));
+    wave.names.push_back(transistor_column::slip_enable);
     wave.columns.assign(wave.names.size(), {});
     const double current_change = loop_first + counted * 10e-9 + 1e-9;
     const double stop = loop_first + cycles * 10e-9 + 0.3e-9;
@@ -73,6 +75,7 @@ Waveform synthetic_transistor(const Run& run) {
         const int cycle = std::max(0, std::min(cycles + 1, static_cast<int>(std::floor((time - loop_first) / 10e-9))));
         wave.columns[5].push_back(early[cycle] ? vdd : 0.0);
         for (int bit = 6; bit >= 0; --bit) wave.columns[6 + 6 - bit].push_back(((code >> bit) & 1) ? vdd : 0.0);
+        wave.columns[13].push_back(run.slip_enable_fall >= 0.0 && time > run.slip_enable_fall ? 0.0 : vdd);
     }
     return wave;
 }
@@ -103,6 +106,7 @@ TEST_CASE("transistor figures of a run with known answers") {
     check::that(figures.correction == 1, "code down while early is the right sign");
     check::near(figures.analog_power_mw, 21.6, 1e-6, "power over the counted cycles");
     check::that(figures.gear_held, "gear held");
+    check::that(figures.slip_watch, "slip watch running");
     check::that(static_cast<int>(figures.errors.size()) == cycles + 1, "one error a reference edge");
     check::near(figures.threshold_low * 1e12, 0.0, 0.3, "largest error decided early");
     check::near(figures.threshold_high * 1e12, 5.0, 0.3, "smallest error decided late");
@@ -187,6 +191,15 @@ TEST_CASE("transistor figures: the gear leaving acquisition is caught") {
     check::that(!figures_of(before).gear_held, "gear high from the start train on");
 }
 
+TEST_CASE("transistor figures: slip_div2 off in the counted cycles is caught") {
+    Run counted_off;
+    counted_off.slip_enable_fall = loop_first + 55e-9;
+    check::that(!figures_of(counted_off).slip_watch, "slip_div2 off from the sixth counted cycle");
+    Run after_off;
+    after_off.slip_enable_fall = loop_first + 120e-9;
+    check::that(figures_of(after_off).slip_watch, "off after the counted cycles leaves the power's cycles in slip watch");
+}
+
 // ---------------------------------------------------------------------------------------------
 // Inputs that must fail
 // ---------------------------------------------------------------------------------------------
@@ -208,6 +221,9 @@ TEST_CASE("transistor figures: missing or short inputs fail") {
     auto no_divider = wave;
     for (auto& value : no_divider.columns[3]) value = 0.0;
     check::throws([&] { transistor_figures(no_divider, vdd, counted, cycles); }, "no divided edge");
+    auto no_slip_enable = wave;
+    no_slip_enable.names[13] = "other";
+    check::throws([&] { transistor_figures(no_slip_enable, vdd, counted, cycles); }, "slip enable missing");
     auto no_early = wave;
     no_early.names[5] = "other";
     check::throws([&] { transistor_figures(no_early, vdd, counted, cycles); }, "early missing");

@@ -23,11 +23,12 @@ VERILATOR_ROOT    := $(shell verilator --getenv VERILATOR_ROOT)
 VERILATED_FLAGS   := -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd -I$(VERILATED)
 VERILATED_LIBRARY := $(VERILATED)/Vtubil_ctrl__ALL.a $(VERILATED)/libverilated.a
 
-$(VERILATED)/Vtubil_ctrl.h: $(addprefix $(ROOT)/rtl/,$(RTL_SOURCES))
+# SAIF tracing gives the loop bench its logic activity; a model with no window open skips it.
+$(VERILATED)/Vtubil_ctrl.h: $(addprefix $(ROOT)/rtl/,$(RTL_SOURCES)) Makefile
 	rm -rf $(VERILATED)
 	mkdir -p $(VERILATED)
-	verilator --cc --build -j 1 -O3 -Wno-fatal --top-module tubil_ctrl -Mdir $(VERILATED) \
-	    -CFLAGS "-std=c++17 -O2" $(abspath $^) > $(BUILD)/verilator.log 2>&1 \
+	verilator --cc --build -j 1 -O3 -Wno-fatal --trace-saif --trace-underscore --top-module tubil_ctrl -Mdir $(VERILATED) \
+	    -CFLAGS "-std=c++17 -O2" $(abspath $(filter %.sv,$^)) > $(BUILD)/verilator.log 2>&1 \
 	    || { cat $(BUILD)/verilator.log; exit 1; }
 
 $(VERILATED_LIBRARY): $(VERILATED)/Vtubil_ctrl.h

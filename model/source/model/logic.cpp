@@ -3,14 +3,27 @@
 // ==============================================================================================
 #include "model/logic.hpp"
 
+#include <cmath>
+#include <cstdint>
+#include <stdexcept>
+
 #include "Vtubil_ctrl.h"
 #include "verilated.h"
+#include "verilated_saif_c.h"
 
 namespace tubil {
 
 struct Logic::Model {
     VerilatedContext context;
     Vtubil_ctrl top{&context};
+
+    // activity window
+    std::unique_ptr<VerilatedSaifC> window;
+    std::int64_t origin = 0;    // ticks of model time at the window's start, less one
+    std::uint64_t current = 0;  // ticks since origin of the latest evaluations
+    bool changed = false;       // evaluated since the latest dump
+
+    std::int64_t ticks(double time) const { return std::llround(time * std::pow(10.0, -context.timeprecision())); }
 };
 
 Logic::Logic() : model_(std::make_unique<Model>()) {}
@@ -30,6 +43,7 @@ const LogicOutputs& Logic::evaluate(const LogicInputs& inputs) {
     top.reg_addr = inputs.reg_addr & 0x3F;
     top.reg_wdata = inputs.reg_wdata & 0xFFFF;
     top.eval();
+    if (model_->window) model_->changed = true;
 
     outputs_.reg_rdata = top.reg_rdata;
     outputs_.band = top.band;
@@ -45,6 +59,57 @@ const LogicOutputs& Logic::evaluate(const LogicInputs& inputs) {
     outputs_.slip_flag = top.slip_flag;
     outputs_.gear = top.gear;
     return outputs_;
+}
+
+// ---------------------------------------------------------------------------------------------
+// Activity
+// ---------------------------------------------------------------------------------------------
+
+// Verilator's SAIF writer counts a transition at its first dump on every net then high, and
+// counts the time before its file opened as low. Both files therefore start one tick before the
+// window at time zero: the start file's transitions are those false ones, for the reader to take
+// off, and the durations cover the window alone.
+void Logic::start_activity(const std::string& start_path, const std::string& window_path, double time) {
+    auto& model = *model_;
+    if (model.window) throw std::runtime_error("an activity window is open already");
+    model.context.traceEverOn(true);
+    model.origin = model.ticks(time) - 1;
+
+    VerilatedSaifC start;
+    model.top.trace(&start, 99);
+    start.open(start_path.c_str());
+    if (!start.isOpen()) throw std::runtime_error(start_path + ": cannot write");
+    start.dump(0);
+    start.close();
+
+    model.window = std::make_unique<VerilatedSaifC>();
+    model.top.trace(model.window.get(), 99);
+    model.window->open(window_path.c_str());
+    if (!model.window->isOpen()) throw std::runtime_error(window_path + ": cannot write");
+    model.window->dump(0);
+    model.current = 1;
+    model.changed = false;
+}
+
+// Dumps once a time, after its last evaluation: Verilator ignores a second dump at one time.
+void Logic::advance(double time) {
+    auto& model = *model_;
+    if (!model.window) return;
+    const std::int64_t now = model.ticks(time) - model.origin;
+    if (now <= static_cast<std::int64_t>(model.current)) return;
+    if (model.changed) model.window->dump(model.current);
+    model.current = static_cast<std::uint64_t>(now);
+    model.changed = false;
+}
+
+void Logic::end_activity(double time) {
+    auto& model = *model_;
+    if (!model.window) throw std::runtime_error("no activity window is open");
+    const std::int64_t end = model.ticks(time) - model.origin;
+    if (model.changed) model.window->dump(model.current);
+    if (end > static_cast<std::int64_t>(model.current)) model.window->dump(static_cast<std::uint64_t>(end));
+    model.window->close();
+    model.window.reset();
 }
 
 }  // namespace tubil

@@ -4,6 +4,7 @@
 #pragma once
 
 #include <memory>
+#include <string>
 
 namespace tubil {
 
@@ -46,6 +47,13 @@ public:
 
     const LogicOutputs& evaluate(const LogicInputs& inputs);
     const LogicOutputs& outputs() const { return outputs_; }
+
+    // Switching activity as SAIF over a window of model time (s): start_path holds the values
+    // at the window's start alone, window_path the whole window. advance gives the time of the
+    // evaluations that follow.
+    void start_activity(const std::string& start_path, const std::string& window_path, double time);
+    void advance(double time);
+    void end_activity(double time);
 
 private:
     struct Model;

@@ -92,7 +92,10 @@ struct LoopModel::State {
         queue.push({time, order++, kind, first, second, reference_edge});
     }
 
-    void evaluate() { apply(logic.evaluate(inputs)); }
+    void evaluate() {
+        logic.advance(plant.time());
+        apply(logic.evaluate(inputs));
+    }
 
     // Outputs reach the blocks: enables, band and trim codes at once through their switches'
     // inverters, the fine code after the DAC's delay.
@@ -343,6 +346,12 @@ void LoopModel::force_ilfd(int code, const IlfdPoint& point) { state_->plant.for
 void LoopModel::set_dco_offset(double frequency) { state_->plant.set_offset(frequency); }
 
 void LoopModel::set_noise(const NoiseSources& sources) { state_->plant.set_noise(sources); }
+
+void LoopModel::start_activity(const std::string& start_path, const std::string& window_path) {
+    state_->logic.start_activity(start_path, window_path, state_->plant.time());
+}
+
+void LoopModel::end_activity() { state_->logic.end_activity(state_->plant.time()); }
 
 const CycleRecord& LoopModel::last() const { return state_->last; }
 

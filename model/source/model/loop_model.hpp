@@ -6,6 +6,7 @@
 #include <cstdint>
 #include <functional>
 #include <memory>
+#include <string>
 
 #include "model/tables.hpp"
 
@@ -79,6 +80,10 @@ public:
     void force_ilfd(int code, const IlfdPoint& point);      // replaces that trim code's table entry
     void set_dco_offset(double frequency);                  // Hz added to every table frequency
     void set_noise(const NoiseSources& sources);
+
+    // The logic's switching activity as SAIF from now to end_activity (Logic::start_activity).
+    void start_activity(const std::string& start_path, const std::string& window_path);
+    void end_activity();
 
     const CycleRecord& last() const;
     double time() const;

@@ -10,6 +10,7 @@
 #include <string>
 
 #include "command.hpp"
+#include "logic_power.hpp"
 #include "measure.hpp"
 #include "model_bench.hpp"
 #include "model/rows.hpp"
@@ -30,8 +31,8 @@ void figure(const std::string& name, double value) { print_figure(name, value); 
 
 constexpr double least_phase_error_ps = 100.0;
 
-// Exit status of a run whose transistor cycles miss the count, the correction's sign or the held
-// gear, or whose model rows miss a case.
+// Exit status of a run whose transistor cycles miss the count, the correction's sign, the held
+// gear or slip watch, or whose model rows miss a case.
 constexpr int status_wrong_loop = 3;
 
 struct Arguments {
@@ -44,6 +45,7 @@ struct Arguments {
     SettleOptions settle;
     TransistorOptions transistor;
     bool preset_only = false;
+    bool logic_only = false;
     bool skip_settle = false;
     bool skip_transistor = false;
 };
@@ -69,6 +71,8 @@ Arguments parse(const std::vector<std::string>& words) {
             arguments.tables_file = value();
         } else if (word == "--preset-only") {
             arguments.preset_only = true;
+        } else if (word == "--logic-only") {
+            arguments.logic_only = true;
         } else if (word == "--settle-cycles") {
             arguments.settle.cycles = whole_number(word, value());
         } else if (word == "--window") {
@@ -93,6 +97,9 @@ Arguments parse(const std::vector<std::string>& words) {
             throw std::runtime_error("unknown argument " + word);
         }
     }
+    if (arguments.logic_only && (arguments.tables_file.empty() || arguments.preset_only)) {
+        throw std::runtime_error("--logic-only needs --tables and no --preset-only");
+    }
     if (!(arguments.settle.window > 0.0 && arguments.settle.window < arguments.settle.cycles * reference_period)) {
         throw std::runtime_error("window must lie inside the settling run");
     }
@@ -109,7 +116,8 @@ void print_settle(const SettleFigures& figures) {
     if (figures.lock_us) figure("lock_us", *figures.lock_us);
 }
 
-// True when the cycles show the right count, a correction of the right sign and the gear held.
+// True when the cycles show the right count, a correction of the right sign, the gear held and
+// slip watch running.
 bool print_transistor(const TransistorFigures& figures) {
     figure("transistor_count", figures.count_mean);
     figure("transistor_count_error", figures.count_error);
@@ -123,7 +131,22 @@ bool print_transistor(const TransistorFigures& figures) {
               << (figures.phase_error_ps < figures.threshold * 1e12 ? "early" : "late") << " of the threshold by "
               << std::fabs(figures.phase_error_ps - figures.threshold * 1e12) << " ps\n";
     if (!figures.gear_held) std::cerr << "loop: the gear left acquisition during the transistor run\n";
-    return figures.count_error == 0 && figures.correction == 1 && figures.gear_held;
+    if (!figures.slip_watch) std::cerr << "loop: slip_div2 was off in the transistor run's counted cycles, so its power is not with slip watch\n";
+    return figures.count_error == 0 && figures.correction == 1 && figures.gear_held && figures.slip_watch;
+}
+
+void print_logic_power(const LogicPower& logic, const LogicPowerOptions& options) {
+    const auto& report = logic.report;
+    figure("logic_power_mw", report.total * 1e3);
+    figure("logic_cells", report.cells);
+    figure("logic_registers", report.registers);
+    figure("logic_annotated_pct", 100.0 * report.annotated / report.registers);
+    figure("logic_cpu_s", logic.cpu_seconds);
+    std::cerr << "loop: logic power at " << logic.liberty << ": internal " << report.internal * 1e3 << " mW, switching "
+              << report.switching * 1e3 << " mW, leakage " << report.leakage * 1e3 << " mW\n"
+              << "loop: logic activity over " << options.window_cycles << " reference cycles at " << options.reference * 1e-6
+              << " MHz in TRACK, lock and slip watch, lock " << logic.lock_cycles << " cycles after release; " << report.annotated
+              << " of " << report.registers << " registers annotated (" << logic.registers_found << " found in the run)\n";
 }
 
 // Step features of the transistor run; throws where the step is not seen or does not return.
@@ -249,8 +272,17 @@ int run(const Arguments& arguments) {
             tables = parse_tables(file_text(arguments.tables_file), arguments.tables_file);
             std::cerr << "loop: tables taken from " << arguments.tables_file << ", not characterised\n";
         }
-        right = print_model_rows(tables, settings, "loop") && right;
+        if (!arguments.logic_only) right = print_model_rows(tables, settings, "loop") && right;
     }
+
+    // logic power at the corner, its activity from a locked model run on the tables
+    LogicPower logic;
+    const LogicPowerOptions logic_options;
+    if (!arguments.preset_only) {
+        logic = run_logic_power(settings, tables, logic_options);
+        print_logic_power(logic, logic_options);
+    }
+    if (arguments.logic_only) return right ? 0 : status_wrong_loop;
 
     // preset codes, searched or, by hand, taken from an earlier run
     const Preset preset = searched_or_read_preset(settings, arguments.preset_file, "loop");
@@ -287,13 +319,17 @@ int run(const Arguments& arguments) {
                   << transistor.start.reference_edge * 1e9 << " ns\n";
         figure("transistor_cpu_s", transistor.cpu_seconds);
         right = print_transistor(transistor.figures) && right;
+        figure("power_mw", transistor.figures.analog_power_mw + logic.report.total * 1e3);
         const auto step = print_step(transistor.figures, arguments.transistor);
         std::cerr << "loop: model step response starts\n";
         print_comparison(tables, preset, transistor.figures, arguments.transistor, step, settings.folder + "/step_response.dat");
     }
 
     figure("cpu_s", process_cpu_seconds());
-    if (!right) std::cerr << "loop: a model row missed a case, or the transistor cycles miss the count of 32, the correction's sign or the held gear\n";
+    if (!right) {
+        std::cerr << "loop: a model row missed a case, or the transistor cycles miss the count of 32, the correction's sign, the held gear or "
+                     "slip watch\n";
+    }
     return right ? 0 : status_wrong_loop;
 }
 

@@ -182,7 +182,8 @@ PowerReport run_power_analysis(const StaSetup& setup, const std::string& folder,
            << "read_verilog {" << setup.netlist << "}\n"
            << "link_design " << setup.module << "\n\n";
 
-    // clocks before the activity: read_saif scales transitions by the fastest clock
+    // Create the clocks before reading the activity: read_saif scales transitions by the
+    // fastest clock.
     script << "# clocks\n";
     if (setup.clock_ports.empty()) script << "create_clock -name virtual -period " << setup.period_ns << "\n";
     for (const auto& port : setup.clock_ports) {

@@ -65,10 +65,9 @@ const LogicOutputs& Logic::evaluate(const LogicInputs& inputs) {
 // Activity
 // ---------------------------------------------------------------------------------------------
 
-// Verilator's SAIF writer counts a transition at its first dump on every net then high, and
-// counts the time before its file opened as low. Both files therefore start one tick before the
-// window at time zero: the start file's transitions are those false ones, for the reader to take
-// off, and the durations cover the window alone.
+// Start both files at time zero, one tick before the window: Verilator's SAIF writer counts the
+// time before a file opens as low, and a transition at its first dump on every net then high.
+// The start file holds those false transitions alone, for the reader to take off.
 void Logic::start_activity(const std::string& start_path, const std::string& window_path, double time) {
     auto& model = *model_;
     if (model.window) throw std::runtime_error("an activity window is open already");
@@ -91,7 +90,7 @@ void Logic::start_activity(const std::string& start_path, const std::string& win
     model.changed = false;
 }
 
-// Dumps once a time, after its last evaluation: Verilator ignores a second dump at one time.
+// Dump once a time, after its last evaluation: Verilator ignores a second dump at one time.
 void Logic::advance(double time) {
     auto& model = *model_;
     if (!model.window) return;

@@ -43,9 +43,9 @@ plots-layout: gds
 # ---------------------------------------------------------------------------------------------
 # Main job: the loop bench at the typical corner
 # ---------------------------------------------------------------------------------------------
-# signoff sim exits 1 while a row of the bench is not measured yet (the power row needs the
-# logic's own power), so the job's status is the bench's own, which the program leaves in its
-# run folder. signoff's verdict on each row is printed as it is.
+# The job's status is the bench's own, which the program leaves in its run folder; signoff's
+# verdict on each row is printed as it is. The power row is the transistors' supply power plus
+# the logic's own, from its synthesis and OpenSTA with a locked model run's activity.
 LOOP_RUN := $(call sim_folder,loop,tt)
 
 loop: all

@@ -16,23 +16,26 @@ The runs, in the order in which the bench makes them, are listed below.
 |---|---|---|
 | Characterisation | every block on its own, as bench model measures it (model/source/bench/characterise.cpp) | the characterisation's figures, characterise_cpu_s |
 | Model rows | loop model on the characterised tables | cold_start_us, relock_us, bw_mhz, dj_pp_ps, monitor_err_pct, rj_first_estimate_ps, model_rows_cpu_s |
+| Logic power | Yosys synthesis of the logic at the corner's Liberty; loop model on the characterised tables, locked in slip watch; OpenSTA | logic_power_mw, logic_cells, logic_registers, logic_annotated_pct, logic_cpu_s |
 | Preset search | DCO assembly with ILFD, slip divider and output buffer as loads; then the ILFD with its CML divider and XOR loads | preset_band, preset_fine, preset_ilfd, preset_freq_ghz, preset_probes, preset_cpu_s |
 | Settling run | Verilated logic, transistor bbpd and dco_dac, reference buffer; loop_settle (behavioural DCO and divide-by-32) | freq_err_ppm, initial_phase_error_ps, lock_point_ps, lock_us, settle_cpu_s |
-| Step run | tubil_top with every block as transistors, Verilated logic, slip watch on, gear held in acquisition | transistor_count, transistor_count_error, transistor_correction, transistor_phase_error_ps, transistor_threshold_ps, analog_power_mw, step_ps, step_level_transistor_ps, step_return_transistor_cycles, step_overshoot_transistor_ps, transistor_cpu_s |
+| Step run | tubil_top with every block as transistors, Verilated logic, slip watch on, gear held in acquisition | transistor_count, transistor_count_error, transistor_correction, transistor_phase_error_ps, transistor_threshold_ps, analog_power_mw, power_mw, step_ps, step_level_transistor_ps, step_return_transistor_cycles, step_overshoot_transistor_ps, transistor_cpu_s |
 | Model step response | loop model on the tables, started as the step run | step_level_model_ps, step_return_model_cycles, step_overshoot_model_ps, step_err_pct, step_model_cpu_s |
 
 Each run's start is printed on stderr, and each run's CPU time is printed as a figure; cpu_s is
 the whole process with its ngspice children. The logic's power is not in the transistor deck's
-supply, so the bench prints analog_power_mw and no power_mw. The bench exits with status 3 when
-a model row misses a case, a divided period of the step run differs from 32 DCO cycles, the
-first correction has the wrong sign or the gear leaves acquisition, and with status 1 when a run
-or a measurement fails, the step's return included.
+supply, so power_mw adds logic_power_mw to analog_power_mw (design note "Loop bench: power with
+slip watch running"). The bench exits with status 3 when a model row misses a case, a divided
+period of the step run differs from 32 DCO cycles, the first correction has the wrong sign, the
+gear leaves acquisition or slip_div2 is off over the counted cycles, and with status 1 when a
+run or a measurement fails, the step's return and the logic power included.
 
 By hand, `--tables FILE` takes the block tables from a file in place of the characterisation,
 `--preset FILE` the preset codes from an earlier run's preset.txt, and `--lock-point PS` the lock
 point in place of the settling run's (with `--skip-settle`); `--measure-transistor FILE --vdd V`
 measures a saved step-run waveform, and with `--tables` and `--preset` also runs the model
-comparison on it. `--preset-only` runs the preset search alone, without the characterisation.
+comparison on it. `--preset-only` runs the preset search alone, without the characterisation, and `--logic-only`
+with `--tables` the logic power alone.
 
 ## 2. Preset search
 

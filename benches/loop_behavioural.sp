@@ -60,7 +60,7 @@ cearly early 0 5f
 * slip and the divider's state are not read by this loop
 xlogic vdd 0 ref rst_n early 0 div 0 0 0
 + b5 b4 b3 b2 b1 b0 d6 d5 d4 d3 d2 d1 d0 t3 t2 t1 t0
-+ div_rst_n en_bias en_dco en_slip lock gear tubil_logic
++ div_rst_n en_bias en_dco en_slip en_checker lock gear tubil_logic
 + preset_band={preset_band} preset_fine={preset_fine} preset_ilfd={preset_ilfd}
 
 * ---------------------------------------------------------------------------------------------

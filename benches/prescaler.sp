@@ -47,7 +47,7 @@ xcml2cmos vdd_cml2cmos 0 div_p div_n clock cml2cmos
 * slip_xor's b input on the ILFD, its a input held at static CML levels in place of slip_div2
 v_slip_ap slip_ap 0 {vdd-0.1}
 v_slip_an slip_an 0 {vdd-0.5}
-xslip_xor vdd_load 0 slip_ap slip_an ilfd_p ilfd_n slip_op slip_on vbn slip_xor
+xslip_xor vdd_load 0 vdd_load slip_ap slip_an ilfd_p ilfd_n slip_op slip_on vbn slip_xor
 c_slip_op slip_op 0 10f
 c_slip_on slip_on 0 10f
 

@@ -39,7 +39,7 @@ vsense_in tn in 0
 xdut vdd_dut 0 en ip in op on vbn slip_div2
 
 * next stage, slip_xor with its ILFD inputs at rest
-xload vdd 0 op on ilfd_p ilfd_n xor_p xor_n vbn slip_xor
+xload vdd 0 vdd op on ilfd_p ilfd_n xor_p xor_n vbn slip_xor
 rilfd_p vdd ilfd_p 200
 rilfd_n vdd ilfd_n 200
 

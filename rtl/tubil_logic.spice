@@ -9,9 +9,9 @@
 * whole sequence runs from BIAS. gear_override: 0 auto, 1 acquisition gear held, 2 tracking gear
 * held. force_step (slip bench only, -8 to 7): a non-zero step is added to the ILFD code one
 * cycle after the first slip window in TRACK starts, and held. CMOS inputs switch at vdd/2 with no
-* undefined band, so a slow edge never reaches the logic as an unknown. Internal nets en_checker,
-* slip_flag, slip_window (high for the first cycle of each slip window) and sequence2 to
-* sequence0 (the sequencer state) carry the outputs that no port takes yet.
+* undefined band, so a slow edge never reaches the logic as an unknown. Internal nets slip_flag,
+* slip_window (high for the first cycle of each slip window) and sequence2 to sequence0 (the
+* sequencer state) carry the outputs that no port takes yet.
 *
 * d_cosim drives 0 on every output until the logic's first evaluation, the operating point
 * included, so the core sends each code as its XOR with the preset and each enable inverted.
@@ -19,7 +19,7 @@
 
 .subckt tubil_logic vdd vss ref rst_n early slip div state2 state1 state0
 + b5 b4 b3 b2 b1 b0 d6 d5 d4 d3 d2 d1 d0 t3 t2 t1 t0
-+ div_rst_n en_bias en_dco en_slip lock gear
++ div_rst_n en_bias en_dco en_slip en_checker lock gear
 + preset_band=32 preset_fine=64 preset_ilfd=8 preset_start=1 gear_override=0 force_step=0
 
 * ---------------------------------------------------------------------------------------------
@@ -105,10 +105,10 @@ aien_slip en_slip_n en_slip_d logic_inverter
 aien_checker en_checker_n en_checker_d logic_inverter
 
 aout [b5_d b4_d b3_d b2_d b1_d b0_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d t3_d t2_d t1_d t0_d
-+ div_rst_n_d en_bias_d en_dco_d en_slip_d lock_d gear_d
-+ en_checker_d slip_flag_d slip_window_d sequence2_d sequence1_d sequence0_d]
++ div_rst_n_d en_bias_d en_dco_d en_slip_d en_checker_d lock_d gear_d
++ slip_flag_d slip_window_d sequence2_d sequence1_d sequence0_d]
 + [b5 b4 b3 b2 b1 b0 d6 d5 d4 d3 d2 d1 d0 t3 t2 t1 t0
-+ div_rst_n en_bias en_dco en_slip lock gear
-+ en_checker slip_flag slip_window sequence2 sequence1 sequence0] logic_output
++ div_rst_n en_bias en_dco en_slip en_checker lock gear
++ slip_flag slip_window sequence2 sequence1 sequence0] logic_output
 
 .ends tubil_logic

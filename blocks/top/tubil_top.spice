@@ -35,9 +35,9 @@ xbbpd vdd vss ref div divb early bbpd
 * Slip checker
 * ---------------------------------------------------------------------------------------------
 xslip_div2 vdd vss en_slip tp tn slip_p slip_n vbn slip_div2
-xslip_xor vdd vss slip_p slip_n ilfd_p ilfd_n xor_p xor_n vbn slip_xor
+xslip_xor vdd vss en_checker slip_p slip_n ilfd_p ilfd_n xor_p xor_n vbn slip_xor
 xslip_filter vdd vss xor_p xor_n filter_p filter_n slip_filter
-xslip_comp vdd vss ref filter_p filter_n slip slip_comp
+xslip_comp vdd vss en_checker ref filter_p filter_n slip slip_comp
 
 * ---------------------------------------------------------------------------------------------
 * Logic
@@ -45,7 +45,7 @@ xslip_comp vdd vss ref filter_p filter_n slip slip_comp
 * The logic drives the preset codes and the enables from the operating point on.
 xlogic vdd vss ref rst_n early slip div state2 state1 state0
 + b5 b4 b3 b2 b1 b0 d6 d5 d4 d3 d2 d1 d0 t3 t2 t1 t0
-+ div_rst_n en_bias en_dco en_slip lock gear tubil_logic
++ div_rst_n en_bias en_dco en_slip en_checker lock gear tubil_logic
 + preset_band={preset_band} preset_fine={preset_fine} preset_ilfd={preset_ilfd}
 + preset_start={preset_start} gear_override={gear_override}
 

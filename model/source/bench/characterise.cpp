@@ -475,7 +475,7 @@ std::string ilfd_deck(const Settings& settings, double dco_common, double drive_
                                {"state2", "state2"}, {"state1", "state1"}, {"state0", "state0"}})
              << "\n"
              << instance_line("xxor", "slip_xor", xor_ports,
-                              {{"vdd", "vdd"}, {"vss", "0"}, {"ap", "vdd"}, {"an", "vdd"}, {"bp", "op"}, {"bn", "on"}, {"op", "xor_p"}, {"on", "xor_n"}, {"vbn", "vbn"}})
+                              {{"vdd", "vdd"}, {"vss", "0"}, {"en", "vdd"}, {"ap", "vdd"}, {"an", "vdd"}, {"bp", "op"}, {"bn", "on"}, {"op", "xor_p"}, {"on", "xor_n"}, {"vbn", "vbn"}})
              << "\n"
              << "* detector and logic inputs, estimates\n"
              << "cload_div div 0 5f\ncload_divb divb 0 5f\ncload_state2 state2 0 5f\ncload_state1 state1 0 5f\ncload_state0 state0 0 5f\n"
@@ -779,13 +779,13 @@ void measure_checker(const Settings& settings, double dco_common, double ilfd_sw
                           {{"vdd", "vdd"}, {"vss", "0"}, {"en", "en"}, {"ip", "tp"}, {"in", "tn"}, {"op", "div_p"}, {"on", "div_n"}, {"vbn", "vbn"}})
          << "\n"
          << instance_line("xxor", "slip_xor", xor_ports,
-                          {{"vdd", "vdd"}, {"vss", "0"}, {"ap", "div_p"}, {"an", "div_n"}, {"bp", "ilfd_p"}, {"bn", "ilfd_n"}, {"op", "xor_p"}, {"on", "xor_n"}, {"vbn", "vbn"}})
+                          {{"vdd", "vdd"}, {"vss", "0"}, {"en", "vdd"}, {"ap", "div_p"}, {"an", "div_n"}, {"bp", "ilfd_p"}, {"bn", "ilfd_n"}, {"op", "xor_p"}, {"on", "xor_n"}, {"vbn", "vbn"}})
          << "\n"
          << "vac_p xor_p filter_in_p dc 0 ac 0.5\nvac_n xor_n filter_in_n dc 0 ac 0.5 180\n"
          << instance_line("xfilter", "slip_filter", filter_ports, {{"vdd", "vdd"}, {"vss", "0"}, {"ip", "filter_in_p"}, {"in", "filter_in_n"}, {"op", "filter_p"}, {"on", "filter_n"}})
          << "\n"
          << "vlevel comparator_p filter_p dc 0\n"
-         << instance_line("xcomparator", "slip_comp", comparator_ports, {{"vdd", "vdd"}, {"vss", "0"}, {"clk", "ref"}, {"ip", "comparator_p"}, {"in", "filter_n"}, {"out", "slip"}})
+         << instance_line("xcomparator", "slip_comp", comparator_ports, {{"vdd", "vdd"}, {"vss", "0"}, {"en", "vdd"}, {"clk", "ref"}, {"ip", "comparator_p"}, {"in", "filter_n"}, {"out", "slip"}})
          << "\ncslip slip 0 5f\n.end\n";
     const std::string deck_path = settings.folder + "/characterise_checker.sp";
     write_text(deck_path, deck.str());

@@ -250,7 +250,7 @@ static void search_ilfd(const Settings& settings, Preset& preset) {
                           {{"vdd", "vdd"}, {"vss", "0"}, {"ip", "op"}, {"in", "on"}, {"op", "div_p"}, {"on", "div_n"}, {"vbn", "vbn"}})
          << "\n"
          << instance_line("xxor", "slip_xor", xor_ports,
-                          {{"vdd", "vdd"}, {"vss", "0"}, {"ap", "vdd"}, {"an", "vdd"}, {"bp", "op"}, {"bn", "on"}, {"op", "xor_p"}, {"on", "xor_n"}, {"vbn", "vbn"}})
+                          {{"vdd", "vdd"}, {"vss", "0"}, {"en", "vdd"}, {"ap", "vdd"}, {"an", "vdd"}, {"bp", "op"}, {"bn", "on"}, {"op", "xor_p"}, {"on", "xor_n"}, {"vbn", "vbn"}})
          << "\n"
          << "cload_div_p div_p 0 10f\ncload_div_n div_n 0 10f\ncload_xor_p xor_p 0 10f\ncload_xor_n xor_n 0 10f\n"
          << "\n* start the tank unbalanced\n.ic v(op)={vdd-0.2} v(on)={vdd+0.2}\n.end\n";

@@ -90,7 +90,7 @@ SettleRun run_settle(const Settings& settings, const Preset& preset, const Settl
          << "* logic; the checker and the divider state are not part of this run\n"
          << "xlogic vdd_analog 0 ref rst_n early slip div state2 state1 state0\n"
          << "+ b5 b4 b3 b2 b1 b0 d6 d5 d4 d3 d2 d1 d0 t3 t2 t1 t0\n"
-         << "+ div_rst_n en_bias en_dco en_slip lock gear tubil_logic\n"
+         << "+ div_rst_n en_bias en_dco en_slip en_checker lock gear tubil_logic\n"
          << "+ preset_band=" << preset.band << " preset_fine=" << preset.fine << " preset_ilfd=" << preset.ilfd << "\n"
          << "vslip slip 0 0\nvstate2 state2 0 0\nvstate1 state1 0 0\nvstate0 state0 0 0\n\n"
          << "* transistor DAC and detector\n"

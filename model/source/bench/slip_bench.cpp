@@ -219,8 +219,9 @@ std::string drive_lines(const SlipDrive& drive) {
 }
 
 // ILFD with coil and div2_cml, slip_div2 on the drive, slip_xor and slip_filter, and slip_comp
-// when the reference runs. Trim on t3 .. t0, slip_div2's enable on en_slip.
-std::string chain_lines(const Settings& settings, bool comparator) {
+// when the reference runs. Trim on t3 .. t0, slip_div2's enable on en_slip, the checker's enable
+// on checker_enable.
+std::string chain_lines(const Settings& settings, bool comparator, const std::string& checker_enable) {
     const auto& netlist = settings.netlist;
     auto ilfd_nets = code_nets("t", 4);
     ilfd_nets.insert({{"vdd", "vdd"}, {"vss", "0"}, {"inj", "tp"}, {"dummy", "tn"}, {"op", "op"}, {"on", "on"}, {"ct", "vdd"}, {"vbn", "vbn"}});
@@ -239,14 +240,14 @@ std::string chain_lines(const Settings& settings, bool comparator) {
                            {{"vdd", "vdd"}, {"vss", "0"}, {"en", "en_slip"}, {"ip", "tp"}, {"in", "tn"}, {"op", "slip_p"}, {"on", "slip_n"}, {"vbn", "vbn"}})
           << "\n"
           << instance_line("xslip_xor", "slip_xor", subckt_ports_in_file(netlist, "slip_xor"),
-                           {{"vdd", "vdd"}, {"vss", "0"}, {"ap", "slip_p"}, {"an", "slip_n"}, {"bp", "op"}, {"bn", "on"}, {"op", "xor_p"}, {"on", "xor_n"}, {"vbn", "vbn"}})
+                           {{"vdd", "vdd"}, {"vss", "0"}, {"en", checker_enable}, {"ap", "slip_p"}, {"an", "slip_n"}, {"bp", "op"}, {"bn", "on"}, {"op", "xor_p"}, {"on", "xor_n"}, {"vbn", "vbn"}})
           << "\n"
           << instance_line("xslip_filter", "slip_filter", subckt_ports_in_file(netlist, "slip_filter"),
                            {{"vdd", "vdd"}, {"vss", "0"}, {"ip", "xor_p"}, {"in", "xor_n"}, {"op", "filter_p"}, {"on", "filter_n"}})
           << "\n";
     if (comparator) {
         lines << instance_line("xslip_comp", "slip_comp", subckt_ports_in_file(netlist, "slip_comp"),
-                               {{"vdd", "vdd"}, {"vss", "0"}, {"clk", "ref"}, {"ip", "filter_p"}, {"in", "filter_n"}, {"out", "slip"}})
+                               {{"vdd", "vdd"}, {"vss", "0"}, {"en", checker_enable}, {"clk", "ref"}, {"ip", "filter_p"}, {"in", "filter_n"}, {"out", "slip"}})
               << "\n"
               << "* logic flip-flop input and wire, estimate\ncslip slip 0 5f\n";
     } else {
@@ -266,7 +267,7 @@ std::string edge_deck(const Settings& settings, const SlipDrive& drive) {
     deck << "\n* trim code and slip_div2's enable, as the logic drives them\n"
          << code_sources("t", 4) << "ven_slip en_slip_source 0 {vdd}\nren_slip en_slip_source en_slip 1k\n\n"
          << drive_lines(drive) << "\n"
-         << chain_lines(settings, false) << start_lines << ".end\n";
+         << chain_lines(settings, false, "vdd") << start_lines << ".end\n";
     return deck.str();
 }
 
@@ -320,7 +321,8 @@ std::string slip_deck(const Settings& settings, const SlipDrive& drive, int kept
     std::map<std::string, std::string> logic_nets = {
         {"vdd", "vdd"},      {"vss", "0"},        {"ref", "ref"},   {"rst_n", "rst_n"},   {"early", "early"}, {"slip", "slip"},
         {"div", "divided"},  {"state2", "state2"}, {"state1", "state1"}, {"state0", "state0"}, {"div_rst_n", "div_rst_n"},
-        {"en_bias", "en_bias"}, {"en_dco", "en_dco"}, {"en_slip", "en_slip"}, {"lock", "lock"}, {"gear", "gear"}};
+        {"en_bias", "en_bias"}, {"en_dco", "en_dco"}, {"en_slip", "en_slip"}, {"en_checker", "en_checker"},
+        {"lock", "lock"}, {"gear", "gear"}};
     for (int bit = 0; bit < 6; ++bit) logic_nets["b" + std::to_string(bit)] = "band" + std::to_string(bit);
     for (int bit = 0; bit < 7; ++bit) logic_nets["d" + std::to_string(bit)] = "fine" + std::to_string(bit);
     for (int bit = 0; bit < 4; ++bit) logic_nets["t" + std::to_string(bit)] = "t" + std::to_string(bit);
@@ -339,7 +341,7 @@ std::string slip_deck(const Settings& settings, const SlipDrive& drive, int kept
                           {{"vdd", "vdd"}, {"vss", "0"}, {"en", "en_bias"}, {"vbn", "vbn"}, {"vbp", "vbp"}})
          << "\n\n"
          << drive_lines(drive) << "\n"
-         << chain_lines(settings, true) << "\n"
+         << chain_lines(settings, true, "en_checker") << "\n"
          << reference_lines()
          << "vdivided divided 0 0\nvstate2 state2 0 0\nvstate1 state1 0 0\nvstate0 state0 0 0\n\n"
          << "* the logic from its preset start; force_step changes the ILFD code one cycle into a window\n"

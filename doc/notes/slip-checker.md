@@ -29,13 +29,15 @@ The blocks have the following ports after vdd and vss.
 | slip_div2   | ip, in  | in        | DCO tank tp, tn; AC coupled                 |
 | slip_div2   | op, on  | out       | CML, 0.4 V swing below vdd, 1.6 GHz         |
 | slip_div2   | vbn     | in        | bias, fourteen units (1.4 mA) of tail       |
+| slip_xor    | en      | in        | CMOS, through a two-inverter buffer; low turns the tail and the bias divider off |
 | slip_xor    | ap, an  | in        | slip_div2 op, on                            |
 | slip_xor    | bp, bn  | in        | ILFD tank op, on; AC coupled                |
 | slip_xor    | op, on  | out       | CML product, 700 Ohm source a side          |
 | slip_xor    | vbn     | in        | bias, six units (0.6 mA)                    |
 | slip_filter | ip, in  | in        | slip_xor op, on                             |
 | slip_filter | op, on  | out       | filtered product                            |
-| slip_comp   | clk     | in        | reference, CMOS, through a two-inverter buffer |
+| slip_comp   | en      | in        | CMOS, through a two-inverter buffer; low stops the clock and holds out low |
+| slip_comp   | clk     | in        | reference, CMOS, through a NAND with the enable and an inverter |
 | slip_comp   | ip, in  | in        | slip_filter op, on                          |
 | slip_comp   | out     | out       | CMOS, high when ip > in, held between decisions |
 

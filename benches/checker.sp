@@ -15,6 +15,7 @@ checker testbench: locked and slipped ILFD, hysteresis and filter corner
 
 .param fin       = 3.2e9
 .param enable    = 1
+.param checker   = 1
 .param tank_cm   = 0.7
 .param tank_amp  = 0.4
 .param ilfd_amp  = 0.3
@@ -28,6 +29,7 @@ checker testbench: locked and slipped ILFD, hysteresis and filter corner
 * supplies and bias
 vdd vdd 0 {vdd}
 vsense_chain vdd vdd_chain 0
+vsense_checker vdd vdd_checker 0
 xbias vdd 0 vdd vbn vbp bias
 
 * reference, CMOS edges through the clock driver
@@ -35,10 +37,15 @@ vref ref_source 0 pulse(0 {vdd} 2.5n 50p 50p 4.95n 10n)
 rref ref_source ref 200
 cref ref 0 5f
 
-* enable through the register's drive
+* enables through the register's and the logic's drives
+* With checker = 0 the checker wakes 0.3 ns after a reference edge, as the logic's output does,
+* so the comparator's first decision falls mid-cycle on an unsettled filter.
 ven en_source 0 {enable*vdd}
 ren en_source en 1k
 cen en 0 5f
+ven_checker en_checker_source 0 pwl(0 {checker*vdd} 52.8n {checker*vdd} 52.85n {vdd})
+ren_checker en_checker_source en_checker 1k
+cen_checker en_checker 0 5f
 
 * DCO tank, 250 Ohm a side
 vtp tp_source 0 sin({tank_cm} {tank_amp} {fin} 0 0 0)
@@ -60,13 +67,13 @@ rbn ilfd_n_source ilfd_n 200
 * ramp down to -9 mV, at 0.25 mV a reference cycle. This measures a hysteresis of 4 to 18 mV, and
 * a trip outside its ramp voids the figure.
 xdiv  vdd_chain 0 en tp tn div_p div_n vbn slip_div2
-xxor  vdd_chain 0 div_p div_n ilfd_p ilfd_n xor_p xor_n vbn slip_xor
+xxor  vdd_checker 0 en_checker div_p div_n ilfd_p ilfd_n xor_p xor_n vbn slip_xor
 vac_p xor_p filter_in_p dc 0 ac 0.5
 vac_n xor_n filter_in_n dc 0 ac 0.5 180
 xfilt vdd_chain 0 filter_in_p filter_in_n filter_p filter_n slip_filter
 vnoise filter_p noisy_p dc 0 trrandom(2 10n 0 {noise_rms} 0)
 vramp comp_p noisy_p pwl(0 {-ramp_high} 40n {-ramp_high} 41n {ramp_low} 70n {ramp_low} {70n+ramp_time} {ramp_high} {71n+ramp_time} {-ramp_low} {100n+ramp_time} {-ramp_low} {100n+2*ramp_time} {-ramp_high})
-xcomp vdd_chain 0 ref comp_p filter_n slip slip_comp
+xcomp vdd_checker 0 en_checker ref comp_p filter_n slip slip_comp
 cslip slip 0 5f
 
 * divider start state
@@ -98,8 +105,14 @@ let trip_up = 0
 let trip_down = 0
 let beat = 0
 let beat_amplitude = 0
+let current_on = 0
+let current_off = 0
+let rest = 0
+let wake = 0
 let corner = 0
 let ramp_valid = 0
+let window_start = first_sample*10n + 2.5n
+let window_stop  = window_start + cycles*10n
 
 * divider phase at the XOR pins, from a short run
 tran $&step 14n 0 $&step
@@ -164,6 +177,12 @@ while run < 7
     let const.phase[run] = 360*output_frequency*(t_b - t_a)
   end
 
+  * checker supply current, locked at 180 degrees
+  if run eq 1
+    meas tran supply_on avg i(vsense_checker) from=$&window_start to=$&window_stop
+    let const.current_on = supply_on
+  end
+
   * comparator decisions, sampled 5.5 ns after each reference edge
   * The filtered level carries the comparator's feedback of +-half the hysteresis, so the
   * threshold phase is found from the level less that feedback.
@@ -184,13 +203,41 @@ while run < 7
     let const.locked[run] = count
     let const.level[run] = mean(filtered)
     let const.state[run] = previous
-  else
+  end
+  if run eq 6
     let const.beat = count
     let const.beat_amplitude = (vecmax(filtered) - vecmin(filtered))/2
   end
   setplot const
   let run = run + 1
 end
+
+* checker off, then woken 0.3 ns after a reference edge, locked at 180 degrees
+* The off current is averaged over the four reference cycles before the wake. After it the output
+* must stay low, its rest level, so the wake itself adds no transition.
+alterparam checker = 0
+alterparam ilfd_freq = 1.6e9
+let deg = theta_divider - 180
+alterparam ilfd_deg = $&deg
+reset
+tran $&grid 160n 0 $&step
+meas tran supply_off avg i(vsense_checker) from=12.5n to=52.5n
+meas tran rest_high max v(slip) from=12.5n to=52.5n
+let const.current_off = supply_off
+let const.rest = rest_high
+linearize v(slip)
+let previous = floor(v(slip)[floor(48n/grid + 0.5)]/1.8 + 0.5)
+let count = 0
+let k = 0
+while k < 10
+  let now = floor(v(slip)[floor((58n + k*10n)/grid + 0.5)]/1.8 + 0.5)
+  let count = count + abs(now - previous)
+  let previous = now
+  let k = k + 1
+end
+let const.wake = count
+setplot const
+alterparam checker = 1
 
 * filter corner through the XOR's loads into the comparator
 alterparam enable = 0
@@ -209,6 +256,9 @@ let hysteresis_mv = (trip_up - trip_down)*1e3
 let offset_mv = (trip_up + trip_down)*0.5e3
 let corner_mhz = corner/1e6
 let beat_mv = beat_amplitude*1e3
+let checker_on_ma  = current_on*1e3
+let checker_off_ua = current_off*1e6
+let rest_mv        = rest*1e3
 let level_mv = level*1e3
 let l0 = level_mv[0]
 let l180 = level_mv[1]
@@ -265,5 +315,9 @@ if ramp_valid
 else
   echo "locked_margin_mv = void, a trip fell outside its ramp"
 end
+echo "checker_on_ma = $&checker_on_ma"
+echo "checker_off_ua = $&checker_off_ua"
+echo "rest_mv = $&rest_mv"
+echo "wake_transitions = $&wake"
 .endc
 .end

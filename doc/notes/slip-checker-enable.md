@@ -10,8 +10,8 @@ In slip_xor the enable switches the tail and the lower pair's bias. A 1 um pass 
 to the tail's gate and a second 1 um device pulls that gate to vss when disabled, with 100 fF on the
 gate against the tail's kickback through the pass device, the form of slip_div2. A 1 um device at
 the foot of the 1.25 V divider opens the divider when disabled, so its 10 uA stops as well. Enabled,
-its resistance of about 0.5 kOhm in series with 125 kOhm puts the bias at 1.253 V at tt (operating
-point of the probe in section 5), against 1.250 V from the resistor ratio alone.
+it drops 8 mV at tt (about 0.8 kOhm), which raises the bias by about 3 mV: 1.188 V before and 1.191
+V after at ss, in the operating points of bench checker's runs of section 4.
 
 In slip_comp the enable stops the clock and sets the rest state. The devices changed are listed
 below.
@@ -41,15 +41,15 @@ decision for a negative filtered level, the level of an ILFD locked near 180 deg
 middle of its lock range that slip_div2's buffer sets.
 
 The logic does not count the rest level as transitions. Its counter adds a transition only while
-en_checker is high (tubil_ctrl's transition is en_checker and a change between its two synchroniser
-stages), and the edge into the rest level reaches those stages one and two falling edges after
-en_checker falls, when it is already low. After a wake the synchroniser holds the rest level, so a
-real decision that is high counts once, as it should. The logic changes en_checker 0.3 ns after a
-rising reference edge, while the reference is high, so slip_comp makes one early decision at the
-wake on a filter that has not settled. The bench wakes the checker at that time with the ILFD locked
-at 180 degrees and counts the decisions of the next ten cycles (figure wake_transitions). A stray
-early decision can add at most two transitions to one slip window, against a threshold of 16 in 128
-cycles.
+en_checker is high (tubil_ctrl's transition is en_checker and a change between the last two stages
+of its synchroniser), and the edge into the rest level reaches those stages on the second and third
+falling edges after en_checker falls, when it is already low. After a wake the synchroniser holds
+the rest level, so a real decision that is high counts once, as it should. The logic changes
+en_checker 0.3 ns after a rising reference edge, while the reference is high, so slip_comp makes one
+early decision at the wake on a filter that has not settled. The bench wakes the checker at that
+time with the ILFD locked at 180 degrees and counts the decisions of the next ten cycles (figure
+wake_transitions). A stray early decision can add at most two transitions to one slip window,
+against a threshold of 16 in 128 cycles.
 
 ## 3. Currents
 
@@ -101,6 +101,20 @@ margin.
 Bench slip (`signoff sim signoff/tubil.toml slip --corner tt -j 1`, extracted ILFD, every other
 block's schematic, the checker's enable driven by the logic) flagged the forced code after 1.28 us,
 as before, with 117 transitions in the window of 128 decisions. It took 477 CPU-seconds.
+
+Bench loop (`signoff sim signoff/tubil.toml loop --corner tt -j 1`, schematics, the logic driving
+en_checker in run B) gave the figures below beside those of the clean-clone CI run of commit b5c7796
+at tt (TUBIL datasheet, section 2). The transistor run's figures moved by 0.01 cycle and 0.05 mW,
+and the agreement row by 0.24 points with the model's fitted offset.
+
+| Figure | Before | Now |
+|---|---:|---:|
+| Frequency error over the last 1 us, run A (ppm) | 0.49 | 0.49 |
+| Return after the 20 ps step, transistors / model (cycles) | 8.21 / 8.14 | 8.20 / 8.16 |
+| Model against transistors on the return (%) | 0.80 | 0.56 |
+| Model's DCO offset fitted before the step (kHz) | +77.5 | +80 |
+| Analog supply power, run B (mW) | 22.1 | 22.05 |
+| CPU time of bench loop (s) | 721 | 768 |
 
 ## 5. Load on the ILFD
 

@@ -90,13 +90,15 @@ The ss column before is a run of the same bench on the commit before the enable,
 comparison; the tt and ff columns before are the design notes' figures. Every figure moved by less
 than 2 mV or 0.1 MHz, except one case at ss. There the run locked at 90 degrees (quadrature, which
 no locked case of the real ILFD came near in design note "Slip checker: never-flag cases at the
-locking edges") made one transition in 32 cycles, against none before. Its filtered level, less the
-comparator's own feedback, moved from -5.0 mV to -0.4 mV, both inside the hysteresis band of +-5.8
-mV, where a single decision change holds. The level at exact quadrature is the XOR's residual offset
-of a few mV, which moved by 4.6 mV with the enable's devices; neither that shift nor the one change
-within the window was traced further. The threshold case, which places the level on the comparator's
-trip point, made no transition at any corner, and the edge cases at 135 and 225 degrees keep their
-margin.
+locking edges") made one transition in 32 cycles, against none before. A rerun of that case alone
+with its waveform written (scratch copy of the bench, ss) shows why. The level less the comparator's
+own feedback sits at -5.06 mV, 0.8 mV inside the trip point of -5.84 mV for a held high decision,
+against -4.97 mV before the enable. At the decision of 158 ns the seeded noise source stood at -3.0
+mV, three times its rms, and took the input past the trip once. The comparator then held low for the
+rest of the window, as its hysteresis intends. The case sits within 1 mV of a trip point with or
+without the enable, and the 0.1 mV shift decided whether that noise sample crossed it. The threshold
+case, which places the level on the comparator's trip point, made no transition at any corner, and
+the edge cases at 135 and 225 degrees keep their margin.
 
 Bench slip (`signoff sim signoff/tubil.toml slip --corner tt -j 1`, extracted ILFD, every other
 block's schematic, the checker's enable driven by the logic) flagged the forced code after 1.28 us,

@@ -16,7 +16,7 @@ note "Slip checker: enable of slip_xor and slip_comp" in place.
 | fast_passives_high | ff | -40 C | 1.89 V | 12 | high, high |
 
 The runs were one `signoff sim ... checker --samples 0 -j 1` over the four corners, on the
-schematics of bias, slip_div2, slip_xor, slip_filter and slip_comp, 12.9 CPU-minutes for the four.
+schematics of bias, slip_div2, slip_xor, slip_filter and slip_comp, 12.8 CPU-minutes for the four.
 The bench drives the chain from sine stand-ins of fixed size at every corner: the DCO tank at 0.4 V
 a side behind 250 Ohm, the least swing that the DCO guarantees, and the ILFD tank at 0.3 V a side
 behind 200 Ohm. Section 4 repeats the slow and cold run with the ILFD stand-in halved.

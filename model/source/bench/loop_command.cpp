@@ -131,7 +131,7 @@ bool print_transistor(const TransistorFigures& figures) {
               << (figures.phase_error_ps < figures.threshold * 1e12 ? "early" : "late") << " of the threshold by "
               << std::fabs(figures.phase_error_ps - figures.threshold * 1e12) << " ps\n";
     if (!figures.gear_held) std::cerr << "loop: the gear left acquisition during the transistor run\n";
-    if (!figures.slip_watch) std::cerr << "loop: slip_div2 was off in the transistor run's counted cycles, so its power is not with slip watch\n";
+    if (!figures.slip_watch) std::cerr << "loop: slip_div2 or the checker was off in the transistor run's counted cycles, so its power is not with slip watch\n";
     return figures.count_error == 0 && figures.correction == 1 && figures.gear_held && figures.slip_watch;
 }
 

@@ -104,12 +104,14 @@ TransistorFigures transistor_figures(const Waveform& wave, double vdd, int count
     figures.analog_power_mw = -vdd * time_average(wave.time, wave.columns[wave.column(transistor_column::supply)], first, counted_end) * 1e3;
 
     // slip watch over the power's cycles
-    double slip_enable_lowest = vdd;
+    double enable_lowest = vdd;
     const auto& slip_enable = wave.columns[wave.column(transistor_column::slip_enable)];
+    const auto& checker_enable = wave.columns[wave.column(transistor_column::checker_enable)];
     for (std::size_t index = 0; index < wave.time.size(); ++index) {
-        if (wave.time[index] >= first && wave.time[index] <= counted_end) slip_enable_lowest = std::min(slip_enable_lowest, slip_enable[index]);
+        if (wave.time[index] >= first && wave.time[index] <= counted_end)
+            enable_lowest = std::min({enable_lowest, slip_enable[index], checker_enable[index]});
     }
-    figures.slip_watch = slip_enable_lowest > 0.5 * vdd;
+    figures.slip_watch = enable_lowest > 0.5 * vdd;
 
     // acquisition gear from the first decision to the end
     double gear_highest = 0.0;
@@ -161,7 +163,7 @@ TransistorRun run_transistor(const Settings& settings, const Preset& preset, con
     SpiceSession session(deck_path, settings.folder + "/transistor.log");
     std::string bits;
     for (int bit = 6; bit >= 0; --bit) bits += " v(xtop.d" + std::to_string(bit) + ")";
-    session.command("save v(xtop.tp) v(xtop.tn) i(vanalog) v(ref) v(xtop.div) v(xtop.gear) v(xtop.early) v(xtop.en_slip)" + bits);
+    session.command("save v(xtop.tp) v(xtop.tn) i(vanalog) v(ref) v(xtop.div) v(xtop.gear) v(xtop.early) v(xtop.en_slip) v(xtop.en_checker)" + bits);
 
     const std::string wave_path = settings.folder + "/transistor_wave.txt";
     auto tank_frequency = [](const Waveform& wave, double from, double to) {
@@ -188,8 +190,8 @@ TransistorRun run_transistor(const Settings& settings, const Preset& preset, con
         fine_names += " " + transistor_column::fine_bit(bit);
     }
     session.command("let dco = v(xtop.tp)-v(xtop.tn)\nlet supply = i(vanalog)\nlet reference = v(ref)\nlet divided = v(xtop.div)\nlet gear = v(xtop.gear)\nlet early = v(xtop.early)");
-    session.command("let slip_enable = v(xtop.en_slip)");
-    session.command("wrdata " + wave_path + " dco supply reference divided gear early" + fine_names + " slip_enable");
+    session.command("let slip_enable = v(xtop.en_slip)\nlet checker_enable = v(xtop.en_checker)");
+    session.command("wrdata " + wave_path + " dco supply reference divided gear early" + fine_names + " slip_enable checker_enable");
     result.cpu_seconds = session.finish();
 
     const auto wave = read_waveform(wave_path);

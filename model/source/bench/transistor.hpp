@@ -22,6 +22,7 @@ inline const std::string divided = "divided";
 inline const std::string gear = "gear";
 inline const std::string early = "early";
 inline const std::string slip_enable = "slip_enable";
+inline const std::string checker_enable = "checker_enable";
 inline const std::string fine_bit(int bit) { return "fine" + std::to_string(bit); }
 }  // namespace transistor_column
 
@@ -35,7 +36,7 @@ struct TransistorFigures {
     int fine_end = 0;             // fine code after the last counted decision
     double analog_power_mw = 0.0; // over the counted cycles
     bool gear_held = false;       // gear output low (acquisition) over the whole run
-    bool slip_watch = false;      // slip_div2 enabled over the counted cycles, as the power wants
+    bool slip_watch = false;      // slip_div2 and the checker enabled over the counted cycles, as the power wants
     std::vector<double> errors;   // s, divided less reference edge at every reference edge
     std::vector<bool> early;      // detector's decision at every reference edge
     double threshold_low = 0.0;   // s, largest time error decided early

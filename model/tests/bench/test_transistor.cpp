@@ -35,6 +35,7 @@ struct Run {
     double current_after = -20e-3;  // A, from 1 ns after them
     double gear_rise = -1.0;        // s, none when negative
     double slip_enable_fall = -1.0; // s, none when negative
+    double checker_enable_fall = -1.0; // s, none when negative
 };
 
 // Fourteen cycles from loop_first; the fine code changes 5.35 ns after the first and the
@@ -58,6 +59,7 @@ Waveform synthetic_transistor(const Run& run) {
                   transistor_column::divided, transistor_column::gear,   transistor_column::early};
     for (int bit = 6; bit >= 0; --bit) wave.names.push_back(transistor_column::fine_bit(bit));
     wave.names.push_back(transistor_column::slip_enable);
+    wave.names.push_back(transistor_column::checker_enable);
     wave.columns.assign(wave.names.size(), {});
     const double current_change = loop_first + counted * 10e-9 + 1e-9;
     const double stop = loop_first + cycles * 10e-9 + 0.3e-9;
@@ -76,6 +78,7 @@ Waveform synthetic_transistor(const Run& run) {
         wave.columns[5].push_back(early[cycle] ? vdd : 0.0);
         for (int bit = 6; bit >= 0; --bit) wave.columns[6 + 6 - bit].push_back(((code >> bit) & 1) ? vdd : 0.0);
         wave.columns[13].push_back(run.slip_enable_fall >= 0.0 && time > run.slip_enable_fall ? 0.0 : vdd);
+        wave.columns[14].push_back(run.checker_enable_fall >= 0.0 && time > run.checker_enable_fall ? 0.0 : vdd);
     }
     return wave;
 }
@@ -200,6 +203,15 @@ TEST_CASE("transistor figures: slip_div2 off in the counted cycles is caught") {
     check::that(figures_of(after_off).slip_watch, "off after the counted cycles leaves the power's cycles in slip watch");
 }
 
+TEST_CASE("transistor figures: the checker off in the counted cycles is caught") {
+    Run counted_off;
+    counted_off.checker_enable_fall = loop_first + 55e-9;
+    check::that(!figures_of(counted_off).slip_watch, "checker off from the sixth counted cycle");
+    Run after_off;
+    after_off.checker_enable_fall = loop_first + 120e-9;
+    check::that(figures_of(after_off).slip_watch, "off after the counted cycles leaves the power's cycles in slip watch");
+}
+
 // ---------------------------------------------------------------------------------------------
 // Inputs that must fail
 // ---------------------------------------------------------------------------------------------
@@ -224,6 +236,9 @@ TEST_CASE("transistor figures: missing or short inputs fail") {
     auto no_slip_enable = wave;
     no_slip_enable.names[13] = "other";
     check::throws([&] { transistor_figures(no_slip_enable, vdd, counted, cycles); }, "slip enable missing");
+    auto no_checker_enable = wave;
+    no_checker_enable.names[14] = "other";
+    check::throws([&] { transistor_figures(no_checker_enable, vdd, counted, cycles); }, "checker enable missing");
     auto no_early = wave;
     no_early.names[5] = "other";
     check::throws([&] { transistor_figures(no_early, vdd, counted, cycles); }, "early missing");

@@ -1,9 +1,9 @@
 DCO testbench: band edges, overlap, swing, fine step, slip divider shift and tank balance
 * ==============================================================================================
-* dco.sp                                  DCO band edges, swing, enable shift and balance
+* dco.sp                                  DCO band edges, fine range, swing, shift and balance
 * ==============================================================================================
 * Change codes with alter on the bench sources, not alterparam and reset: each reset re-expands
-* the kit's models (about 2 s), which 135 runs cannot afford in 3 CPU-minutes.
+* the kit's models (about 2 s), which 139 runs cannot afford in 3 CPU-minutes.
 
 .include blocks/coil_dco.spice
 .include blocks/dco_core.spice
@@ -121,14 +121,15 @@ set num_threads=1
 * Jobs 128 and 129 settle the swing at the two ends of the range.
 * Jobs 130 to 132 step the fine code across its MSB in the mid band; job 133 repeats fine 64
 * with slip_div2 disabled and job 134 with the ILFD's injection dummy open. Jobs 132 and 134
-* give the tank balance with and without the dummy.
-let jobs      = 135
+* give the tank balance with and without the dummy. Jobs 135 to 138 step the fine code at both
+* ends of the top band, where the step is largest.
+let jobs      = 139
 let mid_band  = 32
-let job_band  = vector(135)
-let job_fine  = vector(135)
-let job_slip  = vector(135) * 0 + 1
-let job_dummy = vector(135) * 0 + 1
-let job_kind  = vector(135) * 0
+let job_band  = vector(139)
+let job_fine  = vector(139)
+let job_slip  = vector(139) * 0 + 1
+let job_dummy = vector(139) * 0 + 1
+let job_kind  = vector(139) * 0
 let j = 0
 while j < 128
   let job_band[$&j] = floor(j/2)
@@ -152,6 +153,16 @@ let job_fine[133]  = 64
 let job_slip[133]  = 0
 let job_fine[134]  = 64
 let job_dummy[134] = 0
+let j = 135
+while j < 139
+  let job_band[$&j] = 63
+  let job_kind[$&j] = 2
+  let j = j + 1
+end
+let job_fine[135] = 0
+let job_fine[136] = 1
+let job_fine[137] = 126
+let job_fine[138] = 127
 
 * ---------------------------------------------------------------------------------------------
 * Runs
@@ -162,10 +173,10 @@ let job_dummy[134] = 0
 * take the swing over the next 8. Fine-step runs wait 6 periods and time 16, which resolves a
 * few kHz. Balance jobs take the side swings and outbuf's duty cycle over the fine-step window.
 let high         = @vsupply[dc]
-let frequency    = vector(135)
-let swing        = vector(135)
-let side_ratio   = vector(135)
-let duty_pct     = vector(135)
+let frequency    = vector(139)
+let swing        = vector(139)
+let side_ratio   = vector(139)
+let duty_pct     = vector(139)
 let failures     = 0
 let j = 0
 while j < jobs
@@ -248,7 +259,8 @@ end
 * Figures
 * ---------------------------------------------------------------------------------------------
 * Band step n is the rise from band n to n+1 at fine 0; overlap n is how far fine 127 of band n
-* reaches above fine 0 of band n+1, in units of that step.
+* reaches above fine 0 of band n+1, in units of that step. The fine range is the least of the
+* bands' fine 0 to 127 spans, each in units of the larger band step next to it.
 let bottom = vector(64)
 let top    = vector(64)
 let n = 0
@@ -284,27 +296,25 @@ while n < 63
   end
   let n = n + 1
 end
-let fine_step_largest = 0
-let fine_non_monotonic = 0
-let k = 130
-while k < 132
-  let next = k + 1
-  let fine_step = frequency[$&next] - frequency[$&k]
-  if fine_step <= 0
-    let fine_non_monotonic = fine_non_monotonic + 1
-    echo "Error: dco fine code $&k does not raise the frequency"
-  end
-  if fine_step > fine_step_largest
-    let fine_step_largest = fine_step
-  end
-  let k = k + 1
-end
+let fine_bottom    = bottom
+let fine_top       = top
+let fine_lower     = vector(4)
+let fine_upper     = vector(4)
+let fine_lower[0]  = frequency[130]
+let fine_upper[0]  = frequency[131]
+let fine_lower[1]  = frequency[131]
+let fine_upper[1]  = frequency[132]
+let fine_lower[2]  = frequency[135]
+let fine_upper[2]  = frequency[136]
+let fine_lower[3]  = frequency[137]
+let fine_upper[3]  = frequency[138]
+source benches/dco_fine.ctl
 let swing_least = minimum(swing[128,129])
 
 let f_low_ghz           = minimum(bottom) / 1e9
 let f_high_ghz          = maximum(top) / 1e9
 let band_step_mhz_max   = step_largest / 1e6
-let fine_lsb_khz_max    = fine_step_largest / 1e3
+let fine_lsb_khz_max    = fine_lsb_largest / 1e3
 let enable_shift_mhz    = (frequency[132] - frequency[133]) / 1e6
 let overlap_steps       = overlap_least
 let swing_v             = swing_least
@@ -313,14 +323,17 @@ let duty_cycle_pct      = duty_pct[132]
 let swing_ratio_no_dummy    = side_ratio[134]
 let duty_cycle_pct_no_dummy = duty_pct[134]
 
-if failures > 0 or non_monotonic > 0 or fine_non_monotonic > 0
-  echo "Error: dco bench: $&failures failed runs, $&non_monotonic band and $&fine_non_monotonic fine inversions; no figures"
+if failures > 0 or non_monotonic > 0 or fine_ok = 0
+  echo "Error: dco bench: $&failures failed runs, $&non_monotonic band inversions, fine figures ok $&fine_ok; no figures"
 else
   echo "f_low_ghz = $&f_low_ghz"
   echo "f_high_ghz = $&f_high_ghz"
   echo "overlap_steps = $&overlap_steps"
   echo "swing_v = $&swing_v"
   echo "band_step_mhz_max = $&band_step_mhz_max"
+  echo "fine_range_steps = $&fine_range_steps"
+  echo "fine_range_band = $&fine_range_band"
+  echo "fine_range_whole_steps = $&fine_range_whole_steps"
   echo "fine_lsb_khz_max = $&fine_lsb_khz_max"
   echo "enable_shift_mhz = $&enable_shift_mhz"
   echo "swing_ratio = $&swing_ratio"
@@ -340,10 +353,16 @@ while n < 64
   let n = n + 1
 end
 let k = 128
-while k < 135
+while k < 139
   let f_mhz = frequency[$&k] / 1e6
   let swing_job = swing[$&k]
   echo "long job $&k frequency_mhz $&f_mhz swing_v $&swing_job"
+  let k = k + 1
+end
+let k = 0
+while k < length(fine_lower)
+  let step_khz = (fine_upper[$&k] - fine_lower[$&k]) / 1e3
+  echo "fine step $&k khz $&step_khz"
   let k = k + 1
 end
 
@@ -354,7 +373,7 @@ end
 * of an earlier run is left, and the points only from a run without failures.
 echo "# Written by benches/dco.sp (bench dco): short-run frequency at the fine rails of every band" > dco_curves.dat
 echo "# band fine frequency_mhz" >> dco_curves.dat
-if failures = 0 and non_monotonic = 0 and fine_non_monotonic = 0
+if failures = 0 and non_monotonic = 0 and fine_ok = 1
   let n = 0
   while n < 64
     let f_bottom_mhz = bottom[$&n] / 1e6

@@ -81,6 +81,26 @@ ILFD's injection dummy open through a bench resistor, as in the cell before it h
 The corner runs ran one at a time and the mismatch samples two at a time, on a machine loaded to
 7 to 10 runnable processes on 8 cores; two samples took 220 and 224 s.
 
+The bench now also prints the fine range and times the fine steps at both ends of the top band.
+A band's fine range is its span from fine 0 to fine 127, counted in the larger of the band steps
+next to it, which is the step that centring has to cross from that band. The least over the 64
+bands is fine_range_steps. Counted instead in the largest step of the whole range,
+fine_range_whole_steps is smaller, because the lowest bands have the narrowest fine spans and the
+top band the largest step. The fine step is the largest of four sampled steps: band 32, codes 62
+to 63 and 63 to 64, and band 63, codes 0 to 1 and 126 to 127. The figures below come from one
+run of bench dco a corner on the schematic (`signoff sim`, `--samples 0`).
+
+| Figure | tt | ss | ff | Target |
+|---|---|---|---|---|
+| fine_range_steps (band steps) | 2.71 | 2.04 | 3.36 | at least 2 |
+| band with the least fine range | 31 | 55 | 31 | |
+| fine_range_whole_steps (band steps) | 2.06 | 1.47 | 2.73 | |
+| fine_lsb_khz_max (kHz) | 160.5 | 136.1 | 180.0 | at most 190 |
+| step at band 32, codes 62 to 63 and 63 to 64, kHz | 132.3, 131.6 | 123.0, 120.6 | 137.5, 136.8 | |
+| step at band 63, codes 0 to 1 and 126 to 127, kHz | 160.5, 96.1 | 136.1, 118.0 | 180.0, 67.6 | |
+| band_step_mhz_max | 6.60 | 8.62 | 5.04 | |
+| CPU time of the bench, s | 84 | 81 | 101 | 180 |
+
 Hand runs of the bench's jobs on the same schematic add the following. The top-band fine steps
 were sampled at codes 0, 31, 63, 95 and 126, each timed over 16 periods after 6; the frequencies
 read to 1 kHz.
@@ -103,13 +123,15 @@ over 16 periods after 6. The frequency changes by these amounts:
 
 ## 5. Testbench
 
-One ngspice process runs 135 transients a corner. Codes change with `alter` on 1 kOhm-driven
+One ngspice process runs 139 transients a corner. Codes change with `alter` on 1 kOhm-driven
 sources; a reset would re-expand the kit's models each time. Each run starts from the operating
 point and a 0.8 pC differential kick. The 128 band-edge runs (every band at fine 0 and 127) time
 3 periods; they read within 5 MHz of a settled run, mostly because the ILFD has not started.
 Two runs settle the swing at band 0 and 63, three time the fine steps across the DAC's MSB in
 band 32 over 16 periods, one repeats fine 64 with slip_div2 disabled and one with the ILFD's
-injection dummy open. The last fine-step run (fine 64) and the dummy-open run also give the
+injection dummy open. Four more time the fine steps at codes 0 to 1 and 126 to 127 of band 63 in
+the same way. The fine range and the largest fine step are computed in benches/dco_fine.ctl,
+whose known-answer cases are in tests/cases/dco-fine.sp. The last fine-step run (fine 64) and the dummy-open run also give the
 ratio of the tp and tn peak-to-peak swings and the share of the period for which outbuf's
 out_p - out_n is positive, over 12 output periods from the start of the timing window; the
 measurement is in benches/dco_balance.ctl and its known-answer cases in
@@ -122,8 +144,10 @@ run makes the bench print an error and no figures.
 - The band range misses the planned 3.00 to 3.40 GHz at the top at every corner (by 48, 39 and
   53 MHz at tt, ss and ff) and at the bottom at ff (by 52 MHz); the ff span of 295 MHz cannot
   cover 400 MHz at any centring.
-- The bench measures the fine step in the mid band only. The top band at ff reaches 185 kHz in a
-  hand run, 3 % under the 190 kHz target.
+- The fine step is sampled at four codes, not all 127. The largest, 180 kHz at band 63, codes 0
+  to 1, ff, lies 5 % under the 190 kHz target; a hand run of the same band found 185 kHz.
+- Against the largest band step of the whole range rather than its neighbours, the fine range at
+  ss is 1.47 steps (band 0), under 2.
 - The frequency follows the tail current by up to 0.49 % for 10 % at ss (section 4), more than
   the 0.08 % that the fixed-capacitor mix was first measured to give. Extrapolated, a bias
   current that moves by -38 to +50 % at the crossings would move the band by several band steps;

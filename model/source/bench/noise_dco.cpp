@@ -37,6 +37,7 @@ constexpr double kick_start = 8e-9;       // period steady to 1e-5 after 3 ns at
 constexpr int kick_spacing = 8;           // cycles from kick to kick
 constexpr int kick_skip = 5;              // crossings after a kick left to settle: the period still moved after four at ss
 constexpr int kick_used = 2;              // crossings fitted on each side
+constexpr int kick_placement_used = 3;    // crossings that give the period a kick is placed on
 constexpr int tank_phases = 16;
 constexpr int tail_phases = 8;
 constexpr double tank_charge = 25e-15;    // about 2 % of the tank's charge swing
@@ -246,19 +247,42 @@ KickResult run_kicks(const Settings& settings, int band, CharacteriseReport& rep
     kicks.push_back({false, linearity_phase, tank_charge, 0.0});
     kicks.push_back({false, linearity_phase, linearity_charge, 0.0});
     for (int index = 0; index < tail_phases; ++index) kicks.push_back({true, two_pi * (index + 0.5) / tail_phases, tail_charge, 0.0});
+
+    // Place each kick from the crossings just before it. A schedule fixed at the start drifts
+    // off its phases by the earlier kicks' shifts and the settling period, so the run stops half
+    // a cycle past the crossing before each kick's cycle and sets that kick from the last
+    // crossings.
+    auto run_to = [&](double time) {
+        session.command("delete all");
+        session.command("stop when time > " + number(time));
+        session.command("resume");
+        session.command("wrdata " + wave_path + " " + vectors);
+        wave = read_waveform(wave_path);
+        if (wave.time.back() < time) throw std::runtime_error("DCO kick run stopped at " + number(wave.time.back()) + " s, before " + number(time));
+    };
+    std::vector<Kick> placed;
+    auto recent = start_edges;
+    double local_period = period;
     for (std::size_t index = 0; index < kicks.size(); ++index) {
-        kicks[index].time = reference + period * (2 + kick_spacing * static_cast<double>(index) + kicks[index].phase / two_pi);
+        int cycles = 2;
+        if (index > 0) {
+            const double previous_crossing = placed.back().time - local_period * placed.back().phase / two_pi;
+            run_to(previous_crossing + (kick_spacing - 0.5) * local_period);
+            recent = rising_crossings(wave.time, wave.columns.at(0), 0.0, 0.2 * result.swing);
+            cycles = 1;
+        }
+        Kick kick = kicks[index];
+        kick.time = kick_time(recent, kick.phase, cycles, kick_placement_used);
+        local_period = (kick.time - recent.back()) / (cycles + kick.phase / two_pi);
+        if (kick.time < wave.time.back() + kick_edge) throw std::runtime_error("DCO kick run: kick " + std::to_string(index) + " placed in the past");
+        placed.push_back(kick);
+        session.command("alter @ikick_tp[pwl] = " + pwl(placed, false));
+        session.command("alter @ikick_ct[pwl] = " + pwl(placed, true));
     }
-    const double end = kicks.back().time + (kick_skip + kick_used + 2) * period;
+    kicks = placed;
+    const double end = kicks.back().time + (kick_skip + kick_used + 2) * local_period;
     if (end > planned) throw std::runtime_error("DCO kick run: the kicks pass the planned run");
-    session.command("alter @ikick_tp[pwl] = " + pwl(kicks, false));
-    session.command("alter @ikick_ct[pwl] = " + pwl(kicks, true));
-    session.command("delete all");
-    session.command("stop when time > " + number(end));
-    session.command("resume");
-    session.command("wrdata " + wave_path + " " + vectors);
-    wave = read_waveform(wave_path);
-    if (wave.time.back() < end) throw std::runtime_error("DCO kick run stopped at " + number(wave.time.back()) + " s, before " + number(end));
+    run_to(end);
 
     std::vector<double> times;
     for (const auto& kick : kicks) times.push_back(kick.time);

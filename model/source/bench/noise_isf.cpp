@@ -71,6 +71,19 @@ std::vector<KickShift> kick_shifts(const std::vector<double>& crossings, const s
     return shifts;
 }
 
+double kick_time(const std::vector<double>& crossings, double phase, int cycles, int used) {
+    if (used < 2 || static_cast<int>(crossings.size()) < used) throw std::runtime_error("kick_time: too few crossings for the local period");
+    if (!(phase >= 0.0 && phase < two_pi)) throw std::runtime_error("kick_time: phase outside the cycle");
+    if (cycles < 1) throw std::runtime_error("kick_time: the kick must come after the last crossing");
+    const std::size_t last = crossings.size() - 1;
+    const std::size_t first = crossings.size() - static_cast<std::size_t>(used);
+    for (std::size_t index = first + 1; index <= last; ++index) {
+        if (!(crossings[index] > crossings[index - 1])) throw std::runtime_error("kick_time: crossings must rise");
+    }
+    const double period = (crossings[last] - crossings[first]) / (used - 1);
+    return crossings[last] + period * (cycles + phase / two_pi);
+}
+
 // ---------------------------------------------------------------------------------------------
 // Periodic functions
 // ---------------------------------------------------------------------------------------------

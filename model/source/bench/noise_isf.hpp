@@ -21,6 +21,12 @@ struct KickShift {
 // too few undisturbed crossings on either side, or the crossings or kicks do not rise.
 std::vector<KickShift> kick_shifts(const std::vector<double>& crossings, const std::vector<double>& kicks, int skip, int used, double guard);
 
+// Start time of a kick at phase (rad, in [0, 2 pi)) after the crossing `cycles` periods past the
+// last one, with the local period of the last `used` crossings. Throws on fewer than `used`
+// crossings, `used` under 2, crossings that do not rise, cycles under 1 or a phase outside the
+// cycle.
+double kick_time(const std::vector<double>& crossings, double phase, int cycles, int used);
+
 // Value at phase (rad) of a periodic function sampled at the given phases, linear between them.
 // Throws on fewer than two samples, unequal lengths or a repeated phase.
 double periodic_value(const std::vector<double>& phases, const std::vector<double>& values, double phase);

@@ -71,6 +71,29 @@ TEST_CASE("kick shifts: garbled or crowded crossings fail") {
     check::throws([&] { kick_shifts(kicked_crossings(kicks, {0.5e-12}, 20), kicks, 2, 1, 10e-12); }, "one crossing a side");
 }
 
+TEST_CASE("kick time: the phase after a later crossing, on the local period") {
+    // the earlier crossings run at a 1 % longer period, which must not count
+    std::vector<double> crossings;
+    for (int index = 0; index < 6; ++index) crossings.push_back(index * 1.01 * period);
+    for (int index = 1; index <= 3; ++index) crossings.push_back(crossings[5] + index * period);
+    const double last = crossings.back();
+    check::near(kick_time(crossings, 0.5 * M_PI, 1, 3), last + 1.25 * period, 1e-18, "quarter cycle after the next crossing");
+    check::near(kick_time(crossings, 1.5 * M_PI, 2, 4), last + 2.75 * period, 1e-18, "three quarters, two cycles on");
+    check::that(std::fabs(kick_time(crossings, 0.0, 1, 5) - (last + period)) > 1e-14, "a longer fit reaches the earlier period");
+}
+
+TEST_CASE("kick time: garbled or short input fails") {
+    const std::vector<double> crossings = kicked_crossings({}, {}, 6);
+    check::throws([&] { kick_time({crossings[0]}, 1.0, 1, 2); }, "one crossing");
+    check::throws([&] { kick_time(crossings, 1.0, 1, 1); }, "one crossing used");
+    check::throws([&] { kick_time(crossings, 1.0, 0, 3); }, "no whole cycle to the kick");
+    check::throws([&] { kick_time(crossings, 2.0 * M_PI, 1, 3); }, "phase of a whole cycle");
+    check::throws([&] { kick_time(crossings, -0.1, 1, 3); }, "negative phase");
+    auto swapped = crossings;
+    std::swap(swapped[4], swapped[5]);
+    check::throws([&] { kick_time(swapped, 1.0, 1, 3); }, "crossings out of order");
+}
+
 // ---------------------------------------------------------------------------------------------
 // Periodic functions
 // ---------------------------------------------------------------------------------------------

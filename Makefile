@@ -221,6 +221,8 @@ unit: all
 	grep 'dco-balance:' build/dco-balance.log
 	ngspice -b tests/cases/dco-fine.sp > build/dco-fine.log 2>&1 || { cat build/dco-fine.log; exit 1; }
 	grep 'dco-fine:' build/dco-fine.log
+	ngspice -b tests/cases/kick-charge.sp > build/kick-charge.log 2>&1 || { cat build/kick-charge.log; exit 1; }
+	grep 'kick-charge:' build/kick-charge.log
 
 # Every configuration runs at once, each into its own log, on its own share of the 8 cores
 # (signoff hands out every core to each run by default): ilfd.toml's DRC, LVS, extraction and

@@ -44,7 +44,8 @@ constexpr double tank_charge = 25e-15;    // about 2 % of the tank's charge swin
 constexpr double tail_charge = 50e-15;    // common mode moves the phase less
 constexpr double linearity_charge = 50e-15;
 constexpr double kick_edge = 2e-12;
-constexpr double kick_flat = 3e-12;       // charge = amplitude x 5 ps
+constexpr double kick_flat = 3e-12;       // the step's ramp lasts 2 edges and the flat, 7 ps
+constexpr double kick_coupling = 2e-15;   // 0.1 % of the tank, 12.5 V a 25 fC step
 constexpr double kick_guard = 2 * kick_edge + kick_flat + 5e-12;  // the kick, and a margin for its crossing
 constexpr double linearity_limit = 0.05;  // of the largest sensitivity
 
@@ -133,7 +134,11 @@ std::string dco_deck(const Settings& settings, const std::string& title, bool he
     if (!held) {
         deck << "\n* a 0.8 pC differential kick starts the tank near its swing; the charge kicks are set after the start\n"
              << "ikick tn tp pulse(0 20m 0 10p 10p 40p)\n"
-             << "ikick_tp 0 tp pwl(0 0 1 0)\nikick_ct 0 ct pwl(0 0 1 0)\n.end\n";
+             << "\n* Kick through coupling capacitors, stepping the voltage behind each. A source set during the\n"
+             << "* run gets no breakpoints, so a current kick's charge would follow the time grid (0.88 to 1.18\n"
+             << "* of its value in a test), where a capacitor's charge is exact. A like capacitor loads tn.\n"
+             << "vkick_tp kick_tp 0 pwl(0 0 1 0)\nckick_tp kick_tp tp " << number(kick_coupling) << "\nckick_tn tn 0 " << number(kick_coupling) << "\n"
+             << "vkick_ct kick_ct 0 pwl(0 0 1 0)\nckick_ct kick_ct ct " << number(kick_coupling) << "\n.end\n";
         return deck.str();
     }
     deck << "\n* coil alone, its ends held at the supply\n"
@@ -186,14 +191,16 @@ struct KickResult {
 };
 
 std::string pwl(const std::vector<Kick>& kicks, bool tail) {
-    std::ostringstream text;
-    text << "[ 0 0";
+    std::vector<double> times;
+    std::vector<double> charges;
     for (const auto& kick : kicks) {
         if (kick.tail != tail) continue;
-        const double amplitude = kick.charge / (kick_edge + kick_flat);
-        text << " " << number(kick.time) << " 0 " << number(kick.time + kick_edge) << " " << number(amplitude) << " "
-             << number(kick.time + kick_edge + kick_flat) << " " << number(amplitude) << " " << number(kick.time + 2 * kick_edge + kick_flat) << " 0";
+        times.push_back(kick.time);
+        charges.push_back(kick.charge);
     }
+    std::ostringstream text;
+    text << "[ 0 0";
+    for (const auto& [time, level] : kick_staircase(times, charges, kick_coupling, 2 * kick_edge + kick_flat)) text << " " << number(time) << " " << number(level);
     text << " ]";
     return text.str();
 }
@@ -276,8 +283,8 @@ KickResult run_kicks(const Settings& settings, int band, CharacteriseReport& rep
         local_period = (kick.time - recent.back()) / (cycles + kick.phase / two_pi);
         if (kick.time < wave.time.back() + kick_edge) throw std::runtime_error("DCO kick run: kick " + std::to_string(index) + " placed in the past");
         placed.push_back(kick);
-        session.command("alter @ikick_tp[pwl] = " + pwl(placed, false));
-        session.command("alter @ikick_ct[pwl] = " + pwl(placed, true));
+        session.command("alter @vkick_tp[pwl] = " + pwl(placed, false));
+        session.command("alter @vkick_ct[pwl] = " + pwl(placed, true));
     }
     kicks = placed;
     const double end = kicks.back().time + (kick_skip + kick_used + 2) * local_period;
@@ -564,9 +571,9 @@ DcoNoise measure_dco_noise(const Settings& settings, Tables& tables, int band, C
         const FmNoise sum{group.tank.white + group.tuning.white, group.tank.flicker + group.tuning.flicker};
         if (sum.white + sum.flicker > 0.0) figure("dco_pn_1mhz_" + group.name + "_dbc", phase_noise_dbc(sum, 1e6));
     }
-    // A miss is listed, not fatal: at ss a hand run of one kick at 25 and 50 fC gave equal
-    // sensitivities (note "DCO kicks: linearity at ss with the tail filter"), so the in-run pair
-    // reads the schedule's drift, and the rows that the tables feed stay measured.
+    // A miss is reported, not fatal, so that the rows that the tables feed stay measured; the
+    // figure dco_isf_linearity_pct carries it (note "DCO kicks: linearity fails at ss with the
+    // tail filter").
     if (kicks.linearity > linearity_limit) {
         note("DCO kicks: double charge moves the sensitivity by " + number(100.0 * kicks.linearity) +
              " % of its peak, over the " + number(100.0 * linearity_limit) + " % limit; the sensitivity is used as measured");

@@ -84,6 +84,22 @@ double kick_time(const std::vector<double>& crossings, double phase, int cycles,
     return crossings[last] + period * (cycles + phase / two_pi);
 }
 
+std::vector<std::pair<double, double>> kick_staircase(const std::vector<double>& times, const std::vector<double>& charges, double coupling,
+                                                      double ramp) {
+    if (times.size() != charges.size()) throw std::runtime_error("kick_staircase: one charge a time");
+    if (!(coupling > 0.0) || !(ramp > 0.0)) throw std::runtime_error("kick_staircase: coupling and ramp must be positive");
+    std::vector<std::pair<double, double>> points;
+    double level = 0.0;
+    for (std::size_t index = 0; index < times.size(); ++index) {
+        if (!std::isfinite(times[index]) || !std::isfinite(charges[index])) throw std::runtime_error("kick_staircase: a value is not a number");
+        if (index > 0 && !(times[index] >= times[index - 1] + ramp)) throw std::runtime_error("kick_staircase: kicks must rise and not overlap");
+        points.emplace_back(times[index], level);
+        level += charges[index] / coupling;
+        points.emplace_back(times[index] + ramp, level);
+    }
+    return points;
+}
+
 // ---------------------------------------------------------------------------------------------
 // Periodic functions
 // ---------------------------------------------------------------------------------------------

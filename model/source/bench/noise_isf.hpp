@@ -4,6 +4,7 @@
 #pragma once
 
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace tubil {
@@ -26,6 +27,12 @@ std::vector<KickShift> kick_shifts(const std::vector<double>& crossings, const s
 // crossings, `used` under 2, crossings that do not rise, cycles under 1 or a phase outside the
 // cycle.
 double kick_time(const std::vector<double>& crossings, double phase, int cycles, int used);
+
+// Points (s, V) of the voltage staircase behind a coupling capacitor (F) that puts each charge
+// (C) in at its time (s), each step a ramp of the given length (s). Throws on unequal lengths,
+// times that do not rise or overlap, or a coupling or ramp that is not positive.
+std::vector<std::pair<double, double>> kick_staircase(const std::vector<double>& times, const std::vector<double>& charges, double coupling,
+                                                      double ramp);
 
 // Value at phase (rad) of a periodic function sampled at the given phases, linear between them.
 // Throws on fewer than two samples, unequal lengths or a repeated phase.

@@ -94,6 +94,26 @@ TEST_CASE("kick time: garbled or short input fails") {
     check::throws([&] { kick_time(swapped, 1.0, 1, 3); }, "crossings out of order");
 }
 
+TEST_CASE("kick staircase: each charge a step of charge over coupling, levels adding up") {
+    const auto points = kick_staircase({1e-9, 2e-9, 3e-9}, {25e-15, 50e-15, -10e-15}, 2e-15, 7e-12);
+    check::that(points.size() == 6, "two points a kick");
+    check::near(points[0].first, 1e-9, 1e-21, "first ramp starts at its kick");
+    check::near(points[1].first, 1e-9 + 7e-12, 1e-21, "and lasts the ramp");
+    check::near(points[0].second, 0.0, 1e-12, "from zero");
+    check::near(points[1].second, 12.5, 1e-9, "25 fC over 2 fF");
+    check::near(points[2].second, 12.5, 1e-9, "held to the next kick");
+    check::near(points[3].second, 37.5, 1e-9, "50 fC adds 25 V");
+    check::near(points[5].second, 32.5, 1e-9, "a negative charge steps down");
+}
+
+TEST_CASE("kick staircase: overlapping, unordered or uneven kicks fail") {
+    check::throws([] { kick_staircase({1e-9, 1.005e-9}, {25e-15, 25e-15}, 2e-15, 7e-12); }, "second kick inside the first ramp");
+    check::throws([] { kick_staircase({2e-9, 1e-9}, {25e-15, 25e-15}, 2e-15, 7e-12); }, "kicks out of order");
+    check::throws([] { kick_staircase({1e-9}, {25e-15, 25e-15}, 2e-15, 7e-12); }, "one charge too many");
+    check::throws([] { kick_staircase({1e-9}, {25e-15}, 0.0, 7e-12); }, "no coupling");
+    check::throws([] { kick_staircase({1e-9}, {NAN}, 2e-15, 7e-12); }, "charge not a number");
+}
+
 // ---------------------------------------------------------------------------------------------
 // Periodic functions
 // ---------------------------------------------------------------------------------------------

@@ -44,4 +44,61 @@ and no crossing that the fits read lies near: 5.76 % at ss (commit of this note'
 stops the bench: it is reported on the run's log and listed in signoff/pending with its figure,
 since the hand runs above show the DCO linear and every model row depends on the tables. Placing
 each kick from the crossings measured just before it (a stop a few cycles earlier) would remove
-the schedule's drift; it is not built.
+the schedule's drift; it was built next (section 4).
+
+## 4. Kicks placed from the measured crossings
+
+The runs so far are counted as attempts 1 to 3 in the table below: the schedule at spacings of 16
+and 24 cycles, and the pair moved to 168.75 degrees (section 2 and 3). Attempt 4 stops the run
+half a cycle past the crossing before each kick's cycle, takes the period of the last three
+crossings and places the kick at its phase after the next crossing, so that no earlier kick's
+shift moves it. The placed phases then matched their targets to 0.1 degree at ff. The pair read
+0.24 % at ss but 14.7 % at ff, and the sensitivity at ff was jagged: −0.52, −0.85 and −0.62 at
+101, 124 and 146 degrees.
+
+## 5. Charge through a coupling capacitor
+
+A PWL source changed during a transient gets no breakpoints: ngspice sets a PWL breakpoint only
+when a time point lands on the point before it. The kicks' 2 ps edges and 3 ps top were therefore
+sampled on the run's 3.125 ps grid wherever it fell. A known-answer deck (tests/cases/kick-charge.sp)
+puts four 25 fC current kicks at four places on that grid after a mid-run change and measures
+0.86 to 1.04 of the charge. The same deck steps the voltage behind a 2 fF capacitor instead, and
+each charge lands within 4e-7, because a capacitor's charge depends on its end voltages only.
+
+Attempt 5 keeps the placement of section 4 and kicks through 2 fF capacitors on tp and ct, with a
+like capacitor from tn to ground for balance (0.1 % of the tank). Each kick steps the voltage
+behind its capacitor by its charge over 2 fF, in a 7 ps ramp. The sensitivity is smooth at both
+corners and the pair agrees within 1 % of the peak.
+
+## 6. Attempts and results
+
+Each attempt was judged by bench model (`signoff sim`, one corner a run, schematic netlists with
+the extracted ILFD); the figure is the pair's difference in % of the sensitivity's peak, against
+5 %. The table lists every attempt.
+
+| Attempt | Change | ss | ff |
+|---|---|---:|---:|
+| 1 | schedule from the start, spacing 16 cycles, pair at 11.25 degrees | 19.9 | 3.8 |
+| 2 | spacing 24 cycles | 18.1 | |
+| 3 | pair at 168.75 degrees (clean-clone CI run) | 5.76 | 5.94 |
+| 4 | each kick placed from the crossings just before it | 0.24 | 14.7 |
+| 5 | placement, and kicks through coupling capacitors | 0.84 | 0.62 |
+
+Attempt 5 changes the tables that the model reads. Against the committed tables its runs give the
+following, with the model rows at the same corner.
+
+| Figure | ss, committed | ss, attempt 5 | ff, committed | ff, attempt 5 |
+|---|---:|---:|---:|---:|
+| dco_white_fm, Hz | 1.144 | 1.264 | 0.595 | 0.700 |
+| dco_flicker_fm, Hz^2 | 232198 | 245099 | 601869 | 645684 |
+| dac_white_fm, Hz | 0.0274 | 0.0270 | 0.0126 | 0.0126 |
+| DCO phase noise at 1 MHz, dBc/Hz | −118.5 | −118.1 | −119.2 | −118.7 |
+| rj_ps | 0.198 | 0.199 | 0.189 | 0.190 |
+| bandwidth, MHz | 5.28 | 5.17 | 6.52 | 7.40 |
+
+The committed column's phase noise, jitter and bandwidth are this release's clean-clone CI run.
+The white FM constants rise by 10.5 % at ss and 17.6 % at ff (0.4 and 0.7 dB), which is the size
+of the charge errors that attempts 1 to 4 carried from kick to kick. Every model row stays met at
+both corners; the bandwidth moves by about 10 % between runs whose noise tables differ by this
+much. The kick run took 33 s of CPU at both corners, against 28 and 32 s with attempt 4. The
+committed table sets are not rewritten here.

@@ -6,10 +6,13 @@ bbpd testbench: offset, decision time and power
 * points; early = 1 is expected for dt above the offset. A trial is two reference edges: the first
 * sets the opposite decision (div leading by preset_lead), the second is the test with dt. The
 * decision time is read 1 ps either side of the flip point, where the latch is slowest.
+* Read each trial's decision at 100 MHz, 0.1 ns before the reference falls, where the logic
+* registers it. Near the flip point a late decision comes first and an early one follows slowly,
+* so an earlier read moves the flip point and shortens the decision time taken 1 ps from it.
 
 .include blocks/bbpd.spice
 
-.param period=4n dt=0 preset_lead=1000
+.param period=10n dt=0 preset_lead=1000
 .param edge=50p
 .param reference_edge=2n
 .param div_edge_first={reference_edge - preset_lead*1p}
@@ -44,17 +47,17 @@ let level = $&supply/2
 set threshold = "$&level"
 
 * end points must give both decisions
-alterparam period=4n
+alterparam period=10n
 alterparam preset_lead=1000
 alterparam dt=-200
 reset
-tran 1p 8n 0 2p
+tran 1p 16.9n 0 2p
 let end_value = v(early)[length(time)-1]
 set low_end = "$&end_value"
 alterparam preset_lead=-1000
 alterparam dt=200
 reset
-tran 1p 8n 0 2p
+tran 1p 16.9n 0 2p
 let end_value = v(early)[length(time)-1]
 let wrong = ($low_end gt $threshold) | (end_value lt $threshold)
 if wrong
@@ -75,7 +78,7 @@ foreach preset 1000 -1000
     set middle_dt = "$&middle"
     alterparam dt=$middle_dt
     reset
-    tran 1p 8n 0 2p
+    tran 1p 16.9n 0 2p
     let decision = v(early)[length(time)-1]
     echo "bisection: dt $middle_dt ps, early $&decision V"
     if decision gt $threshold
@@ -108,16 +111,16 @@ set low_level = "$&level"
 alterparam preset_lead=-1000
 alterparam dt=$dt_rise
 reset
-tran 1p 8n 0 2p
+tran 1p 16.9n 0 2p
 meas tran bbpd_rise_at when v(early)=$high_level rise=last
 set rise_at = "$&bbpd_rise_at"
 
 alterparam preset_lead=1000
 alterparam dt=$dt_fall
 reset
-tran 1p 8n 0 2p
+tran 1p 16.9n 0 2p
 meas tran bbpd_fall_at when v(early)=$low_level fall=last
-let decision_value = (max($rise_at, bbpd_fall_at) - 6n)*1e9
+let decision_value = (max($rise_at, bbpd_fall_at) - 12n)*1e9
 set decision = "$&decision_value"
 
 * power over one 100 MHz cycle with a decision change

@@ -22,7 +22,7 @@ The processes are listed below, in the order they run.
 | detector | bbpd; reference and divided clock through 200 Ohm drivers, 50 ps edges; 10 fF on early | 20 trials of 10 ns, two noise analyses | offset, latency, metastability window, noise |
 | ILFD | ILFD, coil_ilfd, div2_cml, slip_xor b input; cml2cmos and div8_tspc held unpowered; drive off | 16 windows | free-running frequency and swing of every trim code |
 | DCO | dco_assembly with the ILFD (its trim following the DCO), slip_div2 and outbuf as loads, as in the loop | 40 codes in about 46 windows, one AC point | frequency table, swing, tail current, tank Q, slip_div2 enable shift, DAC delay |
-| DCO kicks | dco_assembly's blocks with slip_div2, outbuf and the ILFD's injection input as capacitors | 33 charge kicks in one transient | impulse sensitivity at tp and ct, bias points of the cycle |
+| DCO kicks | dco_assembly's blocks with slip_div2, outbuf and the ILFD's injection input as capacitors | 26 charge kicks in one transient, each placed from the crossings before it, through 2 fF capacitors | impulse sensitivity at tp and ct, bias points of the cycle |
 | DCO noise points | the same blocks without the coil, tp, tn and ct held at each bias point; the coil alone, held | 16 bias points of four noise analyses, two operating points, one AC point | DCO and DAC white and flicker FM |
 | prescaler | the ILFD deck with cml2cmos and div8_tspc powered, driven at 3.2 GHz at the DCO's swing | one window | divider delay |
 | ILFD sweeps | a copy of the ILFD with its drains held by sources; coil_ilfd alone | two DC sweeps, two AC points | pair and tail sweeps, injection coupling, coil inductance, then the harmonic-balance locking range of every code |
@@ -244,11 +244,10 @@ against 11 s.
 
 ## 8. Differences left open
 
-- Detector latency: 1.17 and 2.52 ns here against 0.83 and 1.30 ns from the bbpd bench, although
-  both read early at 90 % or 10 % of the supply 1 ps from the flip point, from a trial that starts
-  at the opposite decision. This bench's trials are 10 ns long with a B-source divided clock; the
-  bbpd bench's are 4 ns long with PWL sources and one transient each. The offsets agree within
-  1.1 and 2.2 ps. The cause was not traced.
+- Detector latency: 1.17 and 2.52 ns here against 0.83 and 1.30 ns from the bbpd bench. The bbpd
+  bench read its flip point 2 ns after the edge, where this bench reads it 4.9 ns after, as the
+  logic does; the bbpd bench now reads it there and agrees within 0.03 ns (design note
+  "Detector: decision latency, bbpd bench against the model's characterisation").
 - Comparator hysteresis at ss: 9.94 mV here against 11.7 mV from the checker bench's slow ramp.
   Here each probe follows a single clearing or setting cycle; if the comparator's steered pair
   needs more than one cycle to settle at ss, the bisection reads a narrower band. Not traced.

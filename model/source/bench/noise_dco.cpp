@@ -135,8 +135,9 @@ std::string dco_deck(const Settings& settings, const std::string& title, bool he
         deck << "\n* a 0.8 pC differential kick starts the tank near its swing; the charge kicks are set after the start\n"
              << "ikick tn tp pulse(0 20m 0 10p 10p 40p)\n"
              << "\n* Kick through coupling capacitors, stepping the voltage behind each. A source set during the\n"
-             << "* run gets no breakpoints, so a current kick's charge would follow the time grid (0.88 to 1.18\n"
-             << "* of its value in a test), where a capacitor's charge is exact. A like capacitor loads tn.\n"
+             << "* run gets no breakpoints, so a current kick's charge would follow the time grid (0.86 to 1.04\n"
+             << "* of 25 fC in tests/cases/kick-charge.sp), where a capacitor's charge is exact. A like\n"
+             << "* capacitor loads tn.\n"
              << "vkick_tp kick_tp 0 pwl(0 0 1 0)\nckick_tp kick_tp tp " << number(kick_coupling) << "\nckick_tn tn 0 " << number(kick_coupling) << "\n"
              << "vkick_ct kick_ct 0 pwl(0 0 1 0)\nckick_ct kick_ct ct " << number(kick_coupling) << "\n.end\n";
         return deck.str();

@@ -16,9 +16,9 @@ and what a run showed.
 | Item | bbpd bench | Characterisation | Finding |
 |---|---|---|---|
 | Latency | reference 50 % point to early at 90 % (rise) or 10 % (fall), 1 ps either side of the flip point, the slower; each from the opposite decision | the same | no difference |
-| Input edges and source impedance | PWL, 50 ps edges, 200 Ohm | B source, 50 ps edges, 200 Ohm | the B source's corners are no breakpoints; at a 5 ps step they move the edge by under 0.1 ps |
+| Input edges and source impedance | PWL, 50 ps edges, 200 Ohm | B source, 50 ps edges, 200 Ohm | the B source's corners are no breakpoints; at a 5 ps step that is estimated to move the edge by under 0.1 ps, and section 3's runs agree within 0.03 ns |
 | Load | 10 fF on early | 10 fF on early | no difference |
-| Time step | 2 ps at most | 5 ps at most | the characterisation gave 1.166 ns at 5 ps and 1.163 ns at 2 ps (tt) |
+| Time step | 2 ps at most | 5 ps at most | the characterisation gave 1.166 ns at 5 ps and 1.163 ns at 2 ps (tt), as recorded beside its step in the source |
 | Flip point | two bisections, each from a fixed opposite decision, early read at the end of an 8 ns run: 2 ns after the test edge, with a 4 ns reference period | one bisection, early read 4.9 ns after the edge, 0.1 ns before the 100 MHz reference falls | the cause, below |
 
 The characterisation's trials at ss show why the reading time matters. Each trial is timed from
@@ -30,13 +30,13 @@ found (bench model at ss, schematic).
 | Decision | late | late | early | early | early | early | early | early |
 | Output settled, ns | 0.68 | 0.79 | 4.85 | 3.18 | 2.52 | 1.55 | 0.68 | 0.62 |
 
-A late decision settles in 0.8 ns however close it lies. At +0.02 ps the output first fell, at
-0.81 ns, and rose again at 4.85 ns; at −0.02 ps it fell at 0.81 ns and had risen back to 0.77 V
-when it was read. An early one near the flip point first
-falls with the late side and recovers slowly: at the reference edge the divided clock is still
-low, so the reset side of the StrongARM discharges first, and when the divided edge arrives the
-reset side's input device turns off, which leaves that side of the latch without a pull-down.
-Only the set side then pulls, and the latch resolves in nanoseconds instead of regenerating.
+A late decision settles in 0.8 ns however close it lies. At +0.02 ps the output first fell, at 0.81
+ns, and rose again at 4.85 ns; at −0.02 ps it fell at 0.81 ns and had risen back to 0.77 V when it
+was read. An early decision near the flip point first falls with the late side and recovers slowly:
+at the reference edge the divided clock is still low, so the reset side of the StrongARM discharges
+first, and when the divided edge arrives the reset side's input device turns off, which leaves that
+side of the latch without a pull-down. Only the set side then pulls, and the latch resolves in
+nanoseconds instead of regenerating.
 
 The flip point is therefore the lead at which the early decision just completes before it is
 read. The bbpd bench read it 2 ns after the edge and the characterisation 4.9 ns after, so the
@@ -98,5 +98,25 @@ the present cell's are listed below (bbpd bench of section 3, schematic).
 | Supply power, with the 1 um switch, uW | 41.6 | 46.2 | 45.0 |
 
 The switch meets the 2 ns budget at every corner and moves the offset by 4.0 to 8.2 ps. The
-offset, latency and metastability window feed the model's tables and so the model and loop rows;
-the switch is not in the committed cell until those benches have run on it.
+offset, latency and metastability window feed the model's tables and so the model and loop rows.
+Bench model was run at each corner with the switch in the cell (one run a corner, schematic, the
+ILFD extracted); its detector figures and rows are listed below.
+
+| Figure | tt | ss | ff |
+|---|---:|---:|---:|
+| detector_latency_ns | 0.551 | 0.794 | 0.403 |
+| detector_offset_ps | 49.93 | 87.54 | 30.74 |
+| detector_tau_ps, present cell 309 and 800 at tt and ss | 14.8 | 23.4 | 9.1 |
+| cold_start, us (at most 100) | 88.4 | 83.0 | 87.4 |
+| relock, us (at most 3) | 1.74 | 1.65 | 1.94 |
+| jitter, ps (at most 2.5) | 0.195 | 0.196 | 0.189 |
+| deterministic_jitter, ps (at most 4) | 1.12 | 1.09 | 1.05 |
+| bandwidth, MHz (at most 10) | 7.14 | 5.56 | 6.84 |
+| monitor, % (at most 0.05) | 0.0003 | 0.0008 | 0.0019 |
+
+Every model row stays met. Bench loop was run at ss with the switch (schematic, the ILFD
+extracted): the frequency error was 0.023 ppm (lock and lock_typical, at most 10), the return
+after the 20 ps step took 16.63 cycles on transistors and 16.63 in the model (model_agreement
+0.009 %, at most 20), and the analog supply took 20.9 mW; the power row has no figure, as before,
+since the logic's power is not measured yet. Bench loop has not run at tt and ff with the switch,
+so the switch is not in the committed cell.

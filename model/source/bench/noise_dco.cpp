@@ -37,13 +37,15 @@ constexpr double kick_start = 8e-9;       // period steady to 1e-5 after 3 ns at
 constexpr int kick_spacing = 8;           // cycles from kick to kick
 constexpr int kick_skip = 5;              // crossings after a kick left to settle: the period still moved after four at ss
 constexpr int kick_used = 2;              // crossings fitted on each side
+constexpr int kick_placement_used = 3;    // crossings that give the period a kick is placed on
 constexpr int tank_phases = 16;
 constexpr int tail_phases = 8;
 constexpr double tank_charge = 25e-15;    // about 2 % of the tank's charge swing
 constexpr double tail_charge = 50e-15;    // common mode moves the phase less
 constexpr double linearity_charge = 50e-15;
 constexpr double kick_edge = 2e-12;
-constexpr double kick_flat = 3e-12;       // charge = amplitude x 5 ps
+constexpr double kick_flat = 3e-12;       // the step's ramp lasts 2 edges and the flat, 7 ps
+constexpr double kick_coupling = 2e-15;   // 0.1 % of the tank, 12.5 V a 25 fC step
 constexpr double kick_guard = 2 * kick_edge + kick_flat + 5e-12;  // the kick, and a margin for its crossing
 constexpr double linearity_limit = 0.05;  // of the largest sensitivity
 
@@ -132,7 +134,12 @@ std::string dco_deck(const Settings& settings, const std::string& title, bool he
     if (!held) {
         deck << "\n* a 0.8 pC differential kick starts the tank near its swing; the charge kicks are set after the start\n"
              << "ikick tn tp pulse(0 20m 0 10p 10p 40p)\n"
-             << "ikick_tp 0 tp pwl(0 0 1 0)\nikick_ct 0 ct pwl(0 0 1 0)\n.end\n";
+             << "\n* Kick through coupling capacitors, stepping the voltage behind each. A source set during the\n"
+             << "* run gets no breakpoints, so a current kick's charge would follow the time grid (0.86 to 1.04\n"
+             << "* of 25 fC in tests/cases/kick-charge.sp), where a capacitor's charge is exact. A like\n"
+             << "* capacitor loads tn.\n"
+             << "vkick_tp kick_tp 0 pwl(0 0 1 0)\nckick_tp kick_tp tp " << number(kick_coupling) << "\nckick_tn tn 0 " << number(kick_coupling) << "\n"
+             << "vkick_ct kick_ct 0 pwl(0 0 1 0)\nckick_ct kick_ct ct " << number(kick_coupling) << "\n.end\n";
         return deck.str();
     }
     deck << "\n* coil alone, its ends held at the supply\n"
@@ -185,14 +192,16 @@ struct KickResult {
 };
 
 std::string pwl(const std::vector<Kick>& kicks, bool tail) {
-    std::ostringstream text;
-    text << "[ 0 0";
+    std::vector<double> times;
+    std::vector<double> charges;
     for (const auto& kick : kicks) {
         if (kick.tail != tail) continue;
-        const double amplitude = kick.charge / (kick_edge + kick_flat);
-        text << " " << number(kick.time) << " 0 " << number(kick.time + kick_edge) << " " << number(amplitude) << " "
-             << number(kick.time + kick_edge + kick_flat) << " " << number(amplitude) << " " << number(kick.time + 2 * kick_edge + kick_flat) << " 0";
+        times.push_back(kick.time);
+        charges.push_back(kick.charge);
     }
+    std::ostringstream text;
+    text << "[ 0 0";
+    for (const auto& [time, level] : kick_staircase(times, charges, kick_coupling, 2 * kick_edge + kick_flat)) text << " " << number(time) << " " << number(level);
     text << " ]";
     return text.str();
 }
@@ -246,19 +255,42 @@ KickResult run_kicks(const Settings& settings, int band, CharacteriseReport& rep
     kicks.push_back({false, linearity_phase, tank_charge, 0.0});
     kicks.push_back({false, linearity_phase, linearity_charge, 0.0});
     for (int index = 0; index < tail_phases; ++index) kicks.push_back({true, two_pi * (index + 0.5) / tail_phases, tail_charge, 0.0});
+
+    // Place each kick from the crossings just before it. A schedule fixed at the start drifts
+    // off its phases by the earlier kicks' shifts and the settling period, so the run stops half
+    // a cycle past the crossing before each kick's cycle and sets that kick from the last
+    // crossings.
+    auto run_to = [&](double time) {
+        session.command("delete all");
+        session.command("stop when time > " + number(time));
+        session.command("resume");
+        session.command("wrdata " + wave_path + " " + vectors);
+        wave = read_waveform(wave_path);
+        if (wave.time.back() < time) throw std::runtime_error("DCO kick run stopped at " + number(wave.time.back()) + " s, before " + number(time));
+    };
+    std::vector<Kick> placed;
+    auto recent = start_edges;
+    double local_period = period;
     for (std::size_t index = 0; index < kicks.size(); ++index) {
-        kicks[index].time = reference + period * (2 + kick_spacing * static_cast<double>(index) + kicks[index].phase / two_pi);
+        int cycles = 2;
+        if (index > 0) {
+            const double previous_crossing = placed.back().time - local_period * placed.back().phase / two_pi;
+            run_to(previous_crossing + (kick_spacing - 0.5) * local_period);
+            recent = rising_crossings(wave.time, wave.columns.at(0), 0.0, 0.2 * result.swing);
+            cycles = 1;
+        }
+        Kick kick = kicks[index];
+        kick.time = kick_time(recent, kick.phase, cycles, kick_placement_used);
+        local_period = (kick.time - recent.back()) / (cycles + kick.phase / two_pi);
+        if (kick.time < wave.time.back() + kick_edge) throw std::runtime_error("DCO kick run: kick " + std::to_string(index) + " placed in the past");
+        placed.push_back(kick);
+        session.command("alter @vkick_tp[pwl] = " + pwl(placed, false));
+        session.command("alter @vkick_ct[pwl] = " + pwl(placed, true));
     }
-    const double end = kicks.back().time + (kick_skip + kick_used + 2) * period;
+    kicks = placed;
+    const double end = kicks.back().time + (kick_skip + kick_used + 2) * local_period;
     if (end > planned) throw std::runtime_error("DCO kick run: the kicks pass the planned run");
-    session.command("alter @ikick_tp[pwl] = " + pwl(kicks, false));
-    session.command("alter @ikick_ct[pwl] = " + pwl(kicks, true));
-    session.command("delete all");
-    session.command("stop when time > " + number(end));
-    session.command("resume");
-    session.command("wrdata " + wave_path + " " + vectors);
-    wave = read_waveform(wave_path);
-    if (wave.time.back() < end) throw std::runtime_error("DCO kick run stopped at " + number(wave.time.back()) + " s, before " + number(end));
+    run_to(end);
 
     std::vector<double> times;
     for (const auto& kick : kicks) times.push_back(kick.time);
@@ -540,9 +572,9 @@ DcoNoise measure_dco_noise(const Settings& settings, Tables& tables, int band, C
         const FmNoise sum{group.tank.white + group.tuning.white, group.tank.flicker + group.tuning.flicker};
         if (sum.white + sum.flicker > 0.0) figure("dco_pn_1mhz_" + group.name + "_dbc", phase_noise_dbc(sum, 1e6));
     }
-    // A miss is listed, not fatal: at ss a hand run of one kick at 25 and 50 fC gave equal
-    // sensitivities (note "DCO kicks: linearity at ss with the tail filter"), so the in-run pair
-    // reads the schedule's drift, and the rows that the tables feed stay measured.
+    // A miss is reported, not fatal, so that the rows that the tables feed stay measured; the
+    // figure dco_isf_linearity_pct carries it (note "DCO kicks: linearity fails at ss with the
+    // tail filter").
     if (kicks.linearity > linearity_limit) {
         note("DCO kicks: double charge moves the sensitivity by " + number(100.0 * kicks.linearity) +
              " % of its peak, over the " + number(100.0 * linearity_limit) + " % limit; the sensitivity is used as measured");

@@ -4,6 +4,7 @@
 #pragma once
 
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace tubil {
@@ -20,6 +21,18 @@ struct KickShift {
 // A crossing within guard (s) of a kick's start belongs to neither side. Throws where a kick has
 // too few undisturbed crossings on either side, or the crossings or kicks do not rise.
 std::vector<KickShift> kick_shifts(const std::vector<double>& crossings, const std::vector<double>& kicks, int skip, int used, double guard);
+
+// Start time of a kick at phase (rad, in [0, 2 pi)) after the crossing `cycles` periods past the
+// last one, with the local period of the last `used` crossings. Throws on fewer than `used`
+// crossings, `used` under 2, crossings that do not rise, cycles under 1 or a phase outside the
+// cycle.
+double kick_time(const std::vector<double>& crossings, double phase, int cycles, int used);
+
+// Points (s, V) of the voltage staircase behind a coupling capacitor (F) that puts each charge
+// (C) in at its time (s), each step a ramp of the given length (s). Throws on unequal lengths,
+// times that do not rise or overlap, or a coupling or ramp that is not positive.
+std::vector<std::pair<double, double>> kick_staircase(const std::vector<double>& times, const std::vector<double>& charges, double coupling,
+                                                      double ramp);
 
 // Value at phase (rad) of a periodic function sampled at the given phases, linear between them.
 // Throws on fewer than two samples, unequal lengths or a repeated phase.

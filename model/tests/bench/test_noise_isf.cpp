@@ -71,6 +71,49 @@ TEST_CASE("kick shifts: garbled or crowded crossings fail") {
     check::throws([&] { kick_shifts(kicked_crossings(kicks, {0.5e-12}, 20), kicks, 2, 1, 10e-12); }, "one crossing a side");
 }
 
+TEST_CASE("kick time: the phase after a later crossing, on the local period") {
+    // the earlier crossings run at a 1 % longer period, which must not count
+    std::vector<double> crossings;
+    for (int index = 0; index < 6; ++index) crossings.push_back(index * 1.01 * period);
+    for (int index = 1; index <= 3; ++index) crossings.push_back(crossings[5] + index * period);
+    const double last = crossings.back();
+    check::near(kick_time(crossings, 0.5 * M_PI, 1, 3), last + 1.25 * period, 1e-18, "quarter cycle after the next crossing");
+    check::near(kick_time(crossings, 1.5 * M_PI, 2, 4), last + 2.75 * period, 1e-18, "three quarters, two cycles on");
+    check::that(std::fabs(kick_time(crossings, 0.0, 1, 5) - (last + period)) > 1e-14, "a longer fit reaches the earlier period");
+}
+
+TEST_CASE("kick time: garbled or short input fails") {
+    const std::vector<double> crossings = kicked_crossings({}, {}, 6);
+    check::throws([&] { kick_time({crossings[0]}, 1.0, 1, 2); }, "one crossing");
+    check::throws([&] { kick_time(crossings, 1.0, 1, 1); }, "one crossing used");
+    check::throws([&] { kick_time(crossings, 1.0, 0, 3); }, "no whole cycle to the kick");
+    check::throws([&] { kick_time(crossings, 2.0 * M_PI, 1, 3); }, "phase of a whole cycle");
+    check::throws([&] { kick_time(crossings, -0.1, 1, 3); }, "negative phase");
+    auto swapped = crossings;
+    std::swap(swapped[4], swapped[5]);
+    check::throws([&] { kick_time(swapped, 1.0, 1, 3); }, "crossings out of order");
+}
+
+TEST_CASE("kick staircase: each charge a step of charge over coupling, levels adding up") {
+    const auto points = kick_staircase({1e-9, 2e-9, 3e-9}, {25e-15, 50e-15, -10e-15}, 2e-15, 7e-12);
+    check::that(points.size() == 6, "two points a kick");
+    check::near(points[0].first, 1e-9, 1e-21, "first ramp starts at its kick");
+    check::near(points[1].first, 1e-9 + 7e-12, 1e-21, "and lasts the ramp");
+    check::near(points[0].second, 0.0, 1e-12, "from zero");
+    check::near(points[1].second, 12.5, 1e-9, "25 fC over 2 fF");
+    check::near(points[2].second, 12.5, 1e-9, "held to the next kick");
+    check::near(points[3].second, 37.5, 1e-9, "50 fC adds 25 V");
+    check::near(points[5].second, 32.5, 1e-9, "a negative charge steps down");
+}
+
+TEST_CASE("kick staircase: overlapping, unordered or uneven kicks fail") {
+    check::throws([] { kick_staircase({1e-9, 1.005e-9}, {25e-15, 25e-15}, 2e-15, 7e-12); }, "second kick inside the first ramp");
+    check::throws([] { kick_staircase({2e-9, 1e-9}, {25e-15, 25e-15}, 2e-15, 7e-12); }, "kicks out of order");
+    check::throws([] { kick_staircase({1e-9}, {25e-15, 25e-15}, 2e-15, 7e-12); }, "one charge too many");
+    check::throws([] { kick_staircase({1e-9}, {25e-15}, 0.0, 7e-12); }, "no coupling");
+    check::throws([] { kick_staircase({1e-9}, {NAN}, 2e-15, 7e-12); }, "charge not a number");
+}
+
 // ---------------------------------------------------------------------------------------------
 // Periodic functions
 // ---------------------------------------------------------------------------------------------

@@ -41,9 +41,9 @@ listed below with their main devices.
 | div8_tspc | TSPC divide-by-8 with a Gray-coded state (000 001 011 010 110 111 101 100) |
 | bbpd | StrongARM latch and SR latch, clocked by the reference |
 | slip_div2 | static CML divide-by-2 of the DCO with a CML buffer, with an enable |
-| slip_xor | Gilbert-cell XOR of slip_div2's output and the ILFD's output, 0.6 mA |
+| slip_xor | Gilbert-cell XOR of slip_div2's output and the ILFD's output, 0.6 mA, with an enable |
 | slip_filter | RC low-pass filter, corner 40 to 80 MHz |
-| slip_comp | StrongARM comparator clocked by the reference, with 10 to 15 mV of hysteresis from its last decision |
+| slip_comp | StrongARM comparator clocked by the reference, with 10 to 15 mV of hysteresis from its last decision, with an enable |
 | outbuf | CML buffer, 25 units (2.5 mA), into 100 fF a side |
 
 The logic (tubil_ctrl, synthesisable SystemVerilog) holds the start-up sequencer, the PI filter
@@ -89,13 +89,14 @@ The logic drives and reads the analog blocks through the signals below.
 | div_rst_n | logic | div8_tspc | divider reset, active low |
 | en_bias, en_dco | logic | bias, dco_core | enables, high from reset on |
 | en_slip_div2 | logic | slip_div2 | slip_div2 enable (section 4) |
-| en_checker | logic | transition counter | checker enable (section 4) |
+| en_checker | logic | slip_xor, slip_comp, transition counter | checker enable (section 4.4) |
 | early | bbpd | logic | 1 when the divided clock is early |
 | div, state[2:0] | div8_tspc | logic | divided clock and its Gray state |
 | slip | slip_comp | logic | comparator decision, held between reference edges |
 
-In this release en_checker gates only the logic's transition counter. slip_xor and slip_comp have
-no enable input, so the checker draws its current in every monitor mode (section 8).
+With en_checker low, slip_xor's tail and bias divider and slip_comp's clock stop, and slip_comp's
+output rests low. The checker then draws 7.6 nA at tt against 0.595 mA when on (checker bench,
+schematic, design note "Slip checker: enable of slip_xor and slip_comp").
 
 ### 2.3 Block ports
 
@@ -114,9 +115,9 @@ Each block's ports follow vdd and vss in the order below.
 | div8_tspc | clk rst_n div divb state2 state1 state0 |
 | bbpd | clk ip in early |
 | slip_div2 | en ip in op on vbn |
-| slip_xor | ap an bp bn op on vbn |
+| slip_xor | en ap an bp bn op on vbn |
 | slip_filter | ip in op on |
-| slip_comp | clk ip in out |
+| slip_comp | en clk ip in out |
 | outbuf | ip in op on vbn |
 
 The ILFD's inj port takes tp and its dummy port takes tn, so the two tank sides carry equal loads.
@@ -133,38 +134,36 @@ read-only registers are ignored. The registers are listed below.
 | 0x00 | CONTROL | read/write | [0] start | 0 | Write 1 to calibrate again from BIAS. Reads 0. |
 | | | | [1] preset start | 0 | Write 1 to load the preset codes and enter ACQUIRE. Wins over start in one write. Reads 0. |
 | | | | [2] slip_div2 enable | 1 | slip_div2 outside calibration, applied on entry to the second ACQUIRE. |
-| | | | [4:3] monitor mode | 0 | 0 slip watch, 1 continuous reading, 2 one-shot count. 3 is not assigned. |
+| | | | [4:3] monitor mode | 0 | 0 slip watch, 1 continuous reading, 2 one-shot count, 3 acts as 0 (section 4.4). Applied on entry to the second ACQUIRE. |
 | | | | [6:5] gear override | 0 | 0 automatic, 1 acquisition gear held, 2 tracking gear held. 3 acts as 0. |
-| | | | [7] one-shot start | 0 | Write 1 to start a one-shot count at the code in MEASURE_CODE. |
+| | | | [7] one-shot start | 0 | Write 1 together with mode 2 to start a one-shot count at the code in MEASURE_CODE. Acts only in the second ACQUIRE and in TRACK, and a start or preset start in the same write wins. Reads 0. |
 | 0x01 | STATUS | read | [2:0] state | 0 | sequencer state (section 4) |
 | | | | [3] lock | 0 | as the lock pin |
 | | | | [4] fail | 0 | 1 in FAIL |
 | | | | [5] slip flag | 0 | as the slip_flag pin |
 | | | | [7:6] tries | 0 | failed tries since the last lock |
 | | | | [8] gear | 0 | 1 in the tracking gear |
-| | | | [9] second | 0 | 1 in the ACQUIRE after CENTRE and in TRACK |
-| | | | [10] one-shot done | 0 | 1 when a one-shot count has ended |
+| | | | [9] second | 0 | 1 in the ACQUIRE after CENTRE, in TRACK and in MEASURE |
+| | | | [10] one-shot done | 0 | 1 when a one-shot count has ended, cleared on entry to MEASURE |
 | 0x02 | PRESET_BAND | read/write | [5:0] | 32 | band code of a preset start |
 | 0x03 | PRESET_FINE | read/write | [6:0] | 64 | fine code of a preset start |
 | 0x04 | PRESET_ILFD | read/write | [3:0] | 8 | ILFD trim code of a preset start |
-| 0x05 | BAND | read | [5:0] | 32 | band code applied, boost included |
-| 0x06 | FINE | read | [6:0] | 64 | fine code applied |
-| 0x07 | ILFD | read | [3:0] | 7 | ILFD trim code applied |
+| 0x05 | BAND | read | [5:0] | 32 | band code applied, boost included, the forced code in MEASURE |
+| 0x06 | FINE | read | [6:0] | 64 | fine code applied, the forced code in MEASURE |
+| 0x07 | ILFD | read | [3:0] | 7 | ILFD trim code applied, the forced band's map entry in MEASURE |
 | 0x08 | SLIP_THRESHOLD | read/write | [7:0] | 16 | transitions that a 128-cycle window may hold and pass |
-| 0x09 | MONITOR_COUNT | read | [15:0] | 0 | eighths of a divided cycle over 4096 reference cycles |
+| 0x09 | MONITOR_COUNT | read | [15:0] | 0 | eighths of a divided cycle over 4096 reference cycles: each window's count, or in mode 2 after calibration the last one-shot count |
 | 0x0A | SLIP_COUNT | read | [7:0] | 0 | checker transitions in the last completed 128-cycle window |
 | 0x0B | CENTRE | read | [3:0] kept | 0 | ILFD code kept by centring |
 | | | | [7:4] low | 0 | lowest passing code of the run |
 | | | | [11:8] high | 0 | highest passing code of the run |
 | | | | [15:12] map | 0 | map's code, where the sweep began |
-| 0x0C | MEASURE_CODE | read/write | [5:0] band | not fixed in this release | band code of a one-shot count |
-| | | | [12:6] fine | not fixed in this release | fine code of a one-shot count |
+| 0x0C | MEASURE_CODE | read/write | [5:0] band | 32 | band code of a one-shot count, copied when the count starts |
+| | | | [12:6] fine | 64 | fine code of a one-shot count, copied when the count starts |
 
 The DCO frequency is read from MONITOR_COUNT as count × f_ref / 1024, so a loop locked at
 32 times the reference reads 32768. MONITOR_COUNT is updated at the end of every 4096-cycle
-window. In this release a monitor mode other than 0 stops the transition counter and slip watch
-from the second ACQUIRE on, and the one-shot count (CONTROL bit 7, MEASURE_CODE, STATUS bit 10
-and state 6) is not built. Both stand on the pending list (section 8).
+window in modes 0, 1 and 3, and holds the last one-shot count in mode 2.
 
 ## 4. Operating sequence
 
@@ -182,6 +181,7 @@ takes place on a falling edge of the reference, and the counts are in reference 
 | ACQUIRE (second) | 2 | As the first ACQUIRE, with STATUS.second set. The slip_div2 enable and the monitor mode apply from its entry. | Lock, to TRACK. A band rail or 2048 cycles without lock is a failed try. |
 | TRACK | 4 | Tracking gear with slip watch. The lock output is high while the loop is locked. | A slip flag, a band rail or 2048 cycles without lock, to BAND. |
 | FAIL | 5 | Entered on the third failed try. Codes are held and STATUS.fail is set. | CONTROL start, CONTROL preset start or reset. |
+| MEASURE | 6 | One-shot count at a forced code (section 4.5), entered from the second ACQUIRE or TRACK by a register write only. | After 4128 cycles, to the second ACQUIRE with the kept codes. |
 
 A failed try adds one to the try count and returns to BAND. The third goes to FAIL, and the try
 count clears at every lock. The ILFD map gives each band the trim code whose free-running
@@ -220,14 +220,36 @@ falling edge, so the loop takes its first decision one rising edge after the wri
 The gear override holds the acquisition or the tracking gear in every state, while lock
 detection and the sequence run as in automatic mode. A write of the slip_div2 enable in the second
 ACQUIRE or in TRACK re-enters the second ACQUIRE with every code kept, because the enable moves
-the DCO. A monitor mode write takes effect at once from the second ACQUIRE on.
+the DCO. A monitor mode write in the second ACQUIRE or in TRACK applies at the next falling edge.
 
-### 4.4 One-shot count
+### 4.4 Monitor modes
 
-A one-shot count at a forced code (monitor mode 2) uses the state MEASURE (code 6), which
-freezes the filter, the gears and the time-outs, takes the ILFD code from the forced band's map
-entry, counts, restores the kept codes and re-enters ACQUIRE. MEASURE is not built in this
-release, and the logic sends any unused state code to BIAS.
+The monitor mode (CONTROL[4:3]) is applied on entry to the second ACQUIRE. From BAND to the end
+of CENTRE the whole checker (slip_div2, slip_xor, slip_comp and the transition counter) is on
+whatever the mode, because centring needs it. The modes then behave as listed below.
+
+| Mode | Name | en_checker | Slip flag | MONITOR_COUNT |
+|---|---|---|---|---|
+| 0 | slip watch (reset) | 1 | in TRACK, a 128-cycle window above SLIP_THRESHOLD sets it and returns to BAND | each 4096-cycle window |
+| 1 | continuous reading | 0 | never raised | each 4096-cycle window |
+| 2 | one-shot count | 0 | never raised | the last one-shot count, held between counts |
+| 3 | as mode 0 | 1 | as mode 0 | each 4096-cycle window |
+
+TRACK's loss-of-lock test, its band rail and its acquisition time-out act in every mode. Note that
+in modes 1 and 2 a slipped ILFD is not flagged: the divided clock then loses about 2 % of its
+cycles while TRACK can stay locked, and only mode 1's reading shows it.
+
+### 4.5 One-shot count
+
+A CONTROL write of mode 2 with bit 7 set, in the second ACQUIRE or in TRACK, enters MEASURE
+(state 6) at the next falling edge. MEASURE sends the band and fine codes of MEASURE_CODE and the
+forced band's entry of the band search's ILFD map to the blocks through a select after the loop's
+registers, clears STATUS bit 10, waits 32 cycles for the bank, the DAC and the ILFD to settle, and
+counts eighths of a divided cycle over 4096 cycles. The loop takes no decision in MEASURE, so its
+integrator, codes, gear, lock counts, try count and time-outs stand as they were. At the end the
+count is written to MONITOR_COUNT, STATUS bit 10 is set, and the second ACQUIRE is entered with
+the loop's own codes back on the outputs, so TRACK follows on lock. The whole count takes 4128
+cycles (41.3 µs at 100 MHz).
 
 ## 5. Electrical characteristics
 

@@ -103,6 +103,21 @@ crossings-ilfd: all
 	signoff sim -j 2 benches/crossings/ilfd-crossings.toml dco ilfd --corner slow_cold,fast_hot --samples 0 > build/crossings-ilfd.log 2>&1; \
 	    status=$$?; cat build/crossings-ilfd.log; exit $$status
 
+# The transistor loop (bench loop), the prescaler, the TSPC divider and the beat checker at the
+# four crossings of benches/crossings/crossings.toml: slow and cold, fast and hot at 1.71 V, and
+# each process with its passives at the far end. Two runs go side by side; bench loop takes about
+# 20 CPU-minutes a crossing. `make crossings CROSSINGS_BENCHES="prescaler div8"` runs fewer.
+# signoff's output, with every figure, is printed and kept in build/crossings.log.
+.PHONY: crossings
+
+CROSSINGS         := slow_cold,fast_hot,slow_passives_low,fast_passives_high
+CROSSINGS_BENCHES := loop prescaler div8 checker
+
+crossings: all
+	@mkdir -p build
+	signoff sim -j 2 benches/crossings/crossings.toml $(CROSSINGS_BENCHES) --corner $(CROSSINGS) > build/crossings.log 2>&1; \
+	    status=$$?; cat build/crossings.log; exit $$status
+
 # Rewrites the committed block tables from bench model, about 7 CPU-minutes a corner; `make -j3
 # tables` runs the corners side by side, each under its own copy of the configuration so that
 # their run folders differ.

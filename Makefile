@@ -107,7 +107,9 @@ crossings-ilfd: all
 # four crossings of benches/crossings/crossings.toml: slow and cold, fast and hot at 1.71 V, and
 # each process with its passives at the far end. Two runs go side by side; bench loop takes about
 # 20 CPU-minutes a crossing. `make crossings CROSSINGS_BENCHES="prescaler div8"` runs fewer.
-# signoff's output, with every figure, is printed and kept in build/crossings.log.
+# signoff's output, with every figure, is printed and kept in build/crossings.log. With bench loop
+# the target fails while the power row is pending, since signoff judges that row at the crossings
+# too and bench loop prints no power_mw; each bench's own status is in its run folder.
 .PHONY: crossings
 
 CROSSINGS         := slow_cold,fast_hot,slow_passives_low,fast_passives_high

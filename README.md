@@ -183,6 +183,7 @@ The make targets are listed below.
 | `make extracted` | extracts the drawn ILFD with Magic (signoff's extraction, from layout/extract.toml) and merges each transistor's fingers into one device (build/layout/ilfd-merged.spice), the netlist that every bench simulates |
 | `make plots` | remakes the PNGs of doc/plots/ from bench runs at tt (bench loop only when no run folder of it holds its step response) |
 | `make crossings-ilfd` | benches dco and ilfd at the two crossings of design review R16, outside CI |
+| `make crossings` | bench loop and the deck benches prescaler, div8 and checker at the four crossings of supply, temperature and passives (benches/crossings/crossings.toml), two runs side by side, outside CI; `CROSSINGS_BENCHES` names fewer benches |
 | `make slip-never-flag` | bench slip with the ILFD locked at both edges of its kept code, one slip window each (review R6), at tt, ss and ff, outside CI |
 | `make test` | builds, runs the unit tests, then `signoff run` whole on each configuration in signoff/, side by side (ilfd.toml on one core, tubil.toml on seven) |
 | `make -C rtl timing` | synthesises the logic for sky130hd and times it at the slow Liberty |

@@ -37,6 +37,7 @@ cell is left as it is. The runs are listed below.
 | F | run A's command at slow_cold and tt on a copy of the tree with the cml2cmos change of section 5.1 | slow_cold, tt |
 | G | run F's step run again at slow_cold from its tables and preset, lock point by hand (section 5.6) | slow_cold |
 | H | the prescaler deck as in run E, its drive set to the DCO's own half swing | slow_cold (with the change), fast_passives_high (without) |
+| I | `signoff sim -j 2 benches/crossings/crossings.toml prescaler` on run F's copy of the tree | all four |
 
 Bench checker was not run at the crossings here. Its runs come with the checker's enable.
 
@@ -131,7 +132,8 @@ stage, whose gates do not, and the latch settles with second_n low and the outpu
 The proposed mend makes the four input inverter devices low-threshold, sky130_fd_pr__nfet_01v8_lvt
 at 0.7/0.15 um and sky130_fd_pr__pfet_01v8_lvt at 1.4/0.35 um (its least length). It is a circuit
 change and is not committed, so that it can be decided first. The prescaler deck with the change
-(run E) gave the figures below, with the other crossings and corners for comparison.
+(run E) gave the figures below, with the other crossings and corners for comparison. Bench
+prescaler on the changed copy of the tree (run I) gave the same figures at the four crossings.
 
 | Figure | slow_cold | fast_hot | slow_passives_low | fast_passives_high | tt | ss | ff |
 |---|---:|---:|---:|---:|---:|---:|---:|

@@ -37,6 +37,11 @@ xpc2 reset_n clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 
 xpc3 x_set clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26                $ clears input pair memory
 xpc4 x_reset clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26              $ clears input pair memory
 
+* latch source switch
+* Join the NMOS latch's sources while the clock is high, so that the latch regenerates from both
+* sides near the flip point. Without it the decision at ss took 2.5 ns against the 2 ns budget.
+xshort x_set clock x_reset vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ 1 um, offset moves under 9 ps
+
 * latch output inverters
 * Load set_n and reset_n with plain inverters: a latch gate's input capacitance follows its stored
 * state and gave a decision hysteresis of 1.5 ps.

@@ -8,15 +8,17 @@
 * Self-biased input inverters
 * ---------------------------------------------------------------------------------------------
 * AC coupling lets each input inverter sit at its own trip point, which sets the duty cycle
-* near 50 % whatever the CML common mode.
+* near 50 % whatever the CML common mode. Keep these inverters low-threshold: slow and cold at
+* 1.71 V the standard devices' thresholds add up to nearly the supply, the trip-point current
+* falls to a few uA, and the second stage's keepers then hold it still.
 xc_in_p       ip       input_p  sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                    $ 53 fF, ten times the inverter gate
 xc_in_n       in       input_n  sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                    $ 53 fF, ten times the inverter gate
 
-xm_input_p_n  first_p  input_p  vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   $ small: its trip-point current is the main draw
-xm_input_p_p  first_p  input_p  vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38   $ twice n for a mid-rail trip
+xm_input_p_n  first_p  input_p  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ lvt: gain at the trip point slow and cold
+xm_input_p_p  first_p  input_p  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ lvt at its least length, mid-rail trip
 xr_feedback_p first_p  input_p  vss sky130_fd_pr__res_high_po_0p35 l=107                                              $ 100 kohm, corner 0.2 GHz with Miller
-xm_input_n_n  first_n  input_n  vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98   $ small: its trip-point current is the main draw
-xm_input_n_p  first_n  input_n  vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38   $ twice n for a mid-rail trip
+xm_input_n_n  first_n  input_n  vss vss sky130_fd_pr__nfet_01v8_lvt w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ lvt: gain at the trip point slow and cold
+xm_input_n_p  first_n  input_n  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ lvt at its least length, mid-rail trip
 xr_feedback_n first_n  input_n  vss sky130_fd_pr__res_high_po_0p35 l=107                                              $ 100 kohm, corner 0.2 GHz with Miller
 
 * ---------------------------------------------------------------------------------------------

@@ -8,7 +8,7 @@ devices' thresholds add up to nearly the supply, so the self-biased input invert
 little overdrive and amplify div2_cml's 0.31 V swing only to 0.5 V at first_p. The second stage's
 keepers, driven rail to rail, then hold the second stage, which is not.
 
-The proposed fix, not committed until it is decided, makes the four input inverter devices
+The fix makes the four input inverter devices
 low-threshold (nfet_01v8_lvt 0.7/0.15 um, pfet_01v8_lvt 1.4/0.35 um). The prescaler deck with it
 swings the clock 1.76 to 1.98 V with a duty error of 3.6 % or less at the four crossings and at
 tt, ss and ff, for 0.10 to 0.19 mA. Bench loop with it locks slow and cold, with a count of 32, a

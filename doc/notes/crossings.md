@@ -130,8 +130,8 @@ ILFD code 10). The second stage's keepers, whose gates swing rail to rail, overp
 stage, whose gates do not, and the latch settles with second_n low and the output high.
 
 The proposed mend makes the four input inverter devices low-threshold, sky130_fd_pr__nfet_01v8_lvt
-at 0.7/0.15 um and sky130_fd_pr__pfet_01v8_lvt at 1.4/0.35 um (its least length). It is a circuit
-change and is not committed, so that it can be decided first. The prescaler deck with the change
+at 0.7/0.15 um and sky130_fd_pr__pfet_01v8_lvt at 1.4/0.35 um (its least length). It is in the
+committed cell since the change after commit 03fbbd9. The prescaler deck with the change
 (run E) gave the figures below, with the other crossings and corners for comparison. Bench
 prescaler on the changed copy of the tree (run I) gave the same figures at the four crossings.
 

@@ -118,5 +118,9 @@ Every model row stays met. Bench loop was run at ss with the switch (schematic, 
 extracted): the frequency error was 0.023 ppm (lock and lock_typical, at most 10), the return
 after the 20 ps step took 16.63 cycles on transistors and 16.63 in the model (model_agreement
 0.009 %, at most 20), and the analog supply took 20.9 mW; the power row has no figure, as before,
-since the logic's power is not measured yet. Bench loop has not run at tt and ff with the switch,
-so the switch is not in the committed cell.
+since the logic's power is not measured yet. Bench loop then ran at tt and ff with the switch in
+the cell (`signoff sim signoff/tubil.toml loop --corner tt,ff -j 2`, schematic, the ILFD
+extracted, with the logic's power): frequency error 0.151 and 0.129 ppm, model agreement 0.57 and
+0.24 %, power 25.65 and 27.19 mW, every row met, and the model rows of the same runs as in the
+table above (cold start 88.6 and 87.5 us, relock 1.74 and 1.95 us). The 1 um switch is therefore
+in the committed cell (blocks/bbpd.spice), and the budget of 2 ns is met at every corner.

@@ -162,8 +162,10 @@ last column says whether that test exists in this release or which later part wi
        1.71 V, so the DCO swing and the ILFD's locking range fall at the cold crossing.
      - Risks the locking-range and slip rows at the crossings.
      - A tail current that holds over temperature, or an ILFD sized for the lowest swing.
-     - Not built yet: the dco and ilfd benches at the two crossings, outside CI, come with the
-       drawn ILFD.
+     - Benches dco and ilfd at the two bias crossings (design note "ILFD and DCO swing at the
+       bias crossings"), and benches loop, prescaler, div8 and checker at four crossings, outside
+       CI (`make crossings`; design notes "Loop and prescaler at the four crossings" and "Slip
+       checker at the crossings"). The ILFD's least locking side was 3.07 % slow and cold.
    * - R17
      - The decision registered on the falling edge leaves under 2.9 ns at 102.5 MHz for two
        add-and-saturate stages and the ΔΣ: −14.6 ns of slack at the slow corner.
@@ -171,8 +173,8 @@ last column says whether that test exists in this release or which later part wi
      - Both next states (early and late) computed from registered state during the cycle before,
        so the decision drives only a 2:1 select into the falling-edge registers.
      - `make -C rtl timing` (Yosys for sky130hd, OpenSTA at the slow Liberty with a 5 % derate);
-       the slack is in the design note on the decision path's timing. The flow's setup row comes
-       later.
+       the slack is in the design note on the decision path's timing. Then the flow's setup row
+       (bench flow, the routed logic at the slow and fast corners).
    * - R18
      - A monitor mode other than slip watch turned off the checker that centring needs, so
        every code passed and the kept code sat near mid-range.
@@ -188,8 +190,7 @@ last column says whether that test exists in this release or which later part wi
      - Risks CI time.
      - One transistor run from lock with the step in the acquisition gear; the slip bench stops
        at the flag or 3.5 µs, and the never-flag cases at the locking edges run outside CI.
-     - .ci/run's table of CPU time per bench and corner. The slip bench comes with the drawn
-       ILFD.
+     - .ci/run's table of CPU time per bench and corner, bench slip included.
    * - R20
      - With the DCO 6.4 % below the target at every band, the detector's beat lasts about 16
        reference cycles, so its runs of equal decisions stay at 8 or below and the lock test (no

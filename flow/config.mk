@@ -1,0 +1,48 @@
+# ==============================================================================================
+# config.mk                                    OpenROAD flow settings of the loop logic
+# ==============================================================================================
+
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+RTL_DIR  := $(abspath $(FLOW_DIR)/../rtl)
+include $(RTL_DIR)/sources.mk
+
+LIBERTY_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# ---------------------------------------------------------------------------------------------
+# Design
+# ---------------------------------------------------------------------------------------------
+
+export DESIGN_NAME        = tubil_ctrl
+export DESIGN_NICKNAME    = tubil_ctrl
+export PLATFORM           = sky130hd
+export VERILOG_FILES      = $(addprefix $(RTL_DIR)/,$(RTL_SOURCES))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLOW_DIR)/tubil_ctrl.sdc
+
+# ---------------------------------------------------------------------------------------------
+# Corners
+# ---------------------------------------------------------------------------------------------
+# The kit's extremes nearest 1.71 to 1.89 V and -40 to 125 C; synthesis maps at typical.
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# ---------------------------------------------------------------------------------------------
+# Synthesis
+# ---------------------------------------------------------------------------------------------
+
+# Map adders through Yosys's carry-lookahead form; the platform's full-adder cells make ripple
+# chains that miss the slow corner by several ns.
+export SYNTH_ARGS             = -noabc
+export ADDER_MAP_FILE         =
+export ABC_CLOCK_PERIOD_IN_PS = 9756
+
+# ---------------------------------------------------------------------------------------------
+# Floorplan, placement and repair
+# ---------------------------------------------------------------------------------------------
+
+export CORE_UTILIZATION  = 40
+export PLACE_DENSITY     = 0.55
+export TNS_END_PERCENT   = 100
+export HOLD_SLACK_MARGIN = 0.10
+export CTS_CLUSTER_SIZE  = 16

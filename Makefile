@@ -62,6 +62,14 @@ loop: all
 	    if [ "$$status" != 0 ]; then echo "loop: the bench did not finish its runs (status $$status)"; exit 1; fi
 
 # ---------------------------------------------------------------------------------------------
+# Logic through the kit's OpenROAD flow, into build/flow
+# ---------------------------------------------------------------------------------------------
+.PHONY: flow
+
+flow:
+	$(MAKE) -C flow
+
+# ---------------------------------------------------------------------------------------------
 # The loop model alone, on the committed block tables, in seconds
 # ---------------------------------------------------------------------------------------------
 
@@ -217,6 +225,7 @@ test: unit signoff
 unit: all
 	$(MAKE) -C rtl test
 	$(MAKE) -C model test
+	$(MAKE) -C flow test
 	ngspice -b tests/cases/dco-balance.sp > build/dco-balance.log 2>&1 || { cat build/dco-balance.log; exit 1; }
 	grep 'dco-balance:' build/dco-balance.log
 

@@ -49,7 +49,7 @@ module tubil_loop_step
     // gear and gain selection start from flip-flops (design review R17).
     logic [RUN_BITS-1:0] run_next;
     logic [AGE_BITS-1:0] age_next;
-    logic                same;
+    logic                repeated;
     logic                long_run;
     logic                fine_boost;
     logic                boost_run;
@@ -65,12 +65,14 @@ module tubil_loop_step
             run_next = state.run_length + 1'b1;
     end
 
-    assign same          = state.run_length != '0 && early == state.early_last;
-    assign long_run      = same && state.run_past_lock;
-    assign fine_boost    = same && state.run_past_fine;
-    assign boost_run     = same && state.run_past_boost;
-    assign boost_two_run = same && state.run_past_boost_two;
-    assign track_run     = same && state.run_past_track;
+    // A run flag is set only with a run of one or more and cleared with the run, so the flags
+    // need no test of run_length against zero, which would lead every gain selection.
+    assign repeated      = early == state.early_last;
+    assign long_run      = repeated && state.run_past_lock;
+    assign fine_boost    = repeated && state.run_past_fine;
+    assign boost_run     = repeated && state.run_past_boost;
+    assign boost_two_run = repeated && state.run_past_boost_two;
+    assign track_run     = repeated && state.run_past_track;
 
     // -----------------------------------------------------------------------------------------
     // Lock and gear

@@ -32,17 +32,22 @@ export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # ---------------------------------------------------------------------------------------------
 
 # Map adders through Yosys's carry-lookahead form; the platform's full-adder cells make ripple
-# chains that miss the slow corner by several ns.
+# chains that miss the slow corner by several ns. Map at the slow Liberty, which the platform's
+# own setting would replace with the typical one.
 export SYNTH_ARGS             = -noabc
 export ADDER_MAP_FILE         =
 export ABC_CLOCK_PERIOD_IN_PS = 9756
+override export LIB_FILES     = $(SLOW_LIB_FILES)
 
 # ---------------------------------------------------------------------------------------------
 # Floorplan, placement and repair
 # ---------------------------------------------------------------------------------------------
 
-export CORE_UTILIZATION  = 40
-export PLACE_DENSITY     = 0.55
-export TNS_END_PERCENT   = 100
-export HOLD_SLACK_MARGIN = 0.10
-export CTS_CLUSTER_SIZE  = 16
+export CORE_UTILIZATION             = 40
+export PLACE_DENSITY                = 0.55
+export TNS_END_PERCENT              = 100
+export HOLD_SLACK_MARGIN            = 0.10
+export CTS_CLUSTER_SIZE             = 16
+export SKIP_INCREMENTAL_REPAIR      = 1
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
+export POST_GLOBAL_ROUTE_TCL        = $(FLOW_DIR)/global_route_repair.tcl

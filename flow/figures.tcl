@@ -39,6 +39,39 @@ set design [readable [required FIGURES_DESIGN]]
 set folder [required FIGURES_FOLDER]
 file mkdir $folder
 
+# Whether a driver's net reaches an input pin or an output port; CTS's dummy loads, tie cells
+# and unused inputs drive nets with none, which carry no wire to extract
+proc loaded { driver } {
+    set block [ord::get_db_block]
+    if { [regexp {^(.*)/([^/]+)$} $driver -> instance_name pin_name] } {
+        set instance [$block findInst $instance_name]
+        if { $instance eq "NULL" } {
+            error "figures: no instance $instance_name"
+        }
+        set net [[$instance findITerm $pin_name] getNet]
+    } else {
+        set port [$block findBTerm $driver]
+        if { $port eq "NULL" } {
+            error "figures: no port $driver"
+        }
+        set net [$port getNet]
+    }
+    if { $net eq "NULL" } {
+        return 0
+    }
+    foreach terminal [$net getITerms] {
+        if { [$terminal isInputSignal] } {
+            return 1
+        }
+    }
+    foreach port [$net getBTerms] {
+        if { [$port getIoType] eq "OUTPUT" } {
+            return 1
+        }
+    }
+    return 0
+}
+
 # ---------------------------------------------------------------------------------------------
 # Timing at one corner
 # ---------------------------------------------------------------------------------------------
@@ -65,11 +98,21 @@ proc timing_figures { design folder } {
 
     # every net with a driver and a load must carry extracted parasitics
     set annotation [captured $report { report_parasitic_annotation -report_unannotated }]
-    if { ![regexp {Found (\d+) unannotated drivers} $annotation -> unannotated] } {
+    if { ![regexp {Found (\d+) unannotated drivers\.\n(.*)Found \d+ partially} $annotation -> count list] } {
         error "figures: no annotation count in report_parasitic_annotation"
     }
+    set drivers [split [string trim $list] "\n"]
+    if { [llength $drivers] != $count } {
+        error "figures: $count unannotated drivers reported, [llength $drivers] listed"
+    }
+    set unannotated 0
+    foreach driver $drivers {
+        if { [loaded [string trim $driver]] } {
+            incr unannotated
+        }
+    }
     if { $unannotated != 0 } {
-        error "figures: $unannotated nets without parasitics"
+        error "figures: $unannotated loaded nets without parasitics"
     }
 
     set setup [worst_slack -max]

@@ -37,7 +37,7 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__clkbuf_4  -pin X [get_ports {ref_clk
 # Each output meets an input buffer of its own and up to about 300 um of wire
 set_load 0.05 [all_outputs]
 
-set_max_fanout 16 [current_design]
+set_max_fanout 20 [current_design]
 
 # ---------------------------------------------------------------------------------------------
 # Detector decision and slip
@@ -60,10 +60,11 @@ set_output_delay -clock ref_clk -min 0.0 $status_outputs
 # ---------------------------------------------------------------------------------------------
 # Codes and enables to the analog blocks
 # ---------------------------------------------------------------------------------------------
-# Each must reach its block within 2 ns of the edge that launches it, so that the loop delay
-# stays near the half period that the loop model assumes. The loop registers and the sequencer
-# launch on the falling edge, div_rst_n on the rising edge, and en_bias and en_dco are tied.
-set code_budget 2.0
+# Each must reach its block within 3.5 ns of the edge that launches it, so that a new fine code
+# has passed the DAC (0.16 ns at most in the block tables) before the detector's next decision,
+# 4.88 ns after the falling edge. The loop registers and the sequencer launch on the falling
+# edge, div_rst_n on the rising edge, and en_bias and en_dco are tied.
+set code_budget 3.5
 
 set falling_outputs [get_ports {band[*] fine[*] ilfd[*] en_slip_div2 en_checker}]
 set_output_delay -clock ref_clk -clock_fall -max [expr {$ref_period - $code_budget}] $falling_outputs

@@ -1,0 +1,19 @@
+# ==============================================================================================
+# global_route_repair.tcl                      Repairs after global routing, setup aside
+# ==============================================================================================
+# Replaces the flow's own repair after global routing, which also repairs setup. Setup repair
+# there took 400 to 520 CPU-seconds on this block without moving its worst slack, so it stays
+# with the clock tree's step.
+
+global_route -start_incremental
+repair_design_helper
+repair_timing_helper -hold
+detailed_placement
+global_route -end_incremental -congestion_report_file $::env(REPORTS_DIR)/congestion_post_repair.rpt
+
+# Antenna diodes before detailed routing, with margin, so that the router's result is final; a
+# diode added after it cost a second routing pass of 300 CPU-seconds
+repair_antennas -ratio_margin 30
+check_placement -verbose
+
+estimate_parasitics -global_routing

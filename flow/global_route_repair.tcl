@@ -5,11 +5,19 @@
 # there took 400 to 520 CPU-seconds on this block without moving its worst slack, so it stays
 # with the clock tree's step.
 
-global_route -start_incremental
+# Repairs come before each incremental route; one after its start finds the parasitics stale
+# (EST-0104) once the flow's own antenna step has added a diode.
+estimate_parasitics -global_routing
 repair_design_helper
-repair_timing_helper -hold
+global_route -start_incremental
 detailed_placement
-global_route -end_incremental -congestion_report_file $::env(REPORTS_DIR)/congestion_post_repair.rpt
+global_route -end_incremental -congestion_report_file $::env(REPORTS_DIR)/congestion_post_repair_design.rpt
+
+estimate_parasitics -global_routing
+repair_timing_helper -hold
+global_route -start_incremental
+detailed_placement
+global_route -end_incremental -congestion_report_file $::env(REPORTS_DIR)/congestion_post_repair_hold.rpt
 
 # Antenna diodes before detailed routing, with margin, so that the router's result is final; a
 # diode added after it cost a second routing pass of 300 CPU-seconds

@@ -49,5 +49,6 @@ export TNS_END_PERCENT              = 100
 export HOLD_SLACK_MARGIN            = 0.10
 export CTS_CLUSTER_SIZE             = 16
 export SKIP_INCREMENTAL_REPAIR      = 1
+export SKIP_ANTENNA_REPAIR          = 1
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 export POST_GLOBAL_ROUTE_TCL        = $(FLOW_DIR)/global_route_repair.tcl

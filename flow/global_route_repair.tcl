@@ -5,8 +5,8 @@
 # there took 400 to 520 CPU-seconds on this block without moving its worst slack, so it stays
 # with the clock tree's step.
 
-# Repairs come before each incremental route; one after its start finds the parasitics stale
-# (EST-0104) once the flow's own antenna step has added a diode.
+# Antennas come last, in place of the flow's own step: a repair after a diode's insertion
+# stopped with EST-0104 (inconsistent parasitics state).
 estimate_parasitics -global_routing
 repair_design_helper
 global_route -start_incremental

@@ -161,6 +161,11 @@ on the schematic, outside CI. They are not part of the sign-off configuration.
 | checker | transitions in 32 cycles, locked at 0°, 90°, 180° (worst) | 0 | 0 | 0 | checker |
 | checker | transitions in 32 cycles, 1 % beat | 10 | 10 | 10 | checker |
 
+The logic's routed layout from the OpenROAD flow of bench flow (design run E of this release on
+one core, measured as the bench does) holds 4 703 logic cells with 41 889 um2 of cell area in a
+die of 85 650 um2. Its slack, DRC and electrical figures are in the design note "Logic: OpenROAD flow
+at the slow and fast corners".
+
 Every other row of the specification is open, with its reason, in signoff/pending.
 
 ## 3. Use
@@ -186,6 +191,7 @@ The make targets are listed below.
 | `make slip-never-flag` | bench slip with the ILFD locked at both edges of its kept code, one slip window each (review R6), at tt, ss and ff, outside CI |
 | `make test` | builds, runs the unit tests, then `signoff run` whole on each configuration in signoff/, side by side (ilfd.toml on one core, tubil.toml on seven) |
 | `make -C rtl timing` | synthesises the logic for sky130hd and times it at the slow Liberty |
+| `make flow` | takes the logic through the kit's OpenROAD flow on two cores into build/flow and prints bench flow's figures (about 25 minutes) |
 
 The model program, build/bin/tubil_model, also runs on its own. Its subcommands are listed below.
 

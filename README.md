@@ -63,6 +63,12 @@ schematic blocks with the drawn ILFD's extraction.
 
 The drawn ILFD passed DRC and LVS (47 devices and 12 ports) and takes 7223.8 um². Every one of
 the six planted faults was caught. The run took 31 minutes on 8 cores against the 30-minute aim.
+
+The logic's routed layout from the OpenROAD flow of bench flow (design run E of this release on
+one core, measured as the bench does) holds 4 703 logic cells with 41 889 um2 of cell area in a
+die of 85 650 um2. Its slack, DRC and electrical figures are in the design note "Logic: OpenROAD flow
+at the slow and fast corners".
+
 Every other row of the specification is open, with its reason, in signoff/pending.
 
 ## 3. Use
@@ -89,6 +95,7 @@ The make targets are listed below.
 | `make slip-never-flag` | bench slip with the ILFD locked at both edges of its kept code, one slip window each (review R6), at tt, ss and ff, outside CI |
 | `make test` | builds, runs the unit tests, then `signoff run` whole on each configuration in signoff/, side by side (ilfd.toml on one core, tubil.toml on seven) |
 | `make -C rtl timing` | synthesises the logic for sky130hd and times it at the slow Liberty |
+| `make flow` | takes the logic through the kit's OpenROAD flow on two cores into build/flow and prints bench flow's figures (about 25 minutes) |
 
 The model program, build/bin/tubil_model, also runs on its own. Its subcommands are listed below.
 

@@ -14,7 +14,9 @@ rules=$PDK_ROOT/sky130A/libs.tech/openlane
 
 # Yosys's ABC stalls under a long TMPDIR
 export TMPDIR=/tmp
-export NUM_CORES=${NUM_CORES:-1}
+
+# Route on two threads: on one, detailed routing alone took up to 21 minutes.
+export NUM_CORES=${NUM_CORES:-2}
 
 fail() {
     echo "flow: $1" >&2

@@ -44,22 +44,30 @@ limit is 20, above the clock tree's leaves of 16 sinks and a dummy load.
 
 ## 3. Results
 
-The bench's own run (`signoff sim signoff/tubil.toml flow`, one core) was stopped by signoff at
-its limit of 30 minutes, in detailed routing. The figures below come from design run E instead:
-attempt 3's synthesis, placement and clock tree (before the loop-step change of section 4),
-then global routing, its repairs, detailed routing and the final steps of the committed flow,
-measured by flow/figures.tcl and flow/figures.py as the bench does.
+The bench's first run (`signoff sim signoff/tubil.toml flow`, one core) was stopped by signoff at
+its limit of 30 minutes, in detailed routing. Design run E then took attempt 3's synthesis,
+placement and clock tree (before the loop-step change of section 4), global routing, its repairs,
+detailed routing and the final steps of the committed flow, measured by flow/figures.tcl and
+flow/figures.py as the bench does. The bench then ran whole on two threads
+(`signoff sim signoff/tubil.toml flow -j 1` on the tree of commit 2102fab, which holds the
+monitor's modes and the MEASURE state), and exited with flow_hold met and the other three rows
+missed. Both runs are listed below.
 
-| Figure | Slow (ss_100C_1v60, max RC) | Fast (ff_n40C_1v95, min RC) | Row and limit |
-|---|---:|---:|---|
-| Worst setup slack (ns) | -3.663 | +0.821 | flow_setup, at least 0 |
-| Worst hold slack (ns) | +0.178 | +0.108 | flow_hold, at least 0 |
-| Slew, capacitance and fanout violations | 0 | 0 | flow_electrical, 0 with antennas |
-| Antenna violations (final layout) | 0 | | flow_electrical |
-| Router DRC on the final layout | 1 | | flow_drc, 0 |
-| Logic cells, cell area | 4 703 cells, 41 889 um2 | | reported |
-| Die area | 85 650 um2 | | reported |
-| CPU time of the flow | about 1 420 s (130 to the tree, 1 287 from global routing on) | | plan: 600 s |
+| Figure | Bench run, slow | Bench run, fast | Run E, slow | Run E, fast | Row and limit |
+|---|---:|---:|---:|---:|---|
+| Worst setup slack (ns) | -4.341 | +0.804 | -3.663 | +0.821 | flow_setup, at least 0 |
+| Worst hold slack (ns) | +0.421 | +0.109 | +0.178 | +0.108 | flow_hold, at least 0 |
+| Slew, capacitance and fanout violations | 0 | 0 | 0 | 0 | flow_electrical, 0 with antennas |
+| Antenna violations (final layout) | 2 | | 0 | | flow_electrical |
+| Router DRC on the final layout | 1 | | 1 | | flow_drc, 0 |
+| Logic cells | 5 200 | | 4 703 | | reported |
+| Cell area (um2) | 46 806 | | 41 889 | | reported |
+| Die area (um2) | 92 370 | | 85 650 | | reported |
+| CPU time (s) | 1 478 | | about 1 420 | | plan: 600 |
+
+The bench run took 14.5 minutes of wall time on two threads. The monitor's modes and MEASURE
+state account for the larger cell count, and the worse setup slack lies on the same loop path as
+in section 4.
 
 Logic cells are the placed cells that have an output, so fill, decap, tap and diode cells are
 left out. The only DRC violation and its cause are in section 5.

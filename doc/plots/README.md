@@ -48,19 +48,18 @@ refuses a file whose rows do not match it.
 
 ## 4. Runs behind the committed PNGs
 
-The runs below were made in a clone holding the tree of commit eca5fc5: bench dco by
-`make plot-dco`, bench loop by `signoff sim -j 2 signoff/tubil.toml loop --corner tt`, and the
-cold start by `make plot-lock`, which then took that loop run. The committed PNGs are drawn from
-their data by the scripts as committed here.
+The PNGs were drawn from the run folders of the clean-clone CI run of commit 507eedc, in that
+clone, by `make plot-dco plot-lock plot-phase-noise` with PLOT_DCO_RUN, PLOT_MODEL_RUN and
+PLOT_LOOP_RUN set to build/signoff/tubil/spec/dco/tt, .../model/tt and .../loop/tt. plot-lock's
+cold start ran the model on that commit's tests/cases/model-tables-tt.txt. dco-tuning.png came
+out byte for byte as committed before, since the DCO did not change. The runs and their figures
+are listed below.
 
 | PNG | Run | Its figures |
 |---|---|---|
-| dco-tuning.png | bench dco at tt, schematic, no mismatch samples | dco_low 2.984 GHz, dco_high 3.352 GHz, least overlap 1.75 steps |
-| lock-transient.png, cold start | the model on tests/cases/model-tables-tt.txt, seed 1 | cold start 70.7, 71.1 and 64.4 µs at 97.5, 100 and 102.5 MHz |
-| lock-transient.png, step | bench loop at tt, run B and the model | return 11.1 cycles (transistors) and 10.5 cycles (model), 5.1 % apart |
+| dco-tuning.png | bench dco at tt, schematic, CI run of 507eedc | dco_low 2.976 GHz, dco_high 3.340 GHz, least overlap 1.75 steps |
+| lock-transient.png, cold start | the model on tests/cases/model-tables-tt.txt, seed 1 | cold start 88.3 µs at worst (97.5 MHz) |
+| lock-transient.png, step | bench loop at tt, run B and the model, CI run of 507eedc | return 8.21 cycles (transistors) and 8.15 cycles (model), 0.71 % apart |
+| phase-noise.png | bench model at tt, CI run of 507eedc | a model estimate, total and by source |
 
-phase-noise.png is not committed: in a clone of commit 0895390, `make plot-phase-noise` ran
-bench model at tt, whose model rows found no TRACK and lock in the tracking gear at 97.5 and
-100 MHz, so the bench wrote no phase_noise.dat and the target failed, saying so. The script was
-run on the hand-written inputs only (`make plots-test`). ilfd-layout.png comes from the layout's
-own script.
+ilfd-layout.png comes from the layout's own script.

@@ -36,6 +36,13 @@ inline std::string program() {
 // Runs a shell command with the program's path put in front of it.
 inline int run(const std::string& arguments) { return std::system((program() + " " + arguments).c_str()); }
 
+// Folder for the files that a test writes, made on first use.
+inline std::string scratch_folder() {
+    const std::string folder = "build/model/test_runs";
+    if (std::system(("mkdir -p " + folder).c_str()) != 0) throw Failure{"cannot make " + folder};
+    return folder;
+}
+
 inline void that(bool condition, const std::string& what) {
     if (!condition) throw Failure{what};
 }

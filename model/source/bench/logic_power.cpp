@@ -6,19 +6,17 @@
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
-#include <fcntl.h>
 #include <fstream>
 #include <iostream>
 #include <sstream>
 #include <stdexcept>
-#include <sys/wait.h>
-#include <unistd.h>
 
 #include "activity.hpp"
 #include "model/loop_model.hpp"
 #include "model/registers.hpp"
 #include "model_bench.hpp"
 #include "netlist.hpp"
+#include "spice.hpp"
 
 namespace tubil {
 
@@ -27,36 +25,6 @@ namespace {
 constexpr const char* count_marker = "logic_power_counts";
 constexpr const char* verilated_scope = "TOP/tubil_ctrl";
 constexpr const char* top_module = "tubil_ctrl";
-
-// Runs a program with its output in log_path; throws if it cannot start or ends non-zero.
-void run_tool(const std::vector<std::string>& words, const std::string& log_path) {
-    std::vector<char*> arguments;
-    for (const auto& word : words) arguments.push_back(const_cast<char*>(word.c_str()));
-    arguments.push_back(nullptr);
-
-    const pid_t child = fork();
-    if (child < 0) throw std::runtime_error("fork failed");
-    if (child == 0) {
-        const int log = open(log_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-        if (log < 0) _exit(127);
-        dup2(log, STDOUT_FILENO);
-        dup2(log, STDERR_FILENO);
-        const int nothing = open("/dev/null", O_RDONLY);
-        if (nothing >= 0) dup2(nothing, STDIN_FILENO);
-        // Set TMPDIR short: Yosys's abc hangs under a long one where TERM is unset.
-        setenv("TMPDIR", "/tmp", 1);
-        execvp(arguments[0], arguments.data());
-        _exit(127);
-    }
-    int status = 0;
-    while (waitpid(child, &status, 0) < 0) {
-        if (errno != EINTR) throw std::runtime_error("wait for " + words[0] + " failed");
-    }
-    if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) {
-        throw std::runtime_error(words[0] + " ended with status " + std::to_string(WIFEXITED(status) ? WEXITSTATUS(status) : -1) +
-                                 ", see " + log_path);
-    }
-}
 
 double strict_number(const std::string& text, const std::string& what) {
     std::size_t used = 0;
@@ -211,7 +179,7 @@ PowerReport run_power_analysis(const StaSetup& setup, const std::string& folder,
     const std::string script_path = folder + "/" + tag + ".tcl";
     const std::string log_path = folder + "/" + tag + ".log";
     write_text(script_path, script.str());
-    run_tool({"sta", "-no_init", "-no_splash", "-exit", script_path}, log_path);
+    run_logged({"sta", "-no_init", "-no_splash", "-exit", script_path}, log_path);
     return parse_power_report(file_text(log_path), log_path);
 }
 
@@ -241,7 +209,7 @@ LogicPower run_logic_power(const Settings& settings, const Tables& tables, const
               << "stat -liberty " << result.liberty << "\n"
               << "write_verilog -noattr " << netlist_path << "\n";
     write_text(folder + "/logic_synthesis.ys", synthesis.str());
-    run_tool({"yosys", "-s", folder + "/logic_synthesis.ys"}, folder + "/logic_synthesis.log");
+    run_logged({"yosys", "-s", folder + "/logic_synthesis.ys"}, folder + "/logic_synthesis.log");
     const GateNetlist netlist = read_gate_netlist(file_text(netlist_path), netlist_path);
 
     // locked run from reset, in slip watch as reset leaves it

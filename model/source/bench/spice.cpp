@@ -81,7 +81,11 @@ static void check_log(const std::string& log, const std::string& origin) {
 // Batch run
 // ---------------------------------------------------------------------------------------------
 
-BatchResult run_batch(const std::string& deck, const std::string& log_path) {
+double run_logged(const std::vector<std::string>& words, const std::string& log_path) {
+    std::vector<char*> arguments;
+    for (const auto& word : words) arguments.push_back(const_cast<char*>(word.c_str()));
+    arguments.push_back(nullptr);
+
     const pid_t child = fork();
     if (child < 0) throw std::runtime_error("fork failed");
     if (child == 0) {
@@ -91,22 +95,28 @@ BatchResult run_batch(const std::string& deck, const std::string& log_path) {
         dup2(log, STDERR_FILENO);
         const int nothing = open("/dev/null", O_RDONLY);
         if (nothing >= 0) dup2(nothing, STDIN_FILENO);
-        execlp("ngspice", "ngspice", "-b", deck.c_str(), static_cast<char*>(nullptr));
+        // Set TMPDIR short: Yosys's abc hangs under a long one where TERM is unset.
+        setenv("TMPDIR", "/tmp", 1);
+        execvp(arguments[0], arguments.data());
         _exit(127);
     }
 
     int status = 0;
     struct rusage usage {};
     while (wait4(child, &status, 0, &usage) < 0) {
-        if (errno != EINTR) throw std::runtime_error("wait for ngspice failed");
+        if (errno != EINTR) throw std::runtime_error("wait for " + words[0] + " failed");
     }
-
-    BatchResult result;
-    result.log = read_file(log_path);
-    result.cpu_seconds = cpu_of(usage);
     if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) {
-        throw std::runtime_error(log_path + ": ngspice ended with status " + std::to_string(WIFEXITED(status) ? WEXITSTATUS(status) : -1));
+        throw std::runtime_error(log_path + ": " + words[0] + " ended with status " +
+                                 std::to_string(WIFEXITED(status) ? WEXITSTATUS(status) : -1));
     }
+    return cpu_of(usage);
+}
+
+BatchResult run_batch(const std::string& deck, const std::string& log_path) {
+    BatchResult result;
+    result.cpu_seconds = run_logged({"ngspice", "-b", deck}, log_path);
+    result.log = read_file(log_path);
     check_log(result.log, log_path);
     return result;
 }

@@ -20,6 +20,10 @@ std::map<std::string, double> spice_values(const std::string& log);
 // The number printed as "name = number" (as print writes it); throws if absent.
 double printed_value(const std::string& output, const std::string& name);
 
+// Runs a program (argument list, no shell) with stdout and stderr in log_path and TMPDIR=/tmp,
+// returning its CPU seconds. Throws on a failed start or a non-zero exit.
+double run_logged(const std::vector<std::string>& words, const std::string& log_path);
+
 struct BatchResult {
     std::string log;
     double cpu_seconds = 0.0;

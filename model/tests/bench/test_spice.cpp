@@ -13,12 +13,6 @@ using namespace tubil;
 
 namespace {
 
-std::string scratch_folder() {
-    const std::string folder = "build/model/test_runs";
-    if (std::system(("mkdir -p " + folder).c_str()) != 0) throw std::runtime_error("cannot make " + folder);
-    return folder;
-}
-
 const char* resistor_deck =
     "rc divider\n"
     ".param rval=1k\n"
@@ -54,7 +48,7 @@ TEST_CASE("printed values are read by name") {
 // ---------------------------------------------------------------------------------------------
 
 TEST_CASE("pipe session runs, alters and reads back") {
-    const std::string folder = scratch_folder();
+    const std::string folder = check::scratch_folder();
     write_text(folder + "/rc.sp", resistor_deck);
     SpiceSession session(folder + "/rc.sp", folder + "/rc.log");
     session.command("tran 0.01n 20n");
@@ -80,7 +74,7 @@ TEST_CASE("pipe session runs, alters and reads back") {
 }
 
 TEST_CASE("batch run with an error fails") {
-    const std::string folder = scratch_folder();
+    const std::string folder = check::scratch_folder();
     write_text(folder + "/broken.sp", "broken deck\nr1 a 0 1k\n.control\ntran 1n 10n\nprint v(nothing)\n.endc\n.end\n");
     check::throws([&] { run_batch(folder + "/broken.sp", folder + "/broken.log"); }, "error line");
     write_text(folder + "/fine.sp", std::string(resistor_deck).replace(std::string(resistor_deck).find(".end"), 4,
@@ -134,7 +128,7 @@ TEST_CASE("frequency law of a saved preset: known slope, falling law fails") {
 }
 
 TEST_CASE("a question from ngspice fails instead of waiting") {
-    const std::string folder = scratch_folder();
+    const std::string folder = check::scratch_folder();
     write_text(folder + "/question.sp", "question deck\nr1 a 0 {missing_value}\nv1 a 0 1\n.end\n");
     check::throws([&] { SpiceSession session(folder + "/question.sp", folder + "/question.log"); }, "numparam question");
 }

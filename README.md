@@ -26,50 +26,54 @@ The loop and its checker are connected as follows.
 
 ## 2. Results
 
-The figures below come from one clean-clone `.ci/run` of commit b5c7796. That run signed off the
+The figures below come from one clean-clone `.ci/run` of commit 507eedc. That run signed off the
 drawn ILFD's configuration (signoff/ilfd.toml: SIGNOFF PASS) and left the loop's configuration
-(signoff/tubil.toml) at SIGNOFF OPEN, with every failure on the pending list (the power row and
-the four rows of the logic's flow, not built yet). The TUBIL datasheet gives every corner with its
-margin and its run (section 5, "Electrical characteristics"), the plots (section 6), the area
-(section 7), the open items (section 8, "Known limits") and the planted faults (section 9,
-"Sign-off").
+(signoff/tubil.toml) at SIGNOFF OPEN, with its three failures, rows flow_setup, flow_drc and
+flow_electrical of the logic's flow, on the pending list. The TUBIL datasheet gives every corner
+with its margin and its run (section 5, "Electrical characteristics"), the plots (section 6), the
+area (section 7), the open items (section 8, "Known limits") and the planted faults and CPU time
+(section 9, "Sign-off").
 
-The table below gives each binding row's worst figure over tt, ss and ff, and whether it comes
-from the model, the schematic or the extracted ILFD. Every bench of tubil.toml simulates the
-schematic blocks with the drawn ILFD's extraction.
+The table below gives each binding row's worst figure over tt, ss and ff with its margin, and
+whether it comes from the model, the schematic, the extracted ILFD or the logic's routed layout.
+Every bench of tubil.toml simulates the schematic blocks with the drawn ILFD's extraction.
 
-| Row | Limit | Worst figure (corner) | Kind |
-|---|---|---:|---|
-| dco_low (GHz) | at most 3.12 | 3.044 (ff) | schematic |
-| dco_high (GHz) | at least 3.28 | 3.337 (ff) | schematic |
-| dco_overlap (steps) | at least 0.25 | 1.07 (ss) | schematic |
-| dco_overlap_mismatch, 5 samples (steps) | at least 0.25 | 1.71 (tt) | schematic |
-| ilfd_range (%) | at least 1.5 | 2.83 (ss) | extracted |
-| ilfd_estimate, stretch (%) | at most 20 | 44.1 (ss), not met | model against extracted |
-| cold_start (µs) | at most 100 | 88.2 (tt) | model |
-| relock (µs) | at most 3 | 1.92 (ff) | model |
-| bandwidth (MHz) | at most 10 | 6.90 (tt) | model |
-| deterministic_jitter (ps pp) | at most 4 | 1.12 (tt, ff) | model |
-| monitor (%) | at most 0.05 | 0.0019 (ff) | model |
-| jitter (ps rms), stretch 2.0 | at most 2.5 | 0.198 (ss) | model estimate |
-| lock_typical (ppm) | at most 10 | 0.49 (tt) | schematic |
-| lock (ppm) | at most 10 | 1.35 (ff) | schematic |
-| model_agreement (%) | at most 20 | 1.55 (ss) | schematic against model |
-| power (mW) | at most 30 at tt | not measured (analog part 22.1) | schematic, pending |
-| slip (µs) | at most 3 | 1.28 (every corner) | extracted ILFD, schematic checker |
-| logic_bench (failed checks) | 0 | 0 | model |
-| logic_reset (unknown outputs) | 0 | 0 | Icarus |
-| flow_setup, flow_hold, flow_drc, flow_electrical | slack at least 0 ns, violations 0 | not measured | pending |
+| Row | Limit | Worst figure (corner) | Margin | Kind, bench |
+|---|---|---:|---:|---|
+| dco_low (GHz) | at most 3.12 | 3.044 (ff) | 0.076 | schematic, dco |
+| dco_high (GHz) | at least 3.28 | 3.337 (ff) | 0.057 | schematic, dco |
+| dco_overlap (steps) | at least 0.25 | 1.07 (ss) | 0.82 | schematic, dco |
+| dco_overlap_mismatch, 5 samples (steps) | at least 0.25 | 1.71 (tt) | 1.46 | schematic, dco |
+| ilfd_range (%) | at least 1.5 | 2.83 (ss) | 1.33 | extracted, ilfd (both configurations) |
+| ilfd_estimate, stretch (%) | at most 20 | 44.1 (ss), not met | −24.1 | model against extracted, ilfd |
+| cold_start (µs) | at most 100 | 88.3 (tt) | 11.7 | model, model |
+| relock (µs) | at most 3 | 1.87 (ff) | 1.13 | model, model |
+| bandwidth (MHz) | at most 10 | 6.72 (ff) | 3.28 | model, model |
+| deterministic_jitter (ps pp) | at most 4 | 1.36 (tt) | 2.64 | model, model |
+| monitor, continuous reading (%) | at most 0.05 | 0.0014 (ff) | 0.0486 | model, model |
+| monitor, one-shot count (%) | at most 0.05 | 0.0022 (ss) | 0.0478 | model, model |
+| jitter (ps rms), stretch 2.0 | at most 2.5 | 0.196 (ss) | 2.304 | model estimate, model |
+| lock_typical (ppm) | at most 10 | 0.151 (tt) | 9.85 | schematic, loop |
+| lock (ppm) | at most 10 | 0.151 (tt) | 9.85 | schematic, loop |
+| model_agreement (%) | at most 20 | 1.45 (ss) | 18.55 | schematic against model, loop |
+| power (mW) | at most 30 at tt | 25.66 (tt), of which the logic 3.56 | 4.34 | schematic and synthesised logic, loop |
+| slip (µs) | at most 3 | 1.28 (every corner) | 1.72 | extracted ILFD, schematic checker, slip |
+| logic_bench (failed checks of 138) | 0 | 0 | 0 | model, logic |
+| logic_reset (unknown outputs) | 0 | 0 | 0 | Icarus, reset |
+| flow_setup (ns) | at least 0 | −4.341 (slow corner), pending | −4.341 | routed layout, flow |
+| flow_hold (ns) | at least 0 | 0.109 (fast corner) | 0.109 | routed layout, flow |
+| flow_drc (violations) | 0 | 1, pending | −1 | routed layout, flow |
+| flow_electrical (violations) | 0 | 2 antenna, pending | −2 | routed layout, flow |
 
-The drawn ILFD passed DRC and LVS (47 devices and 12 ports) and takes 7223.8 um². Every one of
-the six planted faults was caught. The run took 31 minutes on 8 cores against the 30-minute aim.
+The random jitter is a model estimate from the DCO's impulse sensitivity, device noise and the
+bang-bang limit cycle. The power row is judged at tt, and the same run printed 23.73 mW at ss and
+27.34 mW at ff. The drawn ILFD passed DRC and LVS (47 devices and 12 ports) and takes 7223.8 µm².
+The logic's routed layout from bench flow holds 5 200 logic cells with 46 806 µm² of cell area in
+a die of 92 370 µm². Every one of the six planted faults was caught. The run took 39 minutes on
+8 cores against the 30-minute aim.
 
-The logic's routed layout from the OpenROAD flow of bench flow (design run E of this release on
-one core, measured as the bench does) holds 4 703 logic cells with 41 889 um2 of cell area in a
-die of 85 650 um2. Its slack, DRC and electrical figures are in the design note "Logic: OpenROAD flow
-at the slow and fast corners".
-
-Every other row of the specification is open, with its reason, in signoff/pending.
+The open items, each with its reason, are on the pending list (signoff/pending) and in the
+datasheet's section 8.
 
 ## 3. Use
 

@@ -37,9 +37,9 @@ listed below with their main devices.
 | coil_dco, coil_ilfd | pi models of the coils (2.5 nH and 4 nH differential, Q 10 to 12), outside the IP's cells |
 | ilfd | cross-coupled nfet_01v8_lvt pair with a 14-unit tail, injection from tp into the tail's gate through a MIM capacitor, a matched dummy load on tn, and a 4-bit MIM trim |
 | div2_cml | static CML divide-by-2, 1.2 mA |
-| cml2cmos | self-biased inverters, AC coupled, from CML to CMOS levels |
+| cml2cmos | self-biased inverters, AC coupled, from CML to CMOS levels, with low-threshold input inverters that keep their gain slow and cold |
 | div8_tspc | TSPC divide-by-8 with a Gray-coded state (000 001 011 010 110 111 101 100) |
-| bbpd | StrongARM latch and SR latch, clocked by the reference |
+| bbpd | StrongARM latch and SR latch, clocked by the reference, with a switch that joins the latch's sources while the clock is high |
 | slip_div2 | static CML divide-by-2 of the DCO with a CML buffer, with an enable |
 | slip_xor | Gilbert-cell XOR of slip_div2's output and the ILFD's output, 0.6 mA, with an enable |
 | slip_filter | RC low-pass filter, corner 40 to 80 MHz |
@@ -192,7 +192,7 @@ The slip_div2 enable and the checker stay on from BIAS to the end of CENTRE what
 registers hold, because switching slip_div2 moves the DCO by about 1.7 MHz and centring needs the
 checker.
 
-In the model a cold start took 83.9 to 88.2 µs to lock at 10 ppm over 2 µs (row cold_start,
+In the model a cold start took 83.4 to 88.3 µs to lock at 10 ppm over 2 µs (row cold_start,
 section 5.4).
 
 ### 4.2 Loop rules
@@ -268,11 +268,10 @@ The IP is specified over the conditions below.
 
 ### 5.2 Corners and runs
 
-Every figure in this section comes from one clean-clone CI run of commit b5c7796 (`.ci/run`,
+Every figure in this section comes from one clean-clone CI run of commit 507eedc (`.ci/run`,
 SIGNOFF PASS for signoff/ilfd.toml, SIGNOFF OPEN for signoff/tubil.toml with every failure on
-the pending list), except where a table names a design run. The commits after b5c7796, up to
-92fa3ba, changed only documents, the pending list and one unit test's source. The corners are
-listed below.
+the pending list), except where a table names a design run. The commit after 507eedc, 51a6397,
+changed only a design note and the pending list. The corners are listed below.
 
 | Corner | Process | Supply | Temperature | Resistors, capacitors | Coil Q |
 |---|---|---:|---:|---|---:|
@@ -289,7 +288,7 @@ margin is met. An empty ss or ff cell belongs to a row that is judged at tt alon
 ### 5.3 DCO and ILFD
 
 Bench dco judges the DCO's band plan, and bench ilfd judges the drawn ILFD's locking range after
-centring at 3.12, 3.20 and 3.28 GHz. The rows of the clean-clone CI run of b5c7796 are listed
+centring at 3.12, 3.20 and 3.28 GHz. The rows of the clean-clone CI run of 507eedc are listed
 below.
 
 | Row | Limit | tt | ss | ff | Margin tt | Margin ss | Margin ff | Kind, bench |
@@ -299,37 +298,69 @@ below.
 | dco_overlap, least band overlap (steps) | at least 0.25 | 1.75 | 1.07 | 2.41 | 1.50 | 0.82 | 2.16 | schematic, bench dco |
 | dco_overlap_mismatch, worst of 5 samples (steps) | at least 0.25 | 1.71 | | | 1.46 | | | schematic, bench dco |
 | ilfd_range, least locking side (%) | at least 1.5 | 3.14 | 2.83 | 3.10 | 1.64 | 1.33 | 1.60 | extracted, bench ilfd of signoff/ilfd.toml |
+| ilfd_range, least locking side (%) | at least 1.5 | 3.14 | 2.83 | 3.10 | 1.64 | 1.33 | 1.60 | extracted ILFD, schematic DCO, bench ilfd of signoff/tubil.toml |
 | ilfd_estimate, two-term estimate against the transient (%), stretch | at most 20 | 27.7 | 44.1 | 24.9 | −7.7 | −24.1 | −4.9 | model against extracted, bench ilfd |
 
-Row ilfd_range of signoff/tubil.toml runs the same bench on the same ILFD extraction and passed
-in the same run, but its figures were not recorded apart from those above. The stretch row
-ilfd_estimate is not met and gates nothing. The estimate follows Metaxas et al., "Nonlinear
-Analysis of Differential LC Oscillators and Injection Locked Frequency Dividers", section III,
-whose tail current scales one fixed pair curve and cannot show the curve widening with its
-current (design note "ILFD bench: harmonic-balance estimate wider than the transient"). The drawn
-ILFD passed DRC with no violation and LVS with 47 devices and 12 ports matched in the same run.
+The five mismatch samples of dco_overlap_mismatch gave 1.75, 1.72, 1.77, 1.71 and 1.71 band
+steps. The two configurations' ilfd_range runs gave the same figures to every printed digit
+(3.13967, 2.82654 and 3.10305 %). The stretch row ilfd_estimate is not met and gates nothing. The
+estimate follows Metaxas et al., "Nonlinear Analysis of Differential LC Oscillators and Injection
+Locked Frequency Dividers", section III, whose tail current scales one fixed pair curve and cannot
+show the curve widening with its current (design note "ILFD bench: harmonic-balance estimate wider
+than the transient"). The drawn ILFD passed DRC with no violation and LVS with 47 devices and
+12 ports matched in the same run.
+
+Bench dco also prints the DCO's fine range and its largest fine step, which the plan bounds but no
+row judges. They are listed below.
+
+| Figure | Plan | tt | ss | ff | Kind, bench |
+|---|---|---:|---:|---:|---|
+| Fine range, least band in the larger band step next to it (steps) | at least 2 | 2.71 | 2.04 | 3.36 | schematic, bench dco |
+| Band that sets it | | 31 | 55 | 31 | schematic, bench dco |
+| Fine range in the largest band step of the whole range (steps) | | 2.06 | 1.47 | 2.73 | schematic, bench dco |
+| Largest of the sampled fine steps (kHz) | at most 190 | 160.5 | 136.1 | 180.0 | schematic, bench dco |
+
+The fine range is counted against the band steps next to each band, as design note "DCO
+datasheet" defines it. Counted against the largest band step of the whole range it is 1.47 steps
+at ss, because the lowest bands have the narrowest fine spans. The fine step is sampled at four
+code pairs, two across the fine code's MSB in the mid band and one at each end of the top band,
+not at every code.
 
 ### 5.4 Loop model
 
 Bench model characterises every block at the corner, writes the model's tables and runs the loop
 model around the Verilated logic. Each figure is the worst over reference frequencies of 97.5,
-100 and 102.5 MHz. The rows of the clean-clone CI run of b5c7796 are listed below.
+100 and 102.5 MHz. The rows of the clean-clone CI run of 507eedc are listed below.
 
 | Row | Limit | tt | ss | ff | Margin tt | Margin ss | Margin ff | Kind, bench |
 |---|---|---:|---:|---:|---:|---:|---:|---|
-| cold_start, to 10 ppm over 2 µs (µs) | at most 100 | 88.2 | 83.9 | 87.3 | 11.8 | 16.1 | 12.7 | model, bench model |
-| relock, after a quarter-cycle step (µs) | at most 3 | 1.75 | 1.63 | 1.92 | 1.25 | 1.37 | 1.08 | model, bench model |
-| bandwidth, tracking gear (MHz) | at most 10 | 6.90 | 5.28 | 6.52 | 3.10 | 4.72 | 3.48 | model, bench model |
-| deterministic_jitter, tracking gear (ps pp) | at most 4 | 1.12 | 1.09 | 1.12 | 2.88 | 2.91 | 2.88 | model, bench model |
-| monitor, reading against the table (%) | at most 0.05 | 0.0003 | 0.0010 | 0.0019 | 0.0497 | 0.0490 | 0.0481 | model, bench model |
-| jitter, 10 kHz to 50 MHz (ps rms) | at most 2.5 | 0.195 | 0.198 | 0.189 | 2.305 | 2.302 | 2.311 | model estimate, bench model |
-| jitter_stretch, 10 kHz to 50 MHz (ps rms), stretch | at most 2.0 | 0.195 | 0.198 | 0.189 | 1.805 | 1.802 | 1.811 | model estimate, bench model |
+| cold_start, to 10 ppm over 2 µs (µs) | at most 100 | 88.3 | 83.4 | 87.1 | 11.7 | 16.6 | 12.9 | model, bench model |
+| relock, after a quarter-cycle step (µs) | at most 3 | 1.72 | 1.66 | 1.87 | 1.28 | 1.34 | 1.13 | model, bench model |
+| bandwidth, tracking gear (MHz) | at most 10 | 6.71 | 4.97 | 6.72 | 3.29 | 5.03 | 3.28 | model, bench model |
+| deterministic_jitter, tracking gear (ps pp) | at most 4 | 1.36 | 1.09 | 1.15 | 2.64 | 2.91 | 2.85 | model, bench model |
+| monitor, worse of the two parts below (%) | at most 0.05 | 0.0020 | 0.0022 | 0.0022 | 0.0480 | 0.0478 | 0.0478 | model, bench model |
+| monitor, continuous reading (%) | at most 0.05 | 0.0005 | 0.0008 | 0.0014 | 0.0495 | 0.0492 | 0.0486 | model, bench model |
+| monitor, one-shot count (%) | at most 0.05 | 0.0020 | 0.0022 | 0.0022 | 0.0480 | 0.0478 | 0.0478 | model, bench model |
+| jitter, 10 kHz to 50 MHz (ps rms) | at most 2.5 | 0.195 | 0.196 | 0.190 | 2.305 | 2.304 | 2.310 | model estimate, bench model |
+| jitter_stretch, 10 kHz to 50 MHz (ps rms), stretch | at most 2.0 | 0.195 | 0.196 | 0.190 | 1.805 | 1.804 | 1.810 | model estimate, bench model |
 
-The random jitter is an estimate, since ngspice devices are silent in a transient. The DCO's
-impulse sensitivity comes from charge kicks in one transient, the device noise from .noise at the
-cycle's bias points, and the loop model adds the bang-bang limit cycle, the delta-sigma dither and
-the detector's noise. The monitor figure compares MONITOR_COUNT over two windows in TRACK with the
-mean table frequency of the codes applied.
+The random jitter is an estimate from sensitivities and device noise, since ngspice devices are
+silent in a transient. The DCO's impulse sensitivity comes from charge kicks in one transient, the
+device noise from .noise at the cycle's bias points, and the loop model adds the bang-bang limit
+cycle, the delta-sigma dither and the detector's noise. The continuous reading compares
+MONITOR_COUNT over two windows in TRACK with the mean table frequency of the codes applied. The
+one-shot count is taken in MEASURE at band 0, fine 0 and at band 63, fine 127, and compared with
+the table's frequency at that code.
+
+The same runs characterise the DCO's charge kicks and the detector. Their figures are listed
+below against the plan's budgets, which no row judges.
+
+| Figure | Plan | tt | ss | ff | Kind, bench |
+|---|---|---:|---:|---:|---|
+| DCO kicks, double against single charge (% of the sensitivity's peak) | at most 5 | 0.60 | 0.84 | 0.62 | schematic, bench model |
+| Detector decision latency, 1 ps from the flip point (ns) | at most 2 | 0.551 | 0.794 | 0.403 | schematic, bench model |
+| Detector offset, divided less reference (ps) | | 49.9 | 87.5 | 30.7 | schematic, bench model |
+| Detector regeneration constant (ps) | | 14.8 | 23.4 | 9.1 | schematic, bench model |
 
 ### 5.5 Transistor loop and slip
 
@@ -339,80 +370,118 @@ divide-by-32 fitted to the DCO at that corner. Run B runs every analog block as 
 the logic and slip watch, from lock, for ten reference cycles and then 30 more after a 20 ps
 reference step with the gear held in acquisition, and the model runs the same start and step.
 Bench slip forces an ILFD code that leaves the drive 0.5 % beyond its locking edge, one cycle into
-a slip window, and times the flag. The rows of the clean-clone CI run of b5c7796 are listed below.
+a slip window, and times the flag. The rows of the clean-clone CI run of 507eedc are listed below.
 
 | Row | Limit | tt | ss | ff | Margin tt | Margin ss | Margin ff | Kind, bench |
 |---|---|---:|---:|---:|---:|---:|---:|---|
-| lock_typical, error over the last 1 µs (ppm) | at most 10 | 0.49 | | | 9.51 | | | schematic, bench loop, run A |
-| lock, error over the last 1 µs (ppm) | at most 10 | 0.49 | 0.11 | 1.35 | 9.51 | 9.89 | 8.65 | schematic, bench loop, run A |
-| model_agreement, return after the step (%) | at most 20 | 0.80 | 1.55 | 0.08 | 19.20 | 18.45 | 19.92 | schematic against model, bench loop, run B |
+| lock_typical, error over the last 1 µs (ppm) | at most 10 | 0.151 | | | 9.85 | | | schematic, bench loop, run A |
+| lock, error over the last 1 µs (ppm) | at most 10 | 0.151 | 0.023 | 0.129 | 9.85 | 9.98 | 9.87 | schematic, bench loop, run A |
+| model_agreement, return after the step (%) | at most 20 | 0.71 | 1.45 | 0.10 | 19.29 | 18.55 | 19.90 | schematic against model, bench loop, run B |
 | slip, flag after the forced code (µs) | at most 3 | 1.28 | 1.28 | 1.28 | 1.72 | 1.72 | 1.72 | extracted ILFD, schematic checker, Verilated logic, bench slip |
 
 ### 5.6 Power
 
-The power row counts the supply power of the analog blocks in run B and the logic's own power at
-a locked run's activity. The row's state in the clean-clone CI run of b5c7796 is given below.
+The power row (loop.power_mw) is the sum of the analog blocks' supply power in run B of bench loop
+and the logic's own power. The logic's power comes from its synthesis at the corner's Liberty and
+OpenSTA's power report, with the switching activity of a locked model run (design note "Loop
+bench: power with slip watch running"). The row is judged at tt, and the ss and ff figures are
+printed. The figures of the clean-clone CI run of 507eedc are listed below.
 
-| Row | Limit | tt | Margin tt | Kind, bench |
-|---|---|---:|---:|---|
-| power, with slip watch running (mW) | at most 30 | not measured in the run named | | bench loop |
+| Figure | Limit | tt | ss | ff | Margin tt | Kind, bench |
+|---|---|---:|---:|---:|---:|---|
+| power, with slip watch running (mW) | at most 30 at tt | 25.66 | 23.73 | 27.34 | 4.34 | schematic and synthesised logic, bench loop |
+| Analog blocks, run B (mW) | | 22.09 | 20.92 | 23.26 | | schematic, bench loop |
+| Logic (mW) | | 3.56 | 2.81 | 4.08 | | synthesised netlist without layout, bench loop |
 
-The run measured the analog part alone (loop.analog_power_mw). It was 22.1 mW at tt, 20.9 mW at
-ss and 23.2 mW at ff (schematic, bench loop, run B). The logic's power is not measured yet, so the
-row is pending (section 8).
+The logic's netlist in bench loop held 3493 cells and 580 registers at every corner, and every
+register's activity was annotated from the model run. The ss and ff Liberty views are the kit's
+nearest (ss_100C_1v60 and ff_n40C_1v95), so the logic's power reads low at ss and high at ff.
 
 ### 5.7 Logic
 
-The logic's rows run once, with no analog corner. The rows of the clean-clone CI run of b5c7796
-are listed below.
+The logic's rows run once, with no analog corner. Bench flow takes the logic through the kit's
+OpenROAD flow on two threads and times the routed layout at its own slow (ss_100C_1v60) and fast
+(ff_n40C_1v95) corners, at 102.5 MHz with a 5 % derate. The rows of the clean-clone CI run of
+507eedc are listed below.
 
 | Row | Limit | Figure | Margin | Kind, bench |
 |---|---|---:|---:|---|
-| logic_bench, failed checks of 111 | 0 | 0 | 0 | model, bench logic, on the committed table sets |
+| logic_bench, failed checks of 138 | 0 | 0 | 0 | model, bench logic, on the committed table sets |
 | logic_reset, unknown outputs after reset | 0 | 0 | 0 | Icarus, bench reset |
-| flow_setup, worst setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | not measured in the run named | | flow |
-| flow_hold, worst hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | not measured in the run named | | flow |
-| flow_drc, DRC violations of the routed logic | 0 | not measured in the run named | | flow |
-| flow_electrical, slew, capacitance, fanout and antenna violations | 0 | not measured in the run named | | flow |
+| flow_setup, worst setup slack of both corners (ns) | at least 0 | −4.341 | −4.341 | routed layout, bench flow |
+| flow_hold, worst hold slack of both corners (ns) | at least 0 | 0.109 | 0.109 | routed layout, bench flow |
+| flow_drc, DRC violations of the routed logic | 0 | 1 | −1 | routed layout, bench flow |
+| flow_electrical, slew, capacitance, fanout and antenna violations | 0 | 2 | −2 | routed layout, bench flow |
 
-The logic has not been through the kit's OpenROAD flow yet. A quick synthesis with Yosys and ABC
-for sky130_fd_sc_hd, unsized, timed by OpenSTA at ss_100C_1v60 and 102.5 MHz with a 5 % derate
-(`make -C rtl timing`, a design run of an earlier release) gave +1.80 ns on the decision path and
-−6.73 ns on the worst full-cycle path (design note "Logic: decision path timing at the slow
-corner").
+Rows flow_setup, flow_drc and flow_electrical are missed and stand on the pending list
+(section 8). The figures of bench flow at each of its corners are listed below.
+
+| Figure | Slow corner | Fast corner | Kind, bench |
+|---|---:|---:|---|
+| Worst setup slack (ns) | −4.341 | +0.804 | routed layout, bench flow |
+| Worst hold slack (ns) | +0.421 | +0.109 | routed layout, bench flow |
+| Slew violations | 0 | 0 | routed layout, bench flow |
+| Capacitance violations | 0 | 0 | routed layout, bench flow |
+| Fanout violations | 0 | 0 | routed layout, bench flow |
+
+The final layout had 2 antenna violations and 1 DRC violation. The setup miss lies on the loop's
+full cycle through gain selection, the 19-bit add, saturation and the delta-sigma modulator to the
+fine code, and on the half-cycle paths into the falling-edge sequencer (design note "Logic:
+OpenROAD flow at the slow and fast corners"). The routed logic's cells and area are given in
+section 7. Bench flow took 1604 CPU-seconds.
 
 ### 5.8 Further figures
 
-The same clean-clone CI run of b5c7796 printed the figures below, which no row judges.
+The same clean-clone CI run of 507eedc printed the figures below, which no row judges.
 
 | Figure | tt | ss | ff | Kind, bench |
 |---|---:|---:|---:|---|
 | Tank swing ratio, tp over tn | 1.000 | 1.000 | 1.000 | schematic, bench dco |
 | Duty cycle at outbuf's output (%) | 50.00 | 49.99 | 49.99 | schematic, bench dco |
-| DCO phase noise at 1 MHz (dBc/Hz) | −120.2 | −118.5 | −119.2 | estimate, bench model |
-| Part of it from the bias (dBc/Hz) | −135.7 | −128.9 | −123.0 | estimate, bench model |
-| DCO kicks, double against single charge (% of the sensitivity's peak) | 1.80 | 5.76 | 5.94 | schematic, bench model |
-| Return after the 20 ps step, transistors (cycles) | 8.21 | 16.64 | 10.68 | schematic, bench loop, run B |
-| Return after the 20 ps step, model (cycles) | 8.14 | 16.38 | 10.69 | model, bench loop |
-| Model's DCO offset fitted before the step (kHz) | +77.5 | −50.0 | −22.5 | model, bench loop |
+| DCO shift when slip_div2 is enabled (MHz) | −1.69 | −1.79 | −1.53 | schematic, bench dco |
+| DCO phase noise at 1 MHz (dBc/Hz) | −120.4 | −118.1 | −118.7 | estimate, bench model |
+| Part of it from the bias (dBc/Hz) | −136.3 | −128.7 | −122.8 | estimate, bench model |
+| Return after the 20 ps step, transistors (cycles) | 8.21 | 15.10 | 10.62 | schematic, bench loop, run B |
+| Return after the 20 ps step, model (cycles) | 8.15 | 14.88 | 10.61 | model, bench loop |
+| Model's DCO offset fitted before the step (kHz) | +80.0 | −45.0 | −27.5 | model, bench loop |
 
-The block benches below were run once each during design in earlier releases, with `signoff sim`
-on the schematic, outside CI.
+The block benches below were run once each during design with `signoff sim` on the schematic,
+outside CI, in earlier releases.
 
 | Block | Figure | tt | ss | ff | Bench |
 |---|---|---:|---:|---:|---|
 | bias | unit current, NMOS / PMOS (µA) | 99.8 / 99.8 | 104.1 / 105.3 | 97.5 / 96.5 | bias |
 | bias | start-up (µs) | 0.22 | 0.36 | 0.26 | bias |
-| bbpd | decision at 1 ps (ns) | 0.83 | 1.30 | 0.53 | bbpd |
-| bbpd | static offset (ps) | −54.5 | −93.4 | −34.1 | bbpd |
 | div8_tspc | power at 800 MHz (mW) | 0.179 | 0.166 | 0.193 | div8 |
 | div8_tspc | highest input frequency (MHz) | 3374 | 1830 | 4499 | div8 |
 | outbuf | swing into 100 fF (V pp differential) | 0.90 | 1.03 | 0.76 | outbuf |
 | slip_div2 | current (mA) | 1.34 | 1.29 | 1.32 | slip_div2 |
-| slip_comp | hysteresis (mV) | 12.2 | 11.7 | 12.7 | checker |
-| slip_filter | corner (MHz) | 56.2 | 41.6 | 76.7 | checker |
-| checker | transitions in 32 cycles, locked at 0°, 90°, 180° (worst) | 0 | 0 | 0 | checker |
+
+The block figures below changed in this release. bbpd gained a 1 µm switch that joins its latch's
+sources while the clock is high, so the latch regenerates from both sides (design note "Detector:
+decision latency, bbpd bench against the model's characterisation", section 4). Its bench now
+reads each decision 0.1 ns before the reference falls, where the logic takes it. slip_xor and
+slip_comp gained their enable (design note "Slip checker: enable of slip_xor and slip_comp",
+sections 3 and 4). The figures come from design runs of `signoff sim` on the schematic, one corner
+a run, named by those notes.
+
+| Block | Figure | tt | ss | ff | Bench |
+|---|---|---:|---:|---:|---|
+| bbpd | decision at 1 ps (ns) | 0.551 | 0.795 | 0.403 | bbpd |
+| bbpd | static offset (ps) | −49.98 | −87.48 | −30.80 | bbpd |
+| bbpd | supply power (µW) | 41.6 | 46.2 | 45.0 | bbpd |
+| checker | supply current, en_checker high (mA) | 0.595 | 0.597 | 0.585 | checker |
+| checker | supply current, en_checker low (nA) | 7.6 | 49.8 | 4.8 | checker |
+| checker | transitions in the ten cycles after a wake | 0 | 0 | 0 | checker |
+| checker | transitions in 32 cycles, locked at 0°, 90°, 180° (worst) | 0 | 1 | 0 | checker |
 | checker | transitions in 32 cycles, 1 % beat | 10 | 10 | 10 | checker |
+| slip_comp | hysteresis (mV) | 12.17 | 11.69 | 12.65 | checker |
+| slip_filter | corner (MHz) | 56.27 | 41.66 | 76.76 | checker |
+
+The one transition at ss came from the case locked at 90°, in quadrature, which no locked case of
+the real ILFD comes near. Its level sits within 1 mV of the comparator's trip point with or without
+the enable, and one sample of the seeded noise took it past. The cases at the ILFD's locking edges
+keep a margin of 148 mV or more beyond the nearer trip point.
 
 The never-flag runs below were made during this release outside CI.
 
@@ -430,11 +499,60 @@ and fast and hot at 1.71 V). Benches dco and ilfd were run there once outside CI
 | DCO band range (GHz) | 2.923 to 3.378 | 3.089 to 3.415 | schematic, bench dco |
 | Least ILFD locking side (%) | 3.07 | 2.77 | extracted, bench ilfd |
 
+Four crossings of process, temperature, supply and passives lie outside the three sign-off
+corners. They are listed below.
+
+| Crossing | Process | Temperature | Supply | Coil Q | Resistors, capacitors |
+|---|---|---:|---:|---:|---|
+| slow_cold | ss | −40 °C | 1.71 V | 10 | high |
+| fast_hot | ff | 125 °C | 1.71 V | 12 | low |
+| slow_passives_low | ss | 125 °C | 1.71 V | 10 | low |
+| fast_passives_high | ff | −40 °C | 1.89 V | 12 | high |
+
+Bench loop, the prescaler and the TSPC divider were run there outside CI as design runs (design
+note "Loop and prescaler at the four crossings"). Those runs used the tree of commit d3ac198,
+before the bbpd's latch source switch, and the runs marked with the cml2cmos mend used a copy of
+that tree with the mend. Slow and cold, cml2cmos held its output high, so the prescaler gave no
+clock and bench loop stopped in its characterisation. The mend, low-threshold input inverters
+(design note "cml2cmos: output held high slow and cold"), is in the committed cell since
+commit 2a090f7. The checker was run at the same crossings with its enable in place
+(design note "Slip checker at the crossings", which names no commit), on schematics with sine
+stand-ins for the DCO and ILFD tanks. The figures are listed below.
+
+| Figure | slow_cold | fast_hot | slow_passives_low | fast_passives_high | Kind |
+|---|---:|---:|---:|---:|---|
+| lock, frequency error (ppm) | 0.428, with the mend | 0.402 | 0.215 | not run | schematic, bench loop |
+| model_agreement (%) | 1.96, with the mend | 5.00 | 3.88 | not run | schematic against model, bench loop |
+| Analog supply power, run B (mW) | 13.58, with the mend | 28.45 | 28.40 | not run | schematic, bench loop |
+| cold_start (µs) | 87.4, with the mend | 81.6 | 205.1, a lower bound | 99.995 | model, bench loop |
+| relock (µs) | 1.95, with the mend | 41.0, a lower bound | 8.38 | 2.10 | model, bench loop |
+| Detector decision latency (ns) | | 3.58 | 2.52 | 0.65 | schematic, bench loop's characterisation |
+| DCO range (GHz) | | | 3.125 to 3.467 | 2.895 to 3.317 | schematic, bench dco |
+| cml2cmos swing at 3.20 GHz (V) | 1.834, with the mend | 1.763 | 1.778 | 1.966 | schematic, prescaler deck with the mend |
+| Prescaler duty error (%) | 3.58, with the mend | 0.28 | 0.06 | 1.42 | schematic, prescaler deck with the mend |
+| div8_tspc highest input frequency (MHz) | 1830 | 3758 | 1830 | 4499 | schematic, bench div8 |
+| Checker, locked transitions in 32 cycles (worst of six phases) | 0 | 0 | 0 | 0 | schematic, bench checker |
+| Checker, transitions in 32 cycles, 1 % beat | 10 | 10 | 10 | 10 | schematic, bench checker |
+| Checker, edge levels beyond the nearer trip point (mV) | 115.7 | 173.9 | 123.5 | 117.3 | schematic, bench checker |
+| Checker current, en_checker high (mA) | 0.378 | 0.845 | 0.776 | 0.379 | schematic, bench checker |
+| Checker current, en_checker low (nA) | 4.7 | 1051 | 49.4 | 4.9 | schematic, bench checker |
+| slip_filter corner (MHz) | 44.7 | 71.6 | 71.0 | 44.8 | schematic, bench checker |
+
+Slow with low passives, the DCO misses dco_low's 3.12 GHz by 4.9 MHz, and the model's cold start
+at 97.5 MHz ends in FAIL with relock at 8.38 µs. Fast with high passives, the preset search's
+cubic fit of the flattening fine law stops bench loop before its settling and step runs. Fast and
+hot, the detector's latency of 3.58 ns, measured before the latch source switch and not rerun
+there, went with a relock case that never reached TRACK. The checker has not yet been run at the
+crossings with the transistor ILFD. These items stand open in section 8.
+
 ## 6. Plots
 
-Each plot below is drawn by the script of the same name in doc/plots from a bench run at tt, and
-the committed PNGs were drawn from runs of this release (commit 2f4e903). The plot's title says
-whether a curve comes from the model or from the schematic.
+Each plot below is drawn by the script of the same name in doc/plots. The committed PNGs of the
+DCO's tuning curves, the lock transient and the phase noise were drawn at tt by `make plot-dco
+plot-lock plot-phase-noise` from the run folders of the clean-clone CI run of 507eedc,
+build/signoff/tubil/spec/dco/tt, build/signoff/tubil/spec/loop/tt and
+build/signoff/tubil/spec/model/tt, given as PLOT_DCO_RUN, PLOT_LOOP_RUN and PLOT_MODEL_RUN. The
+plot's title says whether a curve comes from the model or from the schematic.
 
 The DCO's tuning curves come from bench dco at tt (schematic). Bench dco measures every band at
 fine codes 0 and 127 only, so the lines between them are straight.
@@ -457,16 +575,25 @@ The ILFD's layout is drawn from build/gds/ilfd.gds of `make gds`.
 
 ## 7. Area
 
-The ILFD is the only drawn block. Its cell takes 7223.8 µm² (layout, signoff/ilfd.toml, in the
-clean-clone CI run of b5c7796). The logic's area comes from the flow, which has not run yet, so
-its figure is not measured in the run named. A quick synthesis of an earlier release (Yosys and
-ABC for sky130_fd_sc_hd, unsized) gave 3536 cells and 31 642 µm² of cell area.
+The ILFD is the only drawn analog block. Its cell takes 7223.8 µm² (layout, signoff/ilfd.toml, in
+the clean-clone CI run of 507eedc).
+
+The logic's area comes from the routed layout of the kit's OpenROAD flow, in bench flow of the
+same run. Its figures are listed below. Logic cells are the placed cells that have an output, so
+fill, decap, tap and diode cells are left out.
+
+| Figure | Value | Kind, bench |
+|---|---:|---|
+| Logic cells | 5 200 | routed layout, bench flow |
+| Cell area (µm²) | 46 806.1 | routed layout, bench flow |
+| Die area (µm²) | 92 370.4 | routed layout, bench flow |
 
 The other blocks are estimated from their schematics. Each estimate is the sum of W × L over the
 block's MOS devices (total width times length), the plate area of its MIM capacitors and the body
 area (width times length) of its resistors, from the device lines of its subcircuit. Diffusion
 beyond the gate, wells, taps, spacing and wiring are left out, and the coils are outside the IP's
-cells. The estimates are listed below.
+cells. The estimates are listed below, with bbpd, cml2cmos, slip_xor and slip_comp as changed in
+this release.
 
 | Block | MOS (µm²) | MIM (µm²) | Resistors (µm²) | Total (µm²) | Kind |
 |---|---:|---:|---:|---:|---|
@@ -475,76 +602,87 @@ cells. The estimates are listed below.
 | dco_bank | 29.5 | 561.0 | 2646.0 | 3236.5 | schematic estimate |
 | dco_dac | 39.7 | 0 | 179.6 | 219.3 | schematic estimate |
 | div2_cml | 74.0 | 50.0 | 106.7 | 230.7 | schematic estimate |
-| cml2cmos | 4.1 | 50.0 | 74.9 | 129.0 | schematic estimate |
+| cml2cmos | 4.6 | 50.0 | 74.9 | 129.5 | schematic estimate |
 | div8_tspc | 10.1 | 0 | 0 | 10.1 | schematic estimate |
-| bbpd | 10.7 | 0 | 0 | 10.7 | schematic estimate |
+| bbpd | 10.9 | 0 | 0 | 10.9 | schematic estimate |
 | slip_div2 | 48.3 | 207.5 | 111.6 | 367.3 | schematic estimate |
-| slip_xor | 22.2 | 94.0 | 95.1 | 211.3 | schematic estimate |
+| slip_xor | 23.0 | 140.9 | 95.1 | 259.0 | schematic estimate |
 | slip_filter | 0 | 661.0 | 21.1 | 682.1 | schematic estimate |
-| slip_comp | 7.9 | 0 | 545.9 | 553.7 | schematic estimate |
+| slip_comp | 9.6 | 0 | 545.9 | 555.5 | schematic estimate |
 | outbuf | 68.5 | 388.0 | 95.3 | 551.8 | schematic estimate |
-| Blocks above | | | | 12 936 | schematic estimate |
+| Blocks above | | | | 12 986 | schematic estimate |
 | ilfd, same method | 1230.4 | 1486.3 | 65.8 | 2782.5 | schematic estimate |
 | ilfd, drawn | | | | 7223.8 | layout |
 
 The drawn ILFD takes 2.6 times the device area of its schematic. At the same ratio the blocks
-above would take about 33 600 µm², a rough guide until they are drawn.
+above would take about 33 700 µm², a rough guide until they are drawn.
 
 ## 8. Known limits
 
-The rows and parts below are open in this release, each with its reason. Every one stands on the
+The items below are open in this release, each with its reason in short. They are the rows of the
 pending list in signoff/pending, which `signoff run` reads.
 
 | Item | State |
 |---|---|
-| power | The logic's own power (synthesis and OpenSTA's power report at a locked run's activity) is not measured, so bench loop prints only the analog supply power, 22.1 mW at tt. |
-| flow_setup, flow_hold, flow_drc, flow_electrical | The logic's OpenROAD flow script is not built. The quick timing check gives +1.8 ns on the decision path and −6.7 ns on a full-cycle path of unsized cells (section 5.7). |
-| logic_flow | The logic has not been through the kit's OpenROAD flow. |
-| monitor_modes | The monitor's register-selected modes and the MEASURE state are not built. The mode field exists, and the monitor's two basic counts are built. |
-| checker_enable | slip_xor and slip_comp have no enable input, so en_checker is not connected in the analog deck and the checker draws its current in every mode. |
-| crossings | The crossing runs were made outside CI for bias, bbpd, div8_tspc and outbuf, and for the DCO's swing and the extracted ILFD's locking range. The prescaler, the checker and the loop have not been run there. |
-| dco_band_range | The planned band range of 3.00 GHz or lower to 3.40 GHz or higher is missed (2.976 to 3.340, 2.898 to 3.346 and 3.044 to 3.337 GHz at tt, ss and ff). Rows dco_low and dco_high are met with 57 MHz or more to spare, and the span at ff (293 MHz) cannot reach both planned ends. |
-| dco_fine_range | Bench dco does not print the fine range. Design runs gave 2.06 band steps at ss against the plan's 2, and a fine step of 185 kHz at band 63, ff, against 190 kHz (design note "DCO datasheet"). |
-| dco_isf_linearity | The in-run linearity check of the DCO kicks read 1.80, 5.76 and 5.94 % at tt, ss and ff against the plan's 5 %. Hand runs show the DCO linear to 0.6 % at ss, so the kick schedule's drift is read, and the bench reports the miss instead of stopping. |
-| detector_latency | Bench model's characterisation gives the detector a latency of 1.17 ns (tt) and 2.52 ns (ss) against the bbpd bench's 0.83 and 1.30 ns, with offsets that agree within 2 ps. The difference is not traced yet, and at ss it is over the plan's 2 ns. |
-| model_characterise_budget | Bench model took 251, 266 and 325 CPU-seconds at tt, ss and ff in this run, but up to 656 s on a slower host, against the plan's 480 s (360 s for its characterisation). |
-| slip_bench_budget | Bench slip took 463 to 485 CPU-seconds in this run, but up to 902 s on a slower host, against the plan's 900 s. |
-| ci_time | The clean-clone CI run took 31 minutes on 8 cores against the 30-minute aim. |
+| flow_setup | Bench flow gave −4.341 ns at the slow corner and +0.804 ns at the fast one. Three attempts with flow settings gave −3.58 to −3.82 ns. The loop's full cycle to the fine code and the half-cycle paths into the falling-edge sequencer are short by up to 4.3 ns, so the loop's cycle must be split in the logic. |
+| flow_drc | The router's check_drc on the final layout finds one violation (NS Metal on li1 at a nor3_1 output) that the router's own last report leaves out. Its cause is not traced. |
+| flow_electrical | The final layout has 2 antenna violations, with no slew, capacitance or fanout violation at either corner. Design run E of the same flow had none. |
+| logic_flow | Bench flow took 1604 CPU-seconds in this run on two threads against the plan's 10 CPU-minutes. Pin access runs twice and detailed routing takes 400 to 750 CPU-seconds, and no KLayout or Magic DRC of the logic's GDS is run. |
+| crossings | At the four crossings (section 5.8), the DCO misses dco_low by 4.9 MHz slow with low passives, where the model's cold start at 97.5 MHz ends in FAIL and relock takes 8.38 µs. Fast with high passives, the preset search stops bench loop. Fast and hot, a model relock case never reached TRACK, with the detector's latency measured before the latch source switch and not rerun. The checker has not run there with the transistor ILFD. |
+| dco_band_range | The planned band range of 3.00 GHz or lower to 3.40 GHz or higher is missed (2.976 to 3.340, 2.898 to 3.346 and 3.044 to 3.337 GHz at tt, ss and ff). Rows dco_low and dco_high are met with 57 MHz or more to spare. With a 7-bit fine code, the span at ff, the fine range at ss and the fine step at ff cannot all be met. |
+| model_characterise_budget | Bench model took 293 to 354 CPU-seconds (characterisation 231 to 298) in this run, within the plan's 480 s and 360 s, but up to 656 s (characterisation up to 543 s) on a slower host. |
+| ci_time | The clean-clone CI run took 39 minutes on 8 cores against the 30-minute aim, with bench flow beside bench loop on the longest path. |
+| slip_bench_budget | Bench slip took 479 to 497 CPU-seconds in this run, within the plan's 900 s, but up to 902 s on a slower host with every core busy. |
+| prescaler_bench | The prescaler bench sets the ILFD's drive from the supply alone, which overdrives the ILFD by about 30 % at two crossings and underdrives it at the other two. It prints a duty error of 0 when the output never toggles, which signoff voids as a failed run. |
 
 The stretch row ilfd_estimate is not met (section 5.3) and gates nothing. No row stands as out
 of reach.
 
 ## 9. Sign-off
 
-Every planted fault was caught in the clean-clone CI run of b5c7796. The faults, each a patch in
-tests/faults/, are listed below.
+The clean-clone CI run of 507eedc ended with the verdicts below.
+
+| Configuration | Verdict | Checks |
+|---|---|---|
+| signoff/ilfd.toml | SIGNOFF PASS | lock, pex, lvs, drc, spec (2 of 2 items) and faults passed |
+| signoff/tubil.toml | SIGNOFF OPEN | lock and faults passed, spec open with 19 of 22 items passed and flow_setup, flow_drc and flow_electrical failed on the pending list |
+
+Every planted fault was caught, six of six. The faults, each a patch in tests/faults/, are listed
+below.
 
 | Patch | Fault | Caught by | Configuration, bench |
 |---|---|---|---|
 | circuit-ilfd-trim-bus-reversed | the ILFD's trim bus reversed in schematic and drawing | ilfd_range, 0 % at tt, ss and ff | tubil.toml, bench ilfd on the faulted extraction |
 | circuit-dco-band-msb-units | two unit cells too many in the DCO bank's top bit | dco_overlap, −0.39 steps at ss | tubil.toml, bench dco |
-| logic-centre-isolated-pass | centring counts a pass beyond a failing code | logic_bench | tubil.toml, bench logic |
-| logic-band-reach-target | band search's reach test disabled (design review R20) | logic_bench | tubil.toml, bench logic |
-| logic-fail-after-four-tries | FAIL on the fourth failed try | logic_bench | tubil.toml, bench logic |
-| layout-trim-track-shared | two trim tracks of the ILFD drawn on one x | lvs | ilfd.toml |
+| logic-centre-isolated-pass | centring counts a pass beyond a failing code | logic_bench, 3 failed checks | tubil.toml, bench logic |
+| logic-band-reach-target | band search's reach test disabled (design review R20) | logic_bench, 12 failed checks | tubil.toml, bench logic |
+| logic-fail-after-four-tries | FAIL on the fourth failed try | logic_bench, 12 failed checks | tubil.toml, bench logic |
+| layout-trim-track-shared | two trim tracks of the ILFD drawn on one x | lvs, 8 MIM capacitors in the layout against 10 | ilfd.toml |
 
-The run took 31 minutes on 8 cores. Build and unit tests took 3 minutes, tubil.toml's rows 17.5
-and its fault runs 10.7, and ilfd.toml ran beside it on one core and ended after 11.5. The
-benches and fault runs used 7227 CPU-seconds. The CPU time of each bench and corner is listed
-below.
+The run took 39 minutes on 8 cores, from 17:51:36 to 18:30:50 UTC. In tubil.toml the rows took
+23.5 minutes and the fault runs 12.2, and ilfd.toml ran beside it on one core. The benches and
+fault runs used 9390 CPU-seconds, of which tubil.toml's rows took 7669, its fault runs 1069 and
+ilfd.toml 652. The CPU time of each bench and corner is listed below.
 
 | Bench | Plan (s) | tt | ss | ff |
 |---|---:|---:|---:|---:|
-| ilfd | 480 | 189 | 200 | 180 |
-| model | 480 | 251 | 266 | 325 |
-| model, characterisation | 360 | 193 | 207 | 262 |
-| loop | 1680 | 721 | 729 | 782 |
-| slip | 900 | 463 | 469 | 485 |
+| dco | 180 | 79 | 69 | 80 |
+| dco, five mismatch samples at tt | 180 each | 77, 83, 79, 79, 75 | | |
+| ilfd, tubil.toml | 480 | 214 | 224 | 206 |
+| ilfd, ilfd.toml | 480 | 242 | 195 | 215 |
+| model | 480 | 293 | 300 | 354 |
+| model, characterisation | 360 | 231 | 238 | 298 |
+| loop | 1680 | 744 | 775 | 858 |
+| slip | 900 | 483 | 479 | 497 |
+| logic, one run | 600 | 17 | | |
+| reset, one run | 600 | 0 | | |
+| flow, one run on two threads | 600 | 1604 | | |
 
-Two earlier clean-clone runs of this release, of commits bfbfa8b and e87297a, gave the same figure
-for every row on a host that took about twice the CPU time for each bench (bench model 509 to
-656 s a corner, bench slip 813 to 902 s, bench loop 1448 to 1558 s), and ran for 73 and 82
-minutes. In those runs the ILFD's circuit fault was aimed at cold_start through three model
-benches. The run of e87297a ended in SIGNOFF FAIL on faults, because a fault patch no longer
-applied after a comment in the logic was reworded. Commit f96f2e1 mended the patch's context.
-Only a last line of SIGNOFF PASS from `signoff run` is signed off.
+The fault runs took 93 to 101 CPU-seconds a corner for the DCO bank's fault, 217 to 256 for the
+ILFD's trim bus and 18 to 21 for each fault of the logic. Bench flow exceeds its plan (row
+logic_flow, section 8), and every other bench met its plan in this run. The earlier clean-clone
+runs of this release and the attempts to shorten CI are in design note "CI time: clean-clone runs
+against the 30-minute aim".
+
+The runs of `signoff run --release` on each configuration are recorded in the README. Only a last
+line of SIGNOFF PASS from `signoff run` is signed off.

@@ -315,7 +315,7 @@ row judges. They are listed below.
 
 | Figure | Plan | tt | ss | ff | Kind, bench |
 |---|---|---:|---:|---:|---|
-| Fine range, least band in the larger band step next to it (steps) | at least 2 | 2.71 | 2.04 | 3.36 | schematic, bench dco |
+| Fine range of the least band, in the larger band step next to it (steps) | at least 2 | 2.71 | 2.04 | 3.36 | schematic, bench dco |
 | Band that sets it | | 31 | 55 | 31 | schematic, bench dco |
 | Fine range in the largest band step of the whole range (steps) | | 2.06 | 1.47 | 2.73 | schematic, bench dco |
 | Largest of the sampled fine steps (kHz) | at most 190 | 160.5 | 136.1 | 180.0 | schematic, bench dco |

@@ -52,3 +52,7 @@ export SKIP_INCREMENTAL_REPAIR      = 1
 export SKIP_ANTENNA_REPAIR          = 1
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 export POST_GLOBAL_ROUTE_TCL        = $(FLOW_DIR)/global_route_repair.tcl
+
+# One site of padding each side in detailed placement: without it two nets broke the antenna
+# rule after detailed routing, with the router's repair after it off.
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1

@@ -99,7 +99,7 @@ The make targets are listed below.
 | `make slip-never-flag` | bench slip with the ILFD locked at both edges of its kept code, one slip window each (review R6), at tt, ss and ff, outside CI |
 | `make test` | builds, runs the unit tests, then `signoff run` whole on each configuration in signoff/, side by side (ilfd.toml on one core, tubil.toml on seven) |
 | `make -C rtl timing` | synthesises the logic for sky130hd and times it at the slow Liberty |
-| `make flow` | takes the logic through the kit's OpenROAD flow on two cores into build/flow and prints bench flow's figures (about 25 minutes) |
+| `make flow` | takes the logic through the kit's OpenROAD flow on two threads into build/flow and prints bench flow's figures (about 15 minutes, 25 CPU-minutes) |
 
 The model program, build/bin/tubil_model, also runs on its own. Its subcommands are listed below.
 

@@ -147,3 +147,18 @@ are restructured. The flow takes about 1 400 to 1 700 CPU-seconds on one core ag
 runs twice, 160 to 200 CPU-seconds in global routing and again in detailed routing, and the
 detailed router's passes take 400 to 750 CPU-seconds for about 4 700 cells on one core. No
 DRC of the GDS by KLayout or Magic is run, as it would not fit that budget.
+
+## 8. Attempts at the DRC and antenna violations
+
+Two design runs of the whole flow on two threads, each from commit 2f0dbb3 with one setting
+changed, were measured as the bench does. They are listed below with the bench run of section 3.
+
+| Run | Change | Setup slack, slow (ns) | DRC | Antenna | CPU (s) |
+|---|---|---:|---:|---:|---:|
+| bench run, 2102fab | none | -4.341 | 1 | 2 | 1 478 |
+| A | the flow's antenna repair after detailed routing on (SKIP_ANTENNA_REPAIR_POST_DRT = 0) | -4.342 | 1 | 0 | 2 097 |
+| B | one site of padding each side in detailed placement (CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1) | -4.442 | 1 | 0 | 1 430 |
+
+Both cleared the antenna violations, B at less CPU, so B is in the committed flow. Neither moved
+the DRC violation on li1, which with the second routing pass taken out in run E (section 5) makes
+three attempts on it.

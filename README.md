@@ -75,6 +75,17 @@ a die of 92 370 µm². Every one of the six planted faults was caught. The run t
 The open items, each with its reason, are on the pending list (signoff/pending) and in the
 datasheet's section 8.
 
+`signoff run --release` was run once on each configuration in a clean clone of commit 507eedc
+(`make all`, then ilfd.toml on one core beside tubil.toml on seven, 18:34 to 19:16 UTC). Their
+last lines are given below. tubil.toml's release fails on the three rows of the logic's flow that
+were open in that commit (flow_setup, flow_drc and flow_electrical), since a release admits no
+open row.
+
+```
+SIGNOFF PASS ilfd: 6 passed; not applicable: lef, rebuilt, goals
+SIGNOFF FAIL tubil (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
 ## 3. Use
 
 The project needs the machine's EDA tools: ngspice 45 with d_cosim, Verilator, Icarus Verilog,

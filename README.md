@@ -63,7 +63,7 @@ Every bench of tubil.toml simulates the schematic blocks with the drawn ILFD's e
 | flow_setup (ns) | at least 0 | −4.341 (slow corner), pending | −4.341 | routed layout, flow |
 | flow_hold (ns) | at least 0 | 0.109 (fast corner) | 0.109 | routed layout, flow |
 | flow_drc (violations) | 0 | 1, pending | −1 | routed layout, flow |
-| flow_electrical (violations) | 0 | 2 antenna, pending | −2 | routed layout, flow |
+| flow_electrical (violations) | 0 | 2 antenna; 0 in the CI run of d09e298, with detail-placement padding | −2; 0 | routed layout, flow |
 
 The random jitter is a model estimate from the DCO's impulse sensitivity, device noise and the
 bang-bang limit cycle. The power row is judged at tt, and the same run printed 23.73 mW at ss and

@@ -413,7 +413,11 @@ OpenROAD flow on two threads and times the routed layout at its own slow (ss_100
 | flow_drc, DRC violations of the routed logic | 0 | 1 | −1 | routed layout, bench flow |
 | flow_electrical, slew, capacitance, fanout and antenna violations | 0 | 2 | −2 | routed layout, bench flow |
 
-Rows flow_setup, flow_drc and flow_electrical are missed and stand on the pending list
+Rows flow_setup, flow_drc and flow_electrical were missed in that run and stood on the pending
+list. One site of padding each side in detailed placement (commit d09e298, design note "Logic:
+OpenROAD flow at the slow and fast corners", section 8) then cleared the two antenna violations:
+the clean-clone CI run of d09e298 gave flow.electrical_violations = 0 (row met), setup slack
+−4.442 ns and one DRC violation. Rows flow_setup and flow_drc stand on the pending list
 (section 8). The figures of bench flow at each of its corners are listed below.
 
 | Figure | Slow corner | Fast corner | Kind, bench |
@@ -626,7 +630,6 @@ pending list in signoff/pending, which `signoff run` reads.
 |---|---|
 | flow_setup | Bench flow gave −4.341 ns at the slow corner and +0.804 ns at the fast one. Three attempts with flow settings gave −3.58 to −3.82 ns. The loop's full cycle to the fine code and the half-cycle paths into the falling-edge sequencer are short by up to 4.3 ns, so the loop's cycle must be split in the logic. |
 | flow_drc | The router's check_drc on the final layout finds one violation (NS Metal on li1 at a nor3_1 output) that the router's own last report leaves out. Its cause is not traced. |
-| flow_electrical | The final layout has 2 antenna violations, with no slew, capacitance or fanout violation at either corner. Design run E of the same flow had none. |
 | logic_flow | Bench flow took 1604 CPU-seconds in this run on two threads against the plan's 10 CPU-minutes. Pin access runs twice and detailed routing takes 400 to 750 CPU-seconds, and no KLayout or Magic DRC of the logic's GDS is run. |
 | crossings | At the four crossings (section 5.8), the DCO misses dco_low by 4.9 MHz slow with low passives, where the model's cold start at 97.5 MHz ends in FAIL and relock takes 8.38 µs. Fast with high passives, the preset search stops bench loop. Fast and hot, a model relock case never reached TRACK, with the detector's latency measured before the latch source switch and not rerun. The checker has not run there with the transistor ILFD. |
 | dco_band_range | The planned band range of 3.00 GHz or lower to 3.40 GHz or higher is missed (2.976 to 3.340, 2.898 to 3.346 and 3.044 to 3.337 GHz at tt, ss and ff). Rows dco_low and dco_high are met with 57 MHz or more to spare. With a 7-bit fine code, the span at ff, the fine range at ss and the fine step at ff cannot all be met. |

@@ -22,7 +22,7 @@ export SDC_FILE           = $(FLOW_DIR)/tubil_ctrl.sdc
 # ---------------------------------------------------------------------------------------------
 # Corners
 # ---------------------------------------------------------------------------------------------
-# The kit's extremes nearest 1.71 to 1.89 V and -40 to 125 C; synthesis maps at typical.
+# The kit's extremes nearest 1.71 to 1.89 V and -40 to 125 C.
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib

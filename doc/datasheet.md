@@ -375,6 +375,11 @@ model around the Verilated logic. Each figure is the worst over reference freque
 | monitor, one-shot count (%) | at most 0.05 | 0.0020 | 0.0022 | 0.0032 | 0.0480 | 0.0478 | 0.0468 | model, bench model |
 | jitter, 10 kHz to 50 MHz (ps rms) | at most 2.5 | 0.197 | 0.197 | 0.189 | 2.303 | 2.303 | 2.311 | model estimate, bench model |
 | jitter_stretch, 10 kHz to 50 MHz (ps rms), stretch | at most 2.0 | 0.197 | 0.197 | 0.189 | 1.803 | 1.803 | 1.811 | model estimate, bench model |
+
+Relock is timed from the step until the divided clock's time error stays within 10 ps of its
+mean before the step for 1 µs. A quarter-cycle step drops the lock output, which returns later,
+once the 128-decision lock window of section 4.2 has passed.
+
 The random jitter is an estimate from sensitivities and device noise, since ngspice devices are
 silent in a transient. The DCO's impulse sensitivity comes from charge kicks in one transient, the
 device noise from .noise at the cycle's bias points, and the loop model adds the bang-bang limit
